@@ -79,3 +79,10 @@ def test_run_cut_between_rows_caught_by_expected_stop():
     assert read_wrdata(CASES / "wrdata_good.txt", expect_stop=stop)["time"].size == 33
     with pytest.raises(WaveformError, match="short of the expected"):
         read_wrdata(CASES / "wrdata_good.txt", expect_stop=2 * stop)
+
+
+def test_repeated_time_point_fails(tmp_path):
+    # Catches: a repeated time point accepted (two values at one instant; a divide by zero in crossings).
+    (tmp_path / "repeat.txt").write_text(" time v(a)\n 0.0e+00 0.0\n 1.0e-09 1.0\n 1.0e-09 2.0\n 2.0e-09 0.0\n")
+    with pytest.raises(WaveformError, match="line 4: time 1e-09 does not follow 1e-09"):
+        read_wrdata(tmp_path / "repeat.txt")
