@@ -83,11 +83,12 @@ def band_kvco(p, band, v):
 
 
 def lock_vctrl(p, band=None):
-    """Control voltage at which the band runs at N * fref; ValueError if the band can't reach it."""
+    """Control voltage at which the band runs at N * fref; ValueError if the band can't reach it
+    inside the tuning window vlo..vhi."""
     band = int(p["band"]) if band is None else band
     target = p["n"] * p["fref"]
     g = lambda v: float(band_freq(p, band, v)) - target
-    lo, hi = p["cp_dn_knee"], p["cp_up_knee"]
+    lo, hi = p["vlo"], p["vhi"]           # the window over which the curve was measured
     if g(lo) * g(hi) > 0:
         raise ValueError(f"band {band} does not reach {target / 1e6:.1f} MHz inside "
                          f"{lo:.2f}..{hi:.2f} V")

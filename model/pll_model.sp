@@ -14,7 +14,7 @@ Alaquad PLL behavioural loop, closed at 750 MHz (fREF = 50 MHz, N = 15)
 .param vdd = 1.8
 .param fref = 50e6
 .param ndiv = 15
-.param icount = 10
+.param icount = 14
 .param hcycles = 7
 .param bandv0 = 1.8
 .param bandv1 = 1.8
@@ -61,7 +61,7 @@ Alaquad PLL behavioural loop, closed at 750 MHz (fREF = 50 MHz, N = 15)
 .param nstep = 50
 .param v_init = 0.812
 .param phi0 = 0
-.param t_ref0 = 9.6876e-09
+.param t_ref0 = 4.40927835052e-09
 .param t_stop = 4e-06
 * --- end of parameters ---
 
