@@ -1,0 +1,45 @@
+# Alaquad: build, the transistor loop at typical, and the tests with sign-off.
+#   make lock    set-up, build, then the closed transistor loop at typical: prints its figures
+#                and writes the lock-transient plot (docs/plots/lock_transient.png)
+#   make tune    the tuning bench at typical, and the tuning-curve plot
+#   make model   the behavioural loop (model/)
+#   make test    the tests, then `signoff run` on each configuration in signoff/
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIM := build/signoff/alaquad.sim
+
+.PHONY: all setup build lock tune model test unit signoff clean
+
+all: build
+
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+# The Verilog-A oscillator of the behavioural loop, compiled from source by OpenVAF.
+build: build/model/vco.osdi
+
+build/model/vco.osdi: model/vco.va
+	mkdir -p build/model
+	openvaf model/vco.va -o $@
+
+lock: setup build
+	signoff sim signoff/alaquad.toml loop --corner tt
+	$(PYTHON) docs/plots/plot_lock.py $(SIM).loop/spec/loop/tt docs/plots/lock_transient.png
+
+tune: build
+	signoff sim signoff/alaquad.toml tune --corner tt
+	$(PYTHON) docs/plots/plot_tune.py $(SIM).tune/spec/tune/tt docs/plots/tuning_curves.png
+
+model: build
+	$(PYTHON) model/run_model.py
+
+unit: build
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+test: unit signoff
+
+clean:
+	rm -rf build
