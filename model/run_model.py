@@ -18,6 +18,10 @@ the REF and FB edges at the PFD, and prints, as `name = number`:
     lock_us        time from which |FB - REF| stays within 100 ps (inf: never)
     ugb_mhz, pm_deg  from the loop's parameters (model/loop_gain.py)
 
+and leaves in the run folder, besides the waveforms, phase_error.txt: the
+error at every reference edge, for the comparison with the transistor loop's
+response to the same step.
+
 The start: VCTRL at its locked value (where the band's curve gives N * fREF)
 plus vctrl_offset, and the reference's first edge ref_offset after the divided
 clock's first edge (positive: the reference lags, the divided clock leads).
@@ -176,6 +180,8 @@ def measure(run_dir, p):
         lock_t = ref[outside[-1] + 1]
     vctrl = alaquad.time_average(t, w["v(vctrl)"], ref[-LAST_CYCLES], ref[-1])
     locked = bool(np.all(np.abs(last) < LOCK_WINDOW)) and math.isfinite(lock_t)
+    np.savetxt(run_dir / "phase_error.txt", np.column_stack([ref, err]), fmt="%.12e",
+               header="reference edge (s), FB - REF at the PFD (s); half a period where unpaired")
     return {
         "phase_err_ps": phase_err * 1e12,
         "phase_pp_ps": phase_pp * 1e12,

@@ -8,8 +8,14 @@
 //     dy/dt =  w*x + a*w0*y*(1 - x^2 - y^2)
 //
 // The radial term is normal to the motion, so it moves no phase. I = x and Q = y
-// (cos and sin of the phase); CLK is a CMOS-level clock from a steep tanh of x,
-// rising where x rises through 0 (phase 3*pi/2), which feeds the divider.
+// (cos and sin of the phase, so Q lags I by a quarter period), both +-1 V about
+// GND; CLK is a CMOS-level clock (0..vdd) from a steep tanh of x, rising where x
+// rises through 0 (phase 3*pi/2), which feeds the divider. All three outputs are
+// ideal voltage sources; VCTRL and the band bits draw no current.
+//
+// Trapezoidal integration lags the rotation by (w*h)^3/12 a step h: at 50 steps
+// a cycle the model runs 0.13 % slow, so a loop locks some 6 mV of VCTRL above
+// the curve's own value (at 156 MHz/V).
 //
 // f(VCTRL, band) is the ring's fitted tuning curve, one quadratic a band through
 // its measured points at the window's bottom (vlo), middle and top (vhi), and
