@@ -6,7 +6,6 @@ anywhere in the loop fails one of them. Each run takes about 10 to 20 s.
 """
 
 import math
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -20,8 +19,6 @@ import loop_gain  # noqa: E402
 import run_model  # noqa: E402
 
 RUNNER = ROOT / "model" / "run_model.py"
-tools = pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which("openvaf") is None,
-                           reason="ngspice and openvaf are needed")
 
 
 def run(tmp_path, *options):
@@ -84,7 +81,6 @@ def test_deck_parameter_that_finds_no_line_is_refused(tmp_path):
 
 # ------------------------------------------------------------ closed loop
 
-@tools
 def test_loop_locks_at_the_plan(tmp_path):
     res, f = run(tmp_path)
     assert res.returncode == 0, res.stdout + res.stderr
@@ -99,7 +95,6 @@ def test_loop_locks_at_the_plan(tmp_path):
     assert 1 <= f["ugb_mhz"] <= 3 and f["pm_deg"] >= 50
 
 
-@tools
 def test_loop_with_the_pump_reversed_does_not_lock(tmp_path):
     res, f = run(tmp_path, "--cp-sign=-1")
     assert res.returncode == 2, res.stdout + res.stderr
