@@ -1,0 +1,328 @@
+#!/usr/bin/env python3
+"""tune: the oscillator's tuning at one corner (specification section 9, rows tune_*).
+
+Run by the sign-off tool from the project root, once per corner, with
+    SIGNOFF_HEADER   models, .temp and `.param vdd=` of the corner
+    SIGNOFF_NETLIST  every listed cell's subcircuit (bias, cp, v2i, csa_ring, tapbuf)
+    SIGNOFF_DIR      this run's folder: decks, logs and waveforms go there
+    SIGNOFF_VDD, SIGNOFF_CORNER
+Two ngspice runs (each loads the models once):
+
+1. Pump window (benches/tune_window.sp): bias and two pumps, one with UP on and one
+   with DN on, their outputs held by one swept source. Nominal = each current at
+   VCTRL = vdd/2; the window is the widest interval around vdd/2 in which both stay
+   within 10 % of nominal: window_lo_v, window_hi_v.
+2. Tuning (benches/tune_bands.sp): bias, v2i, csa_ring and four tap buffers at mid trim
+   (10000) with 150 fF on each output, as in the loop; one transient per band in a
+   .control loop. Each transient starts from a latched common mode of the ring
+   (S1 = S3 = vdd, S2 = S4 = 0 on both sides; design review D1) at mid window: the ring's
+   nodes are held there for the operating point and released at t = 0, every other node
+   starts at its DC bias (a bare `uic` would also start the bias and the V-to-I from zero,
+   which tests their start-up, not the ring's common mode). Then VCTRL steps through six
+   plateaus: lo, lo + 0.1, mid -/+ 0.05, hi - 0.1, hi. Frequency is that of the I tap
+   buffer's OUTP over the last part of each plateau.
+Prints `name = number` lines: window_lo_v, window_hi_v, f_lo_k_mhz, f_hi_k_mhz,
+kvco_bot_k_mhzv, kvco_mid_k_mhzv, kvco_top_k_mhzv, iring_lo_k_ma, iring_hi_k_ma,
+latched_osc_k, latched_bands_ok, low_mhz, high_mhz, overlap_pct, and for the loop
+design the band that covers 750 MHz: band_750, vctrl_750_v, kvco_750_mhzv, iring_750_ma.
+Exits non-zero when a simulation fails or a figure cannot be measured.
+"""
+
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from alaquad import WaveformError, band_overlap_pct, crossings, frequency, read_wrdata  # noqa: E402
+
+BANDS = 8
+WINDOW_TOL = 0.10          # pump current within 10 % of nominal (section 9)
+DV = 0.1                   # VCTRL step for the Kvco slopes, volts
+T_LATCH = 12e-9            # latched start at mid window
+T_CHECK = 6e-9             # ... the last 6 ns must show full-swing oscillation
+T_PLAT = 12e-9             # each VCTRL plateau: 1 ns move, settle (v2i tau ~2 ns), then measure
+T_MEAS = 6e-9              # ... the last 6 ns (3 to 7 cycles)
+T_MOVE = 1e-9
+STEPS_PER_CYCLE = 50
+F_TARGET = 750e6           # the loop's output frequency
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def env(name: str) -> str:
+    v = os.environ.get(name)
+    if not v:
+        raise BenchError(f"environment variable {name} is not set")
+    return v
+
+
+def run_ngspice(deck: Path, rundir: Path) -> str:
+    """Run one deck in batch mode; fail on a non-zero exit or an aborted analysis."""
+    log = deck.with_suffix(".log")
+    with open(log, "w") as fh:
+        rc = subprocess.run(["ngspice", "-b", deck.name], cwd=rundir, stdout=fh,
+                            stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+    if rc != 0:
+        raise BenchError(f"ngspice exited {rc} on {deck.name} (see {log})")
+    bad = [l for l in text.splitlines()
+           if re.search(r"timestep too small|simulation\(s\) aborted|singular matrix|"
+                        r"no such vector|could not find a valid modelname|unknown subckt|"
+                        r"^error", l, re.I)]
+    if bad:
+        raise BenchError(f"{deck.name}: {bad[0].strip()} (see {log})")
+    return text
+
+
+# ----------------------------------------------------------------------------- window
+
+WINDOW_DECK = """tune: pump window (UP and DN currents against a held VCTRL)
+.include {header}
+.include {netlist}
+vdd vdd 0 {{vdd}}
+vpd pd 0 0
+xb pd nb pb vdd 0 bias
+vhi hi 0 {{vdd}}
+vlo lo 0 0
+* pump U: UP on, DN off; pump D: DN on, UP off; both outputs on VC through ammeters
+xcu hi lo lo hi vcu nb pb vdd 0 cp
+xcd lo hi hi lo vcd nb pb vdd 0 cp
+vmu vc vcu 0
+vmd vc vcd 0
+vc vc 0 {{vdd/2}}
+.control
+dc vc 0.05 {vstop} 0.005
+set wr_singlescale
+set wr_vecnames
+wrdata window.txt i(vmu) i(vmd)
+.endc
+.end
+"""
+
+
+def read_dc(path: Path) -> dict[str, np.ndarray]:
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise BenchError(f"{path}: no data")
+    names = lines[0].split()
+    data = np.loadtxt(lines[1:], ndmin=2)
+    if data.shape[1] != len(names) or not np.isfinite(data).all():
+        raise BenchError(f"{path}: malformed DC data")
+    return {n: data[:, i] for i, n in enumerate(names)}
+
+
+def pump_window(rundir: Path, header: str, netlist: str, vdd: float) -> tuple[float, float, float, float]:
+    deck = rundir / "tune_window.sp"
+    deck.write_text(WINDOW_DECK.format(header=header, netlist=netlist, vstop=f"{vdd - 0.05:.3f}"))
+    run_ngspice(deck, rundir)
+    d = read_dc(rundir / "window.txt")
+    v = d[list(d)[0]]
+    iu = np.abs(d["i(vmu)"])
+    idn = np.abs(d["i(vmd)"])
+    k0 = int(np.argmin(np.abs(v - vdd / 2)))
+    iu0, id0 = iu[k0], idn[k0]
+    if not (iu0 > 1e-6 and id0 > 1e-6):
+        raise BenchError(f"pump currents at vdd/2 are {iu0:.3g} A (UP), {id0:.3g} A (DN): the pump is off")
+    ok = (np.abs(iu / iu0 - 1) <= WINDOW_TOL) & (np.abs(idn / id0 - 1) <= WINDOW_TOL)
+    lo = k0
+    while lo > 0 and ok[lo - 1]:
+        lo -= 1
+    hi = k0
+    while hi < len(v) - 1 and ok[hi + 1]:
+        hi += 1
+    if lo == 0 or hi == len(v) - 1:
+        raise BenchError("pump window reaches the end of the sweep: widen the sweep")
+    return float(v[lo]), float(v[hi]), float(iu0), float(id0)
+
+
+# ----------------------------------------------------------------------------- bands
+
+BANDS_DECK = """tune: ring tuning per band, latched start, four tap buffers at mid trim
+.include {header}
+.include {netlist}
+.param b0=0 b1=0 b2=0
+vdd vdd 0 {{vdd}}
+* the ring and the V-to-I on their own supplies (ammeters for the ring current)
+vddr vddr 0 {{vdd}}
+vddv vddv 0 {{vdd}}
+vpd pd 0 0
+xb pd nb pb vdd 0 bias
+vset settle 0 0
+vct vctrl 0 pwl({pwl})
+xv vctrl settle vp vpb nb vddv 0 v2i
+vb0 bd0 0 {{b0*vdd}}
+vb1 bd1 0 {{b1*vdd}}
+vb2 bd2 0 {{b2*vdd}}
+xr vp vpb bd0 bd1 bd2 s1p s1n s2p s2n s3p s3n s4p s4n vddr 0 csa_ring
+* tap buffers at mid trim code 10000 (TRIM4 = 1), 150 fF on every output
+vt1 t1 0 {{vdd}}
+vt0 t0 0 0
+xti s1p s1n t0 t0 t0 t0 t1 ip in vdd 0 tapbuf
+xtq s3p s3n t0 t0 t0 t0 t1 qp qn vdd 0 tapbuf
+xt2 s2p s2n t0 t0 t0 t0 t1 ck2p ck2n vdd 0 tapbuf
+xt4 s4p s4n t0 t0 t0 t0 t1 ck4p ck4n vdd 0 tapbuf
+cl1 ip 0 150f
+cl2 in 0 150f
+cl3 qp 0 150f
+cl4 qn 0 150f
+cl5 ck2p 0 150f
+cl6 ck2n 0 150f
+cl7 ck4p 0 150f
+cl8 ck4n 0 150f
+* latched common mode (D1): the eight halves' loop holding S1, S3 high and S2, S4 low
+.ic v(s1p)={{vdd}} v(s1n)={{vdd}} v(s2p)=0 v(s2n)=0 v(s3p)={{vdd}} v(s3n)={{vdd}} v(s4p)=0 v(s4n)=0
+.option method=trap klu
+.control
+set wr_singlescale
+set wr_vecnames
+{loop}
+.endc
+.end
+"""
+
+
+def plateaus(lo: float, hi: float) -> list[float]:
+    mid = 0.5 * (lo + hi)
+    return [lo, lo + DV, mid - DV / 2, mid + DV / 2, hi - DV, hi]
+
+
+def vctrl_pwl(lo: float, hi: float) -> tuple[str, list[tuple[float, float, float]]]:
+    """PWL text, and for each plateau (v, measure start, measure stop)."""
+    mid = 0.5 * (lo + hi)
+    pts = [(0.0, mid), (T_LATCH, mid)]
+    t = T_LATCH
+    windows = []
+    for v in plateaus(lo, hi):
+        pts.append((t + T_MOVE, v))
+        t += T_PLAT
+        pts.append((t, v))
+        windows.append((v, t - T_MEAS, t))
+    return " ".join(f"{a * 1e9:.4f}n {b:.5f}" for a, b in pts), windows
+
+
+def bands_loop(t_stop: float) -> str:
+    lines = []
+    for k in range(BANDS):
+        bits = [(k >> i) & 1 for i in range(3)]
+        f_est = (560 + 75 * k) * 1e6            # about the band's top at the fast corner
+        tmax = 1.0 / (STEPS_PER_CYCLE * f_est)
+        lines += [f"alterparam b0={bits[0]}", f"alterparam b1={bits[1]}", f"alterparam b2={bits[2]}", "reset",
+                  f"tran {tmax * 1e12:.2f}p {t_stop * 1e9:.3f}n 0 {tmax * 1e12:.2f}p",
+                  f"wrdata band_{k}.txt v(ip) v(s1p) v(s1n) v(vctrl) i(vddr) i(vddv)",
+                  "destroy all"]
+    return "\n".join(lines)
+
+
+def cycle_frequency(t, v, level, t0, t1) -> float:
+    m = (t >= t0 - 2e-9) & (t <= t1)
+    e = crossings(t[m], v[m], level, edge="rise")
+    e = e[(e >= t0) & (e <= t1)]
+    return frequency(e, min_cycles=2)
+
+
+def window_mean(t, x, t0, t1) -> float:
+    m = (t >= t0) & (t <= t1)
+    if m.sum() < 3:
+        raise WaveformError(f"no samples between {t0:.3g} and {t1:.3g} s")
+    return float(np.trapezoid(x[m], t[m]) / (t[m][-1] - t[m][0]))
+
+
+def latched_ok(d, vdd: float) -> bool:
+    """Full-swing oscillation over the last T_CHECK of the latched-start interval."""
+    t = d["time"]
+    m = (t >= T_LATCH - T_CHECK) & (t <= T_LATCH)
+    s = d["v(s1p)"][m] - d["v(s1n)"][m]
+    ip = d["v(ip)"][m]
+    if s.max() < 0.3 or s.min() > -0.3:          # the ring's differential swing is ~+-1 V when running
+        return False
+    if ip.max() < 0.9 * vdd or ip.min() > 0.1 * vdd:
+        return False
+    e = crossings(t[m], ip, vdd / 2, edge="rise")
+    return e.size >= 3
+
+
+def main() -> int:
+    header = env("SIGNOFF_HEADER")
+    netlist = env("SIGNOFF_NETLIST")
+    rundir = Path(env("SIGNOFF_DIR")).resolve()
+    vdd = float(env("SIGNOFF_VDD"))
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    rundir.mkdir(parents=True, exist_ok=True)
+    header = str(Path(header).resolve())
+    netlist = str(Path(netlist).resolve())
+
+    out: list[tuple[str, float]] = []
+
+    # 1. pump window
+    lo, hi, iu0, id0 = pump_window(rundir, header, netlist, vdd)
+    out += [("window_lo_v", lo), ("window_hi_v", hi), ("icp_up_ua", iu0 * 1e6), ("icp_dn_ua", id0 * 1e6)]
+    if hi - lo < 3 * DV:
+        raise BenchError(f"pump window {lo:.3f}..{hi:.3f} V is too narrow for the Kvco plateaus")
+
+    # 2. tuning, one transient per band
+    pwl, windows = vctrl_pwl(lo, hi)
+    t_stop = windows[-1][2]
+    deck = rundir / "tune_bands.sp"
+    deck.write_text(BANDS_DECK.format(header=header, netlist=netlist, pwl=pwl, loop=bands_loop(t_stop)))
+    run_ngspice(deck, rundir)
+
+    f = np.zeros((BANDS, len(windows)))
+    iring = np.zeros((BANDS, len(windows)))
+    latched = []
+    for k in range(BANDS):
+        d = read_wrdata(rundir / f"band_{k}.txt", expect_stop=t_stop)
+        t = d["time"]
+        latched.append(1 if latched_ok(d, vdd) else 0)
+        for j, (v, t0, t1) in enumerate(windows):
+            f[k, j] = cycle_frequency(t, d["v(ip)"], vdd / 2, t0, t1)
+            iring[k, j] = -window_mean(t, d["i(vddr)"], t0, t1)
+    vs = np.array([w[0] for w in windows])
+    f_lo, f_hi = f[:, 0], f[:, -1]
+    kb = (f[:, 1] - f[:, 0]) / (vs[1] - vs[0])
+    km = (f[:, 3] - f[:, 2]) / (vs[3] - vs[2])
+    kt = (f[:, 5] - f[:, 4]) / (vs[5] - vs[4])
+    for k in range(BANDS):
+        out += [(f"f_lo_{k}_mhz", f_lo[k] / 1e6), (f"f_hi_{k}_mhz", f_hi[k] / 1e6),
+                (f"kvco_bot_{k}_mhzv", kb[k] / 1e6), (f"kvco_mid_{k}_mhzv", km[k] / 1e6),
+                (f"kvco_top_{k}_mhzv", kt[k] / 1e6),
+                (f"iring_lo_{k}_ma", iring[k, 0] * 1e3), (f"iring_hi_{k}_ma", iring[k, -1] * 1e3),
+                (f"latched_osc_{k}", latched[k])]
+    out += [("latched_bands_ok", sum(latched)), ("low_mhz", f_lo[0] / 1e6), ("high_mhz", f_hi[-1] / 1e6),
+            ("overlap_pct", band_overlap_pct(f_lo, f_hi))]
+
+    # 3. the band that covers 750 MHz (nearest its middle), VCTRL, Kvco and ring current there
+    cover = [k for k in range(BANDS) if f_lo[k] <= F_TARGET <= f_hi[k]]
+    if cover:
+        b = min(cover, key=lambda k: abs(F_TARGET - 0.5 * (f_lo[k] + f_hi[k])))
+        fb = f[b]
+        if not (np.diff(fb) > 0).all():
+            raise BenchError(f"band {b}: frequency is not monotonic in VCTRL: {fb / 1e6}")
+        vx = float(np.interp(F_TARGET, fb, vs))
+        j = int(np.clip(np.searchsorted(vs, vx) - 1, 0, len(vs) - 2))
+        kx = (fb[j + 1] - fb[j]) / (vs[j + 1] - vs[j])
+        ix = float(np.interp(vx, vs, iring[b]))
+        out += [("band_750", b), ("vctrl_750_v", vx), ("kvco_750_mhzv", kx / 1e6), ("iring_750_ma", ix * 1e3)]
+    else:
+        print(f"# no band covers {F_TARGET / 1e6:.0f} MHz at {corner}", flush=True)
+
+    for name, value in out:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, WaveformError, OSError, ValueError, KeyError) as exc:
+        print(f"tune: FAILED: {exc}", file=sys.stderr)
+        sys.exit(1)
