@@ -1,0 +1,35 @@
+vwin: trip points of HI and LO for a slow VCTRL ramp, clocked at 50 MHz
+* VCTRL: 0.42 V, ramp to 0.58 V over 8 us (LO falls), step to 1.10 V, ramp to 1.30 V over 10 us (HI rises).
+* 20 mV/us: one clock cycle is 0.4 mV, the input low-pass (50 ns) lags 1 mV.
+* The ladder is a fraction of VDD: trips are 5/18 and 12/18 of vdd (0.475/1.14 V at 1.71 V, 0.525/1.26 V at 1.89 V).
+.option method=trap
+vsup vdd 0 {vdd}
+viw  vdd vddw 0                    $ ammeter: the cell's own supply current
+vc   vctrl 0 pwl(0 0.42 0.5u 0.42 8.5u 0.58 8.6u 1.10 9.1u 1.10 19.1u 1.30)
+vclk clk 0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n)
+xw   vctrl clk hi lo vddw 0 vwin
+ch   hi 0 5f                       $ logic input load
+cl   lo 0 5f
+.tran 20p 19.1u 0 100p
+.control
+run
+let hv = v(hi)
+let lv = v(lo)
+meas tran t_lo when lv=0.9 fall=last
+meas tran t_hi when hv=0.9 rise=last
+meas tran lo_trip_v find v(vctrl) at=t_lo
+meas tran hi_trip_v find v(vctrl) at=t_hi
+meas tran lo_at_start find lv at=0.4u
+meas tran hi_at_start find hv at=9.0u
+let pw = i(viw)*v(vdd)
+meas tran pavg avg pw from=1u to=19u
+let power_mw = pavg*1e3
+echo "lo_trip_v = $&lo_trip_v"
+echo "hi_trip_v = $&hi_trip_v"
+echo "power_mw = $&power_mw"
+let lo_frac = lo_trip_v/v(vdd)[0]
+let hi_frac = hi_trip_v/v(vdd)[0]
+echo "lo_trip_frac = $&lo_frac"
+echo "hi_trip_frac = $&hi_frac"
+.endc
+.end
