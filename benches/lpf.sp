@@ -22,6 +22,17 @@ let c1_pf = ac1.c12*1e12 - c2_pf
 echo "r_kohm = $&r_kohm"
 echo "c1_pf = $&c1_pf"
 echo "c2_pf = $&c2_pf"
+* leakage out of VCTRL with preset off, at the window's edges (a static phase offset of
+* leak/Icp x 20 ns in lock)
+alter va dc = 0.45
+op
+let leak_lo_na = i(vm)*1e9
+set leak_lo = "$&leak_lo_na"
+alter va dc = 1.25
+op
+let leak_hi_na = i(vm)*1e9
+echo "leak_lo_na = $leak_lo"
+echo "leak_hi_na = $&leak_hi_na"
 tran 1n 4u uic
 meas tran preset_v find v(v2) at=4u
 meas tran nc1_v find v(xf2.nc1) at=4u
