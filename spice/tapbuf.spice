@@ -17,7 +17,7 @@
 
 * ---------------- shared: VDD/2 reference and OTA bias ----------------
 * VREF divider: two equal res_high_po (w=1 for matching), about 2 x 100 kohm, 9 uA.
-xrr1 VDD VREF VSS sky130_fd_pr__res_high_po w=1 l=100
+xrr1 VDD VREF VSS sky130_fd_pr__res_high_po w=1 l=101
 xrr2 VREF VSS VSS sky130_fd_pr__res_high_po w=1 l=100
 * VREF filter: 0.4 pF MOS cap keeps switching noise off the reference (tau ~ 20 ns).
 xcr VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -43,8 +43,8 @@ xm5pp EP BP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 cwep EP VSS 1f
 * est. wire load
 * i2: drives the trim node; its strength sets ~1 ps/fF at CP.
-xm2np CP EP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2pp CP EP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2np CP EP VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm2pp CP EP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 cwcp CP VSS 2f
 * est. wire load
 * i3: fan-out ~4 into i4.
@@ -81,8 +81,8 @@ xm5nn EN BN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 xm5pn EN BN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwen EN VSS 1f
 * est. wire load
-xm2nn CN EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2pn CN EN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2nn CN EN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm2pn CN EN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 cwcn CN VSS 2f
 * est. wire load
 xm3nn DN CN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
