@@ -14,15 +14,18 @@
 * other device of the stack is already on), and an I edge moves g1 and g2 the opposite way
 * to a Q edge; so the XOR and XNOR pulse-width errors are equal and cancel in VX - VXB.
 *
-* Filter, each side: buffer -> R1 -> C1 -> R2 -> C2 (= VX / VXB).
-*   R1 = 1 unit (~20 k), C1 = 4 units (~0.72 p): tau1 ~ 14 ns
-*   R2 = 4 units (~80 k), C2 = 1 unit (~0.18 p): tau2 ~ 14 ns
-* Differential ripple at 1.5 GHz ~ (4/pi)*VDD / (w^2 tau1 tau2) ~ 0.25 mV p-p at tt; it goes
-* as 1/(tau1 tau2), which falls to 0.56x at ff (R -14 %, C -13 %): tau ~14 ns keeps ff near
-* 0.5 mV. R2/R1 = 4 keeps the second section from loading the first (dominant time constant
-* ~23 ns at tt, ~31 ns at ss, instead of 2.6 tau for equal sections). C2 = 180 fF is 2.5x the
-* comparator's input gate, and R2 isolates its kickback from the first section.
-* Power: ~25 fF switched a side at 1.5 GHz (~0.25 mW both) plus VDD^2/4/R1 in each R1 (0.08 mW).
+* Filter, each side: buffer -> R1 -> C1 -> R2 -> C2 (= VX / VXB), kit res_high_po and MIM units
+* (resistor 0.35 x 19.2 um ~ 20.9 k, MIM 9.35 x 9.35 um ~ 180 fF at tt; ss R +17 % C +14 %,
+* ff R -14 % C -13 %).
+*   R1 = 2 units in parallel (~10.5 k), C1 = 7 units (~1.26 p): tau1 ~ 13 ns
+*   R2 = 3 units in series   (~63 k),   C2 = 1 unit + comparator gate (~0.23 p): tau2 ~ 14 ns
+* Differential ripple at 1.5 GHz ~ (4/pi)*VDD / (w^2 tau1 tau2): it goes as 1/(tau1 tau2),
+* 0.56x that of tt at ff, so tau1*tau2 ~ 190 ns^2 keeps ff under 0.5 mV. The settling after a
+* trim step is set by the slower pole (~22 ns at tt, ~29 ns at ss); R2/R1 = 6 and the large C1
+* keep the sections from loading each other (equal sections would give 2.6 tau). C2 and R2
+* isolate the first section from the comparator's kickback (~0.1 V common mode, see
+* benches/qcmp.sp).
+* Power: ~20 fF switched a side at 1.5 GHz (~0.12 mW both) plus VDD^2/4/R1 in each R1 (0.16 mW).
 .subckt qdet I IB Q QB VX VXB VDD VSS
 * ---- g1 = XOR(I,Q) on node x1 ------------------------------------------------------------
 * NMOS 0.64/0.15 in stacks of two: pull-down ~1.3 k on ~10 fF, ~15 ps; small for input load
@@ -44,23 +47,36 @@ xp2a x2  Q   p2a VDD sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 nf=1 ad=0.371 as=0.37
 xp2b p2a I   VDD VDD sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 nf=1 ad=0.371 as=0.371 pd=3.14 ps=3.14
 xp2c x2  QB  p2c VDD sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 nf=1 ad=0.371 as=0.371 pd=3.14 ps=3.14
 xp2d p2c IB  VDD VDD sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 nf=1 ad=0.371 as=0.371 pd=3.14 ps=3.14
-* ---- output buffers, identical: ~0.5 k / 0.8 k on against R1 = 20 k (gain loss ~3 %, equal
+* ---- output buffers, identical: ~0.5 k / 0.8 k on against R1 = 10.5 k (gain loss ~6 %, equal
 * on both sides), ~5 fF input on g1/g2
 xpbx bx  x2  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnbx bx  x2  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpbb bxb x1  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnbb bxb x1  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ---- first RC section: R1 = 1 unit res_high_po 0.35 x 19.2 (~20 k), C1 = 4 unit MIMs
-* (9.35 x 9.35, ~180 fF each): tau1 ~ 14 ns; a larger R1 costs less power (VDD^2/4/R1)
-xr1x bx  fx  VSS sky130_fd_pr__res_high_po w=0.35 l=19.2
+* ---- first RC section: R1 = 2 units res_high_po 0.35 x 19.2 (~20.9 k each) in parallel,
+* ~10.5 k; C1 = 7 unit MIMs (9.35 x 9.35, ~180 fF each), ~1.26 pF: tau1 ~ 13 ns.
+* The low R1 keeps R1*C2 small (the second section barely loads the first) for settling;
+* it costs VDD^2/4/R1 ~ 80 uW a side.
+xr1xa bx  fx  VSS sky130_fd_pr__res_high_po w=0.35 l=19.2
+xr1xb bx  fx  VSS sky130_fd_pr__res_high_po w=0.35 l=19.2
 xc1xa fx VSS sky130_fd_pr__cap_mim_m3_1 w=9.35 l=9.35
 xc1xb fx VSS sky130_fd_pr__cap_mim_m3_1 w=9.35 l=9.35
 xc1xc fx VSS sky130_fd_pr__cap_mim_m3_1 w=9.35 l=9.35
-xr1b bxb fxb VSS sky130_fd_pr__res_high_po w=0.35 l=19.2
+xc1xd fx VSS sky130_fd_pr__cap_mim_m3_1 w=9.35 l=9.35
+xc1xe fx VSS sky130_fd_pr__cap_mim_m3_1 w=9.35 l=9.35
+xc1xf fx VSS sky130_fd_pr__cap_mim_m3_1 w=9.35 l=9.35
+xc1xg fx VSS sky130_fd_pr__cap_mim_m3_1 w=9.35 l=9.35
+xr1ba bxb fxb VSS sky130_fd_pr__res_high_po w=0.35 l=19.2
+xr1bb bxb fxb VSS sky130_fd_pr__res_high_po w=0.35 l=19.2
 xc1ba fxb VSS sky130_fd_pr__cap_mim_m3_1 w=9.35 l=9.35
 xc1bb fxb VSS sky130_fd_pr__cap_mim_m3_1 w=9.35 l=9.35
 xc1bc fxb VSS sky130_fd_pr__cap_mim_m3_1 w=9.35 l=9.35
-* ---- second RC section: R2 = 4 units in series (~80 k), C2 = 1 unit (~180 fF): tau2 ~ 14 ns
+xc1bd fxb VSS sky130_fd_pr__cap_mim_m3_1 w=9.35 l=9.35
+xc1be fxb VSS sky130_fd_pr__cap_mim_m3_1 w=9.35 l=9.35
+xc1bf fxb VSS sky130_fd_pr__cap_mim_m3_1 w=9.35 l=9.35
+xc1bg fxb VSS sky130_fd_pr__cap_mim_m3_1 w=9.35 l=9.35
+* ---- second RC section: R2 = 3 units in series (~63 k), C2 = 1 unit (~180 fF) plus the
+* comparator's gate (~50 fF): tau2 ~ 14 ns
 xr2xa fx  r2x1 VSS sky130_fd_pr__res_high_po w=0.35 l=19.2
 xr2xb r2x1 r2x2 VSS sky130_fd_pr__res_high_po w=0.35 l=19.2
 xr2xc r2x2 VX   VSS sky130_fd_pr__res_high_po w=0.35 l=19.2
