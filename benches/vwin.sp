@@ -1,6 +1,7 @@
 vwin: trip points of HI and LO for a slow VCTRL ramp, clocked at 50 MHz
 * VCTRL: 0.42 V, ramp to 0.58 V over 8 us (LO falls), step to 1.10 V, ramp to 1.30 V over 10 us (HI rises).
-* 20 mV/us: one clock cycle is 0.4 mV, the input low-pass (50 ns) lags 1 mV.
+* 20 mV/us: one clock cycle is 0.4 mV; the input low-pass (two 50 ns sections) lags about 3 mV.
+* A second detector sits on the loop filter alone: kick_ripple_uv is the peak-to-peak on VCTRL.
 * The ladder is a fraction of VDD: trips are 5/18 and 12/18 of vdd (0.475/1.14 V at 1.71 V, 0.525/1.26 V at 1.89 V).
 .option method=trap
 vsup vdd 0 {vdd}
@@ -8,9 +9,13 @@ viw  vdd vddw 0                    $ ammeter: the cell's own supply current
 vc   vctrl 0 pwl(0 0.42 0.5u 0.42 8.5u 0.58 8.6u 1.10 9.1u 1.10 19.1u 1.30)
 vclk clk 0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n)
 xw   vctrl clk hi lo vddw 0 vwin
+* kick-back: a second detector on the loop filter alone (VCTRL at 0.85 V, nothing else driving it)
+xw2  vk clk hi2 lo2 vdd 0 vwin
+xf   vk 0 vdd 0 lpf
+.ic v(vk)=0.85 v(xf.nc1)=0.85
 ch   hi 0 5f                       $ logic input load
 cl   lo 0 5f
-.tran 20p 19.1u 0 100p
+.tran 20p 19.1u 0 100p uic
 .control
 run
 let hv = v(hi)
@@ -24,6 +29,10 @@ meas tran hi_at_start find hv at=9.0u
 let pw = i(viw)*v(vdd)
 meas tran pavg avg pw from=1u to=19u
 let power_mw = pavg*1e3
+meas tran vk_max max v(vk) from=18u to=19u
+meas tran vk_min min v(vk) from=18u to=19u
+let kick_uv = (vk_max - vk_min)*1e6
+echo "kick_ripple_uv = $&kick_uv"
 echo "lo_trip_v = $&lo_trip_v"
 echo "hi_trip_v = $&hi_trip_v"
 echo "power_mw = $&power_mw"

@@ -3,14 +3,16 @@
 * Two StrongARM comparators clocked by CLK (50 MHz CMOS: reset while CLK = 0, decide on the
 * rising edge), each followed by equal inverters and a NOR SR latch that holds the decision for the whole cycle.
 * References: a res_high_po ladder of 18 like units, 5/18 and 12/18 of VDD (0.5 V and 1.2 V
-* at 1.8 V), ~5 uA. The comparators see VCTRL through a 100 kOhm / 0.5 pF low-pass (tau 50 ns),
-* which keeps their kick-back (~2 fC a cycle) off the loop filter's C2.
+* at 1.8 V), ~5 uA. The comparators see VCTRL through two 100 kOhm / 0.5 pF sections (~0.15 us
+* of lag), which keep their kick-back off the loop filter (a reference spur).
 * Native NMOS input pairs (Vgs ~0.1..0.3 V) so one design works at 0.5 V and at 1.2 V.
 *
 .subckt vwin VCTRL CLK HI LO VDD VSS
 * --- input isolation ---
-xri  VCTRL VS VSS sky130_fd_pr__res_high_po w=0.35 l=100    $ 100 kOhm: with CS, tau 50 ns > 20 ns clock period
-xcs  VS VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7         $ 0.5 pF: kick-back lands here
+xri1 VCTRL VS1 VSS sky130_fd_pr__res_high_po w=0.35 l=100   $ 100 kOhm, first section (tau 50 ns, > 20 ns clock period)
+xcs1 VS1 VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7        $ 0.5 pF
+xri2 VS1 VS VSS sky130_fd_pr__res_high_po w=0.35 l=100      $ 100 kOhm, second section: one section left 0.66 mV p-p on VCTRL
+xcs  VS VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7         $ 0.5 pF: the kick-back (~6 fC a decision) lands here
 * --- reference ladder, 18 units of ~19.7 kOhm ---
 xl1  VDD L1 VSS sky130_fd_pr__res_high_po w=0.35 l=19       $ top 6 units: VDD .. REFH
 xl2  L1  L2 VSS sky130_fd_pr__res_high_po w=0.35 l=19
@@ -91,6 +93,7 @@ xk22 QL QLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 p
 xk23 LO QLB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ output inverter, drives the logic
 xk24 LO QLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 cw1 VS VSS 5f     $ est. wire load
+cw14 VS1 VSS 5f   $ est. wire load
 cw2 HON VSS 1f    $ est. wire load
 cw3 HOP VSS 1f    $ est. wire load
 cw4 LON VSS 1f    $ est. wire load
