@@ -7,9 +7,9 @@
 * Gates: two static complementary XOR/XNOR gates on true and complement inputs,
 *   g1 = XOR(I,Q)  : PDN I.Q + IB.QB,  PUN (IB,Q) | (I,QB)
 *   g2 = XNOR(I,Q) : PDN I.QB + IB.Q,  PUN (I,Q) | (IB,QB)
-* each followed by an identical inverter: VX's path is inv(g2), VXB's is inv(g1).
+* each followed by an identical two-inverter buffer: VX's path is g1, VXB's is g2.
 * Every input drives one top and one bottom NMOS and one top and one bottom PMOS, so I, IB,
-* Q and QB see the same gate load (~6 fF each against the tap buffers' 150 fF). Near 90 deg
+* Q and QB see the same gate load (~10 fF each, besides the tap buffers' 150 fF). Near 90 deg
 * every output edge is made by the later input through the device next to the output (the
 * other device of the stack is already on), and an I edge moves g1 and g2 the opposite way
 * to a Q edge; so the XOR and XNOR pulse-width errors are equal and cancel in VX - VXB.
@@ -25,34 +25,40 @@
 * keep the sections from loading each other (equal sections would give 2.6 tau). C2 and R2
 * isolate the first section from the comparator's kickback (~0.1 V common mode, see
 * benches/qcmp.sp).
-* Power: ~20 fF switched a side at 1.5 GHz (~0.12 mW both) plus VDD^2/4/R1 in each R1 (0.16 mW).
+* Power: ~30 fF switched a side at 1.5 GHz (~0.15 mW both) plus VDD^2/4/R1 in each R1 (0.16 mW).
 .subckt qdet I IB Q QB VX VXB VDD VSS
 * ---- g1 = XOR(I,Q) on node x1 ------------------------------------------------------------
-* NMOS 0.64/0.15 in stacks of two: pull-down ~1.3 k on ~10 fF, ~15 ps; small for input load
-xn1a x1  Q   n1a VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.186 as=0.186 pd=1.86 ps=1.86
-xn1b n1a I   VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.186 as=0.186 pd=1.86 ps=1.86
-xn1c x1  QB  n1c VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.186 as=0.186 pd=1.86 ps=1.86
-xn1d n1c IB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.186 as=0.186 pd=1.86 ps=1.86
-* PMOS 1.28/0.15 (2x NMOS for the hole mobility) in stacks of two
-xp1a x1  IB  p1a VDD sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 nf=1 ad=0.371 as=0.371 pd=3.14 ps=3.14
-xp1b p1a Q   VDD VDD sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 nf=1 ad=0.371 as=0.371 pd=3.14 ps=3.14
-xp1c x1  I   p1c VDD sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 nf=1 ad=0.371 as=0.371 pd=3.14 ps=3.14
-xp1d p1c QB  VDD VDD sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 nf=1 ad=0.371 as=0.371 pd=3.14 ps=3.14
+* NMOS 0.84/0.15 in stacks of two: ~80 ps fall into ~8 fF at ss and -40 C; small for input load
+xn1a x1  Q   n1a VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn1b n1a I   VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn1c x1  QB  n1c VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn1d n1c IB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* PMOS 2.5/0.15 in stacks of two (3x NMOS: holes, and the weak pfet at ss and cold): ~100 ps rise.
+* Edges must settle well inside the 333 ps XOR pulse, else a pulse's width depends on the last.
+xp1a x1  IB  p1a VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xp1b p1a Q   VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xp1c x1  I   p1c VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xp1d p1c QB  VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * ---- g2 = XNOR(I,Q) on node x2 (same sizes; tops I, IB, Q, QB where g1 has them at the bottom)
-xn2a x2  I   n2a VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.186 as=0.186 pd=1.86 ps=1.86
-xn2b n2a QB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.186 as=0.186 pd=1.86 ps=1.86
-xn2c x2  IB  n2c VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.186 as=0.186 pd=1.86 ps=1.86
-xn2d n2c Q   VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.186 as=0.186 pd=1.86 ps=1.86
-xp2a x2  Q   p2a VDD sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 nf=1 ad=0.371 as=0.371 pd=3.14 ps=3.14
-xp2b p2a I   VDD VDD sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 nf=1 ad=0.371 as=0.371 pd=3.14 ps=3.14
-xp2c x2  QB  p2c VDD sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 nf=1 ad=0.371 as=0.371 pd=3.14 ps=3.14
-xp2d p2c IB  VDD VDD sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 nf=1 ad=0.371 as=0.371 pd=3.14 ps=3.14
-* ---- output buffers, identical: ~0.5 k / 0.8 k on against R1 = 10.5 k (gain loss ~6 %, equal
-* on both sides), ~5 fF input on g1/g2
-xpbx bx  x2  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnbx bx  x2  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpbb bxb x1  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnbb bxb x1  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2a x2  I   n2a VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn2b n2a QB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn2c x2  IB  n2c VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn2d n2c Q   VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xp2a x2  Q   p2a VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xp2b p2a I   VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xp2c x2  QB  p2c VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xp2d p2c IB  VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* ---- output buffers, identical, two inverters each (g1 -> VX path, g2 -> VXB path):
+* a small first inverter (0.6/1.5, ~3.5 fF) keeps g1/g2 lightly loaded; the second (2/5) pulls
+* the R1 current (up to ~0.1 mA) with ~0.2 k on, so the pulses are square and rail to rail
+xpax ax  x1  VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnax ax  x1  VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xpbx bx  ax  VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnbx bx  ax  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpab axb x2  VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnab axb x2  VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xpbb bxb axb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnbb bxb axb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- first RC section: R1 = 2 units res_high_po 0.35 x 19.2 (~20.9 k each) in parallel,
 * ~10.5 k; C1 = 7 unit MIMs (9.35 x 9.35, ~180 fF each), ~1.26 pF: tau1 ~ 13 ns.
 * The low R1 keeps R1*C2 small (the second section barely loads the first) for settling;
@@ -89,6 +95,10 @@ xc2b  VXB VSS sky130_fd_pr__cap_mim_m3_1 w=9.35 l=9.35
 cwx1 x1  VSS 1f
 * est. wire load
 cwx2 x2  VSS 1f
+* est. wire load
+cwax ax  VSS 1f
+* est. wire load
+cwab axb VSS 1f
 * est. wire load
 cwbx bx  VSS 2f
 * est. wire load
