@@ -9,7 +9,7 @@
 *   g2 = XNOR(I,Q) : PDN I.QB + IB.Q,  PUN (I,Q) | (IB,QB)
 * each followed by an identical two-inverter buffer: VX's path is g1, VXB's is g2.
 * Every input drives one top and one bottom NMOS and one top and one bottom PMOS, so I, IB,
-* Q and QB see the same gate load (~10 fF each, besides the tap buffers' 150 fF). Near 90 deg
+* Q and QB see the same gate load (~7 fF each, besides the tap buffers' 150 fF). Near 90 deg
 * every output edge is made by the later input through the device next to the output (the
 * other device of the stack is already on), and an I edge moves g1 and g2 the opposite way
 * to a Q edge; so the XOR and XNOR pulse-width errors are equal and cancel in VX - VXB.
@@ -25,7 +25,8 @@
 * keep the sections from loading each other (equal sections would give 2.6 tau). C2 and R2
 * isolate the first section from the comparator's kickback (~0.1 V common mode, see
 * benches/qcmp.sp).
-* Power: ~30 fF switched a side at 1.5 GHz (~0.15 mW both) plus VDD^2/4/R1 in each R1 (0.16 mW).
+* Power: gates and buffers switching at 1.5 GHz, with their crowbar, ~0.27 mW for both sides,
+* plus VDD^2/4/R1 in each R1 (0.16 mW): ~0.43 mW at tt against the 0.5 mW budget.
 .subckt qdet I IB Q QB VX VXB VDD VSS
 * ---- g1 = XOR(I,Q) on node x1 ------------------------------------------------------------
 * NMOS 0.84/0.15 in stacks of two: ~80 ps fall into ~8 fF at ss and -40 C; small for input load
