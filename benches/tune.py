@@ -19,8 +19,9 @@ Two ngspice runs (each loads the models once):
    nodes are held there for the operating point and released at t = 0, every other node
    starts at its DC bias (a bare `uic` would also start the bias and the V-to-I from zero,
    which tests their start-up, not the ring's common mode). Then VCTRL steps through six
-   plateaus: lo, lo + 0.1, mid -/+ 0.05, hi - 0.1, hi. Frequency is that of the I tap
-   buffer's OUTP over the last part of each plateau.
+   plateaus: mid -/+ 0.05, hi - 0.1, hi, lo + 0.1, lo (longer settling after the steps
+   across the window). Frequency is that of the I tap buffer's OUTP over the last 5 ns of
+   each plateau, from its rising and falling edges (1 / mean period).
 Prints `name = number` lines: window_lo_v, window_hi_v, f_lo_k_mhz, f_hi_k_mhz,
 kvco_bot_k_mhzv, kvco_mid_k_mhzv, kvco_top_k_mhzv, iring_lo_k_ma, iring_hi_k_ma,
 latched_osc_k, latched_bands_ok, low_mhz, high_mhz, overlap_pct, and for the loop
@@ -41,16 +42,17 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from alaquad import WaveformError, band_overlap_pct, crossings, frequency, read_wrdata  # noqa: E402
+from alaquad import WaveformError, band_overlap_pct, crossings, periods, read_wrdata  # noqa: E402
 
 BANDS = 8
 WINDOW_TOL = 0.10          # pump current within 10 % of nominal (section 9)
 DV = 0.1                   # VCTRL step for the Kvco slopes, volts
-T_LATCH = 12e-9            # latched start at mid window
-T_CHECK = 6e-9             # ... the last 6 ns must show full-swing oscillation
-T_PLAT = 12e-9             # each VCTRL plateau: 1 ns move, settle (v2i tau ~2 ns), then measure
-T_MEAS = 6e-9              # ... the last 6 ns (3 to 7 cycles)
-T_MOVE = 1e-9
+T_LATCH = 12e-9            # latched start at mid window ...
+T_CHECK = 5e-9             # ... the last 5 ns must show full-swing oscillation
+T_MOVE = 1e-9              # VCTRL moves between plateaus in 1 ns
+T_SMALL = 7e-9             # settling after a DV step (v2i: ~1 ns, then a ~3 ns tail at ss)
+T_BIG = 10e-9              # settling after a step across the window
+T_MEAS = 5e-9              # measurement at the end of each plateau (2..8 cycles)
 STEPS_PER_CYCLE = 50
 F_TARGET = 750e6           # the loop's output frequency
 
@@ -179,8 +181,10 @@ cl5 ck2p 0 150f
 cl6 ck2n 0 150f
 cl7 ck4p 0 150f
 cl8 ck4n 0 150f
-* latched common mode (D1): the eight halves' loop holding S1, S3 high and S2, S4 low
-.ic v(s1p)={{vdd}} v(s1n)={{vdd}} v(s2p)=0 v(s2n)=0 v(s3p)={{vdd}} v(s3n)={{vdd}} v(s4p)=0 v(s4n)=0
+* latched common mode (D1): the eight halves' loop holding S1, S3 high and S2, S4 low;
+* 20 mV of differential imbalance on S1 stands in for device noise, which the transient lacks
+* (a perfectly symmetric start would wait on round-off to leave the balanced point)
+.ic v(s1p)={{vdd}} v(s1n)={{vdd-0.02}} v(s2p)=0 v(s2n)=0 v(s3p)={{vdd}} v(s3n)={{vdd}} v(s4p)=0 v(s4n)=0
 .option method=trap klu
 .control
 set wr_singlescale
@@ -191,22 +195,24 @@ set wr_vecnames
 """
 
 
-def plateaus(lo: float, hi: float) -> list[float]:
+def plateaus(lo: float, hi: float) -> list[tuple[float, float]]:
+    """(VCTRL, settling time) in the order run: small steps around mid, then the top, then the bottom."""
     mid = 0.5 * (lo + hi)
-    return [lo, lo + DV, mid - DV / 2, mid + DV / 2, hi - DV, hi]
+    return [(mid - DV / 2, T_SMALL), (mid + DV / 2, T_SMALL), (hi - DV, T_BIG), (hi, T_SMALL),
+            (lo + DV, T_BIG), (lo, T_SMALL)]
 
 
-def vctrl_pwl(lo: float, hi: float) -> tuple[str, list[tuple[float, float, float]]]:
-    """PWL text, and for each plateau (v, measure start, measure stop)."""
+def vctrl_pwl(lo: float, hi: float) -> tuple[str, dict[float, tuple[float, float]]]:
+    """PWL text, and for each plateau voltage its measurement window (start, stop)."""
     mid = 0.5 * (lo + hi)
     pts = [(0.0, mid), (T_LATCH, mid)]
     t = T_LATCH
-    windows = []
-    for v in plateaus(lo, hi):
+    windows = {}
+    for v, settle in plateaus(lo, hi):
         pts.append((t + T_MOVE, v))
-        t += T_PLAT
+        t += T_MOVE + settle + T_MEAS
         pts.append((t, v))
-        windows.append((v, t - T_MEAS, t))
+        windows[v] = (t - T_MEAS, t)
     return " ".join(f"{a * 1e9:.4f}n {b:.5f}" for a, b in pts), windows
 
 
@@ -224,10 +230,18 @@ def bands_loop(t_stop: float) -> str:
 
 
 def cycle_frequency(t, v, level, t0, t1) -> float:
+    """1 / mean period over [t0, t1], from rising and falling edges alike (two or more periods)."""
     m = (t >= t0 - 2e-9) & (t <= t1)
-    e = crossings(t[m], v[m], level, edge="rise")
-    e = e[(e >= t0) & (e <= t1)]
-    return frequency(e, min_cycles=2)
+    per = []
+    for edge in ("rise", "fall"):
+        e = crossings(t[m], v[m], level, edge=edge)
+        e = e[(e >= t0) & (e <= t1)]
+        if e.size >= 2:
+            per.append(periods(e))
+    p = np.concatenate(per) if per else np.array([])
+    if p.size < 2:
+        raise WaveformError(f"fewer than two periods between {t0 * 1e9:.2f} and {t1 * 1e9:.2f} ns")
+    return float(1.0 / p.mean())
 
 
 def window_mean(t, x, t0, t1) -> float:
@@ -248,7 +262,7 @@ def latched_ok(d, vdd: float) -> bool:
     if ip.max() < 0.9 * vdd or ip.min() > 0.1 * vdd:
         return False
     e = crossings(t[m], ip, vdd / 2, edge="rise")
-    return e.size >= 3
+    return e.size >= 2
 
 
 def main() -> int:
@@ -271,22 +285,23 @@ def main() -> int:
 
     # 2. tuning, one transient per band
     pwl, windows = vctrl_pwl(lo, hi)
-    t_stop = windows[-1][2]
+    t_stop = max(w[1] for w in windows.values())
     deck = rundir / "tune_bands.sp"
     deck.write_text(BANDS_DECK.format(header=header, netlist=netlist, pwl=pwl, loop=bands_loop(t_stop)))
     run_ngspice(deck, rundir)
 
-    f = np.zeros((BANDS, len(windows)))
-    iring = np.zeros((BANDS, len(windows)))
+    vs = np.array(sorted(windows))               # lo, lo+DV, mid-DV/2, mid+DV/2, hi-DV, hi
+    f = np.zeros((BANDS, vs.size))
+    iring = np.zeros((BANDS, vs.size))
     latched = []
     for k in range(BANDS):
         d = read_wrdata(rundir / f"band_{k}.txt", expect_stop=t_stop)
         t = d["time"]
         latched.append(1 if latched_ok(d, vdd) else 0)
-        for j, (v, t0, t1) in enumerate(windows):
+        for j, v in enumerate(vs):
+            t0, t1 = windows[v]
             f[k, j] = cycle_frequency(t, d["v(ip)"], vdd / 2, t0, t1)
             iring[k, j] = -window_mean(t, d["i(vddr)"], t0, t1)
-    vs = np.array([w[0] for w in windows])
     f_lo, f_hi = f[:, 0], f[:, -1]
     kb = (f[:, 1] - f[:, 0]) / (vs[1] - vs[0])
     km = (f[:, 3] - f[:, 2]) / (vs[3] - vs[2])

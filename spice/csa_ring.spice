@@ -17,7 +17,8 @@
 * (S3 lags S1 by 90 deg: I from S1, Q from S3).
 * Band: BAND2..0 = 1 switches 4/2/1 unit legs into every half; the unit is set by VPB.
 * Levels: VP, VPB from v2i (PMOS gate voltages, VDD-referred); BANDk CMOS, 1 = leg on.
-* Current at typical: about 0.5 mA (band 0, VCTRL 0.45 V) to 2.3 mA (band 7, 1.25 V).
+* Ring current at typical: 0.45 mA (band 0, VCTRL 0.2 V, 424 MHz) to 2.2 mA (band 7, 1.6 V,
+* 1250 MHz); 1.0 mA at 750 MHz (band 2).
 *
 * Lengths: NMOS at l=0.2 (l=0.3, twice the minimum, was 17 % slower per mA and put the 750 MHz
 * point over the 1.4 mA budget once the band legs' drains load the outputs); PMOS sources at l=0.5 lvt: the mirror of v2i (lvt, so that v2i keeps its
@@ -27,8 +28,8 @@
 xmi OUT IN   VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.2 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98   $ input: 1.7/1.15 of MD so the low level is well below the switching point
 xmd OUT OUT  VSS VSS sky130_fd_pr__nfet_01v8 w=1.15 l=0.2 nf=1 ad=0.334 as=0.334 pd=2.88 ps=2.88 $ diode load: sets the high level (~1.0..1.35 V) from the half's current
 xmx OUT OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=0.2 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38   $ cross pair half: W(MD)+W(MX) > W(MI) (CM gain < 1), W(MD)-W(MX) << W(MI)
-xmp OUT VP   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ VCTRL source: 2x the v2i reference M0P (w=4)
-* band legs: unit lvt w=3 l=0.5 (1:1 with the v2i reference M0B), behind a switch at VDD
+xmp OUT VP   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ VCTRL source: copy of the v2i reference M0P (1:1)
+* band legs: unit lvt w=3 l=0.5 (copies of the v2i reference M0B, 1:1), behind a switch at VDD
 xs0  L0 B0B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ bit-0 switch: ~50 mV at the unit current
 xl0  OUT VPB L0 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ bit 0: one unit
 xs1  L1 B1B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ bit-1 switch, 2x
