@@ -6,8 +6,8 @@ qcmp: comparator decisions at +/-2 mV, offset from slow ramps, power at 50 MHz
 * Ramps: vd from -2 to +2 mV over 100 cycles (0.04 mV a decision), then back to -2 mV.
 * The count of 0s on the way up and of 1s on the way down give two thresholds:
 *   offset_mv = their mean, hyst_mv = up minus down (a memory of past decisions).
-* A second comparator (xk) sees the same vd through the detector's two RC sections (20 k,
-* 540 fF, 60 k, 180 fF a side), so its kickback acts through the real source impedance;
+* A second comparator (xk) sees the same vd through the detector's two RC sections (10.5 k,
+* 1.26 pF, 63 k, 180 fF a side), so its kickback acts through the real source impedance;
 * offset_rc_mv is its threshold (the filter's lag cancels in the up/down mean).
 * power_mw: the measured comparator's supply, mean over the ten step decisions.
 .option method=trap
@@ -24,13 +24,13 @@ x1 inp inn clk out vd0 0 qcmp
 cl1 out 0 10f                          $ the logic's flip-flop input and wire
 
 * through the detector's output filter (as in spice/qdet.spice)
-rk1p inp  kp1 20k
-ck1p kp1  0   540f
-rk2p kp1  kp  60k
+rk1p inp  kp1 10.5k
+ck1p kp1  0   1.26p
+rk2p kp1  kp  63k
 ck2p kp   0   180f
-rk1n inn  kn1 20k
-ck1n kn1  0   540f
-rk2n kn1  kn  60k
+rk1n inn  kn1 10.5k
+ck1n kn1  0   1.26p
+rk2n kn1  kn  63k
 ck2n kn   0   180f
 xk kp kn clk outk vdk 0 qcmp
 cl2 outk 0 10f
