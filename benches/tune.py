@@ -20,7 +20,7 @@ Two ngspice runs (each loads the models once):
    starts at its DC bias (a bare `uic` would also start the bias and the V-to-I from zero,
    which tests their start-up, not the ring's common mode). Then VCTRL steps through six
    plateaus: mid -/+ 0.05, hi - 0.1, hi, lo + 0.1, lo (longer settling after the steps
-   across the window). Frequency is that of the I tap buffer's OUTP over the last 5 ns of
+   across the window). Frequency is that of the I tap buffer's OUTP over the last 6.5 ns of
    each plateau, from its rising and falling edges (1 / mean period).
 Prints `name = number` lines: window_lo_v, window_hi_v, f_lo_k_mhz, f_hi_k_mhz,
 kvco_bot_k_mhzv, kvco_mid_k_mhzv, kvco_top_k_mhzv, iring_lo_k_ma, iring_hi_k_ma,
@@ -50,9 +50,9 @@ DV = 0.1                   # VCTRL step for the Kvco slopes, volts
 T_LATCH = 12e-9            # latched start at mid window ...
 T_CHECK = 5e-9             # ... the last 5 ns must show full-swing oscillation
 T_MOVE = 1e-9              # VCTRL moves between plateaus in 1 ns
-T_SMALL = 7e-9             # settling after a DV step (v2i: ~1 ns, then a ~3 ns tail at ss)
-T_BIG = 10e-9              # settling after a step across the window
-T_MEAS = 5e-9              # measurement at the end of each plateau (2..8 cycles)
+T_SMALL = 4e-9             # settling after a DV step (v2i tau < 1 ns; ~3 ns to 0.3 MHz)
+T_BIG = 7e-9               # settling after a step across the window (~5 ns to 1 MHz at ss)
+T_MEAS = 6.5e-9            # measurement at the end of each plateau: two periods or more at 350 MHz
 STEPS_PER_CYCLE = 50
 F_TARGET = 750e6           # the loop's output frequency
 
