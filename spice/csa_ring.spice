@@ -9,8 +9,10 @@
 * the three NMOS carry currents in the ratio of their widths, so
 *   common-mode gain  = W(MI) / (W(MD) + W(MX)) = 1.7 / (1.15 + 0.9) = 0.83 < 1
 *   differential gain = W(MI) / (W(MD) - W(MX)) = 1.7 / 0.25 ~ 7 > sqrt(2)
-* and a "high" level is the Vgs of MD at the half's own current, which an input device
-* (1.7/1.15 of MD) can pull down only to an intermediate level: no latched common mode holds.
+* In a latched common mode a high node is held by MD and MX together (both gates high), at
+* the Vgs of 2.05 um at the half's current; the next input device (1.7 um) at that gate voltage
+* sinks only 0.83 of its own half's current, so it cannot pull its output low and the latch
+* decays (tune bench: latched start oscillates in every band at tt, ss, ff).
 * Ring: S(k) drives stage k+1 uninverted, S4 drives stage 1 crossed (S4N -> S1P side):
 * four inverting stages and one crossing give an odd number of inversions differentially,
 * while the halves' common-mode loop stays below unity gain. S1..S4 are 45 deg apart
@@ -20,9 +22,11 @@
 * Ring current at typical: 0.45 mA (band 0, VCTRL 0.2 V, 424 MHz) to 2.2 mA (band 7, 1.6 V,
 * 1250 MHz); 1.0 mA at 750 MHz (band 2).
 *
-* Lengths: NMOS at l=0.2 (l=0.3, twice the minimum, was 17 % slower per mA and put the 750 MHz
-* point over the 1.4 mA budget once the band legs' drains load the outputs); PMOS sources at l=0.5 lvt: the mirror of v2i (lvt, so that v2i keeps its
-* native device saturated at the top of the window); switches at minimum length.
+* Lengths: NMOS at l=0.2 (l=0.3, twice the minimum, was 17 % slower per mA and put the
+* 750 MHz point over the 1.4 mA budget once the band legs' drains load the outputs); PMOS
+* sources and legs at l=0.5 (flicker of the current sources), lvt like the v2i references
+* they copy (lvt so that v2i keeps its native followers saturated at the window's top);
+* switches at minimum length.
 
 .subckt csa_ring_half IN OUT OUTB VP VPB B0B B1B B2B VDD VSS
 xmi OUT IN   VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.2 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98   $ input: 1.7/1.15 of MD so the low level is well below the switching point
