@@ -19,7 +19,7 @@ Two ngspice runs (each loads the models once):
    nodes are held there for the operating point and released at t = 0, every other node
    starts at its DC bias (a bare `uic` would also start the bias and the V-to-I from zero,
    which tests their start-up, not the ring's common mode). Then VCTRL steps through six
-   plateaus: mid -/+ 0.05, hi - 0.1, hi, lo + 0.1, lo (longer settling after the steps
+   plateaus: hi - 0.1, hi, lo + 0.1, lo, mid -/+ 0.05 (longer settling after the steps
    across the window). Frequency is that of the I tap buffer's OUTP over the last 6.5 ns of
    each plateau, from its rising and falling edges (1 / mean period).
 Prints `name = number` lines: window_lo_v, window_hi_v, f_lo_k_mhz, f_hi_k_mhz,
@@ -47,7 +47,7 @@ from alaquad import WaveformError, band_overlap_pct, crossings, periods, read_wr
 BANDS = 8
 WINDOW_TOL = 0.10          # pump current within 10 % of nominal (section 9)
 DV = 0.1                   # VCTRL step for the Kvco slopes, volts
-T_LATCH = 12e-9            # latched start at mid window ...
+T_LATCH = 15e-9            # latched start at mid window (the ring's start settles for ~20 ns) ...
 T_CHECK = 5e-9             # ... the last 5 ns must show full-swing oscillation
 T_MOVE = 1e-9              # VCTRL moves between plateaus in 1 ns
 T_SMALL = 4e-9             # settling after a DV step (v2i tau < 1 ns; ~3 ns to 0.3 MHz)
@@ -196,10 +196,11 @@ set wr_vecnames
 
 
 def plateaus(lo: float, hi: float) -> list[tuple[float, float]]:
-    """(VCTRL, settling time) in the order run: small steps around mid, then the top, then the bottom."""
+    """(VCTRL, settling time) in the order run: the top, the bottom, then the middle, so that the
+    slow tail of the ring's start (the band-unit loop, ~6 ns) has passed before the middle pair."""
     mid = 0.5 * (lo + hi)
-    return [(mid - DV / 2, T_SMALL), (mid + DV / 2, T_SMALL), (hi - DV, T_BIG), (hi, T_SMALL),
-            (lo + DV, T_BIG), (lo, T_SMALL)]
+    return [(hi - DV, T_BIG), (hi, T_SMALL), (lo + DV, T_BIG), (lo, T_SMALL),
+            (mid - DV / 2, T_BIG), (mid + DV / 2, T_SMALL)]
 
 
 def vctrl_pwl(lo: float, hi: float) -> tuple[str, dict[float, tuple[float, float]]]:
