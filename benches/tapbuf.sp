@@ -8,10 +8,14 @@ tapbuf: duty, pair skew, delay, trim step and power of one tap buffer at 750 MHz
 *   duty_p_pct, duty_n_pct   duty cycle of OUTP, OUTN at mid code 10000
 *   skew_ps                  OUTP rise minus OUTN fall, mean, mid code
 *   delay_ps                 input crossing to OUTP crossing, mean of rise and fall, mid code
+*                            (taken between -T/4 and 3T/4: a longer delay reads modulo T)
 *   trim_step_ps             delay(10001) - delay(10000)
 *   trim_range_ps            delay(11111) - delay(00000)
 *   power_mw                 mean supply power of the buffer with its loads, mid code
 *   dduty_trim_pct           largest duty change of OUTP over the four codes
+* Each code runs 600 ns at 5 ps steps (267 a cycle); the duty loops settle within ~300 ns at
+* the slowest corner, and the window is the last 20 cycles. A wrong edge count prints no
+* figure, so the sign-off reads the run as failed.
 
 .param fclk=750e6 vcm=0.75 vamp=0.2 rsrc=2k
 .param b0=0 b1=0 b2=0 b3=0 b4=1
@@ -42,7 +46,7 @@ cln outn 0 150f
 * 20 periods give the mean high time, skew and delay. Each count is checked.
 let tp = 1 / 750e6
 let ncyc = 20
-let tstop = 400e-9
+let tstop = 600e-9
 * codes 10000 (mid), 10001, 00000, 11111: bit 0, bits 1..3, bit 4
 let cb0 = vector(4) * 0
 let cb0[1] = 1
@@ -116,7 +120,7 @@ while ic < 4
   let m = ri and (t0 ge ta - 0.75 * tp) and (t0 lt ta + (ncyc - 0.75) * tp)
   let nri = mean(m) * length(m)
   let sri = mean(m * xi) * length(m * xi)
-  let m = fi and (t0 ge ta) and (t0 lt ta + ncyc * tp)
+  let m = fi and (t0 ge ta - 0.25 * tp) and (t0 lt ta + (ncyc - 0.25) * tp)
   let nfi = mean(m) * length(m)
   let sfi = mean(m * xi) * length(m * xi)
   if (nrp ne ncyc) or (nfp ne ncyc) or (nfn ne ncyc) or (nrn ne ncyc) or (nri ne ncyc) or (nfi ne ncyc)

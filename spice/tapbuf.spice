@@ -1,128 +1,122 @@
 * tapbuf: symmetric differential-to-CMOS tap buffer of the CSA ring (Alaquad).
 *
-* Two identical single-ended paths, INP -> OUTP and INN -> OUTN, each:
-*   INP -[MIM]- AP (AC coupled; any ring common mode 0.5..1.0 V is accepted)
-*   AP -> i1 -> BP -> i2 -> CP (trim node) -> i3 -> DP -> i4 -> OUTP (4 inversions, in phase)
-* Duty-cycle corrector, one loop a path: OUTP is averaged by a res_high_po/MOS-cap low-pass
-* (MP); an OTA compares MP with VREF = VDD/2 (res_high_po divider) and sets VBP, the DC level
-* of AP through a 100 kohm res_high_po. A high duty lowers AP against i1's threshold, so each
-* output is held at 50 % whatever the input's swing and the stages' rise/fall asymmetry; with
-* both paths at 50 % and the paths alike, the OUTP-rise / OUTN-fall skew is nulled too.
-* Trim: TRIM4..TRIM0 (MSB first) switch 16/8/4/2/1 unit PMOS-gate caps onto CP and CN alike
-* through NMOS switches; a unit moves the delay of both outputs by about 1.1 ps at 750 MHz.
-* Any rise/fall asymmetry of the switched load is taken out by the duty loops.
-* Levels: TRIM bits are CMOS (0 / VDD). OUTP, OUTN: full CMOS, sized for 150 fF each.
+* Two identical single-ended paths, AC coupled, five inversions each; each takes the
+* opposite input pin so that OUTP is in phase with INP and OUTN with INN:
+*   INN -[MIM]- AP -> i1 -> BP -> i1b -> EP -> i2 -> CP (trim) -> i3 -> DP -> i4 -> OUTP
+*   INP -[MIM]- AN -> ... (the same)                                           -> OUTN
+* AC coupling takes any ring common mode (0.5..1.0 V) and swing (0.2..1.0 V p-p).
+* Duty-cycle corrector, one loop a path: OUTP is averaged by res_high_po into a MOS cap (MP);
+* a 5T OTA compares MP with VREF (res_high_po divider, about vdd/2) and sets VBP, the DC level
+* of AP through a 100 kohm res_high_po. Duty high -> MP up -> VBP up -> AP above i1's
+* threshold for longer -> OUTP high for shorter. Each output is held at 50 % at its vdd/2
+* crossings whatever the swing, the corner and the stages' rise/fall asymmetry; with both
+* paths at 50 % and alike, the OUTP-rise / OUTN-fall skew is nulled with them.
+* VREF is 0.4976 vdd (divider 101:100): the 150 fF output edges are not shaped alike (the
+* PMOS's linear-region tail), so the average reads about 0.25 % below the crossing duty.
+* Trim: TRIM4..TRIM0 (MSB first) switch 16/8/4/2/1 unit loads onto CP and CN alike; a unit is
+* an NMOS switch (gate = TRIMk) into a PMOS gate cap tied to VDD. One LSB moves both outputs
+* by about 1.2 ps at 750 MHz (tt; 1.0 ff, 1.4 ss); the switched load's rise/fall asymmetry
+* is taken out by the duty loops, so both edges of both outputs move alike.
+* Levels: INP/INN any common mode 0.5..1.0 V (AC coupled, about 5 fF each at 750 MHz);
+* TRIM bits CMOS (0 / VDD, 1 = load on); OUTP, OUTN full CMOS, sized for 150 fF each.
+* Settling of the duty loops: < 300 ns from power-up (slowest at ss, -40 C). About 1.45 mW at tt with
+* 150 fF loads at 750 MHz.
 
 .subckt tapbuf INP INN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUTP OUTN VDD VSS
 
-* ---------------- shared: VDD/2 reference and OTA bias ----------------
-* VREF divider: two equal res_high_po (w=1 for matching), about 2 x 100 kohm, 9 uA.
+* ---------------- shared: duty reference and OTA bias ----------------
+* VREF = 100/201 vdd (see above); w=1 l=100 pieces match to ~0.1 %, 9 uA.
 xrr1 VDD VREF VSS sky130_fd_pr__res_high_po w=1 l=101
 xrr2 VREF VSS VSS sky130_fd_pr__res_high_po w=1 l=100
-* VREF filter: 0.4 pF MOS cap keeps switching noise off the reference (tau ~ 20 ns).
-xcr VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* OTA bias: res_high_po 120 kohm into an NMOS diode: about 8 uA at tt.
+xcr VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.2 pF: keeps edges' kick off VREF
+* OTA bias: 120 kohm res_high_po into an NMOS diode, about 8 uA at tt.
 xrb VDD NBO VSS sky130_fd_pr__res_high_po w=0.35 l=120
-xmb0 NBO NBO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb0 NBO NBO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, 4x the OTA tails
 
-* ---------------- P path ----------------
-* input coupling 3x3 um MIM (~20 fF): 3-4x the AP node, so i1 sees ~80 % of the ring swing
-* while INP sees ~6 fF.
-xccp INN AP sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-cwap AP VSS 1f
-* est. wire load
-* bias resistor 100 kohm: high-pass corner ~60 MHz, far below the 400 MHz lowest band.
-xrbp VBP AP VSS sky130_fd_pr__res_high_po w=0.35 l=100
-* i1: small (low input load, ~80 uA crowbar at its bias point); 2:1 p/n for a mid-rail trip.
-xm1np BP AP VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xm1pp BP AP VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-cwbp BP VSS 1f
-* est. wire load
-xm5np EP BP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---------------- P path: INN -> OUTP ----------------
+xccp INN AP sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ ~20 fF, 3-4x the A node: ~75 % of the swing reaches i1, INN sees ~5 fF
+cwap AP VSS 1f $ est. wire load
+xrbp VBP AP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm: high-pass at ~60 MHz, below the 400 MHz lowest band
+xm1np BP AP VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ i1 small: input load and its crowbar (biased at its trip)
+xm1pp BP AP VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 2:1 p/n: trip near mid-rail
+cwbp BP VSS 1f $ est. wire load
+xm5np EP BP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ i1b: gain stage, sharpens the slow edge of i1
 xm5pp EP BP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwep EP VSS 1f
-* est. wire load
-* i2: drives the trim node; its strength sets ~1 ps/fF at CP.
-xm2np CP EP VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+cwep EP VSS 1f $ est. wire load
+xm2np CP EP VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ i2 drives the trim node: its strength sets the 1.2 ps LSB
 xm2pp CP EP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-cwcp CP VSS 2f
-* est. wire load
-* i3: fan-out ~4 into i4.
-xm3np DP CP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwcp CP VSS 2f $ est. wire load
+xm3np DP CP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ i3: fan-out ~5 into i4
 xm3pp DP CP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cwdp DP VSS 2f
-* est. wire load
-* i4: 150 fF spine at 1.3 GHz (ff): ~40 ps edges; n 8 um, p 16 um, two fingers each.
-xm4np OUTP DP VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
-xm4pp OUTP DP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-cwop OUTP VSS 3f
-* est. wire load
-* duty sensor: 100 kohm res_high_po into 0.2 pF MOS cap: tau 20 ns, ripple ~30 mV p-p.
-xrap OUTP MP VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xcap VSS MP VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* OTA: NMOS pair (inputs near VDD/2), PMOS mirror; + input VREF, - input MP, out VBP.
-xmop1 OXP MP OTP VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmop2 VBP VREF OTP VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmop3 OXP OXP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmop4 VBP OXP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmop5 OTP NBO VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcop VSS VBP VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+cwdp DP VSS 2f $ est. wire load
+xm4np OUTP DP VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ i4: 150 fF at 1.3 GHz (ff), ~95 ps 10-90 edges at tt
+xm4pp OUTP DP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ p/n 3.4: rise and fall tails alike
+cwop OUTP VSS 3f $ est. wire load
+* duty sensor and loop
+xrap OUTP MP VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm into 0.1 pF: tau 10 ns (pole 16 MHz), ripple ~60 mV p-p
+xcap VSS MP VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ~0.1 pF MOS cap, inverted at ~0.9 V
+xmop1 OXP MP OTP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt pair l=4: keeps the tails saturated with 0.85 V inputs at ss, -40 C
+xmop2 VBP VREF OUP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmop3 OXP OXP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regular-Vt mirror l=4: its diode (Vsg ~0.9 V) sits near VBP, so the finite gain leaves little systematic offset
+xmop4 VBP OXP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmop5 OTP NBO VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one tail a side, ~2 uA: no DC in the degeneration
+xmop6 OUP NBO VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrdp OTP OUP VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ 300 kohm between the sources: Gm ~ 1/(1/gm + R/2) ~ 5 uS, set by R at every corner
+xcop VSS VBP VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 1.7 pF: dominant pole; Gm/C x loop gain (2..8) puts the crossover at 1..6 MHz, under the sensor's 16 MHz
 
-* ---------------- N path (identical) ----------------
-xccn INP AN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-cwan AN VSS 1f
-* est. wire load
-xrbn VBN AN VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xm1nn BN AN VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xm1pn BN AN VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-cwbn BN VSS 1f
-* est. wire load
-xm5nn EN BN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---------------- N path: INP -> OUTN ----------------
+xccn INP AN sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ ~20 fF, 3-4x the A node: ~75 % of the swing reaches i1, INP sees ~5 fF
+cwan AN VSS 1f $ est. wire load
+xrbn VBN AN VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm: high-pass at ~60 MHz, below the 400 MHz lowest band
+xm1nn BN AN VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ i1 small: input load and its crowbar (biased at its trip)
+xm1pn BN AN VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 2:1 p/n: trip near mid-rail
+cwbn BN VSS 1f $ est. wire load
+xm5nn EN BN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ i1b: gain stage, sharpens the slow edge of i1
 xm5pn EN BN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwen EN VSS 1f
-* est. wire load
-xm2nn CN EN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+cwen EN VSS 1f $ est. wire load
+xm2nn CN EN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ i2 drives the trim node: its strength sets the 1.2 ps LSB
 xm2pn CN EN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-cwcn CN VSS 2f
-* est. wire load
-xm3nn DN CN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwcn CN VSS 2f $ est. wire load
+xm3nn DN CN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ i3: fan-out ~5 into i4
 xm3pn DN CN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cwdn DN VSS 2f
-* est. wire load
-xm4nn OUTN DN VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
-xm4pn OUTN DN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-cwon OUTN VSS 3f
-* est. wire load
-xran OUTN MN VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xcan VSS MN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmon1 OXN MN OTN VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmon2 VBN VREF OTN VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmon3 OXN OXN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmon4 VBN OXN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmon5 OTN NBO VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcon VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+cwdn DN VSS 2f $ est. wire load
+xm4nn OUTN DN VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ i4: 150 fF at 1.3 GHz (ff), ~95 ps 10-90 edges at tt
+xm4pn OUTN DN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ p/n 3.4: rise and fall tails alike
+cwon OUTN VSS 3f $ est. wire load
+* duty sensor and loop
+xran OUTN MN VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm into 0.1 pF: tau 10 ns (pole 16 MHz), ripple ~60 mV p-p
+xcan VSS MN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ~0.1 pF MOS cap, inverted at ~0.9 V
+xmon1 OXN MN OTN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt pair l=4: keeps the tails saturated with 0.85 V inputs at ss, -40 C
+xmon2 VBN VREF OUN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmon3 OXN OXN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regular-Vt mirror l=4: its diode (Vsg ~0.9 V) sits near VBP, so the finite gain leaves little systematic offset
+xmon4 VBN OXN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmon5 OTN NBO VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one tail a side, ~2 uA: no DC in the degeneration
+xmon6 OUN NBO VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrdn OTN OUN VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ 300 kohm between the sources: Gm ~ 1/(1/gm + R/2) ~ 5 uS, set by R at every corner
+xcon VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 1.7 pF: dominant pole; Gm/C x loop gain (2..8) puts the crossover at 1..6 MHz, under the sensor's 16 MHz
 
 * ---------------- trim: binary switched loads on CP and CN ----------------
-* unit: NMOS switch w=0.42 into a PMOS gate cap w=0.5 l=0.5 (S/D/well at VDD), ~1 fF.
-* bit k repeats the unit 2^k times on each side (TRIM4 = 16 units).
-xts0p CP TRIM0 TU0p VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* unit: NMOS switch w=0.42 (gate TRIMk) into a PMOS gate cap w=0.42 l=0.15 with S/D/well at
+* VDD (inverted over the 0..1.1 V that the switch passes), about 0.6 fF switched; bit k
+* scales both by 2^k (TRIM3: 2 fingers, TRIM4: 4 fingers).
+xts0p CP TRIM0 TU0p VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 unit(s)
 xtc0p VDD TU0p VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xts1p CP TRIM1 TU1p VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xts1p CP TRIM1 TU1p VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2 unit(s)
 xtc1p VDD TU1p VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xts2p CP TRIM2 TU2p VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xts2p CP TRIM2 TU2p VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4 unit(s)
 xtc2p VDD TU2p VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xts3p CP TRIM3 TU3p VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88
+xts3p CP TRIM3 TU3p VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88 $ 8 unit(s)
 xtc3p VDD TU3p VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88
-xts4p CP TRIM4 TU4p VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=4 ad=0.9744 as=1.462 pd=7.88 ps=11.82
+xts4p CP TRIM4 TU4p VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=4 ad=0.9744 as=1.462 pd=7.88 ps=11.82 $ 16 unit(s)
 xtc4p VDD TU4p VDD VDD sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 nf=4 ad=0.9744 as=1.462 pd=7.88 ps=11.82
-xts0n CN TRIM0 TU0n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xts0n CN TRIM0 TU0n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 unit(s)
 xtc0n VDD TU0n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xts1n CN TRIM1 TU1n VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xts1n CN TRIM1 TU1n VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2 unit(s)
 xtc1n VDD TU1n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xts2n CN TRIM2 TU2n VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xts2n CN TRIM2 TU2n VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4 unit(s)
 xtc2n VDD TU2n VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xts3n CN TRIM3 TU3n VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88
+xts3n CN TRIM3 TU3n VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88 $ 8 unit(s)
 xtc3n VDD TU3n VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88
-xts4n CN TRIM4 TU4n VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=4 ad=0.9744 as=1.462 pd=7.88 ps=11.82
+xts4n CN TRIM4 TU4n VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=4 ad=0.9744 as=1.462 pd=7.88 ps=11.82 $ 16 unit(s)
 xtc4n VDD TU4n VDD VDD sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 nf=4 ad=0.9744 as=1.462 pd=7.88 ps=11.82
 .ends tapbuf
