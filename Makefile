@@ -28,7 +28,7 @@ lock: setup build
 
 tune: build
 	signoff sim signoff/alaquad.toml tune --corner tt
-	$(PYTHON) docs/plots/plot_tune.py $(SIM).tune/spec/tune/tt docs/plots/tuning_curves.png
+	$(PYTHON) docs/plots/plot_tune.py docs/plots/tuning_curves.png $(SIM).tune/spec/tune/tt
 
 model: build
 	$(PYTHON) model/run_model.py

@@ -42,7 +42,7 @@ HOLD = 14e-9            # each level of the ring run
 FIT_FROM = 7e-9         # measure frequency over the last 7 ns of each level
 VCTRL_OFFSET = 0.050    # start VCTRL this far above its locked value
 PHASE_OFFSET = 2e-9     # the reference arrives this long after the feedback edge
-T_LOCK = float(os.environ.get("ALAQUAD_LOOP_US", "5")) * 1e-6
+T_LOCK = float(os.environ.get("ALAQUAD_LOOP_US", "1.4")) * 1e-6
 TMAX = 25e-12           # at most 25 ps a step: about 50 steps a 750 MHz cycle
 LAST = 20               # reference cycles judged at the end of the run
 SPUR_CYCLES = 40        # whole reference cycles for the spur and the power
@@ -73,7 +73,7 @@ def deck(name, body, analysis):
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/alaquad_pll.spice
-.option method=trap
+.option method=trap klu
 vdd vdd 0 {vdd}
 vpd pd 0 0
 vpre preset 0 0
@@ -124,55 +124,64 @@ def band_sources(band):
 
 
 def ring_run():
-    """Frequency at each band and control voltage, with the pump idle and VCTRL held."""
-    pwl, t = [], 0.0
-    for v in LEVELS:
-        pwl += [f"{t:.4g} {v}", f"{t + HOLD - 0.2e-9:.4g} {v}"]
-        t += HOLD
-    stop = t
-    body = "\n".join([
-        "ven en 0 0",
-        "vref refsrc 0 0",
-        f"vforce vctrl 0 pwl({' '.join(pwl)})",
-        "vb0 b0 0 0", "vb1 b1 0 0", "vb2 b2 0 0",
-        ".ic v(xpll.s1p)={0} v(xpll.s1n)=0".format(vdd)])
-    runs = []
-    for band in range(8):
-        alters = "\n".join(f"alter vb{i} dc={vdd if (band >> i) & 1 else 0}" for i in range(3))
-        runs.append(f"{alters}\ntran 10p {stop:.4g} 0 {TMAX}\n"
-                    f"wrdata ring_band{band}.txt v(clki) v(vctrl)\ndestroy all")
-    path = deck("ring", body, "\n".join(runs))
+    """The band a search keeps and its VCTRL for 750 MHz, pump idle and VCTRL held.
+
+    Run A: VCTRL at mid-window, the band stepped 0..7 in one transient; the band whose
+    frequency there is nearest 750 MHz is the one a band search keeps. Run B: that band at
+    five control voltages across the window; VCTRL for 750 MHz is interpolated.
+    """
+    vmid = LEVELS[len(LEVELS) // 2]
+    common = ["ven en 0 0", "vref refsrc 0 0",
+              f".ic v(xpll.s1p)={vdd} v(xpll.s1n)=0"]
+    # run A: band k from k*HOLD to (k+1)*HOLD, 100 ps edges on the band bits
+    srcs = []
+    for i in range(3):
+        pts = []
+        for k in range(8):
+            level = vdd if (k >> i) & 1 else 0
+            t_on = k * HOLD + (0.1e-9 if k else 0)
+            pts += [f"{t_on:.4g} {level}", f"{(k + 1) * HOLD:.4g} {level}"]
+        srcs.append(f"vb{i} b{i} 0 pwl({' '.join(pts)})")
+    body = "\n".join(common + [f"vforce vctrl 0 {vmid}"] + srcs)
+    path = deck("bands", body, f"tran 10p {8 * HOLD:.4g} 0 {TMAX}\nwrdata bands.txt v(clki)")
     ngspice(path)
-    table = {}
-    for band in range(8):
-        w = read_wrdata(rundir / f"ring_band{band}.txt")
-        t, v = w["time"], w["v(clki)"]
-        freqs = []
-        for k, _ in enumerate(LEVELS):
-            t1 = (k + 1) * HOLD - 0.2e-9
-            sel = (t >= t1 - FIT_FROM) & (t <= t1)
-            edges = crossings(t[sel], v[sel], vdd / 2, edge="rise")
-            freqs.append(frequency(edges))
-        table[band] = np.array(freqs)
-    return table
+    w = read_wrdata(rundir / "bands.txt")
+    t, v = w["time"], w["v(clki)"]
+    f_mid = []
+    for k in range(8):
+        t1 = (k + 1) * HOLD
+        sel = (t >= t1 - FIT_FROM) & (t <= t1)
+        f_mid.append(frequency(crossings(t[sel], v[sel], vdd / 2, edge="rise")))
+    for k, f in enumerate(f_mid):
+        print(f"ring_band{k}_mid_mhz = {f / 1e6:.1f}")
+    band = int(np.argmin([abs(f - F_OUT) for f in f_mid]))
 
-
-def pick_band(table):
-    """The band whose 750 MHz point lies nearest mid-window, and its VCTRL there."""
-    best = None
-    for band, f in table.items():
-        if not np.all(np.diff(f) > 0):
-            continue
-        if not (f[0] <= F_OUT <= f[-1]):
-            continue
-        v = float(np.interp(F_OUT, f, LEVELS))
-        score = abs(v - 0.5 * (LEVELS[0] + LEVELS[-1]))
-        if best is None or score < best[0]:
-            best = (score, band, v)
-    if best is None:
-        fail("no band covers 750 MHz over the window: " +
-             "; ".join(f"band {b}: {f[0] / 1e6:.0f}..{f[-1] / 1e6:.0f} MHz" for b, f in table.items()))
-    return best[1], best[2]
+    # run B: the chosen band over the window
+    pwl, t0 = [], 0.0
+    for lv in LEVELS:
+        pwl += [f"{t0:.4g} {lv}", f"{t0 + HOLD - 0.2e-9:.4g} {lv}"]
+        t0 += HOLD
+    body = "\n".join(common + [f"vforce vctrl 0 pwl({' '.join(pwl)})", band_sources(band)])
+    path = deck("curve", body, f"tran 10p {t0:.4g} 0 {TMAX}\nwrdata curve.txt v(clki)")
+    ngspice(path)
+    w = read_wrdata(rundir / "curve.txt")
+    t, v = w["time"], w["v(clki)"]
+    f = []
+    for k, _ in enumerate(LEVELS):
+        t1 = (k + 1) * HOLD - 0.2e-9
+        sel = (t >= t1 - FIT_FROM) & (t <= t1)
+        f.append(frequency(crossings(t[sel], v[sel], vdd / 2, edge="rise")))
+    f = np.array(f)
+    for lv, fk in zip(LEVELS, f):
+        print(f"ring_band{band}_at_{int(round(lv * 1000))}mv_mhz = {fk / 1e6:.1f}")
+    if not (np.all(np.diff(f) > 0) and f[0] <= F_OUT <= f[-1]):
+        fail(f"band {band} does not cover 750 MHz monotonically over the window: "
+             + ", ".join(f"{x / 1e6:.0f}" for x in f) + " MHz")
+    v_lock = float(np.interp(F_OUT, f, LEVELS))
+    i = int(np.searchsorted(f, F_OUT))
+    kvco = (f[i] - f[i - 1]) / (LEVELS[i] - LEVELS[i - 1])
+    print(f"kvco_at_lock_mhz_per_v = {kvco / 1e6:.1f}")
+    return band, v_lock
 
 
 def loop_body(band, v0, t_ref, t_en):
@@ -186,11 +195,7 @@ def main():
     rundir.mkdir(parents=True, exist_ok=True)
     t_start = time.time()
 
-    table = ring_run()
-    for band, f in table.items():
-        print(f"ring_band{band}_lo_mhz = {f[0] / 1e6:.1f}")
-        print(f"ring_band{band}_hi_mhz = {f[-1] / 1e6:.1f}")
-    band, v_lock = pick_band(table)
+    band, v_lock = ring_run()
     v0 = v_lock + VCTRL_OFFSET
     print(f"band = {band}")
     print(f"vctrl_lock_est_v = {v_lock:.4f}")

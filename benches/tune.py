@@ -303,6 +303,9 @@ def main() -> int:
             t0, t1 = windows[v]
             f[k, j] = cycle_frequency(t, d["v(ip)"], vdd / 2, t0, t1)
             iring[k, j] = -window_mean(t, d["i(vddr)"], t0, t1)
+    # the curve behind the figures, for the tuning-curve plot (docs/plots/plot_tune.py)
+    np.savetxt(rundir / "tune_curve.csv", np.column_stack([vs, f.T / 1e6]), delimiter=",",
+               header="vctrl_v," + ",".join(f"band{k}_mhz" for k in range(BANDS)), comments="")
     f_lo, f_hi = f[:, 0], f[:, -1]
     kb = (f[:, 1] - f[:, 0]) / (vs[1] - vs[0])
     km = (f[:, 3] - f[:, 2]) / (vs[3] - vs[2])

@@ -1,0 +1,221 @@
+# Alaquad — design failures
+
+Each design failure met while building the first cut, with its cause and fix, a few lines
+each. All were met in schematic simulations (ngspice 45, SKY130 kit models) at the corner
+named; none comes from a layout.
+
+## Oscillator core: csa_ring, v2i, tune bench
+
+- v2i, native follower into a PMOS diode: the native's drain must sit above VCTRL (~1.3 V at the
+  window top), a PMOS diode holds it at VDD - Vsg ~ 1.0 V, so the follower went into triode above
+  ~1.0 V and the current clamped. Cause: headroom. Fix: regulated reference: M0 (lvt) with its gate
+  driven from the drain node X through a PMOS level shifter (source X, gate = drain = VP, biased by
+  Is from NB); X now sits ~0.3..0.6 V below VDD.
+- v2i, pfet_01v8 threshold: at l >= 0.3 the kit's pfet_01v8 has |Vth| ~ 0.9..1.0 V (0.57 V at
+  l = 0.15), so a level shifter and reference of pfet_01v8 left the reference in triode (VP 0.4..0.6 V,
+  mirror ratio off by 1.4..1.8). Cause: assumed |Vth| ~ 0.45 V. Fix: pfet_01v8_lvt (|Vth| ~ 0.43 V at
+  l = 0.5) for the reference, the level shifter and the ring's sources and legs.
+- First level-shifter netlist had gate and source swapped on the PMOS (gate tied to the wrong
+  net); with the bulk at X the device was symmetric in the error and gave the same wrong result.
+  Fix: d g s b = VP VP X X.
+- nfet_03v3_nvt at l = 1: "could not find a valid modelname": its bins stop at l = 0.908. Fix: l = 0.9.
+- Ring at NMOS l = 0.3 and PMOS legs of 29 um per output: 920 MHz at 2.1 mA, 750 MHz only above the
+  1.4 mA budget. Cause: gate and drain capacitance. Fix: NMOS l = 0.2 with W/L kept (+17 % per mA);
+  PMOS kept at l = 0.5 for flicker in the current sources.
+- Bench started with `uic`: every bias node started at 0 V, the v2i and bias took > 40 ns to come up
+  and the first band frequencies were wrong (band 0 did not start in 30 ns). Fix: hold only the
+  ring's nodes at the latched pattern (.ic, no uic) so the rest starts at its operating point;
+  this still tests D1's latched common mode.
+- v2i settling: an added 0.8 pF on VP/VPB made the VP loop's dominant pole ~6 ns with a slow tail,
+  frequency plateaus needed > 30 ns. Fix: no added capacitor; the ring's own gate load sets the pole,
+  tau ~ 2 ns, no ringing seen.
+- v2i SETTLE bypass gates had gate and source swapped (SETTLE drove a source); found as SETB at
+  1.74 V in the operating point. Fix: pin order d g s b.
+- Bench run time 3.8 min with SPARSE and 4 tap buffers; KLU and a per-band time step (50 steps per
+  cycle at the band's top) brought it to ~3.4 min per corner.
+- Wide pump window (0.2..1.6 V at tt, not 0.45..1.25): the follower's drain X (~1.2 V) put the
+  native in triode above ~1.2 V; Kvco at the window top fell to ~40 MHz/V. Fix: smaller, denser
+  level shifter (X up to ~1.4 V) and M0P 1:1 with the ring's source: Kvco at the top ~90..130 MHz/V.
+- Band 0 too fast at ff (634 MHz > 600, locked row): the base current (VF follower + Is) was too
+  large. Fix: base follower's R 44 -> 110 squares' length, Is taken out of M0P's path (returned
+  into X by a PMOS copy), band unit +10 % to keep band 7's top at ss.
+- v2i step response at ss had a ~3 ns tail (1/gm of a 5 uA level shifter against the ring's
+  gate load), so Kvco plateaus were 5..10 % off. Fix: Is = 20 uA in the VP shifter (tau < 1 ns;
+  settled to 0.3 MHz in ~5 ns), its current returned into X so the ring current is unchanged.
+- A design deck left load capacitors on tap-buffer outputs whose buffers were commented out:
+  floating nodes, singular matrix, 8 minutes of gmin/source stepping for a 20 s run. Fix: remove
+  the loads with their buffers (the sign-off deck holds all four buffers).
+- Latched start relied on round-off: from a perfectly symmetric latched state the ring sat at
+  the balanced point for ~8 ns (ss, band 0) before the differential mode grew. Fix: 20 mV of
+  differential imbalance on S1 in the initial state stands in for device noise.
+- Tune bench too slow at ff: 9.4 min under a shared machine's load (tt 4.3 min), against "well
+  under 5 minutes". Cause: four tap buffers (5x the ring's cost per time point) and ~1.6 GHz at
+  ff's top bands. Not fixed yet; see the report.
+- Kvco at mid window came out 25 % low at ss (72 against 100 at the ends of band 7): the first
+  plateau after the latched start still carried the start's slow tail (the band-unit loop,
+  IsB = 2.5 uA, ~6 ns; frequency drifting 2..3 MHz). Fix in the bench: the middle pair is
+  measured last, after two full steps across the window, and the latched interval is 15 ns.
+
+## Tap buffer
+
+- Bench control loop lost its figures: vectors made with `let` after a `tran` live in that
+  run's plot and vanish when the next `tran` makes a new plot. Cause: ngspice plot scoping.
+  Fix: every result vector is made before the first `tran` (const plot) and filled by index.
+- Trim codes came out wrong (10001 and 11111 gave the same delay): `vector(4)` is 0,1,2,3,
+  not zeros, so some bits were driven to 2*vdd. Fix: `vector(4) * 0`.
+- `meas` in a .control loop prints `name = value` lines that look like figures. Fix: crossings
+  are found on the saved vectors (vector slices, masks, linear interpolation), no `meas`.
+- First duty loop (5T OTA, l=2 pair): 4.5 mV systematic offset (the OTA's output sits 0.17 V
+  from its mirror node, gain ~40): 0.25 % duty. Tried a two-stage Miller OTA: the loop
+  oscillated (RHP zero gm6/Cc at ~3 MHz, next to the 3 MHz crossover and the 8 MHz sensing
+  pole). Fix: single-stage 5T OTA with long devices (pair w=1 l=4, gain ~200, offset ~1 mV),
+  dominant pole on a 1.7 pF MOS cap at the bias node; settles in < 100 ns, no ringing.
+- Four inversions with i2 sized for the trim node: i2 loaded the weak first inverter, delay
+  grew (456 -> 489 ps) and the trim LSB stayed 1.7 ps (slow input slope). Fix: a fifth small
+  inverter (n 1 / p 2) after i1 sharpens the edge before i2; each path takes the opposite pin
+  (INN -> OUTP, INP -> OUTN) to keep OUTP in phase with INP.
+- Duty held by the averages is not duty at the vdd/2 crossings: the 150 fF output edges are
+  not shaped alike (the PMOS's linear-region tail), area duty 50.06 % read as 50.27 %
+  crossing duty, 3.6 ps pair skew. Fix: output PMOS/NMOS 24/7 (from 16/8) and the VREF
+  divider 101:100 (VREF = 0.4976 vdd), which centres tt/ss/ff within about +/-0.15 %.
+- Duty loop under-damped at the smallest input swing (0.2 V p-p, ss): the loop gain grows as
+  1/swing (duty moves faster per volt of bias), the crossover met the 8 MHz pole of the
+  duty sensor; VBP still rang by +/-0.3 mV at 400 ns and OUTP/OUTN read 49.92/50.17 %.
+  Fix: sensor cap halved (0.1 pF, pole 16 MHz); settled within +/-0.05 mV by 300 ns.
+- Not a failure but a finding: the ring's real swing (csa_ring at tt, tune bench waveforms)
+  is 0.9..1.15 V p-p single-ended at common mode 0.56..0.82 V, well above the 0.2..0.6 V
+  first assumed; the AC-coupled input takes both (checked at 1.0 V p-p, cm 0.65 V).
+- Duty loop failed at ss, -40 C, 1.71 V (crossing run): OUTP 45 % and a limit cycle (~60 ns,
+  +/-10 % duty). Two causes: (1) the OTA's regular-Vt pair (l=4) at 0.85 V inputs left its
+  tail 80 mV (triode) and its PMOS diode took 1.2 V; (2) the OTA's gm (weak inversion, more
+  so when cold) with the cold chain's higher duty-per-volt put the crossover near the 16 MHz
+  sensor pole. Fix: lvt pair and lvt mirror (tail back in saturation), one tail a side with
+  a 300 kohm res_high_po between the sources (Gm ~5 uS set by R, not by the corner); bench
+  runs 600 ns a code so the slowest corner's loop has settled before the 20-cycle window.
+- The degenerated OTA (Gm ~5 uS) has less gain, so its systematic offset (mirror diode
+  level against VBP) came back and moved with the corner: with an lvt mirror (diode ~0.5 V
+  below VDD) duty read 49.67 % tt, 49.55 % ss (skew +4.4 / +5.9 ps). Fix, partial: a
+  regular-Vt mirror l=4 whose diode sits near VBP: 50.24 % tt, 50.09 % ss (skew -3.2 /
+  -1.2 ps). Still open: more OTA gain (cascoded or two-stage with a nulling resistor) so
+  that the offset stops depending on the corner; then re-centre the VREF ratio.
+
+## Bias, pump, loop filter, window detector
+
+- bias, start-up locked at ss/-40 C, 1.71 V (0.3 uA instead of 10 uA). Cause: the start-up
+  device connected PB to NB, which puts the PMOS diode and the NMOS diode in series across VDD;
+  at slow-cold |Vtp| + Vtn is about 1.7 V, so only 0.3 uA flowed, NB stayed below the sense
+  device's threshold and the kick never released. Fix: the kick sinks PB to VSS (one diode in
+  its path) and the core mirror carries the current into NB; starts at all five corners.
+- vwin, HI comparator decided the wrong way 27 mV above its reference (and LO tripped at
+  0.52 V instead of 0.50 V). Cause: the NAND SR latch sat directly on the StrongARM outputs;
+  its state left one NAND's NMOS source grounded and the other floating, so the two output
+  nodes carried different capacitance and the comparator favoured the latch's old state
+  (~30 mV of hysteresis). Fix: equal inverters on both StrongARM outputs, then a NOR SR latch;
+  trips now within 1 mV of 5/18 and 12/18 of VDD at every corner (the 1 mV is the input RC lag).
+- vwin, kick-back on the loop filter: with one 100 kOhm / 0.5 pF section between VCTRL and the
+  native input pairs, a detector alone on the filter left 0.66 mV p-p of 50 MHz ripple on
+  VCTRL (about -66 dBc of reference spur at 150 MHz/V). Cause: each decision swings the pair's
+  common source ~1.2 V and couples ~6 fC into the gate node, and a 50 ns section only
+  attenuates that ~16x at 50 MHz. Fix: a second identical section; 18..116 uV p-p over
+  the corners, at the price of ~3 mV of lag on a 20 mV/us ramp.
+
+## Reference buffer, PFD, divider
+
+- pfd, first cut: reset delay of four inverters at l = 0.3 gave UP/DN pulses of
+  489 ps (ff) .. 877 ps (ss) at zero offset, far above the 150 ps floor (long
+  overlap only adds pump noise and mismatch charge). Cause: the flop's own reset
+  path (NAND, RST, RSTB, slave) is already ~5 gates. Fix: two minimum-length
+  inverters; now 316 ps (ff) .. 569 ps (ss).
+- pfd bench: names like diff_ps_at_-100 were not echoed (the minus sign in the
+  name), and `$&hv` is lost after `reset`/`run` makes a new plot. Fix: names
+  diff_ps_lead_N / diff_ps_lag_N; recompute hv after each run.
+- div, first write: the bit-0 reload mux took C0b where it needed C0 (the flops
+  are non-inverting, so the mux must give not(next C0) = T ? L0b : C0).
+  Cause: mixed up the complement bookkeeping of the inverted mux outputs.
+  Fix: found by re-deriving every next-state equation before the first run.
+- div at ss (125 C, 1.71 V), 1.6 GHz: odd N divide as N + 1 (13 -> 14,
+  15 -> 16); even N and every N at 1.2 GHz are right. Cause: the divide-by-3
+  request path A -> AC buffer -> MOD flop -> NAND -> B must settle within one
+  CK period (two clk-q and three gates); at ss it needs more than 625 ps. Not a
+  requirement (ss must reach 1.2 GHz; 1.6 GHz is the ff fastest band). Fix if
+  the band plan moves up: clock the MOD flop from A directly and merge the
+  NAND/inverter into B's first stage.
+- div bench: figure names built as "fb_ratio_$fm""mhz_$n" kept the quotes, and
+  a 400 MHz run at 1 ps steps over 8.5 FB periods took minutes a case. Fix: one
+  loop a frequency with literal names; max step = CK period / 100; 6 FB periods.
+- div start-up bench: cases 1 and 2 gave the same first FB edge (11.22 ns),
+  which looked as if .ic had not taken. Checked: at t = 5 ps the forced states
+  are there (case 1 A = B = 1, C2 = 1, T = 0, MOD = 1; case 2 A = 0, B = 1,
+  T = 1, MOD = 0); both reach the same state within a few CK cycles. Not a
+  fault; the check is kept as the bench's purpose.
+
+## Quadrature detector and comparator
+
+- qcmp, OUT glitch near the threshold. The StrongARM's OM/OP drove plain inverters into a
+  NOR SR latch. With a small input, OM and OP fall together for a while before they split, so
+  both set and reset rose and OUT pulsed for ~1 ns after the clock edge (the bench's
+  first-crossing threshold landed at -0.34 mV instead of ~0). Cause: set and reset not
+  exclusive. Fix: s = NOR(OM, not OP), r = NOR(OP, not OM); OUT is now clean (checked on the
+  waveform: one crossing per decision change, none later than 2.5 ns after the edge).
+- qcmp bench, threshold measured from the first OUT crossing of a ramp: fooled by that glitch
+  and, behind the detector's RC, by +/-0.12 mV chatter from the kickback's memory. Fix: count the
+  0s on the up ramp and the 1s on the down ramp (0.04 mV a decision).
+- qdet, filter too slow: R1 20 k / C1 0.72 pF, R2 80 k / C2 0.18 pF looked like 2 x 14 ns, but
+  the comparator's ~50 fF gate on C2 made the slow pole ~30 ns: 116 ns to settle within 0.1 deg
+  of a 2.4 deg step at tt. Cutting to R1 1 unit / C1 3 units / R2 3 units gave 88 ns but
+  0.55 mV ripple at ff (ripple goes as 1/(tau1 tau2), and ff has R -14 %, C -13 %). Fix: R1 two
+  units in parallel (10.5 k), C1 7 units (1.26 pF), R2 3 units, C2 1 unit: little loading of
+  the first section by the second, ripple 0.49 mV at ff, 106 ns at ss.
+- qdet, gain depended on the corner (21.7 mV/deg at tt, 25.9 at ss -40 C against 19.0 ideal at
+  1.71 V). Cause: the XOR's stacked 1.28 um pull-ups rose in ~250 ps at ss and cold and never
+  settled inside the 333 ps pulse, and one inverter (1/2 um) drove the R1 current; each pulse's
+  width then depended on the last (the core outputs alone gave 10.0 mV/deg a side, the buffer
+  outputs 12.9). Fix: pull-ups 2.5 um, pull-downs 0.84 um, and a two-inverter buffer (0.6/1.5
+  then 2/5 um): 20.6..21.7 mV/deg at every corner. Cost: power 0.25 -> 0.43 mW at tt (0.50 at ff).
+- Bench tool note: in ngspice `let dec = o_k > 0.5*s_k` printed o_k's value, not a boolean;
+  decisions are taken as floor(v/vdd + 0.5).
+
+## Behavioural loop (model/)
+
+- VCO started dead at the origin. Cause: the state (x, y) was to be put on the
+  circle by an `analysis("static")` / `analysis("ic")` branch, but under ngspice's
+  OSDI neither is true at the transient's initial operating point, so the
+  state sat at the unstable equilibrium (0, 0) and grew to only 1e-11 in 20 ns.
+  Fix: a `$abstime <= 0` branch pins (x, y) to (cos phi0, sin phi0) at the
+  operating point; from the first step on the state equations alone act.
+- Edges quantised to the time step. Cause: adc_bridge sees a crossing only at
+  the next time point, so at 50 steps a cycle the divider's edges would jitter
+  by up to 27 ps (phase_pp over 10 ps from the simulator alone). Fix: the VCO
+  bounds the step ($bound_step) to half the time left to its next rising CLK
+  edge, down to tedge = 1 ps, and the reference has 1 ps edges whose corners
+  are breakpoints; the locked spread is now 1.6 ps.
+- Step count set by the wrong knob. Cause: `.tran 10p ...` makes ngspice's
+  largest step 10 ps (150 steps a cycle, twice the run time). Fix: `.tran 1n
+  TSTOP 0 1n` and the VCO's own bound of 1/(nstep*f).
+- Reversed pump drove VCTRL to 12 V. Cause: the loop's sign was a factor on the
+  pump current, so the reversed down current (now sourcing) kept the window
+  limit of the bottom rail and had none at the top. Fix: cp_sign = -1 swaps UP
+  and DN; each current keeps the limit at its own rail (VCTRL now stops at
+  1.69 V).
+- Lock point taken from an extrapolated curve. Cause: the locked VCTRL was
+  searched over the pump's knees (0.30..1.45 V), so band 2 (607..732 MHz)
+  "reached" 750 MHz at 1.36 V, outside the measured tuning window. Fix: search
+  inside vlo..vhi only; a band that can't reach N * fREF there is refused.
+- Known model error, not mended: trapezoidal integration lags the rotation by
+  (w*h)^3/12 a step, 0.13 % slow at 50 steps a cycle, so the loop locks 6 mV of
+  VCTRL above the curve's value (0.768 V against 0.762 V); 22 mV at 25 steps.
+  The closed-loop test allows 15 mV.
+
+## Measurement code (alaquad/)
+
+- Test that a higher threshold rises later: a sine starting at 1.17 V gave an extra rising crossing of
+  1.2 V at t=0+, so the two edge lists were misaligned. Cause: the test's waveform, not the code.
+  Fix: start the test sine near its trough.
+- Spur window test: the whole-run spur read -38 dBc, not above -30, although the first 40 % of the
+  run held a -20 dBc spur. Cause: the flat-top window tapers the start of the record, as it should.
+  Fix: the test asks only that the whole run read well above the locked part's -45 dBc (> -42).
+- Mutation run (28 hand-made mutants on a copy): the reader accepted a repeated time point when `<= 0`
+  was weakened to `< 0`: no test had one. Fix: a test with a repeated time point. One mutant survives
+  by design: plain linear resampling in place of the box-car mean reads the same spur on the tests'
+  clocks (at 64 samples a carrier period the box-car only guards against folding of very sharp edges).
+
