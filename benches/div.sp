@@ -33,6 +33,8 @@ alterparam n3=1
 alterparam n4=0
 reset
 tran 2p 170n 0 5p
+* simulation cost of this run (iterations, time points, analysis time)
+rusage all
 let hv = v(vdd)[0]/2
 meas tran r3 when v(fb)=$&hv rise=3
 meas tran r7 when v(fb)=$&hv rise=7

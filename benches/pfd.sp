@@ -26,6 +26,8 @@ let hv = 0
 alterparam toff=0
 reset
 run
+* simulation cost of this run (iterations, time points, analysis time)
+rusage all
 let hv = v(vdd)[0]/2
 meas tran upr when v(up)=$&hv rise=1 td=85n
 meas tran upf when v(up)=$&hv fall=1 td=85n
