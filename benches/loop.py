@@ -38,8 +38,8 @@ T_REF = 1 / F_REF
 N_DIV = 15
 F_OUT = F_REF * N_DIV
 LEVELS = [0.45, 0.65, 0.85, 1.05, 1.25]  # control voltages across the pump's window
-HOLD = 14e-9            # each level of the ring run
-FIT_FROM = 7e-9         # measure frequency over the last 7 ns of each level
+HOLD = 12e-9            # each level of the ring runs
+FIT_FROM = 6e-9         # measure frequency over the last 6 ns of each level (4 to 5 cycles)
 VCTRL_OFFSET = 0.050    # start VCTRL this far above its locked value
 PHASE_OFFSET = 2e-9     # the reference arrives this long after the feedback edge
 T_LOCK = float(os.environ.get("ALAQUAD_LOOP_US", "1.4")) * 1e-6
@@ -73,7 +73,7 @@ def deck(name, body, analysis):
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/alaquad_pll.spice
-.option method=trap klu
+.option method=trap klu gmin=1e-11
 vdd vdd 0 {vdd}
 vpd pd 0 0
 vpre preset 0 0
@@ -203,8 +203,8 @@ def main():
 
     # Run 2: the free-running feedback edges from the same start, pump idle, and the
     # reference buffer's delay from one reference edge late in the run.
-    t_probe = 70e-9
-    path = deck("phase", loop_body(band, v0, t_probe, 1.0), f"tran 10p 100n 0 {TMAX}\n"
+    t_probe = 55e-9
+    path = deck("phase", loop_body(band, v0, t_probe, 1.0), f"tran 10p 70n 0 {TMAX}\n"
                 "wrdata phase.txt v(fb) v(ref) v(refin)")
     ngspice(path)
     w = read_wrdata(rundir / "phase.txt")
@@ -214,9 +214,9 @@ def main():
     if len(ref) < 1 or len(src) < 1:
         fail("no reference edge reached the PFD in the phase run")
     d_refbuf = ref[0] - src[0]
-    cand = fb[(fb > 30e-9) & (fb < t_probe - 5e-9)]
+    cand = fb[(fb > 25e-9) & (fb < t_probe - 5e-9)]
     if len(cand) < 1:
-        fail(f"the divider gave no feedback edge between 30 ns and {t_probe * 1e9:.0f} ns")
+        fail(f"the divider gave no feedback edge between 25 ns and {t_probe * 1e9:.0f} ns")
     t_fb = cand[0]
     t_ref = t_fb + PHASE_OFFSET - d_refbuf - 50e-12   # source crosses vdd/2 50 ps after its start
     t_en = t_fb - 6e-9
