@@ -22,6 +22,11 @@
 * Settling of the duty loops: < 300 ns from power-up (slowest at ss, -40 C). About 1.45 mW at tt with
 * 150 fF loads at 750 MHz.
 
+* Open, second review of the plan, case 3: the quadrature trim's SAR decides on a sign only, so
+* it leaves up to one LSB (0.3 deg), not half. The trim needs a half-LSB load on the Q buffer,
+* off during the search and on after it, with matching dummies on the I, S2 and S4 buffers.
+* Not in this cut: it comes with the trim loop (signoff/pending: qtrim_half_lsb_residual).
+
 .subckt tapbuf INP INN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUTP OUTN VDD VSS
 
 * ---------------- shared: duty reference and OTA bias ----------------
