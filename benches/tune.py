@@ -166,6 +166,20 @@ vb0 bd0 0 {{b0*vdd}}
 vb1 bd1 0 {{b1*vdd}}
 vb2 bd2 0 {{b2*vdd}}
 xr vp vpb bd0 bd1 bd2 s1p s1n s2p s2n s3p s3n s4p s4n vddr 0 csa_ring
+* the top's estimated wire loads (spice/alaquad_pll.spice): ring outputs to their tap buffers
+* 3 fF each, bias and control nets 10 fF, so that the ring is loaded as in the loop
+cws1p s1p 0 3f
+cws1n s1n 0 3f
+cws2p s2p 0 3f
+cws2n s2n 0 3f
+cws3p s3p 0 3f
+cws3n s3n 0 3f
+cws4p s4p 0 3f
+cws4n s4n 0 3f
+cwnb nb 0 10f
+cwpb pb 0 10f
+cwvp vp 0 10f
+cwvpb vpb 0 10f
 * tap buffers at mid trim code 10000 (TRIM4 = 1), 150 fF on every output
 vt1 t1 0 {{vdd}}
 vt0 t0 0 0
