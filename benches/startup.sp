@@ -7,7 +7,7 @@ startup: ring frequency from power-down through the bias wait and the SETTLE rel
 * NB and PB carry 0.3 pF each, an estimate of their routing to the other blocks' mirrors.
 * Nothing kicks the ring: it starts from the simulator's own imbalance, as from noise.
 * Frequency from the rising zero crossings of S1P - S1N, averaged over the whole cycles of
-* each 5 ns window (2..6 cycles): f = (crossings - 1) / (last - first).
+* each 10 ns window (3..9 cycles): f = (crossings - 1) / (last - first).
 * Prints, per band (band 3 plain; band 0 and band 7 with _b0, _b7):
 *   osc_start_ns     first crossing of the first window whose differential swing is
 *                    >= 90 % of the final one, after PD falls
@@ -77,7 +77,7 @@ foreach bd $bands
   let tc = m*(t0v + (t1v-t0v)*(-a)/(b-a+1-m))
   let tcl = tc + (1-m)
   let dt = tt[2] - tt[1]
-  let nwin = floor(5n/dt + 0.5)
+  let nwin = floor(10n/dt + 0.5)
   let nw = floor((n-1)/nwin)
   let fw = vector(nw)*0
   let pw = vector(nw)*0
