@@ -30,7 +30,44 @@ corner. What is not met or not built yet is listed, with its reason, in `signoff
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic (kit devices with junction areas, estimated wire loads, no layout),
+ngspice 45, one thread a run. "tune" is `benches/tune.py` and "loop" is `benches/loop.py`, both
+run on 2026-12-20 on the cells of commit 6c0efb2 (tt, ss, ff as the locked limits define them:
+1.8 V 27 °C; slow, 1.71 V, 125 °C, high R and C; fast, 1.89 V, −40 °C, low R and C). CI reruns
+every one of them through `signoff run`.
+
+| row | limit | tt | ss | ff | from | state |
+|---|---|---|---|---|---|---|
+| tune_low: band 0 low | ≤ 600 MHz | 380 | 321 | 483 | tune, schematic | met |
+| tune_high: band 7 high | ≥ 800 MHz | 1130 | 900 | 1448 | tune, schematic | met |
+| tune_overlap: least band overlap | ≥ 10 % | 59.1 | 50.7 | 62.6 | tune, schematic | met |
+| latched common-mode start (D1) | 8 of 8 bands | 8 | 8 | 8 | tune, schematic | met |
+| lock_typ, lock: phase error, last 20 cycles | ≤ 100 ps | 24.9 | 14.7 | FF_ERR | loop, schematic | LOCK_STATE |
+| settle_typ, settle: its peak-to-peak | ≤ 10 ps | 3.58 | 4.14 | FF_PP | loop, schematic | SETTLE_STATE |
+| spur at 750 MHz | ≤ −35 dBc | −73.6 | −76.0 | FF_SPUR | loop, schematic | SPUR_STATE |
+| power at 750 MHz, buffers and loads | ≤ 16 mW (tt) | 7.55 | (7.32) | (FF_PWR) | loop, schematic | met |
+| ugb, phase_margin, lock_time, agreement | | | | | model | not built (pending) |
+| jitter | ≤ 12 ps rms (tt) | | | | noise estimate | not built (pending) |
+| quad_after_trim, duty_low, duty_high | | | | | quad, duty benches | not built (pending) |
+| logic and flow rows | | | | | logic | not built (pending) |
+
+At 750 MHz the loop bench picks band 3 at tt (VCTRL 0.658 V), band 5 at ss (0.950 V) and
+band 1 at ff (0.695 V). Kvco there, from the tune bench: 152, 102 and 251 MHz/V; over all bands
+at mid-window it spans 122..204 (tt), 97..150 (ss) and 146..270 MHz/V (ff). The pump's window
+(both currents within 10 % of their value at vdd/2) is 0.195..1.595 V at tt, 0.225..1.465 V at
+ss and 0.195..1.705 V at ff.
+
+The behavioural loop (`model/`, Verilog-A oscillator with the plan's curve, XSPICE PFD and
+divider, the pump as currents; model, not transistors) locks with phase error 1.0 ps, spread
+1.6 ps, lock within 100 ps at 0.28 µs, and a computed ugb of 1.96 MHz with 62.4° of margin
+(R = 25 kΩ, C1 = 12.5 pF, C2 = 0.8 pF, Icp = 50 µA, Kvco 156 MHz/V, N = 15); these are not the
+fitted model rows, which stay pending.
+
+The datasheet (`docs/datasheet.md`) has the ports, block figures and the changes from the
+original CSA ring; `docs/review.md` the design review findings and their state;
+`docs/failures.md` the design failures met on the way. Plots: `docs/plots/tuning_curves.png`
+(tune bench, tt, ss, ff) and `docs/plots/lock_transient.png` (loop bench, tt).
+
 
 ## Commands
 

@@ -35,11 +35,59 @@ tapbuf, div, qdet, qcmp, with the ports of the architecture's table.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic (kit devices with junction areas, estimated wire loads, no layout),
+ngspice 45, one thread a run. "tune" is `benches/tune.py` and "loop" is `benches/loop.py`, both
+run on 2026-12-20 on the cells of commit 6c0efb2 (tt, ss, ff as the locked limits define them:
+1.8 V 27 °C; slow, 1.71 V, 125 °C, high R and C; fast, 1.89 V, −40 °C, low R and C). CI reruns
+every one of them through `signoff run`.
+
+| row | limit | tt | ss | ff | from | state |
+|---|---|---|---|---|---|---|
+| tune_low: band 0 low | ≤ 600 MHz | 380 | 321 | 483 | tune, schematic | met |
+| tune_high: band 7 high | ≥ 800 MHz | 1130 | 900 | 1448 | tune, schematic | met |
+| tune_overlap: least band overlap | ≥ 10 % | 59.1 | 50.7 | 62.6 | tune, schematic | met |
+| latched common-mode start (D1) | 8 of 8 bands | 8 | 8 | 8 | tune, schematic | met |
+| lock_typ, lock: phase error, last 20 cycles | ≤ 100 ps | 24.9 | 14.7 | FF_ERR | loop, schematic | LOCK_STATE |
+| settle_typ, settle: its peak-to-peak | ≤ 10 ps | 3.58 | 4.14 | FF_PP | loop, schematic | SETTLE_STATE |
+| spur at 750 MHz | ≤ −35 dBc | −73.6 | −76.0 | FF_SPUR | loop, schematic | SPUR_STATE |
+| power at 750 MHz, buffers and loads | ≤ 16 mW (tt) | 7.55 | (7.32) | (FF_PWR) | loop, schematic | met |
+| ugb, phase_margin, lock_time, agreement | | | | | model | not built (pending) |
+| jitter | ≤ 12 ps rms (tt) | | | | noise estimate | not built (pending) |
+| quad_after_trim, duty_low, duty_high | | | | | quad, duty benches | not built (pending) |
+| logic and flow rows | | | | | logic | not built (pending) |
+
+At 750 MHz the loop bench picks band 3 at tt (VCTRL 0.658 V), band 5 at ss (0.950 V) and
+band 1 at ff (0.695 V). Kvco there, from the tune bench: 152, 102 and 251 MHz/V; over all bands
+at mid-window it spans 122..204 (tt), 97..150 (ss) and 146..270 MHz/V (ff). The pump's window
+(both currents within 10 % of their value at vdd/2) is 0.195..1.595 V at tt, 0.225..1.465 V at
+ss and 0.195..1.705 V at ff.
+
+The behavioural loop (`model/`, Verilog-A oscillator with the plan's curve, XSPICE PFD and
+divider, the pump as currents; model, not transistors) locks with phase error 1.0 ps, spread
+1.6 ps, lock within 100 ps at 0.28 µs, and a computed ugb of 1.96 MHz with 62.4° of margin
+(R = 25 kΩ, C1 = 12.5 pF, C2 = 0.8 pF, Icp = 50 µA, Kvco 156 MHz/V, N = 15); these are not the
+fitted model rows, which stay pending.
+
 
 ## Block figures (design benches, schematic)
 
-BLOCK_TABLE
+Design benches in `benches/`, schematic, run with the kit's models at each corner on
+2026-12-20 (tt / ss / ff unless stated). These are design runs, not sign-off rows.
+
+| block | bench | figures |
+|---|---|---|
+| bias | `bias.sp` | unit current 10.3 / 10.4 / 10.7 µA (7.2 µA at ss −40 °C, 14.7 µA at ff 125 °C 1.71 V); start-up from PD release 127 / 171 / 98 ns; 0.04 mW |
+| cp | `cp.sp` | Icp up/down 49.9/50.9, 50.6/51.2, 51.6/53.0 µA; window 0.195–1.595, 0.225–1.465, 0.195–1.705 V; mismatch −1.6 % at 0.85 V, 3.9 % worst over 0.45–1.25 V; 0.17 mW |
+| lpf | `lpf.sp` | R / C1 / C2 = 25.0 kΩ / 12.5 pF / 0.81 pF (ss 29.9 / 14.1 / 0.91, ff 21.0 / 11.1 / 0.71); preset 8/17 of VDD in 0.66–1.18 µs |
+| vwin | `vwin.sp` | trips 0.503 / 1.203 V at tt (5/18 and 12/18 of VDD); 0.013–0.018 mW |
+| refbuf | `refbuf.sp` | REF_IN to REF 127 / 163 / 100 ps |
+| pfd | `pfd.sp` | UP and DN pulses at zero offset 356 / 452 / 291 ps (≥ 150 ps, no dead zone); UP/UPB skew 5.8 / 11.3 / 7.1 ps |
+| div | `div.sp`, `div_start.sp` | ratios 12–16 exact at 0.75, 1.2 and 1.6 GHz at every corner and both crossings; CK to FB 242 / 312 / 193 ps; 0.12 mW; starts from forced states |
+| v2i, csa_ring | `tune.py` | see Results; ring 1.18 / 1.38 / 0.98 mA at 750 MHz |
+| tapbuf | `tapbuf.sp` | duty 50.24 / 50.09 / 50.27 %; OUTP/OUTN skew −3.2 / −1.2 / −3.6 ps (budget 1.3 ps: **not met**); trim LSB 1.18 / 1.36 / 0.97 ps; 1.45 / 1.31 / 1.62 mW with 150 fF |
+| qdet | `qdet.sp` | 20.9 / 20.8 / 21.7 mV per degree; ripple 0.26 / 0.14 / 0.49 mV p-p (≤ 0.5); 0.43 mW |
+| qcmp | `qcmp.sp` | decisions right at ±0.1 mV; offset σ about 2.2 mV (Pelgrom estimate; 12 mismatch samples at tt gave 1.7 mV) |
+
 
 ## Changes from the original CSA ring
 
@@ -58,7 +106,23 @@ under a PMOS source) into SKY130 at 1.8 V. Each change and its reason:
 
 ## Benchmark: the transistor loop at one corner
 
-BENCHMARK
+The closed transistor loop at one corner is the project's heaviest run: about 650 transistors
+(ring 118, four tap buffers 232, divider 73, PFD 44, window detector 50, comparator 39, pump
+28, detector 24, V-to-I 17, bias 15, filter 7, reference buffer 4), trapezoidal integration with KLU, at most 25 ps a
+step (about 50 steps a 750 MHz cycle), one ngspice thread.
+
+| run (loop bench, schematic, 2026-12-20) | simulated | steps | lock run | whole bench |
+|---|---|---|---|---|
+| tt | 1.40 µs | 64,340 | 1,447 s (24 min) | 1,746 s (29 min) |
+| ss | 1.40 µs | 58,478 | 977 s (16 min) | 1,160 s (19 min) |
+| ff | 1.40 µs | FF_STEPS | FF_LOCKWALL | FF_WALL |
+
+The whole bench adds three short runs on the same top before the lock run: the band sweep at
+mid-window (96 ns), the chosen band's curve (60 ns) and the free-running phase (70 ns). The
+wall times were taken on the 8-core machine while four to six other single-thread ngspice runs
+shared it; the first all-transistor loop, with the first divider (200 transistors) and PFD (82),
+took 30 minutes for the lock run alone at tt. CI prints its own wall time.
+
 
 ## Start-up sequence and register map
 

@@ -206,6 +206,118 @@ named; none comes from a layout.
   VCTRL above the curve's value (0.768 V against 0.762 V); 22 mV at 25 steps.
   The closed-loop test allows 15 mV.
 
+## Divider and PFD, second cut (fewer devices for the closed loop)
+
+The first divider (200 transistors) and PFD (82) were a third of the closed loop's devices, and
+the loop ran about 1 s of wall time per ns (tt, on a shared machine). Both were redrawn with the
+same ports and requirements: the divider as a TSPC 3/4 prescaler, a 2-bit counter and a retiming
+flop (73 transistors), the PFD as two resettable dynamic flops with keepers (44).
+
+- pfd, first cut of the new flop: pulses of 786 ps at ff (floor 150 ps, old
+  316 ps). Cause: the delay inverters at l = 0.5 gave a slow RST edge, and
+  the Y keeper (n 0.42 / 0.5) fought the 0.84 p that resets Y, so Y rose
+  over ~300 ps. Fix: minimum-length delay inverters, reset p on Y 1.68, Y
+  stack n 1.26; 291 ps (ff) .. 452 ps (ss).
+- pfd, UP/UPB skew of 43 ps (ff) and 62 ps (ss). Cause: the slow Y rise
+  crossed the two driver paths' trip points at different times, and the Y
+  keeper at l = 1 loaded Q (its gate is 6x a minimum one), delaying UPB.
+  Fix: keeper at 0.42 / 0.5, TG p 0.84, UP driver n 1.2 and UPB driver p
+  2.0: skew 7 ps (ff), 11 ps (ss) (old 3.7 / 10.3 ps with a cross-coupled pair
+  of 4 more devices a side).
+
+## Closure: behavioural blocks swapped for transistors, one at a time (model/swap.py, tt)
+
+All stages: band 3 with the ring's measured curve (720.8 / 779.3 / 839.0 MHz at 0.45 / 0.85 /
+1.25 V; locked VCTRL 0.651 V on the quadratic fit), VCTRL started 50 mV high (0.7007 V), REF
+2 ns after FB at the PFD. Figures over the last 20 reference cycles; err = FB - REF.
+Cells: spice/*.spice at commit 3f36648 (div, pfd TSPC versions).
+
+| stage | locked | phase_err_ps | phase_pp_ps | vctrl_final_v | lock_us | run | wall |
+|---|---|---|---|---|---|---|---|
+| model | 1 | 2.41 | 3.41 | 0.6570 | 0.28 | 1.4 us | 3 s |
+| +cp | 1 | 7.56 | 4.19 | 0.6563 | 0.30 | 1.4 us, 74.5k steps | 47 s |
+| +pfd | 1 | 15.95 | 4.10 | 0.6562 | 0.30 | 1.4 us, 73.6k steps | 90 s |
+| +div | 1 | 20.67 | 3.49 | 0.6563 | 0.33 | 1.4 us, 71.7k steps | 187 s (+7 s pre-run) |
+| all | 1 | 23.86 | 35.75 | 0.6572 | 0.35 | 1.0 us, 46.0k steps | 866 s (+92 s pre-run) |
+
+Start errors: -1997.6 (model, +cp), -2000.4 (+pfd), -2006.0 (+div), -2016.2 ps (all).
+Pump bench (benches/cp.sp, tt) for reference: DC mismatch -1.6 % at 0.85 V (DN stronger),
+3.2 % worst in 0.45..1.25 V; replica error 15.5 mV.
+
+- model: nothing broke. The error still carries the loop's slow tail at 1.4 us (+2.4 -> +0.4 ps
+  over the last 20 cycles; the zero's R*C1 = 0.31 us), so phase_pp there is the tail, not noise.
+- +cp (cp + bias + lpf): nothing broke. Locks with the same dynamics (lock 0.30 us); the pump
+  settles with UP 4.7 ps longer than DN (200 ps XSPICE pulses): its DN is ~2 % stronger in effect
+  (pump bench: DC mismatch -1.6 % at 0.85 V, DN stronger).
+- +pfd (refbuf + pfd): (1) start error 23 ps off the 2 ns. Cause: the refbuf's delay at its own
+  load (93 ps, not the 70 ps first assumed; 108 ps in the whole top). Fix: REFBUF_DELAY = 93 ps in
+  swap.py (start error now -2000.4 ps). (2) A static phase offset appears: FB leads by ~15 ps at
+  1.4 us and still drifting towards ~-20 ps. Cause (blocks, not edited): the TSPC PFD's reset
+  overlap is ~350 ps (model 200 ps), and its complements are skewed at the pump: UP rises 6 ps
+  before UPB falls (both UP paths off), DN rises 9 ps before DNB falls and DNB rises 5 ps before
+  DN falls (both DN paths on); the pump's switches conduct far from vdd/2 at VCTRL 0.66 V. The
+  pump balances only with DN 26 ps longer than UP at the switch gates, though its DC mismatch
+  alone (DN 1.6..3 % stronger) would make FB lag by 5..10 ps. Within the 100 ps lock
+  limit; to null it, shorten the overlap towards the 150 ps floor and align UP/UPB, DN/DNB at the
+  pump switches' thresholds. The PFD's clock-to-out is symmetric (REF->UP 141 ps, FB->DN 142 ps).
+- +div (div at 15 = 01111, CLK via 100 ohm + 4 fF): (1) the divider's state at t = 0 is the
+  operating point's, so its first edge is not known in advance. Fix: a 40 ns pre-run with EN low
+  finds a FB edge; REF is placed 2 ns after it and EN rises 6 ns before it. (2) The operating
+  point failed gmin stepping (source stepping passed). Cause: TSPC nodes float at DC. Fix (deck):
+  .option rshunt=1e12 (1.8 pA a node; figures of +cp/+pfd unchanged to 0.01 ps). Offset settles
+  at -20.7 ps (same PFD/pump cause as +pfd); the divider itself adds nothing measurable.
+- all (alaquad_pll, loop.py's sources, 1.0 us): (1) the operating point failed gmin AND source
+  stepping and fell into a transient op that had not ended after 7 min. Cause: the TSPC PFD and
+  divider's floating DC nodes (the 16:24 top with the static PFD converged by true gmin). Fix:
+  .option rshunt=1e12; converges by source stepping. (2) Locks (lock 0.35 us), but the last 20
+  cycles of a 1.0 us run are still the slow tail moving from +12 to -24 ps (towards the ~-21 ps
+  offset of +div), so phase_pp = 35.8 ps fails the 10 ps settle limit. Cause: run too short for
+  the loop's 0.31 us zero tail plus the offset shift, not noise (cycle-to-cycle steps 1-4 ps).
+  Fix: the loop bench needs >= 1.4 us (as +div settled to 3.5 ps p-p by then) or a smaller
+  static offset (see +pfd).
+
+## Closed transistor loop (benches/loop.py)
+
+- First whole-loop run (tt) did not finish inside the bench's 45-minute time-out. Cause: about
+  820 transistors at roughly 40 ms a time point on a shared machine, and a ring measurement of
+  eight bands at five control voltages each (20 minutes) before the 1 us lock run. Fix: the band
+  is chosen from one transient at mid-window with the band bits stepped, and only that band's
+  curve is measured; the divider and PFD were redrawn with 165 fewer transistors; the lock run
+  is 1.4 us, from the behavioural loop's settling (spread under 10 ps by 0.82 us). The tt
+  bench then took 29 minutes in all.
+- With the redrawn dynamic divider and PFD, the whole top's operating point failed gmin and
+  source stepping and fell into a pseudo-transient that did not end. Cause: dynamic nodes that
+  float at DC. Fix: gmin 1e-11 (10 pA per volt across each junction) in the loop bench's decks;
+  source stepping then converges at tt, ss and ff.
+- The tune bench's ring ran 5 to 10 % faster than the loop's. Cause: the tune bench lacked the
+  top's estimated wire loads between the ring and its tap buffers. Fix: the same 3 fF (and
+  10 fF on the bias and control nets) in the tune bench; both now put 750 MHz at 0.659 V in
+  band 3 at tt.
+- Static phase offset: +34 ps (FB late) with the first, static PFD; about -23 ps (FB early)
+  with the dynamic one. Within the 100 ps row; the causes (reset overlap, complement skew at
+  the pump's switches) are in the closure notes above.
+
+## Start-up from power-down (benches/startup.sp)
+
+1. PD does not stop the ring. With PD = 1 the bias holds NB at VSS, but v2i's followers
+   (xn1, xn2) run from VCTRL and VF (a supply divider) without NB; only the level shifter's
+   sink (xisp) is lost, so VP sits at XP (~1.04 V at tt) and the ring draws 72..78 % of its
+   running current (918 uA at tt, 697 uA ss -40 C, 1105 uA ff 125 C 1.71 V) and oscillates
+   (~470 MHz at ss against 567 MHz running). Cause: no power-down path in v2i (PD reaches
+   the bias only). Fix (v2i/top, not done here): a PD or NB-derived gate on the VF divider
+   and a PMOS pull-up of VP and VPB to VDD, or a PD port on v2i.
+2. Bias start-up with the v2i low-pass capacitor on NB is slow: the ring's frequency does
+   not move for ~200 ns after PD falls at ss, then creeps with a ~300 ns tail (settle within
+   1 % at 870 ns ss, 730 ns ss -40 C, 550 ns ff hot low supply, 485 ns tt, 200 ns ff).
+   Likely cause (from the waveform, not verified by a separate run): SETTLE's bypass hangs
+   v2i's 5 pF filter capacitor on NB during start-up, so the bias's 10 uA diode charges
+   ~6 pF and the beta multiplier's loop settles slowly. Within the 2 us wait at every corner
+   run; to add margin, v2i could charge its filter from its own NB copy (more current)
+   instead of from the bias's NB.
+3. Bench (measurement) failure: with 5 ns windows, band 0 at ss (373 MHz) sometimes saw one
+   crossing a window, which read as f = 0 and made settle_1pct_ns 2985 ns. Fix: 10 ns windows
+   (3..9 cycles); band 0 at ss then settles within 1 % at 930 ns.
+
 ## Measurement code (alaquad/)
 
 - Test that a higher threshold rises later: a sine starting at 1.17 V gave an extra rising crossing of
