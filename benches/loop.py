@@ -75,21 +75,8 @@ def deck(name, body, analysis):
 .include {ROOT}/spice/alaquad_pll.spice
 .option method=trap klu gmin=1e-11
 vdd vdd 0 {vdd}
-vpd pd 0 0
-vpre preset 0 0
-vset settle 0 0
-vqclk qclk 0 0
+.include {ROOT}/benches/loop_fixture.spice
 {src}
-xpll refin en pd preset settle b0 b1 b2 n0 n1 n2 n3 n4 q0 q1 q2 q3 q4 qclk
-+ clki clkib clkq clkqb ref fb vctrl hi lo qcmp vdd 0 alaquad_pll
-* the spine: 150 fF on every clock output
-cli clki 0 150f
-clib clkib 0 150f
-clq clkq 0 150f
-clqb clkqb 0 150f
-* the reference: 100 ps edges through 50 ohm, and about 100 fF of pad and wire (estimate)
-rref refsrc refin 50
-cpad refin 0 100f
 {body}
 .control
 set wr_singlescale

@@ -260,21 +260,12 @@ def stage_all(v_init, t_stop, t_fb=None):
     else:
         drive = ref_source_lines(t_fb + 2e-9) + en_line(t_fb - EN_LEAD)
         drive = drive.replace("rref refsrc refin 50\ncpad refin 0 100f\n", "")
-    body = f"""vpd pd 0 0
-vpre preset 0 0
-vset settle 0 0
-vqclk qclk 0 0
+    body = f""".include {ROOT / 'benches' / 'loop_fixture.spice'}
+* the fixture names the PFD's inputs ref and fb; these 0 V monitors give them the other stages'
+* names, refm and fbm, for the measurement
+vmref ref refm 0
+vmfb fb fbm 0
 {srcs}
-xpll refin en pd preset settle b0 b1 b2 n0 n1 n2 n3 n4 q0 q1 q2 q3 q4 qclk
-+ clki clkib clkq clkqb refm fbm vctrl hi lo qcmp vdd 0 alaquad_pll
-* the spine: 150 fF on every clock output
-cli clki 0 150f
-clib clkib 0 150f
-clq clkq 0 150f
-clqb clkqb 0 150f
-* the reference: 100 ps edges through 50 ohm, and about 100 fF of pad and wire (estimate)
-rref refsrc refin 50
-cpad refin 0 100f
 {drive}"""
     include = cells("bias", "refbuf", "pfd", "cp", "lpf", "vwin", "v2i", "csa_ring", "tapbuf",
                     "div", "qdet", "qcmp") + f"\n.include {SPICE / 'alaquad_pll.spice'}"

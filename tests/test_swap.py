@@ -27,9 +27,17 @@ def subckt_ports():
     return ports
 
 
+def expand(deck):
+    """The deck with the project's bench fixtures (benches/*.spice) it includes put in place."""
+    def sub(m):
+        path = Path(m.group(1))
+        return path.read_text() if path.parent == ROOT / "benches" else m.group(0)
+    return re.sub(r"^\.include\s+(\S+)\s*$", sub, deck, flags=re.MULTILINE)
+
+
 def instances(deck):
-    """(name, subckt, node count) of every x line of the deck."""
-    text = re.sub(r"\n\+", " ", deck)
+    """(name, subckt, node count) of every x line of the deck and its bench fixtures."""
+    text = re.sub(r"\n\+", " ", expand(deck))
     out = []
     for line in text.splitlines():
         tok = line.split()
