@@ -31,10 +31,12 @@ corner. What is not met or not built yet is listed, with its reason, in `signoff
 ## Results
 
 Figures from the schematic (kit devices with junction areas, estimated wire loads, no layout),
-ngspice 45, one thread a run. "tune" is `benches/tune.py` and "loop" is `benches/loop.py`, both
-run on 2026-12-20 on the cells of commit 6c0efb2 (tt, ss, ff as the locked limits define them:
-1.8 V 27 °C; slow, 1.71 V, 125 °C, high R and C; fast, 1.89 V, −40 °C, low R and C). CI reruns
-every one of them through `signoff run`.
+ngspice 45, one thread a run. "tune" is `benches/tune.py` and "loop" is `benches/loop.py`, run on
+2026-12-20: tune on the cells of commit 6c0efb2, loop in the CI run of commit c1d39c9 (tt, ss)
+and on the same cells outside CI (ff); tt, ss, ff as the locked limits define them:
+1.8 V 27 °C; slow, 1.71 V, 125 °C, high R and C; fast, 1.89 V, −40 °C, low R and C. CI
+reruns every one of them through `signoff run`. Power is judged at tt only; the figures in
+brackets are printed, not judged.
 
 | row | limit | tt | ss | ff | from | state |
 |---|---|---|---|---|---|---|
@@ -42,10 +44,10 @@ every one of them through `signoff run`.
 | tune_high: band 7 high | ≥ 800 MHz | 1130 | 900 | 1448 | tune, schematic | met |
 | tune_overlap: least band overlap | ≥ 10 % | 59.1 | 50.7 | 62.6 | tune, schematic | met |
 | latched common-mode start (D1) | 8 of 8 bands | 8 | 8 | 8 | tune, schematic | met |
-| lock_typ, lock: phase error, last 20 cycles | ≤ 100 ps | 24.9 | 14.7 | FF_ERR | loop, schematic | LOCK_STATE |
-| settle_typ, settle: its peak-to-peak | ≤ 10 ps | 3.58 | 4.14 | FF_PP | loop, schematic | SETTLE_STATE |
-| spur at 750 MHz | ≤ −35 dBc | −73.6 | −76.0 | FF_SPUR | loop, schematic | SPUR_STATE |
-| power at 750 MHz, buffers and loads | ≤ 16 mW (tt) | 7.55 | (7.32) | (FF_PWR) | loop, schematic | met |
+| lock_typ, lock: phase error, last 20 cycles | ≤ 100 ps | 24.9 | 14.7 | 21.8 | loop, schematic | met |
+| settle_typ, settle: its peak-to-peak | ≤ 10 ps | 3.58 | 4.14 | 8.62 | loop, schematic | met |
+| spur_dbc at 750 MHz | ≤ −35 dBc | −73.6 | −76.0 | −84.5 | loop, schematic | met |
+| power_mw at 750 MHz, buffers and loads | ≤ 16 mW (tt) | 7.55 | (7.32) | (7.95) | loop, schematic | met |
 | ugb, phase_margin, lock_time, agreement | | | | | model | not built (pending) |
 | jitter | ≤ 12 ps rms (tt) | | | | noise estimate | not built (pending) |
 | quad_after_trim, duty_low, duty_high | | | | | quad, duty benches | not built (pending) |
