@@ -31,9 +31,9 @@ corner. What is not met or not built yet is listed, with its reason, in `signoff
 ## Results
 
 Figures from the schematic (kit devices with junction areas, estimated wire loads, no layout),
-ngspice 45, one thread a run. "tune" is `benches/tune.py` and "loop" is `benches/loop.py`, run on
-2026-12-20: tune on the cells of commit 6c0efb2, loop in the CI run of commit c1d39c9 (tt, ss)
-and on the same cells outside CI (ff); tt, ss, ff as the locked limits define them:
+ngspice 45, one thread a run. "tune" is `benches/tune.py` and "loop" is `benches/loop.py`, from
+the CI run of commit c1d39c9 on 2026-12-20 (`signoff run signoff/alaquad.toml`, which ended
+SIGNOFF OPEN, with the planted fault caught); tt, ss, ff as the locked limits define them:
 1.8 V 27 °C; slow, 1.71 V, 125 °C, high R and C; fast, 1.89 V, −40 °C, low R and C. CI
 reruns every one of them through `signoff run`. Power is judged at tt only; the figures in
 brackets are printed, not judged.

@@ -36,9 +36,9 @@ tapbuf, div, qdet, qcmp, with the ports of the architecture's table.
 ## Results
 
 Figures from the schematic (kit devices with junction areas, estimated wire loads, no layout),
-ngspice 45, one thread a run. "tune" is `benches/tune.py` and "loop" is `benches/loop.py`, run on
-2026-12-20: tune on the cells of commit 6c0efb2, loop in the CI run of commit c1d39c9 (tt, ss)
-and on the same cells outside CI (ff); tt, ss, ff as the locked limits define them:
+ngspice 45, one thread a run. "tune" is `benches/tune.py` and "loop" is `benches/loop.py`, from
+the CI run of commit c1d39c9 on 2026-12-20 (`signoff run signoff/alaquad.toml`, which ended
+SIGNOFF OPEN, with the planted fault caught); tt, ss, ff as the locked limits define them:
 1.8 V 27 °C; slow, 1.71 V, 125 °C, high R and C; fast, 1.89 V, −40 °C, low R and C. CI
 reruns every one of them through `signoff run`. Power is judged at tt only; the figures in
 brackets are printed, not judged.
@@ -117,11 +117,12 @@ step (about 50 steps a 750 MHz cycle), one ngspice thread.
 |---|---|---|---|---|
 | tt, CI run of commit c1d39c9 | 1.40 µs | 64,340 | 1,440 s (24 min) | 1,798 s (30 min) |
 | ss, CI run of commit c1d39c9 | 1.40 µs | 58,478 | 1,175 s (20 min) | 1,389 s (23 min) |
-| ff, outside CI, same cells | 1.40 µs | 83,346 | 3,853 s (64 min) | 4,405 s (73 min) |
+| ff, CI run of commit c1d39c9 | 1.40 µs | 83,346 | 3,233 s (54 min) | 3,851 s (64 min) |
 
 At tt the whole bench just meets the aim of 30 minutes on one thread; ff does not (more steps,
-and slower ones, at the fast, cold corner). The same runs outside CI gave 1,447 s (tt) and
-977 s (ss) for the lock run.
+and slower ones, at the fast, cold corner). The same runs outside CI, on a machine shared
+with more runs, gave lock runs of 1,447 s (tt), 977 s (ss) and 3,853 s (ff). The whole CI run
+(install, build, 78 tests, sign-off with the three loops side by side, the fault) took 4,433 s.
 
 The whole bench adds three short runs on the same top before the lock run: the band sweep at
 mid-window (96 ns), the chosen band's curve (60 ns) and the free-running phase (70 ns). The

@@ -293,8 +293,8 @@ Pump bench (benches/cp.sp, tt) for reference: DC mismatch -1.6 % at 0.85 V (DN s
   top's estimated wire loads between the ring and its tap buffers. Fix: the same 3 fF (and
   10 fF on the bias and control nets) in the tune bench; both now put 750 MHz at 0.659 V in
   band 3 at tt.
-- The loop at ff takes 73 minutes (lock run 64 minutes, 83,346 steps against 64,340 at tt),
-  over the 30-minute aim; tt takes 30 and ss 23. Cause: at the fast, cold corner the edges are
+- The loop at ff takes 64 minutes in CI (lock run 54 minutes, 83,346 steps against 64,340 at
+  tt), over the 30-minute aim; tt takes 30 and ss 23. Cause: at the fast, cold corner the edges are
   sharper and each step costs more iterations. Not fixed: the tap buffers (232 of about 650
   transistors) are the next cost to cut, or ff moves to the specification's two-run form
   (pending).
