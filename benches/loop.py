@@ -2,16 +2,18 @@
 """loop: the closed transistor loop of Alaquad at one corner (a sign-off command bench).
 
 Every analog block is transistors (the deck includes the corner's cell netlist, $SIGNOFF_NETLIST,
-and the top spice/alaquad_pll.spice). Three ngspice runs, all on the whole top:
+the top spice/alaquad_pll.spice and the bench fixture benches/loop_fixture.spice). Four ngspice
+runs, all on the whole top:
 
-1. ring: the pump idle (EN low) and VCTRL held by the bench, each band at five control
-   voltages across the window; the band whose 750 MHz point lies nearest mid-window is the one
-   a band search keeps, and its VCTRL for 750 MHz is interpolated.
-2. phase: the loop as in 3 but with EN low, VCTRL preset 50 mV above its locked value, short:
+1. bands: the pump idle (EN low), VCTRL held at mid-window, the band bits stepped 0..7 in one
+   transient; the band whose frequency there is nearest 750 MHz is the one a search keeps.
+2. curve: that band at five control voltages across the window; VCTRL for 750 MHz is
+   interpolated.
+3. phase: the loop as in 4 but with EN low, VCTRL preset 50 mV above its locked value, short:
    it gives the divided clock's free-running edge times and the reference buffer's delay, so
    that the reference can be placed 2 ns after a feedback edge at the PFD.
-3. lock: EN rises 6 ns before that feedback edge, the reference arrives 2 ns after it (phase
-   error 2 ns, VCTRL 50 mV high), and the loop runs until settled.
+4. lock: EN rises 6 ns before that feedback edge, the reference arrives 2 ns after it (phase
+   error 2 ns, VCTRL 50 mV high), and the loop runs 1.4 us, until settled.
 
 Figures (specification, section 9): phase_err_ps and phase_pp_ps over the last 20 reference
 cycles at the PFD, spur_dbc at the I output and power_mw over whole reference cycles in lock,
