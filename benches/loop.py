@@ -33,6 +33,7 @@ sys.path.insert(0, str(ROOT))
 from alaquad import WaveformError  # noqa: E402
 from alaquad.edges import crossings  # noqa: E402
 from alaquad.measure import frequency, peak_to_peak, phase_error, power, spur_dbc, worst_abs  # noqa: E402
+from alaquad.pumptable import pump_bits, read_pump_table  # noqa: E402
 from alaquad.waveform import read_wrdata  # noqa: E402
 
 F_REF = 50e6
@@ -70,7 +71,8 @@ def deck(name, body, analysis):
     q = bits(16, 5)   # Q trim at mid code 10000
     src = "\n".join(
         [f"vn{i} n{i} 0 {vdd if b[i] else 0}" for i in range(5)]
-        + [f"vq{i} q{i} 0 {vdd if q[i] else 0}" for i in range(5)])
+        + [f"vq{i} q{i} 0 {vdd if q[i] else 0}" for i in range(5)]
+        + ["vqh qh 0 0"])   # half-LSB load off, as before the trim's final check
     text = f"""* alaquad loop bench: {name}
 .include {header}
 .include {netlist}
@@ -108,8 +110,14 @@ def ngspice(path):
     return text, wall
 
 
+PUMP_TABLE = read_pump_table(ROOT / "rtl" / "pump_table.svh")
+
+
 def band_sources(band):
-    return "\n".join(f"vb{i} b{i} 0 {vdd if (band >> i) & 1 else 0}" for i in range(3))
+    """The band bits, and the pump setting that the logic's table gives that band."""
+    icp = pump_bits(PUMP_TABLE[band])
+    return "\n".join([f"vb{i} b{i} 0 {vdd if (band >> i) & 1 else 0}" for i in range(3)]
+                     + [f"vicp{i} icp{i} 0 {vdd if icp[i] else 0}" for i in range(3)])
 
 
 def ring_run():

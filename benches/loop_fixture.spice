@@ -7,7 +7,7 @@ vpd pd 0 0
 vpre preset 0 0
 vset settle 0 0
 vqclk qclk 0 0
-xpll refin en pd preset settle b0 b1 b2 n0 n1 n2 n3 n4 q0 q1 q2 q3 q4 qclk
+xpll refin en pd preset settle b0 b1 b2 n0 n1 n2 n3 n4 q0 q1 q2 q3 q4 qh icp0 icp1 icp2 qclk
 + clki clkib clkq clkqb ref fb vctrl hi lo qcmp vdd 0 alaquad_pll
 * the spine: 150 fF on every clock output
 cli clki 0 150f

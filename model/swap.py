@@ -43,6 +43,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE))
 
 import numpy as np  # noqa: E402
+from alaquad.pumptable import pump_bits, read_pump_table  # noqa: E402
 
 import alaquad  # noqa: E402
 import loop_gain  # noqa: E402
@@ -254,7 +255,10 @@ def stage_all(v_init, t_stop, t_fb=None):
     band = [(BAND >> i) & 1 for i in range(3)]
     srcs = "\n".join([f"vn{i} n{i} 0 {VDD if n[i] else 0}" for i in range(5)]
                      + [f"vq{i} q{i} 0 {VDD if q[i] else 0}" for i in range(5)]
-                     + [f"vb{i} b{i} 0 {VDD if band[i] else 0}" for i in range(3)])
+                     + [f"vb{i} b{i} 0 {VDD if band[i] else 0}" for i in range(3)]
+                     + ["vqh qh 0 0"]
+                     + [f"vicp{i} icp{i} 0 {VDD if b else 0}"
+                        for i, b in enumerate(pump_bits(read_pump_table(ROOT / "rtl" / "pump_table.svh")[BAND]))])
     if t_fb is None:
         drive = "vref refsrc 0 0\nven en 0 0\n"
     else:

@@ -12,13 +12,15 @@
 *   BAND0..BAND2   oscillator band, binary
 *   N0..N4         feedback ratio, binary (15 = 01111)
 *   QTRIM0..QTRIM4 load trim of the Q-pair tap buffer (mid code 10000)
+*   QHALF          half-LSB load of the Q-pair tap buffer (on after the trim's final check)
+*   ICP0..ICP2     charge-pump setting, binary, from the logic's fixed band-indexed table
 *   QCLK           quadrature comparator clock (REF-derived, from the logic)
 *   CLK_I CLK_IB CLK_Q CLK_QB  the four clock phases to the spine (150 fF each, outside)
 *   REF FB         the PFD's inputs, brought out for test and for the loop bench's measurement
 *   VCTRL          control voltage (analog test pin)
 *   HI LO          VCTRL window flags, QCMP quadrature comparator decision (to the logic)
 .subckt alaquad_pll REF_IN EN PD PRESET SETTLE BAND0 BAND1 BAND2 N0 N1 N2 N3 N4
-+ QTRIM0 QTRIM1 QTRIM2 QTRIM3 QTRIM4 QCLK CLK_I CLK_IB CLK_Q CLK_QB REF FB VCTRL HI LO QCMP
++ QTRIM0 QTRIM1 QTRIM2 QTRIM3 QTRIM4 QHALF ICP0 ICP1 ICP2 QCLK CLK_I CLK_IB CLK_Q CLK_QB REF FB VCTRL HI LO QCMP
 + VDD VSS
 
 xbias   PD NB PB VDD VSS bias
