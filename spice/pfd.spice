@@ -1,26 +1,4 @@
-* pfd: tri-state phase-frequency detector for Alaquad, 44 transistors.
-* Two true-single-phase resettable flip-flops with D = 1 (one on REF, one on
-* FB), an OAI21 reset gate with EN, and a two-inverter reset delay that keeps
-* both pulses >= 150 ps at zero phase error (no dead zone). EN low holds both
-* flops in reset. UP = 1 when REF leads FB.
-*
-* Flop (per side, CK = REF or FB, RST active high):
-*   X  = 1 while CK is low and RST is low (armed); RST pulls X low
-*   Y  = not Q: falls when CK rises with X armed; X low pulls Y high
-*   Q  = not Y (static inverter)
-* Once CK has risen, X and Y hold each other (X's keeper is gated by Y), and
-* a small keeper inverter from Q holds Y while CK is low. After a reset that
-* ends while CK is still high, X stays low (its pull-up goes through CK) and
-* the flop waits for the next rising edge; that low X is the one node left
-* floating (at most the rest of CK's high half), with off devices pulling it
-* both ways and Y held high by X's p: checked at ff, 125 C, 1.71 V. An edge that arrives while RST is high is lost
-* (the usual PFD limit near 2 pi); at 50 MHz that window is < 5 % of a period.
-*
-* Reset: RST0 = not((Y_u | Y_d) & EN) is high when both flops are set or EN
-* is low; RST = RST0 through two inverters (the delay).
-*
-* Outputs: UPB = INV(Q_u), UP = INV(TG(Y_u)): the always-on transmission gate
-* stands in for the delay of Q's inverter, so UP and UPB switch together.
+* pfd: tri-state phase-frequency detector (TSPC flops, NAND reset with delay)
 .subckt pfd EN REF FB UP UPB DN DNB VDD VSS
 
 * ---------------- REF flop (UP side) ----------------

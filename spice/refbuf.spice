@@ -1,9 +1,4 @@
-* refbuf: CMOS reference input buffer for Alaquad.
-* REF_IN comes from the board through 50 ohm with ~100 ps edges; two static
-* inverters restore a sharp rail-to-rail edge, so the PFD's edge timing is set
-* here and not by the source. Non-inverting. Thresholds near VDD/2 (p/n ~ 2.4)
-* so a slow or ringing source edge is cut at mid-swing.
-* Budget 0.1 mW at 50 MHz: switched charge ~40 fF -> ~7 uW plus crowbar.
+* refbuf: reference input buffer
 .subckt refbuf REF_IN REF VDD VSS
 * stage 1: small, so REF_IN sees ~4 fF; 2.4:1 p/n puts the trip point at VDD/2
 xp1 n1 REF_IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
