@@ -1,5 +1,5 @@
 startup: ring frequency from power-down through the bias wait and the SETTLE release
-* Cells: bias, v2i, csa_ring. The sequencer's reset as the plan has it: PRESET and SETTLE on,
+* Cells: bias, vref, v2i, csa_ring. The sequencer's reset as the plan has it: PRESET and SETTLE on,
 * pump off. PD = 1 before t = 0 (the operating point is the powered-down state); PD falls at
 * 10 ns (1 ns edge); SETTLE = 1 until 2 us (the plan's bias wait), then 0; run to 3 us.
 * VCTRL is held by a bench source at the lpf's preset level, 8/17 of vdd (PRESET on, pump off).
@@ -19,9 +19,10 @@ startup: ring frequency from power-down through the bias wait and the SETTLE rel
 *   i_ring_pd_ua     the ring's supply current in the operating point, PD high
 *   swing_final_mv   the differential swing of S1 over the last window
 *   i_ring_2us_ua, i_ring_final_ua   the ring's mean supply current over the same intervals
+*   i_v2i_pd_ua      the V-to-I's and the bandgap's supply current in the operating point, PD high
 * osc_start_ns = -1 says that the ring never reached full swing; a negative time says that it
-* was at full swing before PD fell (PD reaches the bias only: v2i's followers run from VF and
-* VCTRL without NB, so the ring runs at 72..78 % of its current in power-down).
+* was at full swing before PD fell (PD turns the bias, the bandgap and every path of the V-to-I
+* off, so the ring stops and draws leakage only).
 .option method=trap
 .param band=3
 .param b0 = {band - 2*floor(band/2)}
@@ -35,8 +36,10 @@ vb0  band0 0 {vdd*b0}
 vb1  band1 0 {vdd*b1}
 vb2  band2 0 {vdd*b2}
 vir  vdd vddr 0                           $ ammeter: the ring's supply current
+viv  vdd vddv 0                           $ ammeter: the V-to-I's and the bandgap's supply current
 xb   pd nb pb vdd 0 bias
-xv   vctrl settle vp vpb nb vdd 0 v2i
+xvr  pd vbg vddv 0 vref
+xv   vctrl settle pd vbg vp vpb nb vddv 0 v2i
 xr   vp vpb band0 band1 band2 s1p s1n s2p s2n s3p s3n s4p s4n vddr 0 csa_ring
 cnb  nb 0 0.3p                            $ est. NB routing and the other blocks' mirror gates
 cpb  pb vdd 0.3p                          $ est. PB routing and the other blocks' mirror gates
@@ -64,6 +67,9 @@ foreach bd $bands
   let ir0 = vir#branch
   let irpd = ir0[0]*1e6
   set irpds = "$&irpd"
+  let iv0 = viv#branch
+  let ivpd = iv0[0]*1e6
+  set ivpds = "$&ivpd"
   linearize v(s1p) v(s1n) vir#branch
   let vd = v(s1p) - v(s1n)
   let tt = time
@@ -152,6 +158,7 @@ foreach bd $bands
   let ir2u = mean(ir[j2a,j2b])*1e6
   let ir3u = mean(ir[j3a,j3b])*1e6
   echo "i_ring_pd_ua$sfx = $irpds"
+  echo "i_v2i_pd_ua$sfx = $ivpds"
   echo "osc_start_ns$sfx = $&osc_start"
   echo "f_2us_mhz$sfx = $&f2m"
   echo "f_final_mhz$sfx = $&f3m"

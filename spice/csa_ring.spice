@@ -1,49 +1,22 @@
-* csa_ring: four-stage differential current-steering-amplifier (CSA) ring (Alaquad VCO core).
-*
-* Each stage is two CSA halves and a cross-coupled NMOS pair:
-*   half: NMOS input MI (gate = input, drain = output), diode-connected NMOS load MD,
-*         PMOS source MP gated by VP (mirror of the V-to-I), and three binary band legs
-*         (1, 2, 4 unit PMOS gated by VPB) each behind a PMOS switch at VDD.
-*   cross pair MX: drain on one output, gate on the other.
-* D1 (eight plain halves in one loop latch): with every gate and drain at the balanced level
-* the three NMOS carry currents in the ratio of their widths, so
-*   common-mode gain  = W(MI) / (W(MD) + W(MX)) = 1.7 / (1.15 + 0.9) = 0.83 < 1
-*   differential gain = W(MI) / (W(MD) - W(MX)) = 1.7 / 0.25 ~ 7 > sqrt(2)
-* In a latched common mode a high node is held by MD and MX together (both gates high), at
-* the Vgs of 2.05 um at the half's current; the next input device (1.7 um) at that gate voltage
-* sinks only 0.83 of its own half's current, so it cannot pull its output low and the latch
-* decays (tune bench: latched start oscillates in every band at tt, ss, ff).
-* Ring: S(k) drives stage k+1 uninverted, S4 drives stage 1 crossed (S4N -> S1P side):
-* four inverting stages and one crossing give an odd number of inversions differentially,
-* while the halves' common-mode loop stays below unity gain. S1..S4 are 45 deg apart
-* (S3 lags S1 by 90 deg: I from S1, Q from S3).
-* Band: BAND2..0 = 1 switches 4/2/1 unit legs into every half; the unit is set by VPB.
-* Levels: VP, VPB from v2i (PMOS gate voltages, VDD-referred); BANDk CMOS, 1 = leg on.
-* Ring current at typical: 0.45 mA (band 0, VCTRL 0.2 V, 424 MHz) to 2.2 mA (band 7, 1.6 V,
-* 1250 MHz); 1.0 mA at 750 MHz (band 2).
-*
-* Lengths: NMOS at l=0.2 (l=0.3, twice the minimum, was 17 % slower per mA and put the
-* 750 MHz point over the 1.4 mA budget once the band legs' drains load the outputs); PMOS
-* sources and legs at l=0.5 (flicker of the current sources), lvt like the v2i references
-* they copy (lvt so that v2i keeps its native followers saturated at the window's top);
-* switches at minimum length.
+* csa_ring: four-stage differential CSA ring (Alaquad VCO core).
+* Half: NMOS input MI, diode load MD, PMOS source MP from VP, three binary band legs from VPB;
+* a cross-coupled pair MX per stage. CM gain W(MI)/(W(MD)+W(MX)) = 0.83 < 1, differential
+* gain W(MI)/(W(MD)-W(MX)) ~ 6.7 > sqrt(2) (design review D1). S4 drives stage 1 crossed;
+* S1..S4 are 45 deg apart (I from S1, Q from S3). BANDk = 1 switches 2^k units into every half.
 
 .subckt csa_ring_half IN OUT OUTB VP VPB B0B B1B B2B VDD VSS
-xmi OUT IN   VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.2 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98   $ input: 1.7/1.15 of MD so the low level is well below the switching point
-xmd OUT OUT  VSS VSS sky130_fd_pr__nfet_01v8 w=1.15 l=0.2 nf=1 ad=0.334 as=0.334 pd=2.88 ps=2.88 $ diode load: sets the high level (~1.0..1.35 V) from the half's current
-xmx OUT OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=0.2 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38   $ cross pair half: W(MD)+W(MX) > W(MI) (CM gain < 1), W(MD)-W(MX) << W(MI)
-xmp OUT VP   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ VCTRL source: copy of the v2i reference M0P (1:1)
-* band legs: unit lvt w=3 l=0.5 (copies of the v2i reference M0B, 1:1), behind a switch at VDD
-xs0  L0 B0B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ bit-0 switch: ~50 mV at the unit current
-xl0  OUT VPB L0 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ bit 0: one unit
+xmi OUT IN   VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.9 l=0.2 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38   $ input: lvt, MD x1.5: low level well below the switching point
+xmd OUT OUT  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.96 l=0.2 nf=1 ad=0.568 as=0.568 pd=4.5 ps=4.5 $ diode load, lvt and wide: high level <= 1.2 V at the top band, 1.71 V (L7)
+xmx OUT OUTB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.53 l=0.2 nf=1 ad=0.444 as=0.444 pd=3.64 ps=3.64   $ cross pair half: W(MD)+W(MX) > W(MI) > W(MD)-W(MX)
+xmp OUT VP   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ VCTRL source, copy of v2i's M0P (1:1); l=0.75 halves CLM (supply pushing)
+* band legs: copies of v2i's M0B (w=4.5 nf=2, 1:1) behind a switch at VDD; one multi-finger
+* device a bit, so the legs' drains on OUT are shared strips (half the junction of separate units)
+xs0  L0 B0B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ bit-0 switch at VDD (off legs carry nothing)
+xl0  OUT VPB L0 VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.75 nf=2 ad=0.6525 as=1.305 pd=5.08 ps=10.16 $ bit 0: one unit
 xs1  L1 B1B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ bit-1 switch, 2x
-xl1a OUT VPB L1 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ bit 1: two units
-xl1b OUT VPB L1 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl1  OUT VPB L1 VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=0.75 nf=4 ad=1.305 as=1.9575 pd=10.16 ps=15.24 $ bit 1: two units
 xs2  L2 B2B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ bit-2 switch, 4x
-xl2a OUT VPB L2 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ bit 2: four units
-xl2b OUT VPB L2 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xl2c OUT VPB L2 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xl2d OUT VPB L2 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl2  OUT VPB L2 VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=0.75 nf=8 ad=2.61 as=3.2625 pd=20.32 ps=25.4 $ bit 2: four units
 cw0 L0 VSS 0.5f   $ est. wire load
 cw1 L1 VSS 1f     $ est. wire load
 cw2 L2 VSS 2f     $ est. wire load
