@@ -43,3 +43,13 @@ test: unit signoff
 
 clean:
 	rm -rf build
+
+# The block benches, one corner (blocks/blocks.toml, outside signoff/: CI does not run them):
+#   make blocks CORNER=tt    each block's bench in turn, its runs under build/blocks/BENCH-CORNER
+CORNER ?= tt
+BLOCK_BENCHES := bias cp lpf vwin refbuf pfd div div_start tapbuf qdet qcmp startup
+.PHONY: blocks
+blocks:
+	@fail=0; for b in $(BLOCK_BENCHES); do echo "== $$b $(CORNER)"; \
+	  signoff sim blocks/blocks.toml $$b --corner $(CORNER) -j 1 --out build/blocks/$$b-$(CORNER) \
+	  || { echo "== $$b $(CORNER) FAILED"; fail=1; }; done; exit $$fail

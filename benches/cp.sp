@@ -1,153 +1,230 @@
-cp: pump current over VCTRL, window, UP/DN mismatch, net charge of simultaneous pulses
-* 1) VCTRL held by a source, swept 0..vdd with UP on, then with DN on.
-* 2) Transient into the loop filter: UP and DN both pulse for 200 ps at 50 MHz; the net charge
-*    per reference cycle into the filter over the last 20 cycles.
+cp: pump currents at ICP codes 0, 3, 7, window, mismatch, replica drive, static phase offset from the PFD
+* 1) Three pumps on one held VCTRL, swept 0..vdd at each code: xcu with UP on (its buffer
+*    sources Icp into VREP), xcd with DN on (its buffer sinks Icp), xci idle (UP = DN = 0).
+*    Per code: currents at vdd/2, the window (both within 10 % of their vdd/2 values), the worst
+*    UP/DN mismatch and the worst |VREP - VCTRL| of each pump over 0.45..1.25 V.
+* 2) The PFD into the pump into the loop filter, as in the top: REF and FB are 80 ps edges
+*    through 100 ohm at 50 MHz, FB 0 and +30 ps after REF (two copies, code 3). The net charge
+*    a cycle against the measured FB - REF gives the offset at zero net charge (spo_ps, FB - REF,
+*    as the loop bench's phase error) and the effective pump current (the line's slope).
 .option method=trap
 vsup vdd 0 {vdd}
 vpd  pd 0 0
 xb   pd nb pb vdd 0 bias
-vup  up  0 0
-vupb upb 0 {vdd}
-vdn  dn  0 0
-vdnb dnb 0 {vdd}
-vc   vctrl 0 0.9
-vicp vdd vddc 0                      $ ammeter: the pump's own supply current
-xcp  up upb dn dnb vctrl nb pb vddc 0 cp
-* transient: a second pump into the loop filter (preset to ~0.84 V until 100 ns), pulses from 200 ns
-vu2  u2  0 pulse(0 {vdd} 200n 30p 30p 170p 20n)
-vub2 ub2 0 pulse({vdd} 0 200n 30p 30p 170p 20n)
-vd2  d2  0 pulse(0 {vdd} 200n 30p 30p 170p 20n)
-vdb2 db2 0 pulse({vdd} 0 200n 30p 30p 170p 20n)
-vpr  pr  0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
-xcp2 u2 ub2 d2 db2 vp nb pb vdd 0 cp
-vim  vp vf 0                         $ ammeter: pump current into the filter
-xf   vf pr vdd 0 lpf
-cl1  nb 0 0.3p     $ est. routing of NB
-cl2  pb vdd 0.3p   $ est. routing of PB
+cw_nb nb 0 10f     $ est. wire load, as the top
+cw_pb pb 0 10f     $ est. wire load, as the top
+vhi  hi 0 {vdd}
+vlo  lo 0 0
+vi0  i0 0 0
+vi1  i1 0 0
+vi2  i2 0 0
+* --- 1) DC: three pumps on VC through ammeters ---
+xcu  hi lo lo hi vcu nb pb i0 i1 i2 vdd 0 cp
+xcd  lo hi hi lo vcd nb pb i0 i1 i2 vdd 0 cp
+vici vdd vddi 0                        $ ammeter: the idle pump's own supply current
+xci  lo hi lo hi vci nb pb i0 i1 i2 vddi 0 cp
+vmu  vc vcu 0
+vmd  vc vcd 0
+vmi  vc vci 0
+vc   vc 0 0.9
+* --- 2) PFD-driven pump into the loop filter, code 3 (ICP = 011), FB at 0 and +30 ps ---
+ven  en 0 0                            $ EN low (flops held in reset) for the DC part, high for the transient
+vref rs 0 pulse(0 {vdd} 21.7n 80p 80p 9.92n 20n)
+vfba fsa 0 pulse(0 {vdd} 21.7n 80p 80p 9.92n 20n)
+vfbb fsb 0 pulse(0 {vdd} 21.73n 80p 80p 9.92n 20n)
+vpr  pr 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
+xpa  en refa fba ua uba da dba vdd 0 pfd
+rra  rs refa 100
+rfa  fsa fba 100
+cra  refa 0 2f      $ est. wire load
+cfa  fba 0 2f       $ est. wire load
+cua  ua 0 2f        $ est. wire load, as the top
+cuba uba 0 2f
+cda  da 0 2f
+cdba dba 0 2f
+xcpa ua uba da dba pa nb pb hi hi lo vdd 0 cp
+vima pa fa 0                          $ ammeter: pump current into the filter
+xfa  fa pr lo vdd 0 lpf
+xpb  en refb fbb ub ubb db dbb vdd 0 pfd
+rrb  rs refb 100
+rfb  fsb fbb 100
+crb  refb 0 2f
+cfb  fbb 0 2f
+cub  ub 0 2f
+cubb ubb 0 2f
+cdb  db 0 2f
+cdbb dbb 0 2f
+xcpb ub ubb db dbb pb2 nb pb hi hi lo vdd 0 cp
+vimb pb2 fb2 0
+xfb  fb2 pr lo vdd 0 lpf
 .control
 op
 let vd = v(vdd)
 set vds = "$&vd"
-* --- UP on ---
-alter vup dc = $vds
-alter vupb dc = 0
-dc vc 0 $vds 0.005
-let iu = i(vc)*1e6
-let vx = v(vctrl)
-* --- DN on ---
-alter vup dc = 0
-alter vupb dc = $vds
-alter vdn dc = $vds
-alter vdnb dc = 0
-dc vc 0 $vds 0.005
-let id = -i(vc)*1e6
-let iu = dc1.iu
-let vx = dc1.vx
-let vm = $vds/2
-let n = length(vx)
+foreach code 0 3 7
+  if $code = 0
+    alter vi0 dc = 0
+    alter vi1 dc = 0
+    alter vi2 dc = 0
+  end
+  if $code = 3
+    alter vi0 dc = $vds
+    alter vi1 dc = $vds
+    alter vi2 dc = 0
+  end
+  if $code = 7
+    alter vi0 dc = $vds
+    alter vi1 dc = $vds
+    alter vi2 dc = $vds
+  end
+  dc vc 0 $vds 0.01
+  let vd = $vds
+  let vm = vd/2
+  let iu = -i(vmu)*1e6
+  let id = i(vmd)*1e6
+  let vx = v(vc)
+  let reu = abs(v(xcu.vrep) - vx)*1e3
+  let red = abs(v(xcd.vrep) - vx)*1e3
+  let rei = abs(v(xci.vrep) - vx)*1e3
+  let pwi = i(vici)*vd*1e3
+  let n = length(vx)
 * values at vdd/2 (interpolated between grid points) and at 0.85 V
-let k = 0
-let iu_m = 0
-let id_m = 0
-let iu_85 = 0
-let id_85 = 0
-let kmid = 0
-while k < n - 1
-  let xa = vx[k]
-  let xb = vx[k+1]
-  if (xa <= vm) & (xb > vm)
-    let f = (vm - xa)/(xb - xa)
-    let iu_m = iu[k] + f*(iu[k+1]-iu[k])
-    let id_m = id[k] + f*(id[k+1]-id[k])
-    let kmid = k
+  let k = 0
+  let iu_m = 0
+  let id_m = 0
+  let iu_85 = 0
+  let id_85 = 0
+  let pw_85 = 0
+  let kmid = 0
+  while k < n - 1
+    let xa = vx[k]
+    let xb = vx[k+1]
+    if (xa <= vm) & (xb > vm)
+      let f = (vm - xa)/(xb - xa)
+      let iu_m = iu[k] + f*(iu[k+1]-iu[k])
+      let id_m = id[k] + f*(id[k+1]-id[k])
+      let kmid = k
+    end
+    if (xa <= 0.85) & (xb > 0.85)
+      let f = (0.85 - xa)/(xb - xa)
+      let iu_85 = iu[k] + f*(iu[k+1]-iu[k])
+      let id_85 = id[k] + f*(id[k+1]-id[k])
+      let pw_85 = pwi[k] + f*(pwi[k+1]-pwi[k])
+    end
+    let k = k + 1
   end
-  if (xa <= 0.85) & (xb > 0.85)
-    let f = (0.85 - xa)/(xb - xa)
-    let iu_85 = iu[k] + f*(iu[k+1]-iu[k])
-    let id_85 = id[k] + f*(id[k+1]-id[k])
-  end
-  let k = k + 1
-end
 * window: contiguous range around vdd/2 where both currents are within 10 % of their vdd/2 values
-let k = kmid
-let lo = vx[kmid]
-let go = 1
-while go > 0
-  if (abs(iu[k]/iu_m - 1) <= 0.1) & (abs(id[k]/id_m - 1) <= 0.1)
-    let lo = vx[k]
-  else
-    let go = 0
-  end
-  if k = 0
-    let go = 0
-  end
-  let k = k - 1
-end
-let k = kmid
-let hi = vx[kmid]
-let go = 1
-while go > 0
-  if (abs(iu[k]/iu_m - 1) <= 0.1) & (abs(id[k]/id_m - 1) <= 0.1)
-    let hi = vx[k]
-  else
-    let go = 0
-  end
-  if k = n - 1
-    let go = 0
-  end
-  let k = k + 1
-end
-* worst UP/DN mismatch inside 0.45..1.25 V
-let k = 0
-let mm_w = 0
-while k < n
-  if (vx[k] >= 0.45) & (vx[k] <= 1.25)
-    let m = 200*abs(iu[k]-id[k])/(iu[k]+id[k])
-    if m > mm_w
-      let mm_w = m
+  let k = kmid
+  let lo = vx[kmid]
+  let go = 1
+  while go > 0
+    if (abs(iu[k]/iu_m - 1) <= 0.1) & (abs(id[k]/id_m - 1) <= 0.1)
+      let lo = vx[k]
+    else
+      let go = 0
     end
-  end
-  let k = k + 1
-end
-let mm = 200*(iu_85-id_85)/(iu_85+id_85)
-echo "icp_up_ua = $&iu_m"
-echo "icp_dn_ua = $&id_m"
-echo "window_lo_v = $&lo"
-echo "window_hi_v = $&hi"
-echo "mismatch_pct = $&mm"
-echo "mismatch_window_pct = $&mm_w"
-* --- idle (UP = DN = 0), also the pump's power at 0.85 V: both sources steered into VREP; the buffer holds VREP at VCTRL ---
-alter vdn dc = 0
-alter vdnb dc = $vds
-dc vc 0 $vds 0.005
-let re = abs(v(xcp.vrep) - v(vctrl))
-let vx = v(vctrl)
-let n = length(vx)
-let k = 0
-let rep_w = 0
-while k < n
-  if (vx[k] >= 0.45) & (vx[k] <= 1.25)
-    if re[k] > rep_w
-      let rep_w = re[k]
+    if k = 0
+      let go = 0
     end
+    let k = k - 1
   end
-  let k = k + 1
+  let k = kmid
+  let hi = vx[kmid]
+  let go = 1
+  while go > 0
+    if (abs(iu[k]/iu_m - 1) <= 0.1) & (abs(id[k]/id_m - 1) <= 0.1)
+      let hi = vx[k]
+    else
+      let go = 0
+    end
+    if k = n - 1
+      let go = 0
+    end
+    let k = k + 1
+  end
+* worst mismatch and replica errors inside 0.45..1.25 V; least currents there
+  let k = 0
+  let mm_w = 0
+  let ru_w = 0
+  let rd_w = 0
+  let ri_w = 0
+  let iu_min = 1e3
+  let id_min = 1e3
+  let iu_max = 0
+  let id_max = 0
+  while k < n
+    if (vx[k] >= 0.45) & (vx[k] <= 1.25)
+      let m = 200*abs(iu[k]-id[k])/(iu[k]+id[k])
+      if m > mm_w
+        let mm_w = m
+      end
+      if reu[k] > ru_w
+        let ru_w = reu[k]
+      end
+      if red[k] > rd_w
+        let rd_w = red[k]
+      end
+      if rei[k] > ri_w
+        let ri_w = rei[k]
+      end
+      if iu[k] < iu_min
+        let iu_min = iu[k]
+      end
+      if id[k] < id_min
+        let id_min = id[k]
+      end
+      if iu[k] > iu_max
+        let iu_max = iu[k]
+      end
+      if id[k] > id_max
+        let id_max = id[k]
+      end
+    end
+    let k = k + 1
+  end
+  let mm = 200*(iu_85-id_85)/(iu_85+id_85)
+  echo "icp_up_ua_c$code = $&iu_m"
+  echo "icp_dn_ua_c$code = $&id_m"
+  echo "icp_up_min_ua_c$code = $&iu_min"
+  echo "icp_up_max_ua_c$code = $&iu_max"
+  echo "icp_dn_min_ua_c$code = $&id_min"
+  echo "icp_dn_max_ua_c$code = $&id_max"
+  echo "window_lo_v_c$code = $&lo"
+  echo "window_hi_v_c$code = $&hi"
+  echo "mismatch_pct_c$code = $&mm"
+  echo "mismatch_window_pct_c$code = $&mm_w"
+  echo "rep_err_up_mv_c$code = $&ru_w"
+  echo "rep_err_dn_mv_c$code = $&rd_w"
+  echo "rep_err_idle_mv_c$code = $&ri_w"
+  echo "power_mw_c$code = $&pw_85"
 end
-let rep_mv = rep_w*1000
-echo "rep_err_mv = $&rep_mv"
-alter vc dc = 0.85
-op
-let pw = i(vicp)*v(vdd)*1e3
-echo "power_mw = $&pw"
-* --- simultaneous 200 ps UP and DN pulses at 50 MHz ---
-tran 10p 1.2u 0 50p
-let iq = i(vim)
-meas tran q20 integ iq from=0.8u to=1.2u
-let net_charge_fc = q20/20*1e15
-meas tran v_a find v(vf) at=0.8u
-meas tran v_b find v(vf) at=1.2u
-let dv_mv = (v_b - v_a)*1e3
-echo "net_charge_fc = $&net_charge_fc"
-echo "vctrl_drift_mv = $&dv_mv"
+* --- 2) PFD-driven: 0.3 us to settle (preset off at 0.1 us), then 10 reference cycles; 25 ps steps at most ---
+alter ven dc = $vds
+tran 25p 0.52u
+let vd = $vds
+meas tran qa integ i(vima) from=0.32u to=0.52u
+meas tran qb integ i(vimb) from=0.32u to=0.52u
+let hv = vd/2
+meas tran tra when v(refa)=hv rise=20
+meas tran tfa when v(fba)=hv rise=20
+meas tran trb when v(refb)=hv rise=20
+meas tran tfb when v(fbb)=hv rise=20
+meas tran va0 find v(fa) at=0.32u
+meas tran va1 find v(fa) at=0.52u
+let qca = qa/10
+let qcb = qb/10
+let dta = tfa - tra
+let dtb = tfb - trb
+let slope = (qcb - qca)/(dtb - dta)
+let spo = (dta - qca/slope)*1e12
+let icp_eff = slope*1e6
+let net_fc = qca*1e15
+let vctrl_v = va0
+let drift_mv = (va1 - va0)*1e3
+echo "spo_ps = $&spo"
+echo "icp_eff_ua = $&icp_eff"
+echo "net_charge_fc = $&net_fc"
+echo "spo_vctrl_v = $&vctrl_v"
+echo "vctrl_drift_mv = $&drift_mv"
 .endc
 .end

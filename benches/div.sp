@@ -1,6 +1,6 @@
 * div design bench: division ratio N = 12..16, CK to FB delay, power
-* CK: CMOS-like clock (100 ps edges through 100 ohm), with the S2 tap
-* buffer's 150 fF spine on the same node. FB loads 20 fF (PFD input and wire).
+* CK: CMOS-like clock (100 ps edges through 100 ohm, for the S2 tap buffer)
+* with 4 fF of wire, as in the top. FB drives the PFD's FB input and 2 fF of wire.
 * Runs N = 12..16 at 750, 1200 and 1600 MHz at every corner (required:
 * 1.6 GHz at ff, 1.2 GHz at ss) and N = 15 at 400 MHz; prints fb_ratio_N at
 * 750 MHz and fb_ratio_<f>mhz_N at the others (CK cycles per FB cycle),
@@ -12,14 +12,16 @@ vdd vdd 0 {vdd}
 vsup vsup 0 {vdd}
 vck cks 0 pulse(0 {vdd} 0.2n 100p 100p {0.5/fck-100p} {1/fck})
 rck cks ck 100
-cspine ck 0 150f
+cwck ck 0 4f     $ est. wire load: CK as in the top (the S2 buffer drives the divider alone)
 vn0 n0 0 {vdd*n0}
 vn1 n1 0 {vdd*n1}
 vn2 n2 0 {vdd*n2}
 vn3 n3 0 {vdd*n3}
 vn4 n4 0 {vdd*n4}
 xdut ck n0 n1 n2 n3 n4 fb vsup 0 div
-cfb fb 0 20f
+* FB load: the PFD as in the top (held in reset: its FB gates), and 2 fF of wire
+xpfd 0 0 fb pu pub pdn pdnb vdd 0 pfd
+cfb fb 0 2f      $ est. wire load
 .option method=trap
 .tran 2p 200n 0 4p
 .control

@@ -9,9 +9,11 @@
 vdd vdd 0 {vdd}
 vck cks 0 pulse(0 {vdd} 0.2n 100p 100p {0.5/750e6-100p} {1/750e6})
 rck cks ck 100
-cspine ck 0 150f
+cwck ck 0 4f     $ est. wire load: CK as in the top (the S2 buffer drives the divider alone)
 xdut ck vdd vdd vdd vdd 0 fb vdd 0 div
-cfb fb 0 20f
+* FB load: the PFD as in the top (held in reset: its FB gates), and 2 fF of wire
+xpfd 0 0 fb pu pub pdn pdnb vdd 0 pfd
+cfb fb 0 2f      $ est. wire load
 .ic v(xdut.a)={vdd*sa} v(xdut.b)={vdd*sb} v(xdut.c)={vdd*sc}
 .ic v(xdut.d)={vdd*sd} v(xdut.fbz)={vdd*sr}
 .option method=trap

@@ -6,9 +6,9 @@ lpf: R, C1, C2 from the filter's admittance, and the preset level and settling
 vsup vdd 0 {vdd}
 va   va 0 dc 0 ac 1
 vm   va vctrl 0
-xf   vctrl 0 vdd 0 lpf
+xf   vctrl 0 0 vdd 0 lpf
 vpr  pr 0 pwl(0 0 10n 0 10.05n {vdd})
-xf2  v2 pr vdd 0 lpf
+xf2  v2 pr 0 vdd 0 lpf
 .ic v(v2)=0 v(xf2.nc1)=0
 .control
 ac lin 1 1k 1k

@@ -1,7 +1,7 @@
 * pfd design bench: pulse widths vs phase offset, frequency detection, EN, power
 * REF and FB at 50 MHz from CMOS-like sources (80 ps edges through 100 ohm);
-* FB is delayed by toff (positive: REF leads, UP should win). Outputs load
-* 10 fF each (pump switch gates plus wire). Figures: up_width_ps, dn_width_ps
+* FB is delayed by toff (positive: REF leads, UP should win). Outputs drive
+* the pump (code 3, into the loop filter at its preset level) and 2 fF of wire. Figures: up_width_ps, dn_width_ps
 * at zero offset, diff_ps at each offset, freq_up_pct / freq_dn_pct with FB at
 * 40 MHz, en_low_max_v, updn_skew_ps, power_mw.
 .param toff=0 fbper=20n enx=1
@@ -13,10 +13,18 @@ vfb  fbs  0 pulse(0 {vdd} {10n+toff} 80p 80p {fbper/2-80p} {fbper})
 rref refs ref 100
 rfb  fbs  fb  100
 xdut en ref fb up upb dn dnb vsup 0 pfd
-cup up 0 10f
-cupb upb 0 10f
-cdn dn 0 10f
-cdnb dnb 0 10f
+* load: the pump (code 3) as in the top, with the top's 2 fF of wire on each output; the pump
+* drives the loop filter held at its preset level
+vpd pd 0 0
+xb pd nb pb vdd 0 bias
+xcp up upb dn dnb vctrl nb pb vdd vdd 0 vdd 0 cp
+xf vctrl vdd pd vdd 0 lpf
+cup up 0 2f      $ est. wire load, as the top
+cupb upb 0 2f    $ est. wire load
+cdn dn 0 2f      $ est. wire load
+cdnb dnb 0 2f    $ est. wire load
+cnb nb 0 10f     $ est. wire load
+cpb pb 0 10f     $ est. wire load
 .option method=trap
 .tran 2p 100n 0 5p
 .control

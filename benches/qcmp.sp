@@ -13,7 +13,8 @@ qcmp: comparator decisions at +/-2 mV, offset from slow ramps, power at 50 MHz
 .option method=trap
 vdd0 vd0 0 {vdd}                      $ the measured comparator's own supply
 vddk vdk 0 {vdd}
-vclk clk 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+vclk clks 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+rclk clks clk 100                      $ QCLK from the logic: 100 ps edges through 100 ohm
 vd d 0 pwl(0 2m  20n 2m  20.5n -2m  40n -2m  40.5n 1m  60n 1m  60.5n -1m
 +          80n -1m  80.5n 0.5m  100n 0.5m  100.5n -0.5m  120n -0.5m  120.5n 0.2m
 +          140n 0.2m  140.5n -0.2m  160n -0.2m  160.5n 0.1m  180n 0.1m  180.5n -0.1m

@@ -1,17 +1,18 @@
 vwin: trip points of HI and LO for a slow VCTRL ramp, clocked at 50 MHz
-* VCTRL: 0.42 V, ramp to 0.58 V over 8 us (LO falls), step to 1.10 V, ramp to 1.30 V over 10 us (HI rises).
+* VCTRL: 0.22 V, ramp to 0.38 V over 8 us (LO falls), step to 1.30 V, ramp to 1.50 V over 10 us (HI rises).
 * 20 mV/us: one clock cycle is 0.4 mV; the input low-pass (two 50 ns sections) lags about 3 mV.
 * A second detector sits on the loop filter alone: kick_ripple_uv is the peak-to-peak on VCTRL.
-* The ladder is a fraction of VDD: trips are 5/18 and 12/18 of vdd (0.475/1.14 V at 1.71 V, 0.525/1.26 V at 1.89 V).
+* The ladder is a fraction of VDD: trips are 3/18 and 14/18 of vdd (0.285/1.33 V at 1.71 V, 0.315/1.47 V at 1.89 V).
 .option method=trap
 vsup vdd 0 {vdd}
 viw  vdd vddw 0                    $ ammeter: the cell's own supply current
-vc   vctrl 0 pwl(0 0.42 0.5u 0.42 8.5u 0.58 8.6u 1.10 9.1u 1.10 19.1u 1.30)
-vclk clk 0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n)
-xw   vctrl clk hi lo vddw 0 vwin
+vc   vctrl 0 pwl(0 0.22 0.5u 0.22 8.5u 0.38 8.6u 1.30 9.1u 1.30 19.1u 1.50)
+vclk clks 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+rclk clks clk 100                  $ REF from the reference buffer: 100 ps edges through 100 ohm
+xw   vctrl clk 0 hi lo vddw 0 vwin
 * kick-back: a second detector on the loop filter alone (VCTRL at 0.85 V, nothing else driving it)
-xw2  vk clk hi2 lo2 vdd 0 vwin
-xf   vk 0 vdd 0 lpf
+xw2  vk clk 0 hi2 lo2 vdd 0 vwin
+xf   vk 0 0 vdd 0 lpf
 .ic v(vk)=0.85 v(xf.nc1)=0.85
 ch   hi 0 5f                       $ logic input load
 cl   lo 0 5f

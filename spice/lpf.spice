@@ -7,11 +7,12 @@
 *   rl   : length of R, res_high_po w=1 (325 ohm/sq body + ~0.3 kOhm head): 75.9 um = 25 kOhm
 *   c1s  : side of each of the 8 equal MIM squares of C1 ((s+0.15)^2 * 2 fF/um^2): 27.8 um = 8 x 1.5625 pF
 *   c2s  : side of the MIM square of C2: 19.85 um = 0.8 pF
-* PRESET = 1 (CMOS): a res_high_po divider (9 + 8 like units, 8/17 of VDD = 0.85 V at 1.8 V,
-* ~34 uA, on only in preset) drives VCTRL and NC1 through two transmission gates, so C1 settles
-* without R in its path (tau ~ 0.2 us instead of 1 us).
+* PRESET = 1 and PD = 0 (CMOS): a res_high_po divider (9 + 8 like units, 8/17 of VDD = 0.85 V
+* at 1.8 V, ~34 uA, on only then) drives VCTRL and NC1 through two transmission gates, so C1
+* settles without R in its path (tau ~ 0.2 us instead of 1 us). PD = 1 turns the divider and
+* the gates off whatever PRESET is: the filter then draws leakage only.
 *
-.subckt lpf VCTRL PRESET VDD VSS rl=75.9 c1s=27.8 c2s=19.85
+.subckt lpf VCTRL PRESET PD VDD VSS rl=75.9 c1s=27.8 c2s=19.85
 xr   VCTRL NC1 VSS sky130_fd_pr__res_high_po w=1 l={rl}       $ R = 25 kOhm (w=1: 1 % width error, low 1/f)
 xc1a NC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1s} l={c1s}      $ C1 = 8 equal squares, 12.5 pF
 xc1b NC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1s} l={c1s}
@@ -23,8 +24,15 @@ xc1g NC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1s} l={c1s}
 xc1h NC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1s} l={c1s}
 xc2  VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w={c2s} l={c2s}    $ C2 = 0.8 pF
 * --- preset reference: 17 like units of ~3.1 kOhm, gated at the top by PRESET ---
-xip  PRB PRESET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ PRESET inverter
-xin  PRB PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* enable: PRE = PRESET and not PD; PRB = not PRE = nand(PRESET, PDB)
+xdp  PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ PD inverter, minimum
+xdn  PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xap1 PRB PRESET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND, minimum (static)
+xap2 PRB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xan1 PRB PRESET SA VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ series pair, 2x
+xan2 SA PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xep  PRE PRB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ PRE = not PRB, drives the NMOS gates
+xen  PRE PRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpg  RT PRB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ divider on only in preset; ~20 mV drop at 34 uA
 xt1  RT  T1  VSS sky130_fd_pr__res_high_po w=0.5 l=3.8   $ top: 9 units (~3.1 kOhm each)
 xt2  T1  T2  VSS sky130_fd_pr__res_high_po w=0.5 l=3.8
@@ -44,11 +52,12 @@ xb6  B5  B6  VSS sky130_fd_pr__res_high_po w=0.5 l=3.8
 xb7  B6  B7  VSS sky130_fd_pr__res_high_po w=0.5 l=3.8
 xb8  B7  VSS VSS sky130_fd_pr__res_high_po w=0.5 l=3.8
 * --- transmission gates: NMOS carries the mid-window level (PMOS is off at 0.85 V), PMOS a high start ---
-xtn1 VCTRL PRESET VREF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ ~1 kOhm at 0.85 V
+xtn1 VCTRL PRE VREF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ ~1 kOhm at 0.85 V
 xtp1 VCTRL PRB    VREF VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtn2 NC1   PRESET VREF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ C1 directly, bypassing R
+xtn2 NC1   PRE VREF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ C1 directly, bypassing R
 xtp2 NC1   PRB    VREF VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cw1 NC1 VSS 10f  $ est. wire load
 cw2 VREF VSS 5f  $ est. wire load
 cw3 PRB VSS 2f   $ est. wire load
+cw4 PRE VSS 2f   $ est. wire load
 .ends lpf

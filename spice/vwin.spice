@@ -1,37 +1,30 @@
-* vwin: window detector for VCTRL: HI = 1 when VCTRL > 1.2 V, LO = 1 when VCTRL < 0.5 V.
-*
-* Two StrongARM comparators clocked by CLK (50 MHz CMOS: reset while CLK = 0, decide on the
-* rising edge), each followed by equal inverters and a NOR SR latch that holds the decision for the whole cycle.
-* References: a res_high_po ladder of 18 like units, 5/18 and 12/18 of VDD (0.5 V and 1.2 V
-* at 1.8 V), ~5 uA. The comparators see VCTRL through two 100 kOhm / 0.5 pF sections (~0.15 us
-* of lag), which keep their kick-back off the loop filter (a reference spur).
-* Native NMOS input pairs (Vgs ~0.1..0.3 V) so one design works at 0.5 V and at 1.2 V.
-*
-.subckt vwin VCTRL CLK HI LO VDD VSS
+* vwin: VCTRL window detector (HI above 14/18, LO below 3/18 of VDD, clocked by REF)
+.subckt vwin VCTRL CLK PD HI LO VDD VSS
 * --- input isolation ---
 xri1 VCTRL VS1 VSS sky130_fd_pr__res_high_po w=0.35 l=100   $ 100 kOhm, first section (tau 50 ns, > 20 ns clock period)
 xcs1 VS1 VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7        $ 0.5 pF
 xri2 VS1 VS VSS sky130_fd_pr__res_high_po w=0.35 l=100      $ 100 kOhm, second section: one section left 0.66 mV p-p on VCTRL
 xcs  VS VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7         $ 0.5 pF: the kick-back (~6 fC a decision) lands here
 * --- reference ladder, 18 units of ~19.7 kOhm ---
-xl1  VDD L1 VSS sky130_fd_pr__res_high_po w=0.35 l=19       $ top 6 units: VDD .. REFH
-xl2  L1  L2 VSS sky130_fd_pr__res_high_po w=0.35 l=19
-xl3  L2  L3 VSS sky130_fd_pr__res_high_po w=0.35 l=19
-xl4  L3  L4 VSS sky130_fd_pr__res_high_po w=0.35 l=19
-xl5  L4  L5 VSS sky130_fd_pr__res_high_po w=0.35 l=19
-xl6  L5  REFH VSS sky130_fd_pr__res_high_po w=0.35 l=19
-xl7  REFH L7 VSS sky130_fd_pr__res_high_po w=0.35 l=19      $ middle 7 units: REFH .. REFL
-xl8  L7  L8 VSS sky130_fd_pr__res_high_po w=0.35 l=19
-xl9  L8  L9 VSS sky130_fd_pr__res_high_po w=0.35 l=19
-xl10 L9  L10 VSS sky130_fd_pr__res_high_po w=0.35 l=19
-xl11 L10 L11 VSS sky130_fd_pr__res_high_po w=0.35 l=19
-xl12 L11 L12 VSS sky130_fd_pr__res_high_po w=0.35 l=19
-xl13 L12 REFL VSS sky130_fd_pr__res_high_po w=0.35 l=19
-xl14 REFL L14 VSS sky130_fd_pr__res_high_po w=0.35 l=19     $ bottom 5 units: REFL .. VSS
-xl15 L14 L15 VSS sky130_fd_pr__res_high_po w=0.35 l=19
-xl16 L15 L16 VSS sky130_fd_pr__res_high_po w=0.35 l=19
-xl17 L16 L17 VSS sky130_fd_pr__res_high_po w=0.35 l=19
-xl18 L17 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19
+xlpd LT PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ladder off in PD; ~5 mV at 5 uA (1.4 mV on REFL)
+xl1  LT   L1   VSS sky130_fd_pr__res_high_po w=0.35 l=19   $ top 4 units: VDD .. REFH (14/18 of VDD)
+xl2  L1   L2   VSS sky130_fd_pr__res_high_po w=0.35 l=19
+xl3  L2   L3   VSS sky130_fd_pr__res_high_po w=0.35 l=19
+xl4  L3   REFH VSS sky130_fd_pr__res_high_po w=0.35 l=19
+xl5  REFH L5   VSS sky130_fd_pr__res_high_po w=0.35 l=19   $ middle 11 units: REFH .. REFL
+xl6  L5   L6   VSS sky130_fd_pr__res_high_po w=0.35 l=19
+xl7  L6   L7   VSS sky130_fd_pr__res_high_po w=0.35 l=19
+xl8  L7   L8   VSS sky130_fd_pr__res_high_po w=0.35 l=19
+xl9  L8   L9   VSS sky130_fd_pr__res_high_po w=0.35 l=19
+xl10 L9   L10  VSS sky130_fd_pr__res_high_po w=0.35 l=19
+xl11 L10  L11  VSS sky130_fd_pr__res_high_po w=0.35 l=19
+xl12 L11  L12  VSS sky130_fd_pr__res_high_po w=0.35 l=19
+xl13 L12  L13  VSS sky130_fd_pr__res_high_po w=0.35 l=19
+xl14 L13  L14  VSS sky130_fd_pr__res_high_po w=0.35 l=19
+xl15 L14  REFL VSS sky130_fd_pr__res_high_po w=0.35 l=19
+xl16 REFL L16  VSS sky130_fd_pr__res_high_po w=0.35 l=19   $ bottom 3 units: REFL .. VSS (3/18 of VDD)
+xl17 L16  L17  VSS sky130_fd_pr__res_high_po w=0.35 l=19
+xl18 L17  VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=19
 xch  REFH VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7       $ 0.5 pF, as on VS: equal kick-back on both inputs
 xcl  REFL VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7       $ 0.5 pF
 * --- HI comparator: + = VS, - = REFH; QH = 1 when VS > REFH ---
