@@ -6,6 +6,7 @@
     phase_error, worst_abs, peak_to_peak reference vs divided clock at the PFD
     duty_cycle                           percent, over whole cycles
     quadrature_error, pair_skew_deg      spacing of I, Q, IB, QB against 90 degrees
+    crossing_skew                        OUTP rise vs OUTN fall and the reverse, one pair
     spur_dbc, spur_levels                reference sidebands, dBc
     band_overlap_pct                     least overlap of adjacent bands
     power, time_average                  means over a window
@@ -20,6 +21,7 @@ from .edges import crossings
 from .measure import (
     SPEC_MIN_CYCLES,
     band_overlap_pct,
+    crossing_skew,
     duty_cycle,
     frequency,
     pair_skew_deg,
@@ -35,7 +37,7 @@ from .measure import (
 )
 
 __all__ = [
-    "WaveformError", "read_wrdata", "crossings", "SPEC_MIN_CYCLES", "band_overlap_pct", "duty_cycle",
+    "WaveformError", "read_wrdata", "crossings", "SPEC_MIN_CYCLES", "band_overlap_pct", "crossing_skew", "duty_cycle",
     "frequency", "pair_skew_deg", "peak_to_peak", "periods", "phase_error", "power",
     "quadrature_error", "spur_dbc", "spur_levels", "time_average", "worst_abs",
 ]

@@ -207,6 +207,48 @@ def pair_skew_deg(p_rise, n_rise, period: float | None = None,
     return float((360.0 * (n[first] - p[:-1]) / cycle).mean() - 180.0)
 
 
+def crossing_skew(p_rise, p_fall, n_rise, n_fall, min_cycles: int = SPEC_MIN_CYCLES) -> dict:
+    """Crossing skew of a complementary pair (e.g. OUTP and OUTN of one buffer), seconds.
+
+    Each whole cycle of P runs from one rising edge to the next and must hold
+    exactly one falling edge of P. P's rising edge is paired with the one
+    falling edge of N within a quarter of that cycle's period of it, and P's
+    falling edge with the one rising edge of N within a quarter period of it.
+    Returns {"rise_fall": mean of P rise - N fall, "fall_rise": mean of
+    P fall - N rise (each positive when P is the later), "worst": the one
+    of the two with the larger magnitude, signed, "cycles": the number of
+    cycles}. Raises WaveformError on fewer than min_cycles whole cycles, or
+    when a cycle or a pairing window holds no edge or more than one (a
+    glitch, a swapped net, or N not the complement of P).
+    """
+    r = _edges("crossing_skew (P rise)", p_rise, max(min_cycles, 1) + 1)
+    pf = _edges("crossing_skew (P fall)", p_fall, 1)
+    nr = _edges("crossing_skew (N rise)", n_rise, 1)
+    nf = _edges("crossing_skew (N fall)", n_fall, 1)
+    start, stop = r[:-1], r[1:]
+    quarter = (stop - start) / 4
+    first = np.searchsorted(pf, start, side="right")
+    count = np.searchsorted(pf, stop, side="left") - first
+    if (count != 1).any():
+        k = int(np.argmax(count != 1))
+        raise WaveformError(f"crossing_skew: the P cycle from {start[k]:.6g} s holds {count[k]} falling edges "
+                            "of P, not 1")
+    f = pf[first]
+
+    def paired(name, at, edges):
+        lo = np.searchsorted(edges, at - quarter, side="right")
+        hi = np.searchsorted(edges, at + quarter, side="right")
+        if ((hi - lo) != 1).any():
+            k = int(np.argmax((hi - lo) != 1))
+            raise WaveformError(f"crossing_skew: {hi[k] - lo[k]} {name} edges within a quarter period of "
+                                f"{at[k]:.6g} s, not 1 (N is not P's complement)")
+        return at - edges[lo]
+
+    rf = float(paired("falling N", start, nf).mean())
+    fr = float(paired("rising N", f, nr).mean())
+    return {"rise_fall": rf, "fall_rise": fr, "worst": worst_abs([rf, fr]), "cycles": int(start.size)}
+
+
 # ---------------------------------------------------------------- bands
 
 def band_overlap_pct(f_lo, f_hi) -> float:

@@ -3,29 +3,40 @@
 
 Run by the sign-off tool from the project root, once per corner, with
     SIGNOFF_HEADER   models, .temp and `.param vdd=` of the corner
-    SIGNOFF_NETLIST  every listed cell's subcircuit (bias, cp, v2i, csa_ring, tapbuf)
+    SIGNOFF_NETLIST  every listed cell's subcircuit (bias, cp, vref, v2i, csa_ring, tapbuf)
     SIGNOFF_DIR      this run's folder: decks, logs and waveforms go there
     SIGNOFF_VDD, SIGNOFF_CORNER
-Two ngspice runs (each loads the models once):
+Three ngspice runs (each loads the models once):
 
 1. Pump window (benches/tune_window.sp): bias and two pumps, one with UP on and one
    with DN on, their outputs held by one swept source. Nominal = each current at
    VCTRL = vdd/2; the window is the widest interval around vdd/2 in which both stay
    within 10 % of nominal: window_lo_v, window_hi_v.
-2. Tuning (benches/tune_bands.sp): bias, v2i, csa_ring and four tap buffers at mid trim
-   (10000) with 150 fF on each output, as in the loop; one transient per band in a
+2. Tuning (benches/tune_bands.sp): bias, vref, v2i, csa_ring and four tap buffers at mid
+   trim, loaded as in the top: I and Q outputs 150 fF each, S2's and S4's 10 fF (the
+   divider's input with its wire, and its replica); the ring's stage outputs carry the top's
+   estimated wire loads (3 fF each; TUNE_WIRE_FF in the environment sets another value, for
+   the doubled-load run of the design review's L6). One transient per band in a
    .control loop. Each transient starts from a latched common mode of the ring
    (S1 = S3 = vdd, S2 = S4 = 0 on both sides; design review D1) at mid window: the ring's
    nodes are held there for the operating point and released at t = 0, every other node
    starts at its DC bias (a bare `uic` would also start the bias and the V-to-I from zero,
    which tests their start-up, not the ring's common mode). Then VCTRL steps through six
    plateaus: hi - 0.1, hi, lo + 0.1, lo, mid -/+ 0.05 (longer settling after the steps
-   across the window). Frequency is that of the I tap buffer's OUTP over the last 6.5 ns of
+   across the window). Frequency is that of the I tap buffer's OUTP over the last 8 ns of
    each plateau, from its rising and falling edges (1 / mean period).
+3. Supply pushing (benches/tune_kvdd.sp): the same circuit at the band and VCTRL of 750 MHz
+   (from run 2), held; three transients, at vdd - 50 mV, vdd and vdd + 50 mV (every supply and
+   the band bits with it), each from the latched start, frequency over its last 12 ns.
+   kvdd_mhz_v = (f(+50 mV) - f(-50 mV)) / 0.1 V; kvdd_ratio_pct = 100 |kvdd| / kvco_750.
+   From the run at vdd: iring_ripple_pct, the largest peak-to-peak of the ring's supply
+   current within one cycle (between successive rising edges of S1P - S1N) over that window,
+   in % of its mean (design review L7); f_750_mhz, the frequency held there.
 Prints `name = number` lines: window_lo_v, window_hi_v, f_lo_k_mhz, f_hi_k_mhz,
 kvco_bot_k_mhzv, kvco_mid_k_mhzv, kvco_top_k_mhzv, iring_lo_k_ma, iring_hi_k_ma,
 latched_osc_k, latched_bands_ok, low_mhz, high_mhz, overlap_pct, and for the loop
-design the band that covers 750 MHz: band_750, vctrl_750_v, kvco_750_mhzv, iring_750_ma.
+design the band that covers 750 MHz: band_750, vctrl_750_v, kvco_750_mhzv, iring_750_ma,
+f_750_mhz, kvdd_mhz_v, kvdd_ratio_pct, iring_ripple_pct; wire_ff, the stage wire load used.
 Exits non-zero when a simulation fails or a figure cannot be measured.
 """
 
@@ -52,9 +63,12 @@ T_CHECK = 5e-9             # ... the last 5 ns must show full-swing oscillation
 T_MOVE = 1e-9              # VCTRL moves between plateaus in 1 ns
 T_SMALL = 4e-9             # settling after a DV step (v2i tau < 1 ns; ~3 ns to 0.3 MHz)
 T_BIG = 7e-9               # settling after a step across the window (~5 ns to 1 MHz at ss)
-T_MEAS = 6.5e-9            # measurement at the end of each plateau: two periods or more at 350 MHz
+T_MEAS = 8e-9              # measurement at the end of each plateau: two periods or more at 250 MHz
 STEPS_PER_CYCLE = 50
 F_TARGET = 750e6           # the loop's output frequency
+DVDD = 0.05                # supply step either side for the pushing figure, volts
+T_KVDD = 40e-9             # each pushing run: the latched start settles, then ...
+T_KVDD_MEAS = 12e-9        # ... its last 12 ns (nine cycles at 750 MHz) are measured
 
 
 class BenchError(RuntimeError):
@@ -97,8 +111,8 @@ xb pd nb pb vdd 0 bias
 vhi hi 0 {{vdd}}
 vlo lo 0 0
 * pump U: UP on, DN off; pump D: DN on, UP off; both outputs on VC through ammeters
-xcu hi lo lo hi vcu nb pb vdd 0 cp
-xcd lo hi hi lo vcd nb pb vdd 0 cp
+xcu hi lo lo hi vcu nb pb hi hi lo vdd 0 cp
+xcd lo hi hi lo vcd nb pb hi hi lo vdd 0 cp
 vmu vc vcu 0
 vmd vc vcd 0
 vc vc 0 {{vdd/2}}
@@ -161,40 +175,43 @@ vpd pd 0 0
 xb pd nb pb vdd 0 bias
 vset settle 0 0
 vct vctrl 0 pwl({pwl})
-xv vctrl settle vp vpb nb vddv 0 v2i
+* the bandgap on the V-to-I's supply (its current counts there)
+xvr pd vbg vddv 0 vref
+xv vctrl settle pd vbg vp vpb nb vddv 0 v2i
 vb0 bd0 0 {{b0*vdd}}
 vb1 bd1 0 {{b1*vdd}}
 vb2 bd2 0 {{b2*vdd}}
 xr vp vpb bd0 bd1 bd2 s1p s1n s2p s2n s3p s3n s4p s4n vddr 0 csa_ring
 * the top's estimated wire loads (spice/alaquad_pll.spice): ring outputs to their tap buffers
-* 3 fF each, bias and control nets 10 fF, so that the ring is loaded as in the loop
-cws1p s1p 0 3f
-cws1n s1n 0 3f
-cws2p s2p 0 3f
-cws2n s2n 0 3f
-cws3p s3p 0 3f
-cws3n s3n 0 3f
-cws4p s4p 0 3f
-cws4n s4n 0 3f
+* {cw} fF each (3 in the top), bias and control nets 10 fF, so that the ring is loaded as in the loop
+cws1p s1p 0 {cw}f
+cws1n s1n 0 {cw}f
+cws2p s2p 0 {cw}f
+cws2n s2n 0 {cw}f
+cws3p s3p 0 {cw}f
+cws3n s3n 0 {cw}f
+cws4p s4p 0 {cw}f
+cws4n s4n 0 {cw}f
 cwnb nb 0 10f
 cwpb pb 0 10f
 cwvp vp 0 10f
 cwvpb vpb 0 10f
-* tap buffers at mid trim code 10000 (TRIM4 = 1), 150 fF on every output
+* tap buffers at mid trim code 10000 (TRIM4 = 1): I and Q outputs 150 fF (spine), S2's 10 fF
+* (the divider's input gates and wire, top: cw_ck and the divider), S4's the same (its replica)
 vt1 t1 0 {{vdd}}
 vt0 t0 0 0
-xti s1p s1n t0 t0 t0 t0 t1 ip in vdd 0 tapbuf
-xtq s3p s3n t0 t0 t0 t0 t1 qp qn vdd 0 tapbuf
-xt2 s2p s2n t0 t0 t0 t0 t1 ck2p ck2n vdd 0 tapbuf
-xt4 s4p s4n t0 t0 t0 t0 t1 ck4p ck4n vdd 0 tapbuf
+xti s1p s1n t0 t0 t0 t0 t1 t0 t0 ip in vdd 0 tapbuf
+xtq s3p s3n t0 t0 t0 t0 t1 t0 t0 qp qn vdd 0 tapbuf
+xt2 s2p s2n t0 t0 t0 t0 t1 t0 t0 ck2p ck2n vdd 0 tapbuf
+xt4 s4p s4n t0 t0 t0 t0 t1 t0 t0 ck4p ck4n vdd 0 tapbuf
 cl1 ip 0 150f
 cl2 in 0 150f
 cl3 qp 0 150f
 cl4 qn 0 150f
-cl5 ck2p 0 150f
-cl6 ck2n 0 150f
-cl7 ck4p 0 150f
-cl8 ck4n 0 150f
+cl5 ck2p 0 10f
+cl6 ck2n 0 10f
+cl7 ck4p 0 10f
+cl8 ck4n 0 10f
 * latched common mode (D1): the eight halves' loop holding S1, S3 high and S2, S4 low;
 * 20 mV of differential imbalance on S1 stands in for device noise, which the transient lacks
 * (a perfectly symmetric start would wait on round-off to leave the balanced point)
@@ -280,6 +297,60 @@ def latched_ok(d, vdd: float) -> bool:
     return e.size >= 2
 
 
+def kvdd_loop(band: int, vdd: float) -> str:
+    """Three held runs at the 750 MHz point: vdd - DVDD, vdd, vdd + DVDD."""
+    bits = [(band >> i) & 1 for i in range(3)]
+    tmax = 1.0 / (STEPS_PER_CYCLE * 1.2 * F_TARGET)
+    lines = [f"alterparam b0={bits[0]}", f"alterparam b1={bits[1]}", f"alterparam b2={bits[2]}"]
+    for tag, dv in (("m", -DVDD), ("0", 0.0), ("p", DVDD)):
+        lines += [f"alterparam vdd={vdd + dv:.4f}", "reset",
+                  f"tran {tmax * 1e12:.2f}p {T_KVDD * 1e9:.3f}n 0 {tmax * 1e12:.2f}p",
+                  f"wrdata kvdd_{tag}.txt v(ip) v(s1p) v(s1n) i(vddr)",
+                  "destroy all"]
+    return "\n".join(lines)
+
+
+def ripple_pct(t, s, i, t0, t1) -> float:
+    """Largest peak-to-peak of i within one cycle (successive rising zero crossings of s) over
+    [t0, t1], in % of the mean of i over those whole cycles."""
+    e = crossings(t, s, 0.0, edge="rise")
+    e = e[(e >= t0) & (e <= t1)]
+    if e.size < 3:
+        raise WaveformError(f"fewer than two whole cycles between {t0 * 1e9:.2f} and {t1 * 1e9:.2f} ns")
+    pp = []
+    for a, b in zip(e[:-1], e[1:]):
+        m = (t >= a) & (t <= b)
+        if m.sum() < 10:
+            raise WaveformError(f"too few samples in the cycle at {a * 1e9:.2f} ns")
+        pp.append(i[m].max() - i[m].min())
+    mean = window_mean(t, i, e[0], e[-1])
+    if not mean > 0:
+        raise WaveformError(f"ring supply current {mean:.3g} A is not positive")
+    return float(100.0 * max(pp) / mean)
+
+
+def supply_pushing(rundir: Path, header: str, netlist: str, vdd: float, band: int, vx: float,
+                   cw: str) -> tuple[float, float, float]:
+    """f at vdd -/+ DVDD -> kvdd (Hz/V); ripple (%) and f (Hz) at vdd."""
+    pwl = f"0n {vx:.5f} 1n {vx:.5f}"
+    deck = rundir / "tune_kvdd.sp"
+    deck.write_text(BANDS_DECK.format(header=header, netlist=netlist, pwl=pwl, cw=cw,
+                                      loop=kvdd_loop(band, vdd)))
+    run_ngspice(deck, rundir)
+    t1 = T_KVDD
+    t0 = t1 - T_KVDD_MEAS
+    f = {}
+    rip = f0 = float("nan")
+    for tag, dv in (("m", -DVDD), ("0", 0.0), ("p", DVDD)):
+        d = read_wrdata(rundir / f"kvdd_{tag}.txt", expect_stop=T_KVDD)
+        t = d["time"]
+        f[tag] = cycle_frequency(t, d["v(ip)"], (vdd + dv) / 2, t0, t1)
+        if tag == "0":
+            f0 = f[tag]
+            rip = ripple_pct(t, d["v(s1p)"] - d["v(s1n)"], -d["i(vddr)"], t0, t1)
+    return (f["p"] - f["m"]) / (2 * DVDD), rip, f0
+
+
 def main() -> int:
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
@@ -287,6 +358,9 @@ def main() -> int:
     vdd = float(env("SIGNOFF_VDD"))
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     rundir.mkdir(parents=True, exist_ok=True)
+    cw = os.environ.get("TUNE_WIRE_FF", "3")
+    if not re.fullmatch(r"\d+(\.\d+)?", cw) or not 0 < float(cw) < 100:
+        raise BenchError(f"TUNE_WIRE_FF = {cw!r}: expected a number of fF")
     header = str(Path(header).resolve())
     netlist = str(Path(netlist).resolve())
 
@@ -302,7 +376,7 @@ def main() -> int:
     pwl, windows = vctrl_pwl(lo, hi)
     t_stop = max(w[1] for w in windows.values())
     deck = rundir / "tune_bands.sp"
-    deck.write_text(BANDS_DECK.format(header=header, netlist=netlist, pwl=pwl, loop=bands_loop(t_stop)))
+    deck.write_text(BANDS_DECK.format(header=header, netlist=netlist, pwl=pwl, cw=cw, loop=bands_loop(t_stop)))
     run_ngspice(deck, rundir)
 
     vs = np.array(sorted(windows))               # lo, lo+DV, mid-DV/2, mid+DV/2, hi-DV, hi
@@ -345,8 +419,16 @@ def main() -> int:
         kx = (fb[j + 1] - fb[j]) / (vs[j + 1] - vs[j])
         ix = float(np.interp(vx, vs, iring[b]))
         out += [("band_750", b), ("vctrl_750_v", vx), ("kvco_750_mhzv", kx / 1e6), ("iring_750_ma", ix * 1e3)]
+        # 4. supply pushing and the ring's supply-current ripple at that point
+        kvdd, rip, f0 = supply_pushing(rundir, header, netlist, vdd, b, vx, cw)
+        if abs(f0 / F_TARGET - 1) > 0.03:
+            raise BenchError(f"held at band {b}, VCTRL {vx:.3f} V the ring runs at {f0 / 1e6:.1f} MHz, "
+                             f"not {F_TARGET / 1e6:.0f} MHz")
+        out += [("f_750_mhz", f0 / 1e6), ("kvdd_mhz_v", kvdd / 1e6),
+                ("kvdd_ratio_pct", 100 * abs(kvdd) / abs(kx)), ("iring_ripple_pct", rip)]
     else:
         print(f"# no band covers {F_TARGET / 1e6:.0f} MHz at {corner}", flush=True)
+    out.append(("wire_ff", float(cw)))
 
     for name, value in out:
         print(f"{name} = {value:.6g}")

@@ -26,18 +26,19 @@
 xbias   PD NB PB VDD VSS bias
 xrefbuf REF_IN REF VDD VSS refbuf
 xpfd    EN REF FB UP UPB DN DNB VDD VSS pfd
-xcp     UP UPB DN DNB VCTRL NB PB VDD VSS cp
-xlpf    VCTRL PRESET VDD VSS lpf
-xvwin   VCTRL REF HI LO VDD VSS vwin
-xv2i    VCTRL SETTLE VP VPB NB VDD VSS v2i
+xcp     UP UPB DN DNB VCTRL NB PB ICP0 ICP1 ICP2 VDD VSS cp
+xlpf    VCTRL PRESET PD VDD VSS lpf
+xvwin   VCTRL REF PD HI LO VDD VSS vwin
+xvref   PD VBG VDD VSS vref
+xv2i    VCTRL SETTLE PD VBG VP VPB NB VDD VSS v2i
 xring   VP VPB BAND0 BAND1 BAND2 S1P S1N S2P S2N S3P S3N S4P S4N VDD VSS csa_ring
 
 * Tap buffers: identical in all four places so that every ring stage sees the same load.
 * I (S1) and the dummies (S2, S4) have their trim tied at mid code 10000; Q (S3) takes QTRIM.
-xtbi  S1P S1N VSS VSS VSS VSS VDD CLK_I CLK_IB VDD VSS tapbuf
-xtbq  S3P S3N QTRIM0 QTRIM1 QTRIM2 QTRIM3 QTRIM4 CLK_Q CLK_QB VDD VSS tapbuf
-xtb2  S2P S2N VSS VSS VSS VSS VDD CK CKB VDD VSS tapbuf
-xtb4  S4P S4N VSS VSS VSS VSS VDD CK4 CK4B VDD VSS tapbuf
+xtbi  S1P S1N VSS VSS VSS VSS VDD VSS PD CLK_I CLK_IB VDD VSS tapbuf
+xtbq  S3P S3N QTRIM0 QTRIM1 QTRIM2 QTRIM3 QTRIM4 QHALF PD CLK_Q CLK_QB VDD VSS tapbuf
+xtb2  S2P S2N VSS VSS VSS VSS VDD VSS PD CK CKB VDD VSS tapbuf
+xtb4  S4P S4N VSS VSS VSS VSS VDD VSS PD CK4 CK4B VDD VSS tapbuf
 
 xdiv  CK N0 N1 N2 N3 N4 FB VDD VSS div
 xqdet CLK_I CLK_IB CLK_Q CLK_QB VX VXB VDD VSS qdet
@@ -69,12 +70,21 @@ cw_dn DN VSS 2f
 cw_dnb DNB VSS 2f
 * Divider clock from the S2 buffer: about 40 um, 4 fF.
 cw_ck CK VSS 4f
-* S2's complement and both S4 outputs carry a replica of the divider's clock load (its input
-* gates, about 6 fF estimated, plus the same 4 fF of wire), so all four buffers are loaded alike
-* within the S2/S4 pair.
-cr_ckb CKB VSS 10f
-cr_ck4 CK4 VSS 10f
-cr_ck4b CK4B VSS 10f
+* S2's complement and both S4 outputs carry a replica of the divider's clock load: its input
+* stage as dummy gates (div's xck1 and xck2, the same inverters) and the same 4 fF of wire, so
+* all four buffers are loaded alike within the S2/S4 pair.
+xdl_ckb1  CKB   DCKB1  VDD VSS div_inv_s   $ dummy of div's xck1: the gates on CKB
+xdl_ckb2  DCKB1 DCKB2  VDD VSS div_inv_l   $ dummy of div's xck2: xck1's load
+xdl_ck41  CK4   DCK41  VDD VSS div_inv_s   $ dummy of div's xck1 on CK4
+xdl_ck42  DCK41 DCK42  VDD VSS div_inv_l
+xdl_ck4b1 CK4B  DCK4B1 VDD VSS div_inv_s   $ dummy of div's xck1 on CK4B
+xdl_ck4b2 DCK4B1 DCK4B2 VDD VSS div_inv_l
+cw_dckb2  DCKB2  VSS 4f   $ est. wire load, as div's cki
+cw_dck42  DCK42  VSS 4f   $ est. wire load
+cw_dck4b2 DCK4B2 VSS 4f   $ est. wire load
+cw_ckb  CKB  VSS 4f
+cw_ck4  CK4  VSS 4f
+cw_ck4b CK4B VSS 4f
 * Detector outputs to the comparator: 2 fF.
 cw_vx VX VSS 2f
 cw_vxb VXB VSS 2f
