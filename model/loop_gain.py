@@ -84,11 +84,12 @@ def band_kvco(p, band, v):
 
 def lock_vctrl(p, band=None):
     """Control voltage at which the band runs at N * fref; ValueError if the band can't reach it
-    inside the tuning window vlo..vhi."""
+    inside the tuning window: the pump's measured window where p has one (pump_window), else
+    vlo..vhi, the window over which the curve was measured."""
     band = int(p["band"]) if band is None else band
     target = p["n"] * p["fref"]
     g = lambda v: float(band_freq(p, band, v)) - target
-    lo, hi = p["vlo"], p["vhi"]           # the window over which the curve was measured
+    lo, hi = p.get("pump_window", (p["vlo"], p["vhi"]))
     if g(lo) * g(hi) > 0:
         raise ValueError(f"band {band} does not reach {target / 1e6:.1f} MHz inside "
                          f"{lo:.2f}..{hi:.2f} V")
@@ -111,12 +112,9 @@ def open_loop(p, w, icp, kvco):
     return icp * kvco * z / (p["n"] * s) * np.exp(-s * t_pfd)
 
 
-def ugb_pm(p):
-    """Unity-gain frequency (Hz), phase margin (deg), and the Icp, Kvco and VCTRL used."""
-    v = lock_vctrl(p)
-    up, dn = pump_current(p, v)
-    icp = (up + dn) / 2
-    kvco = band_kvco(p, int(p["band"]), v)
+def ugb_pm_at(p, icp, kvco):
+    """Unity-gain frequency (Hz) and phase margin (deg) of the loop with pump current icp (A) and
+    oscillator gain kvco (Hz/V), and p's filter, N, PFD delay and sign."""
     mag = lambda w: abs(open_loop(p, w, icp, kvco)) - 1
     w_lo, w_hi = 2 * math.pi * 1e3, 2 * math.pi * 1e10
     if mag(w_lo) * mag(w_hi) > 0:
@@ -129,7 +127,17 @@ def ugb_pm(p):
     pm = 180 + math.degrees(phase[-1])
     if p["cp_sign"] < 0:
         pm -= 180  # the pump's sign reversed: positive feedback
-    return wu / (2 * math.pi), pm, icp, kvco, v
+    return wu / (2 * math.pi), pm
+
+
+def ugb_pm(p):
+    """Unity-gain frequency (Hz), phase margin (deg), and the Icp, Kvco and VCTRL used."""
+    v = lock_vctrl(p)
+    up, dn = pump_current(p, v)
+    icp = (up + dn) / 2
+    kvco = band_kvco(p, int(p["band"]), v)
+    ugb, pm = ugb_pm_at(p, icp, kvco)
+    return ugb, pm, icp, kvco, v
 
 
 def main(argv=None):

@@ -17,11 +17,17 @@ reference 2 ns after the divided clock at the PFD.
     all    the whole transistor loop: spice/alaquad_pll.spice with the loop bench's sources
            (benches/loop.py), EN rising 6 ns before the chosen feedback edge
 
-For model .. +div the oscillator is model/vco.va with the ring's measured band-3 curve at tt
-(loop bench, whole top): 720.8, 779.3, 839.0 MHz at 0.45, 0.85, 1.25 V. Where the divided
-clock's phase is not known in advance (+div, all), a short run with the pump idle (EN low)
-finds a feedback edge first, and the reference is placed 2 ns after it. The transistor decks
-add `.option rshunt=1e12`: without it the whole top's operating point does not converge.
+The device models come from $SIGNOFF_HEADER, the corner's model header that signoff writes
+into each run folder (e.g. build/signoff/alaquad.sim.loop/spec/loop/tt/header.spice); the
+script stops when it is not set. For model .. +div the oscillator is model/vco.va with the
+ring's measured band-3 curve at tt (loop bench, whole top): 720.8, 779.3, 839.0 MHz at 0.45,
+0.85, 1.25 V; those three figures are tt constants, so the closure path is a tt tool. The
+reference buffer's delay (source mid-swing at REF_IN to REF mid-swing at the PFD) is measured
+by a short run of refbuf loaded by the PFD, as benches/loop.py measures it on the whole top,
+and places the reference for +pfd, +div and all. Where the divided clock's phase is not known
+in advance (+div, all), a short run with the pump idle (EN low) finds a feedback edge first,
+and the reference is placed 2 ns after it. The transistor decks add `.option rshunt=1e12`:
+without it the whole top's operating point does not converge.
 
 Prints for each stage, as `name = number`: locked (1/0), phase_err_ps and phase_pp_ps over the
 last 20 reference cycles at the PFD, vctrl_final_v (mean over them), lock_us, init_phase_err_ps,
@@ -51,7 +57,7 @@ import run_model  # noqa: E402
 
 BUILD = ROOT / "build" / "swap"
 SPICE = ROOT / "spice"
-HEADER = Path("/tmp/alaquad/header_tt.spice")
+HEADER = os.environ.get("SIGNOFF_HEADER")   # the corner's model header; main() requires it
 STAGES = ["model", "+cp", "+pfd", "+div", "all"]
 VDD = 1.8
 BAND = 3
@@ -62,8 +68,6 @@ T_STOP_ALL = 1.0e-6      # the whole transistor loop: about 1 s of wall time a n
 TMAX = 25e-12            # at most 25 ps a step where transistors switch
 T_PUMP_EDGE = 50e-12     # dac_bridge edges into the pump and the PFD
 T_REF_EDGE = 100e-12     # reference source edges (through 50 ohm)
-REFBUF_DELAY = 93e-12    # refbuf, source mid-swing to REF mid-swing, tt (stage +pfd: 93 ps;
-                         # each run prints the error it really starts with)
 EN_LEAD = 6e-9           # EN rises this long before the chosen feedback edge (as benches/loop.py)
 PROBE = {"+div": (40e-9, 15e-9), "all": (60e-9, 30e-9)}   # pre-run length, earliest FB edge used
 NGSPICE_TIMEOUT = 3600
@@ -151,8 +155,8 @@ def pump_filter_lines(up, upb, dn, dnb):
 vpd pd 0 0
 vpre preset 0 0
 xbias pd nb pb vdd 0 bias
-xcp {up} {upb} {dn} {dnb} vctrl nb pb vdd 0 cp
-xlpf vctrl preset vdd 0 lpf
+xcp {up} {upb} {dn} {dnb} vctrl nb pb vdd vdd 0 vdd 0 cp
+xlpf vctrl preset pd vdd 0 lpf
 * wire loads as the top level (spice/alaquad_pll.spice)
 cw_nb nb 0 10f
 cw_pb pb 0 10f
@@ -164,10 +168,11 @@ cw_dnb {dnb} 0 2f
 """
 
 
-def ref_source_lines(t_mid):
+def ref_source_lines(t_mid, d_refbuf):
     """The reference as the loop bench makes it: 100 ps edges through 50 ohm into 100 fF of pad,
-    timed so that REF at the PFD (after spice/refbuf.spice) crosses vdd/2 at t_mid."""
-    t_src = t_mid - REFBUF_DELAY - T_REF_EDGE / 2
+    timed so that REF at the PFD (after spice/refbuf.spice, delay d_refbuf) crosses vdd/2 at
+    t_mid."""
+    t_src = t_mid - d_refbuf - T_REF_EDGE / 2
     return (f"vref refsrc 0 pulse(0 {VDD} {t_src:.12g} {T_REF_EDGE:g} {T_REF_EDGE:g} "
             f"{10e-9 - T_REF_EDGE:.12g} 20n)\n"
             "rref refsrc refin 50\ncpad refin 0 100f\n")
@@ -183,7 +188,7 @@ def deck_text(title, include, body, ics, t_stop, tmax, waves, osdi=True):
                 f"tran 10p {t_stop:.12g} 0 {tmax:.12g}",
                 "let steps = length(time)", 'echo "steps = $&steps"',
                 f"wrdata {waves}"]
-    return "\n".join([f"Alaquad swap: {title}", f".include {HEADER}", include,
+    return "\n".join([f"Alaquad swap: {title}", f".include {HEADER or '$SIGNOFF_HEADER'}", include,
                       ".option method=trap klu rshunt=1e12", f"vdd vdd 0 {VDD}", body,
                       f".ic {ics}" if ics else "", ".control", *control, ".endc", ".end", ""])
 
@@ -203,7 +208,7 @@ apump [up upb dn dnb] [upa upba dna dnba] dac_pump
                      "swap.txt v(refm) v(fbm) v(vctrl) v(upa) v(upba) v(dna) v(dnba)")
 
 
-def stage_pfd(v, t_stop):
+def stage_pfd(v, t_stop, d_refbuf=0.0):
     """Transistor refbuf, PFD, pump and filter; XSPICE divider through a dac_bridge."""
     t_fb = v["t_ref0"] - 2e-9 + T_PUMP_EDGE / 2   # the model's first FB edge, mid-swing at the PFD
     t_ref = t_fb + 2e-9
@@ -213,7 +218,7 @@ afb [fb] [fbm] dac_fb
 .model dac_fb dac_bridge(out_low=0 out_high={VDD} out_undef={VDD / 2} input_load=0
 + t_rise={T_PUMP_EDGE:g} t_fall={T_PUMP_EDGE:g})
 * reference through the transistor buffer; EN rises before the first feedback edge
-""" + ref_source_lines(t_ref) + en_line(0.5e-9) + """xrefbuf refin refm vdd 0 refbuf
+""" + ref_source_lines(t_ref, d_refbuf) + en_line(0.5e-9) + """xrefbuf refin refm vdd 0 refbuf
 xpfd en refm fbm up upb dn dnb vdd 0 pfd
 cw_ref refm 0 2f
 cw_fb fbm 0 2f
@@ -223,7 +228,7 @@ cw_fb fbm 0 2f
                      "swap.txt v(refm) v(fbm) v(vctrl) v(up) v(upb) v(dn) v(dnb)")
 
 
-def stage_div(v, t_stop, t_fb=None):
+def stage_div(v, t_stop, t_fb=None, d_refbuf=0.0):
     """Transistor refbuf, PFD, divider, pump and filter; the Verilog-A oscillator's CLK drives the
     divider through 100 ohm and 4 fF. t_fb None: the pre-run (EN low, no reference)."""
     n = [(15 >> i) & 1 for i in range(5)]
@@ -231,7 +236,7 @@ def stage_div(v, t_stop, t_fb=None):
     if t_fb is None:
         drive = "vref refsrc 0 0\nrref refsrc refin 50\ncpad refin 0 100f\nven en 0 0\n"
     else:
-        drive = ref_source_lines(t_fb + 2e-9) + en_line(t_fb - EN_LEAD)
+        drive = ref_source_lines(t_fb + 2e-9, d_refbuf) + en_line(t_fb - EN_LEAD)
     body = (vco_lines(v, "ckv") + f"""* divider: spice/div.spice, N = 15 = 01111, clocked from the oscillator's ideal CLK through
 * 100 ohm (stand-in for the S2 tap buffer's output stage) and its wire load
 {srcs}
@@ -248,7 +253,7 @@ cw_fb fbm 0 2f
                      t_stop, TMAX, "swap.txt v(refm) v(fbm) v(vctrl) v(up) v(upb) v(dn) v(dnb) v(ck)")
 
 
-def stage_all(v_init, t_stop, t_fb=None):
+def stage_all(v_init, t_stop, t_fb=None, d_refbuf=0.0):
     """The whole transistor loop (spice/alaquad_pll.spice) with benches/loop.py's sources."""
     n = [(15 >> i) & 1 for i in range(5)]
     q = [(16 >> i) & 1 for i in range(5)]      # Q trim at mid code 10000
@@ -262,7 +267,7 @@ def stage_all(v_init, t_stop, t_fb=None):
     if t_fb is None:
         drive = "vref refsrc 0 0\nven en 0 0\n"
     else:
-        drive = ref_source_lines(t_fb + 2e-9) + en_line(t_fb - EN_LEAD)
+        drive = ref_source_lines(t_fb + 2e-9, d_refbuf) + en_line(t_fb - EN_LEAD)
         drive = drive.replace("rref refsrc refin 50\ncpad refin 0 100f\n", "")
     body = f""".include {ROOT / 'benches' / 'loop_fixture.spice'}
 * the fixture names the PFD's inputs ref and fb; these 0 V monitors give them the other stages'
@@ -304,6 +309,35 @@ def ngspice(run_dir, name, text):
     return out, wall, int(float(steps[-1])) if steps else -1
 
 
+def refbuf_delay(run_dir):
+    """The reference buffer's delay at the corner: REF_IN mid-swing to REF mid-swing.
+
+    spice/refbuf.spice driven as the loop bench drives it (100 ps edges through 50 ohm into
+    100 fF of pad) and loaded as in the top (the PFD, EN low, and 2 fF of wire); one rising
+    edge at 1 ns, 4 ns of run.
+    """
+    body = f"""vref refsrc 0 pulse(0 {VDD} 1n {T_REF_EDGE:g} {T_REF_EDGE:g} 2n 10n)
+rref refsrc refin 50
+cpad refin 0 100f
+ven en 0 0
+vfb fbm 0 0
+xrefbuf refin refm vdd 0 refbuf
+xpfd en refm fbm up upb dn dnb vdd 0 pfd
+cw_ref refm 0 2f
+"""
+    text = deck_text("refbuf delay", cells("refbuf", "pfd"), body, "", 4e-9, 5e-12,
+                     "swap.txt v(refin) v(refm)", osdi=False)
+    ngspice(run_dir, "refbuf.sp", text)
+    w = alaquad.read_wrdata(run_dir / "swap.txt", expect_stop=4e-9)
+    src = alaquad.crossings(w["time"], w["v(refin)"], VDD / 2, edge="rise")
+    ref = alaquad.crossings(w["time"], w["v(refm)"], VDD / 2, edge="rise")
+    if src.size != 1 or ref.size != 1 or not 0 < ref[0] - src[0] < 1e-9:
+        raise SwapError(f"refbuf delay run: {src.size} REF_IN and {ref.size} REF rising edges, "
+                        "not one each within 1 ns")
+    (run_dir / "swap.txt").unlink()
+    return float(ref[0] - src[0])
+
+
 def first_fb_edge(run_dir, t_after):
     """The first divided-clock rising edge at the PFD after t_after in the pre-run's waves."""
     w = alaquad.read_wrdata(run_dir / "swap.txt")
@@ -333,6 +367,10 @@ def run_stage(stage, p_main, p_all):
     v, _ = run_model.deck_params(p)
     if stage != "all":
         shutil.copy(run_model.compile_vco(), run_dir / "vco.osdi")
+    d_refbuf = None
+    if stage in ("+pfd", "+div", "all"):
+        d_refbuf = refbuf_delay(run_dir)
+        print(f"[{stage}] reference buffer delay {d_refbuf * 1e12:.1f} ps", file=sys.stderr)
 
     if stage == "model":
         t0 = time.time()
@@ -347,7 +385,7 @@ def run_stage(stage, p_main, p_all):
         if stage == "+cp":
             text = stage_cp(v, p["t_stop"])
         elif stage == "+pfd":
-            text = stage_pfd(v, p["t_stop"])
+            text = stage_pfd(v, p["t_stop"], d_refbuf)
         else:
             t_probe, t_after = PROBE[stage]
             pre = stage_div(v, t_probe) if stage == "+div" else stage_all(v["v_init"], t_probe)
@@ -355,14 +393,15 @@ def run_stage(stage, p_main, p_all):
             t_fb = first_fb_edge(run_dir, t_after)
             print(f"[{stage}] pre-run {wall_pre:.0f} s: feedback edge at {t_fb * 1e9:.3f} ns",
                   file=sys.stderr)
-            text = (stage_div(v, p["t_stop"], t_fb) if stage == "+div"
-                    else stage_all(v["v_init"], p["t_stop"], t_fb))
+            text = (stage_div(v, p["t_stop"], t_fb, d_refbuf) if stage == "+div"
+                    else stage_all(v["v_init"], p["t_stop"], t_fb, d_refbuf))
         _, wall, steps = ngspice(run_dir, "swap.sp", text)
         figures, locked = measure(run_dir, p)
         figures["steps"] = steps
     figures["wall_s"] = wall
     figures["t_stop_us"] = p["t_stop"] * 1e6
     figures["vctrl_start_v"] = v["v_init"]
+    figures["refbuf_delay_ps"] = -1 if d_refbuf is None else d_refbuf * 1e12
     return figures, locked
 
 
@@ -373,6 +412,9 @@ def main(argv=None):
     ap.add_argument("--t-stop", type=float, default=T_STOP, help="run length, model .. +div (s)")
     ap.add_argument("--t-stop-all", type=float, default=T_STOP_ALL, help="run length, all (s)")
     args = ap.parse_args(argv)
+    if not HEADER or not Path(HEADER).is_file():
+        ap.error("set SIGNOFF_HEADER to the corner's model header (signoff writes header.spice "
+                 "into each run folder of a bench)")
     stages = [s.strip() for s in args.stages.split(",") if s.strip()]
     for s in stages:
         if s not in STAGES:
@@ -390,7 +432,7 @@ def main(argv=None):
             continue
         print(f"locked = {int(locked)}")
         for name in ("phase_err_ps", "phase_pp_ps", "vctrl_final_v", "lock_us", "init_phase_err_ps",
-                     "vctrl_start_v", "t_stop_us", "steps", "wall_s"):
+                     "vctrl_start_v", "refbuf_delay_ps", "t_stop_us", "steps", "wall_s"):
             print(f"{name} = {figures[name]:.6g}")
         sys.stdout.flush()
         if not locked and status == 0:

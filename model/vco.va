@@ -25,6 +25,9 @@
 // 0.45..1.25 V from 420 + 93.75*k MHz (156 MHz/V), bands overlap by 25 %, 420 to
 // 1200 MHz in all. The tune bench's measured curves replace them.
 //
+// Bias start-up (lock-time run): with tbias > 0 the ring is off (fmin) until PD falls at ton,
+// then its frequency rises as 1 - exp(-(t - ton)/tbias), tbias the measured 1 % settling / ln 100.
+//
 // Time steps: the model bounds the simulator's step to 1/(nstep*f), and near
 // each rising edge of CLK it halves the step towards the edge, down to tedge, so
 // that the divider and the PFD see each edge within tedge of its true time.
@@ -60,8 +63,11 @@ module vco(vctrl, band0, band1, band2, i, q, clk, gnd);
     parameter real nstep = 50 from (1:inf);      // time steps a cycle, at most
     parameter real tedge = 1e-12 from (0:inf);   // step at a rising CLK edge
     parameter real tnorm = 1e-12 from (0:inf);   // scales the state equations' currents (A*s/V)
+    // bias start-up: after PD falls at ton, f rises as 1 - exp(-(t - ton)/tbias); 0 = always on
+    parameter real tbias = 0 from [0:inf);
+    parameter real ton = 0 from [0:inf);
 
-    real v, u, h, b0, b1, b2, wk, fk, f, w, w0, r2, dphi;
+    real v, u, h, b0, b1, b2, wk, fk, f, w, w0, r2, dphi, g;
     real flo, fmid, fhi, d1, d2;
     integer k;
 
@@ -97,7 +103,11 @@ module vco(vctrl, band0, band1, band2, i, q, clk, gnd);
             wk = ((k % 2) ? b0 : 1 - b0) * (((k/2) % 2) ? b1 : 1 - b1) * ((k/4) ? b2 : 1 - b2);
             f = f + wk*fk;
         end
-        f = max(f, fmin);
+        if (tbias > 0)
+            g = ($abstime > ton) ? 1 - exp(-($abstime - ton)/tbias) : 0;
+        else
+            g = 1;
+        f = max(f*g, fmin);
         w = `M_TWO_PI*f;
         w0 = `M_TWO_PI*fmid3;                    // scale of the amplitude term only
 

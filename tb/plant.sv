@@ -8,7 +8,7 @@
 // hangs on VCTRL:
 //     C2 dV/dt = Ip - (V - V1) / R,      C1 dV1/dt = (V - V1) / R
 // PRESET pulls V and V1 to 8/17 VDD (lpf: tau 0.2 us). vwin: V through two 50 ns RC sections,
-// compared at each REF edge against 5/18 and 12/18 VDD: HI, LO. Quadrature: the phase error
+// compared at each REF edge against VW_LO and VW_HI of VDD (spice/vwin.spice's ladder taps): HI, LO. Quadrature: the phase error
 // of Q, err = e_part + LSB * (QTRIM + QHALF / 2 - 16) degrees (a higher code delays Q), and
 // QCMP = (err + offset + noise) > 0 at each rising edge of QCLK, held until the next.
 `timescale 1ns / 1ps
@@ -29,6 +29,8 @@ module plant (
     output logic       qcmp
 );
     localparam real H    = 0.5;        // ns, time step
+    localparam real VW_HI = 14.0 / 18.0;  // vwin's HI trip, share of VDD (ladder tap)
+    localparam real VW_LO = 3.0 / 18.0;   // vwin's LO trip, share of VDD
     localparam real R    = 25.0e3;     // ohm
     localparam real C1   = 12.5e-12;   // F
     localparam real C2   = 0.8e-12;    // F
@@ -109,8 +111,8 @@ module plant (
         t_ref    = $realtime;
         ref_pend = 1'b1;
         #0.3;                                          // vwin's latch, just after the edge
-        hi = (vs2 > vdd * 12.0 / 18.0);
-        lo = (vs2 < vdd * 5.0 / 18.0);
+        hi = (vs2 > vdd * VW_HI);
+        lo = (vs2 < vdd * VW_LO);
     end
 
     real e_q;

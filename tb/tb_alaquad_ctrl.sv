@@ -70,8 +70,8 @@ module tb_alaquad_ctrl;
         // a disturbance may leave it set for the detector's latency (two windows, 128 cycles)
         if (locked === 1'b1) begin
             fe  = u_plant.f_now / (50.0 * $itor(n)) - 1.0;
-            vlo = u_plant.vdd * 5.0 / 18.0 - 0.05;
-            vhi = u_plant.vdd * 12.0 / 18.0 + 0.05;
+            vlo = u_plant.vdd * u_plant.VW_LO - 0.05;
+            vhi = u_plant.vdd * u_plant.VW_HI + 0.05;
             if (fe > 0.016 || fe < -0.016 || u_plant.v < vlo || u_plant.v > vhi) off_run = off_run + 1;
             else off_run = 0;
             if (off_run > 128 && bad_truth == 0) begin
@@ -193,8 +193,8 @@ module tb_alaquad_ctrl;
         u_plant.q_sigma = 0.0;
         u_plant.q_stuck = -1;
         vpre = u_plant.vdd * 8.0 / 17.0;
-        vwlo = u_plant.vdd * 5.0 / 18.0;
-        vwhi = u_plant.vdd * 12.0 / 18.0;
+        vwlo = u_plant.vdd * u_plant.VW_LO;
+        vwhi = u_plant.vdd * u_plant.VW_HI;
         u_plant.init(vpre);                  // PRESET on from reset: C1 settled
         cycles(3);
         #3;
