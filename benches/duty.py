@@ -58,7 +58,7 @@ MEAS_CYCLES = 24           # at least 20 (section 9)
 STEPS_SEARCH = 35          # time steps a cycle in the search (frequency only)
 STEPS_RUN = 24             # time steps a cycle in the duty run (the 150 fF edges get 3..5 points)
 FIRST_BAND = {"tt": 2, "ss": 4, "ff": 1}   # bands near 750 MHz; the neighbours are tried
-VB_START = {"ss": 0.78}    # start of VBP, VBN where the operating point is a poor one (ss: no edges)
+VB_START = {}              # start of VBP, VBN where the operating point is a poor one (ss: no edges)
 
 PHASES = {"I": ("ip", "in"), "Q": ("qp", "qn"), "S2": ("ck2p", "ck2n"), "S4": ("ck4p", "ck4n")}
 
