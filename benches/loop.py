@@ -70,7 +70,7 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 N_DIV = 15
 F_OUT = F_REF * N_DIV
-LEVELS = [0.45, 0.65, 0.85, 1.05, 1.25]  # control voltages across the pump's window
+LEVELS = [0.35, 0.60, 0.85, 1.10, 1.35]  # control voltages across the lock window (vwin's 3/18..14/18 of VDD)
 HOLD = 12e-9            # each level of the ring runs
 FIT_FROM = 6e-9         # measure frequency over the last 6 ns of each level (4 to 5 cycles)
 VCTRL_OFFSET = 0.050    # start VCTRL this far above its locked value
@@ -198,8 +198,9 @@ def ring_run():
         print(f"ring_band{k}_mid_mhz = {f / 1e6:.1f}")
     band = int(np.argmin([abs(f - F_OUT) for f in f_mid]))
 
-    # run B: the chosen band over the window
-    pwl, t0 = [], 0.0
+    # run B: the chosen band over the window, after one unmeasured HOLD at the first level in
+    # which the ring's start from its initial condition settles
+    pwl, t0 = [f"0 {LEVELS[0]}"], HOLD
     for lv in LEVELS:
         pwl += [f"{t0:.4g} {lv}", f"{t0 + HOLD - 0.2e-9:.4g} {lv}"]
         t0 += HOLD
@@ -210,7 +211,7 @@ def ring_run():
     t, v = w["time"], w["v(clki)"]
     f = []
     for k, _ in enumerate(LEVELS):
-        t1 = (k + 1) * HOLD - 0.2e-9
+        t1 = (k + 2) * HOLD - 0.2e-9
         sel = (t >= t1 - FIT_FROM) & (t <= t1)
         f.append(frequency(crossings(t[sel], v[sel], vdd / 2, edge="rise")))
     f = np.array(f)

@@ -206,7 +206,7 @@ class Runner:
         bad = [ln for ln in out.splitlines()
                if re.search(r"timestep too small|simulation\(s\) aborted|singular matrix|no such vector|"
                             r"could not find a valid modelname|unknown subckt|^error|\berror:|"
-                            r"cannot open|not found", ln, re.I)]
+                            r"cannot open|unable to open|mismatched xspice|not found", ln, re.I)]
         if rc != 0 or bad:
             raise ModelError(f"{name}: ngspice exit {rc}; {bad[0].strip() if bad else ''} (see {log})")
         steps = 0

@@ -101,7 +101,7 @@ bq qa 0 v = (v(a_q0) + 2*v(a_q1) + 4*v(a_q2) + 8*v(a_q3) + 16*v(a_q4) + 0.5*v(a_
 * the logic: din[5:0] = {{qcmp, lo, hi, fb, ref, rst_n}}, dout[26:0] (rtl/alaquad_ctrl_cosim.sv),
 * each listed MSB first
 actl [{dins}] [{douts}] ctl
-.model ctl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12
+.model ctl d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay=1e-12
 adac [{' '.join(DOUT)}] [{' '.join('a_' + d for d in DOUT)}] dac01
 .model dac01 dac_bridge(out_low=0 out_high=1 out_undef=0 input_load=0 t_rise=1e-11 t_fall=1e-11)
 * the logic's levels, 0..1
