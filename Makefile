@@ -33,7 +33,7 @@ tune: build
 model: build
 	$(PYTHON) model/run_model.py
 
-unit: build
+unit: setup build
 	$(PYTHON) -m pytest -q tests
 
 signoff:

@@ -166,33 +166,32 @@ def band_sources(band):
 def ring_run():
     """The band a search keeps and its VCTRL for 750 MHz, pump idle and VCTRL held.
 
-    Run A: VCTRL at mid-window, the band stepped 0..7 in one transient; the band whose
-    frequency there is nearest 750 MHz is the one a band search keeps. Run B: that band at
-    five control voltages across the window; VCTRL for 750 MHz is interpolated.
+    Run A: VCTRL at mid-window, each band in a transient of its own from its operating point
+    (the band unit's node VPB recovers from a band switch over some 100 ns, so bands stepped
+    inside one transient read low); the band whose frequency there is nearest 750 MHz is the one
+    a band search keeps. Run B: that band at five control voltages across the window; VCTRL for
+    750 MHz is interpolated.
     """
     vmid = LEVELS[len(LEVELS) // 2]
     common = ["ven en 0 0", "vref refsrc 0 0",
               f".ic v(xpll.s1p)={vdd} v(xpll.s1n)=0"]
-    # run A: band k from k*HOLD to (k+1)*HOLD, 100 ps edges on the band bits
-    srcs = []
-    for i in range(3):
-        pts = []
-        for k in range(8):
-            level = vdd if (k >> i) & 1 else 0
-            t_on = k * HOLD + (0.1e-9 if k else 0)
-            pts += [f"{t_on:.4g} {level}", f"{(k + 1) * HOLD:.4g} {level}"]
-        srcs.append(f"vb{i} b{i} 0 pwl({' '.join(pts)})")
+    # run A: eight transients of 2 HOLD, one a band; frequency over the last FIT_FROM of each
+    srcs = [f"vb{i} b{i} 0 0" for i in range(3)]
     # the pump is idle here (EN low); its setting is held at the design point's code 3
     srcs += [f"vicp{i} icp{i} 0 {vdd if b else 0}" for i, b in enumerate(pump_bits(3))]
     body = "\n".join(common + [f"vforce vctrl 0 {vmid}"] + srcs)
-    path = deck("bands", body, f"tran 10p {8 * HOLD:.4g} 0 {TMAX}\nwrdata bands.txt v(clki)")
+    runs = []
+    for k in range(8):
+        runs += [f"alter vb{i} dc = {vdd if (k >> i) & 1 else 0}" for i in range(3)]
+        runs += [f"tran 10p {2 * HOLD:.4g} 0 {TMAX}", f"wrdata bands{k}.txt v(clki)",
+                 "let steps = length(time)", f"echo \"steps_band{k} = $&steps\"", "destroy all"]
+    path = deck("bands", body, "\n".join(runs))
     ngspice(path)
-    w = read_wrdata(rundir / "bands.txt", expect_stop=8 * HOLD)
-    t, v = w["time"], w["v(clki)"]
     f_mid = []
     for k in range(8):
-        t1 = (k + 1) * HOLD
-        sel = (t >= t1 - FIT_FROM) & (t <= t1)
+        w = read_wrdata(rundir / f"bands{k}.txt", expect_stop=2 * HOLD)
+        t, v = w["time"], w["v(clki)"]
+        sel = t >= 2 * HOLD - FIT_FROM
         f_mid.append(frequency(crossings(t[sel], v[sel], vdd / 2, edge="rise")))
     for k, f in enumerate(f_mid):
         print(f"ring_band{k}_mid_mhz = {f / 1e6:.1f}")

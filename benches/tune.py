@@ -8,11 +8,11 @@ Run by the sign-off tool from the project root, once per corner, with
     SIGNOFF_VDD, SIGNOFF_CORNER
 Three ngspice runs (each loads the models once):
 
-1. Pump window (benches/tune_window.sp): bias and two pumps, one with UP on and one
+1. Pump window (tune_window.sp, written in the run folder): bias and two pumps, one with UP on and one
    with DN on, their outputs held by one swept source. Nominal = each current at
    VCTRL = vdd/2; the window is the widest interval around vdd/2 in which both stay
    within 10 % of nominal: window_lo_v, window_hi_v.
-2. Tuning (benches/tune_bands.sp): bias, vref, v2i, csa_ring and four tap buffers at mid
+2. Tuning (tune_bands.sp, written in the run folder): bias, vref, v2i, csa_ring and four tap buffers at mid
    trim, loaded as in the top: I and Q outputs 150 fF each, S2's and S4's 10 fF (the
    divider's input with its wire, and its replica); the ring's stage outputs carry the top's
    estimated wire loads (3 fF each; TUNE_WIRE_FF in the environment sets another value, for

@@ -1,5 +1,5 @@
 Alaquad PLL behavioural loop, closed at 750 MHz (fREF = 50 MHz, N = 15)
-* The loop of architecture.md as a model: Verilog-A oscillator (model/vco.va,
+* The loop of the plan (the architecture's loop design) as a model: Verilog-A oscillator (model/vco.va,
 * compiled by OpenVAF to vco.osdi in the run folder), XSPICE PFD and divider,
 * the pump as its fitted up and down currents over the window, and the
 * filter R + C1 // C2 at the plan's values. It starts with VCTRL off its locked
