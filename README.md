@@ -4,95 +4,99 @@ Alaquad is a quadrature clock generator IP for SKY130 at 1.8 V ± 5 %, −40 to 
 charge-pump PLL with a four-stage differential current-steering-amplifier (CSA) ring makes
 750 MHz I and Q clocks, and their complements, from a 50 MHz reference (N = 15; 12..16 for
 600..800 MHz), for four quarter-rate receiver lanes that sample on all four edges. Every
-analog block is a hand-written SPICE subcircuit on the kit's devices; band search, lock
-detection and the quadrature trim loop are to be SystemVerilog.
+analog block is a hand-written SPICE subcircuit on the kit's devices; the band search, lock
+detection and quadrature trim are SystemVerilog (`rtl/`).
 
-This is the first cut: the whole loop is first-cut transistors and locks at the typical
-corner. What is not met or not built yet is listed, with its reason, in `signoff/pending`.
+Every analog block is a transistor circuit, simulated as a schematic (junction areas, estimated
+wire loads): the ring and its tap buffers are not drawn yet, so no figure comes from an
+extracted layout, and the rows that the specification judges on the extracted ring and buffers
+(the tune rows among them) are met on the schematic only. What is not met or not built yet is
+listed, with its reason, in `signoff/pending`; the user guide is `docs/datasheet.md`.
 
 ## Block diagram
 
 ```
             +--------+       UP,UPB  +------+ VCTRL  +-----+ VP,VPB +----------------+ S1 +--------+ CLK_I, CLK_IB
  REF_IN --->| refbuf |-REF->+-----+->|  cp  |--+---->| v2i |------->|   csa_ring     |--->| tapbuf |--> spine, 150 fF each
-            +--------+      | pfd |  |(rep. |  |     +-----+        | 4 diff. CSA    | S3 +--------+ CLK_Q, CLK_QB
-                       FB ->+-----+->| buf) |  |  +-----+  +------+ | stages, cross- |--->| tapbuf |--> spine, 150 fF each
-                        ^    DN,DNB  +------+  +--| lpf |  | vwin | | coupled loads, | S2 +--------+ (QTRIM[4:0] load)
+            +--------+      | pfd |  | ICP  |  |     +-----+        | 4 diff. CSA    | S3 +--------+ CLK_Q, CLK_QB
+                       FB ->+-----+->|      |  |  +-----+  +------+ | stages, cross- |--->| tapbuf |--> spine, 150 fF each
+                        ^    DN,DNB  +------+  +--| lpf |  | vwin | | coupled loads, | S2 +--------+ (QTRIM, QHALF)
                         |                      |  +-----+  +------+ | 3 band bits    |--->| tapbuf |--CK--+
                         |  +-----+ N[4:0]      +----------->HI, LO   |                | S4 +--------+      |
-                        +--| div |<------------------------------------------------------| tapbuf |-> replica load
+                        +--| div |<------------------------------------------------------| tapbuf |-> copy of div input
                            +-----+ TSPC 12..16                        +----------------+    +--------+      |
-                              ^                                               ^ BAND[2:0]                 |
-                              +---------------------------- CK ---------------|---------------------------+
+                              ^                          vref --VBG--> v2i    ^ BAND[2:0]                  |
+                              +---------------------------- CK ---------------|----------------------------+
    CLK_I, CLK_IB, CLK_Q, CLK_QB --> qdet (XOR, XNOR, two RC sections) --> qcmp (clocked) --> QCMP
-   bias (beta multiplier) --> NB, PB to every block; the ring's currents all come through v2i
+   bias (beta multiplier) --> NB, PB; alaquad_ctrl (RTL, REF clock) drives EN, PD, PRESET, SETTLE, BAND, N, ICP, QTRIM, QHALF, QCLK
 ```
 
 ## Results
 
-Figures from the schematic (kit devices with junction areas, estimated wire loads, no layout),
-ngspice 45, one thread a run. "tune" is `benches/tune.py` and "loop" is `benches/loop.py`, from
-the CI run of commit c1d39c9 on 2026-12-20 (`signoff run signoff/alaquad.toml`, which ended
-SIGNOFF OPEN, with the planted fault caught); tt, ss, ff as the locked limits define them:
-1.8 V 27 °C; slow, 1.71 V, 125 °C, high R and C; fast, 1.89 V, −40 °C, low R and C. CI
-reruns every one of them through `signoff run`. Power is judged at tt only; the figures in
-brackets are printed, not judged.
+Schematic figures (kit devices with junction areas, estimated wire loads, no layout) and model
+figures, ngspice 45, one thread a run. "CI" is the sign-off run of commit 9f4e87b in a clean
+clone on 2026-12-21 (`signoff run signoff/alaquad.toml`, as `.ci/run` runs it); "loop ss" and
+"loop ff" are `signoff sim signoff/alaquad.toml loop --corner ss|ff` on commit a063527, whose
+loop bench measures each band in a transient of its own (the CI run's loop at ss picked a band
+that misses 750 MHz with the older sweep, and at tt both sweeps pick band 2, so tt is the CI
+run's). tt, ss, ff as the locked limits define them: 1.8 V 27 °C; slow, 1.71 V, 125 °C, high R
+and C; fast, 1.89 V, −40 °C, low R and C. Power is judged at tt only: figures in brackets are
+printed, not judged. Rows marked "own" are the project's own rows from the design review.
 
 | row | limit | tt | ss | ff | from | state |
 |---|---|---|---|---|---|---|
-| tune_low: band 0 low | ≤ 600 MHz | 380 | 321 | 483 | tune, schematic | met |
-| tune_high: band 7 high | ≥ 800 MHz | 1130 | 900 | 1448 | tune, schematic | met |
-| tune_overlap: least band overlap | ≥ 10 % | 59.1 | 50.7 | 62.6 | tune, schematic | met |
-| latched common-mode start (D1) | 8 of 8 bands | 8 | 8 | 8 | tune, schematic | met |
-| lock_typ, lock: phase error, last 20 cycles | ≤ 100 ps | 24.9 | 14.7 | 21.8 | loop, schematic | met |
-| settle_typ, settle: its peak-to-peak | ≤ 10 ps | 3.58 | 4.14 | 8.62 | loop, schematic | met |
-| spur_dbc at 750 MHz | ≤ −35 dBc | −73.6 | −76.0 | −84.5 | loop, schematic | met |
-| power_mw at 750 MHz, buffers and loads | ≤ 16 mW (tt) | 7.55 | (7.32) | (7.95) | loop, schematic | met |
-| ugb, phase_margin, lock_time, agreement | | | | | model | not built (pending) |
-| jitter | ≤ 12 ps rms (tt) | | | | noise estimate | not built (pending) |
-| quad_after_trim, duty_low, duty_high | | | | | quad, duty benches | not built (pending) |
-| logic and flow rows | | | | | logic | not built (pending) |
+| tune_low: band 0 low | ≤ 600 MHz | 393 | 336 | 484 | tune, CI, schematic | met on the schematic; judged on the extracted ring once drawn |
+| tune_high: band 7 high | ≥ 800 MHz | 1343 | 1083 | 1668 | tune, CI, schematic | met on the schematic (ss with doubled stage wire loads: 975 MHz against the 1000 MHz aim, pending) |
+| tune_overlap: least band overlap | ≥ 10 % | 43.9 | 29.0 | 50.9 | tune, CI, schematic | met on the schematic |
+| supply_pushing (own): kvdd / Kvco at 750 MHz | ≤ 50 % | 126.5 | 206.7 | 56.2 | tune, CI, schematic | **not met** (pending, two attempts recorded) |
+| lock_typ, lock: phase error, last 20 cycles | ≤ 100 ps | 24.06 | 25.99 | 14.56 | tt: loop, CI; ss: loop ss; ff: settling run, loop ff | met |
+| settle_typ, settle: its peak-to-peak | ≤ 10 ps | 1.30 | 4.46 | 4.99 | as lock | met |
+| spur_dbc at 750 MHz | ≤ −35 dBc | −77.5 | −75.6 | −62.1 | tt: CI; ss: loop ss; ff: run in lock on transistors, loop ff | met |
+| power_mw at 750 MHz, buffers and loads | ≤ 16 mW (tt) | 7.47 | (7.20) | (7.97) | as spur | met |
+| agreement: model against transistors, phase step | ≤ 20 % | 11.5 | 14.2 | 16.6 | as lock (ff: the settling run with the fitted oscillator and divider against the model) | met |
+| ugb | 1..3 MHz | 1.92 | 1.57 | 2.08 | model, CI | met |
+| phase_margin | ≥ 50° | 62.2 | 62.2 | 61.3 | model, CI | met |
+| lock_time: from reset, band search included | ≤ 30 µs | 18.65 | 18.65 | 19.93 | model, CI | met |
+| jitter: 10 kHz..25 MHz | ≤ 12 ps rms (tt) | 9.79 | | | noise estimate, CI | met (stretch 9 ps: not met) |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0, 74, 0 | | | logic bench, CI (RTL) | met |
+| pd_current (own): PD high | ≤ 10 µA | time-out | 3,452 | 5,533 | pd, CI, schematic | **not met**: the first-cut tap buffers have no PD path (at tt the run reached its 30-minute limit) |
+| pair_skew (own), duty_low, duty_high, quad_after_trim | | | | | duty and quad benches | not in the configuration (pending) |
+| flow rows | | | | | logic flow | not built (pending) |
 
-At 750 MHz the loop bench picks band 3 at tt (VCTRL 0.658 V), band 5 at ss (0.950 V) and
-band 1 at ff (0.695 V). Kvco there, from the tune bench: 152, 102 and 251 MHz/V; over all bands
-at mid-window it spans 122..204 (tt), 97..150 (ss) and 146..270 MHz/V (ff). The pump's window
-(both currents within 10 % of their value at vdd/2) is 0.195..1.595 V at tt, 0.225..1.465 V at
-ss and 0.195..1.705 V at ff.
+The jitter is an estimate from simulated sensitivities and device noise (the ring's impulse
+sensitivity from 32 charge kicks, device noise from `.noise`), not random jitter from a noisy
+transient: ngspice's devices are silent in transient. Its sources at tt: ring 7.65 ps (white
+7.46, flicker 1.70), V-to-I 5.58, vref 1.34, pump 1.40, bias path 1.39, filter resistor 0.66 ps
+(`docs/plots/phase_noise.png`).
 
-The behavioural loop (`model/`, Verilog-A oscillator with the plan's curve, XSPICE PFD and
-divider, the pump as currents; model, not transistors) locks with phase error 1.0 ps, spread
-1.6 ps, lock within 100 ps at 0.28 µs, and a computed ugb of 1.96 MHz with 62.4° of margin
-(R = 25 kΩ, C1 = 12.5 pF, C2 = 0.8 pF, Icp = 50 µA, Kvco 156 MHz/V, N = 15); these are not the
-fitted model rows, which stay pending.
-
-The datasheet (`docs/datasheet.md`) has the ports, block figures and the changes from the
-original CSA ring; `docs/review.md` the design review findings and their state;
-`docs/failures.md` the design failures met on the way. Plots: `docs/plots/tuning_curves.png`
-(tune bench, tt, ss, ff) and `docs/plots/lock_transient.png` (loop bench, tt).
-
+The faults: the band bits wired in reverse (tune_overlap), the loop filter's resistor with w and
+l exchanged (phase_margin) and the band search stepping the wrong way (logic_bench) are planted
+by `signoff run`, each in a copy. In the CI run of 9f4e87b each failed its row: tune_overlap fell to −86 / −134 / −61 % at tt / ss / ff, the fitted filter resistor to about 10 Ω and phase_margin to 0.0° (tt and ss; ff was still running when this was written), and the logic bench counted 202 failures. The missing contact in the ring's layout waits for
+the layout.
 
 ## Commands
 
-The project needs these tools on the machine: ngspice (45), OpenVAF, the SKY130 kit under
-`$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and **`signoff`**, the
-project's sign-off command (`signoff help`). Its last line is the verdict, and only
-**SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the
-pending list.
+The project needs these tools on the machine: ngspice 45 (with its d_cosim plug-in for Icarus,
+`ivlng`), OpenVAF, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3 with the packages
+in `requirements.txt`, and **`signoff`**, the project's sign-off command (`signoff help`). Its
+last line is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
+everything that failed is on the pending list.
 
     make lock    # set-up, build, then the closed transistor loop at typical: prints its
                  # figures and writes docs/plots/lock_transient.png
-    make test    # the tests of the measurement code and the model, then `signoff run` on
-                 # each configuration in signoff/
+    make test    # set-up, build, the tests of the measurement code, the model and the logic's
+                 # helpers, then `signoff run` on each configuration in signoff/
 
 `.ci/run` installs what the project uses, builds the model from source, runs `make test` and
-prints `signoff/pending`. While designing, one bench at one corner:
-`signoff sim signoff/alaquad.toml tune --corner tt`.
+prints `signoff/pending`. While designing, run one bench at one corner, for example
+`signoff sim signoff/alaquad.toml tune --corner tt`; `make blocks CORNER=tt` runs each block's
+own bench (`blocks/blocks.toml`, not part of CI), and `make model` the behavioural loop alone.
 
 ## Layout of the repository
 
-`spice/` blocks, one file each, and the top · `benches/` decks and command benches ·
-`model/` behavioural loop (Verilog-A oscillator, XSPICE PFD and divider) · `alaquad/`
-measurement code (edges, frequency, phase error, duty, quadrature, spur, power) · `tests/`
-(`cases/` inputs the project writes, `faults/` planted bugs) · `signoff/` configuration, the
-locked limits (an exact copy, never edited) and the pending list · `docs/` datasheet, design
-failures, review table, plots.
+`spice/` blocks, one file each, and the top · `rtl/` the logic · `tb/` its bench · `benches/`
+decks and command benches · `model/` fitted behavioural loop and noise estimate · `alaquad/`
+measurement code · `blocks/` the block benches' configuration · `tests/` (`cases/` inputs the
+project writes, `faults/` planted bugs) · `signoff/` configuration, the locked limits (exact
+copies, never edited) and the pending list · `docs/` datasheet, design failures, review table,
+attempt records, plots.

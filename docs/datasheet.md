@@ -1,136 +1,494 @@
-# Alaquad — datasheet (first cut)
+# Alaquad — datasheet
 
-Quadrature clock generator for SKY130 at 1.8 V ± 5 %, −40 to 125 °C: one charge-pump PLL with
-a four-stage differential current-steering-amplifier (CSA) ring makes 750 MHz I and Q clocks
-(and their complements) from a 50 MHz reference, for four quarter-rate receiver lanes.
+Alaquad is a quadrature clock generator for SKY130 at 1.8 V ± 5 %, −40 to 125 °C. One
+charge-pump PLL with a four-stage differential current-steering-amplifier (CSA) ring makes
+750 MHz I and Q clocks and their complements from a 50 MHz reference (N = 15; 12..16 gives
+600..800 MHz) for four quarter-rate receiver lanes that sample on all four edges. The logic
+(`alaquad_ctrl`, SystemVerilog, clocked by the reference) starts the loop, searches the band,
+detects lock and loss of lock, and trims the quadrature.
 
-State of this cut: every block is a first-cut transistor circuit (schematic, estimated wire
-loads, no layout), and the whole loop locks at the typical corner. The logic, the fitted model,
-the noise estimate, the quadrature and duty benches and the layout are not built yet; they
-stand in `signoff/pending`. Every figure below names the run that made it and whether it comes
-from the model or the schematic.
+State of this release: every analog block is a transistor circuit on the kit's devices
+(schematic, with junction areas and estimated wire loads; the ring and its tap buffers are not
+drawn yet), the logic is RTL, and the fitted model and the noise estimate run at every corner.
+What is not met or not built is listed, with its reason, in `signoff/pending`. Every figure
+here names the run that made it and whether it comes from the model, the schematic or an
+extracted layout; no figure comes from an extracted layout yet.
 
-## Ports (top, `spice/alaquad_pll.spice`)
+## How it works
+
+You give the IP a 50 MHz reference on REF_IN and the logic's reset. From reset the logic holds
+the loop open with the filter preset to the middle of the window (PRESET), lets the bias and the
+V-to-I settle for 2 µs with their filters bypassed (SETTLE), then searches the band: it sets each
+band bit in turn, MSB first, counts the divided clock over 128 reference cycles against 128, and
+keeps the nearer of the two bands around the target. It then closes the loop (EN), with the pump
+current that its fixed table gives that band (ICP), and waits for lock: four 64-cycle windows
+with the count within ±1 and VCTRL inside the window detector's limits. On a 10 µs time-out it
+steps the band the way the count shows, once each way, then raises band_fail. Once locked it
+trims the quadrature: a successive approximation over QTRIM[4:0] driven by the comparator's
+decisions, each 6 or more reference cycles after a code change, a check of the code one below and
+two above the result (they must decide opposite ways, else qcal_fail), and then the half-LSB
+load (QHALF). Loss of lock or of the reference drops `locked`, raises a sticky flag and restarts
+the search.
+
+The ring's four differential stage outputs S1..S4 are 45° apart: I comes from S1 and Q from S3.
+All four stages carry an identical tap buffer, so every stage sees the same load: S2's clocks
+the divider and S4's drives a copy of the divider's input. The quadrature detector loads I, IB,
+Q and QB alike.
+
+## Block diagram
+
+```
+            +--------+       UP,UPB  +------+ VCTRL  +-----+ VP,VPB +----------------+ S1 +--------+ CLK_I, CLK_IB
+ REF_IN --->| refbuf |-REF->+-----+->|  cp  |--+---->| v2i |------->|   csa_ring     |--->| tapbuf |--> spine, 150 fF each
+            +--------+      | pfd |  | ICP  |  |     +-----+        | 4 diff. CSA    | S3 +--------+ CLK_Q, CLK_QB
+                       FB ->+-----+->|      |  |  +-----+  +------+ | stages, cross- |--->| tapbuf |--> spine, 150 fF each
+                        ^    DN,DNB  +------+  +--| lpf |  | vwin | | coupled loads, | S2 +--------+ (QTRIM, QHALF)
+                        |                      |  +-----+  +------+ | 3 band bits    |--->| tapbuf |--CK--+
+                        |  +-----+ N[4:0]      +----------->HI, LO   |                | S4 +--------+      |
+                        +--| div |<------------------------------------------------------| tapbuf |-> copy of div input
+                           +-----+ TSPC 12..16                        +----------------+    +--------+      |
+                              ^                          vref --VBG--> v2i    ^ BAND[2:0]                  |
+                              +---------------------------- CK ---------------|----------------------------+
+   CLK_I, CLK_IB, CLK_Q, CLK_QB --> qdet (XOR, XNOR, two RC sections) --> qcmp (clocked) --> QCMP
+   bias (beta multiplier) --> NB, PB; alaquad_ctrl (RTL, REF clock) drives EN, PD, PRESET, SETTLE, BAND, N, ICP, QTRIM, QHALF, QCLK
+```
+
+## Design
+
+### Oscillator (`csa_ring`)
+
+Four differential CSA stages. Each half is an NMOS input MI (gate the input, drain the output),
+a diode-connected NMOS load MD and a PMOS source MP gated by VP from the V-to-I, plus three
+binary band legs (1, 2, 4 units of a PMOS gated by VPB) behind PMOS switches at VDD; a
+cross-coupled NMOS pair MX sits across each stage's outputs. With every gate and drain at the
+balanced level the three NMOS carry currents in the ratio of their widths, so the common-mode
+gain is W(MI)/(W(MD) + W(MX)) = 0.83, below 1, and the differential gain W(MI)/(W(MD) − W(MX))
+about 6.7, above √2: eight plain halves in one loop would latch at common mode (design review
+D1), these do not. S(k) drives stage k + 1 uninverted and S4 drives stage 1 crossed, so the
+differential loop has an odd number of inversions. The NMOS are lvt at l = 0.2 µm, MD and MX
+wide enough that the high level stays near 1.17 V at the top band at 1.71 V, so the sources
+stay saturated over the cycle (design review L7: the ring's supply current varies by 1.3..2 %
+over a cycle at 750 MHz, tune bench 2026-12-20); the sources and legs are pfet_01v8_lvt at
+l = 0.75 µm (half the channel-length modulation of l = 0.5, for supply pushing) and copies 1:1
+of the V-to-I's references. One multi-finger leg per band bit shares its drains. At 750 MHz
+the ring draws 1.09 / 1.29 / 0.95 mA at tt / ss / ff (tune bench, schematic, 2026-12-20).
+
+### V-to-I (`v2i`) and reference (`vref`)
+
+I(VP) = (VCTRL − Vgs)/R1 + (VF − Vgs)/R2 and I(VPB) = (VF − Vgs)/R3: native nfet_03v3_nvt
+source followers degenerated by res_high_po (R1 : R2 : R3 = 40 : 50 : 30 squares). The native's
+Vgs is about 0 to 0.15 V, so the slope 1/R1 holds down to the bottom of the pump's window (an
+nfet_01v8 would be dead below about 0.7 V, design review D5). Each reference PMOS (M0P for the
+stage sources, M0B for the band unit) is regulated: its drain X drives a PMOS level shifter MD
+biased by Is from NB, so VP = X − Vsg(MD) and the follower's drain stays above VCTRL at the top
+of the window. The ring copies M0P and M0B 1:1.
+
+VF is VBG from `vref`, a sub-1 V Banba bandgap: equal PMOS currents into a pnp in parallel with R2
+and into R1 plus eight pnp in parallel with R2, an OTA holding the two nodes equal, and an output
+copy into R3: VBG = R3 (VBE/R2 + VT ln 8/R1), about 0.82 V, with R2/R1 about 6.8 to cancel the
+temperature slope. It holds 0.814..0.828 V (±0.9 %) over the tt, ss and ff models, 1.71..1.89 V
+and −40..125 °C (operating points, 2026-12-20), and starts within 125..300 ns of PD falling.
+Base and band currents then go as VBG/R, like the in-band span (window/R1): step and span are
+ratios of like resistors over process and temperature (design review F1), and neither the
+supply nor µ enters them (L2). VF reaches the followers through about 680 kΩ and 2.9 pF
+(about 80 kHz), so the bandgap's noise near the loop's 2 MHz crossover is cut about 16 times;
+SETTLE shorts that resistor during start-up, as it does the ~100 kHz filter on NB (design review
+D6). The Is sinks are two l = 1 devices in series, for less flicker at the same current. PD = 1
+opens switches at the bottom of R1, R2 and R3 and turns vref off: the V-to-I and vref draw under
+1 nA, the ring 6 nA (start-up bench, tt, 2026-12-20).
+
+Supply pushing is not yet half of Kvco (pending): the ring's sources are VDD-referred and their
+Vsd follows VDD while the references' does not, the followers' drains follow VDD, and the
+bandgap moves 40 mV/V (`docs/attempts/supply_pushing_1.md` and `_2.md`).
+
+### Charge pump (`cp`)
+
+Current steering: UP = 1 steers the PMOS source into VCTRL, UP = 0 into VREP; DN = 1 steers the
+NMOS sink from VCTRL, DN = 0 from VREP. The sources never switch off and the replica buffer
+holds VREP at VCTRL, so the source drains do not move when a switch changes side and no charge
+is shared onto VCTRL. ICP2..0 switch legs of 5, 10 and 20 µA on beside a 35 µA base, in the
+source and the sink alike (Icp = 35..70 µA); a leg is switched at its gate, so no switch sits in
+a current path and the steering keeps its cancellation. The buffer is a folded-cascode stage
+with a native NMOS input pair (its drains near VDD, so it works across the window) followed by a
+class-AB common-source output (a Monticelli floating pair), which sources and sinks more than
+70 µA: the first cut's buffer lost 60..190 mV at the top of the window at fast-hot and sourced
+only about 20 µA (design review L8). Pump bench, tt, 2026-12-20: 34.9 / 35.6, 49.8 / 50.7 and
+69.6 / 70.8 µA up / down at codes 0, 3 and 7, window 0.20..1.59 V, mismatch −1.5 % at 0.85 V and
+3.1 % at worst over 0.45..1.25 V, replica error under 1 mV at the full current, static phase
+offset −25.4 ps driven from the PFD.
+
+### Tap buffer (`tapbuf`)
+
+The buffer in the top is the first cut: two identical single-ended paths, AC coupled, five
+inversions each, each taking the opposite input so that OUTP follows INP and OUTN follows INN.
+AC coupling takes any ring common mode (0.5..1.0 V) and swing. One duty-cycle corrector a path:
+the output is averaged by res_high_po into a MOS capacitor, a 5-transistor OTA compares it with
+VREF (0.4976 of VDD: the 150 fF edges are not shaped alike, so the average reads about 0.25 %
+below the crossing duty) and sets the DC level of the path's input. The trim switches 16, 8, 4,
+2 and 1 unit loads onto both paths' internal nodes alike: about 1.2 ps a unit at 750 MHz.
+The HALF and PD ports are wired but not used by this cut.
+
+The pair skew of two independent chains is structural (design review L3: 3.2 / 1.2 / 3.6 ps at
+tt / ss / ff on its bench against 1.3 ps). A differential buffer was built (commit d2d33f1):
+latches on the trim node and on the outputs tie the two chains, and a differential and a
+common-mode integrating corrector steer the first stage; it met its duty and its trim, and ran
+at 1.9 GHz at ff, but its skew with mismatch was 5 ps at tt, and the whole loop then had no DC
+operating point, so it waits (`docs/attempts/pair_skew_1.md`).
+
+### Bias (`bias`)
+
+A constant-gm (beta-multiplier) reference with start-up and power-down. NB is the gate
+voltage of the NMOS unit mirror (nfet_01v8 w=4 l=1, source at VSS), which sinks 10 µA; PB is
+the gate voltage of the PMOS unit mirror (pfet_01v8 w=8 l=1, source at VDD), which sources
+10 µA. Both unit devices sit in the core itself, so a mirror elsewhere copies the core current
+1:1. The core is a unit NMOS diode and a four-unit NMOS degenerated by RS, under a 1:1 PMOS
+mirror: I = 2/(µn·Cox·(W/L)·RS²)·(1 − 1/√K)² with K = 4, so gm of the unit NMOS is 1/RS,
+independent of supply and threshold. The current itself goes as 1/(µ·RS²): about 10 µA at tt,
+ss and ff, but −30 % slow-cold and +45 % fast-hot, and every mirrored current follows. That is
+why the ring's currents do not come from it (they come from the V-to-I and `vref`) and why the
+pump is set per band. PD = 1 pulls NB to VSS and PB to VDD and stops the start-up.
+
+### Reference buffer (`refbuf`)
+
+REF_IN comes from the board through 50 Ω with about 100 ps edges; two static inverters restore a
+sharp rail-to-rail edge, so the PFD's edge timing is set here and not by the source. It does not
+invert. The first stage is small (REF_IN sees about 4 fF) with p/n = 2.4, so its threshold sits
+near VDD/2 and a slow or ringing source edge is cut at mid-swing; the second drives the PFD's
+REF input and its wire. About 0.1 mW at 50 MHz.
+
+### Phase-frequency detector (`pfd`)
+
+Tri-state: two true-single-phase resettable flip-flops with D = 1 (one on REF, one on FB), an
+OAI21 reset gate with EN, and a two-inverter delay in the reset that keeps both pulses at least
+150 ps wide at zero phase error (no dead zone). EN low holds both flops in reset. UP = 1 when
+REF leads FB. In each flop X is high while CK is low and RST is low (armed) and RST pulls it
+low; Y (= not Q) falls when CK rises with X armed; Q = not Y. Once CK has risen, X and Y hold
+each other, and a small keeper inverter from Q holds Y while CK is low. After a reset that ends
+while CK is still high, X stays low (its pull-up goes through CK) and the flop waits for the
+next rising edge; that low X is the one node left floating, for at most the rest of CK's high
+half (checked at ff, 125 °C, 1.71 V). An edge that arrives while RST is high is lost, the usual
+PFD limit near 2π; at 50 MHz that window is under 5 % of a period. The outputs: UPB = not Q_u,
+UP = not(TG(Y_u)), where an always-on transmission gate stands in for the delay of Q's inverter,
+so UP and UPB switch together. 44 transistors.
+
+### Loop filter (`lpf`)
+
+VCTRL — R — NC1 — C1 — VSS, and C2 from VCTRL to VSS: R = 25 kΩ (res_high_po w = 1, 75.9 µm),
+C1 = 12.5 pF (eight equal cap_mim_m3_1 squares of 27.8 µm), C2 = 0.8 pF (one square of
+19.85 µm). Zero 1/(2πRC1) = 0.51 MHz, pole (C1 + C2)/(2πRC1C2) = 8.5 MHz around a crossover
+near 2 MHz. PRESET = 1 drives VCTRL and NC1 from a res_high_po divider (8/17 of VDD) through two
+transmission gates, so C1 settles without R in its path (τ about 0.2 µs instead of 1 µs). The
+divider draws only while PRESET = 1 and PD = 0.
+
+### Window detector (`vwin`)
+
+HI = 1 when VCTRL is above 14/18 of VDD (1.40 V at 1.8 V), LO = 1 when it is below 3/18 (0.30 V).
+The trips were at 12/18 and 5/18 in the first cut; that lock window was narrower than the
+pump's (0.475..1.14 V at 1.71 V), and at ss 750 MHz fell in a gap inside it, so the logic could
+never say locked. At 3/18 and 14/18 the window lies inside the pump's at every corner (vwin
+bench, 2026-12-21: 0.301 / 1.395 V at tt, 0.288 / 1.327 V at ss, 0.316 / 1.465 V at ff).
+Two StrongARM comparators clocked by REF (reset while low, decide on the rising edge), each
+followed by equal inverters and a NOR SR latch that holds the decision for the whole cycle.
+The references come from a res_high_po ladder of 18 like units. The comparators see VCTRL
+through two 100 kΩ / 0.5 pF sections (about 0.15 µs of lag), which keep their kickback off the
+loop filter. Native NMOS input pairs (Vgs about 0.1..0.3 V) let one design work at 0.5 V and at
+1.2 V. PD = 1 opens the ladder at its top.
+
+### Divider (`div`)
+
+N = 12..16 (N[4:0] binary). A 3/4 dual-modulus prescaler (two TSPC flops at full rate), a
+2-bit Johnson counter clocked once per prescaler cycle, a static mode decode and one retiming
+flop: 73 transistors. The TSPC flops (Yuan-Svensson) have no output inverter: their stage-3
+node is the state, Q = not D at the rising clock edge. Prescaler, clocked by CKI (CK buffered),
+bb = not b: a' = b | (not a & not M4), b' = not a; M4 = 1 divides by 4, M4 = 0 by 3, and every
+state is in the loop in both modes (no lock-up state). Counter, clocked by bb: c' = d,
+d' = not c. Mode: M4 = N4 | N1·d | N0·c·not d, so N = 12 + 2·N1 + N0 for N[4:0] = 011xx and 16
+for 10000 (N2 and N3 enter no gate; the logic refuses other values). FB is d retimed by CKI:
+one rising edge every N CK cycles, and CK to FB is one buffer, one clk-q and the output
+inverter, whatever the counter's delay. The full-rate paths are one CK period each; at ss,
+1.2 GHz, d settles 290 ps after the CKI edge and M4 520 ps after it.
+
+### Quadrature detector (`qdet`)
+
+VX is the average of XOR(I, Q), VXB that of XNOR(I, Q). With Q lagging I by φ (0..180°) the
+XOR is high φ/180 of the time, so VX − VXB = (2·VDD/180)·(φ − 90°), about 20 mV per degree at
+1.8 V, positive when Q lags by more than 90°. Two static complementary gates on the true and
+complement inputs, each followed by an identical two-inverter buffer; every input drives one
+top and one bottom NMOS and one top and one bottom PMOS, so I, IB, Q and QB see the same gate
+load (about 7 fF each), and the XOR and XNOR pulse-width errors are equal and cancel in
+VX − VXB. Each side is filtered by two RC sections of kit res_high_po and MIM units: R1 about
+10.5 kΩ with C1 about 1.26 pF (τ1 ≈ 13 ns), R2 about 63 kΩ with C2 about 0.23 pF (τ2 ≈ 14 ns).
+The differential ripple at 1.5 GHz goes as 1/(τ1·τ2); τ1·τ2 ≈ 190 ns² keeps it under 0.5 mV
+at ff. The second section isolates the first from the comparator's kickback. About 0.43 mW.
+
+### Quadrature comparator (`qcmp`)
+
+A StrongARM latch and a NOR SR latch: CLK low resets the StrongARM and the SR latch holds; on
+CLK's rising edge OUT is set for the whole cycle, 1 when INP > INN. Input common mode about
+VDD/2. Offset (Pelgrom, the kit's mismatch model): input pair 8 × 1 µm, 1.68 mV; latch NMOS,
+divided by the pair's gain before they turn on, 1.2 mV; latch PMOS, 0.7 mV; about 2.2 mV σ in
+all (limit 3 mV). About 25 µW at 50 MHz.
+
+### Logic (`rtl/`)
+
+Modules `seq` (the sequencer above), `bandsearch`, `lockdet`, `qtrim`, `regs` and `fbcount`, one
+a file, under `alaquad_ctrl`. The FB domain is a Gray counter on FB read by REF through two
+flops, with differences taken modulo 1024 (10 bits: 394 counts at 154 MHz, the fastest FB the
+plan allows). The watchdog: REF toggles a flop every 4 cycles; each 80 ns level is longer than
+the slowest FB period (50 ns), so FB sees every level (a toggle on every REF edge would alias
+at FB = REF/2); ref_lost rises after 32 FB cycles with no change (about 0.7 µs at 50 MHz) and
+clears after 4 changes, and EN and `locked` are gated by it directly, since the REF domain can't
+act while REF is stopped. On a lock-wait time-out the band steps up when the last window's count
+is low, or is on target with HI set, and down otherwise. QCMP = 1 means Q is late, so the code
+is too high; QCLK is high for 3 cycles and QCMP is read through two flops. On a failed trim the
+code goes to 16 with QHALF off. `rtl/alaquad_ctrl_cosim.sv` wraps the logic for ngspice's
+d_cosim with one input vector {qcmp, lo, hi, fb, ref, rst_n} and one output vector (27 bits,
+EN first); Icarus lists a vector's bits MSB first.
+
+### Model (`model/`)
+
+`model/alaquad_model.py` is one command bench that measures every block at the corner through
+the corner's header and cell netlist, fits the model and runs it: the pump's up and down
+currents at every ICP code at VDD/2 and over the window, R, C1 and C2 from the filter's AC
+impedance (Y = sC2 + sC1/(1 + sRC1)), f(VCTRL, band) of every band at the bottom, middle and top
+of the pump's window, the PFD's delay and reset pulse, the divider's delay, the window
+detector's trips (its ladder taps) and the bias and ring settling from power-down. The open
+loop uses Icp (the mean of up and down at the locked VCTRL, at the code the table gives the band
+that the search keeps), Kvco (the slope of the fitted curve there), R, C1, C2, N = 15 and the
+PFD's delay. The behavioural loop runs in ngspice: a Verilog-A oscillator compiled by OpenVAF
+whose phase is a bounded quadrature state rotating at 2π f(VCTRL, band), XSPICE PFD and divider
+with their delays set, the pump as its fitted currents, the filter's values, and the logic
+through d_cosim with Icarus; lock_time counts from the release of reset to the later of the
+moment from which the phase error stays within 100 ps and the moment `locked` stays 1, bias
+start-up and band search included. `phase_step_response` gives the loop bench the model's
+response to the same reference phase step (the agreement row).
+
+
+## Ports
+
+### The analog top (`spice/alaquad_pll.spice`)
 
 | port | dir | level | what it is |
 |---|---|---|---|
 | REF_IN | in | CMOS, 50 MHz | reference from the pad (the benches drive it through 50 Ω with 100 ps edges) |
 | EN | in | CMOS | PFD enable; low holds both flip-flops in reset (pump idle) |
-| PD | in | CMOS | bias power-down, 1 = off |
-| PRESET | in | CMOS | loop filter preset to mid-window (8/17 of VDD), 1 = on |
-| SETTLE | in | CMOS | bypass of the V-to-I's bias low-pass during start-up, 1 = bypass |
+| PD | in | CMOS | power-down of every block, 1 = off (the first-cut tap buffers do not use it yet: see the pending list) |
+| PRESET | in | CMOS | loop filter preset to 8/17 of VDD, 1 = on |
+| SETTLE | in | CMOS | bypass of the V-to-I's bias and reference filters during start-up, 1 = bypass |
 | BAND0..BAND2 | in | CMOS | oscillator band, binary (BAND2 the MSB) |
 | N0..N4 | in | CMOS | feedback ratio 12..16, binary (15 = 01111) |
 | QTRIM0..QTRIM4 | in | CMOS | load trim of the Q-pair tap buffer (mid code 10000) |
+| QHALF | in | CMOS | half-LSB load of the Q-pair tap buffer (the port is wired; the first-cut buffer has no half unit) |
+| ICP0..ICP2 | in | CMOS | pump setting, binary: Icp = 35 µA + 5 µA × ICP (code 3 = 50 µA) |
 | QCLK | in | CMOS | quadrature comparator clock |
 | CLK_I, CLK_IB, CLK_Q, CLK_QB | out | CMOS | the four phases, each for 150 fF of spine |
-| REF, FB | out | CMOS | the PFD's inputs (test and measurement) |
+| REF, FB | out | CMOS | the PFD's inputs (test, and the logic's FB counter) |
 | VCTRL | analog | 0.2..1.6 V | control voltage (test pin) |
-| HI, LO | out | CMOS | VCTRL above 1.2 V / below 0.5 V (at 1.8 V; 12/18 and 5/18 of VDD), updated on REF |
+| HI, LO | out | CMOS | VCTRL above 14/18 or below 3/18 of VDD (1.40 V and 0.30 V at 1.8 V), updated on REF |
 | QCMP | out | CMOS | quadrature comparator: 1 when VX > VXB (Q lags I by more than 90°) |
 | VDD, VSS | supply | 1.8 V | |
 
-Leaf cells (one file each in `spice/`): bias, refbuf, pfd, cp, lpf, vwin, v2i, csa_ring,
-tapbuf, div, qdet, qcmp, with the ports of the architecture's table.
+Leaf cells, one file each in `spice/`: bias, refbuf, pfd, cp, lpf, vwin, vref, v2i, csa_ring,
+tapbuf, div, qdet, qcmp. The top is not a listed cell: the decks `.include` it after the cells.
 
-## Results
+### The logic (`rtl/alaquad_ctrl.sv`)
 
-Figures from the schematic (kit devices with junction areas, estimated wire loads, no layout),
-ngspice 45, one thread a run. "tune" is `benches/tune.py` and "loop" is `benches/loop.py`, from
-the CI run of commit c1d39c9 on 2026-12-20 (`signoff run signoff/alaquad.toml`, which ended
-SIGNOFF OPEN, with the planted fault caught); tt, ss, ff as the locked limits define them:
-1.8 V 27 °C; slow, 1.71 V, 125 °C, high R and C; fast, 1.89 V, −40 °C, low R and C. CI
-reruns every one of them through `signoff run`. Power is judged at tt only; the figures in
+Clock REF (50 MHz); `rst_n` asserts asynchronously and releases synchronously. Inputs FB, HI,
+LO, QCMP and the register port (addr[3:0], wdata[7:0], we); outputs EN, PD, PRESET, SETTLE,
+BAND[2:0], N[4:0], ICP[2:0], QTRIM[4:0], QHALF, QCLK, rdata[7:0] and the status flags. FB,
+HI, LO and QCMP come from the analog top; FB is counted in its own clock domain (a Gray counter
+read through two-flop synchronisers), and a watchdog clocked by FB drops `locked` and raises
+ref_lost when REF stops. Synthesis check (Yosys with read_slang, `synth -top alaquad_ctrl`, run
+2026-12-20): 1,283 cells, 233 flip-flops, no latch. The OpenROAD flow is not built yet.
+
+## Register map
+
+Writes count from the third REF edge after reset is released. A refused write keeps the old
+value and sets bad_write.
+
+| addr | name | bits, reset value | range and notes |
+|---|---|---|---|
+| 0 | CTRL | [0] enable (1), [1] restart (write 1), [2] retrim (write 1), [3] band_ovr, [4] trim_ovr, [5] pump_ovr (0) | [7:6] must be 0; enable = 0 means PD |
+| 1 | NDIV | [4:0] N (15) | 12..16; an accepted write restarts the band search |
+| 2 | BAND | write [2:0] override band (0); read [2:0] band in use, [6:4] override | [7:3] must be 0 |
+| 3 | TRIM | write [4:0] override code (16), [5] override half (0); read QTRIM, QHALF | [7:6] must be 0 |
+| 4 | PUMP | [2:0] override ICP (3), [6:4] signed trim −4..+3 (0); read [2:0] ICP in use | bits 7 and 3 must be 0; the trim saturates at 0..7 |
+| 5 | STATUS | [0] locked, [1] loss_of_lock*, [2] band_fail, [3] qcal_fail, [4] ref_lost*, [5] bad_write* | *sticky, write 1 to clear; [7:6] must be 0 |
+| 6 | LOCKWIN | [2:0] tolerance in FB counts per 64-cycle window (1) | 1..4; lock is lost beyond the tolerance + 1 |
+| 7 | STATE | [3:0] sequencer state | read only |
+| 8..15 | — | reads 0 | writes refused |
+
+The pump table (`rtl/pump_table.svh`, one fixed table for every corner, band 0..7):
+ICP = 0, 1, 2, 3, 4, 5, 6, 7, chosen by `python3 model/alaquad_model.py --choose-table` on the
+model's fits at tt, ss and ff (2026-12-20): a fast part locks in a low band, where Kvco is high,
+so a lower band gets less current. Over every band and the three corners it keeps Icp × Kvco
+within −37..+30 % of 50 µA × 150 MHz/V and the model's unity-gain frequency within 1.41..2.11 MHz
+with at least 61° of margin.
+
+## Start-up sequence
+
+| state | PD | SETTLE | PRESET | EN | how long | what happens |
+|---|---|---|---|---|---|---|
+| reset | 1 | 1 | 1 | 0 | until the third REF edge after release | asynchronous reset, synchronous release |
+| BIAS | 0 | 1 | 1 | 0 | 100 cycles (2 µs) | bias, vref and V-to-I settle with their filters bypassed |
+| SEARCH | 0 | 0 | 1 | 0 | 4 × (15 + 128) cycles = 11.44 µs | binary search MSB first, then the neighbour; the nearer band is kept |
+| LOCKWAIT | 0 | 0 | 0 | 1 | at least 4 × 64 cycles; time-out 500 cycles (10 µs) | lock on four windows within the tolerance, with HI = LO = 0 |
+| PRESTEP | 0 | 0 | 1 | 0 | 15 cycles | after a time-out: one band step, at most once each way, else FAIL |
+| TRIM | 0 | 0 | 0 | 1 | 8 decisions × 11 cycles = 1.76 µs | SAR on QTRIM, check of the codes r − 1 and r + 2, QHALF trial |
+| RUN | 0 | 0 | 0 | 1 | — | lock watched; a loss, a restart or REF's return goes back to SEARCH |
+| FAIL | 0 | 0 | 1 | 0 | until a restart | band_fail |
+
+## Electrical characteristics
+
+Corners as the locked limits define them: tt is 1.8 V, 27 °C; ss is slow, 1.71 V, 125 °C, high
+R and C; ff is fast, 1.89 V, −40 °C, low R and C. Unless a row says otherwise, each figure
+comes from the sign-off run of commit 9f4e87b on 2026-12-21 (`signoff run
+signoff/alaquad.toml` in a clean clone, the way CI runs it; runs named "CI" below), on the
+schematic: kit devices with junction areas and estimated wire loads. The loop rows at ss and
+ff, and the loop at tt with the final form of its band sweep, come from `signoff sim
+signoff/alaquad.toml loop --corner C` on the same commit (runs named "loop C"). Figures in
 brackets are printed, not judged.
 
-| row | limit | tt | ss | ff | from | state |
+| row | figure | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|---|
-| tune_low: band 0 low | ≤ 600 MHz | 380 | 321 | 483 | tune, schematic | met |
-| tune_high: band 7 high | ≥ 800 MHz | 1130 | 900 | 1448 | tune, schematic | met |
-| tune_overlap: least band overlap | ≥ 10 % | 59.1 | 50.7 | 62.6 | tune, schematic | met |
-| latched common-mode start (D1) | 8 of 8 bands | 8 | 8 | 8 | tune, schematic | met |
-| lock_typ, lock: phase error, last 20 cycles | ≤ 100 ps | 24.9 | 14.7 | 21.8 | loop, schematic | met |
-| settle_typ, settle: its peak-to-peak | ≤ 10 ps | 3.58 | 4.14 | 8.62 | loop, schematic | met |
-| spur_dbc at 750 MHz | ≤ −35 dBc | −73.6 | −76.0 | −84.5 | loop, schematic | met |
-| power_mw at 750 MHz, buffers and loads | ≤ 16 mW (tt) | 7.55 | (7.32) | (7.95) | loop, schematic | met |
-| ugb, phase_margin, lock_time, agreement | | | | | model | not built (pending) |
-| jitter | ≤ 12 ps rms (tt) | | | | noise estimate | not built (pending) |
-| quad_after_trim, duty_low, duty_high | | | | | quad, duty benches | not built (pending) |
-| logic and flow rows | | | | | logic | not built (pending) |
+| tune_low | lowest frequency of band 0 | ≤ 600 MHz | 393 | 336 | 484 | tune, CI, schematic |
+| tune_high | highest frequency of band 7 | ≥ 800 MHz | 1343 | 1083 | 1668 | tune, CI, schematic |
+| tune_overlap | least overlap of adjacent bands | ≥ 10 % | 43.9 | 29.0 | 50.9 | tune, CI, schematic |
+| (D1) | bands that oscillate from a latched common mode | 8 | 8 | 8 | 8 | tune, CI, schematic |
+| supply_pushing (own) | kvdd as a share of Kvco at 750 MHz | ≤ 50 % | 126.5 | 206.7 | 56.2 | tune, CI, schematic: **not met** |
+| ugb | unity-gain frequency | 1..3 MHz | 1.92 | 1.57 | 2.08 | model, CI |
+| phase_margin | phase margin | ≥ 50° | 62.2 | 62.2 | 61.3 | model, CI |
+| lock_time | lock from the release of reset | ≤ 30 µs | 18.65 | 18.65 | 19.93 | model, CI |
+| jitter | rms, 10 kHz..25 MHz | ≤ 12 ps (tt) | 9.79 | | | noise estimate, CI |
+| jitter_stretch | the same | ≤ 9 ps (tt, stretch) | 9.79 | | | noise estimate, CI: not met |
+| lock_typ, lock | phase error, last 20 reference cycles | ≤ 100 ps | 24.06 | 25.99 | 14.56 | tt: loop, CI; ss: loop ss; ff: settling run (behavioural oscillator and divider fitted at ff, transistor PFD, pump and filter), loop ff; schematic |
+| settle_typ, settle | its peak-to-peak | ≤ 10 ps | 1.30 | 4.46 | 4.99 | as lock |
+| spur | reference spur at the I output | ≤ −35 dBc | −77.5 | −75.6 | −62.1 | tt: CI; ss: loop ss; ff: twelve reference cycles on transistors started in lock, loop ff; schematic |
+| power | mean supply power in lock | ≤ 16 mW (tt) | 7.47 | (7.20) | (7.97) | as spur |
+| agreement | model against the loop, phase step | ≤ 20 % | 11.5 | 14.2 | 16.6 | as lock |
+| pd_current (own) | supply current with PD high | ≤ 10 µA | time-out | 3,452 | 5,533 | pd, CI, schematic: **not met** (first-cut tap buffers; at tt the run reached its 30-minute limit) |
+| pair_skew (own) | tap buffer OUTP/OUTN skew with mismatch | ≤ 1.3 ps | | | | duty bench not in the configuration (pending) |
+| duty_low, duty_high | least and greatest duty of the four phases | 48..52 % | | | | duty bench not in the configuration (pending) |
+| quad_after_trim | quadrature error after trim | ≤ 1.5° | | | | quad bench not in the configuration (pending) |
+| logic_bench, logic_cases, logic_reset | failures, cases, unknown outputs after reset | 0, ≥ 5, 0 | 0, 74, 0 | | | logic bench, CI (RTL, no corner) |
+| flow rows | routing, slack | | | | | not built (pending) |
 
-At 750 MHz the loop bench picks band 3 at tt (VCTRL 0.658 V), band 5 at ss (0.950 V) and
-band 1 at ff (0.695 V). Kvco there, from the tune bench: 152, 102 and 251 MHz/V; over all bands
-at mid-window it spans 122..204 (tt), 97..150 (ss) and 146..270 MHz/V (ff). The pump's window
-(both currents within 10 % of their value at vdd/2) is 0.195..1.595 V at tt, 0.225..1.465 V at
-ss and 0.195..1.705 V at ff.
+More figures from the same runs:
 
-The behavioural loop (`model/`, Verilog-A oscillator with the plan's curve, XSPICE PFD and
-divider, the pump as currents; model, not transistors) locks with phase error 1.0 ps, spread
-1.6 ps, lock within 100 ps at 0.28 µs, and a computed ugb of 1.96 MHz with 62.4° of margin
-(R = 25 kΩ, C1 = 12.5 pF, C2 = 0.8 pF, Icp = 50 µA, Kvco 156 MHz/V, N = 15); these are not the
-fitted model rows, which stay pending.
+| figure | tt | ss | ff | from |
+|---|---|---|---|---|
+| band kept by the search for 750 MHz | 2 | 3 | 0 | model, CI |
+| VCTRL locked (model) | 0.572 V | 0.939 V | 1.158 V | model, CI |
+| Kvco at 750 MHz | 168 MHz/V | 105 MHz/V | 262 MHz/V | model, CI |
+| pump code from the table, Icp | 2, 45.3 µA | 3, 50.4 µA | 0, 36.7 µA | model, CI |
+| R, C1, C2 of the filter | 25.0 kΩ, 12.5 pF, 0.81 pF | 29.9 kΩ, 14.1 pF, 0.91 pF | 21.0 kΩ, 11.1 pF, 0.71 pF | model, CI |
+| pump window (both currents within 10 %) | 0.20..1.59 V | 0.23..1.465 V | 0.20..1.70 V | tune, CI |
+| window detector trips | 0.299 / 1.393 V | 0.284 / 1.323 V | 0.314 / 1.463 V | model, CI |
+| PFD delay, divider delay | 127, 183 ps | 184, 242 ps | 91, 142 ps | model, CI |
+| bias and ring settled to 1 % after PD | 840 ns | 1,080 ns | 660 ns | model, CI |
+| ring current at 750 MHz | 1.01 mA | 1.19 mA | 0.87 mA | tune, CI |
+| ring supply ripple over a cycle | 1.53 % | 1.83 % | 1.99 % | tune, CI |
+| kvdd (frequency per volt of VDD at 750 MHz) | 212 MHz/V | 236 MHz/V | 145 MHz/V | tune, CI |
 
-
-## Block figures (design benches, schematic)
-
-Design benches in `benches/`, schematic, run with the kit's models at each corner on
-2026-12-20 (tt / ss / ff unless stated). These are design runs, not sign-off rows.
-
-| block | bench | figures |
-|---|---|---|
-| bias | `bias.sp` | unit current 10.3 / 10.4 / 10.7 µA (7.2 µA at ss −40 °C, 14.7 µA at ff 125 °C 1.71 V); start-up from PD release 127 / 171 / 98 ns; 0.04 mW |
-| cp | `cp.sp` | Icp up/down 49.9/50.9, 50.6/51.2, 51.6/53.0 µA; window 0.195–1.595, 0.225–1.465, 0.195–1.705 V; mismatch −1.6 % at 0.85 V, 3.9 % worst over 0.45–1.25 V; 0.17 mW |
-| lpf | `lpf.sp` | R / C1 / C2 = 25.0 kΩ / 12.5 pF / 0.81 pF (ss 29.9 / 14.1 / 0.91, ff 21.0 / 11.1 / 0.71); preset 8/17 of VDD in 0.66–1.18 µs |
-| vwin | `vwin.sp` | trips 0.503 / 1.203 V at tt (5/18 and 12/18 of VDD); 0.013–0.018 mW |
-| refbuf | `refbuf.sp` | REF_IN to REF 127 / 163 / 100 ps |
-| pfd | `pfd.sp` | UP and DN pulses at zero offset 356 / 452 / 291 ps (≥ 150 ps, no dead zone); UP/UPB skew 5.8 / 11.3 / 7.1 ps |
-| div | `div.sp`, `div_start.sp` | ratios 12–16 exact at 0.75, 1.2 and 1.6 GHz at every corner and both crossings; CK to FB 242 / 312 / 193 ps; 0.12 mW; starts from forced states |
-| v2i, csa_ring | `tune.py` | see Results; ring 1.18 / 1.38 / 0.98 mA at 750 MHz |
-| tapbuf | `tapbuf.sp` | duty 50.24 / 50.09 / 50.27 %; OUTP/OUTN skew −3.2 / −1.2 / −3.6 ps (budget 1.3 ps: **not met**); trim LSB 1.18 / 1.36 / 0.97 ps; 1.45 / 1.31 / 1.62 mW with 150 fF |
-| qdet | `qdet.sp` | 20.9 / 20.8 / 21.7 mV per degree; ripple 0.26 / 0.14 / 0.49 mV p-p (≤ 0.5); 0.43 mW |
-| qcmp | `qcmp.sp` | decisions right at ±0.1 mV; offset σ about 2.2 mV (Pelgrom estimate; 12 mismatch samples at tt gave 1.7 mV) |
+Lock from reset at tt is 18.65 µs against the plan's 22.5 µs: bias 2 µs, band search 11.44 µs,
+then acquisition and four lock windows. The logic bench, on its plant, locks in 18.7..20.0 µs
+at N = 12..16 at every corner's band table and in 30.2 µs after one band retry.
 
 
 ## Changes from the original CSA ring
 
-The oscillator carries the current-steering amplifier ring of Yang et al. (a three-stage
-ring in 0.8 µm CMOS for 3 V and 5 V; each half an NMOS input and a diode-connected NMOS load
-under a PMOS source) into SKY130 at 1.8 V. Each change and its reason:
+The oscillator carries the current-steering amplifier ring of Yang et al. ("A Low Jitter
+0.3-165 MHz CMOS PLL Frequency Synthesizer for 3V/5V Operation", a three-stage ring in 0.8 µm
+CMOS; each half an NMOS input and a diode-connected NMOS load under a PMOS source) into SKY130
+at 1.8 V. Each change and its reason:
 
 | change | reason |
 |---|---|
-| Four differential stages instead of three single-ended ones, with the outputs crossed once around the loop | Quadrature: four stages give eight phases 45° apart, so I (S1) and Q (S3) are 90° apart by construction; the crossing makes the differential loop's inversion count odd. |
-| A cross-coupled NMOS pair across each stage's outputs, beside the diode loads (W: input 1.7, diode 1.15, cross 0.9 µm) | Eight plain halves form one loop of eight inversions and latch at common mode (design review D1). The pair makes the common-mode loop gain 0.83 (below 1) and the differential gain about 7 (above √2). |
+| Four differential stages instead of three single-ended ones, the outputs crossed once around the loop | Quadrature: four stages give eight phases 45° apart, so I (S1) and Q (S3) are 90° apart by construction; the crossing makes the differential loop's inversion count odd. |
+| A cross-coupled NMOS pair across each stage's outputs, beside the diode loads | Eight plain halves form one loop of eight inversions and latch at common mode (design review D1): common-mode gain 0.83, differential gain about 6.7. |
 | Stage currents from a V-to-I (native NMOS followers degenerated by res_high_po, into regulated PMOS references) instead of a control voltage on the source gates | A linear Kvco over the whole pump window at every corner; an nfet_01v8 would be dead below about 0.7 V (D5). |
-| Three binary bits of band legs (1, 2, 4 units) from a band-unit current that is a replica of the V-to-I driven by a fixed fraction of VDD | Range over process, supply and temperature with a modest Kvco; band step and in-band span are ratios of like devices, so adjacent bands keep their overlap over corners (D5). |
-| Sources and legs in pfet_01v8_lvt at l = 0.5 µm; NMOS at l = 0.2 µm | 1.8 V headroom: the V-to-I's followers stay saturated at the window's top; flicker of the current sources; the NMOS length that keeps 750 MHz near 1 mA. |
-| Identical tap buffers on all four stages (AC-coupled inverter chains with a duty-cycle corrector and a 5-bit load trim) | CMOS clocks for 150 fF of spine, equal loading of every stage, duty held at 50 % (D3), and the quadrature trim. |
+| Three binary bits of band legs (1, 2, 4 units) from a band unit that is a replica of the V-to-I | Range over process, supply and temperature with a modest Kvco; band step and in-band span are ratios of like devices (D5). |
+| The V-to-I's fixed reference from a bandgap (`vref`) instead of a fraction of VDD | With VF at 2/3 of VDD the base and band currents followed the supply and the ring pushed near 330 MHz/V, twice its Kvco, throwing away the supply rejection that is the reason for the CSA stage (L2); bias current through a resistor would go as 1/(µR²) and part step from span over corners again (F1). |
+| lvt NMOS at l = 0.2 µm, wide loads; sources and legs in pfet_01v8_lvt at l = 0.75 µm | 1.8 V headroom: a high level near 1.2 V keeps the sources saturated at 1.71 V (L7); the longer sources halve channel-length modulation (supply pushing) and lower their flicker. |
+| Identical tap buffers on all four stages, each with a duty corrector and a 5-bit load trim | CMOS clocks for 150 fF of spine, equal loading of every stage, duty held at 50 % (D3), the quadrature trim. The symmetric differential buffer that the specification asks for (L3) is built but not yet in the top: the latches that tie its two chains leave the whole loop without a DC operating point. |
 
-## Benchmark: the transistor loop at one corner
+## Noise estimate (`model/noise.py`)
 
-The closed transistor loop at one corner is the project's heaviest run: about 650 transistors
-(ring 118, four tap buffers 232, divider 73, PFD 44, window detector 50, comparator 39, pump
-28, detector 24, V-to-I 17, bias 15, filter 7, reference buffer 4), trapezoidal integration with KLU, at most 25 ps a
-step (about 50 steps a 750 MHz cycle), one ngspice thread.
-
-| run (loop bench, schematic, 2026-12-20) | simulated | steps | lock run | whole bench |
-|---|---|---|---|---|
-| tt, CI run of commit c1d39c9 | 1.40 µs | 64,340 | 1,440 s (24 min) | 1,798 s (30 min) |
-| ss, CI run of commit c1d39c9 | 1.40 µs | 58,478 | 1,175 s (20 min) | 1,389 s (23 min) |
-| ff, CI run of commit c1d39c9 | 1.40 µs | 83,346 | 3,233 s (54 min) | 3,851 s (64 min) |
-
-At tt the whole bench just meets the aim of 30 minutes on one thread; ff does not (more steps,
-and slower ones, at the fast, cold corner). The same runs outside CI, on a machine shared
-with more runs, gave lock runs of 1,447 s (tt), 977 s (ss) and 3,853 s (ff). The whole CI run
-(install, build, 78 tests, sign-off with the three loops side by side, the fault) took 4,433 s.
-
-The whole bench adds three short runs on the same top before the lock run: the band sweep at
-mid-window (96 ns), the chosen band's curve (60 ns) and the free-running phase (70 ns). The
-wall times were taken on the 8-core machine while four to six other single-thread ngspice runs
-shared it; the first all-transistor loop, with the first divider (200 transistors) and PFD (82),
-took 30 minutes for the lock run alone at tt. CI prints its own wall time.
+ngspice has no periodic noise analysis and its devices are silent in transient, so random
+jitter is an estimate from simulated sensitivities and device noise, never the jitter of a
+noiseless run. The bench runs the transistor ring with its V-to-I, vref, bias and tap buffers at
+750 MHz and puts 32 charge kicks of 2 fC into S1P, one every 5 + 1/32 cycles, in one transient;
+each kick's phase step gives the impulse sensitivity function Γ(φ) (its rms and dc parts). It
+takes device noise from `.noise` at 32 bias points of the cycle (the ring's outputs held at their
+sampled values) and, with `.noise` at their operating points, from the pump (counted only while
+the PFD's pulse is on), the filter resistor, the V-to-I, vref and the bias path through its
+filter. Each source goes through its transfer function: the ring's devices through Γ to the
+free-running phase noise, high-passed by the loop; VCTRL and current sources through Kvco or
+the measured gains of VP and VPB, low-passed by the loop (the filter's impedance from `.ac`, the
+measured Icp and Kvco, N = 15). The output phase noise is integrated from 10 kHz to 25 MHz.
+Reference, divider, PFD, reference buffer and tap buffer jitter are left out, and the bench says
+so (pending). The phase noise by source is `docs/plots/phase_noise.png`.
 
 
-## Start-up sequence and register map
+## Plots
 
-Not built yet: they come with the logic (`alaquad_ctrl`), which is in `signoff/pending`.
+- `docs/plots/tuning_curves.png`: the eight bands over the pump's window at tt, ss and ff (tune
+  bench, schematic, runs of 2026-12-20 on the V-to-I, vref and ring of this release, with the
+  differential tap buffers' load then in the bench; `docs/plots/plot_tune.py`).
+- `docs/plots/lock_transient.png`: the closed transistor loop at tt, the phase error at each
+  reference edge and VCTRL, with the fitted model's response to the same phase step (`make
+  lock`; `docs/plots/plot_lock.py`). The plot is from the CI run's tt loop: the model has no static phase offset, so it settles near zero where the transistor loop holds −23.6 ps.
+- `docs/plots/phase_noise.png`: the output phase noise by source and in total at tt (noise
+  bench, schematic sensitivities and device noise, 2026-12-21; `docs/plots/plot_noise.py`).
+- Layout: not drawn yet.
+
+## Verification set-up
+
+`signoff run signoff/alaquad.toml` (kind models, with the locked limits) runs every bench at
+tt, ss and ff, one ngspice thread a run and the runs side by side on the machine's cores; CI
+runs it in a clean clone after the unit tests (`make test`). The benches:
+
+| bench | kind | what it holds | prints |
+|---|---|---|---|
+| tune | command (`benches/tune.py`) | bias, cp, vref, v2i, csa_ring, four tap buffers | low_mhz, high_mhz, overlap_pct, Kvco per band, latched start, kvdd, ring ripple |
+| loop | command (`benches/loop.py`) | every block, the top, the fixture's loads and 50 Ω reference | phase_err_ps, phase_pp_ps, spur_dbc, power_mw, agree_pct, the run's costs |
+| model | command (`model/alaquad_model.py`) | every block, measured; the behavioural loop with the logic through d_cosim | ugb_mhz, pm_deg, lock_us, the fitted parameters |
+| noise | command (`model/noise.py`) | bias, cp, lpf, pfd, vref, v2i, csa_ring, tapbuf | jitter_ps and each source's share |
+| logic | command (`benches/logic.py`), no corner | rtl/ and tb/ in Icarus | failures, cases, x_after_reset |
+| pd | deck (`benches/pd.sp`) | the whole top, PD high | idd_ua and each block's share |
+
+The loop bench starts the whole transistor loop in the band a search keeps, VCTRL 50 mV above
+its locked value (from its own measurement of the ring at that corner) and the reference 2 ns
+after a divided-clock edge, and runs 1.25 µs at a step bound of 25 ps; it fails when the start
+is not the one intended or the run stops early. At ff, where the whole loop would take over 30
+minutes, two runs serve in its place: the settling run with the oscillator and divider fitted at
+ff (the PFD, pump and filter on transistors), and twelve reference cycles on transistors alone
+started in lock, which show 15 divider clock edges in every cycle and a first correction of the
+right sign. The planted faults are patches in `tests/faults/`, applied by `signoff run` to a
+copy. The block benches (`blocks/blocks.toml`, `make blocks CORNER=...`) are design benches, not
+sign-off; so are `benches/startup.sp`, `benches/duty.py` and `benches/quad.py`.
+
+### Run time
+
+One ngspice thread a run; the runs of a `signoff run` go side by side on 8 cores. From the CI
+run of commit 9f4e87b (2026-12-21) and the loop runs named above; "steps" are accepted time steps.
+
+| bench | corner | what runs | time steps | wall time | core-minutes |
+|---|---|---|---|---|---|
+| tune | tt / ss / ff | pump window, 8 bands, supply pushing | about 45,000 (a design run of 2026-12-20: 39,205 + 6,008 at tt) | 399 / 326 / 783 s | 6.7 / 5.4 / 13.1 |
+| loop | tt | whole loop: band sweep, curve, phase, 1.25 µs lock run, model fit for the agreement | lock run 57,219 (11,433 rejected; 19.7 ms a step) | 1,743 s | 29.0 |
+| loop | ss | the same (loop ss) | lock run 51,594 | 1,301 s | 21.7 |
+| loop | ff | two runs: 12 reference cycles in lock on transistors, settling run with the fitted oscillator and divider, model fit | 15,887 in lock (33.4 ms a step) and 66,704 settling | 1,705 s | 28.4 |
+| model | tt / ss / ff | blocks, pump, ring, timing, start-up from PD, behavioural lock run with the logic | ring 21,823 / 19,820 / 28,228; start-up 58,149 / 44,316 / 78,332; lock 1.2 M (behavioural) | 982 / 761 / 1,538 s | 16.4 / 12.7 / 25.6 |
+| noise | tt | band search, curve, 32 charge kicks, .noise at 32 points | 17,039 + 6,322 + 62,339 | 532 s | 8.9 |
+| logic | — | Icarus build, bench (74 cases) and reset test | — | 115 s | 1.9 |
+| pd | tt / ss / ff | operating point and 200 ns with PD high | — | 1,785 (its 30-minute limit) / 124 / 231 s | 29.8 / 2.1 / 3.9 |
+
+The sign-off's benches took 2,332 s of wall time on 8 cores in that CI run (about 186
+core-minutes, the loop at ss counted at its failed 141 s); the three planted faults rerun their
+rows at every corner after them (the filter fault reruns the model bench three times). At ff a
+time step of the whole loop costs about twice what it does at tt: Newton needs 11.5 iterations a
+step against 5.7, with a quarter of the steps rejected, while an iteration costs about the same
+(1.9 against 1.8 ms). That is why ff takes the two-run form. The first loop's CI took 4,433 s
+(74 minutes), with the whole loop at ff alone 64 minutes.
+
