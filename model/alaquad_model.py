@@ -883,7 +883,8 @@ def bench() -> int:
     lock = lock_time(p, r)
     print_fig("lock_us", lock["lock_us"])
     for k in ("locked_us", "phase_us"):
-        print_fig(k, lock[k])
+        if math.isfinite(lock[k]):
+            print_fig(k, lock[k])
     print_fig("steps_lock", r.stats["lock"][0], "d")
     print_fig("wall_lock_s", r.stats["lock"][1], ".1f")
     print_fig("wall_s", time.time() - t0, ".1f")

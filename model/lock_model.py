@@ -206,6 +206,15 @@ def run(p: dict, runner) -> dict:
     return measure(w, p)
 
 
+def not_locked(p: dict, why: str, n: int) -> dict:
+    """The loop did not lock within the run: a result, not a failure of the bench. lock_us is then
+    the run's length after reset, a lower bound, which the lock_time row (30 us) fails."""
+    print(f"# model: not locked within {T_RUN * 1e6:.0f} us of reset ({why}); lock_us below is the "
+          "run's length, a lower bound")
+    return {"lock_us": T_RUN * 1e6, "locked_us": float("nan"), "phase_us": float("nan"),
+            "band": -1, "icp_code": -1, "n": n, "locked": False}
+
+
 def measure(w, p) -> dict:
     t = w["time"]
     vdd = p["vdd"]
@@ -216,7 +225,7 @@ def measure(w, p) -> dict:
     if n != p["n"]:
         raise ModelError(f"the logic sets N = {n}; the model's divider is {p['n']}")
     if w["v(a_band_fail)"][-1] > 0.5:
-        raise ModelError("the logic raised band_fail")
+        return not_locked(p, "the logic raised band_fail", n)
     ref = alaquad.crossings(t, w["v(refm)"], vdd / 2, edge="rise")
     fb = alaquad.crossings(t, w["v(fbm)"], vdd / 2, edge="rise")
     ref = ref[(ref > T_RST) & (ref < last - period / 2)]
@@ -232,12 +241,11 @@ def measure(w, p) -> dict:
                 err[k] = d
     bad = np.flatnonzero(np.abs(err) > LOCK_WINDOW)
     if bad.size and bad[-1] == err.size - 1:
-        raise ModelError(f"phase error {err[-1] * 1e12:.0f} ps at the end of the run: not locked "
-                         f"within {T_RUN * 1e6:.0f} us of reset")
+        return not_locked(p, f"phase error {err[-1] * 1e12:.0f} ps at the end of the run", n)
     t_phase = ref[bad[-1] + 1] if bad.size else ref[0]
     lk = w["v(a_locked)"]
     if lk[-1] < 0.5:
-        raise ModelError(f"the logic's locked is 0 at the end of the run ({T_RUN * 1e6:.0f} us after reset)")
+        return not_locked(p, "the logic's locked is 0 at the end of the run", n)
     falls = alaquad.crossings(t, lk, 0.5, edge="fall")
     rises = alaquad.crossings(t, lk, 0.5, edge="rise")
     rises = rises[rises > (falls[-1] if falls.size else 0)]

@@ -213,12 +213,14 @@ def test_lock_time_is_the_later_of_phase_and_locked():
     assert a["band"] == 3 and a["icp_code"] == 3
 
 
-def test_lock_time_fails_when_not_locked_or_wrong_n():
+def test_lock_time_when_not_locked_or_wrong_n():
+    # not locked (locked stays 0, or the phase error is still large at the end): a result whose
+    # lock_us is the run's length, a lower bound over the row's 30 us; a wrong N is a bench error
     p = {"vdd": 1.8, "fref": 50e6, "n": 15}
-    with pytest.raises(lock_model.ModelError, match="locked is 0"):
-        lock_model.measure(lock_wave(5e-6, 1.0), p)
-    with pytest.raises(lock_model.ModelError, match="not locked"):
-        lock_model.measure(lock_wave(1.0, 5e-6), p)
+    for wave in (lock_wave(5e-6, 1.0), lock_wave(1.0, 5e-6)):
+        res = lock_model.measure(wave, p)
+        assert res["locked"] is False
+        assert res["lock_us"] == pytest.approx(lock_model.T_RUN * 1e6) and res["lock_us"] > 30
     with pytest.raises(lock_model.ModelError, match="N = 12"):
         lock_model.measure(lock_wave(5e-6, 6e-6, n_bits=12), p)
 

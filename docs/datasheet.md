@@ -9,7 +9,8 @@ detects lock and loss of lock, and trims the quadrature.
 
 State of this release: every analog block is a transistor circuit on the kit's devices
 (schematic, with junction areas and estimated wire loads; the ring and its tap buffers are not
-drawn yet), the logic is RTL, and the fitted model and the noise estimate run at every corner.
+drawn yet), the logic is RTL, the fitted model runs at every corner and the noise estimate at
+typical.
 What is not met or not built is listed, with its reason, in `signoff/pending`. Every figure
 here names the run that made it and whether it comes from the model, the schematic or an
 extracted layout; no figure comes from an extracted layout yet.
