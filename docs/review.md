@@ -19,7 +19,7 @@ date.
 | D5 | The V-to-I is dead over the bottom of the window; band step and span move apart over corners. | `spice/v2i.spice`: a V-to-I linear over the window; base and band currents now go as VBG/R from `vref`, so step and span are ratios of like resistors. | `tune` bench prints Kvco at the bottom, middle and top of each band at every corner; the model fits f(VCTRL, band) of every band. | linear over the window at tt, ss, ff; overlap 43.8 / 28.3 / 50.7 % (tune, 2026-12-20); Kvco at 750 MHz 160 / 90 / 237 MHz/V, held in ±40 % of Icp × Kvco by the pump table (see L4). Crossings not run (pending) |
 | D6 | Bias noise mirrored into the ring. | The ring's currents all come through `v2i`, whose bias input passes a ~100 kHz RC low-pass bypassed by SETTLE. | `noise` bench: the bias path through that filter is its own source, `noise.bias_ps`. | 1.28 ps of 9.54 ps at tt (noise bench, 2026-12-21, schematic) |
 | D7 | Loss of reference never seen; a lock window of 0 makes lock flap. | Logic: FB-clocked watchdog (`rtl/fbcount.sv`), refused writes (`rtl/regs.sv`). | Logic bench cases `ref_lost_2us` and `bad_writes` (N = 11, 17, lock window 0). | met (logic bench) |
-| D8 | The planted loop-filter fault may not fail ugb. | Aim it at phase_margin. | `[[fault]] lpf_resistor_w_l_exchanged` names spec:phase_margin; the model bench fits R from the netlist under test (about 10 Ω with the patch: ugb 1.005 MHz, margin 0°, tt). | caught in the CI run of 9f4e87b: R fitted at 9.9 Ω (tt) and 11.6 Ω (ss), margin 0.0°; ff was still running when this was written |
+| D8 | The planted loop-filter fault may not fail ugb. | Aim it at phase_margin. | `[[fault]] lpf_resistor_w_l_exchanged` names spec:phase_margin; the model bench fits R from the netlist under test (about 10 Ω with the patch: ugb 1.005 MHz, margin 0°, tt). | in the CI run of 9f4e87b R was fitted at 9.9 Ω (tt) and 11.6 Ω (ss), margin 0.0°, but the bench exited non-zero on the unlocked loop (no catch); mended in d7a8a87: a patched copy at tt then printed phase_margin −0.004° (missed), ugb 0.98 MHz, lock_us 32 (the whole CI not rerun) |
 
 ## Second review of the plan
 
