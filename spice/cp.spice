@@ -1,19 +1,7 @@
-* cp: current-steering charge pump, Icp = 35 uA + 5 uA x ICP, with a class-AB replica buffer.
-*
-* Setting: ICP2..0 (binary, static: the logic's band-indexed table) switches legs of 5, 10 and
-* 20 uA on beside a base of 35 uA, in the source and in the sink alike: Icp = 35..70 uA, code 3
-* = 50 uA. Units are the bias cell's 10 uA devices; a leg is switched at its gate (to PB/NB, or
-* to the rail), so no switch sits in any current path and all drain onto SP (SN).
-* UP = 1 (UPB = 0) steers the PMOS source into VCTRL; UP = 0 steers it into VREP.
-* DN = 1 (DNB = 0) steers the NMOS sink from VCTRL; DN = 0 from VREP.
-* The sources never switch off, and the buffer holds VREP at VCTRL, so SP and SN do not move
-* when a switch changes side: no charge sharing onto VCTRL.
-* Buffer: folded-cascode OTA, native NMOS input pair (Vgs ~0.1..0.3 V, its drains near VDD),
-* then a class-AB common-source output (Monticelli floating pair), which sources or sinks the
-* full 70 uA of a long one-sided pulse and swings from ~0.2 V to VDD - 0.2 V.
-* PD: the bias cell takes NB to VSS and PB to VDD; every current here is mirrored, so all stop.
-* Units (bias cell): NB gates nfet_01v8 w=4 l=1 = 10 uA; PB gates pfet_01v8 w=8 l=1 = 10 uA.
-*
+* cp: current-steering charge pump, Icp = 35 uA + 5 uA x ICP, class-AB replica buffer.
+* UP = 1 steers the source into VCTRL (else into VREP); DN = 1 steers the sink from VCTRL.
+* ICP2..0 switch 5/10/20 uA legs at their gates. Units: bias cell's 10 uA mirrors. PD via NB/PB.
+* Design notes: the datasheet, section Design, Charge pump.
 .subckt cp UP UPB DN DNB VCTRL NB PB ICP0 ICP1 ICP2 VDD VSS
 * --- setting inverters: IBk = not ICPk, for the leg gate switches ---
 xi0p IB0 ICP0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter (static)

@@ -1,37 +1,7 @@
-* div: programmable feedback divider for Alaquad, N = 12..16 (N[4:0] binary).
-* A 3/4 dual-modulus prescaler (two TSPC flops at full rate), a 2-bit Johnson
-* counter clocked once per prescaler cycle, a static mode decode and one
-* retiming flop: 73 transistors.
-*
-* The TSPC flops (true single-phase clock, Yuan-Svensson) have no output
-* inverter: their stage-3 node is the state and is inverting, Q = not D at the
-* rising clock edge. Names below are those state nodes.
-*
-*   prescaler, clocked by CKI (CK buffered), bb = not b:
-*     a' = not(bb & (a | M4)) = b | (not a & not M4)
-*     b' = not a
-*     M4 = 1: Johnson counter 00 -> 01 -> 11 -> 10 -> 00       (divide by 4)
-*     M4 = 0: 00 -> 11 -> 10 -> 00, 01 -> 11 joins the loop     (divide by 3)
-*     Every state is in the loop in both modes (no lock-up state). The modes
-*     differ only on leaving 00, two CK cycles after b falls.
-*   counter, clocked by bb (b falls once per prescaler cycle), db = not d:
-*     c' = d, d' = not c      2-bit Johnson: 00 -> 01 -> 11 -> 10, all four
-*                             states in one loop (no lock-up state)
-*   mode, static: M4 = N4 | N1 & d | N0 & c & db
-*     of the four prescaler cycles of a counter cycle, N1 makes two and N0
-*     one divide by 4, N4 all four: N = 12 + 2 N1 + N0 for N = 12..15
-*     (N[4:0] = 011xx) and 16 for N[4:0] = 10000. N2 and N3 enter no gate.
-*     M4 has two CK periods to settle (counter clk-q and the AOI), off the
-*     full-rate paths.
-*   FB = d retimed by CKI: one rising edge every N CK cycles, high for two of
-*     the four prescaler cycles (6..8 CK cycles); CK -> FB is one buffer, one
-*     clk-q and the output inverter, whatever the counter's delay.
-*
-* Full-rate paths (one CK period each): a -> stage 1 of both prescaler flops;
-* b -> bb -> stage 1 of the a flop; b -> bb -> d (counter clk-q) -> retiming
-* flop's stage 1. At ss (125 C, 1.71 V), 1.2 GHz: d settles 290 ps after the
-* CKI edge (540 ps before the retiming edge), M4 520 ps after it (1.1 ns
-* before the decision). N2, N3 stay ports (the register's value), unused.
+* div: programmable TSPC feedback divider, N = 12..16 (N[4:0] binary), 73 transistors.
+* 3/4 dual-modulus prescaler (two TSPC flops at full rate), 2-bit Johnson counter, static mode
+* decode M4 = N4 | N1 & d | N0 & c & db, and one retiming flop: FB = d retimed by CKI.
+* Node names are the TSPC flops' inverting state nodes. Notes: the datasheet, section Divider.
 .subckt div CK N0 N1 N2 N3 N4 FB VDD VSS
 
 * ---- clock input buffer: ~2.5 fF on CK (the S2 tap buffer also drives a

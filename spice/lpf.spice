@@ -1,17 +1,9 @@
-* lpf: second-order passive loop filter with preset.
-*
-* VCTRL -- R -- NC1 -- C1 -- VSS, and C2 from VCTRL to VSS.
-* Intended values (architecture, first loop design): R = 25 kOhm, C1 = 12.5 pF, C2 = 0.8 pF;
-* zero 1/(2 pi R C1) = 0.51 MHz, pole (C1+C2)/(2 pi R C1 C2) = 8.5 MHz around a 1.9 MHz ugb.
-* The sizes are subcircuit parameters, so a top level or the coordinator changes them in one place:
-*   rl   : length of R, res_high_po w=1 (325 ohm/sq body + ~0.3 kOhm head): 75.9 um = 25 kOhm
-*   c1s  : side of each of the 8 equal MIM squares of C1 ((s+0.15)^2 * 2 fF/um^2): 27.8 um = 8 x 1.5625 pF
-*   c2s  : side of the MIM square of C2: 19.85 um = 0.8 pF
-* PRESET = 1 and PD = 0 (CMOS): a res_high_po divider (9 + 8 like units, 8/17 of VDD = 0.85 V
-* at 1.8 V, ~34 uA, on only then) drives VCTRL and NC1 through two transmission gates, so C1
-* settles without R in its path (tau ~ 0.2 us instead of 1 us). PD = 1 turns the divider and
-* the gates off whatever PRESET is: the filter then draws leakage only.
-*
+* lpf: second-order passive loop filter with preset and power-down.
+* VCTRL -- R -- NC1 -- C1 -- VSS, C2 from VCTRL to VSS; R = 25 kOhm, C1 = 12.5 pF, C2 = 0.8 pF.
+*   rl : length of R, res_high_po w=1: 75.9 um = 25 kOhm
+*   c1s: side of each of the 8 MIM squares of C1: 27.8 um = 8 x 1.5625 pF
+*   c2s: side of the MIM square of C2: 19.85 um = 0.8 pF
+* PRESET = 1 (and PD = 0) drives VCTRL and NC1 from an 8/17 VDD divider. Notes: the datasheet.
 .subckt lpf VCTRL PRESET PD VDD VSS rl=75.9 c1s=27.8 c2s=19.85
 xr   VCTRL NC1 VSS sky130_fd_pr__res_high_po w=1 l={rl}       $ R = 25 kOhm (w=1: 1 % width error, low 1/f)
 xc1a NC1 VSS sky130_fd_pr__cap_mim_m3_1 w={c1s} l={c1s}      $ C1 = 8 equal squares, 12.5 pF

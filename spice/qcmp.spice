@@ -1,19 +1,6 @@
-* qcmp: clocked comparator for the Alaquad quadrature trim.
-* StrongARM latch and NOR SR latch. CLK low: the StrongARM resets (OM, OP, DP, DN precharged
-* to VDD) and the SR latch holds. CLK rising edge: the tail turns on, the pair discharges DP
-* and DN, the cross-coupled pair regenerates, and OUT is set for the whole cycle:
-*     OUT = 1 when INP > INN at the rising edge of CLK.
-* Input common mode: about vdd/2 (the detector's averages sit at 0.9..1 V).
-*
-* Offset (Pelgrom, kit mismatch model: sigma(Vth) of one nfet_01v8 = 3.36 mV*um/sqrt(WL), so
-* sigma(dVth) of a pair = 4.75 mV*um/sqrt(WL); pfet_01v8 8.3 mV*um):
-*   input pair 8 x 1 um        : 4.75/sqrt(8)   = 1.68 mV
-*   latch nfets 2 x 0.5 um     : 4.75/sqrt(1)   = 4.75 mV, divided by the pair's integration
-*                                gain before they turn on (~ gm/Id * Vthn ~ 4)          -> 1.2 mV
-*   latch pfets 2 x 0.3 um     : 8.3/sqrt(0.6)  = 10.7 mV, on only after DP/DN and OM/OP have
-*                                split by the nfet gain (~ 15)                          -> 0.7 mV
-*   estimate sigma(offset) ~ sqrt(1.68^2 + 1.2^2 + 0.7^2) ~ 2.2 mV  (target <= 3 mV)
-* Power: ~0.15 pF charged per cycle at 50 MHz -> ~25 uW.
+* qcmp: clocked comparator, StrongARM latch and NOR SR latch.
+* OUT = 1 when INP > INN at the rising edge of CLK, held for the cycle; input common mode ~vdd/2.
+* Offset estimate ~2.2 mV sigma (input pair 8 x 1 um). Notes: the datasheet, section Quadrature comparator.
 .subckt qcmp INP INN CLK OUT VDD VSS
 * ---- clock buffer: CLK sees one small inverter (~2 fF); ck drives the tail and 4 resets (~12 fF)
 xpc1 ckb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

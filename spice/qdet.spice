@@ -1,32 +1,7 @@
-* qdet: quadrature detector for Alaquad.
-* VX is the average of XOR(I,Q), VXB the average of XNOR(I,Q). With Q lagging I by phi
-* (0..180 deg) the XOR is high phi/180 of the time, so
-*     VX - VXB = VDD * (2*phi/180 - 1) = (2*VDD/180) * (phi - 90)   ~ 20 mV/deg at 1.8 V.
-* Sign: VX - VXB > 0 when Q lags I by more than 90 deg (Q late); < 0 when Q is early.
-*
-* Gates: two static complementary XOR/XNOR gates on true and complement inputs,
-*   g1 = XOR(I,Q)  : PDN I.Q + IB.QB,  PUN (IB,Q) | (I,QB)
-*   g2 = XNOR(I,Q) : PDN I.QB + IB.Q,  PUN (I,Q) | (IB,QB)
-* each followed by an identical two-inverter buffer: VX's path is g1, VXB's is g2.
-* Every input drives one top and one bottom NMOS and one top and one bottom PMOS, so I, IB,
-* Q and QB see the same gate load (~7 fF each, besides the tap buffers' 150 fF). Near 90 deg
-* every output edge is made by the later input through the device next to the output (the
-* other device of the stack is already on), and an I edge moves g1 and g2 the opposite way
-* to a Q edge; so the XOR and XNOR pulse-width errors are equal and cancel in VX - VXB.
-*
-* Filter, each side: buffer -> R1 -> C1 -> R2 -> C2 (= VX / VXB), kit res_high_po and MIM units
-* (resistor 0.35 x 19.2 um ~ 20.9 k, MIM 9.35 x 9.35 um ~ 180 fF at tt; ss R +17 % C +14 %,
-* ff R -14 % C -13 %).
-*   R1 = 2 units in parallel (~10.5 k), C1 = 7 units (~1.26 p): tau1 ~ 13 ns
-*   R2 = 3 units in series   (~63 k),   C2 = 1 unit + comparator gate (~0.23 p): tau2 ~ 14 ns
-* Differential ripple at 1.5 GHz ~ (4/pi)*VDD / (w^2 tau1 tau2): it goes as 1/(tau1 tau2),
-* 0.56x that of tt at ff, so tau1*tau2 ~ 190 ns^2 keeps ff under 0.5 mV. The settling after a
-* trim step is set by the slower pole (~22 ns at tt, ~29 ns at ss); R2/R1 = 6 and the large C1
-* keep the sections from loading each other (equal sections would give 2.6 tau). C2 and R2
-* isolate the first section from the comparator's kickback (~0.1 V common mode, see
-* benches/qcmp.sp).
-* Power: gates and buffers switching at 1.5 GHz, with their crowbar, ~0.27 mW for both sides,
-* plus VDD^2/4/R1 in each R1 (0.16 mW): ~0.43 mW at tt against the 0.5 mW budget.
+* qdet: quadrature detector, XOR and XNOR of I and Q, each averaged by two RC sections.
+* VX - VXB = (2 VDD/180)(phi - 90 deg), ~20 mV/deg; > 0 when Q lags by more than 90 deg.
+* R1 ~10.5 k, C1 ~1.26 p (tau1 ~13 ns); R2 ~63 k, C2 ~0.23 p (tau2 ~14 ns): ripple <= 0.5 mV at ff.
+* Notes: the datasheet, section Quadrature detector.
 .subckt qdet I IB Q QB VX VXB VDD VSS
 * ---- g1 = XOR(I,Q) on node x1 ------------------------------------------------------------
 * NMOS 0.84/0.15 in stacks of two: ~80 ps fall into ~8 fF at ss and -40 C; small for input load
