@@ -6,10 +6,10 @@ and ff with ten mismatch samples each (specification section 9, design review D3
 
 Run by the sign-off tool from the project root, once per corner and sample, with
     SIGNOFF_HEADER   models, .temp, `.param vdd=` and the sample's mismatch
-    SIGNOFF_NETLIST  every listed cell's subcircuit (bias, vref, v2i, csa_ring, tapbuf)
+    SIGNOFF_NETLIST  every listed cell's subcircuit (bias, vref, vreg, v2i, csa_ring, tapbuf)
     SIGNOFF_DIR      this run's folder: decks, logs and waveforms go there
     SIGNOFF_VDD, SIGNOFF_CORNER
-The circuit is the top's clock path: bias, vref, v2i, csa_ring and four tap buffers as in
+The circuit is the top's clock path: bias, vref, vreg, v2i, csa_ring and four tap buffers as in
 spice/alaquad_pll.spice, all untrimmed (mid code 10000, HALF off, PD off), with the top's wire
 loads; I and Q outputs carry 150 fF each (the spine), S2's and S4's 10 fF (the divider's input
 and its replica). No reference loop: the ring is held at 750 MHz by its control voltage.
@@ -19,10 +19,11 @@ and its replica). No reference loop: the ring is held at 750 MHz by its control 
    a 12 ns plateau) gives VCTRL for 750 MHz by interpolation. If 750 MHz lies outside the band,
    the next band is tried (at most three bands). A second run, two plateaus 40 mV either side
    of that estimate, refines it. Coarse steps (35 a cycle): frequency only.
-2. Duty (duty_run.sp): VCTRL held there; the buffers' duty loops start from the operating
-   point, whose symmetric solution puts each buffer's biases at its inverters' trip (at ss, where
-   that start leaves the outputs without edges, from VB_START); 240 ns settle (ss 330, ff 215:
-   the step budget), then 24 cycles are measured.
+2. Duty (duty_run.sp): VCTRL held there; each buffer's two duty loops start near their settled
+   state (`.ic` on the integrators VC, VCC and the averages MP, MN, from LOOP_START, measured
+   on this bench at each corner); 240 ns settle (ss 330, ff 215: the step budget), then 24
+   cycles are measured. In the product the loops start from the operating point and settle in
+   about 150 ns (tt), before the band search ends.
 Figures (`name = number`): min_pct, max_pct (least and greatest duty of I, IB, Q, QB),
 skew_ps (largest |OUTP rise - OUTN fall| or |OUTP fall - OUTN rise| of the four buffers),
 dq_minus_di_pct (duty of Q minus duty of I), and for the record each duty and skew, f_mhz,
@@ -58,7 +59,9 @@ MEAS_CYCLES = 24           # at least 20 (section 9)
 STEPS_SEARCH = 35          # time steps a cycle in the search (frequency only)
 STEPS_RUN = 24             # time steps a cycle in the duty run (the 150 fF edges get 3..5 points)
 FIRST_BAND = {"tt": 2, "ss": 4, "ff": 1}   # bands near 750 MHz; the neighbours are tried
-VB_START = {}              # start of VBP, VBN where the operating point is a poor one (ss: no edges)
+# integrator starts (VC, VCC in volts; MP and MN at half the supply), each near its settled value
+# at the corner (design runs of 2026-12-21: tt VC 1.04 VCC 0.37, ss 1.06 1.1, ff 1.09 0.3)
+LOOP_START = {"tt": (1.04, 0.37), "ss": (1.06, 1.1), "ff": (1.09, 0.3)}
 
 PHASES = {"I": ("ip", "in"), "Q": ("qp", "qn"), "S2": ("ck2p", "ck2n"), "S4": ("ck4p", "ck4n")}
 
@@ -99,12 +102,14 @@ vdd vdd 0 {{vdd}}
 vpd pd 0 0
 vset settle 0 0
 xb pd nb pb vdd 0 bias
+* the bandgap and the regulator on VDD; the V-to-I and the ring on the regulated supply, as in the top
 xvr pd vbg vdd 0 vref
-xv vctrl settle pd vbg vp vpb nb vdd 0 v2i
+xg pd vbg nb vreg vdd 0 vreg
+xv vctrl settle pd vbg vp vpb nb vreg 0 v2i
 vb0 bd0 0 {b0}
 vb1 bd1 0 {b1}
 vb2 bd2 0 {b2}
-xr vp vpb bd0 bd1 bd2 s1p s1n s2p s2n s3p s3n s4p s4n vdd 0 csa_ring
+xr vp vpb bd0 bd1 bd2 s1p s1n s2p s2n s3p s3n s4p s4n vreg 0 csa_ring
 * the top's estimated wire loads: ring outputs to the tap buffers 3 fF, bias and control nets 10 fF
 cws1p s1p 0 3f
 cws1n s1n 0 3f
@@ -213,13 +218,14 @@ def vctrl_for(levels, freqs) -> float | None:
     return None
 
 
-def loop_ic(corner: str) -> str:
-    """Deck lines that start the four buffers' duty loops (see VB_START)."""
-    vb = VB_START.get(corner)
-    if vb is None:
-        return "* the duty loops from the operating point (every inverter at its trip)"
-    return ("* the duty loops near their settled state: each buffer's biases at its A stage's trip\n.ic "
-            + " ".join(f"v(x{b}.{n})={vb}" for b in ("ti", "tq", "t2", "t4") for n in ("vbp", "vbn", "vip", "vin")))
+def loop_ic(corner: str, vdd: float) -> str:
+    """Deck line that starts the four buffers' duty loops near their settled state."""
+    vc, vcc = LOOP_START.get(corner, LOOP_START["tt"])
+    nodes = []
+    for b in ("ti", "tq", "t2", "t4"):
+        nodes += [f"v(x{b}.vc)={vc}", f"v(x{b}.vcc)={vcc}", f"v(x{b}.mp)={vdd / 2:.4f}",
+                  f"v(x{b}.mn)={vdd / 2:.4f}"]
+    return "* the duty loops near their settled state\n.ic " + " ".join(nodes)
 
 
 def find_vctrl(rundir: Path, header: str, netlist: str, vdd: float, corner: str) -> tuple[int, float, int]:
@@ -263,15 +269,19 @@ def main() -> int:
     settle = T_SETTLE.get(corner, 240e-9)
     stop = settle + (MEAS_CYCLES + 1.5) / F_TARGET
     deck = rundir / "duty_run.sp"
-    ic = loop_ic(corner)
+    ic = loop_ic(corner, vdd)
     deck.write_text(RUN_DECK.format(header=header, netlist=netlist, band=band, vctrl=vctrl, ic=ic,
                                     step=f"{step:.2f}", stop=f"{stop * 1e9:.3f}", **bits(band)))
     log = run_ngspice(deck, rundir)
     steps = steps_of(log, "run_steps")
     d = read_wrdata(rundir / "run.txt", expect_stop=stop)
-    t = d["time"]
-    m = t >= settle
-    t = t[m]
+    t_all = d["time"]
+    m = t_all >= settle
+    t = t_all[m]
+    # N's edges from 1 ns earlier: the N edge that pairs with the window's first P edge may
+    # lie just before the window
+    mn = t_all >= settle - 1e-9
+    tn = t_all[mn]
 
     f_ring = frequency(crossings(t, (d["v(s1p)"] - d["v(s1n)"])[m], 0.0, edge="rise"), min_cycles=20)
     duties, skews = {}, {}
@@ -281,7 +291,9 @@ def main() -> int:
         nr, nf = crossings(t, vn, half, edge="rise"), crossings(t, vn, half, edge="fall")
         duties[name] = duty_cycle(pr, pf, min_cycles=20)
         duties[name + "B"] = duty_cycle(nr, nf, min_cycles=20)
-        skews[name] = crossing_skew(pr, pf, nr, nf, min_cycles=20)
+        vnw = d[f"v({n})"][mn]
+        skews[name] = crossing_skew(pr[:-1], pf, crossings(tn, vnw, half, edge="rise"),
+                                    crossings(tn, vnw, half, edge="fall"), min_cycles=20)
 
     four = [duties[k] for k in ("I", "IB", "Q", "QB")]
     worst = max((abs(s["rise_fall"]), abs(s["fall_rise"])) for s in skews.values())

@@ -62,6 +62,8 @@ sys.path.insert(0, str(ROOT))
 from alaquad import WaveformError  # noqa: E402
 from alaquad.edges import crossings  # noqa: E402
 from alaquad.measure import frequency, peak_to_peak, power, spur_dbc, worst_abs  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+from duty import LOOP_START  # noqa: E402  (the tap buffers' settled duty-loop state a corner)
 from alaquad.loopresp import agree_pct, edge_phase_errors  # noqa: E402
 from alaquad.pumptable import pump_bits, read_pump_table  # noqa: E402
 from alaquad.waveform import read_wrdata  # noqa: E402
@@ -72,7 +74,10 @@ N_DIV = 15
 F_OUT = F_REF * N_DIV
 LEVELS = [0.35, 0.60, 0.85, 1.10, 1.35]  # control voltages across the lock window (vwin's 3/18..14/18 of VDD)
 HOLD = 12e-9            # each level of the ring runs
+RING_HOLD = 1.5          # the ring's first stage held apart for the operating point: under VREG (~1.6 V), so
+                         # the regulator that supplies the ring stays in regulation at the start
 FIT_FROM = 6e-9         # measure frequency over the last 6 ns of each level (4 to 5 cycles)
+BAND_FIT = 10e-9        # the band sweep's window: four rising edges or more of band 0 at ss (~400 MHz)
 VCTRL_OFFSET = 0.050    # start VCTRL this far above its locked value
 PHASE_OFFSET = 2e-9     # the reference arrives this long after the feedback edge
 # 1.25 us: the loop settles into 5 ps of its final error by 0.72 us at tt (1.4 us run,
@@ -174,7 +179,7 @@ def ring_run():
     """
     vmid = LEVELS[len(LEVELS) // 2]
     common = ["ven en 0 0", "vref refsrc 0 0",
-              f".ic v(xpll.s1p)={vdd} v(xpll.s1n)=0"]
+              f".ic v(xpll.s1p)={RING_HOLD} v(xpll.s1n)=0", tap_ic()]
     # run A: eight transients of 2 HOLD, one a band; frequency over the last FIT_FROM of each
     srcs = [f"vb{i} b{i} 0 0" for i in range(3)]
     # the pump is idle here (EN low); its setting is held at the design point's code 3
@@ -183,16 +188,16 @@ def ring_run():
     runs = []
     for k in range(8):
         runs += [f"alter vb{i} dc = {vdd if (k >> i) & 1 else 0}" for i in range(3)]
-        runs += [f"tran 10p {2 * HOLD:.4g} 0 {TMAX}", f"wrdata bands{k}.txt v(clki)",
+        runs += [f"tran 10p {2 * HOLD:.4g} 0 {TMAX}", f"wrdata bands{k}.txt v(xpll.s1p) v(xpll.s1n)",
                  "let steps = length(time)", f"echo \"steps_band{k} = $&steps\"", "destroy all"]
     path = deck("bands", body, "\n".join(runs))
     ngspice(path)
     f_mid = []
     for k in range(8):
         w = read_wrdata(rundir / f"bands{k}.txt", expect_stop=2 * HOLD)
-        t, v = w["time"], w["v(clki)"]
-        sel = t >= 2 * HOLD - FIT_FROM
-        f_mid.append(frequency(crossings(t[sel], v[sel], vdd / 2, edge="rise")))
+        t, v = w["time"], w["v(xpll.s1p)"] - w["v(xpll.s1n)"]
+        sel = t >= 2 * HOLD - BAND_FIT
+        f_mid.append(frequency(crossings(t[sel], v[sel], 0.0, edge="rise")))
     for k, f in enumerate(f_mid):
         print(f"ring_band{k}_mid_mhz = {f / 1e6:.1f}")
     band = int(np.argmin([abs(f - F_OUT) for f in f_mid]))
@@ -204,15 +209,15 @@ def ring_run():
         pwl += [f"{t0:.4g} {lv}", f"{t0 + HOLD - 0.2e-9:.4g} {lv}"]
         t0 += HOLD
     body = "\n".join(common + [f"vforce vctrl 0 pwl({' '.join(pwl)})", band_sources(band)])
-    path = deck("curve", body, f"tran 10p {t0:.4g} 0 {TMAX}\nwrdata curve.txt v(clki)")
+    path = deck("curve", body, f"tran 10p {t0:.4g} 0 {TMAX}\nwrdata curve.txt v(xpll.s1p) v(xpll.s1n)")
     ngspice(path)
     w = read_wrdata(rundir / "curve.txt", expect_stop=t0)
-    t, v = w["time"], w["v(clki)"]
+    t, v = w["time"], w["v(xpll.s1p)"] - w["v(xpll.s1n)"]
     f = []
     for k, _ in enumerate(LEVELS):
         t1 = (k + 2) * HOLD - 0.2e-9
         sel = (t >= t1 - FIT_FROM) & (t <= t1)
-        f.append(frequency(crossings(t[sel], v[sel], vdd / 2, edge="rise")))
+        f.append(frequency(crossings(t[sel], v[sel], 0.0, edge="rise")))
     f = np.array(f)
     for lv, fk in zip(LEVELS, f):
         print(f"ring_band{band}_at_{int(round(lv * 1000))}mv_mhz = {fk / 1e6:.1f}")
@@ -226,15 +231,31 @@ def ring_run():
     return band, v_lock
 
 
+def tap_ic() -> str:
+    """The four tap buffers' duty loops near their settled state (the integrators VC, VCC and the
+    averages MP, MN, as the duty bench starts them): in the product they settle during the
+    start-up sequence, long before the loop runs; from the operating point, where the ring is
+    held still and the buffers' outputs are static, they start at a rail and the S2 buffer gives
+    the divider no clock for the first few hundred ns (loop at ss, 2026-12-21)."""
+    vc, vcc = LOOP_START.get(os.environ.get("SIGNOFF_CORNER", ""), LOOP_START["tt"])
+    nodes = []
+    for b in ("xtbi", "xtbq", "xtb2", "xtb4"):
+        nodes += [f"v(xpll.{b}.vc)={vc}", f"v(xpll.{b}.vcc)={vcc}", f"v(xpll.{b}.mp)={vdd / 2:.4f}",
+                  f"v(xpll.{b}.mn)={vdd / 2:.4f}"]
+    return ".ic " + " ".join(nodes)
+
+
 def loop_body(band, v0, t_ref, t_en, ring=True):
     """The reference, EN, band and pump sources and the start; t_en None keeps EN low."""
     ref = f"vref refsrc 0 pulse(0 {vdd} {t_ref:.6g} 100p 100p {T_REF / 2 - 100e-12:.6g} {T_REF:.6g})"
     en = ("ven en 0 0" if t_en is None
           else f"ven en 0 pwl(0 0 {t_en:.6g} 0 {t_en + 100e-12:.6g} {vdd})")
     ic = f".ic v(vctrl)={v0:.5f} v(xpll.xlpf.nc1)={v0:.5f}"
-    if ring:      # a kick that starts the ring in one of its two modes
-        ic += f" v(xpll.s1p)={vdd} v(xpll.s1n)=0"
-    return "\n".join([ref, en, band_sources(band), ic])
+    lines = [ref, en, band_sources(band), ic]
+    if ring:      # a kick that starts the ring in one of its two modes; the buffers' loops settled
+        lines[-1] += f" v(xpll.s1p)={RING_HOLD} v(xpll.s1n)=0"
+        lines.append(tap_ic())
+    return "\n".join(lines)
 
 
 def phase_run(band, v0, name="phase"):

@@ -39,8 +39,8 @@ Figures (`name = number`):
              fitted filter, the bias settling) with the logic, rtl/alaquad_ctrl_cosim.sv, through
              d_cosim and Icarus: from the release of reset to the moment from which |REF - FB|
              at the PFD stays within 100 ps and `locked` is 1
-    and the fitted parameters, the chosen band, the table this corner alone would choose, steps
-    and wall times of each run.
+    and the fitted parameters, the chosen band, the table this corner alone would choose, steps,
+    wall and CPU times of each run (wall time moves with the machine's load, CPU time less).
 
 Exit status 0 when every figure was measured; 1 when a simulation, a measurement or the fit
 failed, or a figure could not be made (the figures made before the failure are printed).
@@ -77,6 +77,7 @@ import json
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -121,6 +122,9 @@ T_MOVE = 1e-9
 T_SETTLE = 7e-9            # after a step across the window (v2i, ~5 ns to 1 MHz at ss)
 T_MEAS = 6.5e-9            # two periods or more at 350 MHz
 STEPS_PER_CYCLE = 50
+
+# PFD and divider transient: REF edges at 5, 25 and 45 ns (the last two judged), FB at 20 and 40 ns
+T_TIMING = 55e-9
 
 # start-up transient
 T_PD = 10e-9               # PD falls here (1 ns edge)
@@ -183,6 +187,7 @@ class Runner:
         self.vdd = vdd
         self.cells = subckt_ports(Path(self.netlist).read_text(errors="replace"))
         self.stats: dict[str, tuple[int, float]] = {}
+        self.cpu: dict[str, float] = {}          # ngspice's CPU seconds a run (wall time moves with load)
         self.env = dict(os.environ)
         if not self.env.get("SPICE_USERINIT_DIR"):         # signoff's start-up file, else our own
             (self.dir / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
@@ -195,6 +200,7 @@ class Runner:
         log = self.dir / f"{name}.log"
         env = self.env
         t0 = time.time()
+        c0 = child_cpu()
         with open(log, "w") as fh:
             try:
                 rc = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, env=env, stdout=fh,
@@ -202,6 +208,7 @@ class Runner:
             except subprocess.TimeoutExpired:
                 raise ModelError(f"{name}: ngspice ran past {NGSPICE_TIMEOUT} s (see {log})") from None
         wall = time.time() - t0
+        self.cpu[name] = child_cpu() - c0
         out = log.read_text(errors="replace")
         bad = [ln for ln in out.splitlines()
                if re.search(r"timestep too small|simulation\(s\) aborted|singular matrix|no such vector|"
@@ -222,6 +229,12 @@ class Runner:
         return f"{title}\n.include {self.header}\n.include {self.netlist}\n"
 
 
+def child_cpu() -> float:
+    """CPU seconds (user and system) of every finished child process so far."""
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return ru.ru_utime + ru.ru_stime
+
+
 def vref_line(r: Runner) -> str:
     """The vref instance when the netlist has one; fails when v2i takes VBG and there is none."""
     if "vref" in r.cells:
@@ -229,6 +242,21 @@ def vref_line(r: Runner) -> str:
     if has_ports(r.cells, "v2i", "VBG"):
         raise ModelError("v2i takes VBG but SIGNOFF_NETLIST has no vref cell (the bench's cell list)")
     return ""
+
+
+def supply_lines(r: Runner) -> str:
+    """VDD, and the ring's and V-to-I's supplies vddr and vddv (ammeters): from the regulator
+    vreg on VDD when the netlist has it, as in the top, else from VDD."""
+    if "vreg" in r.cells:
+        return ("vdd vdd 0 {vdd}\n" + instance("xvreg", "vreg", r.cells, {"PD": "pd"}) + "\n"
+                + "vddr vddr vreg 0\nvddv vddv vreg 0\n")
+    return "vdd vdd 0 {vdd}\nvddr vddr 0 {vdd}\nvddv vddv 0 {vdd}\n"
+
+
+def ring_hold(r: Runner) -> str:
+    """The ring's latched start level: VDD, or 1.5 V under the regulator's ~1.6 V (a node held
+    above the ring's own supply would push the regulator out of regulation at the start)."""
+    return "1.5" if "vreg" in r.cells else "vdd"
 
 
 def v2i_line(r: Runner, settle="settle") -> str:
@@ -241,14 +269,17 @@ def ring_load(r: Runner) -> str:
     for n in ("s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "s4p", "s4n"):
         lines.append(f"cw{n} {n} 0 3f")
     lines += ["cwnb nb 0 10f", "cwpb pb 0 10f", "cwvp vp 0 10f", "cwvpb vpb 0 10f",
-              "vt1 t1 0 {vdd}", "vt0 t0 0 0"]
+              "vt1 t1 0 {vdd}"]
     taps = {"xti": ("s1p", "s1n", "ip", "in"), "xtq": ("s3p", "s3n", "qp", "qn"),
             "xt2": ("s2p", "s2n", "ck2p", "ck2n"), "xt4": ("s4p", "s4n", "ck4p", "ck4n")}
     for name, (inp, inn, op, on) in taps.items():
         nets = {"INP": inp, "INN": inn, "OUTP": op, "OUTN": on,
-                "TRIM0": "t0", "TRIM1": "t0", "TRIM2": "t0", "TRIM3": "t0", "TRIM4": "t1"}
+                "TRIM0": "0", "TRIM1": "0", "TRIM2": "0", "TRIM3": "0", "TRIM4": "t1"}
+        # the low trim bits on ground itself: through a 0 V source, whose branch current carries
+        # the switches' gate coupling, the start-up run stopped with "timestep too small" at tt
+        # 24 ns after PD fell (differential buffer, 2026-12-21)
         if has_ports(r.cells, "tapbuf", "HALF"):
-            nets["HALF"] = "t0"
+            nets["HALF"] = "0"
         if has_ports(r.cells, "tapbuf", "PD"):
             nets["PD"] = "pd"
         lines.append(instance(name, "tapbuf", r.cells, nets))
@@ -482,14 +513,14 @@ def measure_ring(r: Runner, lo, hi) -> dict:
         tmax = 1.0 / (STEPS_PER_CYCLE * f_est)
         loop += [f"alterparam b0={bits[0]}", f"alterparam b1={bits[1]}", f"alterparam b2={bits[2]}", "reset",
                  f"tran {tmax * 1e12:.2f}p {t_stop * 1e9:.3f}n 0 {tmax * 1e12:.2f}p",
-                 f"wrdata ring_{k}.txt v(ip)", "destroy all"]
+                 f"wrdata ring_{k}.txt v(s1p) v(s1n)", "destroy all"]
     text = (r.head("model: ring frequency by band at the window's bottom, top and middle")
-            + ".param b0=0 b1=0 b2=0\nvdd vdd 0 {vdd}\nvddr vddr 0 {vdd}\nvddv vddv 0 {vdd}\nvpd pd 0 0\n"
+            + ".param b0=0 b1=0 b2=0\n" + supply_lines(r) + "vpd pd 0 0\n"
             + "vset settle 0 0\n" + vref_line(r) + instance("xb", "bias", r.cells, {"PD": "pd"}) + "\n"
             + f"vct vctrl 0 pwl({pwl})\n" + v2i_line(r)
             + "vb0 band0 0 {b0*vdd}\nvb1 band1 0 {b1*vdd}\nvb2 band2 0 {b2*vdd}\n" + ring_load(r)
             + "* latched common mode with 20 mV of imbalance (the tune bench's start)\n"
-            + ".ic v(s1p)={vdd} v(s1n)={vdd-0.02} v(s2p)=0 v(s2n)=0 v(s3p)={vdd} v(s3n)={vdd} v(s4p)=0 v(s4n)=0\n"
+            + ".ic v(s1p)={{{h}}} v(s1n)={{{h}-0.02}} v(s2p)=0 v(s2n)=0 v(s3p)={{{h}}} v(s3n)={{{h}}} v(s4p)=0 v(s4n)=0\n".format(h=ring_hold(r))
             + ".option method=trap klu\n.control\nset wr_singlescale\nset wr_vecnames\n"
             + "\n".join(loop) + "\n.endc\n.end\n")
     r.run("ring", text, [f"ring_{k}.txt" for k in range(BANDS)])
@@ -498,7 +529,9 @@ def measure_ring(r: Runner, lo, hi) -> dict:
     for k in range(BANDS):
         w = alaquad.read_wrdata(r.dir / f"ring_{k}.txt", expect_stop=t_stop)
         for j, v in enumerate(vs):
-            f[k, j] = cycle_frequency(w["time"], w["v(ip)"], r.vdd / 2, *windows[v])
+            # at the ring's first stage (S1P - S1N through zero): the tap buffers' duty loops
+            # start from their operating point and need longer than a plateau to settle
+            f[k, j] = cycle_frequency(w["time"], w["v(s1p)"] - w["v(s1n)"], 0.0, *windows[v])
         if not np.all(np.diff(f[k]) > 0):
             raise ModelError(f"band {k}: frequency not rising with VCTRL: {f[k] / 1e6} MHz")
     return {"vlo": vs[0], "vmid": vs[1], "vhi": vs[2], "f": f.tolist()}
@@ -553,10 +586,10 @@ def measure_timing(r: Runner) -> dict:
                                               "VCTRL": "vc2", **cp_bits}),
               "vc2 vc2 0 {vdd/2}",
               ".option method=trap klu gmin=1e-11", ".control", "set wr_singlescale", "set wr_vecnames",
-              "tran 5p 80n 0 5p", "wrdata timing.txt v(ref1) v(fb1) v(up1) v(dn1) v(ck) v(fb2)",
+              f"tran 5p {T_TIMING * 1e9:.1f}n 0 5p", "wrdata timing.txt v(ref1) v(fb1) v(up1) v(dn1) v(ck) v(fb2)",
               ".endc", ".end"]
     r.run("timing", "\n".join(lines) + "\n", ["timing.txt"])
-    w = alaquad.read_wrdata(r.dir / "timing.txt", expect_stop=80e-9)
+    w = alaquad.read_wrdata(r.dir / "timing.txt", expect_stop=T_TIMING)
     return timing_figures(w, r.vdd)
 
 
@@ -609,7 +642,7 @@ def measure_startup(r: Runner) -> dict:
     vdd = r.vdd
     tmax = 1 / (STARTUP_STEPS * 1.2e9)
     text = (r.head("model: bias, V-to-I and ring from power-down (band 3, VCTRL at the preset level)")
-            + "vdd vdd 0 {vdd}\nvddr vddr 0 {vdd}\nvddv vddv 0 {vdd}\n"
+            + supply_lines(r)
             + f"vpd pd 0 pwl(0 {{vdd}} {T_PD * 1e9:.1f}n {{vdd}} {(T_PD + 1e-9) * 1e9:.1f}n 0)\n"
             + "vset settle 0 {vdd}\n" + vref_line(r) + instance("xb", "bias", r.cells, {"PD": "pd"}) + "\n"
             + "cnb nb 0 0.3p\ncpb pb vdd 0.3p\n"
@@ -765,8 +798,8 @@ def measure_all(r: Runner, with_startup: bool = True) -> dict:
 
 def fit_corner(run_dir, with_startup: bool = True) -> dict:
     """The fitted parameters at the corner of the environment, measured in run_dir; with_startup
-    False leaves out the start-up run (some 4 minutes; t_bias_settle is then nan), which the phase
-    step does not use."""
+    False leaves out the start-up run (the bench's longest, two thirds of its time; t_bias_settle is
+    then nan), which the phase step does not use."""
     header, netlist, vdd, corner = environment()
     r = Runner(Path(run_dir), header, netlist, vdd)
     meas = measure_all(r, with_startup)
@@ -842,6 +875,7 @@ def bench() -> int:
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
     r = Runner(run_dir, header, netlist, vdd)
     t0 = time.time()
+    c0 = child_cpu()
     meas = measure_all(r)
     table = read_pump_table(PUMP_TABLE)
     p = fit(meas, table, vdd, corner)
@@ -880,6 +914,7 @@ def bench() -> int:
     for name, (steps, wall) in r.stats.items():
         print_fig(f"steps_{name}", steps, "d")
         print_fig(f"wall_{name}_s", wall, ".1f")
+        print_fig(f"cpu_{name}_s", r.cpu[name], ".1f")
     lock = lock_time(p, r)
     print_fig("lock_us", lock["lock_us"])
     for k in ("locked_us", "phase_us"):
@@ -887,7 +922,9 @@ def bench() -> int:
             print_fig(k, lock[k])
     print_fig("steps_lock", r.stats["lock"][0], "d")
     print_fig("wall_lock_s", r.stats["lock"][1], ".1f")
+    print_fig("cpu_lock_s", r.cpu["lock"], ".1f")
     print_fig("wall_s", time.time() - t0, ".1f")
+    print_fig("cpu_s", child_cpu() - c0, ".1f")
     return 0
 
 

@@ -425,3 +425,55 @@ Pump bench (benches/cp.sp, tt) for reference: DC mismatch -1.6 % at 0.85 V (DN s
   phase step does not need. Fix: `fit_corner(run_dir, with_startup=False)`.
 - Loop bench: the band sweep's deck left the pump's new ICP inputs floating (the sources were only
   in the chosen band's decks). Fix: the sweep holds the pump at code 3 (the pump is idle there).
+
+## Third round: regulator, differential tap buffer, quad and model benches (schematic, 2026-12-21)
+
+- vreg's output capacitor first drawn as l = 20 MOS capacitors with a 0.2 pF Miller capacitor:
+  VREG rang at about 25 MHz in the pushing runs (the long channels' resistance leaves little
+  capacitance above 50 MHz). Fix: l = 4 MOS capacitors (12 pF) and 1.25 pF of MIM: 58 to 84° of
+  margin over 0.5 to 2.5 mA of load (broken-loop copy of the cell, tt, ss, ff).
+- VREG at 2·VBG (about 1.645 V) dropped out at 1.66 V at ss and followed VDD again; an ideal 1.55 V
+  supply put the native followers' drains under VCTRL at the window's top at ss (band 4 not
+  monotonic). Fix: VREG = 1.96·VBG, about 1.60 V.
+- Latched starts above the ring's new supply: the tune bench held S1 and S3 at VDD, above VREG, so
+  VREG began out of regulation and VPB 150 mV off; frequency drifted in short runs. Fix: the
+  benches hold the ring at 1.5 V (tune, loop, model).
+- Pushing runs of 40 ns were too short for the regulator and the band-unit loop after the latched
+  start (2 to 3 MHz of drift, 51 % at ss). Fix: 80 ns.
+- Differential tap buffer without a latch: with no duty loop, the first inverters switched on the
+  B nodes' slow edges (duty 46.5 / 52.0 / 54.8 % for a 2 / 4 / 6 µm inverter PMOS at tt). Fix: a
+  common-mode duty loop that moves the B crossing against the inverters' trip.
+- Corrector OTAs with a regular-Vt PMOS mirror (w=2 l=4): its diode needed 1.5 V, the input pair
+  sat in triode, and the loop settled with 40 mV between the averages. Fix: an lvt mirror (4/2).
+- Common-mode actuator as a single PMOS source: one-sided range, the loop railed at tt and ff
+  (52.5 %). Fix: a steering pair from a tail, referred to the OTA's own mirror node.
+- Differential integrator of 0.3 pF rang at about 8 MHz. Fix: 0.8 pF.
+- Steering ranges too short at ss with mismatch (two samples at 45.7 %); widened, the next sizing
+  overshot at ff (52.5 %); the sizing in the top is the compromise between them. Not mended: the
+  common-mode loop's set point is 0.1 to 1.4 % of duty off by corner, and the chains' delay
+  difference, which neither loop sees, gives 4 to 20 ps of pair skew with mismatch
+  (docs/attempts/pair_skew_2.md).
+- The loop bench's band sweep (24 ns a band from the operating point) read no edges at band 7
+  with the differential buffer: the duty loops start railed (the ring is held by `.ic`, so the
+  buffers' outputs are static in the operating point) and the buffer did not switch at 1.16 GHz in
+  that time. Fix: the band sweep, the curve and the model's ring runs measure the ring itself
+  (S1P − S1N through zero), which is what the band choice and the fit need.
+- Quad bench with the differential buffer: no DC operating point (the divider's dynamic nodes
+  have none with the buffers' outputs at a rail). Fix: the ring's first stage held apart for the
+  operating point, as in the loop bench.
+- Quad bench: a deck vector named `vdd` shadowed the node and every `alter` failed. Fix: renamed.
+- Model bench: a fixed 12 / 15 ps step bound halved Newton iterations at ff but added steps at tt,
+  and moved the bias settling by 10 to 20 ns, which flipped lock_us by one 1.28 µs lock-detect
+  window. Fix: bounds reverted; only the timing run was shortened (80 to 55 ns).
+- Model bench: a DC sweep of all 16 pumps in the blocks deck fell into gmin stepping at most
+  points. Fix: the separate single-code pump deck kept.
+- Noise: one deck for every edge path needed gmin stepping at every operating point (the
+  divider's dynamic nodes with the clock held at mid-level), 22 s. Fix: one deck per group of
+  paths with only the cells it needs.
+- Noise: ngspice aborts `.noise` when the input source has no AC value. Fix: every holding source
+  carries `ac 0`, the measured one is set to 1 for its own run.
+- Noise tests passed whatever the value: `pytest.approx`'s default absolute tolerance (1e-12) is
+  larger than the ps and fs figures tested. Fix: `abs=0` on every approx in those tests.
+- Noise: holding the partner node of the differential buffer's first stage removed the
+  cross-coupled loads' negative conductance, so the node's noise read low. Fix: both linear stages
+  measured together at BN, left free.
