@@ -74,8 +74,6 @@ N_DIV = 15
 F_OUT = F_REF * N_DIV
 LEVELS = [0.35, 0.60, 0.85, 1.10, 1.35]  # control voltages across the lock window (vwin's 3/18..14/18 of VDD)
 HOLD = 12e-9            # each level of the ring runs
-RING_HOLD = 1.5          # the ring's first stage held apart for the operating point: under VREG (~1.6 V), so
-                         # the regulator that supplies the ring stays in regulation at the start
 FIT_FROM = 6e-9         # measure frequency over the last 6 ns of each level (4 to 5 cycles)
 BAND_FIT = 10e-9        # the band sweep's window: four rising edges or more of band 0 at ss (~400 MHz)
 VCTRL_OFFSET = 0.050    # start VCTRL this far above its locked value
@@ -179,7 +177,7 @@ def ring_run():
     """
     vmid = LEVELS[len(LEVELS) // 2]
     common = ["ven en 0 0", "vref refsrc 0 0",
-              f".ic v(xpll.s1p)={RING_HOLD} v(xpll.s1n)=0", tap_ic()]
+              f".ic v(xpll.s1p)={vdd} v(xpll.s1n)=0", tap_ic()]
     # run A: eight transients of 2 HOLD, one a band; frequency over the last FIT_FROM of each
     srcs = [f"vb{i} b{i} 0 0" for i in range(3)]
     # the pump is idle here (EN low); its setting is held at the design point's code 3
@@ -253,7 +251,7 @@ def loop_body(band, v0, t_ref, t_en, ring=True):
     ic = f".ic v(vctrl)={v0:.5f} v(xpll.xlpf.nc1)={v0:.5f}"
     lines = [ref, en, band_sources(band), ic]
     if ring:      # a kick that starts the ring in one of its two modes; the buffers' loops settled
-        lines[-1] += f" v(xpll.s1p)={RING_HOLD} v(xpll.s1n)=0"
+        lines[-1] += f" v(xpll.s1p)={vdd} v(xpll.s1n)=0"
         lines.append(tap_ic())
     return "\n".join(lines)
 

@@ -7,7 +7,7 @@ F5).
 
 Run by the sign-off tool from the project root, once per corner and sample, with
     SIGNOFF_HEADER   models, .temp, `.param vdd=` and the sample's mismatch
-    SIGNOFF_NETLIST  every listed cell's subcircuit (bias, vref, vreg, v2i, csa_ring, tapbuf, div,
+    SIGNOFF_NETLIST  every listed cell's subcircuit (bias, vref, v2i, csa_ring, tapbuf, div,
                      qdet, qcmp)
     SIGNOFF_DIR      this run's folder: decks, logs and waveforms go there
     SIGNOFF_VDD, SIGNOFF_CORNER

@@ -103,6 +103,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from duty import LOOP_START  # noqa: E402  (the tap buffers' settled duty-loop state a corner)
 
 from alaquad import WaveformError, crossings, read_wrdata  # noqa: E402
 from alaquad.edgenoise import capacitance, fold, linear_node_jitter, switching_jitter, walk_back  # noqa: E402
@@ -1123,6 +1125,20 @@ def held_nets(paths=None):
     return nets
 
 
+def tap_loops_ic(v) -> str:
+    """The four tap buffers' duty loops near their settled state (integrators VC, VCC, averages
+    MP, MN; the duty bench's LOOP_START): from the operating point, where the ring is still, they
+    start at a rail, and in the 44 ns edges run the I buffer's loop stayed railed and the PFD saw
+    no UP edge in the window (2026-12-21). xti and xt2 are the exposed copies (VC, VCC as ports)."""
+    vc, vcc = LOOP_START.get(os.environ.get("SIGNOFF_CORNER", ""), LOOP_START["tt"])
+    nodes = []
+    for pfx, inst in (("t1_", "xti"), ("t2_", "xt2")):
+        nodes += [f"v({pfx}vc)={vc}", f"v({pfx}vcc)={vcc}", f"v({inst}.mp)={v / 2:.4f}", f"v({inst}.mn)={v / 2:.4f}"]
+    for inst in ("xtq", "xt4"):
+        nodes += [f"v({inst}.vc)={vc}", f"v({inst}.vcc)={vcc}", f"v({inst}.mp)={v / 2:.4f}", f"v({inst}.mn)={v / 2:.4f}"]
+    return ".ic " + " ".join(nodes)
+
+
 def edges_run(b, band, vctrl, exposed):
     """One transient of the ring at VCTRL held, the four tap buffers, the divider (N = 15), the
     reference buffer fed at 50 MHz (100 ps edges through 50 ohm) and the PFD with the pump as its
@@ -1140,7 +1156,7 @@ def edges_run(b, band, vctrl, exposed):
              "cck4b ck4b 0 10f $ replica", f"vct vctrl 0 dc {vctrl:.5f}",
              "* the reference: 100 ps edges through 50 ohm",
              f"vrs rs 0 pulse(0 {v} {REF_DELAY:.4g} 100p 100p {0.5 / F_REF - 100e-12:.4g} {1 / F_REF:.4g})",
-             "rrs rs ref_in 50", f".ic v(s1p)={b.v_start} v(s1n)=0"]
+             "rrs rs ref_in 50", f".ic v(s1p)={b.v_start} v(s1n)=0", tap_loops_ic(v)]
     tmax = t_per / EDGE_STEPS_PER_CYCLE
     path = b.write("edges", body, f"tran 1p {T_EDGE_STOP:.6e} 0 {tmax:.4e}\n{echo_steps()}\n"
                                   "wrdata edges.txt " + " ".join(f"v({n})" for n in nets),

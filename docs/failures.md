@@ -436,8 +436,8 @@ Pump bench (benches/cp.sp, tt) for reference: DC mismatch -1.6 % at 0.85 V (DN s
   supply put the native followers' drains under VCTRL at the window's top at ss (band 4 not
   monotonic). Fix: VREG = 1.96·VBG, about 1.60 V.
 - Latched starts above the ring's new supply: the tune bench held S1 and S3 at VDD, above VREG, so
-  VREG began out of regulation and VPB 150 mV off; frequency drifted in short runs. Fix: the
-  benches hold the ring at 1.5 V (tune, loop, model).
+  VREG began out of regulation and VPB 150 mV off; frequency drifted in short runs. Fix, while
+  the regulator was in the top: the benches held the ring at 1.5 V.
 - Pushing runs of 40 ns were too short for the regulator and the band-unit loop after the latched
   start (2 to 3 MHz of drift, 51 % at ss). Fix: 80 ns.
 - Differential tap buffer without a latch: with no duty loop, the first inverters switched on the
@@ -477,3 +477,22 @@ Pump bench (benches/cp.sp, tt) for reference: DC mismatch -1.6 % at 0.85 V (DN s
 - Noise: holding the partner node of the differential buffer's first stage removed the
   cross-coupled loads' negative conductance, so the node's noise read low. Fix: both linear stages
   measured together at BN, left free.
+- The regulated ring's jitter: VBG's noise (about 300 nV/√Hz to 1 MHz) reached VREG 1.96 times
+  and the ring moves about 0.4 GHz per volt of VREG, near the loop's bandwidth: 26.7 ps at tt
+  against 12 (noise bench, 2026-12-21). Fix: the regulator withdrawn from the top (attempt 3 of
+  supply_pushing); a filtered reference with a SETTLE bypass is the next step.
+- Model bench, start-up from PD with the differential buffer: "timestep too small" at tt 24 ns
+  after PD fell, at the 0 V source that held the buffers' low trim bits (its branch carries the
+  switches' gate coupling). Fix: the low trim bits and HALF on ground itself.
+- Loop bench at ss with the differential buffer: no feedback edge in the phase run. Cause: the
+  buffers' duty loops start railed from the operating point and the S2 buffer clocked the
+  divider badly for the first few hundred ns. Fix: the loop bench starts the four buffers' duty
+  loops near their settled state (as the duty bench does), the state they reach in the product
+  during the start-up sequence.
+- Loop bench band sweep at ss: band 0 (about 400 MHz) gave two rising edges in the 6 ns window.
+  Fix: a 10 ns window for the band sweep.
+- PD bench: the whole top drew 86 µA at tt with PD high (operating point; 19 µA averaged over
+  the transient), nearly all of it crowbar current in the SR latches of vwin and qcmp, which the
+  operating point put at their metastable point (both outputs near mid-rail) and a noise-free
+  transient never leaves. Fix: the bench starts those latches in one of their states (`.ic`);
+  0.19 µA in all at tt then (with the regulator of attempt 3 still in the top).

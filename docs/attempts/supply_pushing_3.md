@@ -88,3 +88,27 @@ and band bits −5.3 MHz/V (all together 32.2). The pushing left is the bandgap'
 VBG by 1.96, and VBG sets the base and band currents. A bandgap with better supply rejection
 (its OTA's offset moves 6 mV/V at tt, because its output PG follows VDD while its mirror diode
 M does not; VBG moves 4.9 times that offset) is what would take most of the rest.
+
+## Why it was withdrawn
+
+The regulator copies its reference's noise onto the ring's supply, gain included. The noise bench
+on the regulated ring (`signoff sim signoff/alaquad.toml noise --corner tt`, schematic, a copy of
+the tree of commit 172ac76 with the differential tap buffer, 2026-12-21, 1,047 s) gave a jitter
+estimate of 26.66 ps against the 12 ps row (met before at 9.44 ps on the same tap buffer):
+vref's share 24.62 ps. VBG carries about 280 to 350 nV/√Hz up to 1 MHz; VREG = 1.96·VBG
+carries it doubled (686 nV/√Hz at 100 kHz); the ring's frequency moves about 0.4 GHz per volt of
+VREG (K_VREG +2.46 GHz/V, partly cancelled by VP following VREG at 0.97), and that noise lies
+near and above the loop's 1.8 MHz bandwidth, where the loop does not suppress it. Without the
+regulator the V-to-I's VF filter (about 80 kHz) keeps VBG's noise out of the ring's currents.
+
+A met row (jitter) may not be traded for an unmet one, so the regulator is out of the top
+(commit after 172ac76), which stays in the history as this attempt's record. Three attempts
+are now recorded for supply_pushing; it stays pending at the figures of the first two.
+
+What would be next: the regulator's reference through a low-pass well below the loop
+bandwidth with a SETTLE bypass for start-up, as the V-to-I's VF already has (a private
+what-if of the noise bench put 1 MΩ of res_high_po and 10 pF of MIM between VBG and vreg's
+input: vref's share 0.7 to 2.2 ps, about 10.6 to 10.8 ps in all; not built or run on the
+tune, model or loop benches). Each pushing run starts from the operating point at its own
+supply, where such a filter is at its DC value, so the tune bench would still measure the
+static pushing.
