@@ -62,8 +62,6 @@ sys.path.insert(0, str(ROOT))
 from alaquad import WaveformError  # noqa: E402
 from alaquad.edges import crossings  # noqa: E402
 from alaquad.measure import frequency, peak_to_peak, power, spur_dbc, worst_abs  # noqa: E402
-sys.path.insert(0, str(ROOT / "benches"))
-from duty import LOOP_START  # noqa: E402  (the tap buffers' settled duty-loop state a corner)
 from alaquad.loopresp import agree_pct, edge_phase_errors  # noqa: E402
 from alaquad.pumptable import pump_bits, read_pump_table  # noqa: E402
 from alaquad.waveform import read_wrdata  # noqa: E402
@@ -177,7 +175,7 @@ def ring_run():
     """
     vmid = LEVELS[len(LEVELS) // 2]
     common = ["ven en 0 0", "vref refsrc 0 0",
-              f".ic v(xpll.s1p)={vdd} v(xpll.s1n)=0", tap_ic()]
+              f".ic v(xpll.s1p)={vdd} v(xpll.s1n)=0"]
     # run A: eight transients of 2 HOLD, one a band; frequency over the last FIT_FROM of each
     srcs = [f"vb{i} b{i} 0 0" for i in range(3)]
     # the pump is idle here (EN low); its setting is held at the design point's code 3
@@ -229,31 +227,15 @@ def ring_run():
     return band, v_lock
 
 
-def tap_ic() -> str:
-    """The four tap buffers' duty loops near their settled state (the integrators VC, VCC and the
-    averages MP, MN, as the duty bench starts them): in the product they settle during the
-    start-up sequence, long before the loop runs; from the operating point, where the ring is
-    held still and the buffers' outputs are static, they start at a rail and the S2 buffer gives
-    the divider no clock for the first few hundred ns (loop at ss, 2026-12-21)."""
-    vc, vcc = LOOP_START.get(os.environ.get("SIGNOFF_CORNER", ""), LOOP_START["tt"])
-    nodes = []
-    for b in ("xtbi", "xtbq", "xtb2", "xtb4"):
-        nodes += [f"v(xpll.{b}.vc)={vc}", f"v(xpll.{b}.vcc)={vcc}", f"v(xpll.{b}.mp)={vdd / 2:.4f}",
-                  f"v(xpll.{b}.mn)={vdd / 2:.4f}"]
-    return ".ic " + " ".join(nodes)
-
-
 def loop_body(band, v0, t_ref, t_en, ring=True):
     """The reference, EN, band and pump sources and the start; t_en None keeps EN low."""
     ref = f"vref refsrc 0 pulse(0 {vdd} {t_ref:.6g} 100p 100p {T_REF / 2 - 100e-12:.6g} {T_REF:.6g})"
     en = ("ven en 0 0" if t_en is None
           else f"ven en 0 pwl(0 0 {t_en:.6g} 0 {t_en + 100e-12:.6g} {vdd})")
     ic = f".ic v(vctrl)={v0:.5f} v(xpll.xlpf.nc1)={v0:.5f}"
-    lines = [ref, en, band_sources(band), ic]
-    if ring:      # a kick that starts the ring in one of its two modes; the buffers' loops settled
-        lines[-1] += f" v(xpll.s1p)={vdd} v(xpll.s1n)=0"
-        lines.append(tap_ic())
-    return "\n".join(lines)
+    if ring:      # a kick that starts the ring in one of its two modes
+        ic += f" v(xpll.s1p)={vdd} v(xpll.s1n)=0"
+    return "\n".join([ref, en, band_sources(band), ic])
 
 
 def phase_run(band, v0, name="phase"):
@@ -310,8 +292,11 @@ def judge_settling(w, v0, stop):
     print(f"phase_mean_prev_ps = {np.mean(prev) * 1e12:.2f}")
     print(f"phase_pp_prev_ps = {peak_to_peak(prev) * 1e12:.3f}")
     settle = settling_edge(err)
-    print(f"settle_within_{int(SETTLE_BAND * 1e12)}ps_us = {(ref[settle] - ref[0]) * 1e6:.3f}")
-    print(f"settle_margin_us = {(ref[len(err) - LAST] - ref[settle]) * 1e6:.3f}")
+    if settle < len(err):
+        print(f"settle_within_{int(SETTLE_BAND * 1e12)}ps_us = {(ref[settle] - ref[0]) * 1e6:.3f}")
+        print(f"settle_margin_us = {(ref[len(err) - LAST] - ref[settle]) * 1e6:.3f}")
+    else:         # the last edge is still outside the band: no settling time to print
+        print(f"# not within {SETTLE_BAND * 1e12:.0f} ps of the final mean at the run's last edge")
     return err, ref[:len(err)]
 
 

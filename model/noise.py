@@ -10,8 +10,7 @@ Run by the sign-off tool from the project root, once per corner, with SIGNOFF_HE
 corner's models), SIGNOFF_NETLIST (the listed cells), SIGNOFF_DIR (this run's folder) and
 SIGNOFF_VDD. Every figure comes from this run's own simulations of the schematic:
 
-1. find, curve (transients): bias, vref, vreg, v2i, csa_ring (the last two on the regulator's
-   VREG, as in the top; on VDD for a top without vreg) and four tap buffers loaded as in the
+1. find, curve (transients): bias, vref, v2i, csa_ring and four tap buffers loaded as in the
    loop (150 fF on I and Q, the divider's estimated load on S2 and S4), VCTRL held. Each band
    at VCTRL 0.3 and 1.3 V; the band whose range covers 750 MHz nearest its middle; then that
    band at five levels, and VCTRL for 750 MHz interpolated.
@@ -21,71 +20,41 @@ SIGNOFF_VDD. Every figure comes from this run's own simulations of the schematic
    S3P - S3N in a window before and a window after it (fitted with a period of their own, so a
    slow drift of the frequency does not enter), gives the impulse sensitivity h(x) = dphi/dq
    (rad/C) of the node at the kick's phase x (x = 0 at the rising zero crossing of S1P - S1N).
-   After the kicks, two steps, each against the mean of the baselines either side: a DC
-   current into S1P (h_dc = dw/dI, a check of the kicks' mean) and +20 mV on VCTRL (Kvco).
-   The means of VP, VPB and VREG over one free cycle.
-2b. held (transient): the ring and its tap buffers with VP, VPB and VREG held at those means
-   by bench sources, each stepped once with the other two held: K_VP = df/dVP, K_VPB =
-   df/dVPB, K_VREG = df/dVREG (the ring's supply at fixed gate voltages).
+   After the kicks, four steps, each against the mean of the baselines either side: a DC
+   current into S1P (h_dc = dw/dI, a check of the kicks' mean), a current into VP and one into
+   VPB (K_VP = df/dVP, K_VPB = df/dVPB) and +20 mV on VCTRL (Kvco).
 3. ring (.noise, J bias points): the ring alone with its eight outputs held at their voltages
-   at x_j = 2 pi j / J of the cycle, VP, VPB and VREG held at their means; the short-circuit noise
+   at x_j = 2 pi j / J of the cycle, VP and VPB held at their means; the short-circuit noise
    current into S1P from each device, split by ngspice into flicker (1/f generators) and white
    (the rest); a device whose noise also reaches S2P is shared by all stages (a bias inside the
    ring) and adds coherently over the eight nodes.
-4. v2i (.noise): bias, vref, vreg, v2i with the ring as load (outputs held at their cycle
-   means), VCTRL held; output K_VP v(VP) + K_VPB v(VPB) + K_VREG v(VREG): the frequency noise
-   (Hz/rtHz). Bias devices and the V-to-I's NB filter resistor are the bias path (design review
-   D6); VBG's noise (vref, 1.96 times on VREG) is vref's share, the regulator's own (OTA, divider,
-   pass device) vreg's. The same output's gain from VCTRL (.ac, 1 kHz) is Kvco again from the
-   three gains: it must agree with the VCTRL step within a factor 1.5.
+4. v2i (.noise): bias, v2i (and vref) with the ring's gates as load (outputs held at their
+   cycle means), VCTRL held; output K_VP v(VP) + K_VPB v(VPB): the frequency noise (Hz/rtHz).
+   Bias devices and the V-to-I's NB filter resistor are the bias path (design review D6).
 5. filter (.noise and .ac): lpf, the pump idle and the v2i input on VCTRL, tied by a noiseless
    1 Gohm: the open-loop VCTRL noise, and the filter impedance Z(f) for the loop gain.
 6. pump (.op, .noise): bias and pump with VCTRL held: Icp up and down, then both on: the noise
    current into VCTRL. In lock both sources reach VCTRL only for the PFD's reset pulse t_on.
 7. pfd (transient): REF and FB with coincident edges (100 ps, 50 ohm), the pump as load: t_on.
-8. edges (transient): the ring at that VCTRL with its four tap buffers, the divider (N = 15) on
-   the S2 buffer, the reference buffer fed at 50 MHz (100 ps edges through 50 ohm) and the PFD
-   with the pump as its load; internal nodes of these cells brought out by copies of the cells
-   with them as ports (exposed.spice). Each edge path (EDGE_PATHS: reference buffer, PFD on
-   either input, divider, the S2 buffer as the divider's clock, the I buffer) is walked back
-   from its last output edge: each stage's crossing, slew and swing, and the voltages of the
-   path's nets at that instant.
-9. edgenoise (.noise, small decks of the cells each path needs): a switching stage's node and
-   its path's other nets held at those voltages; the short-circuit noise current into the node
-   (white at 100 MHz, flicker by frequency) and its admittance |Y| (C from |Y| at 0.2 and
-   2 GHz). Its noise current, integrated on C over its edge, moves its crossing
-   (alaquad.edgenoise: sigma_t^2 = S_i,w swing / (4 C^2 slew^3) white, S_i,fl swing^2 /
-   (4 C^2 slew^4) flicker). A tap buffer's two differential stages are linear: only the ring
-   nodes and the duty correctors' outputs held, the noise voltage S_v at the second stage's
-   output BN (both stages' noise in it) moves its crossing by S_v / slew^2, sampled once an
-   edge (aliases folded, the sweep to 30 GHz).
 
 Equations (one-sided spectra; f offset frequency, w = 2 pi f, f0 = 750 MHz):
     ring, white     S_phi,vco(f) = Nn <h^2 S_w> / w^2
     ring, flicker   S_phi,vco(f) = Nn sum_dev <h sqrt(S_fl,dev(f))>^2 / w^2   (<> over the cycle)
     ring, shared    S_phi,vco(f) = Nn^2 sum_dev <h sqrt(S_dev(f))>^2 / w^2    (a bias inside the ring)
-    VP, VPB, VREG   S_phi,vco(f) = S_fn(f) / f^2                     (S_fn in Hz^2/Hz)
+    VP, VPB path    S_phi,vco(f) = S_fn(f) / f^2                     (S_fn in Hz^2/Hz)
     VCTRL noise     S_phi,vco(f) = Kvco^2 S_v(f) / f^2
     VCO-internal    S_phi,out = S_phi,vco |1 / (1 + G)|^2
     pump current    S_phi,out = (d S_i,w + d^2 S_i,fl) (2 pi N / Icp)^2 |G / (1 + G)|^2, d = t_on / T_ref
-    edge, at PFD    S_phi,out = (2 pi f0)^2 S_t(f) |G / (1 + G)|^2   (S_t in s^2/Hz: 1:1 in time in band)
-    edge, output    S_phi,out = (2 pi f0)^2 S_t(f)                  (the I tap buffer)
-    S_t(f) of a path: the sum over its stages; white edge noise, independent from edge to edge,
-    sampled once an edge at f_e (50 MHz at the PFD, 750 MHz at the output): 2 sigma_t^2 / f_e
     G(f) = Icp Kvco Z(f) / (N j w)                                   (Kvco in Hz/V)
     jitter_ps = sqrt(integral of S_phi,out from 10 kHz to 25 MHz) / (2 pi f0)
 Nn = 8: the ring's eight nodes are alike, one stage (45 deg) apart, their own devices independent.
-Left out, and printed as such: the reference's own noise (outside the IP), and the noise of the
-tap buffers' duty correctors (their OTAs and reference divider; their outputs VC, VCC and
-mirror nodes OX, QX are held in the edges' .noise). The Q buffer is the I buffer's copy; its
-jitter is not added to I's.
+Left out, and printed as such: the reference's own noise (outside the IP), the divider, PFD and
+reference-buffer jitter, the tap buffers' own noise on the output edges, and the ring noise
+that the tap buffers' AC-coupled inputs add (their bias resistors' noise is filtered at ~60 MHz).
 
 Prints `name = number` lines, among them jitter_ps and each source's share (ring_ps, pump_ps,
-rfilter_ps, v2i_ps, bias_ps, vref_ps when vref is a cell, vreg_ps when the top has vreg,
-refbuf_ps, pfd_ps, div_ps, divclk_ps, tapbuf_ps), each edge path's white rms per edge
-(edge_PATH_fs), a comment line for each stage (slew, swing, C, noise, sigma), the held gains
-(k_vp_mhzv, k_vpb_mhzv, k_vreg_mhzv) and Kvco from them (kvco_gains_mhzv), the runs' steps and
-wall time, and writes phase_noise.csv (offset frequency, L(f) per source and total, dBc/Hz) for
+rfilter_ps, v2i_ps, bias_ps, vref_ps when vref is a cell), the runs' steps and wall time, and
+writes phase_noise.csv (offset frequency, L(f) per source and total, dBc/Hz) for
 docs/plots/plot_noise.py. Exits non-zero when a simulation fails or a figure cannot be measured.
 """
 
@@ -103,11 +72,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
-from duty import LOOP_START  # noqa: E402  (the tap buffers' settled duty-loop state a corner)
 
 from alaquad import WaveformError, crossings, read_wrdata  # noqa: E402
-from alaquad.edgenoise import capacitance, fold, linear_node_jitter, switching_jitter, walk_back  # noqa: E402
 from alaquad.pumptable import pump_bits, read_pump_table  # noqa: E402
 
 F_REF = 50e6
@@ -129,68 +95,13 @@ T_FREE = 12e-9                   # free-running stretch: period and bias points
 SEG = 16e-9                      # each step segment; measured over its last MEAS
 MEAS = 10e-9
 I_STEP = 5e-6                    # DC current into S1P (h_dc check)
-T_HELD = 24e-9                   # the held run's start (VP, VPB, supply held: no bias loop to settle)
-DV_VP = 5e-3                     # held steps: VP, VPB and the ring's supply (VREG)
-DV_VPB = 5e-3
-DV_SUP = 10e-3
+I_VP = 5e-6                      # into VP
+I_VPB = 0.5e-6                   # into VPB
 DV_CTRL = 0.02                   # VCTRL step for Kvco
 STEPS_PER_CYCLE = 200
 J_BIAS = 32                      # bias points of the cycle for the ring's .noise
 GRID = 400                       # offset frequencies of the result
 F_NOISE = "dec 10 1k 3g"         # .noise sweeps
-F_EDGE_NOISE = "dec 10 1k 30g"   # the edges' .noise: beyond a linear node's bandwidth (folded)
-T_EDGE = 20e-9                   # edges run: its measured stretch starts here (ring settled)
-T_EDGE_STOP = 44e-9              # and ends here: a REF edge and one FB edge (20 ns apart) in it
-REF_DELAY = 12e-9                # REF's rising edges at 12 and 32 ns
-EDGE_STEPS_PER_CYCLE = 200       # its step bound a VCO cycle (100 moved the divider's edge figure by 9 %)
-F_WHITE = 100e6                  # the white part of a stage's noise current read here
-F_C1, F_C2 = 200e6, 2e9          # a node's C from |Y| at these two frequencies
-
-# Cells copied with internal nodes brought out as ports (names as in their spice/ files), so
-# that the edges run can record them and the edges' .noise can hold them.
-EXPOSE = {"refbuf": ["n1"],
-          "pfd": ["x_u", "y_u", "q_u", "t_u", "x_d", "y_d", "q_d", "t_d", "rst"],
-          "div": ["ckb", "cki", "fbz", "d"],
-          "tapbuf": ["AP", "AN", "BP", "BN", "CP", "DN", "VC", "OX", "VCC", "QX"]}
-
-
-def tapbuf_chain(pfx, out):
-    """The tap buffer's path to a rising OUTP: INN -> stage A (AP rises) -> stage B (BN falls),
-    two linear differential stages, measured together at BN (linear: its noise voltage with the
-    ring nodes held, all of A's and B's noise in it); then three inverters BN -> CP -> DN -> OUTP."""
-    return [(f"{pfx}_bn", "fall", "linear"), (f"{pfx}_cp", "rise", "switch"), (f"{pfx}_dn", "fall", "switch"),
-            (out, "rise", "switch")]
-
-
-def tapbuf_sides(pfx, inp, inn):
-    """The nets held beside a tap buffer's path: the ring nodes at its inputs, and the outputs and
-    mirror nodes of its two duty correctors (their noise is left out)."""
-    return [inp, inn] + [f"{pfx}_{n}" for n in ("vc", "ox", "vcc", "qx")]
-
-
-# The edge-setting stages, path by path, in the order they are walked back from their last
-# output edge of the run: (stages from input to output, nets held beside them at each stage's
-# instant, the path whose first stage's crossing bounds this one's output edge, edges a second,
-# True when the path's jitter is referred to the PFD input).
-EDGE_PATHS = {
-    "pfd_up": ([("pf_y_u", "fall", "switch"), ("pf_t_u", "fall", "switch"), ("up", "rise", "switch")],
-               ["ref", "pf_x_u", "pf_q_u", "pf_rst"], None, F_REF, True),
-    "refbuf": ([("rb_n1", "fall", "switch"), ("ref", "rise", "switch")], ["ref_in"], "pfd_up", F_REF, True),
-    "pfd_dn": ([("pf_y_d", "fall", "switch"), ("pf_t_d", "fall", "switch"), ("dn", "rise", "switch")],
-               ["fb", "pf_x_d", "pf_q_d", "pf_rst"], None, F_REF, True),
-    "div": ([("dv_ckb", "fall", "switch"), ("dv_cki", "rise", "switch"), ("dv_fbz", "fall", "switch"),
-             ("fb", "rise", "switch")], ["ck", "dv_d", "ref"], "pfd_dn", F_REF, True),
-    "divclk": (tapbuf_chain("t2", "ck"), tapbuf_sides("t2", "s2p", "s2n"), "div", F_REF, True),
-    "tapbuf": (tapbuf_chain("t1", "ip"), tapbuf_sides("t1", "s1p", "s1n"), None, F_OUT, False),
-}
-# the edges' .noise decks: the cells each needs, and its paths
-EDGE_DECKS = {"refpfd": (("ref", "pfd"), ("pfd_up", "refbuf", "pfd_dn")),
-              "div": (("div", "pfd"), ("div",)),
-              "tb2": (("tb2", "divload"), ("divclk",)),
-              "tb1": (("tb1",), ("tapbuf",))}
-# each path's share is printed under this name (the two PFD inputs together)
-EDGE_SOURCE = {"pfd_up": "pfd", "pfd_dn": "pfd", "refbuf": "refbuf", "div": "div", "divclk": "divclk",
-               "tapbuf": "tapbuf"}
 
 
 class NoiseError(RuntimeError):
@@ -486,61 +397,6 @@ def subckt_ports(netlist_text):
     return ports
 
 
-def exposed_subckt(netlist_text, cell, nodes, new_name):
-    """The text of subcircuit cell, renamed new_name, with its internal nodes `nodes` added as
-    ports (so a bench can record and hold them). Fails on a missing cell or node."""
-    text = re.sub(r"\n\+", " ", netlist_text)
-    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s[^\n]*\n(.*?)^\.ends\b[^\n]*$", text, re.M | re.S | re.I)
-    if not m:
-        raise NoiseError(f"cell {cell} is not in the netlist")
-    head, body = m.group(0).split("\n", 1)[0], m.group(1)
-    toks = head.split()
-    ports = [t for t in toks[2:] if "=" not in t]
-    params = [t for t in toks[2:] if "=" in t]
-    used = set()
-    for ln in body.splitlines():
-        ln = ln.split("$")[0]
-        if ln.strip() and not ln.lstrip().startswith(("*", ".")):
-            used.update(t.lower() for t in ln.split()[1:])
-    for n in nodes:
-        if n.lower() not in used:
-            raise NoiseError(f"cell {cell} has no node {n} (the edge paths name its internal nodes)")
-        if n.lower() in (p.lower() for p in ports):
-            raise NoiseError(f"node {n} is already a port of {cell}")
-    return "\n".join([f".subckt {new_name} " + " ".join(ports + list(nodes) + params), body.rstrip("\n"),
-                      f".ends {new_name}", ""])
-
-
-# Cells of the top that this bench models (the rest of the top is listed as left aside); a cell
-# of the top in neither set is a block this bench does not know, and the estimate would be of
-# another circuit than the product's: the bench fails.
-TOP_MODELLED = {"bias", "vref", "vreg", "v2i", "csa_ring", "tapbuf", "cp", "lpf", "pfd", "refbuf", "div"}
-TOP_ASIDE = {"vwin", "qdet", "qcmp", "div_inv_s", "div_inv_l"}   # window flags, quadrature detector
-#                                             and comparator, the divider's replica loads: no noise path
-
-
-def top_cells(text):
-    """The cells instantiated in a subcircuit text (the top): the last token of each instance line
-    that is not a parameter, continuations joined and $ comments dropped."""
-    text = re.sub(r"\n\+", " ", text)
-    cells = set()
-    for ln in text.splitlines():
-        ln = ln.split("$")[0].strip()
-        if ln[:1].lower() == "x":
-            toks = [t for t in ln.split() if "=" not in t]
-            if len(toks) >= 2:
-                cells.add(toks[-1].lower())
-    return cells
-
-
-def check_top(text):
-    """Fails when the top instantiates a cell that this bench neither models nor sets aside."""
-    unknown = sorted(top_cells(text) - TOP_MODELLED - TOP_ASIDE)
-    if unknown:
-        raise NoiseError("the top instantiates " + ", ".join(unknown) + ", which this noise bench does not "
-                         "model (its circuits would not be the product's)")
-
-
 class Bench:
     """Deck writing and running for one corner."""
 
@@ -551,21 +407,10 @@ class Bench:
         self.vdd = float(env("SIGNOFF_VDD"))
         self.dir.mkdir(parents=True, exist_ok=True)
         self.ports = subckt_ports(Path(self.netlist).read_text())
-        for cell in ("bias", "v2i", "csa_ring", "tapbuf", "cp", "lpf", "pfd", "refbuf", "div"):
+        for cell in ("bias", "v2i", "csa_ring", "tapbuf", "cp", "lpf", "pfd"):
             if cell not in self.ports:
                 raise NoiseError(f"cell {cell} is not in {self.netlist}")
-        top = (ROOT / "spice" / "alaquad_pll.spice").read_text()
-        check_top(top)
         self.has_vref = "vref" in self.ports
-        # the ring and the V-to-I run on the regulator's VREG when the top has one, else on VDD
-        self.has_vreg = "vreg" in top_cells(top)
-        if self.has_vreg and "vreg" not in self.ports:
-            raise NoiseError("the top instantiates vreg but vreg is not a cell of this bench")
-        if self.has_vreg and not self.has_vref:
-            raise NoiseError("vreg regulates from VBG but vref is not a cell of this bench")
-        self.sup = "vreg" if self.has_vreg else "vdd"
-        # the ring's start (.ic of S1P): below VREG, as the tune bench's latched start (1.5 V)
-        self.v_start = min(self.vdd, 1.5) if self.has_vreg else self.vdd
         if "VBG" in [p.upper() for p in self.ports["v2i"]] and not self.has_vref:
             raise NoiseError("v2i has a VBG input but vref is not a cell of this bench")
         self.table = read_pump_table(ROOT / "rtl" / "pump_table.svh")
@@ -587,13 +432,9 @@ class Bench:
                  self.inst("xb", "bias", {"PD": "pd", "NB": "nb", "PB": "pb", "VDD": "vdd", "VSS": 0})]
         if self.has_vref:
             lines.append(self.inst("xvref", "vref", {"PD": "pd", "VBG": "vbg", "VDD": "vdd", "VSS": 0}))
-        if self.has_vreg:
-            lines += [self.inst("xvreg", "vreg", {"PD": "pd", "VBG": "vbg", "NB": "nb", "VREG": "vreg",
-                                                  "VDD": "vdd", "VSS": 0}),
-                      "cwvreg vreg 0 10f $ est. wire load (top: VREG across the macro)"]
         lines.append(self.inst("xv2i", "v2i", {"VCTRL": "vctrl", "SETTLE": "settle", "PD": "pd", "VBG": "vbg",
                                                "VP": "vp", "VPB": "vpb", "NB": "nb", "PB": "pb",
-                                               "VDD": self.sup, "VSS": 0}))
+                                               "VDD": "vdd", "VSS": 0}))
         lines += ["cwnb nb 0 10f $ est. wire load (top: bias nets across the macro)",
                   "cwpb pb 0 10f $ est. wire load",
                   "cwvp vp 0 10f $ est. wire load", "cwvpb vpb 0 10f $ est. wire load"]
@@ -604,7 +445,7 @@ class Bench:
     def ring(self, held=None):
         """csa_ring; held = {node: volts} holds its outputs by DC sources (for .noise)."""
         nets = {"VP": "vp", "VPB": "vpb", "BAND0": "bd0", "BAND1": "bd1", "BAND2": "bd2",
-                "VDD": self.sup, "VSS": 0}
+                "VDD": "vdd", "VSS": 0}
         for s in ("s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "s4p", "s4n"):
             nets[s.upper()] = s
         lines = [self.inst("xr", "csa_ring", nets)]
@@ -639,20 +480,9 @@ class Bench:
         lines.append(self.inst("xcp", "cp", nets))
         return lines
 
-    def expose(self):
-        """exposed.spice: the cells of EXPOSE with their internal nodes as ports (cell_x)."""
-        text = Path(self.netlist).read_text()
-        parts = ["* noise bench: cells with internal nodes brought out as ports (copies, same devices)"]
-        for cell, nodes in EXPOSE.items():
-            parts.append(exposed_subckt(text, cell, nodes, f"{cell}_x"))
-            self.ports[f"{cell}_x"] = self.ports[cell] + [n.upper() for n in nodes]
-        path = self.dir / "exposed.spice"
-        path.write_text("\n".join(parts))
-        return path
-
-    def write(self, name, body, control, options="method=trap", includes=()):
+    def write(self, name, body, control, options="method=trap"):
         text = "\n".join([f"* noise bench: {name}", f".include {self.header}", f".include {self.netlist}",
-                          *[f".include {p}" for p in includes], f".option {options}", *body, ".control", "set wr_singlescale", "set wr_vecnames",
+                          f".option {options}", *body, ".control", "set wr_singlescale", "set wr_vecnames",
                           "set filetype=ascii", "option numdgt=12", control, ".endc", ".end", ""])
         path = self.dir / f"{name}.sp"
         path.write_text(text)
@@ -720,7 +550,7 @@ def find_vctrl(b):
         pct += [f"{t0 + (0.1e-9 if k else 0):.4g} {lo}", f"{t0 + HOLD:.4g} {lo}",
                 f"{t0 + HOLD + 0.1e-9:.4g} {hi}", f"{t0 + 2 * HOLD:.4g} {hi}"]
     body = b.core(None) + b.ring() + b.buffers() + src + [f"vct vctrl 0 pwl({' '.join(pct)})",
-                                                           f".ic v(s1p)={b.v_start} v(s1n)=0"]
+                                                           f".ic v(s1p)={v} v(s1n)=0"]
     t_stop = t_s + 16 * HOLD
     path = b.write("find", body, f"tran 10p {t_stop:.4g} 0 {tmax:.4g}\n{echo_steps()}\n"
                                  "wrdata find.txt v(s1p) v(s1n)")
@@ -741,7 +571,7 @@ def find_vctrl(b):
         pwl += [f"{t0:.4g} {lv}", f"{t0 + HOLD - 0.2e-9:.4g} {lv}"]
         t0 += HOLD
     body = b.core(band) + b.ring() + b.buffers() + [f"vct vctrl 0 pwl({' '.join(pwl)})",
-                                                     f".ic v(s1p)={b.v_start} v(s1n)=0"]
+                                                     f".ic v(s1p)={v} v(s1n)=0"]
     path = b.write("curve", body, f"tran 10p {t0:.4g} 0 {tmax:.4g}\n{echo_steps()}\n"
                                   "wrdata curve.txt v(s1p) v(s1n)")
     b.run(path)
@@ -768,7 +598,7 @@ def kicks_run(b, band, vctrl):
     v = b.vdd
     t_per = 1 / F_OUT
     kicks, ts = kick_schedule(t_per)
-    seg = [ts + i * SEG for i in range(6)]           # base, DC step, base, VCTRL step, base, end
+    seg = [ts + i * SEG for i in range(10)]          # base, A, base, B, base, C, base, D, base, end
     ipk = 2 * Q_KICK / W_KICK
     pk = ["0 0"]
     for tk in kicks:
@@ -779,17 +609,20 @@ def kicks_run(b, band, vctrl):
         return [f"{t_on:.6e} 0", f"{t_on + e:.6e} {amp:.6e}", f"{t_off:.6e} {amp:.6e}", f"{t_off + e:.6e} 0"]
 
     pk += step(seg[1], seg[2], I_STEP)
-    pct = [f"0 {vctrl:.5f}", f"{seg[3]:.6e} {vctrl:.5f}", f"{seg[3] + 100e-12:.6e} {vctrl + DV_CTRL:.5f}",
-           f"{seg[4]:.6e} {vctrl + DV_CTRL:.5f}", f"{seg[4] + 100e-12:.6e} {vctrl:.5f}"]
-    t_stop = seg[5]
+    pvp = ["0 0"] + step(seg[3], seg[4], I_VP)
+    pvpb = ["0 0"] + step(seg[5], seg[6], I_VPB)
+    pct = [f"0 {vctrl:.5f}", f"{seg[7]:.6e} {vctrl:.5f}", f"{seg[7] + 100e-12:.6e} {vctrl + DV_CTRL:.5f}",
+           f"{seg[8]:.6e} {vctrl + DV_CTRL:.5f}", f"{seg[8] + 100e-12:.6e} {vctrl:.5f}"]
+    t_stop = seg[9]
     body = b.core(band) + b.ring() + b.buffers() + [
         f"vct vctrl 0 pwl({' '.join(pct)})",
-        "* bench probe (not in the IP): the kicks and a DC step into S1P",
+        "* bench probes (not in the IP): the kicks and a DC step into S1P, steps into VP and VPB",
         f"ik 0 s1p pwl({' '.join(pk)})",
-        f".ic v(s1p)={b.v_start} v(s1n)=0"]
+        f"ivp 0 vp pwl({' '.join(pvp)})",
+        f"ivpb 0 vpb pwl({' '.join(pvpb)})",
+        f".ic v(s1p)={v} v(s1n)=0"]
     tmax = t_per / STEPS_PER_CYCLE
-    nodes = " ".join(f"v({s})" for s in ("s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "s4p", "s4n", "vp", "vpb",
-                                         b.sup))
+    nodes = " ".join(f"v({s})" for s in ("s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "s4p", "s4n", "vp", "vpb"))
     path = b.write("kicks", body, f"tran 1p {t_stop:.6e} 0 {tmax:.4e}\n{echo_steps()}\n"
                                   f"wrdata kicks.txt {nodes} v(vctrl)", options="method=trap klu")
     b.run(path)
@@ -810,70 +643,29 @@ def kicks_run(b, band, vctrl):
     names = ("s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "s4p", "s4n")
     points = {s: np.interp(tj, t, w[f"v({s})"]) for s in names}
     means = {s: mean_in(t, w[f"v({s})"], ref[0], ref[0] + period) for s in names + ("vp", "vpb")}
-    means["sup"] = mean_in(t, w[f"v({b.sup})"], ref[0], ref[0] + period)   # the ring's supply
 
     # the steps, each against the mean of the baselines either side
-    f_seg = [freq_in(t, d1, seg[i + 1] - MEAS, seg[i + 1]) for i in range(5)]
-    hdc_step = step_gains(f_seg, {"dc": (1, I_STEP / (2 * np.pi))})["dc"]
-    kvco = step_gains(f_seg, {"vctrl": (3, DV_CTRL)})["vctrl"]
+    f_seg, vp_seg, vpb_seg = [], [], []
+    for i in range(9):
+        a, c = seg[i + 1] - MEAS, seg[i + 1]
+        f_seg.append(freq_in(t, d1, a, c))
+        vp_seg.append(mean_in(t, w["v(vp)"], a, c))
+        vpb_seg.append(mean_in(t, w["v(vpb)"], a, c))
+
+    def delta(arr, i):
+        return arr[i] - 0.5 * (arr[i - 1] + arr[i + 1])
+
+    hdc_step = 2 * np.pi * delta(f_seg, 1) / I_STEP
+    dvp, dvpb = delta(vp_seg, 3), delta(vpb_seg, 5)
+    if abs(dvp) < 1e-4 or abs(dvpb) < 1e-4:
+        raise NoiseError(f"the VP / VPB probes moved them by {dvp * 1e3:.3f} / {dvpb * 1e3:.3f} mV only")
+    k_vp = delta(f_seg, 3) / dvp
+    k_vpb = delta(f_seg, 5) / dvpb
+    kvco = delta(f_seg, 7) / DV_CTRL
     if not kvco > 0:
         raise NoiseError(f"Kvco {kvco / 1e6:.1f} MHz/V is not positive")
-    return dict(x=x, h=h, period=period, points=points, means=means, hdc_step=hdc_step, kvco=kvco,
-                f_free=1 / period, f_base=f_seg[0])
-
-
-def step_gains(f_seg, steps):
-    """Gains of held steps: f_seg are the frequencies of alternating segments (baseline, step,
-    baseline, ...); steps maps a name to (index of its step segment, size of the step). Each step
-    is taken against the mean of the baselines either side (a linear drift cancels). Returns
-    {name: df / step}. Fails on an index with no baseline after it or a zero step."""
-    out = {}
-    for name, (i, size) in steps.items():
-        if i < 1 or i + 1 >= len(f_seg) or i % 2 != 1:
-            raise NoiseError(f"step {name}: segment {i} has no baseline on both sides")
-        if size == 0:
-            raise NoiseError(f"step {name}: zero step")
-        out[name] = (f_seg[i] - 0.5 * (f_seg[i - 1] + f_seg[i + 1])) / size
-    return out
-
-
-def check_kvco_gains(kvco_gains, kvco_step):
-    """Kvco from the held gains (Hz/V) against Kvco from the VCTRL step: within a factor 1.5 (a
-    wrong sign or a factor 2 in a gain fails). Returns kvco_gains."""
-    if not (kvco_step > 0 and 2 / 3 < kvco_gains / kvco_step < 3 / 2):
-        raise NoiseError(f"Kvco from the held gains, {kvco_gains / 1e6:.1f} MHz/V, against {kvco_step / 1e6:.1f} "
-                         "MHz/V from the VCTRL step: the gains of VP, VPB or VREG are wrong")
-    return kvco_gains
-
-
-def held_run(b, band, kick):
-    """df/dVP, df/dVPB and df/dVREG (the ring's supply), each with the other two held: the ring
-    and its four tap buffers with VP, VPB and the ring's supply held at their means by bench
-    sources, stepped one at a time (baseline, VP, baseline, VPB, baseline, supply, baseline)."""
-    v = b.vdd
-    t_per = 1 / F_OUT
-    means = kick["means"]
-    seg = [T_HELD + i * SEG for i in range(8)]
-    held = {"vp": (means["vp"], DV_VP, 1), "vpb": (means["vpb"], DV_VPB, 3)}
-    if b.has_vreg:                   # on VDD the ring's supply is the bench's, noiseless
-        held["sup"] = (means["sup"], DV_SUP, 5)
-    body = [f"vdd vdd 0 {v}", "vpd pd 0 0"] + [f"vbd{i} bd{i} 0 {v if (band >> i) & 1 else 0}" for i in range(3)]
-    body += b.ring() + b.buffers()
-    body.append("* bench holds (not in the IP): VP, VPB and the ring's supply, each stepped once")
-    for name, (v0, dv, i) in held.items():
-        net = b.sup if name == "sup" else name
-        pw = [f"0 {v0:.6f}", f"{seg[i]:.6e} {v0:.6f}", f"{seg[i] + 100e-12:.6e} {v0 + dv:.6f}",
-              f"{seg[i + 1]:.6e} {v0 + dv:.6f}", f"{seg[i + 1] + 100e-12:.6e} {v0:.6f}"]
-        body.append(f"vh{name} {net} 0 pwl({' '.join(pw)})")
-    body.append(f".ic v(s1p)={b.v_start} v(s1n)=0")
-    t_stop = seg[7]
-    path = b.write("held", body, f"tran 1p {t_stop:.6e} 0 {t_per / STEPS_PER_CYCLE:.4e}\n{echo_steps()}\n"
-                                 "wrdata held.txt v(s1p) v(s1n)", options="method=trap klu")
-    b.run(path)
-    w = read_wrdata(b.dir / "held.txt", expect_stop=t_stop)
-    t, d1 = w["time"], w["v(s1p)"] - w["v(s1n)"]
-    f_seg = [freq_in(t, d1, seg[i + 1] - MEAS, seg[i + 1]) for i in range(7)]
-    return step_gains(f_seg, {k: (i, dv) for k, (_, dv, i) in held.items()})
+    return dict(x=x, h=h, period=period, points=points, means=means, hdc_step=hdc_step, k_vp=k_vp,
+                k_vpb=k_vpb, kvco=kvco, f_free=1 / period, f_base=f_seg[0])
 
 
 def ring_noise(b, band, kick):
@@ -887,8 +679,6 @@ def ring_noise(b, band, kick):
     pts, means = kick["points"], kick["means"]
     names = ("s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "s4p", "s4n")
     body = ["vdd vdd 0 {}".format(b.vdd), f"vph vp 0 {means['vp']:.6f}", f"vpbh vpb 0 {means['vpb']:.6f}"]
-    if b.has_vreg:
-        body.append(f"vsuph vreg 0 {means['sup']:.6f} $ the ring's supply VREG held at its mean")
     body += [f"vbd{i} bd{i} 0 {b.vdd if (band >> i) & 1 else 0}" for i in range(3)]
     body += b.ring()
     body += [f"vh{s} {s}h 0 dc {pts[s][0]:.6f}" + (" ac 1" if s == "s1p" else "") for s in names]
@@ -935,8 +725,6 @@ def group_v2i(path):
         return "bias"
     if path.startswith("xvref."):
         return "vref"
-    if path.startswith("xvreg."):
-        return "vreg"
     if path.startswith("xv2i.xrnb"):
         return "bias"               # the bias path's own filter resistor (D6)
     if path.startswith("xv2i."):
@@ -944,27 +732,17 @@ def group_v2i(path):
     return "other"
 
 
-def v2i_noise(b, band, vctrl, kick, gains):
-    """Frequency noise (Hz^2/Hz) from the V-to-I, bias, vref and the regulator, by group: the
-    output K_VP v(VP) + K_VPB v(VPB) + K_VREG v(VREG), each gain with the other two held."""
+def v2i_noise(b, band, vctrl, kick):
+    """Frequency noise (Hz^2/Hz) from the V-to-I, bias and vref, by group."""
     means = kick["means"]
     names = ("s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "s4p", "s4n")
     body = b.core(band) + b.ring() + [f"vct vctrl 0 dc {vctrl:.5f} ac 1"]
     body += [f"vh{s} {s} 0 {means[s]:.6f}" for s in names]
     body += ["* frequency noise as a voltage, 1 V per Hz (noiseless probes)",
-             f"efa fa 0 vp 0 {gains['vp']:.6e}", f"efb fb fa vpb 0 {gains['vpb']:.6e}",
-             f"efn fn fb {b.sup} 0 {gains.get('sup', 0.0):.6e}"]
-    # the same output's small-signal gain from VCTRL at 1 kHz: Kvco from the held gains, a check
-    # of them (and of their signs) against the kicks run's VCTRL step
-    ctl = "\n".join([f"noise v(fn) vct {F_NOISE} 1", "setplot noise1", "write v2i.raw", "destroy all",
-                     "ac dec 1 1k 1k", "let kg = vm(fn)", "echo \"kvco_gains = $&kg\""])
-    text = b.run(b.write("v2i", body, ctl))
-    kg = re.findall(r"^kvco_gains = (\S+)", text, re.M)
-    if not kg:
-        raise NoiseError("the v2i run printed no Kvco from the held gains")
-    kvco_gains = check_kvco_gains(float(kg[-1]), kick["kvco"])
+             f"efa fa 0 vp 0 {kick['k_vp']:.6e}", f"efn fn fa vpb 0 {kick['k_vpb']:.6e}"]
+    b.run(b.write("v2i", body, f"noise v(fn) vct {F_NOISE} 1\nsetplot noise1\nwrite v2i.raw"))
     nm, vals, _ = read_raw(b.dir / "v2i.raw")
-    return vals[:, nm.index("frequency")].real, noise_by_group(nm, vals, group_v2i), kvco_gains
+    return vals[:, nm.index("frequency")].real, noise_by_group(nm, vals, group_v2i)
 
 
 def group_filter(path):
@@ -1059,212 +837,6 @@ def pfd_pulse(b, band, vctrl):
     return float(np.mean(widths))
 
 
-# ----------------------------------------------------------------------------- edge-setting stages
-
-def edge_cells(b, parts=("tb1", "tb2", "div", "ref", "pfd")):
-    """The reference buffer (ref), PFD (pfd), divider (div) and the I and S2 tap buffers (tb1,
-    tb2) as in the top (divload: the divider's clock input alone, as the top's replica of it), as copies with their internal nodes on nets (EXPOSE), with their loads;
-    the ring outputs, VCTRL, NB, PB, PD and REF_IN come from the deck, the pump from edge_pump."""
-    v = b.vdd
-    lines = [f"vt1 t1 0 {v}", "vt0 t0 0 0", f"ven en 0 {v}"]
-    for part, name, ip, inn, op, on, pfx in (("tb1", "xti", "s1p", "s1n", "ip", "in", "t1"),
-                                             ("tb2", "xt2", "s2p", "s2n", "ck", "ckb", "t2")):
-        if part not in parts:
-            continue
-        nets = {"INP": ip, "INN": inn, "OUTP": op, "OUTN": on, "TRIM0": "t0", "TRIM1": "t0", "TRIM2": "t0",
-                "TRIM3": "t0", "TRIM4": "t1", "HALF": "t0", "PD": "pd", "VDD": "vdd", "VSS": 0}
-        nets.update({n.upper(): f"{pfx}_{n.lower()}" for n in EXPOSE["tapbuf"]})
-        lines.append(b.inst(name, "tapbuf_x", nets))
-    if "tb1" in parts:
-        lines += ["cli ip 0 150f $ spine", "clib in 0 150f $ spine"]
-    if "tb2" in parts:
-        lines += ["cckb ckb 0 10f $ replica of the divider load (as the top's dummy gates and wire)"]
-    if "divload" in parts:
-        lines += ["* the divider's clock input as the top's replica: its two input inverters, 4 fF",
-                  "xdl1 ck dck1 vdd 0 div_inv_s", "xdl2 dck1 dck2 vdd 0 div_inv_l", "cwdck2 dck2 0 4f $ est. wire load",
-                  "cwck ck 0 4f $ est. wire load (top: the divider clock)"]
-    if "div" in parts:
-        lines.append("cwck ck 0 4f $ est. wire load (top: the divider clock)")
-        nets = {"CK": "ck", "N0": "t1", "N1": "t1", "N2": "t1", "N3": "t1", "N4": "t0", "FB": "fb",
-                "VDD": "vdd", "VSS": 0}
-        nets.update({n.upper(): f"dv_{n.lower()}" for n in EXPOSE["div"]})
-        lines.append(b.inst("xdiv", "div_x", nets))
-    if "ref" in parts:
-        nets = {"REF_IN": "ref_in", "REF": "ref", "VDD": "vdd", "VSS": 0}
-        nets.update({n.upper(): f"rb_{n.lower()}" for n in EXPOSE["refbuf"]})
-        lines.append(b.inst("xrefbuf", "refbuf_x", nets))
-    if "pfd" in parts:
-        nets = {"EN": "en", "REF": "ref", "FB": "fb", "UP": "up", "UPB": "upb", "DN": "dn", "DNB": "dnb",
-                "VDD": "vdd", "VSS": 0}
-        nets.update({n.upper(): f"pf_{n.lower()}" for n in EXPOSE["pfd"]})
-        lines.append(b.inst("xpfd", "pfd_x", nets))
-        lines += [f"cw{n} {n} 0 2f $ est. wire load (top: short net between blocks)"
-                  for n in ("ref", "fb", "up", "upb", "dn", "dnb")]
-    return lines
-
-
-def edge_pump(b, band):
-    """The pump as the PFD's load, its output on VCTRL (held by the deck)."""
-    v = b.vdd
-    icp = pump_bits(b.table[band])
-    lines = [f"vicp{i} icp{i} 0 {v if icp[i] else 0}" for i in range(3)]
-    lines.append(b.inst("xcp", "cp", {"UP": "up", "UPB": "upb", "DN": "dn", "DNB": "dnb", "VCTRL": "vctrl",
-                                      "NB": "nb", "PB": "pb", "ICP0": "icp0", "ICP1": "icp1", "ICP2": "icp2",
-                                      "VDD": "vdd", "VSS": 0}))
-    return lines
-
-
-def held_nets(paths=None):
-    nets = []
-    for name, (stages, sides, *_) in EDGE_PATHS.items():
-        if paths is not None and name not in paths:
-            continue
-        for n in [s[0] for s in stages] + sides:
-            if n not in nets:
-                nets.append(n)
-    return nets
-
-
-def tap_loops_ic(v) -> str:
-    """The four tap buffers' duty loops near their settled state (integrators VC, VCC, averages
-    MP, MN; the duty bench's LOOP_START): from the operating point, where the ring is still, they
-    start at a rail, and in the 44 ns edges run the I buffer's loop stayed railed and the PFD saw
-    no UP edge in the window (2026-12-21). xti and xt2 are the exposed copies (VC, VCC as ports)."""
-    vc, vcc = LOOP_START.get(os.environ.get("SIGNOFF_CORNER", ""), LOOP_START["tt"])
-    nodes = []
-    for pfx, inst in (("t1_", "xti"), ("t2_", "xt2")):
-        nodes += [f"v({pfx}vc)={vc}", f"v({pfx}vcc)={vcc}", f"v({inst}.mp)={v / 2:.4f}", f"v({inst}.mn)={v / 2:.4f}"]
-    for inst in ("xtq", "xt4"):
-        nodes += [f"v({inst}.vc)={vc}", f"v({inst}.vcc)={vcc}", f"v({inst}.mp)={v / 2:.4f}", f"v({inst}.mn)={v / 2:.4f}"]
-    return ".ic " + " ".join(nodes)
-
-
-def edges_run(b, band, vctrl, exposed):
-    """One transient of the ring at VCTRL held, the four tap buffers, the divider (N = 15), the
-    reference buffer fed at 50 MHz (100 ps edges through 50 ohm) and the PFD with the pump as its
-    load: each path's last output edge, walked back stage by stage (crossing, slew, swing), and
-    every held net's voltage at each stage's crossing."""
-    v = b.vdd
-    t_per = 1 / F_OUT
-    nets = held_nets()
-    body = b.core(band) + b.ring() + edge_cells(b) + edge_pump(b, band)
-    for name, (ip, inn, op, on) in {"xtq": ("s3p", "s3n", "qp", "qn"), "xt4": ("s4p", "s4n", "ck4", "ck4b")}.items():
-        tn = {"INP": ip, "INN": inn, "OUTP": op, "OUTN": on, "TRIM0": "t0", "TRIM1": "t0", "TRIM2": "t0",
-              "TRIM3": "t0", "TRIM4": "t1", "HALF": "t0", "PD": "pd", "VDD": "vdd", "VSS": 0}
-        body.append(b.inst(name, "tapbuf", tn))
-    body += ["clq qp 0 150f $ spine", "clqb qn 0 150f $ spine", "cck4 ck4 0 10f $ replica of the divider load",
-             "cck4b ck4b 0 10f $ replica", f"vct vctrl 0 dc {vctrl:.5f}",
-             "* the reference: 100 ps edges through 50 ohm",
-             f"vrs rs 0 pulse(0 {v} {REF_DELAY:.4g} 100p 100p {0.5 / F_REF - 100e-12:.4g} {1 / F_REF:.4g})",
-             "rrs rs ref_in 50", f".ic v(s1p)={b.v_start} v(s1n)=0", tap_loops_ic(v)]
-    tmax = t_per / EDGE_STEPS_PER_CYCLE
-    path = b.write("edges", body, f"tran 1p {T_EDGE_STOP:.6e} 0 {tmax:.4e}\n{echo_steps()}\n"
-                                  "wrdata edges.txt " + " ".join(f"v({n})" for n in nets),
-                   options="method=trap klu", includes=(exposed,))
-    b.run(path)
-    w = read_wrdata(b.dir / "edges.txt", expect_stop=T_EDGE_STOP)
-    m = w["time"] >= T_EDGE
-    t = w["time"][m]
-    waves = {n: w[f"v({n})"][m] for n in nets}
-    res = {}
-    for pname, (stages, sides, bound, f_edge, to_input) in EDGE_PATHS.items():
-        t_end = T_EDGE_STOP - 0.3e-9 if bound is None else res[bound]["stages"][0]["t"]
-        recs = walk_back(t, waves, [(n, e) for n, e, _ in stages], t_end)
-        for r, (_, _, kind) in zip(recs, stages):
-            r["kind"] = kind
-            r["held"] = {n: float(np.interp(r["t"], t, waves[n])) for n in [s[0] for s in stages] + sides}
-        res[pname] = dict(stages=recs, f_edge=f_edge, to_input=to_input)
-    return res
-
-
-def edges_noise(b, band, vctrl, edges, exposed):
-    """The noise of each stage at its crossing (.noise, no KLU), one pair of decks for each of
-    EDGE_DECKS with only the cells it needs. A switching stage: its node and the path's other
-    nets held at their voltages at that crossing; the short-circuit noise current into the node
-    and the node's |Y| (the gain from its holding source to the probe). A linear node: only the
-    path's side nets held (the ring nodes, the duty correctors' outputs), the node's noise
-    voltage. Adds to each stage's record f and, for a switching stage, s_white (A^2/Hz at
-    F_WHITE), s_fl (A^2/Hz on f), y_abs (S on f), c and g; for a linear one s_v (V^2/Hz on f)."""
-    v = b.vdd
-    for deck, (parts, paths) in EDGE_DECKS.items():
-        recs = [(pname, k, r) for pname in paths for k, r in enumerate(edges[pname]["stages"])]
-        for sub, kinds in (("held", ("switch",)), ("free", ("linear",))):
-            todo = [(p, k, r) for p, k, r in recs if r["kind"] in kinds]
-            if not todo:
-                continue
-            sides = [n for p in paths for n in EDGE_PATHS[p][1]]
-            nets = held_nets(paths) if sub == "held" else list(dict.fromkeys(sides))
-            first = {}
-            for _, _, r in todo:
-                for n, x in r["held"].items():
-                    first.setdefault(n, x)
-            body = [f"vdd vdd 0 {v}", "vpd pd 0 0"]
-            if "pfd" in parts:
-                body += [b.inst("xb", "bias", {"PD": "pd", "NB": "nb", "PB": "pb", "VDD": "vdd", "VSS": 0}),
-                         "cwnb nb 0 10f $ est. wire load", "cwpb pb 0 10f $ est. wire load",
-                         f"vct vctrl 0 dc {vctrl:.5f}"] + edge_pump(b, band)
-            body += edge_cells(b, parts)
-            body += ["* nets held (noiseless sources); the noise current into a held net as a voltage,",
-                     "* 1 V per uA (noiseless probes)"]
-            for n in nets:
-                body += [f"vh_{n} {n} 0 dc {first[n]:.6f} ac 0", f"hs_{n} s_{n} 0 vh_{n} 1e6"]
-            ctl = []
-            for pname, k, r in todo:
-                ctl += [f"alter vh_{n} dc = {x:.6f}" for n, x in r["held"].items() if n in nets]
-                n = r["node"]
-                src, out = (n, f"s_{n}") if sub == "held" else (nets[0], n)
-                ctl += [f"alter @vh_{src}[acmag] = 1", f"noise v({out}) vh_{src} {F_EDGE_NOISE} 1",
-                        "setplot noise1", f"write e_{pname}_{k}.raw", "destroy all", f"alter @vh_{src}[acmag] = 0"]
-            b.run(b.write(f"edgenoise_{deck}_{sub}", body, "\n".join(ctl), includes=(exposed,)))
-    for pname, pe in edges.items():
-        for k, r in enumerate(pe["stages"]):
-            nm, vals, _ = read_raw(b.dir / f"e_{pname}_{k}.raw")
-            f = vals[:, nm.index("frequency")].real
-            w, fl = noise_by_group(nm, vals, lambda p: "all")["all"]
-            r["f"] = f
-            if r["kind"] == "linear":
-                r["s_v"] = w + fl
-                continue
-            onoise = np.abs(vals[:, nm.index("onoise_spectrum")])
-            inoise = np.abs(vals[:, nm.index("inoise_spectrum")])
-            if not (inoise > 0).all():
-                raise NoiseError(f"e_{pname}_{k}.raw: no gain from the holding source of {r['node']}")
-            r["s_fl"] = fl / 1e12
-            r["s_white"] = float(loglog_interp(np.array([F_WHITE]), f, w / 1e12)[0])
-            r["y_abs"] = onoise / inoise / 1e6
-            r["c"], r["g"] = capacitance(f, r["y_abs"], F_C1, F_C2)
-    return edges
-
-
-def edge_phase_noise(f, edges, lp):
-    """Output phase noise (rad^2/Hz on f) of each source of edge jitter, and the lines to print.
-    A path referred to the PFD input reaches the output through the loop's low-pass (1:1 in time
-    in band, N times the reference's phase); the I tap buffer's adds at the output directly."""
-    out, lines = {}, []
-    w0 = 2 * np.pi * F_OUT
-    for pname, pe in edges.items():
-        var_white = 0.0
-        for r in pe["stages"]:
-            if r["kind"] == "switch":
-                sig, s_t = switching_jitter(f, r["s_white"], loglog_interp(f, r["f"], r["s_fl"]), r["c"],
-                                            r["slew"], r["swing"], pe["f_edge"])
-                var_white += sig ** 2
-                what = f"C {r['c'] * 1e15:.2f} fF, white {r['s_white']:.3g} A2/Hz, sigma {sig * 1e15:.2f} fs"
-            else:
-                s_grid = linear_node_jitter(r["s_v"], r["slew"])
-                s_t = fold(f, r["f"], s_grid, pe["f_edge"])
-                sig = math.sqrt(integrate(r["f"], s_grid))
-                var_white += sig ** 2
-                what = (f"noise {math.sqrt(np.interp(1e6, r['f'], r['s_v'])) * 1e9:.3g} nV/rtHz at 1 MHz, "
-                        f"{math.sqrt(integrate(r['f'], r['s_v'])) * 1e3:.3g} mV rms, sigma {sig * 1e15:.2f} fs")
-            lines.append(f"# edge {pname} {r['node']} ({r['edge']}, {r['kind']}): slew "
-                         f"{r['slew'] * 1e-9:.3g} V/ns, swing {r['swing']:.3f} V, {what}")
-            src = EDGE_SOURCE[pname]
-            out[src] = out.get(src, 0) + w0 ** 2 * s_t * (lp if pe["to_input"] else 1)
-        lines.append(f"edge_{pname}_fs = {math.sqrt(var_white) * 1e15:.4g}")
-    return out, lines
-
-
 # ----------------------------------------------------------------------------- main
 
 def main():
@@ -1272,29 +844,24 @@ def main():
     b = Bench()
     print("# noise: an ESTIMATE of random jitter from simulated sensitivities (ISF from charge kicks)")
     print("# and device noise (.noise at the cycle's bias points), not a noisy transient: ngspice's")
-    print("# devices are silent in transient. Schematic, this corner. The reference buffer, PFD,")
-    print("# divider and tap buffers: each stage's noise current at its switching instant (.noise),")
-    print("# integrated on its node over its edge, over its slew (edge jitter), an estimate too.")
+    print("# devices are silent in transient. Schematic, this corner.")
 
     band, vctrl, f_mid = find_vctrl(b)
     kick = kicks_run(b, band, vctrl)
     ring = ring_noise(b, band, kick)
-    gains = held_run(b, band, kick)
-    v2i = v2i_noise(b, band, vctrl, kick, gains)
+    v2i = v2i_noise(b, band, vctrl, kick)
     filt = filter_noise(b, band, vctrl)
     pump = pump_noise(b, band, vctrl)
     t_on = pfd_pulse(b, band, vctrl)
-    exposed = b.expose()
-    edges = edges_noise(b, band, vctrl, edges_run(b, band, vctrl, exposed), exposed)
-    report(b, band, vctrl, f_mid, kick, gains, ring, v2i, filt, pump, t_on, edges)
+    report(b, band, vctrl, f_mid, kick, ring, v2i, filt, pump, t_on)
     print(f"bench_wall_s = {time.time() - t_start:.0f}")
     return 0
 
 
-def report(b, band, vctrl, f_mid, kick, gains, ring, v2i, filt, pump, t_on, edges):
+def report(b, band, vctrl, f_mid, kick, ring, v2i, filt, pump, t_on):
     """Each source through its transfer function, integrated; prints the figures, writes the curve."""
     f_r, white_r, flick_r, shared_r = ring
-    f_v, g_v, kvco_gains = v2i
+    f_v, g_v = v2i
     f_f, g_f, f_z, z = filt
     icp_up, icp_dn, f_p, s_pump_w, s_pump_fl = pump
     # the loop
@@ -1321,7 +888,7 @@ def report(b, band, vctrl, f_mid, kick, gains, ring, v2i, filt, pump, t_on, edge
     ring_parts = {"ring_white": ring_w * hp, "ring_flicker": ring_fl * hp, "ring_shared": ring_sh * hp}
 
     # the V-to-I, bias and vref: frequency noise
-    for grp in ("v2i", "bias", "vref", "vreg", "other"):
+    for grp in ("v2i", "bias", "vref", "other"):
         if grp in g_v:
             s = loglog_interp(f, f_v, g_v[grp][0] + g_v[grp][1])
             out[grp if grp != "other" else "ring_via_vp"] = s / f ** 2 * hp
@@ -1337,9 +904,6 @@ def report(b, band, vctrl, f_mid, kick, gains, ring, v2i, filt, pump, t_on, edge
     out["pump"] = s_i * (2 * np.pi * N_DIV / icp) ** 2 * lp
     out["pump"] = out["pump"] + out.pop("pump_idle", 0)
     out["v2i"] = out.get("v2i", 0) + out.pop("v2i_in", 0)
-    # the edge-setting stages: reference buffer, PFD, divider and its clock buffer, I tap buffer
-    edge_out, edge_lines = edge_phase_noise(f, edges, lp)
-    out.update(edge_out)
 
     total = sum(out.values())
     jit = {k: jitter_s(f, s) for k, s in {**out, **ring_parts}.items()}
@@ -1358,9 +922,7 @@ def report(b, band, vctrl, f_mid, kick, gains, ring, v2i, filt, pump, t_on, edge
     for k, fm in enumerate(f_mid):
         print(f"ring_band{k}_mean_mhz = {fm / 1e6:.1f}")
     pr = [("band", band), ("vctrl_v", vctrl), ("f_ring_mhz", kick["f_free"] / 1e6),
-          ("kvco_mhzv", kvco / 1e6), ("kvco_gains_mhzv", kvco_gains / 1e6),
-          ("k_vp_mhzv", gains["vp"] / 1e6), ("k_vpb_mhzv", gains["vpb"] / 1e6),
-          *([("k_vreg_mhzv", gains["sup"] / 1e6), ("vreg_v", kick["means"]["sup"])] if b.has_vreg else []),
+          ("kvco_mhzv", kvco / 1e6), ("k_vp_mhzv", kick["k_vp"] / 1e6), ("k_vpb_mhzv", kick["k_vpb"] / 1e6),
           ("icp_up_ua", icp_up * 1e6), ("icp_dn_ua", icp_dn * 1e6), ("t_on_ps", t_on * 1e12),
           ("ugb_mhz", ugb / 1e6), ("pm_deg", pm),
           ("isf_rms_rad_per_fc", float(np.sqrt(np.mean(h ** 2))) * 1e-15),
@@ -1375,12 +937,9 @@ def report(b, band, vctrl, f_mid, kick, gains, ring, v2i, filt, pump, t_on, edge
             print(f"{k}_ps = {jit[k] * 1e12:.4g}")
     if "ring_via_vp" in jit:
         print(f"other_ps = {jit['ring_via_vp'] * 1e12:.4g}")
-    for ln in edge_lines:
-        print(ln)
-    print("# left out: the reference's own noise (outside the IP), and the noise of the tap buffers'")
-    print("# duty correctors (their OTAs and reference divider; their outputs VC, VCC and mirror")
-    print("# nodes OX, QX are held in the edges' .noise)")
-    for name in ("find", "curve", "kicks", "held", "edges"):
+    print("# left out: the reference's own noise (outside the IP), divider, PFD and reference-buffer")
+    print("# jitter, and the tap buffers' own noise on the output edges (not simulated here)")
+    for name in ("find", "curve", "kicks"):
         if name in b.steps:
             print(f"steps_{name} = {b.steps[name]}")
     for name, wall in b.walls.items():

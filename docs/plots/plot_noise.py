@@ -20,11 +20,10 @@ data = np.loadtxt(path, delimiter=",", skiprows=1)
 if data.ndim != 2 or data.shape[1] != len(names) or not np.isfinite(data).all():
     sys.exit(f"plot_noise: {path} is garbled")
 fig, ax = plt.subplots(figsize=(5.6, 3.8))
-colours = plt.get_cmap("tab20").colors          # more sources than the default cycle's ten
 for k in range(1, len(names)):
     label = names[k].removesuffix("_dbc_hz")
     ax.semilogx(data[:, 0], data[:, k], lw=2.0 if label == "total" else 1.0,
-                color="k" if label == "total" else colours[(k - 2) % len(colours)], label=label)
+                color="k" if label == "total" else None, label=label)
 ax.set_xlabel("offset frequency (Hz)")
 ax.set_ylabel("L(f) (dBc/Hz)")
 ax.set_title(f"750 MHz output, {rundir.name}: estimate (ISF and .noise, schematic)", fontsize=8)

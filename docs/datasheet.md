@@ -120,42 +120,27 @@ offset −25.4 ps driven from the PFD.
 
 ### Tap buffer (`tapbuf`)
 
-A differential-to-CMOS buffer whose every stage has a unique operating point: no latch. A
-cross-coupled latch has three DC solutions, and with the ring at its DC state (INP = INN) it
-sits at the symmetric one with high loop gain; the latched buffer of commit d2d33f1 left the
-whole loop without an operating point for that reason (`docs/attempts/pair_skew_1.md`).
+The buffer in the top is the first cut: two identical single-ended paths, AC coupled, five
+inversions each, each taking the opposite input so that OUTP follows INP and OUTN follows INN.
+AC coupling takes any ring common mode (0.5..1.0 V) and swing. One duty-cycle corrector a path:
+the output is averaged by res_high_po into a MOS capacitor, a 5-transistor OTA compares it with
+VREF (0.4976 of VDD: the 150 fF edges are not shaped alike, so the average reads about 0.25 %
+below the crossing duty) and sets the DC level of the path's input. The trim switches 16, 8, 4,
+2 and 1 unit loads onto both paths' internal nodes alike: about 1.2 ps a unit at 750 MHz.
+The HALF and PD ports are wired but not used by this cut.
 
-- Stage A: the ring's outputs (about 0.1..0.95 V, common mode about 0.6 V) DC coupled into a
-  PMOS lvt pair (5/0.35 µm, about 6 fF on a ring node, 55 µA tail), loaded by NMOS diodes with a
-  cross-coupled pair at 0.7 of the diode width, as in the CSA cell: gain about 3, common-mode and
-  DC loop gain below 1.
-- Stage B: a pseudo-differential lvt NMOS pair with PMOS diode and 0.7 cross-coupled loads; B
-  swings from about 0.5 V to VDD.
-- Three inverters a side: C (the trim node), D, and the output stage (7 / 21 µm for 150 fF).
-  Each output edge is set by the crossing of INP and INN in stages A and B.
-- Duty correction, from the averages of OUTP and OUTN (100 kΩ into 0.1 pF, τ 10 ns): a
-  differential 5-transistor OTA (pair 8/4 µm, 32 µm², shared tail, no degeneration; lvt mirror
-  4/2) integrates avg(OUTP) − avg(OUTN) onto 0.8 pF and steers a PMOS pair into the A nodes (the
-  input stage's balance); a common-mode OTA integrates (avg(OUTP) + avg(OUTN))/2 against VREF
-  (0.494 of VDD) onto 0.4 pF and steers current into both B nodes, which moves the B crossing
-  against the C inverters' trip: rise against fall, for both outputs alike. The single-ended
-  split at B → C has slow edges, so a trip error turns into a rise-against-fall error on each
-  side; the two loops remove that kind of error. From a settled start the differential loop
-  settles in about 40 ns and the common-mode loop in 100..150 ns (design deck, tt); from the
-  operating point, where the ring is still and both integrators sit at a rail, about 0.3 µs,
-  well inside the start-up sequence's 2 µs wait.
-- Trim: TRIM4..TRIM0 put 16 / 8 / 4 / 2 / 1 units on CP and CN alike, each unit an NMOS and a
-  PMOS gate capacitor behind a switch (two minimum devices, so that HALF can put on half a unit).
-- PD: the bias resistor is cut and the mirrors pulled to VDD, the OTA tails opened, the VREF
-  divider opened, the B nodes pulled to VDD, so C is low, D high and both outputs low: no node
-  is left fighting.
-
-What it gives (schematic, duty bench, 2026-12-21, commit 172ac76's buffer): duty 50.06..50.08 %
-at tt nominal, 51.31 % at ff nominal, 48.95..50.74 % in two samples at ss; pair skew 1.19 ps at
-tt nominal but 18.4 ps at ff and 4 to 20 ps with mismatch: what is left is each loop's set-point
-error (0.1 to 1.4 % of duty by corner) and the two chains' delay difference, which neither loop
-sees. The pair skew is not met (`docs/attempts/pair_skew_2.md`). The CI run names the figures at
-every corner with mismatch (README).
+The pair skew of two independent chains is structural (design review L3: 3.2 / 1.2 / 3.6 ps at
+tt / ss / ff on its bench against 1.3 ps). A differential buffer was built (commit d2d33f1):
+latches on the trim node and on the outputs tie the two chains, and a differential and a
+common-mode integrating corrector steer the first stage; it met its duty and its trim, and ran
+at 1.9 GHz at ff, but its skew with mismatch was 5 ps at tt, and the whole loop then had no DC
+operating point, so it waits (`docs/attempts/pair_skew_1.md`). A second differential buffer, with no latch (a PMOS
+pair with diode and cross-coupled loads, a pseudo-differential second stage, a differential and
+a common-mode duty loop, a half unit and PD), kept the whole loop's operating point at every
+corner but was withdrawn after the CI run of commit d54805d (2026-12-21, not finished): with it
+the ring stopped at band 0's window bottom at tt (tune_low not measured), the buffer missed edges
+at band 7's top, the least duty reached 47.8 % and the greatest 52.6 % with mismatch, and its pair
+skew was 7 to 52 ps (`docs/attempts/pair_skew_2.md`).
 
 ### Bias (`bias`)
 
@@ -421,9 +406,9 @@ at N = 12..16 at every corner's band table and in 30.2 µs after one band retry.
 
 `make crossings` (blocks/crossings.toml: ss_cold = ss, 1.71 V, −40 °C, high R and C; ff_hot =
 ff, 1.71 V, 125 °C, low R and C; ss_lowrc = ss, 1.71 V, 125 °C, low R and C; ff_highrc = ff,
-1.89 V, −40 °C, high R and C) and `make blocks CORNER=ss|ff` ran on 2026-12-21 on the design of
-commit d57b2b1: **the first-cut tap buffer**, not the differential buffer now in the top, so
-these figures are for that design (schematic; pending `crossings_current_design`).
+1.89 V, −40 °C, high R and C) and `make blocks CORNER=ss|ff` ran on 2026-12-21 on the circuits of
+commit d57b2b1, which are this release's (schematic; the loop and model benches have changed
+since in how they measure the ring, not in what they judge).
 
 | crossing | tune low / high MHz, overlap % | pushing % of Kvco | model ugb MHz, margin °, lock µs | loop (two runs) |
 |---|---|---|---|---|
@@ -463,7 +448,7 @@ at 1.8 V. Each change and its reason:
 | Three binary bits of band legs (1, 2, 4 units) from a band unit that is a replica of the V-to-I | Range over process, supply and temperature with a modest Kvco; band step and in-band span are ratios of like devices (D5). |
 | The V-to-I's fixed reference from a bandgap (`vref`) instead of a fraction of VDD | With VF at 2/3 of VDD the base and band currents followed the supply and the ring pushed near 330 MHz/V, twice its Kvco, throwing away the supply rejection that is the reason for the CSA stage (L2); bias current through a resistor would go as 1/(µR²) and part step from span over corners again (F1). |
 | lvt NMOS at l = 0.2 µm, wide loads; sources and legs in pfet_01v8_lvt at l = 0.75 µm | 1.8 V headroom: a high level near 1.2 V keeps the sources saturated at 1.71 V (L7); the longer sources halve channel-length modulation (supply pushing) and lower their flicker. |
-| Identical differential tap buffers on all four stages, each with a differential and a common-mode duty loop and a 5-bit load trim with a half unit | CMOS clocks for 150 fF of spine, equal loading of every stage, duty held at 50 % (D3), the quadrature trim. The input is a differential pair, so each output edge is set by the crossing of the ring's two outputs (L3), and no stage latches, so the whole loop keeps a DC operating point; its pair skew is not yet within 1.3 ps (pending). |
+| Identical tap buffers on all four stages, each with a duty corrector and a 5-bit load trim | CMOS clocks for 150 fF of spine, equal loading of every stage, duty held at 50 % (D3), the quadrature trim. The symmetric differential buffer that the specification asks for (L3) is built but not yet in the top: the latches that tie its two chains leave the whole loop without a DC operating point. |
 
 ## Noise estimate (`model/noise.py`)
 
@@ -479,19 +464,8 @@ filter. Each source goes through its transfer function: the ring's devices throu
 free-running phase noise, high-passed by the loop; VCTRL and current sources through Kvco or
 the measured gains of VP and VPB, low-passed by the loop (the filter's impedance from `.ac`, the
 measured Icp and Kvco, N = 15). The output phase noise is integrated from 10 kHz to 25 MHz.
-The edge-setting stages of the reference buffer, the PFD (both inputs), the divider, the S2 tap
-buffer that clocks it and the I tap buffer are counted too: each stage is biased as in a
-transient of the real chain (the ring held at 750 MHz, the divider on S2, the pump on the PFD,
-150 fF on I), its node and the path's other nets are held at their voltages at the moment its
-output crosses mid-swing, `.noise` gives the noise current into the node and |Y| at 0.2 and
-2 GHz its capacitance; that current integrated on C over the edge moves the crossing (after
-Abidi's analysis of ring-oscillator jitter): σt² = S_i·swing/(4C²·slew³) for white noise and
-S_i,fl·swing²/(4C²·slew⁴) for flicker. The tap buffer's two linear differential stages are
-measured together at their output node, left free, with the aliases folded. Edges at the PFD
-come at 50 MHz and reach the output through the closed loop's |G/(1+G)|² in time; the I
-buffer's edges add at the output directly (about 1/15 of their noise falls in the band). The
-tap buffers' duty correctors are held in those decks, so their noise is left out (pending).
-The phase noise by source is `docs/plots/phase_noise.png`.
+Reference, divider, PFD, reference buffer and tap buffer jitter are left out, and the bench says
+so (pending). The phase noise by source is `docs/plots/phase_noise.png`.
 
 
 ## Plots

@@ -496,3 +496,19 @@ Pump bench (benches/cp.sp, tt) for reference: DC mismatch -1.6 % at 0.85 V (DN s
   operating point put at their metastable point (both outputs near mid-rail) and a noise-free
   transient never leaves. Fix: the bench starts those latches in one of their states (`.ic`);
   0.19 µA in all at tt then (with the regulator of attempt 3 still in the top).
+- Loop at ss with the differential buffer: the lock run did not settle in its 1.25 µs (phase
+  error spread 31.3 ps over the last 20 cycles against 10; overshoot to +88 ps, then a tail of
+  about 0.4 µs towards −18 ps). Cause: the buffer loads the ring less than the first cut, the
+  bands moved up about 3 %, and 750 MHz at ss now lies in band 4 at VCTRL 0.49 V, where Kvco is
+  86 MHz/V (band 3 at 0.94 V and 105 MHz/V before), so the loop is slower there with the table's
+  code 4. Not mended (pending); the bench also stopped with an index error when the last edge
+  was still outside the settling band, which is mended (it says so instead).
+- The unlatched differential buffer in the whole design (CI run of d54805d, 2026-12-21, stopped
+  once its benches had run): at tt the ring stopped at band 0's window bottom (VCTRL 0.2 V) and
+  the tune bench could not measure tune_low and the overlap; at band 7's top the I buffer gave
+  909 MHz of edges on a ring at 1298 MHz; duty missed with mismatch (47.8 % at ss, 52.6 % at ff);
+  pair skew 7 to 52 ps; pd at ff 157 µA in the divider. Fix: the first-cut buffer back in the top
+  (docs/attempts/pair_skew_2.md). The bench changes that started that buffer's duty loops settled
+  (loop bench, the noise bench's edges run) and the noise bench's edge sources went with it; the
+  loop bench keeps measuring the ring itself in its band sweep and curve, its 10 ns band window
+  and its settling report that no longer stops on an unsettled run.

@@ -50,3 +50,34 @@ loads that pull B's rising edge as hard as its falling one), which cuts the trip
 (3) then the chains' delay difference, taken out by AC-coupled weak cross inverters on the
 outputs (self-biased through a resistor, so DC sees no loop between the chains, with header and
 footer switches so that PD draws nothing).
+
+## In the whole design, and why it was withdrawn
+
+With the regulator of supply_pushing attempt 3 taken out again, a CI run of commit d54805d
+(`HOME=$(mktemp -d) CI=true bash .ci/run` in a clean clone, 2026-12-21) was stopped after its
+benches had run, once these were known (schematic):
+
+- duty bench, ten samples a corner: least duty 49.66 / 47.83 / 50.22 % and greatest 50.75 /
+  51.52 / 52.62 % at tt / ss / ff, so duty_low misses at ss (one sample) and duty_high at ff
+  (three samples); pair skew 6.9..30.5 ps at tt, 7.1..25.9 ps at ss, 22.4..51.5 ps at ff;
+  9,477 to 11,615 steps a run (budget 12,000).
+- tune at tt: the ring stopped at band 0's window bottom (VCTRL 0.2 V), so tune_low and the
+  overlap could not be measured there (`band_overlap_pct: a band's highest frequency is not
+  above its lowest`); at band 7's top (about 1.3 GHz) the I buffer gave 909 MHz of edges on a
+  ring at 1298 MHz. With the first-cut buffer the same bench measured 393 MHz at band 0's bottom.
+  The cause was not found in the time: the new buffer's input pair (lvt PMOS 5/0.35 µm, with the
+  Miller effect of its stage's gain of about 3) loads the ring more than the first cut's 20 fF
+  coupling capacitor in series with a small inverter, and its A nodes swing 0.85 V against the
+  ring's nodes through Cgd.
+- pd at ff: 157 µA with PD high, nearly all in the divider, whose dynamic nodes sit mid-rail with
+  the clock parked (the buffer parks its outputs low); tt 0.095 µA and ss 0.85 µA were met.
+- loop at ss (a separate run on the same tree): 750 MHz now in band 4 at VCTRL 0.49 V, Kvco
+  86 MHz/V; phase error 17.7 ps but a spread of 31.3 ps over the last 20 cycles against 10.
+
+The tune rows at tt were met before, so the first-cut buffer is back in the top (the commit
+after d54805d); this buffer stays in the history (commits 172ac76 and d54805d).
+
+What would be next: keep the ring's load as the first cut's (a small coupling capacitor into the
+differential stage, biased at its own common mode), so that the ring sees the same load at every
+band; a common-mode loop whose set point does not move with the corner; and a latch on the
+outputs that is AC coupled, so that the operating point keeps a single solution.
