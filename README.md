@@ -34,33 +34,31 @@ listed, with its reason, in `signoff/pending`; the user guide is `docs/datasheet
 ## Results
 
 Schematic figures (kit devices with junction areas, estimated wire loads, no layout) and model
-figures, ngspice 45, one thread a run. "CI" is the sign-off run of commit 9f4e87b in a clean
-clone on 2026-12-21 (`signoff run signoff/alaquad.toml`, as `.ci/run` runs it); "loop ss" and
-"loop ff" are `signoff sim signoff/alaquad.toml loop --corner ss|ff` on commit a063527, whose
-loop bench measures each band in a transient of its own (the CI run's loop at ss picked a band
-that misses 750 MHz with the older sweep, and at tt both sweeps pick band 2, so tt is the CI
-run's). tt, ss, ff as the locked limits define them: 1.8 V 27 °C; slow, 1.71 V, 125 °C, high R
-and C; fast, 1.89 V, −40 °C, low R and C. Power is judged at tt only: figures in brackets are
-printed, not judged. Rows marked "own" are the project's own rows from the design review.
+figures, ngspice 45, one thread a run. "CI" is the sign-off run of commit d512a52 in a clean
+clone on 2026-12-21 (`HOME=$(mktemp -d) CI=true bash .ci/run`, which runs `signoff run
+signoff/alaquad.toml`). tt, ss, ff as the locked limits define them: 1.8 V 27 °C; slow, 1.71 V,
+125 °C, high R and C; fast, 1.89 V, −40 °C, low R and C. Power is judged at tt only: figures in
+brackets are printed, not judged. Rows marked "own" are the project's own rows from the design
+review.
 
 | row | limit | tt | ss | ff | from | state |
 |---|---|---|---|---|---|---|
 | tune_low: band 0 low | ≤ 600 MHz | 393 | 336 | 484 | tune, CI, schematic | met on the schematic; judged on the extracted ring once drawn |
 | tune_high: band 7 high | ≥ 800 MHz | 1343 | 1083 | 1668 | tune, CI, schematic | met on the schematic (ss with doubled stage wire loads: 975 MHz against the 1000 MHz aim, pending) |
 | tune_overlap: least band overlap | ≥ 10 % | 43.9 | 29.0 | 50.9 | tune, CI, schematic | met on the schematic |
-| supply_pushing (own): kvdd / Kvco at 750 MHz | ≤ 50 % | 126.5 | 206.7 | 56.2 | tune, CI, schematic | **not met** (pending, two attempts recorded) |
-| lock_typ, lock: phase error, last 20 cycles | ≤ 100 ps | 24.06 | 25.99 | 14.56 | tt: loop, CI; ss: loop ss; ff: settling run, loop ff | met |
-| settle_typ, settle: its peak-to-peak | ≤ 10 ps | 1.30 | 4.46 | 4.99 | as lock | met |
-| spur_dbc at 750 MHz | ≤ −35 dBc | −77.5 | −75.6 | −62.1 | tt: CI; ss: loop ss; ff: run in lock on transistors, loop ff | met |
+| supply_pushing (own): kvdd / Kvco at 750 MHz | ≤ 50 % | 126.5 | 206.7 | 56.2 | tune, CI, schematic | **not met** (pending, three attempts recorded: the third met it with a regulator for the ring but raised the jitter estimate to 26.7 ps, and was withdrawn) |
+| lock_typ, lock: phase error, last 20 cycles | ≤ 100 ps | 25.22 | 29.07 | 13.56 | loop, CI (ff: the settling run with the oscillator and divider fitted at ff) | met |
+| settle_typ, settle: its peak-to-peak | ≤ 10 ps | 2.35 | 7.05 | 4.60 | as lock | met |
+| spur_dbc at 750 MHz | ≤ −35 dBc | −79.5 | −74.8 | −52.5 | loop, CI (ff: twelve reference cycles on transistors started in lock) | met |
 | power_mw at 750 MHz, buffers and loads | ≤ 16 mW (tt) | 7.47 | (7.20) | (7.97) | as spur | met |
-| agreement: model against transistors, phase step | ≤ 20 % | 11.5 | 14.2 | 16.6 | as lock (ff: the settling run with the fitted oscillator and divider against the model) | met |
+| agreement: model against transistors, phase step | ≤ 20 % | 12.0 | 15.6 | 16.5 | as lock | met |
 | ugb | 1..3 MHz | 1.92 | 1.57 | 2.08 | model, CI | met |
 | phase_margin | ≥ 50° | 62.2 | 62.2 | 61.3 | model, CI | met |
-| lock_time: from reset, band search included | ≤ 30 µs | 18.65 | 18.65 | 19.93 | model, CI | met |
+| lock_time: from reset, band search included | ≤ 30 µs | 18.65 | 18.65 | 18.65 | model, CI (the lock detector's 1.28 µs windows quantise it) | met |
 | jitter: 10 kHz..25 MHz | ≤ 12 ps rms (tt) | 9.79 | | | noise estimate, CI | met (stretch 9 ps: not met) |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0, 74, 0 | | | logic bench, CI (RTL) | met |
-| pd_current (own): PD high | ≤ 10 µA | time-out | 3,452 | 5,533 | pd, CI, schematic | **not met**: the first-cut tap buffers have no PD path (at tt the run reached its 30-minute limit) |
-| pair_skew (own), duty_low, duty_high, quad_after_trim | | | | | duty and quad benches | not in the configuration (pending) |
+| pd_current (own): PD high | ≤ 10 µA | 3,705 | 3,373 | 5,318 | pd, CI, schematic | **not met**: the first-cut tap buffers have no PD path |
+| pair_skew (own), duty_low, duty_high, quad_after_trim | | | | | duty and quad benches | not in the configuration with the first-cut buffer (pending); on the withdrawn differential buffer, ten samples a corner: least duty 47.8 % (ss), greatest 52.6 % (ff), skew 7 to 52 ps (CI run of d54805d) |
 | flow rows | | | | | logic flow | not built (pending) |
 
 The jitter is an estimate from simulated sensitivities and device noise (the ring's impulse

@@ -349,11 +349,9 @@ with at least 61° of margin.
 
 Corners as the locked limits define them: tt is 1.8 V, 27 °C; ss is slow, 1.71 V, 125 °C, high
 R and C; ff is fast, 1.89 V, −40 °C, low R and C. Unless a row says otherwise, each figure
-comes from the sign-off run of commit 9f4e87b on 2026-12-21 (`signoff run
-signoff/alaquad.toml` in a clean clone, the way CI runs it; runs named "CI" below), on the
-schematic: kit devices with junction areas and estimated wire loads. The loop rows at ss and
-ff, and the loop at tt with the final form of its band sweep, come from `signoff sim
-signoff/alaquad.toml loop --corner C` on the same commit (runs named "loop C"). Figures in
+comes from the sign-off run of commit d512a52 on 2026-12-21 (`HOME=$(mktemp -d) CI=true bash
+.ci/run` in a clean clone, which runs `signoff run signoff/alaquad.toml`; runs named "CI"
+below), on the schematic: kit devices with junction areas and estimated wire loads. Figures in
 brackets are printed, not judged.
 
 | row | figure | limit | tt | ss | ff | from |
@@ -362,25 +360,25 @@ brackets are printed, not judged.
 | tune_high | highest frequency of band 7 | ≥ 800 MHz | 1343 | 1083 | 1668 | tune, CI, schematic |
 | tune_overlap | least overlap of adjacent bands | ≥ 10 % | 43.9 | 29.0 | 50.9 | tune, CI, schematic |
 | (D1) | bands that oscillate from a latched common mode | 8 | 8 | 8 | 8 | tune, CI, schematic |
-| supply_pushing (own) | kvdd as a share of Kvco at 750 MHz | ≤ 50 % | 126.5 | 206.7 | 56.2 | tune, CI, schematic: **not met** |
+| supply_pushing (own) | kvdd as a share of Kvco at 750 MHz | ≤ 50 % | 126.5 | 206.7 | 56.2 | tune, CI, schematic: **not met** after three attempts |
 | ugb | unity-gain frequency | 1..3 MHz | 1.92 | 1.57 | 2.08 | model, CI |
 | phase_margin | phase margin | ≥ 50° | 62.2 | 62.2 | 61.3 | model, CI |
-| lock_time | lock from the release of reset | ≤ 30 µs | 18.65 | 18.65 | 19.93 | model, CI |
+| lock_time | lock from the release of reset | ≤ 30 µs | 18.65 | 18.65 | 18.65 | model, CI (quantised by the lock detector's 1.28 µs windows) |
 | jitter | rms, 10 kHz..25 MHz | ≤ 12 ps (tt) | 9.79 | | | noise estimate, CI |
 | jitter_stretch | the same | ≤ 9 ps (tt, stretch) | 9.79 | | | noise estimate, CI: not met |
-| lock_typ, lock | phase error, last 20 reference cycles | ≤ 100 ps | 24.06 | 25.99 | 14.56 | tt: loop, CI; ss: loop ss; ff: settling run (behavioural oscillator and divider fitted at ff, transistor PFD, pump and filter), loop ff; schematic |
-| settle_typ, settle | its peak-to-peak | ≤ 10 ps | 1.30 | 4.46 | 4.99 | as lock |
-| spur | reference spur at the I output | ≤ −35 dBc | −77.5 | −75.6 | −62.1 | tt: CI; ss: loop ss; ff: twelve reference cycles on transistors started in lock, loop ff; schematic |
+| lock_typ, lock | phase error, last 20 reference cycles | ≤ 100 ps | 25.22 | 29.07 | 13.56 | loop, CI; ff: the settling run (behavioural oscillator and divider fitted at ff, transistor PFD, pump and filter); schematic |
+| settle_typ, settle | its peak-to-peak | ≤ 10 ps | 2.35 | 7.05 | 4.60 | as lock |
+| spur | reference spur at the I output | ≤ −35 dBc | −79.5 | −74.8 | −52.5 | loop, CI; ff: twelve reference cycles on transistors started in lock; schematic |
 | power | mean supply power in lock | ≤ 16 mW (tt) | 7.47 | (7.20) | (7.97) | as spur |
-| agreement | model against the loop, phase step | ≤ 20 % | 11.5 | 14.2 | 16.6 | as lock |
-| pd_current (own) | supply current with PD high | ≤ 10 µA | time-out | 3,452 | 5,533 | pd, CI, schematic: **not met** (first-cut tap buffers; at tt the run reached its 30-minute limit) |
-| pair_skew (own) | tap buffer OUTP/OUTN skew with mismatch | ≤ 1.3 ps | | | | duty bench not in the configuration (pending) |
-| duty_low, duty_high | least and greatest duty of the four phases | 48..52 % | | | | duty bench not in the configuration (pending) |
+| agreement | model against the loop, phase step | ≤ 20 % | 12.0 | 15.6 | 16.5 | as lock |
+| pd_current (own) | supply current with PD high | ≤ 10 µA | 3,705 | 3,373 | 5,318 | pd, CI, schematic: **not met** (first-cut tap buffers) |
+| pair_skew (own) | tap buffer OUTP/OUTN skew with mismatch | ≤ 1.3 ps | | | | duty bench not in the configuration with the first-cut buffer (pending; 7 to 52 ps on the withdrawn differential buffer) |
+| duty_low, duty_high | least and greatest duty of the four phases | 48..52 % | | | | duty bench not in the configuration (pending; 47.8 % at ss and 52.6 % at ff on the withdrawn differential buffer) |
 | quad_after_trim | quadrature error after trim | ≤ 1.5° | | | | quad bench not in the configuration (pending) |
 | logic_bench, logic_cases, logic_reset | failures, cases, unknown outputs after reset | 0, ≥ 5, 0 | 0, 74, 0 | | | logic bench, CI (RTL, no corner) |
 | flow rows | routing, slack | | | | | not built (pending) |
 
-More figures from the same runs:
+More figures, from the CI run of commit 9f4e87b (2026-12-21), whose circuits are this release's:
 
 | figure | tt | ss | ff | from |
 |---|---|---|---|---|
@@ -521,6 +519,8 @@ run of commit 9f4e87b (2026-12-21) and the loop runs named above; "steps" are ac
 | noise | tt | band search, curve, 32 charge kicks, .noise at 32 points | 17,039 + 6,322 + 62,339 | 532 s | 8.9 |
 | logic | — | Icarus build, bench (74 cases) and reset test | — | 115 s | 1.9 |
 | pd | tt / ss / ff | operating point and 200 ns with PD high | — | 1,785 (its 30-minute limit) / 124 / 231 s | 29.8 / 2.1 / 3.9 |
+| duty (out of CI; on the withdrawn differential buffer) | tt / ss / ff, ten samples each | ring, V-to-I, vref, bias, four buffers at 750 MHz, loops started settled | 9,477 to 11,615 a run (budget 12,000; CI run of d54805d) | about 4 to 7 minutes a run | 30 runs: about 165 |
+| quad (out of CI; on the withdrawn differential buffer) | tt / ff nominal | the duty bench's path with the divider, detector, comparator, trim in one transient | 28,530 / 28,211 (budget 35,000) | 20.0 / 21.4 minutes on a loaded machine (15.6 / 16.6 CPU) | 30 runs would be about 480 |
 
 The sign-off's benches took 2,332 s of wall time on 8 cores in that CI run (about 186
 core-minutes, the loop at ss counted at its failed 141 s); the three planted faults rerun their
