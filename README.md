@@ -69,8 +69,11 @@ transient: ngspice's devices are silent in transient. Its sources at tt: ring 7.
 
 The faults: the band bits wired in reverse (tune_overlap), the loop filter's resistor with w and
 l exchanged (phase_margin) and the band search stepping the wrong way (logic_bench) are planted
-by `signoff run`, each in a copy. In the CI run of 9f4e87b the band-bits fault took tune_overlap to −86 / −134 / −61 % at tt / ss / ff and the band-search fault gave 202 logic-bench failures: both caught. The filter fault brought the fitted resistor to about 10 Ω and the margin to 0.0°, but the model bench then exited non-zero because the loop never locked, and the sign-off counts a bench that gives no value as no catch; the bench now reports such a loop as lock_us at the run's length (a lower bound) and exits 0 (commit d7a8a87), and on a patched copy at tt (`signoff sim signoff/alaquad.toml model --corner tt`, 2026-12-21) it printed phase_margin −0.004° and ugb 0.98 MHz, both missed, and lock_us 32 (the whole CI was not rerun after that commit). The missing contact in the ring's layout waits for
-the layout.
+by `signoff run`, each in a copy. In the CI run of d512a52 the band-bits fault took
+tune_overlap to −86 / −134 / −61 % at tt / ss / ff, the band-search fault gave 202 logic-bench
+failures, and the filter fault fitted a resistor of about 10 Ω and took the phase margin to
+−0.004° (tt) and −0.009° (ss), with ugb 0.98 and 0.77 MHz: each row went from pass to fail.
+The missing-contact fault of the ring's layout comes with the layout.
 
 ## Commands
 
