@@ -21,9 +21,14 @@ Measurements (plain ngspice decks written into the run folder, each block loaded
     timing   the PFD (inputs through refbuf, outputs into a pump) at zero phase error: REF to UP
              delay and the reset pulse; the divider (N = 15, clock through 100 ohm, FB into a
              PFD): CK to FB delay.
-    startup  bias, V-to-I, ring and tap buffers from power-down (PD falls at 10 ns, SETTLE on,
-             VCTRL at the filter's preset level, band 3): time after PD falls from which the
-             ring's frequency stays within 1 % of its value at the end of the 1.5 us run.
+    startup  bias, V-to-I and ring from power-down (PD falls at 10 ns, SETTLE on, VCTRL at the
+             filter's preset level, band 3): time after PD falls from which the ring's frequency
+             stays within 1 % of its value at the end of the 1.5 us run. The tap buffers are
+             left out of this run: the figure is a settling relative to the run's own end, set by
+             the bias, vref and V-to-I, and the buffers' AC-coupled inputs do not load those;
+             they cost seven eighths of the run's time (A/B of this run alone at tt, schematic,
+             commit d512a52's circuits, 2026-12-21: 0.84 us, 58,335 steps, 430 CPU-s with them;
+             0.85 us, 36,011 steps, 64 CPU-s without; the figure's grain is its 10 ns window).
 
 Fit: per band the quadratic f(VCTRL) through the three levels (model/vco.va's curve); the pump's
 flat current and its window corners; R, C1, C2; the PFD and divider delays; the bias settling.
@@ -248,13 +253,16 @@ def v2i_line(r: Runner, settle="settle") -> str:
     return instance("xv", "v2i", r.cells, {"SETTLE": settle, "VDD": "vddv"}) + "\n"
 
 
-def ring_load(r: Runner) -> str:
-    """Ring, wire loads as the top's, and four tap buffers at mid trim with 150 fF an output."""
+def ring_load(r: Runner, taps: bool = True) -> str:
+    """Ring, wire loads as the top's, and (taps) four tap buffers at mid trim with 150 fF an
+    output."""
     lines = [instance("xr", "csa_ring", r.cells, {"VDD": "vddr"})]
     for n in ("s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "s4p", "s4n"):
         lines.append(f"cw{n} {n} 0 3f")
-    lines += ["cwnb nb 0 10f", "cwpb pb 0 10f", "cwvp vp 0 10f", "cwvpb vpb 0 10f",
-              "vt1 t1 0 {vdd}"]
+    lines += ["cwnb nb 0 10f", "cwpb pb 0 10f", "cwvp vp 0 10f", "cwvpb vpb 0 10f"]
+    if not taps:
+        return "\n".join(lines) + "\n"
+    lines.append("vt1 t1 0 {vdd}")
     taps = {"xti": ("s1p", "s1n", "ip", "in"), "xtq": ("s3p", "s3n", "qp", "qn"),
             "xt2": ("s2p", "s2n", "ck2p", "ck2n"), "xt4": ("s4p", "s4n", "ck4p", "ck4n")}
     for name, (inp, inn, op, on) in taps.items():
@@ -623,7 +631,8 @@ def timing_figures(w, vdd) -> dict:
 # --------------------------------------------------------------------------------- start-up
 
 def measure_startup(r: Runner) -> dict:
-    """Ring frequency from power-down: time after PD falls to within 1 % of the end value."""
+    """Ring frequency from power-down: time after PD falls to within 1 % of the end value (the
+    ring without its tap buffers: see the module's notes)."""
     vdd = r.vdd
     tmax = 1 / (STARTUP_STEPS * 1.2e9)
     text = (r.head("model: bias, V-to-I and ring from power-down (band 3, VCTRL at the preset level)")
@@ -632,7 +641,7 @@ def measure_startup(r: Runner) -> dict:
             + "vset settle 0 {vdd}\n" + vref_line(r) + instance("xb", "bias", r.cells, {"PD": "pd"}) + "\n"
             + "cnb nb 0 0.3p\ncpb pb vdd 0.3p\n"
             + "vct vctrl 0 {vdd*8/17}\n" + v2i_line(r)
-            + "vb0 band0 0 {vdd}\nvb1 band1 0 {vdd}\nvb2 band2 0 0\n" + ring_load(r)
+            + "vb0 band0 0 {vdd}\nvb1 band1 0 {vdd}\nvb2 band2 0 0\n" + ring_load(r, taps=False)
             + ".option method=trap klu\n.control\nset wr_singlescale\nset wr_vecnames\n"
             + f"tran {tmax * 1e12:.2f}p {T_STARTUP * 1e9:.1f}n 0 {tmax * 1e12:.2f}p\n"
             + "wrdata startup.txt v(s1p) v(s1n)\n.endc\n.end\n")
