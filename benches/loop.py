@@ -2,13 +2,14 @@
 """loop: the closed transistor loop of Alaquad at one corner (a sign-off command bench).
 
 Every analog block is transistors (the deck includes the corner's cell netlist, $SIGNOFF_NETLIST,
-the top spice/alaquad_pll.spice and the bench fixture benches/loop_fixture.spice). Four ngspice
-runs, all on the whole top:
+the top spice/alaquad_pll.spice and the bench fixture benches/loop_fixture.spice). First the
+model is fitted at the corner (model/alaquad_model.py, fit_corner, in model_fit/; it serves the
+band choice and the agreement), then three ngspice runs on the whole top:
 
-1. bands: the pump idle (EN low), VCTRL held at mid-window, the band bits stepped 0..7 in one
-   transient; the band whose frequency there is nearest 750 MHz is the one a search keeps.
-2. curve: that band at five control voltages across the window; VCTRL for 750 MHz is
-   interpolated.
+1. bands (from the fit): each band's frequency at mid-window from the fitted ring curves; the
+   band nearest 750 MHz there is the one a search keeps (see band_from_fit).
+2. curve: the pump idle (EN low), that band at five control voltages across the window; VCTRL
+   for 750 MHz is interpolated.
 3. phase: the loop as in 4 but with EN low, VCTRL preset 50 mV above its locked value, short:
    it gives the divided clock's free-running edge times and the reference buffer's delay, so
    that the reference can be placed 2 ns after a feedback edge at the PFD.
@@ -25,7 +26,7 @@ cycles at the PFD, with phase_mean_ps and, for the 20 cycles before them, phase_
 and phase_pp_prev_ps (a drift shows as a difference); spur_dbc at the I output and power_mw
 over those last 20 whole reference cycles in lock; the settling time into a 5 ps band; the lock
 run's steps, ngspice's counts (iterations, rejected steps, load, factor, solve and truncation
-time), wall time and core-minutes. agree_pct: once model/alaquad_model.py is in the tree, the
+time), wall time and core-minutes. agree_pct: the
 fitted model at the same corner on the same phase step (fit_corner, phase_step_response), and
 the largest difference of the two phase-error responses at each reference edge, as a
 percentage of the step. Exits non-zero when a simulation fails, a check fails, or a figure
@@ -73,7 +74,6 @@ F_OUT = F_REF * N_DIV
 LEVELS = [0.35, 0.60, 0.85, 1.10, 1.35]  # control voltages across the lock window (vwin's 3/18..14/18 of VDD)
 HOLD = 12e-9            # each level of the ring runs
 FIT_FROM = 6e-9         # measure frequency over the last 6 ns of each level (4 to 5 cycles)
-BAND_FIT = 10e-9        # the band sweep's window: four rising edges or more of band 0 at ss (~400 MHz)
 VCTRL_OFFSET = 0.050    # start VCTRL this far above its locked value
 PHASE_OFFSET = 2e-9     # the reference arrives this long after the feedback edge
 # 1.25 us: the loop settles into 5 ps of its final error by 0.72 us at tt (1.4 us run,
@@ -164,42 +164,39 @@ def band_sources(band):
                      + [f"vicp{i} icp{i} 0 {vdd if icp[i] else 0}" for i in range(3)])
 
 
-def ring_run():
-    """The band a search keeps and its VCTRL for 750 MHz, pump idle and VCTRL held.
+def band_from_fit(params):
+    """The band a search keeps: each band's frequency at mid-window (LEVELS' middle) from the
+    fitted model's ring runs (fit_corner in model_fit/: the ring with its V-to-I, bias, vref and
+    four tap buffers, each band at the bottom, middle and top of the pump's window, through the
+    quadratic of model/vco.va); the band nearest 750 MHz there is the one a search keeps.
 
-    Run A: VCTRL at mid-window, each band in a transient of its own from its operating point
-    (the band unit's node VPB recovers from a band switch over some 100 ns, so bands stepped
-    inside one transient read low); the band whose frequency there is nearest 750 MHz is the one
-    a band search keeps. Run B: that band at five control voltages across the window; VCTRL for
-    750 MHz is interpolated.
+    This stands in for a sweep of the eight bands on the whole top, which took 452 s of the
+    bench's 2,116 at tt: in the CI run of d512a52 (2026-12-21) the fitted curves gave the swept
+    frequencies at 0.85 V within 0.5 MHz in the bands near 750 MHz (tt band 2: 796.2 against
+    796.4; ss band 3: 740.4 against 742.7; ff bands 0 and 1: 667.7 and 832.0 against 667.4 and
+    831.7), so the same bands.
     """
     vmid = LEVELS[len(LEVELS) // 2]
-    common = ["ven en 0 0", "vref refsrc 0 0",
-              f".ic v(xpll.s1p)={vdd} v(xpll.s1n)=0"]
-    # run A: eight transients of 2 HOLD, one a band; frequency over the last FIT_FROM of each
-    srcs = [f"vb{i} b{i} 0 0" for i in range(3)]
-    # the pump is idle here (EN low); its setting is held at the design point's code 3
-    srcs += [f"vicp{i} icp{i} 0 {vdd if b else 0}" for i, b in enumerate(pump_bits(3))]
-    body = "\n".join(common + [f"vforce vctrl 0 {vmid}"] + srcs)
-    runs = []
-    for k in range(8):
-        runs += [f"alter vb{i} dc = {vdd if (k >> i) & 1 else 0}" for i in range(3)]
-        runs += [f"tran 10p {2 * HOLD:.4g} 0 {TMAX}", f"wrdata bands{k}.txt v(xpll.s1p) v(xpll.s1n)",
-                 "let steps = length(time)", f"echo \"steps_band{k} = $&steps\"", "destroy all"]
-    path = deck("bands", body, "\n".join(runs))
-    ngspice(path)
-    f_mid = []
-    for k in range(8):
-        w = read_wrdata(rundir / f"bands{k}.txt", expect_stop=2 * HOLD)
-        t, v = w["time"], w["v(xpll.s1p)"] - w["v(xpll.s1n)"]
-        sel = t >= 2 * HOLD - BAND_FIT
-        f_mid.append(frequency(crossings(t[sel], v[sel], 0.0, edge="rise")))
+    f_band = np.asarray(params["f_band"], dtype=float)
+    levels = [params["vlo"], 0.5 * (params["vlo"] + params["vhi"]), params["vhi"]]
+    if f_band.ndim != 2 or f_band.shape[1] != 3 or not np.all(np.isfinite(f_band)):
+        fail(f"the fitted model gave no usable band curves ({f_band.shape})")
+    f_mid = [float(np.polyval(np.polyfit(levels, f_band[k], 2), vmid)) for k in range(len(f_band))]
     for k, f in enumerate(f_mid):
         print(f"ring_band{k}_mid_mhz = {f / 1e6:.1f}")
-    band = int(np.argmin([abs(f - F_OUT) for f in f_mid]))
+    return int(np.argmin([abs(f - F_OUT) for f in f_mid]))
 
-    # run B: the chosen band over the window, after one unmeasured HOLD at the first level in
-    # which the ring's start from its initial condition settles
+
+def ring_run(params):
+    """The band a search keeps (band_from_fit) and its VCTRL for 750 MHz on the whole top, pump
+    idle and VCTRL held: that band at five control voltages across the window, after one
+    unmeasured HOLD at the first level in which the ring's start from its initial condition
+    settles; VCTRL for 750 MHz is interpolated.
+    """
+    common = ["ven en 0 0", "vref refsrc 0 0",
+              f".ic v(xpll.s1p)={vdd} v(xpll.s1n)=0"]
+    band = band_from_fit(params)
+
     pwl, t0 = [f"0 {LEVELS[0]}"], HOLD
     for lv in LEVELS:
         pwl += [f"{t0:.4g} {lv}", f"{t0 + HOLD - 0.2e-9:.4g} {lv}"]
@@ -317,14 +314,15 @@ def main():
     t_start = time.time()
     two_run = os.environ.get("SIGNOFF_CORNER", "") in TWO_RUN_CORNERS or "--two-run" in sys.argv
     model = load_model()
-    if two_run and model is None:
-        fail(f"the two-run form needs the fitted model, {MODEL.relative_to(ROOT)}")
+    if model is None:
+        fail(f"the band choice and the agreement need the fitted model, {MODEL.relative_to(ROOT)}")
+    params = fit_model(model)
 
-    band, v_lock = ring_run()
+    band, v_lock = ring_run(params)
     print(f"band = {band}")
     print(f"vctrl_lock_est_v = {v_lock:.4f}")
     if two_run:
-        return main_two_run(model, band, v_lock, t_start)
+        return main_two_run(model, params, band, v_lock, t_start)
     v0 = v_lock + VCTRL_OFFSET
     print(f"vctrl_start_v = {v0:.4f}")
 
@@ -358,17 +356,14 @@ def main():
     sys.stdout.flush()
 
     # Agreement with the fitted model on the same phase step (section 9, agreement).
-    if model is None:
-        print(f"loop: {MODEL.relative_to(ROOT)} is not in the tree: no agree_pct", file=sys.stderr)
-    else:
-        agreement(model, fit_model(model), band, v0, -err)
+    agreement(model, params, band, v0, -err)
     wall_all = time.time() - t_start
     print(f"bench_wall_s = {wall_all:.0f}")
     print(f"bench_core_min = {wall_all / 60:.1f}")
     return 0
 
 
-def main_two_run(model, band, v_lock, t_start):
+def main_two_run(model, params, band, v_lock, t_start):
     """The two runs that serve in place of the whole loop at a corner where it takes too long."""
     print("two_run_form = 1")
     print("loop: two runs: spur_dbc, power_mw, f_out_mhz from the run in lock on transistors; "
@@ -382,7 +377,6 @@ def main_two_run(model, band, v_lock, t_start):
     in_lock_figures(w, ref[-1] - 10 * T_REF, ref[-1])
     sys.stdout.flush()
     # Run 2: the settling run, behavioural oscillator and divider fitted at the corner.
-    params = fit_model(model)
     w, steps, wall, v0 = settle_run(params, band, d_refbuf)
     print(f"settle_vctrl_start_v = {v0:.4f}")
     err, _ = judge_settling(w, v0, T_LOCK)
@@ -627,7 +621,10 @@ def step_ab(variants):
     deck. Prints each variant's steps, wall time and ngspice counts, and the largest difference
     of its FB (at the PFD) and CLK_I rising edge times from the first variant's.
     """
-    band, v_lock = ring_run()
+    model = load_model()
+    if model is None:
+        fail(f"the band choice needs the fitted model, {MODEL.relative_to(ROOT)}")
+    band, v_lock = ring_run(fit_model(model))
     t_fb, d_refbuf = phase_run(band, v_lock, "ab_phase")
     t_ref = t_fb - d_refbuf - 50e-12
     t_stop = t_fb + AB_CYCLES * T_REF + 1e-9
