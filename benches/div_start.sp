@@ -1,16 +1,23 @@
 * div start-up bench: the divider reaches its cycle from forced initial states
-* N = 15 at 750 MHz. Each case forces the state nodes of the TSPC flops
-* (their inverting outputs: prescaler a, b; counter c, d; retiming fbz) with
-* .ic and lets go at t = 0: prescaler in 01 (unused in divide-by-3) or 11,
-* counter anywhere, retiming flop against the counter.
+* Cases 1..3: N = 15 at 750 MHz; cases 4..6: the same states with N = 12 at 1.9 GHz, the
+* fastest band's top at ff (first review F4), where the band search starts it. Each case
+* forces the state nodes of the TSPC flops (their inverting outputs: prescaler a, b; counter
+* c, d; retiming fbz) with .ic and lets go at t = 0: prescaler in 01 (unused in divide-by-3)
+* or 11, counter anywhere, retiming flop against the counter.
 * Prints fb_ratio_start_K (CK cycles per FB cycle over the 2nd..5th FB edge)
-* and fb_first_ns_K (time of the first FB rising edge).
+* and fb_first_ns_K (time of the first FB rising edge); ra, rb are set to 0 before their meas
+* in cases 4..6, so an FB that stops gives a wrong ratio.
+* CK: 50 ps ramps through 100 ohm, the S2 tap buffer's output stage (as benches/div.sp).
 .param sa=0 sb=0 sc=0 sd=0 sr=0
+.param fck=750e6 n0=1 n1=1
 vdd vdd 0 {vdd}
-vck cks 0 pulse(0 {vdd} 0.2n 100p 100p {0.5/750e6-100p} {1/750e6})
-rck cks ck 100
+vck cks 0 pulse(0 {vdd} 0.2n 50p 50p {0.5/fck-50p} {1/fck})
+rck cks ck 100   $ the buffer's output stage
 cwck ck 0 4f     $ est. wire load: CK as in the top (the S2 buffer drives the divider alone)
-xdut ck vdd vdd vdd vdd 0 fb vdd 0 div
+* N0, N1 set by the case; N2, N3 high, N4 low
+vn0 n0 0 {vdd*n0}
+vn1 n1 0 {vdd*n1}
+xdut ck n0 n1 vdd vdd 0 fb vdd 0 div
 * FB load: the PFD as in the top (held in reset: its FB gates), and 2 fF of wire
 xpfd 0 0 fb pu pub pdn pdnb vdd 0 pfd
 cfb fb 0 2f      $ est. wire load
@@ -68,5 +75,70 @@ let rat = (rb3-ra3)/3*750e6
 let t1 = f3*1e9
 echo "fb_ratio_start_3 = $&rat"
 echo "fb_first_ns_3 = $&t1"
+destroy all
+* cases 4..6: the states of cases 1..3, N = 12 (01100) at 1.9 GHz
+alterparam fck=1.9e9
+alterparam n0=0
+alterparam n1=0
+* case 4: prescaler 01, counter 10, FB high
+alterparam sa=0
+alterparam sb=1
+alterparam sc=1
+alterparam sd=0
+alterparam sr=0
+reset
+tran 1p 60n 0 5p
+let hv = v(vdd)[0]/2
+let f4 = 0
+let ra4 = 0
+let rb4 = 0
+meas tran f4 when v(fb)=$&hv rise=1
+meas tran ra4 when v(fb)=$&hv rise=2
+meas tran rb4 when v(fb)=$&hv rise=5
+let rat = (rb4-ra4)/3*1.9e9
+let t1 = f4*1e9
+echo "fb_ratio_start_4 = $&rat"
+echo "fb_first_ns_4 = $&t1"
+destroy all
+* case 5: prescaler 11, counter 00, FB low
+alterparam sa=1
+alterparam sb=1
+alterparam sc=0
+alterparam sd=0
+alterparam sr=1
+reset
+tran 1p 60n 0 5p
+let hv = v(vdd)[0]/2
+let f5 = 0
+let ra5 = 0
+let rb5 = 0
+meas tran f5 when v(fb)=$&hv rise=1
+meas tran ra5 when v(fb)=$&hv rise=2
+meas tran rb5 when v(fb)=$&hv rise=5
+let rat = (rb5-ra5)/3*1.9e9
+let t1 = f5*1e9
+echo "fb_ratio_start_5 = $&rat"
+echo "fb_first_ns_5 = $&t1"
+destroy all
+* case 6: prescaler 00, counter 11, FB low
+alterparam sa=0
+alterparam sb=0
+alterparam sc=1
+alterparam sd=1
+alterparam sr=1
+reset
+tran 1p 60n 0 5p
+let hv = v(vdd)[0]/2
+let f6 = 0
+let ra6 = 0
+let rb6 = 0
+meas tran f6 when v(fb)=$&hv rise=1
+meas tran ra6 when v(fb)=$&hv rise=2
+meas tran rb6 when v(fb)=$&hv rise=5
+let rat = (rb6-ra6)/3*1.9e9
+let t1 = f6*1e9
+echo "fb_ratio_start_6 = $&rat"
+echo "fb_first_ns_6 = $&t1"
+destroy all
 .endc
 .end
