@@ -19,14 +19,14 @@ and its replica). No reference loop: the ring is held at 750 MHz by its control 
    a 12 ns plateau) gives VCTRL for 750 MHz by interpolation. If 750 MHz lies outside the band,
    the next band is tried (at most three bands). A second run, two plateaus 40 mV either side
    of that estimate, refines it. Coarse steps (35 a cycle): frequency only.
-2. Duty (duty_run.sp): VCTRL held there; each buffer's two duty loops start near their settled
-   state (`.ic` on the integrators VC, VCC and the averages MP, MN, from LOOP_START, measured
-   on this bench at each corner); 240 ns settle (ss 330, ff 215: the step budget), then 24
-   cycles are measured. In the product the loops start from the operating point and settle in
-   about 150 ns (tt), before the band search ends.
+2. Duty (duty_run.sp): VCTRL held there; the buffers' duty correctors start from the operating
+   point, in which each holds its chain at its trip (its output at VREF), within a few mV of
+   the bias that gives 50 % on the ring; 240 ns settle (ss 330, ff 165: the step budget), then
+   24 cycles are measured. duty_drift_pct, the largest change of a phase's duty from the first
+   to the second half of those cycles, shows what settling is left.
 Figures (`name = number`): min_pct, max_pct (least and greatest duty of I, IB, Q, QB),
 skew_ps (largest |OUTP rise - OUTN fall| or |OUTP fall - OUTN rise| of the four buffers),
-dq_minus_di_pct (duty of Q minus duty of I), and for the record each duty and skew, f_mhz,
+dq_minus_di_pct (duty of Q minus duty of I), duty_drift_pct, and for the record each duty and skew, f_mhz,
 vctrl_v, band, search_steps and steps (time points of the duty run; budget 12,000, design
 review F5: over it the bench fails).
 Exits non-zero when a simulation fails or a figure cannot be measured.
@@ -46,22 +46,21 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from alaquad import (WaveformError, crossing_skew, crossings, duty_cycle, frequency,  # noqa: E402
-                     read_wrdata)
+                     read_wrdata, worst_abs)
 
 F_TARGET = 750e6
 STEP_BUDGET = 12000
 T_PLATEAU = 12e-9          # each VCTRL plateau; the ring's frequency settles in ~3 ns (tune bench)
 T_FMEAS = 8e-9             # frequency over the plateau's last 8 ns (6 cycles at 750 MHz)
 T_START = 6e-9             # the ring's start from the operating point before the first plateau
-T_SETTLE = {"tt": 240e-9, "ss": 330e-9, "ff": 215e-9}   # duty loops' settling, as long as the
-                           # 12,000-step budget allows at each corner (ss runs ~32 steps a ns, ff ~47)
+T_SETTLE = {"tt": 240e-9, "ss": 330e-9, "ff": 165e-9}   # duty correctors' settling, as long as
+                           # the 12,000-step budget allows at each corner (first-cut buffer,
+                           # 2026-12-21: tt 10,845 steps for 274 ns, ss 11,014 for 364 ns, ff
+                           # 14,044 for 249 ns, about 56 a ns)
 MEAS_CYCLES = 24           # at least 20 (section 9)
 STEPS_SEARCH = 35          # time steps a cycle in the search (frequency only)
 STEPS_RUN = 24             # time steps a cycle in the duty run (the 150 fF edges get 3..5 points)
-FIRST_BAND = {"tt": 2, "ss": 4, "ff": 1}   # bands near 750 MHz; the neighbours are tried
-# integrator starts (VC, VCC in volts; MP and MN at half the supply), each near its settled value
-# at the corner (design runs of 2026-12-21: tt VC 1.04 VCC 0.37, ss 1.06 1.1, ff 1.09 0.3)
-LOOP_START = {"tt": (1.04, 0.37), "ss": (1.06, 1.1), "ff": (1.09, 0.3)}
+FIRST_BAND = {"tt": 2, "ss": 3, "ff": 1}   # bands near 750 MHz; the neighbours are tried
 
 PHASES = {"I": ("ip", "in"), "Q": ("qp", "qn"), "S2": ("ck2p", "ck2n"), "S4": ("ck4p", "ck4n")}
 
@@ -217,16 +216,6 @@ def vctrl_for(levels, freqs) -> float | None:
     return None
 
 
-def loop_ic(corner: str, vdd: float) -> str:
-    """Deck line that starts the four buffers' duty loops near their settled state."""
-    vc, vcc = LOOP_START.get(corner, LOOP_START["tt"])
-    nodes = []
-    for b in ("ti", "tq", "t2", "t4"):
-        nodes += [f"v(x{b}.vc)={vc}", f"v(x{b}.vcc)={vcc}", f"v(x{b}.mp)={vdd / 2:.4f}",
-                  f"v(x{b}.mn)={vdd / 2:.4f}"]
-    return "* the duty loops near their settled state\n.ic " + " ".join(nodes)
-
-
 def find_vctrl(rundir: Path, header: str, netlist: str, vdd: float, corner: str) -> tuple[int, float, int]:
     """(band, VCTRL for 750 MHz, time steps of the search runs)."""
     band = FIRST_BAND.get(corner, 3)
@@ -268,7 +257,8 @@ def main() -> int:
     settle = T_SETTLE.get(corner, 240e-9)
     stop = settle + (MEAS_CYCLES + 1.5) / F_TARGET
     deck = rundir / "duty_run.sp"
-    ic = loop_ic(corner, vdd)
+    ic = ("* no initial condition: in the operating point each buffer's duty corrector holds its chain\n"
+          "* at its trip, so it starts within a few mV of its settled value")
     deck.write_text(RUN_DECK.format(header=header, netlist=netlist, band=band, vctrl=vctrl, ic=ic,
                                     step=f"{step:.2f}", stop=f"{stop * 1e9:.3f}", **bits(band)))
     log = run_ngspice(deck, rundir)
@@ -283,25 +273,34 @@ def main() -> int:
     tn = t_all[mn]
 
     f_ring = frequency(crossings(t, (d["v(s1p)"] - d["v(s1n)"])[m], 0.0, edge="rise"), min_cycles=20)
-    duties, skews = {}, {}
+    duties, skews, drift = {}, {}, []
     for name, (p, n) in PHASES.items():
         vp, vn = d[f"v({p})"][m], d[f"v({n})"][m]
         pr, pf = crossings(t, vp, half, edge="rise"), crossings(t, vp, half, edge="fall")
         nr, nf = crossings(t, vn, half, edge="rise"), crossings(t, vn, half, edge="fall")
         duties[name] = duty_cycle(pr, pf, min_cycles=20)
         duties[name + "B"] = duty_cycle(nr, nf, min_cycles=20)
+        t_half = t[0] + 0.5 * (t[-1] - t[0])
+        for edges in ((pr, pf), (nr, nf)):
+            r, f = edges
+            first = duty_cycle(r[r < t_half], f[f < t_half], min_cycles=10)
+            second = duty_cycle(r[r >= t_half], f[f >= t_half], min_cycles=10)
+            drift.append(abs(second - first))
         vnw = d[f"v({n})"][mn]
         skews[name] = crossing_skew(pr[:-1], pf, crossings(tn, vnw, half, edge="rise"),
                                     crossings(tn, vnw, half, edge="fall"), min_cycles=20)
 
     four = [duties[k] for k in ("I", "IB", "Q", "QB")]
-    worst = max((abs(s["rise_fall"]), abs(s["fall_rise"])) for s in skews.values())
+    # the largest magnitude over both skews of all four buffers (a max over (rf, fr) pairs would
+    # compare the pairs by their first element and miss a larger fall-rise skew elsewhere)
+    worst = worst_abs([v for s in skews.values() for v in (s["rise_fall"], s["fall_rise"])])
     fig = {
         "min_pct": min(four),
         "max_pct": max(four),
-        "skew_ps": 1e12 * max(worst),
+        "skew_ps": 1e12 * abs(worst),
         "dq_minus_di_pct": duties["Q"] - duties["I"],
         "dqb_minus_dib_pct": duties["QB"] - duties["IB"],
+        "duty_drift_pct": max(drift),
     }
     for k, v in duties.items():
         fig[f"duty_{k.lower()}_pct"] = v
