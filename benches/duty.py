@@ -6,10 +6,10 @@ and ff with ten mismatch samples each (specification section 9, design review D3
 
 Run by the sign-off tool from the project root, once per corner and sample, with
     SIGNOFF_HEADER   models, .temp, `.param vdd=` and the sample's mismatch
-    SIGNOFF_NETLIST  every listed cell's subcircuit (bias, vref, v2i, csa_ring, tapbuf)
+    SIGNOFF_NETLIST  every listed cell's subcircuit (bias, vref, vreg, v2i, csa_ring, tapbuf)
     SIGNOFF_DIR      this run's folder: decks, logs and waveforms go there
     SIGNOFF_VDD, SIGNOFF_CORNER
-The circuit is the top's clock path: bias, vref, v2i, csa_ring and four tap buffers as in
+The circuit is the top's clock path: bias, vref, vreg, v2i, csa_ring and four tap buffers as in
 spice/alaquad_pll.spice, all untrimmed (mid code 10000, HALF off, PD off), with the top's wire
 loads; I and Q outputs carry 150 fF each (the spine), S2's and S4's 10 fF (the divider's input
 and its replica). No reference loop: the ring is held at 750 MHz by its control voltage.
@@ -19,9 +19,9 @@ and its replica). No reference loop: the ring is held at 750 MHz by its control 
    a 12 ns plateau) gives VCTRL for 750 MHz by interpolation. If 750 MHz lies outside the band,
    the next band is tried (at most three bands). A second run, two plateaus 40 mV either side
    of that estimate, refines it. Coarse steps (35 a cycle): frequency only.
-2. Duty (duty_run.sp): VCTRL held there; the buffers' duty correctors start from the operating
-   point, in which each holds its chain at its trip (its output at VREF), within a few mV of
-   the bias that gives 50 % on the ring; 240 ns settle (ss 330, ff 165: the step budget), then
+2. Duty (duty_run.sp): VCTRL held there; the buffers' duty correctors start near their settled
+   state (`.ic` on VBP, VBN, MP and MN from FIRST_CUT_START, see loop_ic); 240 ns settle (ss
+   330, ff 165: the step budget), then
    24 cycles are measured. duty_drift_pct, the largest change of a phase's duty from the first
    to the second half of those cycles, shows what settling is left.
 Figures (`name = number`): min_pct, max_pct (least and greatest duty of I, IB, Q, QB),
@@ -101,13 +101,15 @@ vdd vdd 0 {{vdd}}
 vpd pd 0 0
 vset settle 0 0
 xb pd nb pb vdd 0 bias
-* the bandgap, the V-to-I and the ring on VDD, as in the top
+* the bandgap on VDD; the V-to-I and the ring on the regulator's VREG, as in the top
 xvr pd vbg vdd 0 vref
-xv vctrl settle pd vbg vp vpb nb vdd 0 v2i
+xg pd settle vbg nb vreg vdd 0 vreg
+cwvreg vreg 0 10f
+xv vctrl settle pd vbg vp vpb nb vreg 0 v2i
 vb0 bd0 0 {b0}
 vb1 bd1 0 {b1}
 vb2 bd2 0 {b2}
-xr vp vpb bd0 bd1 bd2 s1p s1n s2p s2n s3p s3n s4p s4n vdd 0 csa_ring
+xr vp vpb bd0 bd1 bd2 s1p s1n s2p s2n s3p s3n s4p s4n vreg 0 csa_ring
 * the top's estimated wire loads: ring outputs to the tap buffers 3 fF, bias and control nets 10 fF
 cws1p s1p 0 3f
 cws1n s1n 0 3f
@@ -216,6 +218,25 @@ def vctrl_for(levels, freqs) -> float | None:
     return None
 
 
+# The first-cut buffer's duty correctors near their settled state: the OTA outputs VBP and VBN
+# (each the bias of an AC-coupled input, integrated on 1.7 pF) at each corner, the mean of
+# sample 1's loops at the end of the quad bench's run (2026-12-21, ring on VDD: tt 0.826, ss
+# 0.848, ff 0.819 V), and the averages MP and MN at VREF (100/201 of vdd); mismatch spreads
+# VBP and VBN by about 19 mV rms, and the loops' time constant is about 95 ns at ff.
+FIRST_CUT_START = {"tt": (0.83, 0.83), "ss": (0.85, 0.85), "ff": (0.82, 0.82)}
+
+
+def loop_ic(corner: str, vdd: float) -> str:
+    """Deck lines that start the four buffers' duty correctors near their settled state."""
+    vbp, vbn = FIRST_CUT_START.get(corner, FIRST_CUT_START["tt"])
+    vref = vdd * 100 / 201
+    nodes = []
+    for b in ("ti", "tq", "t2", "t4"):
+        nodes += [f"v(x{b}.vbp)={vbp}", f"v(x{b}.vbn)={vbn}", f"v(x{b}.mp)={vref:.4f}",
+                  f"v(x{b}.mn)={vref:.4f}"]
+    return "* the duty correctors near their settled state\n.ic " + " ".join(nodes)
+
+
 def find_vctrl(rundir: Path, header: str, netlist: str, vdd: float, corner: str) -> tuple[int, float, int]:
     """(band, VCTRL for 750 MHz, time steps of the search runs)."""
     band = FIRST_BAND.get(corner, 3)
@@ -257,8 +278,7 @@ def main() -> int:
     settle = T_SETTLE.get(corner, 240e-9)
     stop = settle + (MEAS_CYCLES + 1.5) / F_TARGET
     deck = rundir / "duty_run.sp"
-    ic = ("* no initial condition: in the operating point each buffer's duty corrector holds its chain\n"
-          "* at its trip, so it starts within a few mV of its settled value")
+    ic = loop_ic(corner, vdd)
     deck.write_text(RUN_DECK.format(header=header, netlist=netlist, band=band, vctrl=vctrl, ic=ic,
                                     step=f"{step:.2f}", stop=f"{stop * 1e9:.3f}", **bits(band)))
     log = run_ngspice(deck, rundir)

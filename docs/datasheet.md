@@ -98,9 +98,43 @@ D6). The Is sinks are two l = 1 devices in series, for less flicker at the same 
 opens switches at the bottom of R1, R2 and R3 and turns vref off: the V-to-I and vref draw under
 1 nA, the ring 6 nA (start-up bench, tt, 2026-12-20).
 
-Supply pushing is not yet half of Kvco (pending): the ring's sources are VDD-referred and their
-Vsd follows VDD while the references' does not, the followers' drains follow VDD, and the
-bandgap moves 40 mV/V (`docs/attempts/supply_pushing_1.md` and `_2.md`).
+vref's output copy is eight repeated PMOS units into R3/8 (about 11 kΩ), so that it charges the
+filters that SETTLE bypasses (about 14 pF) in about 0.16 µs during start-up.
+
+### Regulator (`vreg`)
+
+The ring and its V-to-I run on VREG = 1.96 × VBF, about 1.62 V, so that the ring's sources and
+the followers' drains no longer follow VDD (design review L2: the ring's supply current followed
+VDD by 27 %/V and the frequency with it, `docs/attempts/supply_pushing_3.md`). A PMOS pass
+device on VDD (w = 1000, l = 0.15: 60 mV of dropout at 1.66 V still carries 10 mA), an lvt
+NMOS-input OTA (80 µA from NB), a feedback divider of like res_high_po units and a 2.5 pF Miller
+capacitor, with 12 pF on VREG. The OTA's reference VBF is VBG through 1 MΩ and 10 pF (a pole at
+about 16 kHz, two decades under the loop's bandwidth), so the bandgap's noise stays off the
+ring's supply; a transmission gate bypasses the resistor while SETTLE is high, as the V-to-I's
+filters are, so the start-up sees no 10 µs pole. The divider's resistors are a quarter of the
+first try's (about 18 kΩ each) with 8.8 pF across the upper one: above that zero (about 1 MHz)
+FB follows VREG, so the divider's kT noise and the OTA's noise reach VREG at a gain falling
+from 1.96 to 1. VREG's level is a trade: above about 1.62 V the regulator drops out at 1.66 V
+(ss, the low end of the pushing runs), below about 1.58 V the followers' drains leave
+saturation at the top of the window at ss. PD pulls the pass gate to VDD and opens the OTA's
+tail.
+
+Regulator bench (`benches/vreg.sp`: bias, vref, vreg and the V-to-I with the ring's DC load,
+schematic, 2026-12-21, a private block configuration): VREG 1.624 / 1.608 / 1.630 V at tt / ss /
+ff, moving 75.9 / 98.4 / 75.3 mV per volt of VDD (of which 1.96 × VBG's 39.9 / 45.0 / 38.2); a
+0.3 mA load step droops it 10.7 / 9.4 / 9.7 mV and settles to 2 % in 30 / 110 / 25 ns; the
+SETTLE release moves it by at most 0.1 mV; PD 0.24 / 1.95 / 0.07 µA. On a broken-loop copy
+opened at the OTA's FB input, over 0.64..3.0 mA of load: phase margin 67.9..81.2° at tt,
+74.1..88.1° at ss, 68.9..80.5° at ff, unity gain 30 / 13..19 / 40 MHz.
+
+Supply pushing with the regulator (tune bench, schematic, 2026-12-21): 16.5 / 31.2 / 12.0 % of
+Kvco at 750 MHz at tt / ss / ff, against at most 50 %; what is left is the bandgap's (VBG moves
+38..45 mV/V and VREG follows it 1.96 times). The cost: about 0.35 mW, about 21 pF of MIM, one
+more 1.28 µs lock-detector window in the lock time (19.93 µs against 18.65), and a start-up at
+ss within 1 % by 1.27 µs of the model bench's 1.39 µs limit (`docs/attempts/supply_pushing_4.md`).
+The whole top's operating point with the regulator needs a little help: gmin and source
+stepping fail, so the loop bench's whole-top decks and the pd deck carry `rshunt=1e10`
+(0.1 nS from every node).
 
 ### Charge pump (`cp`)
 
@@ -140,7 +174,20 @@ a common-mode duty loop, a half unit and PD), kept the whole loop's operating po
 corner but was withdrawn after the CI run of commit d54805d (2026-12-21, not finished): with it
 the ring stopped at band 0's window bottom at tt (tune_low not measured), the buffer missed edges
 at band 7's top, the least duty reached 47.8 % and the greatest 52.6 % with mismatch, and its pair
-skew was 7 to 52 ps (`docs/attempts/pair_skew_2.md`).
+skew was 7 to 52 ps (`docs/attempts/pair_skew_2.md`). A third (2026-12-21,
+`docs/attempts/pair_skew_3.md`) kept the first cut's input network, self-biased the first
+inverters, tied the two chains with AC-coupled cross inverters and steered the inputs with one
+differential duty loop (pair WL 20 µm², shared tail) and a common one, with a half unit and a
+full PD path (four buffers 0.016 to 1.09 µA in PD): with its loops acting at DC its outputs sat
+at mid-rail in the operating point, where the divider has no DC solution at tt; with its outputs
+held low instead the top had no operating point at ff and its duty reached 46.96 % at ff. It was
+not put in the top. pair_skew stays pending after three recorded attempts.
+
+On the duty bench the first cut (ring on VDD, correctors started from the operating point,
+design runs of 2026-12-21) gives 49.13..49.15 % duty at tt and 49.46..49.54 % at ss nominal,
+and 48.07..50.13 % in two mismatch samples at each of tt and ss; its pair skew there is 14.4 ps
+at tt and 11.8 ps at ss nominal (25 to 32 ps in the samples), a common duty error of its two
+single-ended chains. The duty and quad benches are out of the configuration (pending).
 
 ### Bias (`bias`)
 
@@ -426,10 +473,19 @@ unit current spans 7.2 (ss_cold) to 15.4 µA (ss_lowrc), the beta multiplier's 1
 Block benches at ss and ff (all twelve ran and printed their figures): pump code 3 at
 50.2 / 50.9 µA (ss) and 51.8 / 52.9 µA (ff) up / down, window 0.23..1.46 V and 0.20..1.70 V,
 mismatch 3.3 % at worst; vwin trips 0.288 / 1.327 V (ss) and 0.316 / 1.465 V (ff); PFD pulses
-449 / 455 ps (ss) and 290 / 292 ps (ff); every divider ratio N = 12..16 right at 750, 1200 and
-1600 MHz at both corners (F4's 1.9 GHz is not in the bench, pending); qdet 20.8 mV/° with 0.14
+449 / 455 ps (ss) and 290 / 292 ps (ff); qdet 20.8 mV/° with 0.14
 (ss) and 0.485 mV (ff) of ripple, settled in 106 ns at ss; qcmp right to ±0.1 mV; the first-cut
 tap buffer's skew −1.21 ps (ss) and −3.57 ps (ff).
+
+Divider to 1.9 GHz (design review F4; `make blocks`-style runs of `benches/div.sp` and
+`benches/div_start.sp` at tt, ss and ff, schematic, 2026-12-21): every ratio N = 12..16 right at
+300, 750, 1200, 1600 and 1900 MHz at every corner (`fb_wrong_count` 0), the clock with 50 ps
+ramps through 100 Ω as the S2 buffer drives it; CK to FB 183.0 / 242.2 / 141.3 ps and 0.119 /
+0.111 / 0.129 mW at 750 MHz, N = 15, at tt / ss / ff; from forced states it reaches its cycle
+at 750 MHz (N = 15) and at 1.9 GHz (N = 12) at every corner. An exploration sweep outside the
+benches (the same source, loads and check) found the first wrong ratio at 4.0 GHz at ff (N =
+15) and 2.2 GHz at ss (N = 14): at the limit a divide-by-3 step of the prescaler comes out as
+divide-by-4, so the mode path (counter, decode, prescaler), not the full-rate loop, sets it.
 
 ## Changes from the original CSA ring
 

@@ -512,3 +512,54 @@ Pump bench (benches/cp.sp, tt) for reference: DC mismatch -1.6 % at 0.85 V (DN s
   (loop bench, the noise bench's edges run) and the noise bench's edge sources went with it; the
   loop bench keeps measuring the ring itself in its band sweep and curve, its 10 ns band window
   and its settling report that no longer stops on an unsettled run.
+
+## Fourth round: regulator with a filtered reference, tap buffer attempt 3, divider to 1.9 GHz (schematic, 2026-12-21)
+
+- Regulator, filter on its reference alone (supply pushing attempt 4): the jitter estimate was
+  15.57 ps at tt, 12.39 ps of it the regulator's own. Cause: with VBG filtered, the feedback
+  divider's kT noise (two resistors of about 72 kΩ) and the OTA reach VREG 1.96 times. Fix: the
+  divider at w = 4 (about 18 kΩ each) with 8.8 pF across its upper resistor (a zero near 1 MHz,
+  above which FB follows VREG), and the Miller capacitor from 1.25 to 2.5 pF (docs/attempts/
+  supply_pushing_4.md).
+- Regulator, a lower divider zero (10 pF across 72 kΩ, about 220 kHz): 9.68 ps, but VREG
+  soft-started with a time constant of about 0.7 µs and the model's start-up from PD failed
+  (the ring not within 1 % by 1,470 ns). Fix: the zero at about 1 MHz.
+- Regulator, start-up: vref's 88 kΩ output had to charge about 14 pF of filters that SETTLE
+  bypasses, a time constant near 1 µs; the start-up failed (1,420 ns). Fix: vref's output stage
+  as 8 copies into R3/8 (about 11 kΩ), which charges them in about 0.16 µs.
+- Whole top with the regulator: gmin and source stepping both fail in the operating point, and
+  ngspice falls back on its transient operating point (about 10 minutes a run in the loop bench;
+  the pd deck took 1,682 s at tt). Fix in the benches: `rshunt=1e10` (0.1 nS from every node)
+  in the loop bench's whole-top decks and in the pd deck. Not mended in the circuit: the cause
+  in the regulator's loop was not found.
+- Tap buffer attempt 3 (docs/attempts/pair_skew_3.md; withdrawn, the first cut stays in the
+  top):
+  - three DC-coupled cross-coupled inverter pairs between the chains: the buffer alone had no
+    operating point at ff (any two pairs converged). Fix: the cross inverters AC coupled through
+    MIM and self-biased through 500 kΩ;
+  - a differential OTA with both inputs at 0 V in the operating point left its output
+    undefined. Fix: 1 MΩ from its output to its mirror node and 0.3 µA keepers;
+  - duty loops acting at DC held the buffer outputs at mid-rail in the operating point, and with
+    S2's CK there the divider has no DC operating point at tt (with CK from an ideal source:
+    0, 0.70 and 0.85 V converge, 0.90, 0.95 and 1.8 V do not). Not mended: it needs a divider
+    whose operating point does not depend on its clock's level;
+  - outputs held low at DC by a trip offset in the second inverter: the first inverter's output
+    edge is slow (about 3 mV/ps), so the offset cost about 1.6 % of common duty, 46.96 % at ff,
+    and the top still had no operating point at ff. Not mended;
+  - a common duty loop acting on the output stage's strength could not correct S2's and S4's
+    10 fF loads: 23 ps of skew at tt until 140 fF dummies were put on CK, CKB, CK4 and CK4B (in
+    a private copy of the top only);
+  - PD with shared switched rails for the cross inverters drew 983 µA at ff (high node, cross
+    NMOS, the shared rail, low node). Fix: both chains parked low, each cross inverter's bias
+    pulled to a rail, 4 nA.
+- Duty bench: the worst skew was taken as a max over (rise-fall, fall-rise) pairs, which
+  compares pairs by their first element; one mismatch sample printed 10.7 ps where the worst
+  was 33.7 ps. Fix: the tested `worst_abs` over all eight values.
+- Divider bench at 2.5 GHz (an exploration beyond the bench's 1.9 GHz): runs at tt and ff
+  stopped with "timestep too small" at the start of a CK falling edge, which read as wrong
+  ratios. Fix: the clock's times set by `alter` as exact multiples of 2^-44 s (decimal times in
+  the PULSE stopped the same runs); a run that stops early counts as a wrong ratio.
+- Pump bench at the ss_cold crossing (ss, 1.71 V, −40 °C; `make crossings`): every point of the
+  pump's DC sweep needed true gmin stepping (dynamic gmin stepping failed at each), and the
+  bench had done 40 % of its sweep after 20 minutes; stopped. Not mended (pending
+  `crossings_blocks`).
