@@ -47,7 +47,7 @@ clean:
 # The block benches, one corner (blocks/blocks.toml, outside signoff/: CI does not run them):
 #   make blocks CORNER=tt    each block's bench in turn, its runs under build/blocks/BENCH-CORNER
 CORNER ?= tt
-BLOCK_BENCHES := bias cp lpf vwin refbuf pfd div div_start tapbuf qdet qcmp startup vreg
+BLOCK_BENCHES := bias cp lpf vwin refbuf pfd div div_start tapbuf qdet qcmp startup
 .PHONY: blocks
 blocks:
 	@fail=0; for b in $(BLOCK_BENCHES); do echo "== $$b $(CORNER)"; t0=$$(date +%s); \

@@ -6,10 +6,10 @@ and ff with ten mismatch samples each (specification section 9, design review D3
 
 Run by the sign-off tool from the project root, once per corner and sample, with
     SIGNOFF_HEADER   models, .temp, `.param vdd=` and the sample's mismatch
-    SIGNOFF_NETLIST  every listed cell's subcircuit (bias, vref, vreg, v2i, csa_ring, tapbuf)
+    SIGNOFF_NETLIST  every listed cell's subcircuit (bias, vref, v2i, csa_ring, tapbuf)
     SIGNOFF_DIR      this run's folder: decks, logs and waveforms go there
     SIGNOFF_VDD, SIGNOFF_CORNER
-The circuit is the top's clock path: bias, vref, vreg, v2i, csa_ring and four tap buffers as in
+The circuit is the top's clock path: bias, vref, v2i, csa_ring and four tap buffers as in
 spice/alaquad_pll.spice, all untrimmed (mid code 10000, HALF off, PD off), with the top's wire
 loads; I and Q outputs carry 150 fF each (the spine), S2's and S4's 10 fF (the divider's input
 and its replica). No reference loop: the ring is held at 750 MHz by its control voltage.
@@ -101,15 +101,13 @@ vdd vdd 0 {{vdd}}
 vpd pd 0 0
 vset settle 0 0
 xb pd nb pb vdd 0 bias
-* the bandgap on VDD; the V-to-I and the ring on the regulator's VREG, as in the top
+* the bandgap, the V-to-I and the ring on VDD, as in the top
 xvr pd vbg vdd 0 vref
-xg pd settle vbg nb vreg vdd 0 vreg
-cwvreg vreg 0 10f
-xv vctrl settle pd vbg vp vpb nb vreg 0 v2i
+xv vctrl settle pd vbg vp vpb nb vdd 0 v2i
 vb0 bd0 0 {b0}
 vb1 bd1 0 {b1}
 vb2 bd2 0 {b2}
-xr vp vpb bd0 bd1 bd2 s1p s1n s2p s2n s3p s3n s4p s4n vreg 0 csa_ring
+xr vp vpb bd0 bd1 bd2 s1p s1n s2p s2n s3p s3n s4p s4n vdd 0 csa_ring
 * the top's estimated wire loads: ring outputs to the tap buffers 3 fF, bias and control nets 10 fF
 cws1p s1p 0 3f
 cws1n s1n 0 3f

@@ -73,8 +73,6 @@ N_DIV = 15
 F_OUT = F_REF * N_DIV
 LEVELS = [0.35, 0.60, 0.85, 1.10, 1.35]  # control voltages across the lock window (vwin's 3/18..14/18 of VDD)
 HOLD = 12e-9            # each level of the ring runs
-RING_HOLD = 1.5          # the ring's first stage held apart for the operating point: under VREG (~1.6 V), so
-                         # the regulator that supplies the ring stays in regulation at the start
 FIT_FROM = 6e-9         # measure frequency over the last 6 ns of each level (4 to 5 cycles)
 VCTRL_OFFSET = 0.050    # start VCTRL this far above its locked value
 PHASE_OFFSET = 2e-9     # the reference arrives this long after the feedback edge
@@ -111,14 +109,7 @@ def bits(value, n):
     return [(value >> i) & 1 for i in range(n)]
 
 
-# The whole top's operating point: with the ring's regulator (vreg) in it, gmin and source
-# stepping both failed at tt and ngspice fell back on its transient op, some 10 minutes a band
-# run (2026-12-21); 0.1 nS from every node to ground (0.07 nA at VCTRL against the pump's 45 uA)
-# lets gmin stepping converge. The settling run, on the PFD side alone, keeps its own rshunt.
-TOP_OPTIONS = "rshunt=1e10"
-
-
-def deck(name, body, analysis, options=TOP_OPTIONS, top=None):
+def deck(name, body, analysis, options="", top=None):
     """A deck with the whole top, its loads and the bench's sources; body sets the run's own."""
     b = bits(N_DIV, 5)
     q = bits(16, 5)   # Q trim at mid code 10000
@@ -203,7 +194,7 @@ def ring_run(params):
     settles; VCTRL for 750 MHz is interpolated.
     """
     common = ["ven en 0 0", "vref refsrc 0 0",
-              f".ic v(xpll.s1p)={RING_HOLD} v(xpll.s1n)=0"]
+              f".ic v(xpll.s1p)={vdd} v(xpll.s1n)=0"]
     band = band_from_fit(params)
 
     pwl, t0 = [f"0 {LEVELS[0]}"], HOLD
@@ -240,7 +231,7 @@ def loop_body(band, v0, t_ref, t_en, ring=True):
           else f"ven en 0 pwl(0 0 {t_en:.6g} 0 {t_en + 100e-12:.6g} {vdd})")
     ic = f".ic v(vctrl)={v0:.5f} v(xpll.xlpf.nc1)={v0:.5f}"
     if ring:      # a kick that starts the ring in one of its two modes
-        ic += f" v(xpll.s1p)={RING_HOLD} v(xpll.s1n)=0"
+        ic += f" v(xpll.s1p)={vdd} v(xpll.s1n)=0"
     return "\n".join([ref, en, band_sources(band), ic])
 
 
@@ -578,7 +569,7 @@ def inlock_run(band, v_lock, t_fb, d_refbuf):
     t_ref = t_fb + INLOCK_OFFSET - d_refbuf - 50e-12
     t_stop = t_fb + INLOCK_CYCLES * T_REF + 1e-9
     analysis = ("save v(ref) v(fb) v(clki) v(vctrl) v(xpll.ck) vdd#branch\n"
-                f"tran 10p {t_stop:.6g} 0 {TMAX}\n"
+                f"tran 10p {t_stop:.9g} 0 {TMAX}\n"
                 "let steps = length(time)\n"
                 "echo \"steps = $&steps\"\n"
                 "rusage all\n"
@@ -643,7 +634,7 @@ def step_ab(variants):
         tmax = float(tmax_s.lower().rstrip("ps").rstrip("p")) * 1e-12
         name = f"ab{k}"
         analysis = (f"save v(ref) v(fb) v(clki) v(vctrl)\n"
-                    f"tran 10p {t_stop:.6g} 0 {tmax:.6g}\n"
+                    f"tran 10p {t_stop:.9g} 0 {tmax:.6g}\n"
                     "let steps = length(time)\n"
                     "echo \"steps = $&steps\"\n"
                     "rusage all\n"

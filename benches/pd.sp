@@ -7,10 +7,6 @@ pd: supply current of the whole IP with PD high, and of each block in the same s
 * Beside the top, a copy of its blocks wired as in the top with one supply ammeter a block gives
 * each block's share (blk_*_ua, the larger of the same two values); their sum is printed as a check on the copy.
 .option method=trap
-* 0.1 nS from every node to ground: with the ring's regulator in the top, gmin and source
-* stepping fail and the operating point fell back on ngspice's transient op (1,682 s at tt,
-* 2026-12-21). It adds about 0.2 nA a node held near VDD to idd_ua, which only raises it.
-.option rshunt=1e10
 .include $ROOT/spice/alaquad_pll.spice
 vsup vdd 0 {vdd}
 vit  vdd vddt 0                        $ ammeter: the whole IP
@@ -53,9 +49,8 @@ vs4  vdd s_cp 0
 vs5  vdd s_lpf 0
 vs6  vdd s_vwin 0
 vs7  vdd s_vref 0
-vs8  c_vreg s_v2i 0                    $ the V-to-I and the ring on the regulator, as in the top
-vs9  c_vreg s_ring 0
-vs14 vdd s_vreg 0                     $ vreg's input: its own share is this less the V-to-I's and the ring's
+vs8  vdd s_v2i 0
+vs9  vdd s_ring 0
 vs10 vdd s_tapbuf 0
 vs11 vdd s_div 0
 vs12 vdd s_qdet 0
@@ -69,7 +64,6 @@ xccp     c_up c_upb c_dn c_dnb c_vctrl c_nb c_pb icp0 icp1 icp2 s_cp 0 cp
 xclpf    c_vctrl preset pd s_lpf 0 lpf
 xcvwin   c_vctrl c_ref pd c_hi c_lo s_vwin 0 vwin
 xcvref   pd c_vbg s_vref 0 vref
-xcvreg   pd settle c_vbg c_nb c_vreg s_vreg 0 vreg
 xcv2i    c_vctrl settle pd c_vbg c_vp c_vpb c_nb s_v2i 0 v2i
 xcring   c_vp c_vpb b0 b1 b2 c_s1p c_s1n c_s2p c_s2n c_s3p c_s3n c_s4p c_s4n s_ring 0 csa_ring
 xctbi    c_s1p c_s1n 0 0 0 0 s_tapbuf 0 pd c_clki c_clkib s_tapbuf 0 tapbuf
@@ -97,7 +91,6 @@ cc2  c_pb 0 10f      $ est. wire load
 cc3  c_vp 0 10f      $ est. wire load
 cc4  c_vpb 0 10f     $ est. wire load
 cc5  c_vctrl 0 5f    $ est. wire load
-cc16 c_vreg 0 10f    $ est. wire load, as the top
 cc6  c_ck 0 4f       $ est. wire load
 cc7  c_ckb 0 4f      $ est. wire load
 cc8  c_ck4 0 4f      $ est. wire load
@@ -230,14 +223,6 @@ if x > b
 end
 let sum = sum + b
 echo "blk_qcmp_ua = $&b"
-meas tran a14 avg i(vs14) from=100n to=200n
-let x = (i(vs14)[0]-i(vs8)[0]-i(vs9)[0])*1e6
-let b = (a14-a8-a9)*1e6
-if x > b
-  let b = x
-end
-let sum = sum + b
-echo "blk_vreg_ua = $&b"
 echo "blk_sum_ua = $&sum"
 .endc
 .end

@@ -7,7 +7,7 @@ F5).
 
 Run by the sign-off tool from the project root, once per corner and sample, with
     SIGNOFF_HEADER   models, .temp, `.param vdd=` and the sample's mismatch
-    SIGNOFF_NETLIST  every listed cell's subcircuit (bias, vref, vreg, v2i, csa_ring, tapbuf, div,
+    SIGNOFF_NETLIST  every listed cell's subcircuit (bias, vref, v2i, csa_ring, tapbuf, div,
                      qdet, qcmp; div for its input gates only)
     SIGNOFF_DIR      this run's folder: decks, logs and waveforms go there
     SIGNOFF_VDD, SIGNOFF_CORNER
@@ -122,7 +122,7 @@ cwqc qc 0 5f
 * the detector's filters at vdd/2 (90 degrees); the ring's first stage held apart for the
 * operating point, as in the loop bench
 .ic v(vx)={{vdd/2}} v(vxb)={{vdd/2}} v(xqd.fx)={{vdd/2}} v(xqd.fxb)={{vdd/2}}
-.ic v(s1p)=1.5 v(s1n)=0
+.ic v(s1p)={{vdd}} v(s1n)=0
 * only what the deck and the measurement read
 .save {save}
 """

@@ -3,7 +3,7 @@
 
 Run by the sign-off tool from the project root, once per corner, with
     SIGNOFF_HEADER   models, .temp and `.param vdd=` of the corner
-    SIGNOFF_NETLIST  every listed cell's subcircuit (bias, cp, vref, vreg, v2i, csa_ring, tapbuf)
+    SIGNOFF_NETLIST  every listed cell's subcircuit (bias, cp, vref, v2i, csa_ring, tapbuf)
     SIGNOFF_DIR      this run's folder: decks, logs and waveforms go there
     SIGNOFF_VDD, SIGNOFF_CORNER
 Three ngspice runs (each loads the models once):
@@ -12,28 +12,26 @@ Three ngspice runs (each loads the models once):
    with DN on, their outputs held by one swept source. Nominal = each current at
    VCTRL = vdd/2; the window is the widest interval around vdd/2 in which both stay
    within 10 % of nominal: window_lo_v, window_hi_v.
-2. Tuning (tune_bands.sp, written in the run folder): bias, vref, vreg, v2i, csa_ring (the last two on
-   vreg's regulated supply, as in the top) and four tap buffers at mid trim, loaded as in the top:
-   I and Q outputs 150 fF each, S2's and S4's 10 fF (the
+2. Tuning (tune_bands.sp, written in the run folder): bias, vref, v2i, csa_ring and four tap buffers at mid
+   trim, loaded as in the top: I and Q outputs 150 fF each, S2's and S4's 10 fF (the
    divider's input with its wire, and its replica); the ring's stage outputs carry the top's
    estimated wire loads (3 fF each; TUNE_WIRE_FF in the environment sets another value, for
    the doubled-load run of the design review's L6). One transient per band in a
    .control loop. Each transient starts from a latched common mode of the ring
-   (S1 = S3 = 1.5 V, S2 = S4 = 0 on both sides; design review D1) at mid window: the ring's
+   (S1 = S3 = vdd, S2 = S4 = 0 on both sides; design review D1) at mid window: the ring's
    nodes are held there for the operating point and released at t = 0, every other node
    starts at its DC bias (a bare `uic` would also start the bias and the V-to-I from zero,
    which tests their start-up, not the ring's common mode). Then VCTRL steps through six
    plateaus: hi - 0.1, hi, lo + 0.1, lo, mid -/+ 0.05 (longer settling after the steps
    across the window). Frequency is that of the I tap buffer's OUTP over the last 8 ns of
    each plateau, from its rising and falling edges (1 / mean period).
-3. Supply pushing (tune_kvdd.sp, written in the run folder): the same circuit at the band and
-   VCTRL of 750 MHz (from run 2), held; three transients of 80 ns, at vdd - 50 mV, vdd and
-   vdd + 50 mV (VDD, and so the regulator's input, the bandgap, bias, tap buffers and the band
-   bits with it), each from the latched start, frequency over its last 12 ns.
+3. Supply pushing (benches/tune_kvdd.sp): the same circuit at the band and VCTRL of 750 MHz
+   (from run 2), held; three transients, at vdd - 50 mV, vdd and vdd + 50 mV (every supply and
+   the band bits with it), each from the latched start, frequency over its last 12 ns.
    kvdd_mhz_v = (f(+50 mV) - f(-50 mV)) / 0.1 V; kvdd_ratio_pct = 100 |kvdd| / kvco_750.
    From the run at vdd: iring_ripple_pct, the largest peak-to-peak of the ring's supply
-   current (from VREG) within one cycle (between successive rising edges of S1P - S1N) over
-   that window, in % of its mean (design review L7); f_750_mhz, the frequency held there.
+   current within one cycle (between successive rising edges of S1P - S1N) over that window,
+   in % of its mean (design review L7); f_750_mhz, the frequency held there.
 Prints `name = number` lines: window_lo_v, window_hi_v, f_lo_k_mhz, f_hi_k_mhz,
 kvco_bot_k_mhzv, kvco_mid_k_mhzv, kvco_top_k_mhzv, iring_lo_k_ma, iring_hi_k_ma,
 latched_osc_k, latched_bands_ok, low_mhz, high_mhz, overlap_pct, and for the loop
@@ -69,7 +67,7 @@ T_MEAS = 8e-9              # measurement at the end of each plateau: two periods
 STEPS_PER_CYCLE = 50
 F_TARGET = 750e6           # the loop's output frequency
 DVDD = 0.05                # supply step either side for the pushing figure, volts
-T_KVDD = 80e-9             # each pushing run: the latched start, the regulator and the band-unit loop settle, then ...
+T_KVDD = 40e-9             # each pushing run: the latched start settles, then ...
 T_KVDD_MEAS = 12e-9        # ... its last 12 ns (nine cycles at 750 MHz) are measured
 
 
@@ -170,16 +168,15 @@ BANDS_DECK = """tune: ring tuning per band, latched start, four tap buffers at m
 .include {netlist}
 .param b0=0 b1=0 b2=0
 vdd vdd 0 {{vdd}}
+* the ring and the V-to-I on their own supplies (ammeters for the ring current)
+vddr vddr 0 {{vdd}}
+vddv vddv 0 {{vdd}}
 vpd pd 0 0
 xb pd nb pb vdd 0 bias
 vset settle 0 0
 vct vctrl 0 pwl({pwl})
-* the bandgap and the regulator on VDD, as in the top; the ring and the V-to-I on the regulated
-* supply VREG through ammeters (the ring's current, the V-to-I's)
-xvr pd vbg vdd 0 vref
-xg pd settle vbg nb vreg vdd 0 vreg
-vddr vddr vreg 0
-vddv vddv vreg 0
+* the bandgap on the V-to-I's supply (its current counts there)
+xvr pd vbg vddv 0 vref
 xv vctrl settle pd vbg vp vpb nb vddv 0 v2i
 vb0 bd0 0 {{b0*vdd}}
 vb1 bd1 0 {{b1*vdd}}
@@ -215,12 +212,10 @@ cl5 ck2p 0 10f
 cl6 ck2n 0 10f
 cl7 ck4p 0 10f
 cl8 ck4n 0 10f
-* latched common mode (D1): the eight halves' loop holding S1, S3 high and S2, S4 low; high is
-* 1.5 V, above the ring's own high level (~1.2 V at most) and below its supply VREG (~1.6 V), so
-* that the hold does not drive the ring's outputs above its sources;
+* latched common mode (D1): the eight halves' loop holding S1, S3 high and S2, S4 low;
 * 20 mV of differential imbalance on S1 stands in for device noise, which the transient lacks
 * (a perfectly symmetric start would wait on round-off to leave the balanced point)
-.ic v(s1p)=1.5 v(s1n)=1.48 v(s2p)=0 v(s2n)=0 v(s3p)=1.5 v(s3n)=1.5 v(s4p)=0 v(s4n)=0
+.ic v(s1p)={{vdd}} v(s1n)={{vdd-0.02}} v(s2p)=0 v(s2n)=0 v(s3p)={{vdd}} v(s3n)={{vdd}} v(s4p)=0 v(s4n)=0
 .option method=trap klu
 .control
 set wr_singlescale

@@ -15,22 +15,20 @@ Measurements (plain ngspice decks written into the run folder, each block loaded
     pump     the pump at ICP code 3 (the design point's 50 uA): DC sweep of VCTRL, its window
              (both currents within 10 % of their value at vdd/2) and the model's corners; again at
              the code of the band that the search keeps, when that differs.
-    ring     bias, vref, vreg (when a cell), V-to-I, ring and four tap buffers at mid trim with 150 fF on each output
+    ring     bias, vref, V-to-I, ring and four tap buffers at mid trim with 150 fF on each output
              (as in the loop); one transient a band, VCTRL at the bottom, top and middle of the
              pump's window; f from the I buffer's edges over the last 6.5 ns of each level.
     timing   the PFD (inputs through refbuf, outputs into a pump) at zero phase error: REF to UP
              delay and the reset pulse; the divider (N = 15, clock through 100 ohm, FB into a
              PFD): CK to FB delay.
     startup  bias, V-to-I and ring from power-down (PD falls at 10 ns, SETTLE on, VCTRL at the
-             filter's preset level, band 3), with the regulator vreg when it is a cell (its
-             reference filter bypassed by SETTLE, as in the sequencer's bias wait): time after
-             PD falls from which the ring's frequency stays within 1 % of its value at the end
-             of the 1.5 us run. The tap buffers are left out of this run: the figure is a
-             settling relative to the run's own end, set by the bias, vref, regulator and
-             V-to-I, and the buffers' AC-coupled inputs do not load those; they cost seven
-             eighths of the run's time (A/B of this run alone at tt, schematic, commit
-             d512a52's circuits, 2026-12-21: 0.84 us, 58,335 steps, 430 CPU-s with them; 0.85
-             us, 36,011 steps, 64 CPU-s without; the figure's grain is its 10 ns window).
+             filter's preset level, band 3): time after PD falls from which the ring's frequency
+             stays within 1 % of its value at the end of the 1.5 us run. The tap buffers are
+             left out of this run: the figure is a settling relative to the run's own end, set by
+             the bias, vref and V-to-I, and the buffers' AC-coupled inputs do not load those;
+             they cost seven eighths of the run's time (A/B of this run alone at tt, schematic,
+             commit d512a52's circuits, 2026-12-21: 0.84 us, 58,335 steps, 430 CPU-s with them;
+             0.85 us, 36,011 steps, 64 CPU-s without; the figure's grain is its 10 ns window).
 
 Fit: per band the quadratic f(VCTRL) through the three levels (model/vco.va's curve); the pump's
 flat current and its window corners; R, C1, C2; the PFD and divider delays; the bias settling.
@@ -249,21 +247,6 @@ def vref_line(r: Runner) -> str:
     if has_ports(r.cells, "v2i", "VBG"):
         raise ModelError("v2i takes VBG but SIGNOFF_NETLIST has no vref cell (the bench's cell list)")
     return ""
-
-
-def supply_lines(r: Runner) -> str:
-    """VDD, and the ring's and V-to-I's supplies vddr and vddv (ammeters): from the regulator
-    vreg on VDD when the netlist has it, as in the top, else from VDD."""
-    if "vreg" in r.cells:
-        return ("vdd vdd 0 {vdd}\n" + instance("xvreg", "vreg", r.cells, {"PD": "pd"}) + "\n"
-                + "vddr vddr vreg 0\nvddv vddv vreg 0\n")
-    return "vdd vdd 0 {vdd}\nvddr vddr 0 {vdd}\nvddv vddv 0 {vdd}\n"
-
-
-def ring_hold(r: Runner) -> str:
-    """The ring's latched start level: VDD, or 1.5 V under the regulator's ~1.6 V (a node held
-    above the ring's own supply would push the regulator out of regulation at the start)."""
-    return "1.5" if "vreg" in r.cells else "vdd"
 
 
 def v2i_line(r: Runner, settle="settle") -> str:
@@ -525,12 +508,12 @@ def measure_ring(r: Runner, lo, hi) -> dict:
                  f"tran {tmax * 1e12:.2f}p {t_stop * 1e9:.3f}n 0 {tmax * 1e12:.2f}p",
                  f"wrdata ring_{k}.txt v(s1p) v(s1n)", "destroy all"]
     text = (r.head("model: ring frequency by band at the window's bottom, top and middle")
-            + ".param b0=0 b1=0 b2=0\n" + supply_lines(r) + "vpd pd 0 0\n"
+            + ".param b0=0 b1=0 b2=0\nvdd vdd 0 {vdd}\nvddr vddr 0 {vdd}\nvddv vddv 0 {vdd}\nvpd pd 0 0\n"
             + "vset settle 0 0\n" + vref_line(r) + instance("xb", "bias", r.cells, {"PD": "pd"}) + "\n"
             + f"vct vctrl 0 pwl({pwl})\n" + v2i_line(r)
             + "vb0 band0 0 {b0*vdd}\nvb1 band1 0 {b1*vdd}\nvb2 band2 0 {b2*vdd}\n" + ring_load(r)
             + "* latched common mode with 20 mV of imbalance (the tune bench's start)\n"
-            + ".ic v(s1p)={{{h}}} v(s1n)={{{h}-0.02}} v(s2p)=0 v(s2n)=0 v(s3p)={{{h}}} v(s3n)={{{h}}} v(s4p)=0 v(s4n)=0\n".format(h=ring_hold(r))
+            + ".ic v(s1p)={vdd} v(s1n)={vdd-0.02} v(s2p)=0 v(s2n)=0 v(s3p)={vdd} v(s3n)={vdd} v(s4p)=0 v(s4n)=0\n"
             + ".option method=trap klu\n.control\nset wr_singlescale\nset wr_vecnames\n"
             + "\n".join(loop) + "\n.endc\n.end\n")
     r.run("ring", text, [f"ring_{k}.txt" for k in range(BANDS)])
@@ -653,7 +636,7 @@ def measure_startup(r: Runner) -> dict:
     vdd = r.vdd
     tmax = 1 / (STARTUP_STEPS * 1.2e9)
     text = (r.head("model: bias, V-to-I and ring from power-down (band 3, VCTRL at the preset level)")
-            + supply_lines(r)
+            + "vdd vdd 0 {vdd}\nvddr vddr 0 {vdd}\nvddv vddv 0 {vdd}\n"
             + f"vpd pd 0 pwl(0 {{vdd}} {T_PD * 1e9:.1f}n {{vdd}} {(T_PD + 1e-9) * 1e9:.1f}n 0)\n"
             + "vset settle 0 {vdd}\n" + vref_line(r) + instance("xb", "bias", r.cells, {"PD": "pd"}) + "\n"
             + "cnb nb 0 0.3p\ncpb pb vdd 0.3p\n"

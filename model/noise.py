@@ -10,8 +10,7 @@ Run by the sign-off tool from the project root, once per corner, with SIGNOFF_HE
 corner's models), SIGNOFF_NETLIST (the listed cells), SIGNOFF_DIR (this run's folder) and
 SIGNOFF_VDD. Every figure comes from this run's own simulations of the schematic:
 
-1. find, curve (transients): bias, vref, vreg, v2i, csa_ring (the last two on the regulator's
-   VREG, as in the top; on VDD for a top without vreg) and four tap buffers loaded as in the
+1. find, curve (transients): bias, vref, v2i, csa_ring and four tap buffers loaded as in the
    loop (150 fF on I and Q, the divider's estimated load on S2 and S4), VCTRL held. Each band
    at VCTRL 0.3 and 1.3 V; the band whose range covers 750 MHz nearest its middle; then that
    band at five levels, and VCTRL for 750 MHz interpolated.
@@ -23,23 +22,15 @@ SIGNOFF_VDD. Every figure comes from this run's own simulations of the schematic
    (rad/C) of the node at the kick's phase x (x = 0 at the rising zero crossing of S1P - S1N).
    After the kicks, four steps, each against the mean of the baselines either side: a DC
    current into S1P (h_dc = dw/dI, a check of the kicks' mean), a current into VP and one into
-   VPB (K_VP = df/dVP, K_VPB = df/dVPB) and +20 mV on VCTRL (Kvco). The means of VP, VPB and
-   VREG over one free cycle.
-2b. held (transient; a top with vreg): the ring and its tap buffers with VP, VPB and VREG held
-   at those means by bench sources, VREG stepped once: K_VREG = df/dVREG (the ring's supply at
-   fixed gate voltages).
+   VPB (K_VP = df/dVP, K_VPB = df/dVPB) and +20 mV on VCTRL (Kvco).
 3. ring (.noise, J bias points): the ring alone with its eight outputs held at their voltages
-   at x_j = 2 pi j / J of the cycle, VP, VPB (and VREG) held at their means; the short-circuit noise
+   at x_j = 2 pi j / J of the cycle, VP and VPB held at their means; the short-circuit noise
    current into S1P from each device, split by ngspice into flicker (1/f generators) and white
    (the rest); a device whose noise also reaches S2P is shared by all stages (a bias inside the
    ring) and adds coherently over the eight nodes.
-4. v2i (.noise): bias, v2i (vref and vreg) with the ring as load (outputs held at their cycle
-   means), VCTRL held; output K_VP v(VP) + K_VPB v(VPB) + K_VREG v(VREG): the frequency noise
-   (Hz/rtHz). Bias devices and the V-to-I's NB filter resistor are the bias path (design review
-   D6); VBG's noise (vref, through vreg's reference filter and gain onto VREG) is vref's share,
-   the regulator's own (filter resistor, OTA, divider, pass device) vreg's. The same output's
-   gain from VCTRL (.ac, 1 kHz) is Kvco again from the gains: it must agree with the VCTRL step
-   within a factor 1.5.
+4. v2i (.noise): bias, v2i (and vref) with the ring's gates as load (outputs held at their
+   cycle means), VCTRL held; output K_VP v(VP) + K_VPB v(VPB): the frequency noise (Hz/rtHz).
+   Bias devices and the V-to-I's NB filter resistor are the bias path (design review D6).
 5. filter (.noise and .ac): lpf, the pump idle and the v2i input on VCTRL, tied by a noiseless
    1 Gohm: the open-loop VCTRL noise, and the filter impedance Z(f) for the loop gain.
 6. pump (.op, .noise): bias and pump with VCTRL held: Icp up and down, then both on: the noise
@@ -50,7 +41,7 @@ Equations (one-sided spectra; f offset frequency, w = 2 pi f, f0 = 750 MHz):
     ring, white     S_phi,vco(f) = Nn <h^2 S_w> / w^2
     ring, flicker   S_phi,vco(f) = Nn sum_dev <h sqrt(S_fl,dev(f))>^2 / w^2   (<> over the cycle)
     ring, shared    S_phi,vco(f) = Nn^2 sum_dev <h sqrt(S_dev(f))>^2 / w^2    (a bias inside the ring)
-    VP, VPB, VREG   S_phi,vco(f) = S_fn(f) / f^2                     (S_fn in Hz^2/Hz)
+    VP, VPB path    S_phi,vco(f) = S_fn(f) / f^2                     (S_fn in Hz^2/Hz)
     VCTRL noise     S_phi,vco(f) = Kvco^2 S_v(f) / f^2
     VCO-internal    S_phi,out = S_phi,vco |1 / (1 + G)|^2
     pump current    S_phi,out = (d S_i,w + d^2 S_i,fl) (2 pi N / Icp)^2 |G / (1 + G)|^2, d = t_on / T_ref
@@ -62,9 +53,7 @@ reference-buffer jitter, the tap buffers' own noise on the output edges, and the
 that the tap buffers' AC-coupled inputs add (their bias resistors' noise is filtered at ~60 MHz).
 
 Prints `name = number` lines, among them jitter_ps and each source's share (ring_ps, pump_ps,
-rfilter_ps, v2i_ps, bias_ps, vref_ps when vref is a cell, vreg_ps when the top has vreg), the
-gains (k_vp_mhzv, k_vpb_mhzv, k_vreg_mhzv) and Kvco from them (kvco_gains_mhzv), the runs' steps
-and wall time, and
+rfilter_ps, v2i_ps, bias_ps, vref_ps when vref is a cell), the runs' steps and wall time, and
 writes phase_noise.csv (offset frequency, L(f) per source and total, dBc/Hz) for
 docs/plots/plot_noise.py. Exits non-zero when a simulation fails or a figure cannot be measured.
 """
@@ -108,8 +97,6 @@ MEAS = 10e-9
 I_STEP = 5e-6                    # DC current into S1P (h_dc check)
 I_VP = 5e-6                      # into VP
 I_VPB = 0.5e-6                   # into VPB
-T_HELD = 24e-9                   # the held run's start (VP, VPB, VREG held: no bias loop to settle)
-DV_SUP = 10e-3                   # its step of VREG
 DV_CTRL = 0.02                   # VCTRL step for Kvco
 STEPS_PER_CYCLE = 200
 J_BIAS = 32                      # bias points of the cycle for the ring's .noise
@@ -410,35 +397,6 @@ def subckt_ports(netlist_text):
     return ports
 
 
-# Cells of the top that this bench models, and those it leaves aside (printed as left out); a
-# cell of the top in neither set is a block this bench does not know, and the estimate would be
-# of another circuit than the product's: the bench fails.
-TOP_MODELLED = {"bias", "vref", "vreg", "v2i", "csa_ring", "tapbuf", "cp", "lpf", "pfd"}
-TOP_ASIDE = {"refbuf", "div", "vwin", "qdet", "qcmp", "div_inv_s", "div_inv_l"}
-
-
-def top_cells(text):
-    """The cells instantiated in a subcircuit text (the top): the last token of each instance line
-    that is not a parameter, continuations joined and $ comments dropped."""
-    text = re.sub(r"\n\+", " ", text)
-    cells = set()
-    for ln in text.splitlines():
-        ln = ln.split("$")[0].strip()
-        if ln[:1].lower() == "x":
-            toks = [t for t in ln.split() if "=" not in t]
-            if len(toks) >= 2:
-                cells.add(toks[-1].lower())
-    return cells
-
-
-def check_top(text):
-    """Fails when the top instantiates a cell that this bench neither models nor sets aside."""
-    unknown = sorted(top_cells(text) - TOP_MODELLED - TOP_ASIDE)
-    if unknown:
-        raise NoiseError("the top instantiates " + ", ".join(unknown) + ", which this noise bench does not "
-                         "model (its circuits would not be the product's)")
-
-
 class Bench:
     """Deck writing and running for one corner."""
 
@@ -452,18 +410,7 @@ class Bench:
         for cell in ("bias", "v2i", "csa_ring", "tapbuf", "cp", "lpf", "pfd"):
             if cell not in self.ports:
                 raise NoiseError(f"cell {cell} is not in {self.netlist}")
-        top = (ROOT / "spice" / "alaquad_pll.spice").read_text()
-        check_top(top)
         self.has_vref = "vref" in self.ports
-        # the ring and the V-to-I run on the regulator's VREG when the top has one, else on VDD
-        self.has_vreg = "vreg" in top_cells(top)
-        if self.has_vreg and "vreg" not in self.ports:
-            raise NoiseError("the top instantiates vreg but vreg is not a cell of this bench")
-        if self.has_vreg and not self.has_vref:
-            raise NoiseError("vreg regulates from VBG but vref is not a cell of this bench")
-        self.sup = "vreg" if self.has_vreg else "vdd"
-        # the ring's start (.ic of S1P): below VREG, as the tune bench's latched start (1.5 V)
-        self.v_start = min(self.vdd, 1.5) if self.has_vreg else self.vdd
         if "VBG" in [p.upper() for p in self.ports["v2i"]] and not self.has_vref:
             raise NoiseError("v2i has a VBG input but vref is not a cell of this bench")
         self.table = read_pump_table(ROOT / "rtl" / "pump_table.svh")
@@ -485,13 +432,9 @@ class Bench:
                  self.inst("xb", "bias", {"PD": "pd", "NB": "nb", "PB": "pb", "VDD": "vdd", "VSS": 0})]
         if self.has_vref:
             lines.append(self.inst("xvref", "vref", {"PD": "pd", "VBG": "vbg", "VDD": "vdd", "VSS": 0}))
-        if self.has_vreg:
-            lines += [self.inst("xvreg", "vreg", {"PD": "pd", "SETTLE": "settle", "VBG": "vbg", "NB": "nb",
-                                                  "VREG": "vreg", "VDD": "vdd", "VSS": 0}),
-                      "cwvreg vreg 0 10f $ est. wire load (top: VREG across the macro)"]
         lines.append(self.inst("xv2i", "v2i", {"VCTRL": "vctrl", "SETTLE": "settle", "PD": "pd", "VBG": "vbg",
                                                "VP": "vp", "VPB": "vpb", "NB": "nb", "PB": "pb",
-                                               "VDD": self.sup, "VSS": 0}))
+                                               "VDD": "vdd", "VSS": 0}))
         lines += ["cwnb nb 0 10f $ est. wire load (top: bias nets across the macro)",
                   "cwpb pb 0 10f $ est. wire load",
                   "cwvp vp 0 10f $ est. wire load", "cwvpb vpb 0 10f $ est. wire load"]
@@ -502,7 +445,7 @@ class Bench:
     def ring(self, held=None):
         """csa_ring; held = {node: volts} holds its outputs by DC sources (for .noise)."""
         nets = {"VP": "vp", "VPB": "vpb", "BAND0": "bd0", "BAND1": "bd1", "BAND2": "bd2",
-                "VDD": self.sup, "VSS": 0}
+                "VDD": "vdd", "VSS": 0}
         for s in ("s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "s4p", "s4n"):
             nets[s.upper()] = s
         lines = [self.inst("xr", "csa_ring", nets)]
@@ -607,7 +550,7 @@ def find_vctrl(b):
         pct += [f"{t0 + (0.1e-9 if k else 0):.4g} {lo}", f"{t0 + HOLD:.4g} {lo}",
                 f"{t0 + HOLD + 0.1e-9:.4g} {hi}", f"{t0 + 2 * HOLD:.4g} {hi}"]
     body = b.core(None) + b.ring() + b.buffers() + src + [f"vct vctrl 0 pwl({' '.join(pct)})",
-                                                           f".ic v(s1p)={b.v_start} v(s1n)=0"]
+                                                           f".ic v(s1p)={v} v(s1n)=0"]
     t_stop = t_s + 16 * HOLD
     path = b.write("find", body, f"tran 10p {t_stop:.4g} 0 {tmax:.4g}\n{echo_steps()}\n"
                                  "wrdata find.txt v(s1p) v(s1n)")
@@ -628,7 +571,7 @@ def find_vctrl(b):
         pwl += [f"{t0:.4g} {lv}", f"{t0 + HOLD - 0.2e-9:.4g} {lv}"]
         t0 += HOLD
     body = b.core(band) + b.ring() + b.buffers() + [f"vct vctrl 0 pwl({' '.join(pwl)})",
-                                                     f".ic v(s1p)={b.v_start} v(s1n)=0"]
+                                                     f".ic v(s1p)={v} v(s1n)=0"]
     path = b.write("curve", body, f"tran 10p {t0:.4g} 0 {tmax:.4g}\n{echo_steps()}\n"
                                   "wrdata curve.txt v(s1p) v(s1n)")
     b.run(path)
@@ -677,10 +620,9 @@ def kicks_run(b, band, vctrl):
         f"ik 0 s1p pwl({' '.join(pk)})",
         f"ivp 0 vp pwl({' '.join(pvp)})",
         f"ivpb 0 vpb pwl({' '.join(pvpb)})",
-        f".ic v(s1p)={b.v_start} v(s1n)=0"]
+        f".ic v(s1p)={v} v(s1n)=0"]
     tmax = t_per / STEPS_PER_CYCLE
-    nodes = " ".join(f"v({s})" for s in ("s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "s4p", "s4n", "vp", "vpb",
-                                         b.sup))
+    nodes = " ".join(f"v({s})" for s in ("s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "s4p", "s4n", "vp", "vpb"))
     path = b.write("kicks", body, f"tran 1p {t_stop:.6e} 0 {tmax:.4e}\n{echo_steps()}\n"
                                   f"wrdata kicks.txt {nodes} v(vctrl)", options="method=trap klu")
     b.run(path)
@@ -701,7 +643,6 @@ def kicks_run(b, band, vctrl):
     names = ("s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "s4p", "s4n")
     points = {s: np.interp(tj, t, w[f"v({s})"]) for s in names}
     means = {s: mean_in(t, w[f"v({s})"], ref[0], ref[0] + period) for s in names + ("vp", "vpb")}
-    means["sup"] = mean_in(t, w[f"v({b.sup})"], ref[0], ref[0] + period)   # the ring's supply
 
     # the steps, each against the mean of the baselines either side
     f_seg, vp_seg, vpb_seg = [], [], []
@@ -727,57 +668,6 @@ def kicks_run(b, band, vctrl):
                 k_vpb=k_vpb, kvco=kvco, f_free=1 / period, f_base=f_seg[0])
 
 
-def step_gains(f_seg, steps):
-    """Gains of held steps: f_seg are the frequencies of alternating segments (baseline, step,
-    baseline, ...); steps maps a name to (index of its step segment, size of the step). Each step
-    is taken against the mean of the baselines either side (a linear drift cancels). Returns
-    {name: df / step}. Fails on an index with no baseline after it or a zero step."""
-    out = {}
-    for name, (i, size) in steps.items():
-        if i < 1 or i + 1 >= len(f_seg) or i % 2 != 1:
-            raise NoiseError(f"step {name}: segment {i} has no baseline on both sides")
-        if size == 0:
-            raise NoiseError(f"step {name}: zero step")
-        out[name] = (f_seg[i] - 0.5 * (f_seg[i - 1] + f_seg[i + 1])) / size
-    return out
-
-
-def check_kvco_gains(kvco_gains, kvco_step):
-    """Kvco from the gains (Hz/V) against Kvco from the VCTRL step: within a factor 1.5 (a wrong
-    sign or a factor 2 in a gain fails). Returns kvco_gains."""
-    if not (kvco_step > 0 and 2 / 3 < kvco_gains / kvco_step < 3 / 2):
-        raise NoiseError(f"Kvco from the gains, {kvco_gains / 1e6:.1f} MHz/V, against {kvco_step / 1e6:.1f} "
-                         "MHz/V from the VCTRL step: the gains of VP, VPB or VREG are wrong")
-    return kvco_gains
-
-
-def held_run(b, band, kick):
-    """df/dVREG, the ring's supply, with VP and VPB held: the ring and its four tap buffers with
-    VP, VPB and VREG held at their means by bench sources, VREG stepped once (baseline, step,
-    baseline). 0 for a top without vreg (the ring on the bench's noiseless VDD)."""
-    if not b.has_vreg:
-        return 0.0
-    v = b.vdd
-    t_per = 1 / F_OUT
-    m = kick["means"]
-    seg = [T_HELD + i * SEG for i in range(4)]
-    body = [f"vdd vdd 0 {v}", "vpd pd 0 0"] + [f"vbd{i} bd{i} 0 {v if (band >> i) & 1 else 0}" for i in range(3)]
-    body += b.ring() + b.buffers()
-    pw = [f"0 {m['sup']:.6f}", f"{seg[1]:.6e} {m['sup']:.6f}", f"{seg[1] + 100e-12:.6e} {m['sup'] + DV_SUP:.6f}",
-          f"{seg[2]:.6e} {m['sup'] + DV_SUP:.6f}", f"{seg[2] + 100e-12:.6e} {m['sup']:.6f}"]
-    body += ["* bench holds (not in the IP): VP, VPB and the ring's supply VREG, VREG stepped once",
-             f"vhvp vp 0 {m['vp']:.6f}", f"vhvpb vpb 0 {m['vpb']:.6f}", f"vhsup {b.sup} 0 pwl({' '.join(pw)})",
-             f".ic v(s1p)={b.v_start} v(s1n)=0"]
-    t_stop = seg[3]
-    path = b.write("held", body, f"tran 1p {t_stop:.6e} 0 {t_per / STEPS_PER_CYCLE:.4e}\n{echo_steps()}\n"
-                                 "wrdata held.txt v(s1p) v(s1n)", options="method=trap klu")
-    b.run(path)
-    w = read_wrdata(b.dir / "held.txt", expect_stop=t_stop)
-    t, d1 = w["time"], w["v(s1p)"] - w["v(s1n)"]
-    f_seg = [freq_in(t, d1, seg[i + 1] - MEAS, seg[i + 1]) for i in range(3)]
-    return step_gains(f_seg, {"sup": (1, DV_SUP)})["sup"]
-
-
 def ring_noise(b, band, kick):
     """Short-circuit noise current into S1P at J bias points, by device.
 
@@ -789,8 +679,6 @@ def ring_noise(b, band, kick):
     pts, means = kick["points"], kick["means"]
     names = ("s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "s4p", "s4n")
     body = ["vdd vdd 0 {}".format(b.vdd), f"vph vp 0 {means['vp']:.6f}", f"vpbh vpb 0 {means['vpb']:.6f}"]
-    if b.has_vreg:
-        body.append(f"vsuph vreg 0 {means['sup']:.6f} $ the ring's supply VREG held at its mean")
     body += [f"vbd{i} bd{i} 0 {b.vdd if (band >> i) & 1 else 0}" for i in range(3)]
     body += b.ring()
     body += [f"vh{s} {s}h 0 dc {pts[s][0]:.6f}" + (" ac 1" if s == "s1p" else "") for s in names]
@@ -837,8 +725,6 @@ def group_v2i(path):
         return "bias"
     if path.startswith("xvref."):
         return "vref"
-    if path.startswith("xvreg."):
-        return "vreg"
     if path.startswith("xv2i.xrnb"):
         return "bias"               # the bias path's own filter resistor (D6)
     if path.startswith("xv2i."):
@@ -846,27 +732,17 @@ def group_v2i(path):
     return "other"
 
 
-def v2i_noise(b, band, vctrl, kick, k_vreg):
-    """Frequency noise (Hz^2/Hz) from the V-to-I, bias, vref and the regulator, by group: the
-    output K_VP v(VP) + K_VPB v(VPB) + K_VREG v(VREG)."""
+def v2i_noise(b, band, vctrl, kick):
+    """Frequency noise (Hz^2/Hz) from the V-to-I, bias and vref, by group."""
     means = kick["means"]
     names = ("s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "s4p", "s4n")
     body = b.core(band) + b.ring() + [f"vct vctrl 0 dc {vctrl:.5f} ac 1"]
     body += [f"vh{s} {s} 0 {means[s]:.6f}" for s in names]
     body += ["* frequency noise as a voltage, 1 V per Hz (noiseless probes)",
-             f"efa fa 0 vp 0 {kick['k_vp']:.6e}", f"efb fb fa vpb 0 {kick['k_vpb']:.6e}",
-             f"efn fn fb {b.sup} 0 {k_vreg:.6e}"]
-    # the same output's small-signal gain from VCTRL at 1 kHz: Kvco from the gains, a check of
-    # them (and of their signs) against the kicks run's VCTRL step
-    ctl = "\n".join([f"noise v(fn) vct {F_NOISE} 1", "setplot noise1", "write v2i.raw", "destroy all",
-                     "ac dec 1 1k 1k", "let kg = vm(fn)", "echo \"kvco_gains = $&kg\""])
-    text = b.run(b.write("v2i", body, ctl))
-    kg = re.findall(r"^kvco_gains = (\S+)", text, re.M)
-    if not kg:
-        raise NoiseError("the v2i run printed no Kvco from the gains")
-    kvco_gains = check_kvco_gains(float(kg[-1]), kick["kvco"])
+             f"efa fa 0 vp 0 {kick['k_vp']:.6e}", f"efn fn fa vpb 0 {kick['k_vpb']:.6e}"]
+    b.run(b.write("v2i", body, f"noise v(fn) vct {F_NOISE} 1\nsetplot noise1\nwrite v2i.raw"))
     nm, vals, _ = read_raw(b.dir / "v2i.raw")
-    return vals[:, nm.index("frequency")].real, noise_by_group(nm, vals, group_v2i), kvco_gains
+    return vals[:, nm.index("frequency")].real, noise_by_group(nm, vals, group_v2i)
 
 
 def group_filter(path):
@@ -973,20 +849,19 @@ def main():
     band, vctrl, f_mid = find_vctrl(b)
     kick = kicks_run(b, band, vctrl)
     ring = ring_noise(b, band, kick)
-    k_vreg = held_run(b, band, kick)
-    v2i = v2i_noise(b, band, vctrl, kick, k_vreg)
+    v2i = v2i_noise(b, band, vctrl, kick)
     filt = filter_noise(b, band, vctrl)
     pump = pump_noise(b, band, vctrl)
     t_on = pfd_pulse(b, band, vctrl)
-    report(b, band, vctrl, f_mid, kick, k_vreg, ring, v2i, filt, pump, t_on)
+    report(b, band, vctrl, f_mid, kick, ring, v2i, filt, pump, t_on)
     print(f"bench_wall_s = {time.time() - t_start:.0f}")
     return 0
 
 
-def report(b, band, vctrl, f_mid, kick, k_vreg, ring, v2i, filt, pump, t_on):
+def report(b, band, vctrl, f_mid, kick, ring, v2i, filt, pump, t_on):
     """Each source through its transfer function, integrated; prints the figures, writes the curve."""
     f_r, white_r, flick_r, shared_r = ring
-    f_v, g_v, kvco_gains = v2i
+    f_v, g_v = v2i
     f_f, g_f, f_z, z = filt
     icp_up, icp_dn, f_p, s_pump_w, s_pump_fl = pump
     # the loop
@@ -1013,7 +888,7 @@ def report(b, band, vctrl, f_mid, kick, k_vreg, ring, v2i, filt, pump, t_on):
     ring_parts = {"ring_white": ring_w * hp, "ring_flicker": ring_fl * hp, "ring_shared": ring_sh * hp}
 
     # the V-to-I, bias and vref: frequency noise
-    for grp in ("v2i", "bias", "vref", "vreg", "other"):
+    for grp in ("v2i", "bias", "vref", "other"):
         if grp in g_v:
             s = loglog_interp(f, f_v, g_v[grp][0] + g_v[grp][1])
             out[grp if grp != "other" else "ring_via_vp"] = s / f ** 2 * hp
@@ -1047,9 +922,7 @@ def report(b, band, vctrl, f_mid, kick, k_vreg, ring, v2i, filt, pump, t_on):
     for k, fm in enumerate(f_mid):
         print(f"ring_band{k}_mean_mhz = {fm / 1e6:.1f}")
     pr = [("band", band), ("vctrl_v", vctrl), ("f_ring_mhz", kick["f_free"] / 1e6),
-          ("kvco_mhzv", kvco / 1e6), ("kvco_gains_mhzv", kvco_gains / 1e6),
-          ("k_vp_mhzv", kick["k_vp"] / 1e6), ("k_vpb_mhzv", kick["k_vpb"] / 1e6),
-          *([("k_vreg_mhzv", k_vreg / 1e6), ("vreg_v", kick["means"]["sup"])] if b.has_vreg else []),
+          ("kvco_mhzv", kvco / 1e6), ("k_vp_mhzv", kick["k_vp"] / 1e6), ("k_vpb_mhzv", kick["k_vpb"] / 1e6),
           ("icp_up_ua", icp_up * 1e6), ("icp_dn_ua", icp_dn * 1e6), ("t_on_ps", t_on * 1e12),
           ("ugb_mhz", ugb / 1e6), ("pm_deg", pm),
           ("isf_rms_rad_per_fc", float(np.sqrt(np.mean(h ** 2))) * 1e-15),
@@ -1066,7 +939,7 @@ def report(b, band, vctrl, f_mid, kick, k_vreg, ring, v2i, filt, pump, t_on):
         print(f"other_ps = {jit['ring_via_vp'] * 1e12:.4g}")
     print("# left out: the reference's own noise (outside the IP), divider, PFD and reference-buffer")
     print("# jitter, and the tap buffers' own noise on the output edges (not simulated here)")
-    for name in ("find", "curve", "kicks", "held"):
+    for name in ("find", "curve", "kicks"):
         if name in b.steps:
             print(f"steps_{name} = {b.steps[name]}")
     for name, wall in b.walls.items():

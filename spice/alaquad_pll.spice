@@ -1,5 +1,5 @@
 * alaquad_pll: the top of the Alaquad quadrature clock generator (not a listed cell: decks
-* .include it after the cells). It wires the thirteen leaf blocks of the architecture and adds
+* .include it after the cells). It wires the twelve leaf blocks of the architecture and adds
 * the estimated wire loads of the nets between blocks. The logic (alaquad_ctrl) is not here:
 * its outputs (EN, PD, PRESET, SETTLE, BAND, N, QTRIM) and inputs (HI, LO, QCMP) are ports.
 *
@@ -8,7 +8,7 @@
 *   EN             PFD enable (0 holds both flip-flops in reset: pump idle)
 *   PD             bias power-down (1 = off)
 *   PRESET         loop-filter preset to mid window (1 = on)
-*   SETTLE         bypass of the V-to-I's and the regulator's filters during start-up (1 = bypass)
+*   SETTLE         bypass of the V-to-I bias filter during start-up (1 = bypass)
 *   BAND0..BAND2   oscillator band, binary
 *   N0..N4         feedback ratio, binary (15 = 01111)
 *   QTRIM0..QTRIM4 load trim of the Q-pair tap buffer (mid code 10000)
@@ -30,10 +30,8 @@ xcp     UP UPB DN DNB VCTRL NB PB ICP0 ICP1 ICP2 VDD VSS cp
 xlpf    VCTRL PRESET PD VDD VSS lpf
 xvwin   VCTRL REF PD HI LO VDD VSS vwin
 xvref   PD VBG VDD VSS vref
-* the V-to-I and the ring on VREG, regulated from VBG (supply pushing, design review L2)
-xvreg   PD SETTLE VBG NB VREG VDD VSS vreg
-xv2i    VCTRL SETTLE PD VBG VP VPB NB VREG VSS v2i
-xring   VP VPB BAND0 BAND1 BAND2 S1P S1N S2P S2N S3P S3N S4P S4N VREG VSS csa_ring
+xv2i    VCTRL SETTLE PD VBG VP VPB NB VDD VSS v2i
+xring   VP VPB BAND0 BAND1 BAND2 S1P S1N S2P S2N S3P S3N S4P S4N VDD VSS csa_ring
 
 * Tap buffers: identical in all four places so that every ring stage sees the same load.
 * I (S1) and the dummies (S2, S4) have their trim tied at mid code 10000; Q (S3) takes QTRIM.
@@ -61,7 +59,6 @@ cw_nb NB VSS 10f
 cw_pb PB VSS 10f
 cw_vp VP VSS 10f
 cw_vpb VPB VSS 10f
-cw_vreg VREG VSS 10f
 * The pump output to the filter and V-to-I: about 50 um, 5 fF.
 cw_vctrl VCTRL VSS 5f
 * Short digital nets between neighbouring blocks: about 2 fF each.

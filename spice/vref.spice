@@ -3,14 +3,7 @@
 * ---- core: equal PMOS currents into A (Q1 || R2a) and B (R1 + 8 x Q2 || R2b); the OTA holds A = B ----
 xpa  A   PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74     $ ~10 uA unit; regular Vt keeps PG in the OTA's range (ff, hot)
 xpb  B   PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74     $ same unit as xpa
-xpo1  VBG PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74     $ output: 8 copies of the unit into R3 / 8 (~11 kohm), so the filters bypassed at start-up (14 pF) charge in ~0.16 us
-xpo2  VBG PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74     $ as xpo1
-xpo3  VBG PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74     $ as xpo1
-xpo4  VBG PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74     $ as xpo1
-xpo5  VBG PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74     $ as xpo1
-xpo6  VBG PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74     $ as xpo1
-xpo7  VBG PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74     $ as xpo1
-xpo8  VBG PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74     $ as xpo1
+xpo  VBG PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74     $ output copy into R3
 xq1  VSS VSS A  sky130_fd_pr__pnp_05v5_W0p68L0p68                                             $ 1 unit, ~3.6 uA (ikf 33 uA)
 xr1  B  E2  VSS sky130_fd_pr__res_high_po w=1 l=55                                            $ R1 ~18 k: dVBE/R1, PTAT
 xq2a VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68                                             $ 8 units: dVBE = VT ln 8
@@ -23,14 +16,7 @@ xq2g VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
 xq2h VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
 xr2a A  VSS VSS sky130_fd_pr__res_high_po w=1 l=374                                           $ R2 ~123 k: VBE/R2, CTAT; R2/R1 ~6.8 nulls the slope
 xr2b B  VSS VSS sky130_fd_pr__res_high_po w=1 l=374                                           $ same as xr2a
-xr3a VBG VSS VSS sky130_fd_pr__res_high_po w=1 l=266                                          $ R3 ~88 k each, eight in parallel: VBG = R3 (VBE/R2 + dVBE/R1) ~0.82 V
-xr3b VBG VSS VSS sky130_fd_pr__res_high_po w=1 l=266                                          $ as xr3a
-xr3c VBG VSS VSS sky130_fd_pr__res_high_po w=1 l=266                                          $ as xr3a
-xr3d VBG VSS VSS sky130_fd_pr__res_high_po w=1 l=266                                          $ as xr3a
-xr3e VBG VSS VSS sky130_fd_pr__res_high_po w=1 l=266                                          $ as xr3a
-xr3f VBG VSS VSS sky130_fd_pr__res_high_po w=1 l=266                                          $ as xr3a
-xr3g VBG VSS VSS sky130_fd_pr__res_high_po w=1 l=266                                          $ as xr3a
-xr3h VBG VSS VSS sky130_fd_pr__res_high_po w=1 l=266                                          $ as xr3a
+xr3  VBG VSS VSS sky130_fd_pr__res_high_po w=1 l=266                                          $ R3 ~88 k: VBG = R3 (VBE/R2 + dVBE/R1) ~0.82 V
 xcb  VBG VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                             $ ~0.8 pF: output filter
 * ---- OTA: lvt PMOS pair in weak inversion (A, B at 0.6..0.9 V leave the tail room at 1.71 V, cold) ----
 xpt  T   PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74     $ tail: one unit, 10 uA, self-biased
