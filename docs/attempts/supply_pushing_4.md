@@ -116,12 +116,12 @@ steps):
 
 The slow tail at ss is the divider capacitor's pole-zero pair (a 2 % band of a 9 mV droop).
 
-## Decision
+## First decision
 
-The regulator meets the row at every corner (16.5 / 31.2 / 12.0 % against 50 %) and trades no
-met row for it: on the runs above jitter is 9.85 ps (9.79 before; stretch 9 ps still missed),
-lock time 19.93 µs, power 7.85 mW, and every tune, loop and model row at tt is met. It goes
-into the top. Its cost: about 0.35 mW (the OTA's 84 µA, the divider's 45 µA, vref's 65 µA
+The regulator meets the row at every corner (16.5 / 31.2 / 12.0 % against 50 %) and, on the
+runs above, trades no met row for it: jitter 9.85 ps (9.79 before; stretch 9 ps still missed),
+lock time 19.93 µs, power 7.85 mW, and every tune, loop and model row at tt met. It went into
+the top (commit 4120430). Its cost: about 0.35 mW (the OTA's 84 µA, the divider's 45 µA, vref's 65 µA
 more), the MIM of 10 + 8.8 + 2.5 pF and the 1 MΩ resistor, and one lock-detector window of
 lock time.
 
@@ -130,3 +130,31 @@ Not run on this circuit: the loop and model benches at ss and ff, the duty and q
 and a PD run of the whole top with the regulator (see the report of this round). The
 remaining pushing is the bandgap's (VREG follows VBG 1.96 times; VBG moves 38 to 45 mV/V), as
 attempt 3 found.
+
+## In the whole design, and why it was withdrawn
+
+Runs on commit 4120430 (the regulator in the top; schematic; `signoff sim signoff/alaquad.toml
+BENCH --corner C -j 1`, 2026-12-21):
+
+- model at ss and ff: ugb 1.351 / 1.728 MHz, margin 62.0 / 59.6°, lock 19.93 µs, all met; the
+  start-up from PD within 1 % by 1.27 µs at ss, against the bench's limit of 1.39 µs.
+- pd at tt (with `rshunt=1e10`): 3,650 µA, the first-cut tap buffers' (not met, as before).
+- **loop at ss: not settled.** Band 3, VCTRL for 750 MHz at 1.098 V (0.950 V without the
+  regulator), the start 50 mV above it. After 1.25 µs the phase error's mean was −117.4 ps over
+  the 20 cycles before the last 20 and −30.4 ps over the last 20, still moving: spread 21.5 ps
+  against the settle row's 10, phase error 43.7 ps (lock row met), agreement with the model
+  27.7 % against 20 (worst at the 9th reference edge), spur −70.4 dBc, power 7.53 mW; 51,588
+  steps, 1,625 s. Without the regulator the same bench met all of these at ss (CI run of
+  d512a52: 29.07 ps, 7.05 ps, 15.6 %).
+- loop at ff: the run in lock stopped 0.35 ps short of its stop time (the bench wrote the stop
+  time to six digits), a bench fault since mended; its figures were not read.
+
+Two met rows (settle, agreement) would be lost at ss, so the regulator is out of the top again
+(commit ad071b3); commit 4120430 keeps it as the record. The cause was not found in the time.
+The curve's Kvco at the lock point was 106.5 MHz/V (110.8 without the regulator), so the loop's
+small-signal gain there is about the same; what differs is that the lock point and the start
+(1.15 V) now lie near the top of the V-to-I's range on VREG, where its followers' drains
+(VREG − 0.3 V) approach triode at ss, and that the regulator carries the V-to-I's current
+steps. What would be next: R2 or the band unit set so that 750 MHz at ss locks near
+mid-window with the regulator (attempt 3 moved it from 1.185 to 1.087 V with R2 at l = 43), a
+look at VREG during the ss lock run, then the loop at every corner before the top takes it.
