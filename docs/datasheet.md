@@ -98,43 +98,19 @@ D6). The Is sinks are two l = 1 devices in series, for less flicker at the same 
 opens switches at the bottom of R1, R2 and R3 and turns vref off: the V-to-I and vref draw under
 1 nA, the ring 6 nA (start-up bench, tt, 2026-12-20).
 
-vref's output copy is eight repeated PMOS units into R3/8 (about 11 kΩ), so that it charges the
-filters that SETTLE bypasses (about 14 pF) in about 0.16 µs during start-up.
-
-### Regulator (`vreg`)
-
-The ring and its V-to-I run on VREG = 1.96 × VBF, about 1.62 V, so that the ring's sources and
-the followers' drains no longer follow VDD (design review L2: the ring's supply current followed
-VDD by 27 %/V and the frequency with it, `docs/attempts/supply_pushing_3.md`). A PMOS pass
-device on VDD (w = 1000, l = 0.15: 60 mV of dropout at 1.66 V still carries 10 mA), an lvt
-NMOS-input OTA (80 µA from NB), a feedback divider of like res_high_po units and a 2.5 pF Miller
-capacitor, with 12 pF on VREG. The OTA's reference VBF is VBG through 1 MΩ and 10 pF (a pole at
-about 16 kHz, two decades under the loop's bandwidth), so the bandgap's noise stays off the
-ring's supply; a transmission gate bypasses the resistor while SETTLE is high, as the V-to-I's
-filters are, so the start-up sees no 10 µs pole. The divider's resistors are a quarter of the
-first try's (about 18 kΩ each) with 8.8 pF across the upper one: above that zero (about 1 MHz)
-FB follows VREG, so the divider's kT noise and the OTA's noise reach VREG at a gain falling
-from 1.96 to 1. VREG's level is a trade: above about 1.62 V the regulator drops out at 1.66 V
-(ss, the low end of the pushing runs), below about 1.58 V the followers' drains leave
-saturation at the top of the window at ss. PD pulls the pass gate to VDD and opens the OTA's
-tail.
-
-Regulator bench (`benches/vreg.sp`: bias, vref, vreg and the V-to-I with the ring's DC load,
-schematic, 2026-12-21, a private block configuration): VREG 1.624 / 1.608 / 1.630 V at tt / ss /
-ff, moving 75.9 / 98.4 / 75.3 mV per volt of VDD (of which 1.96 × VBG's 39.9 / 45.0 / 38.2); a
-0.3 mA load step droops it 10.7 / 9.4 / 9.7 mV and settles to 2 % in 30 / 110 / 25 ns; the
-SETTLE release moves it by at most 0.1 mV; PD 0.24 / 1.95 / 0.07 µA. On a broken-loop copy
-opened at the OTA's FB input, over 0.64..3.0 mA of load: phase margin 67.9..81.2° at tt,
-74.1..88.1° at ss, 68.9..80.5° at ff, unity gain 30 / 13..19 / 40 MHz.
-
-Supply pushing with the regulator (tune bench, schematic, 2026-12-21): 16.5 / 31.2 / 12.0 % of
-Kvco at 750 MHz at tt / ss / ff, against at most 50 %; what is left is the bandgap's (VBG moves
-38..45 mV/V and VREG follows it 1.96 times). The cost: about 0.35 mW, about 21 pF of MIM, one
-more 1.28 µs lock-detector window in the lock time (19.93 µs against 18.65), and a start-up at
-ss within 1 % by 1.27 µs of the model bench's 1.39 µs limit (`docs/attempts/supply_pushing_4.md`).
-The whole top's operating point with the regulator needs a little help: gmin and source
-stepping fail, so the loop bench's whole-top decks and the pd deck carry `rshunt=1e10`
-(0.1 nS from every node).
+Supply pushing is not yet half of Kvco (pending after four recorded attempts): the ring's
+sources are VDD-referred and their Vsd follows VDD while the references' does not, the
+followers' drains follow VDD, and the bandgap moves 40 mV/V (`docs/attempts/supply_pushing_1.md`
+to `_4.md`). Attempts 3 and 4 put the ring and its V-to-I on a regulator, VREG = 1.96 times the
+bandgap's voltage (about 1.62 V), from a PMOS pass device with an lvt OTA and a Miller
+capacitor. Attempt 4 (commit 4120430, withdrawn in ad071b3) filtered the regulator's reference
+through 1 MΩ and 10 pF (bypassed while SETTLE is high), quartered its feedback divider's
+resistors with 8.8 pF across the upper one (a zero near 1 MHz), doubled the Miller capacitor
+and made vref's output eight units strong. On the tune bench it gave 16.5 / 31.2 / 12.0 % of
+Kvco at tt / ss / ff, with a jitter estimate of 9.85 ps at tt and the model's rows met at every
+corner (schematic, 2026-12-21); but with it the loop at ss, locking at VCTRL 1.10 V, had not
+settled at the end of its 1.25 µs run (spread 21.5 ps against 10, agreement 27.7 % against 20),
+so it is not in this release.
 
 ### Charge pump (`cp`)
 
@@ -306,7 +282,10 @@ the corner's header and cell netlist, fits the model and runs it: the pump's up 
 currents at every ICP code at VDD/2 and over the window, R, C1 and C2 from the filter's AC
 impedance (Y = sC2 + sC1/(1 + sRC1)), f(VCTRL, band) of every band at the bottom, middle and top
 of the pump's window, the PFD's delay and reset pulse, the divider's delay, the window
-detector's trips (its ladder taps) and the bias and ring settling from power-down. The open
+detector's trips (its ladder taps) and the bias and ring settling from power-down (bias, vref,
+V-to-I and ring without the tap buffers: a settling measured against the run's own end, which
+the buffers' AC-coupled inputs do not move; 0.84 µs with them and 0.85 µs without at tt, in a
+seventh of the CPU time, 2026-12-21). The open
 loop uses Icp (the mean of up and down at the locked VCTRL, at the code the table gives the band
 that the search keeps), Kvco (the slope of the fitted curve there), R, C1, C2, N = 15 and the
 PFD's delay. The behavioural loop runs in ngspice: a Verilog-A oscillator compiled by OpenVAF
@@ -550,7 +529,9 @@ runs it in a clean clone after the unit tests (`make test`). The benches:
 | pd | deck (`benches/pd.sp`) | the whole top, PD high | idd_ua and each block's share |
 
 The loop bench starts the whole transistor loop in the band a search keeps, VCTRL 50 mV above
-its locked value (from its own measurement of the ring at that corner) and the reference 2 ns
+its locked value (the band from the model it fits at that corner first, whose ring curves give
+each band's frequency at mid-window, and VCTRL from its own five-level curve of that band on
+the whole top) and the reference 2 ns
 after a divided-clock edge, and runs 1.25 µs at a step bound of 25 ps; it fails when the start
 is not the one intended or the run stops early. At ff, where the whole loop would take over 30
 minutes, two runs serve in its place: the settling run with the oscillator and divider fitted at

@@ -563,3 +563,12 @@ Pump bench (benches/cp.sp, tt) for reference: DC mismatch -1.6 % at 0.85 V (DN s
   pump's DC sweep needed true gmin stepping (dynamic gmin stepping failed at each), and the
   bench had done 40 % of its sweep after 20 minutes; stopped. Not mended (pending
   `crossings_blocks`).
+- Regulator of supply pushing attempt 4 in the whole design (loop bench at ss, commit 4120430):
+  750 MHz locked at VCTRL 1.098 V (0.950 V on VDD) and the loop had not settled at the end of
+  its 1.25 µs run (mean phase error −117 ps, then −30 ps over the last 20 cycles; spread 21.5 ps
+  against 10, agreement 27.7 % against 20). Cause not found in the time (see the attempt's
+  record). Fix: the regulator out of the top again (commit ad071b3); supply_pushing pending.
+- Loop bench, two-run form at ff: the run in lock read as truncated, 0.35 ps short of its stop
+  time. Cause: the deck wrote the stop time to six significant digits, the reader compared it
+  with the full value to one part in a million. Fix: nine digits in the run in lock and in the
+  step A/B.
