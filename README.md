@@ -34,8 +34,8 @@ listed, with its reason, in `signoff/pending`; the user guide is `docs/datasheet
 ## Results
 
 Schematic figures (kit devices with junction areas, estimated wire loads, no layout) and model
-figures, ngspice 45, one thread a run. "CI" is the sign-off run of commit d512a52 in a clean
-clone on 2026-12-21 (`HOME=$(mktemp -d) CI=true bash .ci/run`, which runs `signoff run
+figures, ngspice 45, one thread a run. "CI" is the sign-off run of commit d2cf052 (the circuits
+of d512a52) in a clean clone on 2026-12-21 (`HOME=$(mktemp -d) CI=true bash .ci/run`, which runs `signoff run
 signoff/alaquad.toml`). tt, ss, ff as the locked limits define them: 1.8 V 27 °C; slow, 1.71 V,
 125 °C, high R and C; fast, 1.89 V, −40 °C, low R and C. Power is judged at tt only: figures in
 brackets are printed, not judged. Rows marked "own" are the project's own rows from the design
@@ -46,7 +46,7 @@ review.
 | tune_low: band 0 low | ≤ 600 MHz | 393 | 336 | 484 | tune, CI, schematic | met on the schematic; judged on the extracted ring once drawn |
 | tune_high: band 7 high | ≥ 800 MHz | 1343 | 1083 | 1668 | tune, CI, schematic | met on the schematic (ss with doubled stage wire loads: 975 MHz against the 1000 MHz aim, pending) |
 | tune_overlap: least band overlap | ≥ 10 % | 43.9 | 29.0 | 50.9 | tune, CI, schematic | met on the schematic |
-| supply_pushing (own): kvdd / Kvco at 750 MHz | ≤ 50 % | 126.5 | 206.7 | 56.2 | tune, CI, schematic | **not met** (pending, three attempts recorded: the third met it with a regulator for the ring but raised the jitter estimate to 26.7 ps, and was withdrawn) |
+| supply_pushing (own): kvdd / Kvco at 750 MHz | ≤ 50 % | 126.5 | 206.7 | 56.2 | tune, CI, schematic | **not met** (pending, four attempts recorded: the third and fourth met it with a regulator for the ring and were withdrawn, the third for its jitter, the fourth because the loop at ss then did not settle) |
 | lock_typ, lock: phase error, last 20 cycles | ≤ 100 ps | 25.22 | 29.07 | 13.56 | loop, CI (ff: the settling run with the oscillator and divider fitted at ff) | met |
 | settle_typ, settle: its peak-to-peak | ≤ 10 ps | 2.35 | 7.05 | 4.60 | as lock | met |
 | spur_dbc at 750 MHz | ≤ −35 dBc | −79.5 | −74.8 | −52.5 | loop, CI (ff: twelve reference cycles on transistors started in lock) | met |
@@ -54,11 +54,11 @@ review.
 | agreement: model against transistors, phase step | ≤ 20 % | 12.0 | 15.6 | 16.5 | as lock | met |
 | ugb | 1..3 MHz | 1.92 | 1.57 | 2.08 | model, CI | met |
 | phase_margin | ≥ 50° | 62.2 | 62.2 | 61.3 | model, CI | met |
-| lock_time: from reset, band search included | ≤ 30 µs | 18.65 | 18.65 | 18.65 | model, CI (the lock detector's 1.28 µs windows quantise it) | met |
+| lock_time: from reset, band search included | ≤ 30 µs | 19.93 | 18.65 | 18.65 | model, CI (the lock detector's 1.28 µs windows quantise it) | met |
 | jitter: 10 kHz..25 MHz | ≤ 12 ps rms (tt) | 9.79 | | | noise estimate, CI | met (stretch 9 ps: not met) |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0, 74, 0 | | | logic bench, CI (RTL) | met |
 | pd_current (own): PD high | ≤ 10 µA | 3,705 | 3,373 | 5,318 | pd, CI, schematic | **not met**: the first-cut tap buffers have no PD path |
-| pair_skew (own), duty_low, duty_high, quad_after_trim | | | | | duty and quad benches | not in the configuration with the first-cut buffer (pending); on the withdrawn differential buffer, ten samples a corner: least duty 47.8 % (ss), greatest 52.6 % (ff), skew 7 to 52 ps (CI run of d54805d) |
+| pair_skew (own), duty_low, duty_high, quad_after_trim | | | | | duty and quad benches | not in the configuration with the first-cut buffer (pending). Design runs on the first cut (2026-12-21): least duty 48.07 % and skew 14 ps nominal at tt; after trim 2.31 / 3.06° at tt / ss, qcal_fail at ff (sample 1). pair_skew has three recorded attempts |
 | flow rows | | | | | logic flow | not built (pending) |
 
 The jitter is an estimate from simulated sensitivities and device noise (the ring's impulse
@@ -69,10 +69,11 @@ transient: ngspice's devices are silent in transient. Its sources at tt: ring 7.
 
 The faults: the band bits wired in reverse (tune_overlap), the loop filter's resistor with w and
 l exchanged (phase_margin) and the band search stepping the wrong way (logic_bench) are planted
-by `signoff run`, each in a copy. In the CI run of d512a52 the band-bits fault took
+by `signoff run`, each in a copy. In the CI run of d2cf052 the band-bits fault took
 tune_overlap to −86 / −134 / −61 % at tt / ss / ff, the band-search fault gave 202 logic-bench
 failures, and the filter fault fitted a resistor of about 10 Ω and took the phase margin to
-−0.004° (tt) and −0.009° (ss), with ugb 0.98 and 0.77 MHz: each row went from pass to fail.
+−0.004 / −0.009 / −0.002° at tt / ss / ff, with ugb 0.98 / 0.77 / 1.17 MHz: each row went from
+pass to fail. The CI run took 3,221 s on 8 cores (benches 2,031 s, faults 1,155 s).
 The missing-contact fault of the ring's layout comes with the layout.
 
 ## Commands

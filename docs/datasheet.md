@@ -375,9 +375,9 @@ with at least 61° of margin.
 
 Corners as the locked limits define them: tt is 1.8 V, 27 °C; ss is slow, 1.71 V, 125 °C, high
 R and C; ff is fast, 1.89 V, −40 °C, low R and C. Unless a row says otherwise, each figure
-comes from the sign-off run of commit d512a52 on 2026-12-21 (`HOME=$(mktemp -d) CI=true bash
+comes from the sign-off run of commit d2cf052 on 2026-12-21 (`HOME=$(mktemp -d) CI=true bash
 .ci/run` in a clean clone, which runs `signoff run signoff/alaquad.toml`; runs named "CI"
-below), on the schematic: kit devices with junction areas and estimated wire loads. Figures in
+below; its circuits are those of d512a52), on the schematic: kit devices with junction areas and estimated wire loads. Figures in
 brackets are printed, not judged.
 
 | row | figure | limit | tt | ss | ff | from |
@@ -386,10 +386,10 @@ brackets are printed, not judged.
 | tune_high | highest frequency of band 7 | ≥ 800 MHz | 1343 | 1083 | 1668 | tune, CI, schematic |
 | tune_overlap | least overlap of adjacent bands | ≥ 10 % | 43.9 | 29.0 | 50.9 | tune, CI, schematic |
 | (D1) | bands that oscillate from a latched common mode | 8 | 8 | 8 | 8 | tune, CI, schematic |
-| supply_pushing (own) | kvdd as a share of Kvco at 750 MHz | ≤ 50 % | 126.5 | 206.7 | 56.2 | tune, CI, schematic: **not met** after three attempts |
+| supply_pushing (own) | kvdd as a share of Kvco at 750 MHz | ≤ 50 % | 126.5 | 206.7 | 56.2 | tune, CI, schematic: **not met** after four attempts (the fourth met it on the tune bench, 16.5 / 31.2 / 12.0 %, and was withdrawn: the loop at ss did not settle) |
 | ugb | unity-gain frequency | 1..3 MHz | 1.92 | 1.57 | 2.08 | model, CI |
 | phase_margin | phase margin | ≥ 50° | 62.2 | 62.2 | 61.3 | model, CI |
-| lock_time | lock from the release of reset | ≤ 30 µs | 18.65 | 18.65 | 18.65 | model, CI (quantised by the lock detector's 1.28 µs windows) |
+| lock_time | lock from the release of reset | ≤ 30 µs | 19.93 | 18.65 | 18.65 | model, CI (quantised by the lock detector's 1.28 µs windows: at tt the start-up's 10 ns later settling, 0.85 against 0.84 µs since that run leaves out the tap buffers, moved it one window from 18.65) |
 | jitter | rms, 10 kHz..25 MHz | ≤ 12 ps (tt) | 9.79 | | | noise estimate, CI |
 | jitter_stretch | the same | ≤ 9 ps (tt, stretch) | 9.79 | | | noise estimate, CI: not met |
 | lock_typ, lock | phase error, last 20 reference cycles | ≤ 100 ps | 25.22 | 29.07 | 13.56 | loop, CI; ff: the settling run (behavioural oscillator and divider fitted at ff, transistor PFD, pump and filter); schematic |
@@ -398,9 +398,9 @@ brackets are printed, not judged.
 | power | mean supply power in lock | ≤ 16 mW (tt) | 7.47 | (7.20) | (7.97) | as spur |
 | agreement | model against the loop, phase step | ≤ 20 % | 12.0 | 15.6 | 16.5 | as lock |
 | pd_current (own) | supply current with PD high | ≤ 10 µA | 3,705 | 3,373 | 5,318 | pd, CI, schematic: **not met** (first-cut tap buffers) |
-| pair_skew (own) | tap buffer OUTP/OUTN skew with mismatch | ≤ 1.3 ps | | | | duty bench not in the configuration with the first-cut buffer (pending; 7 to 52 ps on the withdrawn differential buffer) |
-| duty_low, duty_high | least and greatest duty of the four phases | 48..52 % | | | | duty bench not in the configuration (pending; 47.8 % at ss and 52.6 % at ff on the withdrawn differential buffer) |
-| quad_after_trim | quadrature error after trim | ≤ 1.5° | | | | quad bench not in the configuration (pending) |
+| pair_skew (own) | tap buffer OUTP/OUTN skew with mismatch | ≤ 1.3 ps | | | | duty bench not in the configuration with the first-cut buffer (pending after three attempts; the first cut 14.4 / 11.8 ps nominal at tt / ss, design runs of 2026-12-21) |
+| duty_low, duty_high | least and greatest duty of the four phases | 48..52 % | | | | duty bench not in the configuration (pending; the first cut 48.07..50.13 % in two samples at each of tt and ss, design runs of 2026-12-21) |
+| quad_after_trim | quadrature error after trim | ≤ 1.5° | | | | quad bench not in the configuration (pending; the first cut, sample 1: 2.31 / 3.06° at tt / ss, qcal_fail at ff, design runs of 2026-12-21) |
 | logic_bench, logic_cases, logic_reset | failures, cases, unknown outputs after reset | 0, ≥ 5, 0 | 0, 74, 0 | | | logic bench, CI (RTL, no corner) |
 | flow rows | routing, slack | | | | | not built (pending) |
 
@@ -421,8 +421,8 @@ More figures, from the CI run of commit 9f4e87b (2026-12-21), whose circuits are
 | ring supply ripple over a cycle | 1.53 % | 1.83 % | 1.99 % | tune, CI |
 | kvdd (frequency per volt of VDD at 750 MHz) | 212 MHz/V | 236 MHz/V | 145 MHz/V | tune, CI |
 
-Lock from reset at tt is 18.65 µs against the plan's 22.5 µs: bias 2 µs, band search 11.44 µs,
-then acquisition and four lock windows. The logic bench, on its plant, locks in 18.7..20.0 µs
+Lock from reset at tt is 19.93 µs against the plan's 22.5 µs: bias 2 µs, band search 11.44 µs,
+then acquisition and four lock windows (18.65 µs at ss and ff, one window less). The logic bench, on its plant, locks in 18.7..20.0 µs
 at N = 12..16 at every corner's band table and in 30.2 µs after one band retry.
 
 
@@ -544,24 +544,27 @@ sign-off; so are `benches/startup.sp`, `benches/duty.py` and `benches/quad.py`.
 ### Run time
 
 One ngspice thread a run; the runs of a `signoff run` go side by side on 8 cores. From the CI
-run of commit 9f4e87b (2026-12-21) and the loop runs named above; "steps" are accepted time steps.
+run of commit d2cf052 (2026-12-21; the circuits of d512a52) and the design runs named; "steps"
+are accepted time steps.
 
 | bench | corner | what runs | time steps | wall time | core-minutes |
 |---|---|---|---|---|---|
-| tune | tt / ss / ff | pump window, 8 bands, supply pushing | about 45,000 (a design run of 2026-12-20: 39,205 + 6,008 at tt) | 399 / 326 / 783 s | 6.7 / 5.4 / 13.1 |
-| loop | tt | whole loop: band sweep, curve, phase, 1.25 µs lock run, model fit for the agreement | lock run 57,219 (11,433 rejected; 19.7 ms a step) | 1,743 s | 29.0 |
-| loop | ss | the same (loop ss) | lock run 51,594 | 1,301 s | 21.7 |
-| loop | ff | two runs: 12 reference cycles in lock on transistors, settling run with the fitted oscillator and divider, model fit | 15,887 in lock (33.4 ms a step) and 66,704 settling | 1,705 s | 28.4 |
-| model | tt / ss / ff | blocks, pump, ring, timing, start-up from PD, behavioural lock run with the logic | ring 21,823 / 19,820 / 28,228; start-up 58,149 / 44,316 / 78,332; lock 1.2 M (behavioural) | 982 / 761 / 1,538 s | 16.4 / 12.7 / 25.6 |
-| noise | tt | band search, curve, 32 charge kicks, .noise at 32 points | 17,039 + 6,322 + 62,339 | 532 s | 8.9 |
-| logic | — | Icarus build, bench (74 cases) and reset test | — | 115 s | 1.9 |
-| pd | tt / ss / ff | operating point and 200 ns with PD high | — | 1,785 (its 30-minute limit) / 124 / 231 s | 29.8 / 2.1 / 3.9 |
-| duty (out of CI; on the withdrawn differential buffer) | tt / ss / ff, ten samples each | ring, V-to-I, vref, bias, four buffers at 750 MHz, loops started settled | 9,477 to 11,615 a run (budget 12,000; CI run of d54805d) | about 4 to 7 minutes a run | 30 runs: about 165 |
-| quad (out of CI; on the withdrawn differential buffer) | tt / ff nominal | the duty bench's path with the divider, detector, comparator, trim in one transient | 28,530 / 28,211 (budget 35,000) | 20.0 / 21.4 minutes on a loaded machine (15.6 / 16.6 CPU) | 30 runs would be about 480 |
+| tune | tt / ss / ff | pump window, 8 bands, supply pushing | about 45,000 (a design run of 2026-12-20: 39,205 + 6,008 at tt) | 390 / 288 / 772 s | 6.5 / 4.8 / 12.9 |
+| loop | tt | whole loop: model fit (it gives the band and the agreement), curve, phase, 1.25 µs lock run | lock run 57,208 | 1,681 s (lock run 1,245 s, fit 233 s) | 28.0 |
+| loop | ss | the same | lock run 51,616 | 1,142 s (lock run 822 s, fit 190 s) | 19.0 |
+| loop | ff | two runs: 12 reference cycles in lock on transistors, settling run with the fitted oscillator and divider, model fit | 15,988 in lock and 66,694 settling | 1,640 s (fit 464 s) | 27.3 |
+| model | tt / ss / ff | blocks, pump, ring, timing, start-up from PD (ring without the tap buffers), behavioural lock run with the logic | start-up 36,011 at every corner; lock 1.2 M (behavioural) | 467 / 398 / 705 s (ngspice CPU 448 / 382 / 681 s, of it the start-up 73 / 69 / 68 s) | 7.8 / 6.6 / 11.8 |
+| noise | tt | band search, curve, 32 charge kicks, .noise at 32 points | 17,039 + 6,322 + 62,339 | 541 s | 9.0 |
+| logic | — | Icarus build, bench (74 cases) and reset test | — | 117 s | 2.0 |
+| pd | tt / ss / ff | operating point and 200 ns with PD high | — | 211 / 130 / 293 s | 3.5 / 2.2 / 4.9 |
+| duty (out of CI; first-cut buffer, design runs of 2026-12-21) | tt / ss, nominal and two samples | ring, V-to-I, vref, bias, four buffers at 750 MHz, correctors started near settled | 10,845 / 11,014 nominal (budget 12,000); ff took 14,044 with a 215 ns settle, now 165 ns (not rerun) | about 2 to 6 minutes a run | 30 runs: about 120 |
+| quad (out of CI; first-cut buffer, design runs of 2026-12-21) | tt / ss / ff, sample 1 | the duty bench's path with the detector, the comparator clocked by QCLK, the divider's input gates, the trim in one transient | 31,215 / 27,649 / 26,773 (budget 35,000); ff sample 2 37,208, over it | 424 / 451 / 716 CPU-s (7.8 / 8.3 / 12.7 minutes on a loaded machine) | 30 runs: about 300 |
 
-The sign-off's benches took 2,332 s of wall time on 8 cores in that CI run (about 186
-core-minutes, the loop at ss counted at its failed 141 s); the three planted faults rerun their
-rows at every corner after them (the filter fault reruns the model bench three times). At ff a
+The sign-off's benches took 2,031 s of wall time on 8 cores in that CI run (2,431 s in the CI
+run of d512a52): the model's start-up run without the tap buffers (an eighth of its CPU time)
+and the loop bench's band from the fitted model instead of a whole-top sweep of eight bands
+(452 s of the bench at tt) are the difference. The three planted faults rerun their rows at
+every corner after the benches (the filter fault reruns the model bench three times). At ff a
 time step of the whole loop costs about twice what it does at tt: Newton needs 11.5 iterations a
 step against 5.7, with a quarter of the steps rejected, while an iteration costs about the same
 (1.9 against 1.8 ms). That is why ff takes the two-run form. The first loop's CI took 4,433 s

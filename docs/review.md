@@ -54,4 +54,4 @@ date.
 | F2 | A pump table chosen by corner would pass with knowledge the chip lacks. | One fixed band-indexed table, the same at every corner. | Model bench ugb and margin at every corner with the table's code. | met at tt, ss, ff (model, CI run of 9f4e87b); crossings not run |
 | F3 | A corrector per output splits the pair. | The withdrawn differential buffers had one differential corrector a buffer (pair 8/4 µm, 32 µm², shared tail) and a half unit; attempt 3 a differential loop with a 20 µm² pair, shared tail, no source resistor. | Duty bench with mismatch. | open (pending): attempt 3's two mismatch samples at tt gave 33.7 and 37.3 ps of skew |
 | F4 | A 1 GHz top band at ss puts FB near 154 MHz at ff. | The divider unchanged: its ratios hold at every N to 1.9 GHz at tt, ss and ff (the first wrong ratio at 4.0 GHz at ff and 2.2 GHz at ss, an exploration sweep). | `benches/div.sp` (N = 12..16 at 300, 750, 1200, 1600 and 1900 MHz; `fb_wrong_count`) and `benches/div_start.sp` (forced states at 1.9 GHz, N = 12), tt, ss, ff (2026-12-21). | divider mended; the S2 buffer at 1.9 GHz has a hand run at ff only, and the flow's 6 ns FB constraint waits for the flow (issue of the flow) |
-| F5 | Mismatch runs would take about 110 minutes of CI. | Step budgets printed by each bench: duty runs 9,477..11,615 steps against 12,000 (CI run of d54805d, thirty runs); quad 28,500 against 35,000 but about 16 CPU-minutes a run. | Each bench prints its steps; the datasheet's run-time table. | the duty and quad benches are out of CI with the first-cut buffer (pending) |
+| F5 | Mismatch runs would take about 110 minutes of CI. | Step budgets printed and gated by each bench (duty 12,000, quad 35,000, lock 60,000); the quad bench's comparator clocked by QCLK as the logic gives it, no divider, only the read vectors saved; the model's start-up run without the tap buffers and the loop bench's band from the fitted model (the CI's benches 2,031 s against 2,431). | Each bench prints its steps; the datasheet's run-time table (CI run of d2cf052). | open: on the first-cut buffer the quad bench takes 7 to 13 CPU-minutes a run and 37,208 steps at ff in one sample, over its budget, so the duty and quad benches stay out of CI (pending) |
