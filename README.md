@@ -58,7 +58,7 @@ review.
 | jitter: 10 kHz..25 MHz | ≤ 12 ps rms (tt) | 9.79 | | | noise estimate, CI | met (stretch 9 ps: not met) |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0, 74, 0 | | | logic bench, CI (RTL) | met |
 | pd_current (own): PD high | ≤ 10 µA | 3,705 | 3,373 | 5,318 | pd, CI, schematic | **not met**: the first-cut tap buffers have no PD path |
-| pair_skew (own), duty_low, duty_high, quad_after_trim | | | | | duty and quad benches | not in the configuration with the first-cut buffer (pending). Design runs on the first cut (2026-12-21): least duty 48.07 % and skew 14 ps nominal at tt; after trim 2.31 / 3.06° at tt / ss, qcal_fail at ff (sample 1). pair_skew has three recorded attempts |
+| pair_skew (own), duty_low, duty_high, quad_after_trim | | | | | duty and quad benches | not in the configuration with the first-cut buffer (pending). Design runs on the first cut (2026-12-21): least duty 49.13 % nominal and 48.07 % in a mismatch sample at tt, skew 14.4 ps nominal at tt; after trim 2.31 / 3.06° at tt / ss, qcal_fail at ff (sample 1). pair_skew has three recorded attempts |
 | flow rows | | | | | logic flow | not built (pending) |
 
 The jitter is an estimate from simulated sensitivities and device noise (the ring's impulse
