@@ -572,3 +572,7 @@ Pump bench (benches/cp.sp, tt) for reference: DC mismatch -1.6 % at 0.85 V (DN s
   time. Cause: the deck wrote the stop time to six significant digits, the reader compared it
   with the full value to one part in a million. Fix: nine digits in the run in lock and in the
   step A/B.
+- Loop at the ss_cold crossing (two-run form: the settling run with the oscillator and divider
+  fitted at ss, −40 °C, 1.71 V; `make crossings`, 2026-12-21): the last 20 cycles spread
+  12.52 ps against the settle row's 10 (phase error 6.75 ps, agreement 10.3 %). Cause not
+  studied in the time. Not mended (pending `crossings_loop`).
