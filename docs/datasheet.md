@@ -439,13 +439,14 @@ since in how they measure the ring, not in what they judge).
 | ss_cold | 306 / 1130, 52.4 | 171 (not met) | 1.50, 62.1, 19.93 | band 3: 6.75 ps, **12.52 ps p-p (settle not met)**, −57.6 dBc, 6.61 mW, agreement 10.3 % (commit 4760e90) |
 | ff_hot | 506 / 1496, 21.4 | 112 (not met) | 2.28, 62.1, 18.65 | 17.3 ps, 0.08 ps p-p, −51.4 dBc, agreement 10.8 % |
 | ss_lowrc | 432 / 1233, 26.6 | 199 (not met) | 2.10, 61.6, 19.93 | band 2: 11.05 ps, 1.48 ps p-p, −51.9 dBc, 7.41 mW, agreement 12.5 % (commit 4760e90) |
-| ff_highrc | 388 / 1446, 49.1 | 86 (not met) | 1.58, 62.2, 18.65 (commit 4760e90, 697 s) | not run to the end in this session |
+| ff_highrc | 388 / 1446, 49.1 | 86 (not met) | 1.58, 62.2, 18.65 (commit 4760e90, 697 s) | band 1: **the run in lock failed its check** (VCTRL down 1.99 mV, the right sign, but the error grew from −106.9 to −130.1 ps over 12 cycles; commit 4760e90) |
 
 The loop and model runs marked 4760e90 ran on 2026-12-21 with `make crossings
 CROSS_BENCHES=loop` and `model` (the same circuits; the loop bench's band from the fitted model,
 the model's start-up without the tap buffers). At ss_cold the settling run's last 20 cycles
-spread 12.52 ps against the settle row's 10: a miss at a crossing, kept in the pending list
-(`crossings_loop`). Every band started from a latched common mode at every crossing. Hot at 1.71 V the upper bands
+spread 12.52 ps against the settle row's 10, and at ff_highrc the twelve cycles in lock on
+transistors did not show an error that shrinks: two misses at crossings, kept in the pending
+list (`crossings_loop`). Every band started from a latched common mode at every crossing. Hot at 1.71 V the upper bands
 flatten at the window's top (Kvco 59 to 19 MHz/V in bands 4..7 at ff_hot), the headroom of L6
 and L7; 750 MHz lies in bands 1..3 and is not affected. Where margin is thin: the pump's
 mismatch at ff_hot (4.7 % against 5 %), qdet's ripple at ff (0.485 mV against 0.5 mV). The cp
