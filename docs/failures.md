@@ -579,6 +579,7 @@ Pump bench (benches/cp.sp, tt) for reference: DC mismatch -1.6 % at 0.85 V (DN s
 - Loop at the ff_highrc crossing (the run in lock on transistors, ff, −40 °C, 1.89 V, high R
   and C; `make crossings`, 2026-12-21): the first pump pulse lowered VCTRL (the right sign) but
   the error grew from −106.9 to −130.1 ps over the 12 cycles, so the bench's check failed.
-  Cause not studied in the time (the locked VCTRL is estimated from the whole top's curve; a
-  ring slower than the estimate drifts late over 12 cycles faster than the pump corrects it).
+  Cause not studied in the time; one possible cause, not checked: the run starts at the
+  VCTRL estimated from the whole top's curve, and a ring slower than that estimate drifts late
+  over 12 cycles faster than the pump corrects it.
   Not mended (pending `crossings_loop`).
