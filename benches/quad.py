@@ -292,17 +292,9 @@ wrdata run.txt {save}
 """
 
 
-# The tap buffers' duty loops start near their settled state. Where the duty bench's loop_ic
-# names nodes that the listed tap buffer has, its start is used (it follows the buffer in the
-# top); else this table for the first-cut buffer (spice/tapbuf.spice of commit d512a52), which
-# has one loop a side: the OTA output VBP / VBN (the bias of the AC-coupled input, integrated
-# on 1.7 pF) and the averages MP / MN (on VREF when settled). VBP and VBN in volts at each
-# corner: the mean of sample 1's loops at the end of its run on this bench (2026-12-21: tt
-# 0.826, ss 0.848, ff 0.819 V); mismatch spreads them by about 19 mV rms, and the loops' time
-# constant is about 95 ns at ff, so a sample's loops are still moving at the first decision
-# (loop_settle_mv).
-FIRST_CUT_START = duty.FIRST_CUT_START
-BUFFERS = ("ti", "tq", "t2", "t4")   # the duty bench's four buffers: I, Q, S2, S4
+# The tap buffers' duty loops start near their settled state: the duty bench's loop_ic (its
+# table of the first-cut buffer's settled correctors, measured on this bench), checked against
+# the listed buffer's nodes.
 
 
 def subckt_nodes(netlist: str, name: str) -> set[str]:
@@ -315,21 +307,13 @@ def subckt_nodes(netlist: str, name: str) -> set[str]:
 
 def buffer_start(corner: str, vdd: float, netlist: str) -> tuple[str, str]:
     """(deck lines that start the four tap buffers' duty loops near their settled state, whose
-    start it is). netlist is the cells' text; fails when neither start fits the buffer."""
+    start it is): the duty bench's loop_ic, which follows the buffer in the top. netlist is the
+    cells' text; fails when that start names a node the listed tap buffer does not have."""
     have = subckt_nodes(netlist, "tapbuf")
     line = duty.loop_ic(corner, vdd)
-    if all(n.lower() in have for n in re.findall(r"v\(x\w+\.(\w+)\)", line)):
-        return line, "the duty bench's loop_ic"
-    if not {"vbp", "vbn", "mp", "mn"} <= have:
-        raise duty.BenchError("neither the duty bench's loop_ic nor the first-cut start fits "
-                              "the tap buffer's nodes")
-    vbp, vbn = FIRST_CUT_START.get(corner, FIRST_CUT_START["tt"])
-    vref = vdd * 100 / 201
-    ic = []
-    for b in BUFFERS:
-        ic += [f"v(x{b}.vbp)={vbp}", f"v(x{b}.vbn)={vbn}", f"v(x{b}.mp)={vref:.4f}",
-               f"v(x{b}.mn)={vref:.4f}"]
-    return "* the duty loops near their settled state\n.ic " + " ".join(ic), "the first-cut table"
+    if not all(n.lower() in have for n in re.findall(r"v\(x\w+\.(\w+)\)", line)):
+        raise duty.BenchError("the duty bench's loop_ic names nodes the tap buffer does not have")
+    return line, "the duty bench's loop_ic"
 
 
 def qclk_rises(t_first: float, n_wait: int) -> list[float]:

@@ -100,16 +100,16 @@ def test_buffer_start_takes_the_duty_benchs_start_where_its_nodes_exist(monkeypa
     assert line == ".ic v(xti.vc)=0.6 v(xtq.vc)=0.6" and "loop_ic" in source
 
 
-def test_buffer_start_falls_back_to_the_first_cut_table_per_corner(monkeypatch):
-    # The first-cut buffer has no VC: its own table, the corner's value on all four buffers.
-    monkeypatch.setattr(quad.duty, "loop_ic", lambda corner, vdd: ".ic v(xti.vc)=0.6")
+def test_buffer_start_gives_the_first_cut_its_corners_start():
+    # The duty bench's own start for the first-cut buffer: the corner's VBP on all four buffers.
     line, source = quad.buffer_start("ss", 1.71, FIRST_CUT)
-    vbp = quad.FIRST_CUT_START["ss"][0]
-    for b in quad.BUFFERS:
+    vbp = quad.duty.FIRST_CUT_START["ss"][0]
+    for b in ("ti", "tq", "t2", "t4"):
         assert f"v(x{b}.vbp)={vbp}" in line and f"v(x{b}.mn)=" in line
-    assert "first-cut" in source
-    assert quad.FIRST_CUT_START["ss"] != quad.FIRST_CUT_START["ff"]
-    assert f"v(xti.vbp)={quad.FIRST_CUT_START['ff'][0]}" in quad.buffer_start("ff", 1.89, FIRST_CUT)[0]
+    assert "loop_ic" in source
+    assert quad.duty.FIRST_CUT_START["ss"] != quad.duty.FIRST_CUT_START["ff"]
+    ff = quad.duty.FIRST_CUT_START["ff"][0]
+    assert f"v(xti.vbp)={ff}" in quad.buffer_start("ff", 1.89, FIRST_CUT)[0]
 
 
 def test_buffer_start_fails_on_a_buffer_it_does_not_know(monkeypatch):
