@@ -25,7 +25,7 @@ vn1 n1 0 {vdd*n1}
 vn2 n2 0 {vdd*n2}
 vn3 n3 0 {vdd*n3}
 vn4 n4 0 {vdd*n4}
-xdut ck n0 n1 n2 n3 n4 fb vsup 0 div
+xdut ck 0 n0 n1 n2 n3 n4 fb vsup 0 div
 * FB load: the PFD as in the top (held in reset: its FB gates), and 2 fF of wire
 xpfd 0 0 fb pu pub pdn pdnb vdd 0 pfd
 cfb fb 0 2f      $ est. wire load

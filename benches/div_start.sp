@@ -17,7 +17,7 @@ cwck ck 0 4f     $ est. wire load: CK as in the top (the S2 buffer drives the di
 * N0, N1 set by the case; N2, N3 high, N4 low
 vn0 n0 0 {vdd*n0}
 vn1 n1 0 {vdd*n1}
-xdut ck n0 n1 vdd vdd 0 fb vdd 0 div
+xdut ck 0 n0 n1 vdd vdd 0 fb vdd 0 div
 * FB load: the PFD as in the top (held in reset: its FB gates), and 2 fF of wire
 xpfd 0 0 fb pu pub pdn pdnb vdd 0 pfd
 cfb fb 0 2f      $ est. wire load

@@ -124,10 +124,10 @@ cwvpb vpb 0 10f
 * four tap buffers as in the top: mid code 10000, HALF off, PD off
 vt1 t1 0 {{vdd}}
 vt0 t0 0 0
-xti s1p s1n t0 t0 t0 t0 t1 t0 pd ip in vdd 0 tapbuf
-xtq s3p s3n t0 t0 t0 t0 t1 t0 pd qp qn vdd 0 tapbuf
-xt2 s2p s2n t0 t0 t0 t0 t1 t0 pd ck2p ck2n vdd 0 tapbuf
-xt4 s4p s4n t0 t0 t0 t0 t1 t0 pd ck4p ck4n vdd 0 tapbuf
+xti s1p s1n t0 t0 t0 t0 t1 t0 pd settle ip in vdd 0 tapbuf
+xtq s3p s3n t0 t0 t0 t0 t1 t0 pd settle qp qn vdd 0 tapbuf
+xt2 s2p s2n t0 t0 t0 t0 t1 t0 pd settle ck2p ck2n vdd 0 tapbuf
+xt4 s4p s4n t0 t0 t0 t0 t1 t0 pd settle ck4p ck4n vdd 0 tapbuf
 * I and Q on the spine (150 fF each); S2's CK into the divider and S2's complement and S4's
 * outputs into its replica (the top: 6 fF of gates and 4 fF of wire)
 cl1 ip 0 150f

@@ -66,11 +66,11 @@ xcvwin   c_vctrl c_ref pd c_hi c_lo s_vwin 0 vwin
 xcvref   pd c_vbg s_vref 0 vref
 xcv2i    c_vctrl settle pd c_vbg c_vp c_vpb c_nb s_v2i 0 v2i
 xcring   c_vp c_vpb b0 b1 b2 c_s1p c_s1n c_s2p c_s2n c_s3p c_s3n c_s4p c_s4n s_ring 0 csa_ring
-xctbi    c_s1p c_s1n 0 0 0 0 s_tapbuf 0 pd c_clki c_clkib s_tapbuf 0 tapbuf
-xctbq    c_s3p c_s3n q0 q1 q2 q3 q4 qh pd c_clkq c_clkqb s_tapbuf 0 tapbuf
-xctb2    c_s2p c_s2n 0 0 0 0 s_tapbuf 0 pd c_ck c_ckb s_tapbuf 0 tapbuf
-xctb4    c_s4p c_s4n 0 0 0 0 s_tapbuf 0 pd c_ck4 c_ck4b s_tapbuf 0 tapbuf
-xcdiv    c_ck n0 n1 n2 n3 n4 c_fb s_div 0 div
+xctbi    c_s1p c_s1n 0 0 0 0 s_tapbuf 0 pd settle c_clki c_clkib s_tapbuf 0 tapbuf
+xctbq    c_s3p c_s3n q0 q1 q2 q3 q4 qh pd settle c_clkq c_clkqb s_tapbuf 0 tapbuf
+xctb2    c_s2p c_s2n 0 0 0 0 s_tapbuf 0 pd settle c_ck c_ckb s_tapbuf 0 tapbuf
+xctb4    c_s4p c_s4n 0 0 0 0 s_tapbuf 0 pd settle c_ck4 c_ck4b s_tapbuf 0 tapbuf
+xcdiv    c_ck pd n0 n1 n2 n3 n4 c_fb s_div 0 div
 xcdl1    c_ckb c_d1 s_div 0 div_inv_s
 xcdl2    c_d1 c_d2 s_div 0 div_inv_l
 xcdl3    c_ck4 c_d3 s_div 0 div_inv_s

@@ -90,10 +90,10 @@ T_EDGE = 100e-12           # QCLK's edges (through 100 ohm)
 # the vectors the deck and the measurement read (saving every node held 1 GB a run at ff)
 SAVE = ("ip", "in", "qp", "qn", "vx", "vxb", "qclk", "qc", "s1p", "s1n")
 
-_xtq = re.compile(r"^xtq (\S+) (\S+)( \S+){6} (\S+) (\S+) (\S+) (\S+) (\S+) tapbuf$", re.M)
+_xtq = re.compile(r"^xtq (\S+) (\S+)( \S+){6} (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) tapbuf$", re.M)
 if len(_xtq.findall(duty.CIRCUIT)) != 1 or len(re.findall(r"^cl5 ck2p 0 10f$", duty.CIRCUIT, re.M)) != 1:
     raise RuntimeError("quad: the duty bench's circuit changed; update the substitutions")
-CIRCUIT = _xtq.sub(r"xtq \1 \2 q0 q1 q2 q3 q4 qh \4 \5 \6 \7 \8 tapbuf", duty.CIRCUIT)
+CIRCUIT = _xtq.sub(r"xtq \1 \2 q0 q1 q2 q3 q4 qh \4 \5 \6 \7 \8 \9 tapbuf", duty.CIRCUIT)
 CIRCUIT = re.sub(r"^cl5 ck2p 0 10f$", "cl5 ck2p 0 4f", CIRCUIT, flags=re.M)
 
 BODY = CIRCUIT + """vct vctrl 0 {vctrl:.6f}

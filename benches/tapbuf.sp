@@ -34,7 +34,7 @@ vt2 trim2 0 {vdd*b2}
 vt3 trim3 0 {vdd*b3}
 vt4 trim4 0 {vdd*b4}
 
-xbuf inp inn trim0 trim1 trim2 trim3 trim4 0 0 outp outn vdd 0 tapbuf
+xbuf inp inn trim0 trim1 trim2 trim3 trim4 0 0 0 outp outn vdd 0 tapbuf
 clp outp 0 150f
 cln outn 0 150f
 

@@ -200,10 +200,10 @@ cwvpb vpb 0 10f
 * (the divider's input gates and wire, top: cw_ck and the divider), S4's the same (its replica)
 vt1 t1 0 {{vdd}}
 vt0 t0 0 0
-xti s1p s1n t0 t0 t0 t0 t1 t0 t0 ip in vdd 0 tapbuf
-xtq s3p s3n t0 t0 t0 t0 t1 t0 t0 qp qn vdd 0 tapbuf
-xt2 s2p s2n t0 t0 t0 t0 t1 t0 t0 ck2p ck2n vdd 0 tapbuf
-xt4 s4p s4n t0 t0 t0 t0 t1 t0 t0 ck4p ck4n vdd 0 tapbuf
+xti s1p s1n t0 t0 t0 t0 t1 t0 t0 settle ip in vdd 0 tapbuf
+xtq s3p s3n t0 t0 t0 t0 t1 t0 t0 settle qp qn vdd 0 tapbuf
+xt2 s2p s2n t0 t0 t0 t0 t1 t0 t0 settle ck2p ck2n vdd 0 tapbuf
+xt4 s4p s4n t0 t0 t0 t0 t1 t0 t0 settle ck4p ck4n vdd 0 tapbuf
 cl1 ip 0 150f
 cl2 in 0 150f
 cl3 qp 0 150f

@@ -460,7 +460,8 @@ class Bench:
         for name, (ip, inn, op, on) in {"xti": ("s1p", "s1n", "ip", "in"), "xtq": ("s3p", "s3n", "qp", "qn"),
                                         "xt2": ("s2p", "s2n", "ck", "ckb"), "xt4": ("s4p", "s4n", "ck4", "ck4b")}.items():
             nets = {"INP": ip, "INN": inn, "OUTP": op, "OUTN": on, "TRIM0": "t0", "TRIM1": "t0", "TRIM2": "t0",
-                    "TRIM3": "t0", "TRIM4": "t1", "HALF": "t0", "PD": "pd", "VDD": "vdd", "VSS": 0}
+                    "TRIM3": "t0", "TRIM4": "t1", "HALF": "t0", "PD": "pd", "SETTLE": "settle", "VDD": "vdd",
+                    "VSS": 0}
             lines.append(self.inst(name, "tapbuf", nets))
         lines += ["cli ip 0 150f $ spine", "clib in 0 150f $ spine", "clq qp 0 150f $ spine",
                   "clqb qn 0 150f $ spine",

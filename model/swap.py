@@ -242,7 +242,7 @@ def stage_div(v, t_stop, t_fb=None, d_refbuf=0.0):
 {srcs}
 rck ckv ck 100
 cw_ck ck 0 4f
-xdiv ck n0 n1 n2 n3 n4 fbm vdd 0 div
+xdiv ck 0 n0 n1 n2 n3 n4 fbm vdd 0 div
 """ + drive + """xrefbuf refin refm vdd 0 refbuf
 xpfd en refm fbm up upb dn dnb vdd 0 pfd
 cw_ref refm 0 2f

@@ -35,12 +35,12 @@ xring   VP VPB BAND0 BAND1 BAND2 S1P S1N S2P S2N S3P S3N S4P S4N VDD VSS csa_rin
 
 * Tap buffers: identical in all four places so that every ring stage sees the same load.
 * I (S1) and the dummies (S2, S4) have their trim tied at mid code 10000; Q (S3) takes QTRIM.
-xtbi  S1P S1N VSS VSS VSS VSS VDD VSS PD CLK_I CLK_IB VDD VSS tapbuf
-xtbq  S3P S3N QTRIM0 QTRIM1 QTRIM2 QTRIM3 QTRIM4 QHALF PD CLK_Q CLK_QB VDD VSS tapbuf
-xtb2  S2P S2N VSS VSS VSS VSS VDD VSS PD CK CKB VDD VSS tapbuf
-xtb4  S4P S4N VSS VSS VSS VSS VDD VSS PD CK4 CK4B VDD VSS tapbuf
+xtbi  S1P S1N VSS VSS VSS VSS VDD VSS PD SETTLE CLK_I CLK_IB VDD VSS tapbuf
+xtbq  S3P S3N QTRIM0 QTRIM1 QTRIM2 QTRIM3 QTRIM4 QHALF PD SETTLE CLK_Q CLK_QB VDD VSS tapbuf
+xtb2  S2P S2N VSS VSS VSS VSS VDD VSS PD SETTLE CK CKB VDD VSS tapbuf
+xtb4  S4P S4N VSS VSS VSS VSS VDD VSS PD SETTLE CK4 CK4B VDD VSS tapbuf
 
-xdiv  CK N0 N1 N2 N3 N4 FB VDD VSS div
+xdiv  CK PD N0 N1 N2 N3 N4 FB VDD VSS div
 xqdet CLK_I CLK_IB CLK_Q CLK_QB VX VXB VDD VSS qdet
 xqcmp VX VXB QCLK QCMP VDD VSS qcmp
 

@@ -2,7 +2,8 @@
 * 3/4 dual-modulus prescaler (two TSPC flops at full rate), 2-bit Johnson counter, static mode
 * decode M4 = N4 | N1 & d | N0 & c & db, and one retiming flop: FB = d retimed by CKI.
 * Node names are the TSPC flops' inverting state nodes. Notes: the datasheet, section Divider.
-.subckt div CK N0 N1 N2 N3 N4 FB VDD VSS
+* PD (power-down, 1 = off) is a port of the architecture that this divider does not use yet.
+.subckt div CK PD N0 N1 N2 N3 N4 FB VDD VSS
 
 * ---- clock input buffer: ~2.5 fF on CK (the S2 tap buffer also drives a
 * 150 fF spine); the second stage drives three full-rate flops (~12 fF)

@@ -1,6 +1,6 @@
 * tapbuf: tap buffer, first cut (two AC-coupled inverter chains with duty correctors, 5-bit trim)
-.subckt tapbuf INP INN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 HALF PD OUTP OUTN VDD VSS
-* HALF (half-LSB load) and PD are ports of the architecture that this first-cut buffer does not
+.subckt tapbuf INP INN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 HALF PD SETTLE OUTP OUTN VDD VSS
+* HALF (half-LSB load), PD and SETTLE are ports of the architecture that this first-cut buffer does not
 * use yet: it has no half unit and draws its dividers' and correctors' current in power-down.
 
 * ---------------- shared: duty reference and OTA bias ----------------

@@ -83,7 +83,7 @@ def test_wrong_number_of_decisions_is_refused():
     assert quad.replay([0, 1])[4] is False            # not finished: the bench refuses it
 
 
-FIRST_CUT = """.subckt tapbuf INP INN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 HALF PD OUTP OUTN VDD VSS
+FIRST_CUT = """.subckt tapbuf INP INN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 HALF PD SETTLE OUTP OUTN VDD VSS
 xrbp VBP AP VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xrbn VBN AN VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xrap OUTP MP VSS sky130_fd_pr__res_high_po w=0.35 l=100
