@@ -20,7 +20,7 @@ and its replica). No reference loop: the ring is held at 750 MHz by its control 
    the next band is tried (at most three bands). A second run, two plateaus 40 mV either side
    of that estimate, refines it. Coarse steps (35 a cycle): frequency only.
 2. Duty (duty_run.sp): VCTRL held there; the buffers' duty correctors start near their settled
-   state (`.ic` on VBP, VBN, MP and MN from FIRST_CUT_START, see loop_ic); 240 ns settle (ss
+   state (`.ic` from alaquad/tapbuf_start.py, see loop_ic); 240 ns settle (ss
    330, ff 165: the step budget), then
    24 cycles are measured. duty_drift_pct, the largest change of a phase's duty from the first
    to the second half of those cycles, shows what settling is left.
@@ -45,6 +45,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from alaquad.tapbuf_start import start_ic  # noqa: E402
 from alaquad import (WaveformError, crossing_skew, crossings, duty_cycle, frequency,  # noqa: E402
                      read_wrdata, worst_abs)
 
@@ -216,23 +217,10 @@ def vctrl_for(levels, freqs) -> float | None:
     return None
 
 
-# The first-cut buffer's duty correctors near their settled state: the OTA outputs VBP and VBN
-# (each the bias of an AC-coupled input, integrated on 1.7 pF) at each corner, the mean of
-# sample 1's loops at the end of the quad bench's run (2026-12-21, ring on VDD: tt 0.826, ss
-# 0.848, ff 0.819 V), and the averages MP and MN at VREF (100/201 of vdd); mismatch spreads
-# VBP and VBN by about 19 mV rms, and the loops' time constant is about 95 ns at ff.
-FIRST_CUT_START = {"tt": (0.83, 0.83), "ss": (0.85, 0.85), "ff": (0.82, 0.82)}
-
-
 def loop_ic(corner: str, vdd: float) -> str:
-    """Deck lines that start the four buffers' duty correctors near their settled state."""
-    vbp, vbn = FIRST_CUT_START.get(corner, FIRST_CUT_START["tt"])
-    vref = vdd * 100 / 201
-    nodes = []
-    for b in ("ti", "tq", "t2", "t4"):
-        nodes += [f"v(x{b}.vbp)={vbp}", f"v(x{b}.vbn)={vbn}", f"v(x{b}.mp)={vref:.4f}",
-                  f"v(x{b}.mn)={vref:.4f}"]
-    return "* the duty correctors near their settled state\n.ic " + " ".join(nodes)
+    """Deck lines that start the four buffers near their settled state (alaquad/tapbuf_start.py;
+    this bench leaves the ring's start free)."""
+    return start_ic({"xti": None, "xtq": None, "xt2": None, "xt4": None}, corner, vdd)
 
 
 def find_vctrl(rundir: Path, header: str, netlist: str, vdd: float, corner: str) -> tuple[int, float, int]:

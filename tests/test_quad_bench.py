@@ -83,6 +83,8 @@ def test_wrong_number_of_decisions_is_refused():
     assert quad.replay([0, 1])[4] is False            # not finished: the bench refuses it
 
 
+from alaquad.tapbuf_start import FIRST_CUT_START  # noqa: E402
+
 FIRST_CUT = """.subckt tapbuf INP INN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 HALF PD SETTLE OUTP OUTN VDD VSS
 xrbp VBP AP VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xrbn VBN AN VSS sky130_fd_pr__res_high_po w=0.35 l=100
@@ -103,12 +105,12 @@ def test_buffer_start_takes_the_duty_benchs_start_where_its_nodes_exist(monkeypa
 def test_buffer_start_gives_the_first_cut_its_corners_start():
     # The duty bench's own start for the first-cut buffer: the corner's VBP on all four buffers.
     line, source = quad.buffer_start("ss", 1.71, FIRST_CUT)
-    vbp = quad.duty.FIRST_CUT_START["ss"][0]
+    vbp = FIRST_CUT_START["ss"][0]
     for b in ("ti", "tq", "t2", "t4"):
         assert f"v(x{b}.vbp)={vbp}" in line and f"v(x{b}.mn)=" in line
     assert "loop_ic" in source
-    assert quad.duty.FIRST_CUT_START["ss"] != quad.duty.FIRST_CUT_START["ff"]
-    ff = quad.duty.FIRST_CUT_START["ff"][0]
+    assert FIRST_CUT_START["ss"] != FIRST_CUT_START["ff"]
+    ff = FIRST_CUT_START["ff"][0]
     assert f"v(xti.vbp)={ff}" in quad.buffer_start("ff", 1.89, FIRST_CUT)[0]
 
 
