@@ -3,18 +3,19 @@
 
 Every analog block is transistors (the deck includes the corner's cell netlist, $SIGNOFF_NETLIST,
 the top spice/alaquad_pll.spice and the bench fixture benches/loop_fixture.spice). First the
-model is fitted at the corner (model/alaquad_model.py, fit_corner, in model_fit/; it serves the
-band choice and the agreement), then three ngspice runs on the whole top:
+loop's model is fitted at the corner (model/alaquad_model.py, fit_near_lock, in model_fit/): the
+pump, filter, window detector and timing, the band that the logic's search keeps (a successive
+approximation on the ring bench at the search's level, 8/17 of VDD) and that band's curve near
+its lock point (three points 0.1 V apart on the ring bench, which runs within 0.01 MHz of the
+whole top). Then, on the whole top:
 
-1. bands (from the fit): each band's frequency at mid-window from the fitted ring curves; the
-   band nearest 750 MHz there is the one a search keeps (see band_from_fit).
-2. curve: the pump idle (EN low), that band at five control voltages across the window; VCTRL
-   for 750 MHz is interpolated.
-3. phase: the loop as in 4 but with EN low, VCTRL preset 50 mV above its locked value, short:
-   it gives the divided clock's free-running edge times and the reference buffer's delay, so
-   that the reference can be placed 2 ns after a feedback edge at the PFD.
-4. lock: EN rises 6 ns before that feedback edge, the reference arrives 2 ns after it (phase
-   error 2 ns, VCTRL 50 mV high), and the loop runs T_LOCK, until settled.
+1. phase: EN low, VCTRL preset to its start, short: the divided clock's free-running edge times
+   and the reference buffer's delay, so that the reference can be placed after a feedback edge
+   at the PFD; it also checks that the ring's operating point has the polarity the tap buffers'
+   start assumes (RING_START).
+2. lock: EN rises 6 ns before that feedback edge, the reference arrives 2 ns after it (phase
+   error 2 ns, VCTRL 50 mV above the fitted curve's lock point), and the loop runs T_LOCK,
+   until settled.
 
 Checks of the lock run: it must reach its stop time (sim_stop_us), VCTRL must start within
 2 mV of the intended value, and the first reference edge's error FB - REF must be the intended
@@ -24,33 +25,38 @@ must have its feedback edge.
 Figures (specification, section 9): phase_err_ps and phase_pp_ps over the last 20 reference
 cycles at the PFD, with phase_mean_ps and, for the 20 cycles before them, phase_mean_prev_ps
 and phase_pp_prev_ps (a drift shows as a difference); spur_dbc at the I output and power_mw
-over those last 20 whole reference cycles in lock; the settling time into a 5 ps band; the lock
+over those last 20 whole reference cycles in lock; the settling time into a 5 ps band; each
 run's steps, ngspice's counts (iterations, rejected steps, load, factor, solve and truncation
-time), wall time and core-minutes. agree_pct: the
-fitted model at the same corner on the same phase step (fit_corner, phase_step_response), and
-the largest difference of the two phase-error responses at each reference edge, as a
-percentage of the step. Exits non-zero when a simulation fails, a check fails, or a figure
-cannot be measured.
+time), wall and CPU time, and the bench's core-minutes. agree_pct: the fitted model at the same
+corner on the same phase step (phase_step_response), and the largest difference of the two
+phase-error responses at each reference edge, as a percentage of the step. Exits non-zero when a
+simulation fails, a check fails, or a figure cannot be measured.
 
-Two-run form (specification, section 8), at the corners in TWO_RUN_CORNERS (ff), where the
-whole loop would take over 30 minutes: runs 1 to 3 as above at the locked VCTRL, then
-  in lock: 12 reference cycles on transistors alone, VCTRL at its locked value and the
-      reference 100 ps after a feedback edge: it must show N = 15 divider clock edges in every
-      feedback cycle, a first pump pulse that lowers VCTRL and an error that shrinks; spur_dbc
-      and power_mw come from its last 10 whole reference cycles;
+Two-run form (specification, section 8), at the corners in TWO_RUN_CORNERS (ss and ff), where
+the whole loop would take over its time (the whole loop at ss took 19 minutes, at ff 54), and
+with --two-run:
   settle: the loop's PFD side as transistors (refbuf, PFD, pump with its bias, filter, window
       detector: the top with the other cells left out) with the model's Verilog-A oscillator
-      and XSPICE divider fitted at the corner (model/alaquad_model.py, fit_corner), from the
-      same start as the whole loop's; phase_err_ps, phase_pp_ps and agree_pct come from it.
+      and XSPICE divider fitted at the corner, from the whole loop's start, for T_SETTLE_RUN;
+      phase_err_ps, phase_pp_ps and agree_pct come from it;
+  in lock: ten reference cycles on transistors alone, started from the settling run's settled
+      state (design review C7): VCTRL and the filter's C1 node as they were 1 ns before its last
+      judged reference edge, and the reference placed at the error FB - REF of that edge, after
+      a phase run at that VCTRL. It must show N = 15 divider clock edges in every feedback
+      cycle, its first INLOCK_FIRST errors within the lock row (100 ps), and a correction of the
+      right sign: the pump's net charge at each reference edge, read from the filter's charge
+      (C1 and C2 of the fit), grows with FB - REF (inlock_charge_slope, in seconds of pulse per
+      second of error, near 1). spur_dbc and power_mw come from its ten whole reference cycles.
 The output says `two_run_form = 1`; the counts and checks of the run in lock print as inlock_*,
-the settling run's steps and wall time as settle_*.
+the settling run's steps and times as settle_*.
 
-    python3 benches/loop.py --ab 25p 40p 25p:trtol=10 ...
+    python3 benches/loop.py --ab 16p 25p 16p:trtol=10 ...
 
 (with the SIGNOFF_* variables of a run set) is the A/B of the step bound and options, started
 in lock; see step_ab.
 """
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -65,39 +71,62 @@ from alaquad.edges import crossings  # noqa: E402
 from alaquad.measure import frequency, peak_to_peak, power, spur_dbc, worst_abs  # noqa: E402
 from alaquad.loopresp import agree_pct, edge_phase_errors  # noqa: E402
 from alaquad.pumptable import pump_bits, read_pump_table  # noqa: E402
+from alaquad.tapbuf_start import start_ic  # noqa: E402
 from alaquad.waveform import read_wrdata  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
 N_DIV = 15
 F_OUT = F_REF * N_DIV
-LEVELS = [0.35, 0.60, 0.85, 1.10, 1.35]  # control voltages across the lock window (vwin's 3/18..14/18 of VDD)
-HOLD = 12e-9            # each level of the ring runs
-FIT_FROM = 6e-9         # measure frequency over the last 6 ns of each level (4 to 5 cycles)
-VCTRL_OFFSET = 0.050    # start VCTRL this far above its locked value
+VCTRL_OFFSET = 0.050    # start VCTRL this far above the fitted curve's lock point
 PHASE_OFFSET = 2e-9     # the reference arrives this long after the feedback edge
-# 1.25 us: the loop settles into 5 ps of its final error by 0.72 us at tt (1.4 us run,
-# 2026-12-20), so the last 20 cycles (0.85 to 1.25 us) are settled; about 57,000 steps at tt,
-# inside the lock run's budget of 60,000.
+# The whole loop's run (tt): 1.25 us. The loop settled into 5 ps of its final error by 0.62 us at
+# 25 ps steps (a51f39b's circuits, 2026-12-21), but with the buffers started near their settled
+# state and VCTRL from the fitted curve it crept from 2 to 16 ps, toward its static error, between
+# 0.56 and 0.92 us (at 16 and at 20 ps steps), and a 1.15 us run left a 9.7 ps spread in its last
+# 20 cycles (against 10).
 T_LOCK = float(os.environ.get("ALAQUAD_LOOP_US", "1.25")) * 1e-6
-# At most 25 ps a step (about 50 a 750 MHz cycle). The A/B started in lock (tt, 150 ns): 40 or
-# 60 ps cut the accepted steps by 11 % but added 60 % rejected ones and 5 % iterations, so no
-# time; 10 ps took 2.15 times the steps and 1.4 times the wall time.
-TMAX = 25e-12
+# The two-run form's settling run: at ff it settled into 5 ps by 0.80 us of 1.25 us (0.04 us
+# before its last 20 cycles, 2026-12-21); it is a small circuit, so it runs longer.
+T_SETTLE_RUN = 1.5e-6
+# The step bound of every run: model/alaquad_model.py's step_bound of the corner (16 ps at tt and
+# ss, 14 ps at ff; its A/B there), which the fit's ring runs take too, so that the fitted curve
+# near lock carries the whole top's trapezoidal error. Set in main.
+TMAX = None
+# Options of the whole top: rshunt lets gmin stepping find its operating point (at tt 6 s against
+# 38 s of failed gmin steps and source stepping without it; 10 Gohm leaks 60 pA at VCTRL).
+TOP_OPTIONS = "rshunt=1e10"
+FB_AFTER = 20e-9        # the feedback edge the reference is placed on: the first after 20 ns, when
+                        # the ring's start has settled within 0.05 % (tt: 753.51 / 753.43 MHz in
+                        # the 6 ns windows from 18 and 24 ns, 753.42 from 30 ns; 2026-12-21)
+T_PROBE = 5e-9          # the phase run's reference edge that gives the buffer's delay
 LAST = 20               # reference cycles judged at the end of the run
 SPUR_CYCLES = LAST      # the judged reference cycles, in lock, give the spur and the power
 PHASE_START_TOL = 25e-12   # the first reference edge within 25 ps of the intended error
 VCTRL_START_TOL = 2e-3     # VCTRL at t = 0 within 2 mV of the intended start
 SETTLE_BAND = 5e-12        # settling printed as the time into a 5 ps band around the final mean
+LOCK_ROW = 100e-12         # the lock row's limit on |FB - REF|
 MODEL = ROOT / "model" / "alaquad_model.py"
-# Corners where the whole loop would take over 30 minutes: ff (CI run of c1d39c9: lock run
-# 83,346 steps and 54 minutes for 1.4 us; 1.25 us would still be about 74,000 steps).
-TWO_RUN_CORNERS = {"ff"}
+# Corners where the whole loop takes too long: ss (1,142 s in the CI run of d2cf052, past the
+# 15 minutes a run may take) and ff (CI run of c1d39c9: lock run 83,346 steps and 54 minutes).
+TWO_RUN_CORNERS = {"ss", "ff"}
+# The ring's start as the decks set it: S1P at VDD and S1N at 0 for the operating point, where each
+# CSA half inverts, so that S2 sits low, S3 high and S4 low; the tap buffers start from that
+# (alaquad/tapbuf_start.py), and the phase run checks the polarity.
+RING_START = {"xpll.xtbi": True, "xpll.xtbq": True, "xpll.xtb2": False, "xpll.xtb4": False}
+RING_NODES = {"xpll.xtbi": "s1", "xpll.xtbq": "s3", "xpll.xtb2": "s2", "xpll.xtb4": "s4"}
+# The divider's clock starts at the rail that S2's start gives it (CK low, CKB high): the divider
+# has no operating point with its clock near mid-rail, where an AC-coupled buffer rests at DC. At
+# ss, with the first-cut buffers started by start_ic, gmin and source stepping both failed and
+# ngspice's transient operating point ran past 16 minutes; with CK and CKB held, dynamic gmin
+# stepping converged in 7.6 s (2026-12-21).
+CLOCK_START = "v(xpll.ck)=0 v(xpll.ckb)={vdd}"
 
 header = os.environ["SIGNOFF_HEADER"]
 netlist = os.environ["SIGNOFF_NETLIST"]
 rundir = Path(os.environ["SIGNOFF_DIR"])
 vdd = float(os.environ["SIGNOFF_VDD"])
+corner = os.environ.get("SIGNOFF_CORNER", "")
 
 
 def fail(msg):
@@ -109,7 +138,7 @@ def bits(value, n):
     return [(value >> i) & 1 for i in range(n)]
 
 
-def deck(name, body, analysis, options="", top=None):
+def deck(name, body, analysis, options=TOP_OPTIONS, top=None):
     """A deck with the whole top, its loads and the bench's sources; body sets the run's own."""
     b = bits(N_DIV, 5)
     q = bits(16, 5)   # Q trim at mid code 10000
@@ -139,18 +168,26 @@ option numdgt=12
     return path
 
 
+def child_cpu():
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return ru.ru_utime + ru.ru_stime
+
+
 def ngspice(path):
+    """Runs one deck; returns its log, wall seconds and CPU seconds."""
     log = path.with_suffix(".log")
-    t0 = time.time()
+    t0, c0 = time.time(), child_cpu()
     with open(log, "w") as fh:
         rc = subprocess.run(["ngspice", "-b", str(path)], cwd=rundir, stdout=fh,
                             stderr=subprocess.STDOUT).returncode
-    wall = time.time() - t0
+    wall, cpu = time.time() - t0, child_cpu() - c0
     text = log.read_text(errors="replace")
     bad = [m for m in ("Timestep too small", "aborted", "Error on line", "could not find",
-                       "unknown subckt", "Fatal error") if m in text]
+                       "unknown subckt", "Fatal error", "IC on non-existent node") if m in text]
     if rc != 0 or bad:
         fail(f"ngspice failed on {path.name} (exit {rc}, {', '.join(bad) or 'no message'}); see {log}")
+    print(f"{path.stem}_wall_s = {wall:.0f}")
+    print(f"{path.stem}_cpu_s = {cpu:.0f}")
     return text, wall
 
 
@@ -164,96 +201,47 @@ def band_sources(band):
                      + [f"vicp{i} icp{i} 0 {vdd if icp[i] else 0}" for i in range(3)])
 
 
-def band_from_fit(params):
-    """The band a search keeps: each band's frequency at mid-window (LEVELS' middle) from the
-    fitted model's ring runs (fit_corner in model_fit/: the ring with its V-to-I, bias, vref and
-    four tap buffers, each band at the bottom, middle and top of the pump's window, through the
-    quadratic of model/vco.va); the band nearest 750 MHz there is the one a search keeps.
-
-    This stands in for a sweep of the eight bands on the whole top, which took 452 s of the
-    bench's 2,116 at tt: in the CI run of d512a52 (2026-12-21) the fitted curves gave the swept
-    frequencies at 0.85 V within 0.5 MHz in the bands near 750 MHz (tt band 2: 796.2 against
-    796.4; ss band 3: 740.4 against 742.7; ff bands 0 and 1: 667.7 and 832.0 against 667.4 and
-    831.7), so the same bands.
-    """
-    vmid = LEVELS[len(LEVELS) // 2]
-    f_band = np.asarray(params["f_band"], dtype=float)
-    levels = [params["vlo"], 0.5 * (params["vlo"] + params["vhi"]), params["vhi"]]
-    if f_band.ndim != 2 or f_band.shape[1] != 3 or not np.all(np.isfinite(f_band)):
-        fail(f"the fitted model gave no usable band curves ({f_band.shape})")
-    f_mid = [float(np.polyval(np.polyfit(levels, f_band[k], 2), vmid)) for k in range(len(f_band))]
-    for k, f in enumerate(f_mid):
-        print(f"ring_band{k}_mid_mhz = {f / 1e6:.1f}")
-    return int(np.argmin([abs(f - F_OUT) for f in f_mid]))
-
-
-def ring_run(params):
-    """The band a search keeps (band_from_fit) and its VCTRL for 750 MHz on the whole top, pump
-    idle and VCTRL held: that band at five control voltages across the window, after one
-    unmeasured HOLD at the first level in which the ring's start from its initial condition
-    settles; VCTRL for 750 MHz is interpolated.
-    """
-    common = ["ven en 0 0", "vref refsrc 0 0",
-              f".ic v(xpll.s1p)={vdd} v(xpll.s1n)=0"]
-    band = band_from_fit(params)
-
-    pwl, t0 = [f"0 {LEVELS[0]}"], HOLD
-    for lv in LEVELS:
-        pwl += [f"{t0:.4g} {lv}", f"{t0 + HOLD - 0.2e-9:.4g} {lv}"]
-        t0 += HOLD
-    body = "\n".join(common + [f"vforce vctrl 0 pwl({' '.join(pwl)})", band_sources(band)])
-    path = deck("curve", body, f"tran 10p {t0:.4g} 0 {TMAX}\nwrdata curve.txt v(xpll.s1p) v(xpll.s1n)")
-    ngspice(path)
-    w = read_wrdata(rundir / "curve.txt", expect_stop=t0)
-    t, v = w["time"], w["v(xpll.s1p)"] - w["v(xpll.s1n)"]
-    f = []
-    for k, _ in enumerate(LEVELS):
-        t1 = (k + 2) * HOLD - 0.2e-9
-        sel = (t >= t1 - FIT_FROM) & (t <= t1)
-        f.append(frequency(crossings(t[sel], v[sel], 0.0, edge="rise")))
-    f = np.array(f)
-    for lv, fk in zip(LEVELS, f):
-        print(f"ring_band{band}_at_{int(round(lv * 1000))}mv_mhz = {fk / 1e6:.1f}")
-    if not (np.all(np.diff(f) > 0) and f[0] <= F_OUT <= f[-1]):
-        fail(f"band {band} does not cover 750 MHz monotonically over the window: "
-             + ", ".join(f"{x / 1e6:.0f}" for x in f) + " MHz")
-    v_lock = float(np.interp(F_OUT, f, LEVELS))
-    i = int(np.searchsorted(f, F_OUT))
-    kvco = (f[i] - f[i - 1]) / (LEVELS[i] - LEVELS[i - 1])
-    print(f"kvco_at_lock_mhz_per_v = {kvco / 1e6:.1f}")
-    return band, v_lock
-
-
-def loop_body(band, v0, t_ref, t_en, ring=True):
-    """The reference, EN, band and pump sources and the start; t_en None keeps EN low."""
-    ref = f"vref refsrc 0 pulse(0 {vdd} {t_ref:.6g} 100p 100p {T_REF / 2 - 100e-12:.6g} {T_REF:.6g})"
+def loop_body(band, v0, t_ref, t_en, ring=True, v1=None):
+    """The reference, EN, band and pump sources and the start (VCTRL at v0, the filter's C1 node
+    at v1, v0 unless given); t_en None keeps EN low."""
+    ref = f"vref refsrc 0 pulse(0 {vdd} {t_ref:.9g} 100p 100p {T_REF / 2 - 100e-12:.6g} {T_REF:.6g})"
     en = ("ven en 0 0" if t_en is None
-          else f"ven en 0 pwl(0 0 {t_en:.6g} 0 {t_en + 100e-12:.6g} {vdd})")
-    ic = f".ic v(vctrl)={v0:.5f} v(xpll.xlpf.nc1)={v0:.5f}"
-    if ring:      # a kick that starts the ring in one of its two modes
-        ic += f" v(xpll.s1p)={vdd} v(xpll.s1n)=0"
-    return "\n".join([ref, en, band_sources(band), ic])
+          else f"ven en 0 pwl(0 0 {t_en:.9g} 0 {t_en + 100e-12:.9g} {vdd})")
+    ic = f".ic v(vctrl)={v0:.6f} v(xpll.xlpf.nc1)={v0 if v1 is None else v1:.6f}"
+    lines = [ref, en, band_sources(band)]
+    if ring:      # a kick that starts the ring in one of its two modes, and the buffers from it
+        ic += f" v(xpll.s1p)={vdd} v(xpll.s1n)=0 " + CLOCK_START.format(vdd=vdd)
+        lines.append(start_ic(RING_START, corner, vdd))
+    return "\n".join(lines + [ic])
 
 
-def phase_run(band, v0, name="phase"):
+def phase_run(band, v0, v1=None, name="phase"):
     """A feedback edge's time and the reference buffer's delay, the pump idle (EN low).
 
-    The loop as in the lock run, VCTRL preset to v0: the divided clock's free-running edge
-    times, and the delay from REF_IN to REF at the PFD from one reference edge late in the run.
-    """
-    t_probe = 55e-9
-    path = deck(name, loop_body(band, v0, t_probe, None), f"tran 10p 70n 0 {TMAX}\n"
-                f"wrdata {name}.txt v(fb) v(ref) v(refin)")
+    The loop as in the lock run, VCTRL (and C1) preset: the divided clock's first free-running
+    edge after FB_AFTER, and the delay from REF_IN to REF at the PFD from a reference edge at
+    T_PROBE. Fails when the ring's operating point does not have RING_START's polarity."""
+    t_stop = FB_AFTER + T_REF + 1e-9
+    nodes = " ".join(f"v(xpll.{n}p) v(xpll.{n}n)" for n in sorted(set(RING_NODES.values())))
+    path = deck(name, loop_body(band, v0, T_PROBE - 50e-12, None, v1=v1),
+                f"tran 10p {t_stop:.6g} 0 {TMAX}\nwrdata {name}.txt v(fb) v(ref) v(refin) {nodes}")
     ngspice(path)
-    w = read_wrdata(rundir / f"{name}.txt", expect_stop=70e-9)
+    w = read_wrdata(rundir / f"{name}.txt", expect_stop=t_stop)
+    for inst, up in RING_START.items():
+        n = RING_NODES[inst]
+        d = w[f"v(xpll.{n}p)"][0] - w[f"v(xpll.{n}n)"][0]
+        if (d > 0) != up or abs(d) < 0.1:
+            fail(f"the ring's operating point has {n.upper()}P - {n.upper()}N = {d:.3f} V at t = 0: "
+                 f"{inst}'s start assumes it {'high' if up else 'low'}")
     fb = crossings(w["time"], w["v(fb)"], vdd / 2, edge="rise")
     ref = crossings(w["time"], w["v(ref)"], vdd / 2, edge="rise")
     src = crossings(w["time"], w["v(refin)"], vdd / 2, edge="rise")
     if len(ref) < 1 or len(src) < 1:
         fail(f"no reference edge reached the PFD in the {name} run")
-    cand = fb[(fb > 25e-9) & (fb < t_probe - 5e-9)]
+    cand = fb[(fb > FB_AFTER) & (fb < t_stop - 0.5e-9)]
     if len(cand) < 1:
-        fail(f"the divider gave no feedback edge between 25 ns and {t_probe * 1e9:.0f} ns")
+        fail(f"the divider gave no feedback edge between {FB_AFTER * 1e9:.0f} and "
+             f"{(t_stop - 0.5e-9) * 1e9:.1f} ns")
     return cand[0], ref[0] - src[0]
 
 
@@ -311,21 +299,31 @@ def in_lock_figures(w, t_begin, t_end):
 
 def main():
     rundir.mkdir(parents=True, exist_ok=True)
-    t_start = time.time()
-    two_run = os.environ.get("SIGNOFF_CORNER", "") in TWO_RUN_CORNERS or "--two-run" in sys.argv
+    t_start, c_start = time.time(), child_cpu()
+    two_run = corner in TWO_RUN_CORNERS or "--two-run" in sys.argv
     model = load_model()
     if model is None:
         fail(f"the band choice and the agreement need the fitted model, {MODEL.relative_to(ROOT)}")
+    set_step_bound(model)
     params = fit_model(model)
-
-    band, v_lock = ring_run(params)
+    band, v_lock = params["band"], lock_point(model, params)
     print(f"band = {band}")
     print(f"vctrl_lock_est_v = {v_lock:.4f}")
     if two_run:
-        return main_two_run(model, params, band, v_lock, t_start)
+        main_two_run(model, params, band, v_lock)
+    else:
+        main_whole(model, params, band, v_lock)
+    wall_all = time.time() - t_start
+    print(f"bench_wall_s = {wall_all:.0f}")
+    print(f"bench_cpu_s = {child_cpu() - c_start:.0f}")
+    print(f"bench_core_min = {wall_all / 60:.1f}")
+    return 0
+
+
+def main_whole(model, params, band, v_lock):
+    """The whole loop on transistors, from VCTRL_OFFSET above the lock point and PHASE_OFFSET."""
     v0 = v_lock + VCTRL_OFFSET
     print(f"vctrl_start_v = {v0:.4f}")
-
     t_fb, d_refbuf = phase_run(band, v0)
     t_ref = t_fb + PHASE_OFFSET - d_refbuf - 50e-12   # source crosses vdd/2 50 ps after its start
     t_en = t_fb - 6e-9
@@ -352,41 +350,31 @@ def main():
     for key, name in RUSAGE.items():
         print(f"lock_{name} = {acct[key]:.6g}")
     print(f"lock_ms_per_step = {1e3 * wall / float(steps[-1]):.2f}")
-    print(f"lock_run_wall_s = {wall:.0f}")
     sys.stdout.flush()
 
     # Agreement with the fitted model on the same phase step (section 9, agreement).
     agreement(model, params, band, v0, -err)
-    wall_all = time.time() - t_start
-    print(f"bench_wall_s = {wall_all:.0f}")
-    print(f"bench_core_min = {wall_all / 60:.1f}")
-    return 0
 
 
-def main_two_run(model, params, band, v_lock, t_start):
+def main_two_run(model, params, band, v_lock):
     """The two runs that serve in place of the whole loop at a corner where it takes too long."""
     print("two_run_form = 1")
     print("loop: two runs: spur_dbc, power_mw, f_out_mhz from the run in lock on transistors; "
           "phase_* and agree_pct from the settling run (fitted oscillator and divider)",
           file=sys.stderr)
-    t_fb, d_refbuf = phase_run(band, v_lock)
-    print(f"refbuf_delay_ps = {d_refbuf * 1e12:.1f}")
-    # Run 1: ten reference cycles and more on transistors alone, started in lock.
-    w, ref = inlock_run(band, v_lock, t_fb, d_refbuf)
-    # spur, power: the last ten whole reference cycles of that run
-    in_lock_figures(w, ref[-1] - 10 * T_REF, ref[-1])
-    sys.stdout.flush()
-    # Run 2: the settling run, behavioural oscillator and divider fitted at the corner.
-    w, steps, wall, v0 = settle_run(params, band, d_refbuf)
+    # Run 1: the settling run, behavioural oscillator and divider fitted at the corner.
+    w, steps, v0 = settle_run(params, band)
     print(f"settle_vctrl_start_v = {v0:.4f}")
-    err, _ = judge_settling(w, v0, T_LOCK)
+    err, ref = judge_settling(w, v0, T_SETTLE_RUN)
     print(f"settle_steps = {steps}")
-    print(f"settle_wall_s = {wall:.0f}")
     agreement(model, params, band, v0, -err)
-    wall_all = time.time() - t_start
-    print(f"bench_wall_s = {wall_all:.0f}")
-    print(f"bench_core_min = {wall_all / 60:.1f}")
-    return 0
+    sys.stdout.flush()
+    # Run 2: ten reference cycles on transistors alone, from the settling run's settled state.
+    v_end, v1_end, err_end = settled_state(w, err, ref)
+    t_fb, d_refbuf = phase_run(band, v_end, v1_end)
+    print(f"refbuf_delay_ps = {d_refbuf * 1e12:.1f}")
+    w, ref = inlock_run(params, band, v_end, v1_end, err_end, t_fb, d_refbuf)
+    in_lock_figures(w, ref[0], ref[0] + INLOCK_CYCLES * T_REF)
 
 
 def settling_edge(err):
@@ -409,18 +397,45 @@ def load_model():
     return model
 
 
+def set_step_bound(model):
+    global TMAX
+    try:
+        TMAX = model.step_bound(corner)
+    except Exception as exc:
+        fail(str(exc))
+    print(f"step_bound_ps = {TMAX * 1e12:g}")
+
+
 def fit_model(model):
-    """The model's parameters fitted at this corner (its block runs in model_fit/)."""
+    """The loop's model fitted at this corner (fit_near_lock, its block runs in model_fit/)."""
     run_dir = rundir / "model_fit"
     run_dir.mkdir(exist_ok=True)
     t0 = time.time()
     try:
-        # the phase step needs no bias start-up: that run is left out (t_bias_settle is nan)
-        params = model.fit_corner(run_dir, with_startup=False)
+        params = model.fit_near_lock(run_dir)
     except Exception as exc:     # the model's own errors: what needs it cannot be measured
         fail(f"the model failed to fit ({type(exc).__name__}: {exc}); see {run_dir}")
     print(f"model_fit_wall_s = {time.time() - t0:.0f}")
+    print(f"model_fit_cpu_s = {sum(params['run_cpu'].values()):.0f}")
+    for k, f in params["near_lock"]["search_f_mid"].items():
+        print(f"ring_band{k}_search_mhz = {f / 1e6:.2f}")
+    print(f"ring_search_level_v = {params['near_lock']['search_vmid']:.4f}")
+    b = params["band"]
+    for v, f in zip((params["vlo"], 0.5 * (params["vlo"] + params["vhi"]), params["vhi"]), params["f_band"][b]):
+        print(f"ring_band{b}_at_{int(round(v * 1000))}mv_mhz = {f / 1e6:.3f}")
+    print(f"model_refbuf_delay_ps = {params['t_refbuf'] * 1e12:.1f}")
     return params
+
+
+def lock_point(model, params):
+    """VCTRL where the fitted curve of the kept band gives N * fREF, and its Kvco there."""
+    try:
+        v = model.loop_gain.lock_vctrl(params)
+        kvco = model.loop_gain.band_kvco(params, params["band"], v)
+    except ValueError as exc:
+        fail(f"the fitted curve has no lock point: {exc}")
+    print(f"kvco_at_lock_mhz_per_v = {kvco / 1e6:.1f}")
+    return v
 
 
 def agreement(model, params, band, v0, loop_resp):
@@ -439,6 +454,9 @@ def agreement(model, params, band, v0, loop_resp):
     if resp.ndim != 1 or resp.size < len(loop_resp):
         fail(f"the model gave {resp.size} reference edges, fewer than the loop's {len(loop_resp)}")
     resp = resp[:len(loop_resp)]    # the model may run past the loop's last paired edge
+    lag_file = rundir / "model_step" / "osc_lag.txt"
+    if lag_file.exists():
+        print(f"model_osc_lag_pct = {float(lag_file.read_text()) * 100:.4f}")
     pct = agree_pct(loop_resp, resp, PHASE_OFFSET)
     k = int(np.argmax(np.abs(loop_resp - resp)))
     np.savetxt(rundir / "agreement.txt", np.column_stack([loop_resp, resp]),
@@ -471,8 +489,9 @@ def rusage(log):
 # Specification, section 8: where the whole loop would take over 30 minutes a corner, two runs
 # serve in its place: the settling run with the behavioural oscillator and divider fitted at
 # that corner, and ten reference cycles on transistors alone, started in lock.
-INLOCK_CYCLES = 12      # reference cycles of the transistor run started in lock
-INLOCK_OFFSET = 100e-12  # its reference arrives this long after the feedback edge
+INLOCK_CYCLES = 10      # reference cycles of the transistor run started in lock
+INLOCK_FIRST = 3        # its first reference edges, each within the lock row
+INLOCK_MIN_SPREAD = 2e-12   # the correction's sign is judged on errors spread at least this much
 CORE_CELLS = {"bias", "refbuf", "pfd", "cp", "lpf", "vwin"}   # transistors in the settling run
 
 
@@ -507,26 +526,29 @@ def core_top():
                        lines[head], *kept, ".ends alaquad_pll", ""])
 
 
-def settle_run(params, band, d_refbuf):
+def settle_run(params, band):
     """The settling run: behavioural oscillator (model/vco.va) and divider (XSPICE) fitted at
     the corner by the model, every other block of the loop's PFD side as transistors.
 
     Starts as the whole loop does: VCTRL 50 mV above the fitted curve's locked value, the
-    reference 2 ns after the divided clock at the PFD, EN rising 0.5 ns after t = 0.
-    Returns (waves, steps, wall, start VCTRL).
+    reference 2 ns after the divided clock at the PFD (placed with the fit's reference-buffer
+    delay), EN rising 0.5 ns after t = 0. Returns (waves, steps, start VCTRL).
     """
     sys.path.insert(0, str(ROOT / "model"))
     import run_model
-    from alaquad_model import compile_va, with_band
+    from alaquad_model import compile_va, with_band, with_lag
     p = with_band(params, band)
     p["vctrl_offset"] = VCTRL_OFFSET
     p["ref_offset"] = PHASE_OFFSET
-    p["t_stop"] = T_LOCK
-    v, _ = run_model.deck_params(p)
+    p["t_stop"] = T_SETTLE_RUN
+    v, v_lock = run_model.deck_params(p)
+    # the oscillator's trapezoidal lag at this run's step, divided out of its curve (with_lag)
+    lag = model_lag(p, band, v_lock)
+    v = with_lag(v, p, lag)
     compile_va(rundir)
     (rundir / "core_top.spice").write_text(core_top())
     t_fb = v["t_ref0"] - PHASE_OFFSET + 25e-12    # FB at the PFD: the divider's event + half an edge
-    t_ref = t_fb + PHASE_OFFSET - d_refbuf - 50e-12
+    t_ref = t_fb + PHASE_OFFSET - params["t_refbuf"] - 50e-12
     f = " ".join(f"flo{k}={v[f'flo{k}']:.6g} fmid{k}={v[f'fmid{k}']:.6g} fhi{k}={v[f'fhi{k}']:.6g}"
                  for k in range(8))
     body = f"""* behavioural oscillator and divider, fitted at this corner (model/alaquad_model.py)
@@ -546,35 +568,80 @@ rvco_q vco_q 0 1meg
 {loop_body(band, v['v_init'], t_ref, 0.5e-9, ring=False)}
 """
     analysis = (f"pre_osdi {rundir / 'vco.osdi'}\n"
-                f"save v(ref) v(fb) v(vctrl) v(ckv)\n"
-                f"tran 10p {T_LOCK:.6g} 0 {TMAX}\n"
+                f"save v(ref) v(fb) v(vctrl) v(xpll.xlpf.nc1) v(ckv)\n"
+                f"tran 10p {T_SETTLE_RUN:.6g} 0 {TMAX}\n"
                 "let steps = length(time)\n"
                 "echo \"steps = $&steps\"\n"
-                "wrdata settle.txt v(ref) v(fb) v(vctrl)")
+                "wrdata settle.txt v(ref) v(fb) v(vctrl) v(xpll.xlpf.nc1)")
     path = deck("settle", body, analysis, "rshunt=1e12", top=rundir / "core_top.spice")
-    log, wall = ngspice(path)
+    log, _ = ngspice(path)
     steps = [line.split("=")[1].strip() for line in log.splitlines() if line.startswith("steps =")]
     if not steps:
         fail("the settling run printed no step count")
-    return read_wrdata(rundir / "settle.txt", expect_stop=T_LOCK), steps[-1], wall, v["v_init"]
+    return read_wrdata(rundir / "settle.txt", expect_stop=T_SETTLE_RUN), steps[-1], v["v_init"]
 
 
-def inlock_run(band, v_lock, t_fb, d_refbuf):
-    """Ten reference cycles and more on transistors alone, started in lock: VCTRL at its
-    locked value, the reference INLOCK_OFFSET after a feedback edge, the pump on.
+def model_lag(p, band, v_lock):
+    """The behavioural oscillator's lag at the settling run's step bound (alaquad_model)."""
+    from alaquad_model import oscillator_lag
+    try:
+        lag = oscillator_lag(p, band, v_lock, rundir / "settle_lag", TMAX)
+    except Exception as exc:
+        fail(f"the oscillator's lag could not be measured ({type(exc).__name__}: {exc})")
+    print(f"settle_osc_lag_pct = {lag * 100:.4f}")
+    return lag
 
-    Checks the count (N ring edges at the divider's clock per reference cycle) and the
-    correction's sign (the first pump pulse moves VCTRL against the error, and the error
-    shrinks); returns the waves for the spur and the power."""
-    t_ref = t_fb + INLOCK_OFFSET - d_refbuf - 50e-12
+
+def settled_state(w, err, ref):
+    """The settling run's settled state (design review C7): VCTRL and the filter's C1 node 1 ns
+    before its last paired reference edge, and the error FB - REF at that edge."""
+    t = w["time"]
+    t_s = ref[len(err) - 1] - 1e-9
+    v, v1 = (float(np.interp(t_s, t, w[n])) for n in ("v(vctrl)", "v(xpll.xlpf.nc1)"))
+    print(f"settle_end_vctrl_v = {v:.5f}")
+    print(f"settle_end_c1_v = {v1:.5f}")
+    print(f"settle_end_phase_err_ps = {err[-1] * 1e12:.2f}")
+    return v, v1, float(err[-1])
+
+
+def charge_slope(width, err):
+    """Least-squares slope of the pump's net pulse width at each reference edge (s) against that
+    edge's error FB - REF (s), with its standard error and the correlation: a loop that corrects
+    with the right sign gives a slope near +1 (UP for as long as FB lags)."""
+    e = np.asarray(err, float)
+    x = np.asarray(width, float)
+    if e.size != x.size or e.size < 3:
+        raise WaveformError(f"charge_slope: {x.size} widths and {e.size} errors; three or more of each")
+    de = e - e.mean()
+    if not np.ptp(e) > 0:
+        raise WaveformError("charge_slope: the errors do not vary")
+    slope = float(np.sum(de * (x - x.mean())) / np.sum(de * de))
+    resid = x - x.mean() - slope * de
+    se = float(np.sqrt(np.sum(resid ** 2) / max(e.size - 2, 1) / np.sum(de * de)))
+    r = float(np.corrcoef(e, x)[0, 1]) if np.ptp(x) > 0 else 0.0
+    return slope, se, r
+
+
+def inlock_run(params, band, v_end, v1_end, err_end, t_fb, d_refbuf):
+    """Ten reference cycles on transistors alone, from the settling run's settled state: VCTRL
+    and C1 as it left them, EN rising 6 ns before the feedback edge at t_fb (from the phase run
+    at that state), the reference placed so that FB - REF at the PFD starts at err_end.
+
+    Checks the count (N ring edges at the divider's clock per reference cycle), the start (the
+    first error within PHASE_START_TOL of err_end and the first INLOCK_FIRST within the lock
+    row) and the correction's sign (charge_slope: the net pump charge at each reference edge,
+    from the filter's charge C1 v(C1) + C2 v(VCTRL) 1 ns before it and before the next, over the
+    fitted pump current, against that edge's error); returns the waves and the paired
+    reference edges for the spur and the power."""
+    t_ref = t_fb - err_end - d_refbuf - 50e-12
     t_stop = t_fb + INLOCK_CYCLES * T_REF + 1e-9
-    analysis = ("save v(ref) v(fb) v(clki) v(vctrl) v(xpll.ck) vdd#branch\n"
+    analysis = ("save v(ref) v(fb) v(clki) v(vctrl) v(xpll.xlpf.nc1) v(xpll.ck) vdd#branch\n"
                 f"tran 10p {t_stop:.9g} 0 {TMAX}\n"
                 "let steps = length(time)\n"
                 "echo \"steps = $&steps\"\n"
                 "rusage all\n"
-                "wrdata inlock.txt v(ref) v(fb) v(clki) v(vctrl) v(xpll.ck) i(vdd)")
-    path = deck("inlock", loop_body(band, v_lock, t_ref, t_fb - 6e-9), analysis)
+                "wrdata inlock.txt v(ref) v(fb) v(clki) v(vctrl) v(xpll.xlpf.nc1) v(xpll.ck) i(vdd)")
+    path = deck("inlock", loop_body(band, v_end, t_ref, t_fb - 6e-9, v1=v1_end), analysis)
     log, wall = ngspice(path)
     acct = rusage(log)
     w = read_wrdata(rundir / "inlock.txt", expect_stop=t_stop)
@@ -583,30 +650,53 @@ def inlock_run(band, v_lock, t_fb, d_refbuf):
     fb = crossings(t, w["v(fb)"], vdd / 2, edge="rise")
     ck = crossings(t, w["v(xpll.ck)"], vdd / 2, edge="rise")
     err = edge_phase_errors(ref, fb, T_REF, t[-1])
+    ref = ref[:len(err)]
     fbk = fb[(fb > ref[0] - T_REF / 2) & (fb < t[-1])]
     counts = [int(np.count_nonzero((ck > a) & (ck <= b))) for a, b in zip(fbk[:-1], fbk[1:])]
     print(f"inlock_cycles = {len(counts)}")
-    print(f"inlock_count_min = {min(counts)}")
-    print(f"inlock_count_max = {max(counts)}")
-    if len(counts) < 10 or min(counts) != N_DIV or max(counts) != N_DIV:
+    print(f"inlock_count_min = {min(counts) if counts else 0}")
+    print(f"inlock_count_max = {max(counts) if counts else 0}")
+    if len(counts) < INLOCK_CYCLES or min(counts) != N_DIV or max(counts) != N_DIV:
         fail(f"the run in lock gave {counts} divider clock edges a feedback cycle, not {N_DIV} "
-             "in each of ten or more")
-    dv = (np.interp(ref[0] + 1e-9, t, w["v(vctrl)"]) - np.interp(ref[0] - 1e-9, t, w["v(vctrl)"]))
+             f"in each of {INLOCK_CYCLES} or more")
+    if len(err) < INLOCK_CYCLES:
+        fail(f"the run in lock paired {len(err)} reference edges, fewer than {INLOCK_CYCLES}")
+    ck_i = crossings(t, w["v(clki)"], vdd / 2, edge="rise")
+    first = ck_i[(ck_i >= ref[0]) & (ck_i <= ref[1])]
     print(f"inlock_init_phase_err_ps = {err[0] * 1e12:.1f}")
-    print(f"inlock_vctrl_step_mv = {dv * 1e3:.3f}")
+    print(f"inlock_first_cycle_mhz = {frequency(first) / 1e6:.3f}")
+    print(f"inlock_first_err_ps = {np.max(np.abs(err[:INLOCK_FIRST])) * 1e12:.1f}")
+    print(f"inlock_phase_err_ps = {np.max(np.abs(err)) * 1e12:.1f}")
+    print(f"inlock_phase_pp_ps = {np.ptp(err) * 1e12:.2f}")
     print(f"inlock_last_phase_err_ps = {err[-1] * 1e12:.1f}")
-    if abs(err[0] + INLOCK_OFFSET) > PHASE_START_TOL:
-        fail(f"the run in lock starts with FB - REF = {err[0] * 1e12:.1f} ps, not "
-             f"{-INLOCK_OFFSET * 1e12:.0f} ps")
-    if not (dv < -0.2e-3 and abs(err[-1]) < abs(err[0])):
-        fail("the correction in lock has the wrong sign: the feedback led, so the first pump "
-             f"pulse must lower VCTRL (it moved {dv * 1e3:.2f} mV) and the error must shrink "
-             f"({err[0] * 1e12:.1f} ps to {err[-1] * 1e12:.1f} ps)")
+    if abs(err[0] - err_end) > PHASE_START_TOL:
+        fail(f"the run in lock starts with FB - REF = {err[0] * 1e12:.1f} ps, not the settling "
+             f"run's {err_end * 1e12:.1f} ps within {PHASE_START_TOL * 1e12:.0f} ps")
+    if np.max(np.abs(err[:INLOCK_FIRST])) > LOCK_ROW:
+        fail(f"the run in lock is not in lock: its first {INLOCK_FIRST} errors FB - REF are "
+             + ", ".join(f"{e * 1e12:.1f}" for e in err[:INLOCK_FIRST])
+             + f" ps, against the lock row's {LOCK_ROW * 1e12:.0f} ps")
+    # the correction's sign: the pump's net charge at each paired reference edge
+    c1, c2 = params["c1"], params["c2"]
+    icp = 0.5 * (params["icp_up"] + params["icp_dn"])
+    q = lambda ts: c1 * np.interp(ts, t, w["v(xpll.xlpf.nc1)"]) + c2 * np.interp(ts, t, w["v(vctrl)"])
+    width = (q(ref + T_REF - 1e-9) - q(ref - 1e-9)) / icp
+    print("inlock_pulse_width_ps = " + " ".join(f"{x * 1e12:.2f}" for x in width))
+    print("inlock_errors_ps = " + " ".join(f"{e * 1e12:.2f}" for e in err))
+    if np.ptp(err) < INLOCK_MIN_SPREAD:
+        fail(f"the run in lock held FB - REF within {np.ptp(err) * 1e12:.2f} ps: too little error "
+             f"to show the correction's sign (at least {INLOCK_MIN_SPREAD * 1e12:.0f} ps)")
+    slope, se, r = charge_slope(width, err)
+    print(f"inlock_charge_slope = {slope:.3f}")
+    print(f"inlock_charge_slope_se = {se:.3f}")
+    print(f"inlock_charge_r = {r:.3f}")
+    if not (slope > 3 * se and slope > 0.25):
+        fail(f"the correction in lock has not the right sign: the pump's net pulse width grows "
+             f"by {slope:.3f} +/- {se:.3f} s a second of FB - REF (a corrective loop gives about +1)")
     for key, name in RUSAGE.items():
         print(f"inlock_{name} = {acct[key]:.6g}")
     print(f"inlock_ms_per_step = {1e3 * wall / acct['Accepted timepoints']:.2f}")
-    print(f"inlock_wall_s = {wall:.0f}")
-    return w, ref[:len(err)]
+    return w, ref
 
 
 AB_CYCLES = 5           # reference cycles of an A/B run, after its first reference edge
@@ -615,8 +705,8 @@ AB_CYCLES = 5           # reference cycles of an A/B run, after its first refere
 def step_ab(variants):
     """A/B of the step bound (or of other ngspice options), started in lock.
 
-    variants: ["25p", "50p", "25p:trtol=10", ...], each a step bound with optional options. The
-    loop starts in lock: VCTRL at its estimated locked value, the reference's first edge on a
+    variants: ["16p", "25p", "16p:trtol=10", ...], each a step bound with optional options. The
+    loop starts in lock: VCTRL at the fitted curve's lock point, the reference's first edge on a
     feedback edge, the pump on; each variant runs AB_CYCLES reference cycles from the same
     deck. Prints each variant's steps, wall time and ngspice counts, and the largest difference
     of its FB (at the PFD) and CLK_I rising edge times from the first variant's.
@@ -624,8 +714,10 @@ def step_ab(variants):
     model = load_model()
     if model is None:
         fail(f"the band choice needs the fitted model, {MODEL.relative_to(ROOT)}")
-    band, v_lock = ring_run(fit_model(model))
-    t_fb, d_refbuf = phase_run(band, v_lock, "ab_phase")
+    set_step_bound(model)
+    params = fit_model(model)
+    band, v_lock = params["band"], lock_point(model, params)
+    t_fb, d_refbuf = phase_run(band, v_lock, name="ab_phase")
     t_ref = t_fb - d_refbuf - 50e-12
     t_stop = t_fb + AB_CYCLES * T_REF + 1e-9
     edges = []
@@ -640,7 +732,7 @@ def step_ab(variants):
                     "rusage all\n"
                     f"wrdata {name}.txt v(ref) v(fb) v(clki) v(vctrl)")
         path = deck(name, loop_body(band, v_lock, t_ref, t_fb - 6e-9), analysis,
-                    opts.replace(",", " "))
+                    TOP_OPTIONS + " " + opts.replace(",", " "))
         log, wall = ngspice(path)
         acct = rusage(log)
         w = read_wrdata(rundir / f"{name}.txt", expect_stop=t_stop)
@@ -654,7 +746,6 @@ def step_ab(variants):
         print(f"{name}_tmax_ps = {tmax * 1e12:g}")
         for key, nm in RUSAGE.items():
             print(f"{name}_{nm} = {acct[key]:.6g}")
-        print(f"{name}_wall_s = {wall:.1f}")
         print(f"{name}_ms_per_step = {1e3 * wall / acct['Accepted timepoints']:.2f}")
         print(f"{name}_phase_err_ps = " + " ".join(f"{e * 1e12:.2f}" for e in err))
         print(f"{name}_vctrl_end_v = {w['v(vctrl)'][-1]:.5f}")

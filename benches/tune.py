@@ -54,6 +54,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from alaquad import WaveformError, band_overlap_pct, crossings, periods, read_wrdata  # noqa: E402
+from alaquad.tapbuf_start import start_ic  # noqa: E402
 
 BANDS = 8
 WINDOW_TOL = 0.10          # pump current within 10 % of nominal (section 9)
@@ -65,6 +66,20 @@ T_SMALL = 4e-9             # settling after a DV step (v2i tau < 1 ns; ~3 ns to 
 T_BIG = 7e-9               # settling after a step across the window (~5 ns to 1 MHz at ss)
 T_MEAS = 8e-9              # measurement at the end of each plateau: two periods or more at 250 MHz
 STEPS_PER_CYCLE = 50
+# and at most 16 ps a step at tt and ss, 14 ps at ff: above that the step grows past what Newton
+# converges within ten iterations on the buffers' edges, and the rejected attempts cost more than
+# smaller steps (ring with four buffers, ff band 1, 58.5 ns: 47,856 Newton iterations at 31.5 ps,
+# 19,727 at 14 ps; tt band 2: 14,480 at 28.2 ps, 14,195 at 20 ps; model/alaquad_model.py,
+# STEP_BOUND, which holds the A/B)
+STEP_BOUND = {"tt": 16e-12, "ss": 16e-12, "ff": 14e-12}
+
+
+def step_bound() -> float:
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    process = corner.split("_")[0].lower()
+    if process not in STEP_BOUND:
+        raise BenchError(f"corner {corner!r}: no step bound for its process (tt, ss or ff)")
+    return STEP_BOUND[process]
 F_TARGET = 750e6           # the loop's output frequency
 DVDD = 0.05                # supply step either side for the pushing figure, volts
 T_KVDD = 40e-9             # each pushing run: the latched start settles, then ...
@@ -94,7 +109,7 @@ def run_ngspice(deck: Path, rundir: Path) -> str:
     bad = [l for l in text.splitlines()
            if re.search(r"timestep too small|simulation\(s\) aborted|singular matrix|"
                         r"no such vector|could not find a valid modelname|unknown subckt|"
-                        r"^error", l, re.I)]
+                        r"ic on non-existent node|^error", l, re.I)]
     if bad:
         raise BenchError(f"{deck.name}: {bad[0].strip()} (see {log})")
     return text
@@ -216,6 +231,7 @@ cl8 ck4n 0 10f
 * 20 mV of differential imbalance on S1 stands in for device noise, which the transient lacks
 * (a perfectly symmetric start would wait on round-off to leave the balanced point)
 .ic v(s1p)={{vdd}} v(s1n)={{vdd-0.02}} v(s2p)=0 v(s2n)=0 v(s3p)={{vdd}} v(s3n)={{vdd}} v(s4p)=0 v(s4n)=0
+{buffers_ic}
 .option method=trap klu
 .control
 set wr_singlescale
@@ -224,6 +240,15 @@ set wr_vecnames
 .endc
 .end
 """
+
+
+# The tap buffers' start (alaquad/tapbuf_start.py) from the ring's latched start on their inputs:
+# S1P above S1N; S2, S3 and S4 each with both sides equal.
+LATCHED_START = {"xti": True, "xtq": None, "xt2": None, "xt4": None}
+
+
+def buffers_ic(vdd: float) -> str:
+    return start_ic(LATCHED_START, os.environ.get("SIGNOFF_CORNER", "tt"), vdd)
 
 
 def plateaus(lo: float, hi: float) -> list[tuple[float, float]]:
@@ -253,7 +278,7 @@ def bands_loop(t_stop: float) -> str:
     for k in range(BANDS):
         bits = [(k >> i) & 1 for i in range(3)]
         f_est = (560 + 75 * k) * 1e6            # about the band's top at the fast corner
-        tmax = 1.0 / (STEPS_PER_CYCLE * f_est)
+        tmax = min(1.0 / (STEPS_PER_CYCLE * f_est), step_bound())
         lines += [f"alterparam b0={bits[0]}", f"alterparam b1={bits[1]}", f"alterparam b2={bits[2]}", "reset",
                   f"tran {tmax * 1e12:.2f}p {t_stop * 1e9:.3f}n 0 {tmax * 1e12:.2f}p",
                   f"wrdata band_{k}.txt v(ip) v(s1p) v(s1n) v(vctrl) i(vddr) i(vddv)",
@@ -300,7 +325,7 @@ def latched_ok(d, vdd: float) -> bool:
 def kvdd_loop(band: int, vdd: float) -> str:
     """Three held runs at the 750 MHz point: vdd - DVDD, vdd, vdd + DVDD."""
     bits = [(band >> i) & 1 for i in range(3)]
-    tmax = 1.0 / (STEPS_PER_CYCLE * 1.2 * F_TARGET)
+    tmax = min(1.0 / (STEPS_PER_CYCLE * 1.2 * F_TARGET), step_bound())
     lines = [f"alterparam b0={bits[0]}", f"alterparam b1={bits[1]}", f"alterparam b2={bits[2]}"]
     for tag, dv in (("m", -DVDD), ("0", 0.0), ("p", DVDD)):
         lines += [f"alterparam vdd={vdd + dv:.4f}", "reset",
@@ -335,6 +360,7 @@ def supply_pushing(rundir: Path, header: str, netlist: str, vdd: float, band: in
     pwl = f"0n {vx:.5f} 1n {vx:.5f}"
     deck = rundir / "tune_kvdd.sp"
     deck.write_text(BANDS_DECK.format(header=header, netlist=netlist, pwl=pwl, cw=cw,
+                                      buffers_ic=buffers_ic(vdd),
                                       loop=kvdd_loop(band, vdd)))
     run_ngspice(deck, rundir)
     t1 = T_KVDD
@@ -376,7 +402,8 @@ def main() -> int:
     pwl, windows = vctrl_pwl(lo, hi)
     t_stop = max(w[1] for w in windows.values())
     deck = rundir / "tune_bands.sp"
-    deck.write_text(BANDS_DECK.format(header=header, netlist=netlist, pwl=pwl, cw=cw, loop=bands_loop(t_stop)))
+    deck.write_text(BANDS_DECK.format(header=header, netlist=netlist, pwl=pwl, cw=cw, loop=bands_loop(t_stop),
+                                      buffers_ic=buffers_ic(vdd)))
     run_ngspice(deck, rundir)
 
     vs = np.array(sorted(windows))               # lo, lo+DV, mid-DV/2, mid+DV/2, hi-DV, hi

@@ -99,6 +99,7 @@ sys.path.insert(0, str(HERE))
 
 import alaquad  # noqa: E402
 from alaquad.pumptable import read_pump_table  # noqa: E402
+from alaquad.tapbuf_start import start_ic  # noqa: E402
 import loop_gain  # noqa: E402
 import run_model  # noqa: E402
 
@@ -127,9 +128,39 @@ T_MOVE = 1e-9
 T_SETTLE = 7e-9            # after a step across the window (v2i, ~5 ns to 1 MHz at ss)
 T_MEAS = 6.5e-9            # two periods or more at 350 MHz
 STEPS_PER_CYCLE = 50
+# Step bound of every transient of the ring (and of the whole top, benches/loop.py), by the
+# corner's process: 16 ps at tt and ss, 14 ps at ff. Above it the step grows past what Newton
+# converges within its ten iterations on the buffers' edges, and the rejected attempts cost more
+# than smaller steps; at tt 20 ps costs 9 % fewer iterations than 16 ps but leaves step noise on
+# the edges: the whole loop's last 20 phase errors at tt moved by up to 2.7 ps from one reference
+# edge to the next at 20 ps (6.43 ps spread), by 0.2 ps at 16 ps (loop bench, 2026-12-21). A/B on
+# this machine (2026-12-21, schematic, one deck each; Newton iterations, which the machine's load
+# does not move as it moves CPU time by up to half): ring with four buffers, ff band 1,
+# 58.5 ns: 47,856 / 25,832 / 23,881 / 19,727 / 20,484 at 31.5 / 20 / 16 / 14 / 12 ps (1,191 to 0
+# rejected steps); tt band 2: 14,480 / 14,195 / 15,822 at 28.2 / 20 / 15 ps. Whole top, 40 ns,
+# pump idle: tt 10,308 / 10,329 / 11,002 at 25 / 20 / 16 ps; ff 25,013 / 17,085 / 17,500 / 14,787
+# at 25 / 20 / 16 / 12 ps. The frequency moves with the bound by trapezoidal error: ff band 1 at
+# mid-window 856.20 / 856.50 / 856.83 / 857.03 MHz at 31.5 / 20 / 16 / 12 ps, tt band 2 804.46 /
+# 804.76 / 805.11 MHz at 28.2 / 20 / 15 ps; the loop bench's fit and whole-top runs take the same
+# bound, so its fitted curve carries the whole top's error.
+STEP_BOUND = {"tt": 16e-12, "ss": 16e-12, "ff": 14e-12}
+
+
+def step_bound(corner: str | None = None) -> float:
+    """The step bound of the corner (SIGNOFF_CORNER unless given): STEP_BOUND of its process, the
+    name's part before any '_' (ss_cold is ss). Fails on a corner of another process."""
+    corner = os.environ.get("SIGNOFF_CORNER", "") if corner is None else corner
+    process = corner.split("_")[0].lower()
+    if process not in STEP_BOUND:
+        raise ModelError(f"corner {corner!r}: no step bound for its process (tt, ss or ff)")
+    return STEP_BOUND[process]
 
 # PFD and divider transient: REF edges at 5, 25 and 45 ns (the last two judged), FB at 20 and 40 ns
 T_TIMING = 55e-9
+# its step: 10 ps. A/B of the run at ff (2026-12-21, schematic): 5 / 10 / 16 ps gave the PFD delay
+# 90.84 / 91.52 / 93.14 ps, the reset pulse 288.45 / 288.31 / 287.16 ps and the divider delay
+# 141.56 / 142.12 / 143.18 ps, in 39.7 / 31.0 / 14.9 CPU-s.
+TIMING_STEP = 10e-12
 
 # start-up transient
 T_PD = 10e-9               # PD falls here (1 ns edge)
@@ -190,6 +221,7 @@ class Runner:
         self.header = str(Path(header).resolve())
         self.netlist = str(Path(netlist).resolve())
         self.vdd = vdd
+        self.corner = os.environ.get("SIGNOFF_CORNER", "tt")   # the tap buffers' start values
         self.cells = subckt_ports(Path(self.netlist).read_text(errors="replace"))
         self.stats: dict[str, tuple[int, float]] = {}
         self.cpu: dict[str, float] = {}          # ngspice's CPU seconds a run (wall time moves with load)
@@ -218,7 +250,8 @@ class Runner:
         bad = [ln for ln in out.splitlines()
                if re.search(r"timestep too small|simulation\(s\) aborted|singular matrix|no such vector|"
                             r"could not find a valid modelname|unknown subckt|^error|\berror:|"
-                            r"cannot open|unable to open|mismatched xspice|not found", ln, re.I)]
+                            r"cannot open|unable to open|mismatched xspice|not found|"
+                            r"ic on non-existent node", ln, re.I)]
         if rc != 0 or bad:
             raise ModelError(f"{name}: ngspice exit {rc}; {bad[0].strip() if bad else ''} (see {log})")
         steps = 0
@@ -253,9 +286,20 @@ def v2i_line(r: Runner, settle="settle") -> str:
     return instance("xv", "v2i", r.cells, {"SETTLE": settle, "VDD": "vddv"}) + "\n"
 
 
-def ring_load(r: Runner, taps: bool = True) -> str:
+# The tap buffers' start (alaquad/tapbuf_start.py) from the ring's start on their inputs. Latched
+# (the ring run below): S1P at VDD and S1N 20 mV below it, S2, S3 and S4 each with both sides
+# equal. Kicked (the near-lock runs): S1P at VDD and S1N at 0 held for the operating point, where
+# each CSA half inverts, so that S2 sits low, S3 high and S4 low (at tt: S2P 0.04 V, S2N 0.89 V,
+# S3P 0.89 V, S3N 0.11 V).
+LATCHED_START = {"xti": True, "xtq": None, "xt2": None, "xt4": None}
+KICKED_START = {"xti": True, "xtq": True, "xt2": False, "xt4": False}
+LATCHED_IC = ".ic v(s1p)={vdd} v(s1n)={vdd-0.02} v(s2p)=0 v(s2n)=0 v(s3p)={vdd} v(s3n)={vdd} v(s4p)=0 v(s4n)=0"
+KICKED_IC = ".ic v(s1p)={vdd} v(s1n)=0"
+
+
+def ring_load(r: Runner, taps: bool = True, start: dict | None = None) -> str:
     """Ring, wire loads as the top's, and (taps) four tap buffers at mid trim with 150 fF an
-    output."""
+    output, started from `start` (LATCHED_START unless given)."""
     lines = [instance("xr", "csa_ring", r.cells, {"VDD": "vddr"})]
     for n in ("s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "s4p", "s4n"):
         lines.append(f"cw{n} {n} 0 3f")
@@ -277,6 +321,7 @@ def ring_load(r: Runner, taps: bool = True) -> str:
             nets["PD"] = "pd"
         lines.append(instance(name, "tapbuf", r.cells, nets))
         lines += [f"cl{op} {op} 0 150f", f"cl{on} {on} 0 150f"]
+    lines.append(start_ic(LATCHED_START if start is None else start, r.corner, r.vdd))
     return "\n".join(lines) + "\n"
 
 
@@ -503,7 +548,7 @@ def measure_ring(r: Runner, lo, hi) -> dict:
     for k in range(BANDS):
         bits = [(k >> i) & 1 for i in range(3)]
         f_est = (560 + 75 * k) * 1e6            # about the band's top at the fast corner
-        tmax = 1.0 / (STEPS_PER_CYCLE * f_est)
+        tmax = min(1.0 / (STEPS_PER_CYCLE * f_est), step_bound())
         loop += [f"alterparam b0={bits[0]}", f"alterparam b1={bits[1]}", f"alterparam b2={bits[2]}", "reset",
                  f"tran {tmax * 1e12:.2f}p {t_stop * 1e9:.3f}n 0 {tmax * 1e12:.2f}p",
                  f"wrdata ring_{k}.txt v(s1p) v(s1n)", "destroy all"]
@@ -513,7 +558,7 @@ def measure_ring(r: Runner, lo, hi) -> dict:
             + f"vct vctrl 0 pwl({pwl})\n" + v2i_line(r)
             + "vb0 band0 0 {b0*vdd}\nvb1 band1 0 {b1*vdd}\nvb2 band2 0 {b2*vdd}\n" + ring_load(r)
             + "* latched common mode with 20 mV of imbalance (the tune bench's start)\n"
-            + ".ic v(s1p)={vdd} v(s1n)={vdd-0.02} v(s2p)=0 v(s2n)=0 v(s3p)={vdd} v(s3n)={vdd} v(s4p)=0 v(s4n)=0\n"
+            + LATCHED_IC + "\n"
             + ".option method=trap klu\n.control\nset wr_singlescale\nset wr_vecnames\n"
             + "\n".join(loop) + "\n.endc\n.end\n")
     r.run("ring", text, [f"ring_{k}.txt" for k in range(BANDS)])
@@ -545,10 +590,122 @@ def cycle_frequency(t, v, level, t0, t1) -> float:
     return float(1.0 / p.mean())
 
 
+# ------------------------------------------------------------------ the curve near lock
+
+# The loop bench's oscillator (benches/loop.py): the band that the logic's search keeps and that
+# band's curve near its lock point, on the ring bench above (ring, V-to-I, bias, vref and four
+# buffers) with the ring kicked at t = 0 (S1 held high for the operating point, KICKED_IC). Held
+# at 0.6 V in band 2 at tt with a 16 ps bound, this bench and the whole top (benches/loop.py's
+# deck, pump idle, VCTRL forced) ran at the same frequency within 0.01 MHz in every 6 ns window
+# from 18 to 60 ns (753.43 / 753.42 / 753.43 MHz at 24, 30 and 36 ns; 2026-12-21), while the
+# curve through the window's bottom, middle and top (the ring run above) is 2.4 MHz off at
+# 0.6 V: the transistor loop's own curve near lock is what the two-run form's hand-over needs.
+# Settling of the kicked ring bench, tt band 2 with the buffers started by start_ic (2026-12-21):
+# held at 0.576 V from the kick, 749.98 / 749.87 / 749.84 MHz in the 5 ns windows from 24, 30 and
+# 34 ns (and at 0.6 V 753.94 MHz from 36 ns, 753.90 from 276 ns); after a step to 0.476 V,
+# 732.77 / 732.68 / 732.65 MHz from 8, 12 and 16 ns; after a step to 0.676 V, 766.80 / 766.94 /
+# 766.96 MHz from 8, 12 and 16 ns.
+T_KICK = 30e-9             # the search's and the aim's single level: to 0.02 %
+T_KICK_NEAR = 40e-9        # the near-lock run's first level: to 0.005 %
+T_SETTLE_NEAR = 10e-9      # its later levels after their 1 ns move: to 0.005 %
+AIM_DV = 0.3               # the second point of the kept band, toward 750 MHz, for the estimate
+NEAR_DV = 0.1              # the near-lock curve: v_est - 0.1, v_est, v_est + 0.1 V
+# The level at which the logic's band search counts (rtl/bandsearch.sv: VCTRL preset, pump off):
+# the loop filter's preset divider, 8/17 of VDD (spice/lpf.spice). The model bench's band_choice
+# takes the pump window's middle instead (0.95 V at ff, where bands 0 and 1 run at 696.2 and
+# 857.5 MHz, kicked runs of 2026-12-21).
+PRESET_LEVEL = 8 / 17
+
+
+def kicked_levels(levels, t_first=T_KICK, t_settle=T_SETTLE_NEAR):
+    """PWL text, each level's measurement window and the stop time: the first level from the
+    kick at t = 0 for t_first, each further one after T_MOVE and t_settle; each measured over its
+    last T_MEAS."""
+    pts = [(0.0, levels[0]), (t_first, levels[0])]
+    windows = [(t_first - T_MEAS, t_first)]
+    t = t_first
+    for v in levels[1:]:
+        pts.append((t + T_MOVE, v))
+        t += T_MOVE + t_settle + T_MEAS
+        pts.append((t, v))
+        windows.append((t - T_MEAS, t))
+    return " ".join(f"{a * 1e9:.4f}n {b:.5f}" for a, b in pts), windows, t
+
+
+def measure_kicked(r: Runner, name: str, band: int, levels, t_first=T_KICK) -> list[float]:
+    """Frequency (Hz) of one band at each of `levels` (V) in turn, the ring kicked at t = 0."""
+    pwl, windows, t_stop = kicked_levels(list(levels), t_first)
+    text = (r.head(f"model: band {band} held at {', '.join(f'{v:.4f}' for v in levels)} V, ring kicked at t = 0")
+            + "vdd vdd 0 {vdd}\nvddr vddr 0 {vdd}\nvddv vddv 0 {vdd}\nvpd pd 0 0\n"
+            + "vset settle 0 0\n" + vref_line(r) + instance("xb", "bias", r.cells, {"PD": "pd"}) + "\n"
+            + f"vct vctrl 0 pwl({pwl})\n" + v2i_line(r)
+            + "".join(f"vb{i} band{i} 0 {r.vdd if (band >> i) & 1 else 0}\n" for i in range(3))
+            + ring_load(r, start=KICKED_START)
+            + "* the kick: S1 held high for the operating point, released at t = 0\n" + KICKED_IC + "\n"
+            + ".option method=trap klu\n.control\nset wr_singlescale\nset wr_vecnames\n"
+            + f"tran {step_bound() * 1e12:.2f}p {t_stop * 1e9:.3f}n 0 {step_bound() * 1e12:.2f}p\n"
+            + f"wrdata {name}.txt v(s1p) v(s1n)\n.endc\n.end\n")
+    r.run(name, text, [f"{name}.txt"])
+    w = alaquad.read_wrdata(r.dir / f"{name}.txt", expect_stop=t_stop)
+    return [cycle_frequency(w["time"], w["v(s1p)"] - w["v(s1n)"], 0.0, *win) for win in windows]
+
+
+def sar_band(f_at) -> int:
+    """The band that the logic's search keeps for 750 MHz (band_choice's rule) from f_at(band),
+    the band's frequency where the search counts, asked for at most four bands: a successive approximation
+    over the three band bits finds the highest band at or below the target, and of it and the
+    band above it the nearer is kept (band 0 when every band runs above the target)."""
+    b = 0
+    for bit in (2, 1, 0):
+        if f_at(b | 1 << bit) <= F_TARGET:
+            b |= 1 << bit
+    if b == 0 and f_at(0) > F_TARGET:
+        return 0
+    if b == BANDS - 1:
+        return b
+    return b if F_TARGET - f_at(b) <= f_at(b + 1) - F_TARGET else b + 1
+
+
+def measure_near_lock(r: Runner, lo, hi) -> dict:
+    """The band the logic's search keeps (sar_band over kicked runs at the level it counts at,
+    PRESET_LEVEL of VDD), then a second point of that band AIM_DV toward 750 MHz and the lock
+    estimate between the two, then the band at the estimate and NEAR_DV either side of it (inside
+    the pump's window lo..hi). Returns the ring part of the measurements: vlo, vmid, vhi (the
+    near-lock points), f_band (the band's three frequencies) and the search's frequencies."""
+    vmid = PRESET_LEVEL * r.vdd
+    f_mid = {}
+
+    def f_at(k):
+        if k not in f_mid:
+            f_mid[k] = measure_kicked(r, f"search_b{k}", k, [vmid])[0]
+        return f_mid[k]
+
+    band = sar_band(f_at)
+    fm = f_at(band)
+    v_aim = vmid + (AIM_DV if fm < F_TARGET else -AIM_DV)
+    f_aim = measure_kicked(r, "aim", band, [v_aim])[0]
+    if not (f_aim - fm) * (v_aim - vmid) > 0:
+        raise ModelError(f"band {band}: {fm / 1e6:.1f} MHz at {vmid:.3f} V and {f_aim / 1e6:.1f} MHz "
+                         f"at {v_aim:.3f} V: the frequency does not rise with VCTRL")
+    v_est = vmid + (F_TARGET - fm) * (v_aim - vmid) / (f_aim - fm)
+    v_est = min(max(v_est, lo + NEAR_DV), hi - NEAR_DV)
+    f0, f_lo, f_hi = measure_kicked(r, "near_lock", band, [v_est, v_est - NEAR_DV, v_est + NEAR_DV],
+                                    T_KICK_NEAR)
+    if not (f_lo < f0 < f_hi and f_lo <= F_TARGET <= f_hi):
+        raise ModelError(f"band {band} near lock: {f_lo / 1e6:.2f} / {f0 / 1e6:.2f} / {f_hi / 1e6:.2f} MHz "
+                         f"at {v_est - NEAR_DV:.4f} / {v_est:.4f} / {v_est + NEAR_DV:.4f} V do not rise "
+                         f"through {F_TARGET / 1e6:.0f} MHz")
+    return {"band": band, "vlo": v_est - NEAR_DV, "vmid": v_est, "vhi": v_est + NEAR_DV,
+            "f_band": [f_lo, f0, f_hi], "search_f_mid": {str(k): v for k, v in sorted(f_mid.items())},
+            "search_vmid": vmid, "aim": [v_aim, f_aim]}
+
+
 # ---------------------------------------------------------------------------------- timing
 
 def measure_timing(r: Runner) -> dict:
-    """PFD: REF to UP delay and reset pulse at zero phase error; divider: CK to FB delay."""
+    """PFD: REF to UP delay and reset pulse at zero phase error; divider: CK to FB delay; the
+    reference buffer's delay from its input (the source through 50 ohm and 100 fF of pad, as the
+    loop bench's fixture feeds it) to its output at the PFD."""
     t_ck = 1 / F_TARGET
     n_bits = [(N_DIV >> i) & 1 for i in range(5)]
     pfd_nets = lambda tag, ref, fb, en: {"EN": en, "REF": ref, "FB": fb, "UP": f"up{tag}", "UPB": f"upb{tag}",
@@ -565,6 +722,9 @@ def measure_timing(r: Runner) -> dict:
              instance("xrb2", "refbuf", r.cells, {"REF_IN": "sfa", "REF": "fb1"}),
              "cwr1 ref1 0 2f", "cwf1 fb1 0 2f",
              instance("xp1", "pfd", r.cells, pfd_nets("1", "ref1", "fb1", "one")),
+             "* REF's other load in the top: the window detector's clock",
+             instance("xvw1", "vwin", r.cells, {"VCTRL": "vc1", "CLK": "ref1", "HI": "vwh1", "LO": "vwl1",
+                                               **({"PD": "0"} if has_ports(r.cells, "vwin", "PD") else {})}),
              instance("xc1", "cp", r.cells, {"UP": "up1", "UPB": "upb1", "DN": "dn1", "DNB": "dnb1",
                                              "VCTRL": "vc1", **cp_bits}),
              "vc1 vc1 0 {vdd/2}",
@@ -579,7 +739,8 @@ def measure_timing(r: Runner) -> dict:
                                               "VCTRL": "vc2", **cp_bits}),
               "vc2 vc2 0 {vdd/2}",
               ".option method=trap klu gmin=1e-11", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 5p {T_TIMING * 1e9:.1f}n 0 5p", "wrdata timing.txt v(ref1) v(fb1) v(up1) v(dn1) v(ck) v(fb2)",
+              f"tran {TIMING_STEP * 1e12:g}p {T_TIMING * 1e9:.1f}n 0 {TIMING_STEP * 1e12:g}p",
+              "wrdata timing.txt v(ref1) v(fb1) v(up1) v(dn1) v(ck) v(fb2) v(sra)",
               ".endc", ".end"]
     r.run("timing", "\n".join(lines) + "\n", ["timing.txt"])
     w = alaquad.read_wrdata(r.dir / "timing.txt", expect_stop=T_TIMING)
@@ -597,12 +758,17 @@ def timing_figures(w, vdd) -> dict:
     dn_f = alaquad.crossings(t, w["v(dn1)"], h, edge="fall")
     ck = alaquad.crossings(t, w["v(ck)"], h, edge="rise")
     fb2 = alaquad.crossings(t, w["v(fb2)"], h, edge="rise")
+    src = alaquad.crossings(t, w["v(sra)"], h, edge="rise")
     # judge the second and later reference edges (the first follows the operating point)
     ref = ref[ref > 10e-9]
     if ref.size < 2 or fb2.size < 2 or ck.size < 10:
         raise ModelError(f"timing: {ref.size} REF, {fb2.size} FB, {ck.size} CK edges; too few")
-    d_clk_q, pulses = [], []
+    d_clk_q, pulses, d_buf = [], [], []
     for e in ref:
+        s_in = src[(src < e) & (src > e - 1e-9)]
+        if s_in.size != 1:
+            raise ModelError(f"timing: no reference buffer input edge before REF at {e * 1e9:.2f} ns")
+        d_buf.append(e - s_in[0])
         u = up_r[(up_r > e) & (up_r < e + 2e-9)]
         dr = dn_r[(dn_r > e - 1e-9) & (dn_r < e + 2e-9)]
         if u.size != 1:
@@ -621,7 +787,8 @@ def timing_figures(w, vdd) -> dict:
         d_div.append(e - before[-1])
     if not d_div:
         raise ModelError("timing: no divider edge after 10 ns")
-    out = {"t_clk_q": float(np.mean(d_clk_q)), "t_reset": float(np.mean(pulses)), "t_div": float(np.mean(d_div))}
+    out = {"t_clk_q": float(np.mean(d_clk_q)), "t_reset": float(np.mean(pulses)), "t_div": float(np.mean(d_div)),
+           "t_refbuf": float(np.mean(d_buf))}
     for k, v in out.items():
         if not 1e-12 < v < 2e-9:
             raise ModelError(f"timing: {k} = {v:.3g} s is not a gate delay")
@@ -686,8 +853,9 @@ def band_choice(f_mid) -> int:
     return k if F_TARGET - f_mid[k] <= f_mid[k + 1] - F_TARGET else k + 1
 
 
-def fit(meas: dict, table, vdd, corner) -> dict:
-    """Model parameters (model/plan.json's keys and more) from the block measurements."""
+def fit(meas: dict, table, vdd, corner, band: int | None = None) -> dict:
+    """Model parameters (model/plan.json's keys and more) from the block measurements; the band is
+    band_choice's over the ring's curves unless given (the near-lock fit's search)."""
     ring, blocks, tim = meas["ring"], meas["blocks"], meas["timing"]
     lpf = blocks["lpf"]
     p = loop_gain.load_params()
@@ -698,12 +866,13 @@ def fit(meas: dict, table, vdd, corner) -> dict:
     p.update({"vlo": ring["vlo"], "vhi": ring["vhi"], "f_band": f.tolist(),
               "r": lpf["r"], "c1": lpf["c1"], "c2": lpf["c2"],
               "t_clk_q": tim["t_clk_q"], "t_reset": tim["t_reset"], "t_div": tim["t_div"],
+              "t_refbuf": tim["t_refbuf"],
               "n": N_DIV, "fref": F_REF})
     p["icp_up_codes"], p["icp_dn_codes"] = list(blocks["up0"]), list(blocks["dn0"])
     p["f_mid"] = f[:, 1].tolist()
     p["kvco_mid"] = [(f[k, 2] - f[k, 0]) / (ring["vhi"] - ring["vlo"]) for k in range(BANDS)]
     p["pump_table"] = list(table)
-    band = band_choice(p["f_mid"])
+    band = band_choice(p["f_mid"]) if band is None else int(band)
     p["band"] = band
     code = table[band]
     p["icp_up"], p["icp_dn"] = p["icp_up_codes"][code], p["icp_dn_codes"][code]
@@ -806,9 +975,105 @@ def fit_corner(run_dir, with_startup: bool = True) -> dict:
 corner_params = fit_corner
 
 
+def fit_near_lock(run_dir) -> dict:
+    """The loop bench's model at the corner of the environment, measured in run_dir: the band that
+    the logic's search keeps (sar_band), that band's curve near its lock point (measure_near_lock:
+    the VA model's vlo, mid and vhi are then v_est -/+ NEAR_DV and v_est), and the pump, filter,
+    window detector and timing as fit_corner measures them; no start-up run (t_bias_settle is
+    nan). Only the kept band's curve is measured: the other rows of f_band repeat it, which the
+    oscillator model weights by about 1e-39 with the band bits at the rails (f_band_measured
+    names the measured row). Writes run_dir/fit.json."""
+    header, netlist, vdd, corner = environment()
+    r = Runner(Path(run_dir), header, netlist, vdd)
+    table = read_pump_table(PUMP_TABLE)
+    meas = {"blocks": measure_blocks(r)}
+    win = measure_pump_window(r, ICP_DESIGN_CODE)
+    lo, hi = win["pump_window"]
+    if hi - lo < RING_MIN_SPAN:
+        raise ModelError(f"pump window {lo:.3f}..{hi:.3f} V is narrower than the plan's 0.45..1.25 V")
+    near = measure_near_lock(r, lo, hi)
+    band = near["band"]
+    meas["ring"] = {"vlo": near["vlo"], "vmid": near["vmid"], "vhi": near["vhi"], "f": [near["f_band"]] * BANDS}
+    meas["pump"] = win if table[band] == ICP_DESIGN_CODE else measure_pump_window(r, table[band])
+    meas["timing"] = measure_timing(r)
+    meas["startup"] = {"t_bias_settle": float("nan")}
+    p = fit(meas, table, vdd, corner, band=band)
+    p["f_band_measured"] = [band]
+    p["near_lock"] = {k: near[k] for k in ("search_f_mid", "search_vmid", "aim")}
+    p["run_stats"] = {k: list(v) for k, v in r.stats.items()}
+    p["run_cpu"] = dict(r.cpu)
+    (r.dir / "fit.json").write_text(json.dumps(p, indent=1))
+    return p
+
+
+# ------------------------------------------------- the behavioural oscillator's integration lag
+
+# model/vco.va turns its phase by trapezoidal steps, each 2 atan(w h / 2) in place of w h: it runs
+# (w h)^2 / 12 slow, 0.13 % at its own bound of 50 steps a cycle and 0.05 % at 16 ps, which would
+# put a loop's lock 2 to 6 mV of VCTRL above the fitted curve's. The loop bench's runs divide the
+# curve by the lag measured on the oscillator alone at the same step bound.
+T_LAG = 30e-9              # the oscillator alone: its clock's rising edges from 5 ns on
+
+
+def oscillator_lag(p: dict, band: int, v: float, run_dir, tmax=None) -> float:
+    """1 - f / f_curve of the behavioural oscillator held at control voltage v in `band`: f from
+    its clock alone (no loop) with the step bound of the run it stands in (tmax in s; None leaves
+    the oscillator's own bound, 1/(nstep f), as model/pll_model.sp has it)."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    osdi = compile_va(run_dir)
+    f_curve = float(loop_gain.band_freq(p, band, v))
+    curves = " ".join(f"flo{k}={a:.9g} fmid{k}={b:.9g} fhi{k}={c:.9g}" for k, (a, b, c) in enumerate(p["f_band"]))
+    bits = "\n".join(f"vb{i} b{i} 0 {1.8 if (band >> i) & 1 else 0}" for i in range(3))
+    (run_dir / "lag.sp").write_text(f"""* the behavioural oscillator alone, held at {v:.6f} V in band {band}: its integration lag
+.model vco_fit vco vdd=1.8 vlo={p['vlo']:.9g} vhi={p['vhi']:.9g} phi0=0 nstep={p['nstep']}
++ {curves}
+nvco vctrl b0 b1 b2 vi vq ck 0 vco_fit
+vct vctrl 0 {v:.9g}
+{bits}
+ri vi 0 1meg
+rq vq 0 1meg
+rc ck 0 1meg
+.option method=trap
+.control
+pre_osdi {osdi}
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+tran 10p {T_LAG:.6g} 0 {1e-9 if tmax is None else tmax:.6g}
+wrdata lag.txt v(ck)
+.endc
+.end
+""")
+    (run_dir / ".spiceinit").write_text("set num_threads=1\n")
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(run_dir))
+    with open(run_dir / "lag.log", "w") as fh:
+        rc = subprocess.run(["ngspice", "-b", "lag.sp"], cwd=run_dir, env=env, stdout=fh,
+                            stderr=subprocess.STDOUT, timeout=NGSPICE_TIMEOUT).returncode
+    if rc != 0:
+        raise ModelError(f"the oscillator's lag run failed (exit {rc}); see {run_dir / 'lag.log'}")
+    w = alaquad.read_wrdata(run_dir / "lag.txt", expect_stop=T_LAG)
+    e = alaquad.crossings(w["time"], w["v(ck)"], 0.9, edge="rise")
+    e = e[e > 5e-9]
+    if e.size < 10:
+        raise ModelError(f"the oscillator alone gave {e.size} clock edges after 5 ns")
+    return 1 - float(alaquad.frequency(e)) / f_curve
+
+
+def with_lag(values: dict, p: dict, lag: float) -> dict:
+    """Deck values (run_model.deck_params of p) with every band's curve divided by (1 - lag), so that
+    the oscillator, slowed by its lag, runs at the fitted curve; the start and the lock point stay
+    those of the fitted curve."""
+    out = dict(values)
+    for k, (a, b, c) in enumerate(p["f_band"]):
+        out[f"flo{k}"], out[f"fmid{k}"], out[f"fhi{k}"] = (x / (1 - lag) for x in (a, b, c))
+    return out
+
+
 def phase_step_response(params, band, v0, phase_step_s, n_ref_cycles, run_dir):
     """Phase error REF - FB (s) at each of n_ref_cycles reference edges of the behavioural loop in
-    `band`, VCTRL from v0, the reference's first edge phase_step_s after the divided clock's."""
+    `band`, VCTRL from v0, the reference's first edge phase_step_s after the divided clock's; the
+    oscillator runs at the fitted curve (its lag at the deck's step divided out, with_lag)."""
     if n_ref_cycles < 2:
         raise ModelError("phase_step_response: need two reference cycles or more")
     p = with_band(params, int(band))
@@ -823,6 +1088,9 @@ def phase_step_response(params, band, v0, phase_step_s, n_ref_cycles, run_dir):
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
+    lag = oscillator_lag(p, int(band), v_lock, run_dir / "lag")
+    (run_dir / "osc_lag.txt").write_text(f"{lag:.6e}\n")
+    values = with_lag(values, p, lag)
     compile_va(run_dir)
     run_model.write_deck(values, run_dir / "pll_model.sp")
     run_model.run_ngspice(run_dir)
@@ -894,6 +1162,7 @@ def bench() -> int:
     print_fig("pfd_delay_ps", p["t_clk_q"] * 1e12)
     print_fig("pfd_reset_ps", p["t_reset"] * 1e12)
     print_fig("div_delay_ps", p["t_div"] * 1e12)
+    print_fig("refbuf_delay_ps", p["t_refbuf"] * 1e12)
     print_fig("bias_settle_ns", p["t_bias_settle"] * 1e9)
     fig = corner_figures(p)
     print_fig("band", p["band"], "d")

@@ -75,6 +75,7 @@ sys.path.insert(0, str(ROOT))
 
 from alaquad import WaveformError, crossings, read_wrdata  # noqa: E402
 from alaquad.pumptable import pump_bits, read_pump_table  # noqa: E402
+from alaquad.tapbuf_start import start_ic  # noqa: E402
 
 F_REF = 50e6
 N_DIV = 15
@@ -453,8 +454,13 @@ class Bench:
                   for s in ("s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "s4p", "s4n")]
         return lines
 
+    # The ring's start in every transient here: S1P at VDD and S1N at 0 for the operating point,
+    # where each CSA half inverts, so that S2 sits low, S3 high and S4 low; the tap buffers start
+    # from that (alaquad/tapbuf_start.py).
+    RING_START = {"xti": True, "xtq": True, "xt2": False, "xt4": False}
+
     def buffers(self):
-        """Four tap buffers at mid trim (10000), loaded as in the loop."""
+        """Four tap buffers at mid trim (10000), loaded as in the loop, started from RING_START."""
         v = self.vdd
         lines = [f"vt1 t1 0 {v}", "vt0 t0 0 0"]
         for name, (ip, inn, op, on) in {"xti": ("s1p", "s1n", "ip", "in"), "xtq": ("s3p", "s3n", "qp", "qn"),
@@ -468,6 +474,7 @@ class Bench:
                   "cck ck 0 10f $ divider input and wire (est., as the top's replica loads)",
                   "cckb ckb 0 10f $ replica of the divider load", "cck4 ck4 0 10f $ replica",
                   "cck4b ck4b 0 10f $ replica"]
+        lines.append(start_ic(self.RING_START, os.environ.get("SIGNOFF_CORNER", "tt"), v))
         return lines
 
     def pump(self, up, dn, band):
@@ -499,7 +506,8 @@ class Bench:
         text = log.read_text(errors="replace")
         bad = [ln for ln in text.splitlines()
                if re.search(r"timestep too small|simulation\(s\) aborted|singular matrix|no such vector|"
-                            r"could not find|unknown subckt|^error|fatal|doAnalyses:", ln, re.I)]
+                            r"could not find|unknown subckt|^error|fatal|doAnalyses:|"
+                            r"ic on non-existent node", ln, re.I)]
         if rc != 0 or bad:
             raise NoiseError(f"ngspice failed on {path.name} (exit {rc}: {bad[0].strip() if bad else '-'}); see {log}")
         m = re.findall(r"^steps = (\d+)", text, re.M)

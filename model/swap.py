@@ -50,6 +50,7 @@ sys.path.insert(0, str(HERE))
 
 import numpy as np  # noqa: E402
 from alaquad.pumptable import pump_bits, read_pump_table  # noqa: E402
+from alaquad.tapbuf_start import start_ic  # noqa: E402
 
 import alaquad  # noqa: E402
 import loop_gain  # noqa: E402
@@ -269,17 +270,23 @@ def stage_all(v_init, t_stop, t_fb=None, d_refbuf=0.0):
     else:
         drive = ref_source_lines(t_fb + 2e-9, d_refbuf) + en_line(t_fb - EN_LEAD)
         drive = drive.replace("rref refsrc refin 50\ncpad refin 0 100f\n", "")
+    # the tap buffers start from the ring's start (alaquad/tapbuf_start.py): S1 held high for the
+    # operating point, where each CSA half inverts, so S2 sits low, S3 high and S4 low
+    buffers = start_ic({"xpll.xtbi": True, "xpll.xtbq": True, "xpll.xtb2": False, "xpll.xtb4": False},
+                       "tt", VDD)
     body = f""".include {ROOT / 'benches' / 'loop_fixture.spice'}
 * the fixture names the PFD's inputs ref and fb; these 0 V monitors give them the other stages'
 * names, refm and fbm, for the measurement
 vmref ref refm 0
 vmfb fb fbm 0
 {srcs}
-{drive}"""
+{drive}
+{buffers}"""
     include = cells("bias", "refbuf", "pfd", "cp", "lpf", "vwin", "v2i", "csa_ring", "tapbuf",
                     "div", "qdet", "qcmp") + f"\n.include {SPICE / 'alaquad_pll.spice'}"
+    # the divider's clock at the rail that S2's start gives it (benches/loop.py, CLOCK_START)
     ics = (f"v(vctrl)={v_init:.6f} v(xpll.xlpf.nc1)={v_init:.6f} "
-           f"v(xpll.s1p)={VDD} v(xpll.s1n)=0")
+           f"v(xpll.s1p)={VDD} v(xpll.s1n)=0 v(xpll.ck)=0 v(xpll.ckb)={VDD}")
     return deck_text("all", include, body, ics, t_stop, TMAX, "swap.txt v(refm) v(fbm) v(vctrl)",
                      osdi=False)
 
@@ -302,7 +309,7 @@ def ngspice(run_dir, name, text):
     wall = time.time() - t0
     out = log.read_text(errors="replace")
     bad = [m for m in ("Timestep too small", "aborted", "Error on line", "could not find",
-                       "unknown subckt", "Fatal error", "singular matrix") if m in out]
+                       "unknown subckt", "Fatal error", "singular matrix", "IC on non-existent node") if m in out]
     if rc != 0 or bad:
         raise SwapError(f"ngspice failed on {name} (exit {rc}, {', '.join(bad) or 'no message'}); see {log}")
     steps = [ln.split("=")[1].strip() for ln in out.splitlines() if ln.startswith("steps =")]

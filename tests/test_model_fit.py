@@ -103,6 +103,42 @@ def test_band_the_search_keeps(f_mid, want):
     assert am.band_choice([f * 1e6 for f in f_mid]) == want
 
 
+@pytest.mark.parametrize("f_mid, want", [
+    ([520, 616, 705, 782, 860, 925, 989, 1047], 3),
+    ([520, 616, 740, 770, 860, 925, 989, 1047], 2),
+    ([760, 800, 840, 880, 920, 960, 1000, 1040], 0),
+    ([400, 450, 500, 550, 600, 650, 700, 740], 7),
+    # 750 MHz between bands 0 and 1, nearer 0 (the search then counts band 0 as its fourth)
+    ([730, 800, 840, 880, 920, 960, 1000, 1040], 0),
+    # between bands 0 and 1, nearer 1
+    ([690, 760, 840, 880, 920, 960, 1000, 1040], 1),
+    # between 6 and 7, nearer 7; between 4 and 5, nearer 4
+    ([400, 450, 500, 550, 600, 650, 700, 760], 7),
+    ([400, 450, 500, 550, 745, 800, 900, 1000], 4),
+])
+def test_successive_search_keeps_the_band_of_band_choice_from_four_bands_at_most(f_mid, want):
+    asked = []
+
+    def f_at(k):
+        asked.append(k)
+        return f_mid[k] * 1e6
+
+    assert am.sar_band(f_at) == want == am.band_choice([f * 1e6 for f in f_mid])
+    assert len(set(asked)) <= 4
+
+
+def test_kicked_levels_place_each_window_at_the_end_of_its_level():
+    pwl, win, t_stop = am.kicked_levels([0.6, 0.5, 0.7], t_first=40e-9, t_settle=10e-9)
+    assert win[0] == pytest.approx((40e-9 - am.T_MEAS, 40e-9))
+    step = am.T_MOVE + 10e-9 + am.T_MEAS
+    assert win[2][1] == pytest.approx(40e-9 + 2 * step) == pytest.approx(t_stop)
+    # the PWL holds each level over its window
+    pts = [tuple(float(x.rstrip("n")) for x in pair) for pair in zip(pwl.split()[0::2], pwl.split()[1::2])]
+    for (a, b), v in zip(win, (0.6, 0.5, 0.7)):
+        held = [lv for tt, lv in pts if a * 1e9 - 1e-6 <= tt <= b * 1e9 + 1e-6]
+        assert held and all(lv == pytest.approx(v) for lv in held)
+
+
 # --------------------------------------------------------------- loop gain
 
 def plan_with(**kw):
@@ -251,3 +287,57 @@ def test_phase_step_response_starts_at_the_step_and_settles(tmp_path, step):
     assert err[0] == pytest.approx(step, abs=30e-12)
     assert abs(err[-1]) < 100e-12
     assert np.all(np.abs(err[-5:]) < np.abs(err[0]) / 10)
+
+
+# ------------------------------------------------------------------ timing
+
+def pulse_wave(t, rises, width, vdd=1.8, tr=20e-12):
+    """A 0..vdd wave with a pulse of `width` at each rise time (linear edges of tr)."""
+    v = np.zeros_like(t)
+    for r in rises:
+        v += np.clip((t - r) / tr + 0.5, 0, 1) - np.clip((t - r - width) / tr + 0.5, 0, 1)
+    return vdd * v
+
+
+def timing_wave(d_buf=90e-12, d_pfd=120e-12, pulse=200e-12, d_div=180e-12):
+    t = np.arange(0, 55e-9, 1e-12)
+    refs = [5e-9, 25e-9, 45e-9]
+    ck = [1e-9 + k / 750e6 for k in range(41)]
+    fb2 = [ck[15] + d_div, ck[30] + d_div]
+    return {"time": t, "v(sra)": pulse_wave(t, refs, 10e-9),
+            "v(ref1)": pulse_wave(t, [r + d_buf for r in refs], 10e-9),
+            "v(fb1)": pulse_wave(t, [r + d_buf for r in refs], 10e-9),
+            "v(up1)": pulse_wave(t, [r + d_buf + d_pfd for r in refs], pulse),
+            "v(dn1)": pulse_wave(t, [r + d_buf + d_pfd for r in refs], pulse),
+            "v(ck)": pulse_wave(t, ck, 0.5 / 750e6), "v(fb2)": pulse_wave(t, fb2, 5e-9)}
+
+
+def test_timing_figures_from_known_delays():
+    got = am.timing_figures(timing_wave(), 1.8)
+    assert got["t_refbuf"] == pytest.approx(90e-12, abs=1e-12)
+    assert got["t_clk_q"] == pytest.approx(120e-12, abs=1e-12)
+    assert got["t_reset"] == pytest.approx(200e-12, abs=1e-12)
+    assert got["t_div"] == pytest.approx(180e-12, abs=1e-12)
+    # twice the buffer's delay is read as twice, not confused with the PFD's
+    assert am.timing_figures(timing_wave(d_buf=180e-12), 1.8)["t_refbuf"] == pytest.approx(180e-12, abs=1e-12)
+
+
+def test_timing_figures_without_the_buffer_input_fail():
+    w = timing_wave()
+    w["v(sra)"] = np.zeros_like(w["time"])
+    with pytest.raises(am.ModelError, match="reference buffer input"):
+        am.timing_figures(w, 1.8)
+
+
+# ------------------------------------------------------------- step bound
+
+@pytest.mark.parametrize("corner, want", [("tt", 16e-12), ("ss", 16e-12), ("ff", 14e-12),
+                                          ("ff_hot", 14e-12), ("ss_cold", 16e-12)])
+def test_step_bound_follows_the_process(corner, want):
+    assert am.step_bound(corner) == want
+
+
+@pytest.mark.parametrize("corner", ["", "nokit", "fs"])
+def test_step_bound_of_another_process_fails(corner):
+    with pytest.raises(am.ModelError, match="no step bound"):
+        am.step_bound(corner)

@@ -81,7 +81,7 @@ def test_stage_instantiates_its_cells_with_their_ports(stage):
 
 @pytest.mark.parametrize("stage", list(EXPECT))
 def test_stage_starts_vctrl_and_c1_together(stage):
-    ic = re.search(r"^\.ic (.*)$", decks()[stage], re.MULTILINE).group(1)
+    ic = " ".join(re.findall(r"^\.ic (.*)$", decks()[stage], re.MULTILINE))
     vals = dict(re.findall(r"v\(([^)]+)\)=(\S+)", ic))
     c1 = [k for k in vals if k.endswith("xlpf.nc1")]
     assert c1 and float(vals[c1[0]]) == pytest.approx(float(vals["vctrl"]))
@@ -97,3 +97,9 @@ def test_behavioural_parts_leave_as_blocks_come_in():
     assert re.search(r"^adiv ", d["+div"], re.MULTILINE) is None        # XSPICE divider gone
     assert re.search(r"^nvco ", d["all"], re.MULTILINE) is None         # Verilog-A oscillator gone
     assert "pre_osdi" not in d["all"]
+
+
+def test_whole_top_deck_starts_the_four_buffers_from_the_rings_start():
+    ic = " ".join(re.findall(r"^\.ic (.*)$", decks()["all"], re.MULTILINE))
+    for inst in ("xpll.xtbi", "xpll.xtbq", "xpll.xtb2", "xpll.xtb4"):
+        assert f"v({inst}." in ic
