@@ -7,6 +7,7 @@
     duty_cycle                           percent, over whole cycles
     quadrature_error, pair_skew_deg      spacing of I, Q, IB, QB against 90 degrees
     crossing_skew                        OUTP rise vs OUTN fall and the reverse, one pair
+    rise_edge_error, pair_duty_term      the pairs' terms of the quadrature after trim (C1)
     spur_dbc, spur_levels                reference sidebands, dBc
     band_overlap_pct                     least overlap of adjacent bands
     power, time_average                  means over a window
@@ -24,12 +25,14 @@ from .measure import (
     crossing_skew,
     duty_cycle,
     frequency,
+    pair_duty_term,
     pair_skew_deg,
     peak_to_peak,
     periods,
     phase_error,
     power,
     quadrature_error,
+    rise_edge_error,
     spur_dbc,
     spur_levels,
     time_average,
@@ -38,6 +41,6 @@ from .measure import (
 
 __all__ = [
     "WaveformError", "read_wrdata", "crossings", "SPEC_MIN_CYCLES", "band_overlap_pct", "crossing_skew", "duty_cycle",
-    "frequency", "pair_skew_deg", "peak_to_peak", "periods", "phase_error", "power",
-    "quadrature_error", "spur_dbc", "spur_levels", "time_average", "worst_abs",
+    "frequency", "pair_duty_term", "pair_skew_deg", "peak_to_peak", "periods", "phase_error", "power",
+    "quadrature_error", "rise_edge_error", "spur_dbc", "spur_levels", "time_average", "worst_abs",
 ]

@@ -207,6 +207,50 @@ def pair_skew_deg(p_rise, n_rise, period: float | None = None,
     return float((360.0 * (n[first] - p[:-1]) / cycle).mean() - 180.0)
 
 
+def rise_edge_error(p_rise, n_rise, min_cycles: int = SPEC_MIN_CYCLES) -> dict:
+    """Rising-edge error of a complementary pair (OUTP and OUTN of one buffer), seconds.
+
+    Design review C1: e = t(N rising) - t(P rising) - T/2. Each whole cycle of P runs from one
+    rising edge to the next and must hold exactly one rising edge of N; e of that cycle is N's
+    rising edge less P's, less half that cycle's own period. Positive when N rises late.
+    Returns {"e": the mean over the cycles, "cycles": their number}. Raises WaveformError on
+    fewer than min_cycles whole cycles, a cycle with no rising edge of N or more than one (a
+    glitch, a lost edge), or an e beyond a quarter period (N's falling edges passed for its
+    rising ones, or N not P's complement).
+    """
+    p = _edges("rise_edge_error (P rise)", p_rise, max(min_cycles, 1) + 1)
+    n = _edges("rise_edge_error (N rise)", n_rise, 1)
+    start, stop = p[:-1], p[1:]
+    first = np.searchsorted(n, start, side="right")
+    count = np.searchsorted(n, stop, side="left") - first
+    if (count != 1).any():
+        k = int(np.argmax(count != 1))
+        raise WaveformError(f"rise_edge_error: the P cycle from {start[k]:.6g} s holds {count[k]} rising "
+                            "edges of N, not 1")
+    e = n[first] - start - (stop - start) / 2
+    if (np.abs(e) > (stop - start) / 4).any():
+        k = int(np.argmax(np.abs(e) > (stop - start) / 4))
+        raise WaveformError(f"rise_edge_error: N rises {e[k]:.4g} s off half a period in the P cycle from "
+                            f"{start[k]:.6g} s, more than a quarter period (N is not P's complement, or "
+                            "its falling edges were passed)")
+    return {"e": float(e.mean()), "cycles": int(start.size)}
+
+
+def pair_duty_term(d_i: float, d_ib: float, d_q: float, d_qb: float) -> float:
+    """The pairs' duty difference, percent, signed: ((dQ + dQB) - (dI + dIB)) / 2.
+
+    Design review C1: after the trim the worst rising-edge spacing carries
+    90 deg x ((dQ + dQB) - (dI + dIB)) (duties as fractions), that is 180 deg x this figure / 100.
+    Duties are in percent, each between 10 and 90 (a fraction passed for a percentage, or a
+    dead clock, fails).
+    """
+    d = _values("pair_duty_term", [d_i, d_ib, d_q, d_qb])
+    if d.size != 4 or not ((d > 10) & (d < 90)).all():
+        raise WaveformError(f"pair_duty_term: four duties in percent, each within 10..90, are needed, "
+                            f"not {list(d)}")
+    return float(((d[2] + d[3]) - (d[0] + d[1])) / 2)
+
+
 def crossing_skew(p_rise, p_fall, n_rise, n_fall, min_cycles: int = SPEC_MIN_CYCLES) -> dict:
     """Crossing skew of a complementary pair (e.g. OUTP and OUTN of one buffer), seconds.
 

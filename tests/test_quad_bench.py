@@ -83,62 +83,29 @@ def test_wrong_number_of_decisions_is_refused():
     assert quad.replay([0, 1])[4] is False            # not finished: the bench refuses it
 
 
-from alaquad.tapbuf_start import FIRST_CUT_START  # noqa: E402
-
-FIRST_CUT = """.subckt tapbuf INP INN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 HALF PD SETTLE OUTP OUTN VDD VSS
-xrbp VBP AP VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xrbn VBN AN VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xrap OUTP MP VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xran OUTN MN VSS sky130_fd_pr__res_high_po w=0.35 l=100
-.ends tapbuf
-"""
-
-
-def test_buffer_start_takes_the_duty_benchs_start_where_its_nodes_exist(monkeypatch):
-    # A buffer with the duty bench's loop nodes gets the duty bench's start, word for word.
-    monkeypatch.setattr(quad.duty, "loop_ic", lambda corner, vdd: ".ic v(xti.vc)=0.6 v(xtq.vc)=0.6")
-    net = FIRST_CUT.replace("xrbp VBP", "xmo VC")
-    line, source = quad.buffer_start("ff", 1.89, net)
-    assert line == ".ic v(xti.vc)=0.6 v(xtq.vc)=0.6" and "loop_ic" in source
+def test_first_qclk_edge_on_the_ref_grid_after_the_settling():
+    # The first REF edge at least T_MARGIN after the settled time: never before it, never a
+    # whole REF cycle late.
+    assert quad.first_rise(181e-9) == pytest.approx(200e-9, abs=1e-15)
+    assert quad.first_rise(199.6e-9) == pytest.approx(220e-9, abs=1e-15)
+    assert quad.first_rise(199.4e-9) == pytest.approx(200e-9, abs=1e-15)
+    for t in (101.3e-9, 119.9e-9, 140e-9):
+        r = quad.first_rise(t)
+        assert t + quad.T_MARGIN <= r + 1e-15 < t + quad.T_MARGIN + quad.T_REF
 
 
-def test_buffer_start_gives_the_first_cut_its_corners_start():
-    # The duty bench's own start for the first-cut buffer: the corner's VBP on all four buffers.
-    line, source = quad.buffer_start("ss", 1.71, FIRST_CUT)
-    vbp = FIRST_CUT_START["ss"][0]
-    for b in ("ti", "tq", "t2", "t4"):
-        assert f"v(x{b}.vbp)={vbp}" in line and f"v(x{b}.mn)=" in line
-    assert "loop_ic" in source
-    assert FIRST_CUT_START["ss"] != FIRST_CUT_START["ff"]
-    ff = FIRST_CUT_START["ff"][0]
-    assert f"v(xti.vbp)={ff}" in quad.buffer_start("ff", 1.89, FIRST_CUT)[0]
-
-
-def test_buffer_start_fails_on_a_buffer_it_does_not_know(monkeypatch):
-    monkeypatch.setattr(quad.duty, "loop_ic", lambda corner, vdd: ".ic v(xti.vc)=0.6")
-    with pytest.raises(quad.duty.BenchError):
-        quad.buffer_start("tt", 1.8, FIRST_CUT.replace("VBN", "VQ"))
-    with pytest.raises(quad.duty.BenchError):
-        quad.buffer_start("tt", 1.8, ".subckt other A B\n.ends other\n")
-
-
-def test_qclk_rises_on_ref_edges_every_n_wait_cycles():
-    # One rising edge for each decision the rule may take, the first at or after
-    # T_FIRST - T_REF on REF's grid, then n_wait REF cycles apart (3 and 5: a factor of 5/3).
-    for n_wait in (3, 5):
-        r = quad.qclk_rises(200e-9, n_wait)
-        assert len(r) == quad.MAX_DECISIONS
-        assert r[0] == pytest.approx(180e-9, abs=1e-15)
-        assert all(b - a == pytest.approx(n_wait * quad.T_REF, abs=1e-15) for a, b in zip(r, r[1:]))
-    assert quad.qclk_rises(231e-9, 4)[0] == pytest.approx(220e-9, abs=1e-15)
-
-
-def test_qclk_is_high_only_from_each_rise_to_its_read_out():
-    # Low while the detector settles; the rising edge at the decision, the fall at the read-out.
-    pts = [tuple(map(float, p)) for p in zip(*[iter(quad.qclk_pwl([100e-9, 160e-9], 1.8).split())] * 2)]
-    t, v = zip(*pts)
-    assert list(t) == sorted(t)
-    high = [a for a, b in pts if b > 0.9]
-    assert high[0] == pytest.approx(100e-9 + quad.T_EDGE, abs=1e-15)
-    assert high[1] == pytest.approx(100e-9 + quad.T_READ, abs=1e-15)
-    assert v[0] == 0 and v[-1] == 0 and max(v) == 1.8
+def test_waits_from_the_detectors_settling():
+    # Eight decisions; the first at once (the start settled the detector), then the seven
+    # waits from the step each code move makes. The 8-LSB step at ss: 106 ns to 0.1 degree in
+    # the detector's block bench (x = 4.96 tau), so 6 REF cycles with the read-out's 2 ns; a
+    # one-LSB step settles to a third of an LSB at 2.29 tau. Catches: a factor of 2 in tau or
+    # the target, waits in the wrong order.
+    assert quad.settle_x(8) == pytest.approx(4.96, abs=0.02)
+    assert quad.settle_x(1) == pytest.approx(2.29, abs=0.02)
+    for corner in ("tt", "ss", "ff"):
+        n = quad.n_max(corner)
+        assert len(n) == quad.MAX_DECISIONS, corner
+        assert n[0] == max(n) and n[1] == max(n[1:]) and n[4] == min(n[1:]), corner
+        assert min(n[1:]) >= quad.N_MIN, corner
+    assert quad.n_max("ss")[1] == 6 and quad.n_max("tt")[1] == 5 and quad.n_max("ff")[1] == 4
+    assert sum(quad.n_max("ss")) > sum(quad.n_max("tt")) > sum(quad.n_max("ff"))
