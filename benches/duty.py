@@ -68,23 +68,26 @@ STEPS_RUN = 24             # the largest time step, T/24; the error control sets
 # crossing skew for 1.9x the steps of the default (0.13 %, 0.7 ps, 1.5 ps, and window-to-window
 # noise of 0.05 % that no settling rule could read).
 NUMERICS = "method=trap chgtol=1e-15"
-# The search's start at each corner: band, VCTRL (V) and the slope (Hz/V) of the first step.
-# From the bench's own nominal runs on the first-cut buffer (2026-12-21): the search takes
-# one or two steps from these; a stale table costs steps, not accuracy.
-START = {"tt": (2, 0.586, 165e6), "ss": (3, 0.80, 140e6), "ff": (1, 0.70, 200e6)}
+# The search's start at each corner: band, VCTRL (V) and the slope (Hz/V) of a step where no
+# secant is at hand. From the bench's own nominal runs on the first-cut buffer with chgtol
+# 1e-15 (2026-12-21); a stale table costs windows, not accuracy.
+START = {"tt": (2, 0.576, 165e6), "ss": (3, 0.937, 110e6), "ff": (1, 0.520, 220e6)}
 F_TOL = 1e-3               # the search ends within 0.1 % of 750 MHz (the figures need 1 %)
 T_RING_START = 5e-9        # the ring's start from its latched state, before the first window
 MAX_SEARCH = 6             # VCTRL moves at most
 WINDOW = 12                # ring cycles a settling window
+BACK = 1.25 * (WINDOW + 1.2) * T_RING   # a window's reach back from its end: 13 rising edges lie
+                           # in it with the 13th before its end down to 600 MHz (a search's start)
 N_FLAT = 2                 # flat windows in a row that end the settling
 SETTLE_TOL = 3e-4          # of vdd: an output's 12-cycle mean moving less is flat (0.03 % duty)
 E_TOL = 0.2e-12            # s: a pair's 12-cycle e moving less is flat (2.5 sigma of its noise)
 JUDGED = 25                # cycles of the judged window (24 whole I cycles, at least 20)
 # Settling in simulated time: the deck ends unsettled at T_MAX. The step budget is 12,000 at tt
-# (design review F5) and ss, and at ff the same simulated time's cost; T_MAX is what the budget
-# buys at each corner's measured steps a nanosecond (chgtol 1e-15: tt 68).
-T_MAX = {"tt": 175e-9, "ss": 210e-9, "ff": 175e-9}
-STEP_BUDGET = {"tt": 12000, "ss": 12000, "ff": 18600}
+# (design review F5) and ss, and at ff the cost of tt's simulated time there; T_MAX is what the
+# budget buys at the steps a nanosecond measured with chgtol 1e-15 (first cut, nominal,
+# 2026-12-21: tt 68, ss 54, ff 84).
+T_MAX = {"tt": 175e-9, "ss": 220e-9, "ff": 175e-9}
+STEP_BUDGET = {"tt": 12000, "ss": 12000, "ff": 14800}
 # Settled over the judged window: each figure's second half less its first within these. The
 # noise of a 12-cycle figure with chgtol 1e-15 (first cut, tt) is about 0.005 % of duty and
 # 0.05 ps of e, so a half-to-half move of |eI| + |eQ| has about 0.09 ps rms without any
@@ -222,12 +225,13 @@ def control_windows(vdd: float, clocks: list[str], epairs: list[tuple[str, str]]
     window in which no output's mean moved by more than SETTLE_TOL of vdd and no pair's e by
     more than E_TOL counts as flat. With kv (Hz/V), from the loop's second window on, a
     frequency more than F_TOL off 750 MHz moves VCTRL by (750 MHz - f) / kv and restarts the
-    count. Ends at N_FLAT flat windows in a row (h_state 1), past t_limit (a control
-    expression, seconds; h_state 2), at VCTRL below 0.2 vdd (3) or above 0.8 vdd (4), or after
+    count. Ends at N_FLAT flat windows in a row (h_state 1), where the next window would end past
+    t_limit (a control expression, seconds; h_state 2), at VCTRL below 0.2 vdd (3) or above 0.8 vdd (4), or after
     MAX_SEARCH moves (5). Prints each window as `NAME window K: ...`."""
     half = vdd / 2
-    back = (WINDOW + 1.2) * T_RING          # 13 rising edges lie in this, the 13th before now
-    lines = ["let h_state = 0", "let h_k = 0", "let h_flat = 0"]
+    back = BACK
+    lines = ["let h_state = 0", "let h_k = 0", "let h_flat = 0", "let h_skip = 0", "let h_vp = -1",
+             "let h_fp = 0"]
     lines += [f"let h_p_{c} = -1" for c in clocks]
     lines += [f"let h_q_{p} = -1" for p, _ in epairs]
     lines += [
@@ -300,23 +304,46 @@ def control_windows(vdd: float, clocks: list[str], epairs: list[tuple[str, str]]
             "  end",
         ]
     if kv is not None:
+        # VCTRL moves on a clean reading: not the first window (the ring's start) nor the one
+        # after a move (the frequency follows VCTRL with a lag of some ns); its slope is the
+        # secant through the last two clean readings where they lie 5 mV or more apart and give
+        # a third to three times the table's, else the table's
         lines += [
             "  if h_k >= 2",
-            f"    if abs(h_f / {F_TARGET:.6g} - 1) > {F_TOL:g}",
+            "    if h_skip = 1",
+            "      let h_skip = 0",
             "      let h_flat = 0",
-            f"      let h_vc = h_vc + ({F_TARGET:.6g} - h_f) / {kv:.6g}",
-            "      let h_it = h_it + 1",
-            "      alter vct dc = $&h_vc",
-            f"      if h_vc < {0.2 * vdd:.4f}",
-            "        let h_state = 3",
+            "    else",
+            "      let h_kv = " + f"{kv:.6g}",
+            "      if abs(h_vc - h_vp) >= 0.005",
+            "        let h_ks = (h_f - h_fp) / (h_vc - h_vp)",
+            f"        if h_ks > {kv / 3:.6g}",
+            f"          if h_ks < {3 * kv:.6g}",
+            "            let h_kv = h_ks",
+            "          end",
+            "        end",
             "      end",
-            f"      if h_vc > {0.8 * vdd:.4f}",
-            "        let h_state = 4",
-            "      end",
-            f"      if h_it > {MAX_SEARCH}",
-            "        let h_state = 5",
+            "      let h_vp = h_vc",
+            "      let h_fp = h_f",
+            f"      if abs(h_f / {F_TARGET:.6g} - 1) > {F_TOL:g}",
+            "        let h_flat = 0",
+            "        let h_skip = 1",
+            f"        let h_vc = h_vc + ({F_TARGET:.6g} - h_f) / h_kv",
+            "        let h_it = h_it + 1",
+            "        alter vct dc = $&h_vc",
+            f"        if h_vc < {0.2 * vdd:.4f}",
+            "          let h_state = 3",
+            "        end",
+            f"        if h_vc > {0.8 * vdd:.4f}",
+            "          let h_state = 4",
+            "        end",
+            f"        if h_it > {MAX_SEARCH}",
+            "          let h_state = 5",
+            "        end",
             "      end",
             "    end",
+            "  else",
+            "    let h_flat = 0",
             "  end",
         ]
     lines += [
@@ -326,7 +353,7 @@ def control_windows(vdd: float, clocks: list[str], epairs: list[tuple[str, str]]
         "    end",
         "  end",
         "  if h_state = 0",
-        f"    if h_tnow > {t_limit}",
+        f"    if h_tnow + {WINDOW * T_RING:.6g} > {t_limit}",
         "      let h_state = 2",
         "    end",
         "  end",
@@ -353,7 +380,7 @@ def control_start(corner: str, vdd: float, clocks: list[str], step: float, t_sto
     lines = [
         f"let h_vc = {v0:.6f}",
         "let h_it = 0",
-        f"let h_tnext = {T_RING_START + (WINDOW + 1.2) * T_RING:.6g}",
+        f"let h_tnext = {T_RING_START + BACK:.6g}",
         "stop when time = $&h_tnext",
         f"tran {step:.4g}p {t_stop * 1e9:.4f}n 0 {step:.4g}p",
         "let h_tv = time",

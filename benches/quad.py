@@ -23,7 +23,7 @@ QCLK moved VX - VXB by 16 mV through the StrongARM's kickback, ff sample 1, 2026
 One transient (quad_run.sp):
 1. The start of the duty bench (benches/duty.py, `control_start`): VCTRL's search and settling
    windows. The detector's filters start at vdd/2 (90 deg), the ring latched, the buffers from
-   alaquad/tapbuf_start.py.
+   alaquad/tapbuf_start.py. Unsettled by T_MAX, the run goes on and the bench fails at its end.
 2. before_deg over the settled window (the last 25 cycles), at mid code.
 3. The trim search by the logic's rule (rtl/qtrim.sv), inside the transient (stop / alter /
    resume): SAR over QTRIM[4:0], MSB first, from 10000, QCMP = 1 (Q late) clearing the bit on
@@ -71,7 +71,7 @@ import duty  # noqa: E402  (the duty bench's clock path, start and helpers)
 F_TARGET = duty.F_TARGET
 T_RING = duty.T_RING
 T_REF = 20e-9              # REF period, 50 MHz: QCLK's edges lie on REF's
-STEP_BUDGET = {"tt": 35000, "ss": 35000, "ff": 49000}
+STEP_BUDGET = {"tt": 35000, "ss": 35000, "ff": 43000}   # ff: tt's simulated time (1.23x the steps a ns)
 # The waits (design review D4, C4). The detector's settling (its block bench: 106 ns from a
 # 2.4 degree step to within 0.1 degree at ss; the slower pole scales with the corner's RC,
 # about 0.75x at tt and 0.56x at ff) fits two equal poles of TAU_DET. After the code change of
@@ -88,7 +88,7 @@ N_MIN = 2
 M0 = 8e-3                  # V: 3.6 sigma of the comparator's offset (2.2 mV, spice/qcmp.spice)
 T_READ = 2e-9              # QCLK edge to read-out: the comparator's latch has settled
 T_MARGIN = 0.5e-9          # settled to the first QCLK edge, at least
-T_AFTER_MAX = 330e-9       # the after phase's settling, at most
+T_AFTER_MAX = 100e-9       # the after phase's settling, at most
 DRIFT_DEG = 0.05           # settled: before_deg and after_deg move less over their window's halves
 MAX_DECISIONS = 8          # 5 SAR bits, the two checks, HALF
 T_EDGE = 100e-12           # QCLK's edges (through 100 ohm)
@@ -137,8 +137,15 @@ set wr_vecnames
 {start}
 let half = {half}
 let vhi = {vdd}
-let h_n1 = length(time) - 1
+* settled (1) or not by T_MAX (2): the search runs either way, and the bench fails on 2
+let h_go0 = 0
 if h_state = 1
+  let h_go0 = 1
+end
+if h_state = 2
+  let h_go0 = 1
+end
+if h_go0 = 1
   compose h_nmax values {nmax}
   let h_rp = 0
   let h_r = (floor((h_tnow + {margin}) / {tref}) + 1) * {tref}
@@ -342,7 +349,6 @@ if h_state = 1
   echo "phase after"
   rusage trantime
   echo "end_time = $&h_tnow"
-  echo "steps_start = $&h_n1"
   echo "steps_to_last = $&h_n2"
   echo "run_steps = $&h_n3"
 end
@@ -481,7 +487,7 @@ def main() -> int:
                             half=f"{half:.4f}", vdd=f"{vdd:.4f}", nmax=" ".join(map(str, nmax)),
                             nmin=N_MIN, m0=f"{M0:.6g}", kres=f"{kres:.4g}",
                             margin=f"{T_MARGIN:.6g}", tref=f"{T_REF:.6g}", tedge=f"{T_EDGE:.6g}",
-                            tread=f"{T_READ:.6g}", back=f"{(duty.WINDOW + 1.2) * T_RING:.6g}",
+                            tread=f"{T_READ:.6g}", back=f"{duty.BACK:.6g}",
                             after=after)
         state, nxt = duty.started(log, band)
         if nxt is None:
@@ -491,8 +497,6 @@ def main() -> int:
         band = nxt
     if state == 5:
         raise duty.BenchError("the VCTRL search found no step to 750 MHz")
-    if state == 2:
-        raise duty.BenchError(f"the outputs or the detector had not settled by {tmax * 1e9:.0f} ns")
     for line in re.findall(r"^quad_error: .*$", log, re.M):
         raise duty.BenchError(line)
     if value_of(log, "bad_run") != 0:
@@ -599,6 +603,9 @@ def main() -> int:
         raise duty.BenchError(f"the ring ran at {f_ring / 1e6:.1f} MHz, not within 1 % of 750 MHz")
     if fig["qcal_fail"]:
         print("qcal_fail: the check at r - 1 and r + 2 did not decide low and high, or r reached 0 or 31")
+    if state == 2:
+        raise duty.BenchError(f"the outputs had not settled by {tmax * 1e9:.0f} ns, before the search: "
+                              "its figures are printed but not judged settled")
     if after_state != 1:
         raise duty.BenchError(f"the outputs had not settled {T_AFTER_MAX * 1e9:.0f} ns after the last decision")
     late = [f"{k} moved {fig[k]:+.4g} deg" for k in ("drift_before_deg", "drift_after_deg")
