@@ -86,7 +86,7 @@ JUDGED = 25                # cycles of the judged window (24 whole I cycles, at 
 # (design review F5) and ss, and at ff the cost of tt's simulated time there; T_MAX is what the
 # budget buys at the steps a nanosecond measured with chgtol 1e-15 (first cut, nominal,
 # 2026-12-21: tt 68, ss 54, ff 84).
-T_MAX = {"tt": 175e-9, "ss": 220e-9, "ff": 175e-9}
+T_MAX = {"tt": 170e-9, "ss": 210e-9, "ff": 170e-9}
 STEP_BUDGET = {"tt": 12000, "ss": 12000, "ff": 14800}
 # Settled over the judged window: each figure's second half less its first within these. The
 # noise of a 12-cycle figure with chgtol 1e-15 (first cut, tt) is about 0.005 % of duty and
@@ -119,14 +119,15 @@ def env(name: str) -> str:
 
 def run_ngspice(deck: Path, rundir: Path) -> str:
     """Run one deck in batch mode; fail on a non-zero exit or an aborted analysis."""
-    log = deck.with_suffix(".log")
-    with open(log, "w") as fh:
-        rc = subprocess.run(["ngspice", "-b", deck.name], cwd=rundir, stdout=fh,
-                            stderr=subprocess.STDOUT).returncode
+    log, err = deck.with_suffix(".log"), deck.with_suffix(".err")
+    # stdout and stderr apart: ngspice's stop messages on stderr cut the deck's echo lines
+    # mid-line when both go to one file
+    with open(log, "w") as fh, open(err, "w") as fe:
+        rc = subprocess.run(["ngspice", "-b", deck.name], cwd=rundir, stdout=fh, stderr=fe).returncode
     text = log.read_text(errors="replace")
     if rc != 0:
-        raise BenchError(f"ngspice exited {rc} on {deck.name} (see {log})")
-    bad = [l for l in text.splitlines()
+        raise BenchError(f"ngspice exited {rc} on {deck.name} (see {log} and {err})")
+    bad = [l for l in (text + "\n" + err.read_text(errors="replace")).splitlines()
            if re.search(r"timestep too small|simulation\(s\) aborted|singular matrix|"
                         r"no such vector|could not find a valid modelname|unknown subckt|"
                         r"^error|failed!|IC on non-existent node", l, re.I)]

@@ -87,6 +87,7 @@ STEPS_LSB = [8, 4, 2, 1, 2, 3, 1.5]   # the code's moves after decisions 0..6 (a
 N_MIN = 2
 M0 = 8e-3                  # V: 3.6 sigma of the comparator's offset (2.2 mV, spice/qcmp.spice)
 T_READ = 2e-9              # QCLK edge to read-out: the comparator's latch has settled
+N_REREAD = 4               # a read-out at neither rail is read again T_READ later, this often at most
 T_MARGIN = 0.5e-9          # settled to the first QCLK edge, at least
 T_AFTER_MAX = 100e-9       # the after phase's settling, at most
 DRIFT_DEG = 0.05           # settled: before_deg and after_deg move less over their window's halves
@@ -231,8 +232,28 @@ if h_go0 = 1
       echo "quad_error: no QCLK edge before $&tnow"
       let bad = 1
     end
-    * a read-out: QCMP latched at QCLK's last edge
+    * a read-out: QCMP latched at QCLK's last edge; a latch still resolving (an input near
+    * zero) is read again with QCLK held high, every T_READ, up to {nread} times (the logic
+    * reads it through two flops, cycles later)
     let q = v(qc)[n-1]
+    let h_nr = 0
+    while h_nr < {nread}
+      let h_nr = h_nr + 1
+      if q > 0.2 * vhi
+        if q < 0.8 * vhi
+          let h_e2 = tnow + {tread}
+          let h_e3 = h_e2 + {tedge}
+          alter @vqclk[pwl] = [ $&tnow $&vhi $&h_e2 $&vhi $&h_e3 0 ]
+          stop when time = $&h_e2
+          resume
+          let n = length(time)
+          let tv = time
+          let tnow = tv[n-1]
+          let q = v(qc)[n-1]
+          echo "reread $&st: at $&tnow, qcmp $&q"
+        end
+      end
+    end
     echo "readout $&st: at $&tnow, QCLK edge $&e0, qcmp $&q"
     if q > 0.8 * vhi
       let d = 1
@@ -487,7 +508,7 @@ def main() -> int:
                             half=f"{half:.4f}", vdd=f"{vdd:.4f}", nmax=" ".join(map(str, nmax)),
                             nmin=N_MIN, m0=f"{M0:.6g}", kres=f"{kres:.4g}",
                             margin=f"{T_MARGIN:.6g}", tref=f"{T_REF:.6g}", tedge=f"{T_EDGE:.6g}",
-                            tread=f"{T_READ:.6g}", back=f"{duty.BACK:.6g}",
+                            tread=f"{T_READ:.6g}", back=f"{duty.BACK:.6g}", nread=N_REREAD,
                             after=after)
         state, nxt = duty.started(log, band)
         if nxt is None:
@@ -521,7 +542,7 @@ def main() -> int:
     if len(waited) != len(edges):
         raise duty.BenchError("the deck's waits and decisions are unmatched")
     for k, (tr, te) in enumerate(zip(reads, edges)):
-        if not 0.5 * T_READ <= tr - te <= T_READ + 1e-9:
+        if not 0.5 * T_READ <= tr - te <= (1 + N_REREAD) * T_READ + 1e-9:
             raise duty.BenchError(f"read-out at {tr:.4g} s is {tr - te:.3g} s after QCLK's edge, "
                                   f"not about {T_READ:.3g} s")
         if k == 0:

@@ -152,7 +152,7 @@ def test_quad_deck_renders():
     start = duty.control_start("tt", 1.8, clocks, 55.6, 1e-6, 0.586)
     text = quad.DECK.format(header="h", netlist="n", band=2, vctrl=0.586, ic="", save="v(ip)", start=start,
                             half="0.9", vdd="1.8", nmax="0 5 4 3 2 3 4 3", nmin=2, m0="0.008", kres="1.6", margin="5e-10", tref="2e-08",
-                            tedge="1e-10", tread="2e-09", back="1.76e-08", after=after, numerics=duty.NUMERICS,
+                            tedge="1e-10", tread="2e-09", back="1.76e-08", after=after, nread=4, numerics=duty.NUMERICS,
                             **duty.bits(2))
     control = text[text.index(".control"):text.index(".endc")]
     assert balanced(control)
