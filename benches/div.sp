@@ -10,9 +10,14 @@
 * fb_wrong_count (ratios not equal to N, all frequencies), tran_points_total (the time points
 * of all runs: the bench's cost), and at 750 MHz with N = 15:
 * fb_duty_pct, ck_to_fb_ps (CK rising at VDD/2 to FB rising at VDD/2, modulo one CK period)
-* and power_mw.
+* and power_mw. Power-down (PD = 1, N = 15): idd_pd_ua, the largest supply current of three
+* operating points with CK held at 0, VDD/2 and VDD; pd_node_mid_mv, the largest distance from
+* the nearer rail of any node that drives a gate (clock buffer, state, decode, each flop's x and
+* y; the stack nodes between series devices drive none) in those three; idd_pd_run_ua, the mean
+* current over CK cycles 19..38 (10..20 ns) with PD = 1 and CK running at 1.9 GHz.
 .param fck=750e6
 .param n0=1 n1=1 n2=1 n3=1 n4=0
+.param pdv=0
 vdd vdd 0 {vdd}
 vsup vsup 0 {vdd}
 * each run sets the clock's times by `alter`, exact multiples of 2^-44 s: with decimal
@@ -25,7 +30,8 @@ vn1 n1 0 {vdd*n1}
 vn2 n2 0 {vdd*n2}
 vn3 n3 0 {vdd*n3}
 vn4 n4 0 {vdd*n4}
-xdut ck 0 n0 n1 n2 n3 n4 fb vsup 0 div
+vpd pd 0 {vdd*pdv}
+xdut ck pd n0 n1 n2 n3 n4 fb vsup 0 div
 * FB load: the PFD as in the top (held in reset: its FB gates), and 2 fF of wire
 xpfd 0 0 fb pu pub pdn pdnb vdd 0 pfd
 cfb fb 0 2f      $ est. wire load
@@ -330,6 +336,83 @@ foreach n 12 15 16
   end
   destroy all
 end
+* ---- power-down, N = 15: CK held at 0, VDD/2, VDD (operating points), then running ----
+alterparam n0=1
+alterparam n1=1
+alterparam n4=0
+alterparam pdv=1
+set ipd = 0
+set dmax = 0
+foreach lv 0 0.5 1
+  reset
+  let pv = vector(7)
+  let pv[0] = $lv*@vdd[dc]
+  let pv[1] = $lv*@vdd[dc]
+  let pv[2] = 1n
+  let pv[3] = 50p
+  let pv[4] = 50p
+  let pv[5] = 1n
+  let pv[6] = 2n
+  alter @vck[pulse] = pv
+  op
+  let hv = v(vdd)/2
+  let ip = -i(vsup)*1e6
+  let dm = hv - abs(v(xdut.ckb) - hv)
+  let dm = max(dm, hv - abs(v(xdut.cki) - hv))
+  let dm = max(dm, hv - abs(v(xdut.pdb) - hv))
+  let dm = max(dm, hv - abs(v(xdut.a) - hv))
+  let dm = max(dm, hv - abs(v(xdut.b) - hv))
+  let dm = max(dm, hv - abs(v(xdut.bb) - hv))
+  let dm = max(dm, hv - abs(v(xdut.c) - hv))
+  let dm = max(dm, hv - abs(v(xdut.d) - hv))
+  let dm = max(dm, hv - abs(v(xdut.db) - hv))
+  let dm = max(dm, hv - abs(v(xdut.m4) - hv))
+  let dm = max(dm, hv - abs(v(xdut.m4b) - hv))
+  let dm = max(dm, hv - abs(v(xdut.fbz) - hv))
+  let dm = max(dm, hv - abs(v(fb) - hv))
+  let dm = max(dm, hv - abs(v(xdut.xfa.x) - hv))
+  let dm = max(dm, hv - abs(v(xdut.xfa.y) - hv))
+  let dm = max(dm, hv - abs(v(xdut.xfb.x) - hv))
+  let dm = max(dm, hv - abs(v(xdut.xfb.y) - hv))
+  let dm = max(dm, hv - abs(v(xdut.xfc.x) - hv))
+  let dm = max(dm, hv - abs(v(xdut.xfc.y) - hv))
+  let dm = max(dm, hv - abs(v(xdut.xfd.x) - hv))
+  let dm = max(dm, hv - abs(v(xdut.xfd.y) - hv))
+  let dm = max(dm, hv - abs(v(xdut.xfr.x) - hv))
+  let dm = max(dm, hv - abs(v(xdut.xfr.y) - hv))
+  let dmv = dm*1e3
+  echo "div: PD = 1, CK at $lv VDD: $&ip uA, farthest node from a rail $&dmv mV"
+  if ip > $ipd
+    set ipd = "$&ip"
+  end
+  if dmv > $dmax
+    set dmax = "$&dmv"
+  end
+  destroy all
+end
+echo "idd_pd_ua = $ipd"
+echo "pd_node_mid_mv = $dmax"
+reset
+let q = 5.684341886080801486968994140625e-14
+let per = floor(1/1900e6/q + 0.5)*q
+let pv = vector(7)
+let pv[0] = 0
+let pv[1] = @vdd[dc]
+let pv[2] = 4096*q
+let pv[3] = 880*q
+let pv[4] = 880*q
+let pv[5] = floor(per/2/q)*q - 880*q
+let pv[6] = per
+alter @vck[pulse] = pv
+tran 1p 20n 0 5.26p
+let np = $npts + length(time)
+set npts = "$&np"
+let tpa = 19*per
+let tpb = 38*per
+meas tran ipdr avg i(vsup) from=$&tpa to=$&tpb
+let idd_pd_run_ua = -ipdr*1e6
+echo "idd_pd_run_ua = $&idd_pd_run_ua"
+destroy all
 echo "fb_wrong_count = $nwrong"
 echo "tran_points_total = $npts"
 .endc

@@ -1,13 +1,20 @@
-* div: programmable TSPC feedback divider, N = 12..16 (N[4:0] binary), 73 transistors.
+* div: programmable TSPC feedback divider, N = 12..16 (N[4:0] binary), 82 transistors.
 * 3/4 dual-modulus prescaler (two TSPC flops at full rate), 2-bit Johnson counter, static mode
 * decode M4 = N4 | N1 & d | N0 & c & db, and one retiming flop: FB = d retimed by CKI.
 * Node names are the TSPC flops' inverting state nodes. Notes: the datasheet, section Divider.
-* PD (power-down, 1 = off) is a port of the architecture that this divider does not use yet.
+* PD = 1 (off): the first clock stage holds CKI low whatever CK does, which makes every flop's
+* stages 1 and 2 static, and one minimum device a state node holds the five floating stage-3
+* nodes at a rail (b, fbz high; a, c, d low: b high holds bb, the counter's clock, low too).
 .subckt div CK PD N0 N1 N2 N3 N4 FB VDD VSS
+
+* ---- power-down: PDB = not PD (static; the small inverter below)
+xpdi PD pdb VDD VSS div_inv_s
 
 * ---- clock input buffer: ~2.5 fF on CK (the S2 tap buffer also drives a
 * 150 fF spine); the second stage drives three full-rate flops (~12 fF)
-xck1 CK   ckb  VDD VSS div_inv_s
+* first stage: NAND(CK, PDB), CKB high in PD, hence CKI low; CK sees the gates of div_inv_s,
+* the top's dummy on CKB, CK4 and CK4B
+xck1 CK pdb ckb VDD VSS div_ck1
 xck2 ckb  cki  VDD VSS div_inv_l
 
 * ---- 3/4 prescaler ----
@@ -47,6 +54,15 @@ xfr  d cki fbz VDD VSS div_tspc
 * FB driver: 20 fF of PFD input and wire, ~60 ps edges at ss
 xpfb FB fbz VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnfb FB fbz VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- PD holds of the stage-3 state nodes (CKI and bb low in PD: every stage 3 floats there);
+* minimum devices, ~0.5 fF of drain on each node (a, b carry full-rate edges)
+xhda a   PD  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhub b   pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhdc c   PD  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhdd d   PD  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* fbz high: FB rests low in PD
+xhuf fbz pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * est. wire load
 cw1 cki VSS 4f
@@ -105,7 +121,21 @@ xn4 Q  y  s3  VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78
 xn5 s3 CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 .ends div_tspc_pre
 
-* small inverter: first clock stage, p/n 2 for equal edges
+* first clock stage: NAND(A, PDB), p/n 2 for equal edges, A's gates as div_inv_s's
+.subckt div_ck1 A PDB Y VDD VSS
+xp Y A   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn Y A   f   VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* foot: 8x the A device: with it the PD path adds 7.5 ps to CK to FB at tt (10.8 at w = 2,
+* 5.9 at w = 8), the holds on CKB and fbz about 2 and 2.5 of it; it opens the
+* stage in PD, so that a CK left at mid-rail draws no current here
+xf f PDB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* hold: Y high in PD (minimum: it only holds a node)
+xh Y PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends div_ck1
+
+* small inverter, p/n 2 for equal edges: PDB here; in the top, the dummy of the first clock
+* stage on CKB, CK4 and CK4B (the same gates as div_ck1's on CK). The sign-off netlist keeps a
+* subcircuit only where div uses it, hence PDB's inverter is this one.
 .subckt div_inv_s A Y VDD VSS
 xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
