@@ -5,7 +5,12 @@ pd: supply current of the whole IP with PD high, and of each block in the same s
 * QCLK low). idd_ua is the top's supply current, the larger of the operating point and the mean
 * over the last 100 ns of a 200 ns transient (a block that still oscillates or settles shows).
 * Beside the top, a copy of its blocks wired as in the top with one supply ammeter a block gives
-* each block's share (blk_*_ua, the larger of the same two values); their sum is printed as a check on the copy.
+* each block's share (blk_*_ua, the larger of the same two values); their sum is printed as a check on the copy,
+* and the sum without the four tap buffers (blk_sum_nobuf_ua). blk_div_ua is the divider alone,
+* blk_div_loads_ua the top's replicas of its clock input on CKB, CK4 and CK4B. The detector and
+* those replicas take their inputs from the tap buffers; a third copy of them with every input
+* at VSS, as a buffer parked by PD leaves it, gives blk_qdet_parked_ua, blk_div_loads_parked_ua
+* and blk_sum_nobuf_parked_ua (the sum without the buffers, with those two parked).
 .option method=trap
 .include $ROOT/spice/alaquad_pll.spice
 vsup vdd 0 {vdd}
@@ -55,6 +60,9 @@ vs10 vdd s_tapbuf 0
 vs11 vdd s_div 0
 vs12 vdd s_qdet 0
 vs13 vdd s_qcmp 0
+vs14 vdd s_dl 0
+vs15 vdd s_qdetp 0
+vs16 vdd s_dlp 0
 rcref refsrc c_refin 50
 ccpad c_refin 0 100f
 xcbias   pd c_nb c_pb s_bias 0 bias
@@ -71,17 +79,25 @@ xctbq    c_s3p c_s3n q0 q1 q2 q3 q4 qh pd settle c_clkq c_clkqb s_tapbuf 0 tapbu
 xctb2    c_s2p c_s2n 0 0 0 0 s_tapbuf 0 pd settle c_ck c_ckb s_tapbuf 0 tapbuf
 xctb4    c_s4p c_s4n 0 0 0 0 s_tapbuf 0 pd settle c_ck4 c_ck4b s_tapbuf 0 tapbuf
 xcdiv    c_ck pd n0 n1 n2 n3 n4 c_fb s_div 0 div
-xcdl1    c_ckb c_d1 s_div 0 div_inv_s
-xcdl2    c_d1 c_d2 s_div 0 div_inv_l
-xcdl3    c_ck4 c_d3 s_div 0 div_inv_s
-xcdl4    c_d3 c_d4 s_div 0 div_inv_l
-xcdl5    c_ck4b c_d5 s_div 0 div_inv_s
-xcdl6    c_d5 c_d6 s_div 0 div_inv_l
+xcdl1    c_ckb c_d1 s_dl 0 div_inv_s
+xcdl2    c_d1 c_d2 s_dl 0 div_inv_l
+xcdl3    c_ck4 c_d3 s_dl 0 div_inv_s
+xcdl4    c_d3 c_d4 s_dl 0 div_inv_l
+xcdl5    c_ck4b c_d5 s_dl 0 div_inv_s
+xcdl6    c_d5 c_d6 s_dl 0 div_inv_l
 cc13 c_d2 0 4f       $ est. wire load
 cc14 c_d4 0 4f       $ est. wire load
 cc15 c_d6 0 4f       $ est. wire load
 xcqdet   c_clki c_clkib c_clkq c_clkqb c_vx c_vxb s_qdet 0 qdet
 xcqcmp   c_vx c_vxb qclk c_qcmp s_qcmp 0 qcmp
+* --- the detector and the divider's input replicas with their inputs parked at VSS ---
+xpqdet   0 0 0 0 p_vx p_vxb s_qdetp 0 qdet
+xpdl1    0 p_d1 s_dlp 0 div_inv_s
+xpdl2    p_d1 p_d2 s_dlp 0 div_inv_l
+xpdl3    0 p_d3 s_dlp 0 div_inv_s
+xpdl4    p_d3 p_d4 s_dlp 0 div_inv_l
+xpdl5    0 p_d5 s_dlp 0 div_inv_s
+xpdl6    p_d5 p_d6 s_dlp 0 div_inv_l
 ccli  c_clki 0 150f
 cclib c_clkib 0 150f
 cclq  c_clkq 0 150f
@@ -199,6 +215,7 @@ if x > b
 end
 let sum = sum + b
 echo "blk_tapbuf4_ua = $&b"
+let buf4 = b
 meas tran a11 avg i(vs11) from=100n to=200n
 let x = i(vs11)[0]*1e6
 let b = a11*1e6
@@ -206,7 +223,16 @@ if x > b
   let b = x
 end
 let sum = sum + b
+echo "blk_div_ua = $&b"
+meas tran a14 avg i(vs14) from=100n to=200n
+let x = i(vs14)[0]*1e6
+let b = a14*1e6
+if x > b
+  let b = x
+end
+let sum = sum + b
 echo "blk_div_loads_ua = $&b"
+let dl1 = b
 meas tran a12 avg i(vs12) from=100n to=200n
 let x = i(vs12)[0]*1e6
 let b = a12*1e6
@@ -215,6 +241,7 @@ if x > b
 end
 let sum = sum + b
 echo "blk_qdet_ua = $&b"
+let qdet1 = b
 meas tran a13 avg i(vs13) from=100n to=200n
 let x = i(vs13)[0]*1e6
 let b = a13*1e6
@@ -224,5 +251,23 @@ end
 let sum = sum + b
 echo "blk_qcmp_ua = $&b"
 echo "blk_sum_ua = $&sum"
+let sumnb = sum - buf4
+echo "blk_sum_nobuf_ua = $&sumnb"
+meas tran a15 avg i(vs15) from=100n to=200n
+let x = i(vs15)[0]*1e6
+let bq = a15*1e6
+if x > bq
+  let bq = x
+end
+echo "blk_qdet_parked_ua = $&bq"
+meas tran a16 avg i(vs16) from=100n to=200n
+let x = i(vs16)[0]*1e6
+let bl = a16*1e6
+if x > bl
+  let bl = x
+end
+echo "blk_div_loads_parked_ua = $&bl"
+let sumnbp = sumnb - qdet1 - dl1 + bq + bl
+echo "blk_sum_nobuf_parked_ua = $&sumnbp"
 .endc
 .end
