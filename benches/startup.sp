@@ -1,173 +1,222 @@
-startup: ring frequency from power-down through the bias wait and the SETTLE release
-* Cells: bias, vref, v2i, csa_ring. The sequencer's reset as the plan has it: PRESET and SETTLE on,
-* pump off. PD = 1 before t = 0 (the operating point is the powered-down state); PD falls at
-* 10 ns (1 ns edge); SETTLE = 1 until 2 us (the plan's bias wait), then 0; run to 3 us.
-* VCTRL is held by a bench source at the lpf's preset level, 8/17 of vdd (PRESET on, pump off).
-* Each ring output carries 10 fF, an estimate standing in for the tap buffer's input.
-* NB and PB carry 0.3 pF each, an estimate of their routing to the other blocks' mirrors.
-* Nothing kicks the ring: it starts from the simulator's own imbalance, as from noise.
-* Frequency from the rising zero crossings of S1P - S1N, averaged over the whole cycles of
-* each 10 ns window (3..9 cycles): f = (crossings - 1) / (last - first).
-* Prints, per band (band 3 plain; band 0 and band 7 with _b0, _b7):
-*   osc_start_ns     first crossing of the first window whose differential swing is
-*                    >= 90 % of the final one, after PD falls
-*   f_2us_mhz        frequency over 1.98..2.00 us (SETTLE still on)
-*   f_final_mhz      frequency over 2.98..3.00 us
-*   settle_1pct_ns   time after PD falls from which every window stays within 1 % of f_final
-*                    (through the SETTLE release)
-*   settle_step_pct  largest |f - f_2us| after SETTLE falls, in % of f_final
-*   i_ring_pd_ua     the ring's supply current in the operating point, PD high
-*   swing_final_mv   the differential swing of S1 over the last window
-*   i_ring_2us_ua, i_ring_final_ua   the ring's mean supply current over the same intervals
-*   i_v2i_pd_ua      the V-to-I's and the bandgap's supply current in the operating point, PD high
-* osc_start_ns = -1 says that the ring never reached full swing; a negative time says that it
-* was at full swing before PD fell (PD turns the bias, the bandgap and every path of the V-to-I
-* off, so the ring stops and draws leakage only).
+startup: from power-down to the first band-search count, the whole top with its clock path
+* The top (spice/alaquad_pll.spice) with its ports as in the loop fixture: 150 fF on every clock
+* output, REF_IN at 50 MHz (100 ps edges) through 50 ohm and 100 fF of pad. The sequencer's
+* start (rtl/seq.sv, bandsearch.sv) drives the rest: PD = 1 until 10 ns (the operating point is
+* the powered-down state), then BIAS: PD = 0, SETTLE = 1 for 2 us (100 REF cycles), PRESET = 1,
+* EN = 0 (pump idle), band 4 (the search's first trial, already set in reset), N = 15, trim at
+* mid code, ICP code 4 (the pump table's band 4). Then SEARCH: SETTLE = 0, the band waits
+* 0.3 us, and FB is counted over 128 REF cycles: the first window is 2.31..4.87 us.
+* The run goes from PD to 160 ns into that window (8 to 13 FB periods at band 4). Why that
+* suffices: from the window's start nothing that drives the clock path changes (band, SETTLE,
+* PRESET, PD and EN are constant through the window), so once the bench shows that every FB
+* period holds exactly N ring cycles and N CK edges from before the window on, with the ring's
+* frequency and CK's duty settled over the checked 160 ns (their drift printed), the count over
+* the whole window is FB's rate times 2.56 us; what the ring's own frequency still does in the
+* window (the V-to-I's filter after SETTLE's release) moves the count, not its rightness.
+* Prints:
+*   i_pd_ua            the top's supply current in the operating point, PD high
+*   fb_first_ns        first rising FB edge after PD falls
+*   fb_ok_ns           start of the first FB period (after PD falls) from which every FB period
+*                      holds exactly N rising zero crossings of S2P - S2N (ring cycles at the S2
+*                      buffer's input) and N rising CK edges; -1 if the last one does not
+*   fb_wrong_window    FB periods starting in the window that do not (must be 0)
+*   fb_periods_window  FB periods starting in the window and ending in the run
+*   f_ring_mhz, f_fb_mhz   ring (S2P - S2N) and FB frequency over the window's first 160 ns
+*   n_ratio            f_ring / f_fb (N = 15 when FB counts right)
+*   fb_count_window    f_fb x 2.56 us: the count that the search's first window takes (128 is
+*                      the target; at or above it the band's bit is cleared)
+*   f_drift_pct        ring frequency, second half of the 160 ns against the first
+*   ck_duty_pct, ck_duty_drift_pct   CK's duty over the 160 ns and its change between halves
+*   i_window_ma        mean supply current over the 160 ns
+*   steps              time points of the run (bound: 20 ps a step at most)
 .option method=trap
-.param band=3
-.param b0 = {band - 2*floor(band/2)}
-.param b1 = {floor(band/2) - 2*floor(band/4)}
-.param b2 = {floor(band/4)}
+.include $ROOT/spice/alaquad_pll.spice
 vsup vdd 0 {vdd}
+vit  vdd vddt 0                                $ ammeter: the whole IP
 vpd  pd 0 pwl(0 {vdd} 10n {vdd} 11n 0)
-vset settle 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
-vctl vctrl 0 {vdd*8/17}                   $ lpf preset reference, PRESET on
-vb0  band0 0 {vdd*b0}
-vb1  band1 0 {vdd*b1}
-vb2  band2 0 {vdd*b2}
-vir  vdd vddr 0                           $ ammeter: the ring's supply current
-viv  vdd vddv 0                           $ ammeter: the V-to-I's and the bandgap's supply current
-xb   pd nb pb vdd 0 bias
-xvr  pd vbg vddv 0 vref
-xv   vctrl settle pd vbg vp vpb nb vddv 0 v2i
-xr   vp vpb band0 band1 band2 s1p s1n s2p s2n s3p s3n s4p s4n vddr 0 csa_ring
-cnb  nb 0 0.3p                            $ est. NB routing and the other blocks' mirror gates
-cpb  pb vdd 0.3p                          $ est. PB routing and the other blocks' mirror gates
-cl1p s1p 0 10f                            $ est. tap buffer input (each ring output)
-cl1n s1n 0 10f
-cl2p s2p 0 10f
-cl2n s2n 0 10f
-cl3p s3p 0 10f
-cl3n s3n 0 10f
-cl4p s4p 0 10f
-cl4n s4n 0 10f
+vset settle 0 pwl(0 {vdd} 2.01u {vdd} 2.011u 0)
+ven  en 0 0
+vpre preset 0 {vdd}
+* band 4 = 100
+vb0  b0 0 0
+vb1  b1 0 0
+vb2  b2 0 {vdd}
+* N = 15 = 01111
+vn0  n0 0 {vdd}
+vn1  n1 0 {vdd}
+vn2  n2 0 {vdd}
+vn3  n3 0 {vdd}
+vn4  n4 0 0
+* trim mid code 10000, HALF off
+vq0  q0 0 0
+vq1  q1 0 0
+vq2  q2 0 0
+vq3  q3 0 0
+vq4  q4 0 {vdd}
+vqh  qh 0 0
+* ICP code 4 = 100
+vc0  icp0 0 0
+vc1  icp1 0 0
+vc2  icp2 0 {vdd}
+vqck qclk 0 0
+* the reference: 50 MHz, 100 ps edges through 50 ohm, about 100 fF of pad and wire (estimate)
+vrs  refsrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+rref refsrc refin 50
+cpad refin 0 100f
+xpll refin en pd preset settle b0 b1 b2 n0 n1 n2 n3 n4 q0 q1 q2 q3 q4 qh icp0 icp1 icp2 qclk
++ clki clkib clkq clkqb ref fb vctrl hi lo qcmp vddt 0 alaquad_pll
+cli  clki 0 150f                               $ the spine
+clib clkib 0 150f
+clq  clkq 0 150f
+clqb clkqb 0 150f
+* The SR latches of vwin and qcmp start at one of their two states (their metastable DC point
+* is an equilibrium that a noise-free transient never leaves; benches/pd.sp).
+.ic v(xpll.xqcmp.q)=0 v(xpll.xqcmp.qb)={vdd} v(xpll.xvwin.qh)=0 v(xpll.xvwin.qhb)={vdd}
++ v(xpll.xvwin.ql)=0 v(xpll.xvwin.qlb)={vdd}
 .control
-* band 3; add band 0 and band 7 with set bands = ( 3 0 7 ) (three times the run time, ~4 min each at tt)
-set bands = ( 3 )
-foreach bd $bands
-  if $bd = 3
-    set sfx = ""
-  else
-    set sfx = "_b$bd"
-  end
-  alterparam band = $bd
-  reset
-* 3 us bound by steps: at most 20 ps a step (50 or more a ring cycle)
-  tran 5p 3u 0 20p
-  let ir0 = vir#branch
-  let irpd = ir0[0]*1e6
-  set irpds = "$&irpd"
-  let iv0 = viv#branch
-  let ivpd = iv0[0]*1e6
-  set ivpds = "$&ivpd"
-  linearize v(s1p) v(s1n) vir#branch
-  let vd = v(s1p) - v(s1n)
-  let tt = time
-  let n = length(vd)
-  let a = vd[0,n-2]
-  let b = vd[1,n-1]
-  let t0v = tt[0,n-2]
-  let t1v = tt[1,n-1]
-  let m = (a lt 0) and (b ge 0)
-* crossing time where m = 1 (interpolated), else 0; tcl is the same with 1 s elsewhere
-  let tc = m*(t0v + (t1v-t0v)*(-a)/(b-a+1-m))
-  let tcl = tc + (1-m)
-  let dt = tt[2] - tt[1]
-  let nwin = floor(10n/dt + 0.5)
-  let nw = floor((n-1)/nwin)
-  let fw = vector(nw)*0
-  let pw = vector(nw)*0
-  let tw = vector(nw)*0
-  let k = 0
-  while k < nw
-    let i0 = k*nwin
-    let i1 = i0 + nwin - 1
-    let cnt = mean(m[i0,i1])*nwin
-    if cnt ge 2
-      let fw[k] = (cnt-1)/(vecmax(tc[i0,i1]) - vecmin(tcl[i0,i1]))
-      let tw[k] = vecmin(tcl[i0,i1])
-    end
-    let pw[k] = vecmax(vd[i0,i1]) - vecmin(vd[i0,i1])
-    let k = k + 1
-  end
-* windows of the two reference intervals
-  let j2a = floor(1.98u/dt)
-  let j2b = floor(2.0u/dt) - 1
-  let c2 = mean(m[j2a,j2b])*(j2b-j2a+1)
-  let f2 = (c2-1)/(vecmax(tc[j2a,j2b]) - vecmin(tcl[j2a,j2b]))
-  let j3a = floor(2.98u/dt)
-  let j3b = n - 2
-  let c3 = mean(m[j3a,j3b])*(j3b-j3a+1)
-  let f3 = (c3-1)/(vecmax(tc[j3a,j3b]) - vecmin(tcl[j3a,j3b]))
-  let ppf = pw[nw-1]
-* first full-swing window
-  let k = 0
-  let ks = -1
-  while k < nw
-    if pw[k] ge 0.9*ppf
-      if fw[k] gt 0
-        let ks = k
-        break
-      end
-    end
-    let k = k + 1
-  end
-  let osc_start = -1
-  if ks ge 0
-    let tstart = tw[ks]
-    let osc_start = (tstart - 10n)*1e9
-  end
-* last window outside 1 % of f_final
-  let k = nw - 1
-  let kl = -1
-  while k ge 0
-    if abs(fw[k] - f3) gt 0.01*f3
-      let kl = k
-      break
-    end
-    let k = k - 1
-  end
-  let settle_ns = ((kl+1)*nwin*dt - 10n)*1e9
-* largest step after SETTLE falls
-  let k2 = floor(2.0u/(nwin*dt)) + 1
-  let stp = 0
-  let k = k2
-  while k lt nw
-    if fw[k] gt 0
-      if abs(fw[k] - f2) gt stp
-        let stp = abs(fw[k] - f2)
-      end
-    end
-    let k = k + 1
-  end
-  let f2m = f2/1e6
-  let f3m = f3/1e6
-  let stp_pct = 100*stp/f3
-  let pp_mv = ppf*1e3
-  let ir = vir#branch
-  let ir2u = mean(ir[j2a,j2b])*1e6
-  let ir3u = mean(ir[j3a,j3b])*1e6
-  echo "i_ring_pd_ua$sfx = $irpds"
-  echo "i_v2i_pd_ua$sfx = $ivpds"
-  echo "osc_start_ns$sfx = $&osc_start"
-  echo "f_2us_mhz$sfx = $&f2m"
-  echo "f_final_mhz$sfx = $&f3m"
-  echo "settle_1pct_ns$sfx = $&settle_ns"
-  echo "settle_step_pct$sfx = $&stp_pct"
-  echo "swing_final_mv$sfx = $&pp_mv"
-  echo "i_ring_2us_ua$sfx = $&ir2u"
-  echo "i_ring_final_ua$sfx = $&ir3u"
-  destroy all
+set nratio = 15
+* PD falls at 10 ns; the first window starts 2.3 us later and is checked for 160 ns
+let tpd = 10n
+let tw = tpd + 2.3u
+let tchk = 160n
+let tend = tw + tchk
+save vdd fb xpll.s2p xpll.s2n xpll.ck vit#branch
+tran 5p $&tend 0 20p
+rusage time
+let steps = length(time) - 1
+set steps = "$&steps"
+let ipd = vit#branch[0]*1e6
+set ipd = "$&ipd"
+linearize vdd fb xpll.s2p xpll.s2n xpll.ck vit#branch
+let tpd = 10n
+let tw = tpd + 2.3u
+let tchk = 160n
+let tend = tw + tchk
+let hv = v(vdd)[0]/2
+let tt = time
+let n = length(tt)
+let dt = tt[2] - tt[1]
+let t0v = tt[0,n-2]
+let t1v = tt[1,n-1]
+* rising zero crossings of S2P - S2N (mr, at tcr), rising CK edges at VDD/2 (mc) and rising FB
+* edges at VDD/2 (mf, at tcf), one flag a sample interval
+let vd = v(xpll.s2p) - v(xpll.s2n)
+let a = vd[0,n-2]
+let b = vd[1,n-1]
+let mr = (a lt 0) and (b ge 0)
+let tcr = mr*(t0v + (t1v-t0v)*(-a)/(b-a+1-mr))
+let vc = v(xpll.ck) - hv
+let a = vc[0,n-2]
+let b = vc[1,n-1]
+let mc = (a lt 0) and (b ge 0)
+let vf = v(fb) - hv
+let a = vf[0,n-2]
+let b = vf[1,n-1]
+let mf = (a lt 0) and (b ge 0) and (t1v gt tpd)
+let tcf = mf*(t0v + (t1v-t0v)*(-a)/(b-a+1-mf))
+* ---- every FB rising edge after PD falls, in time order: the earliest crossing left in tcl,
+* then pushed past 1 s ----
+let nfb = floor(mean(mf)*(n-1) + 0.5)
+let tfb = vector(nfb + 1)
+let tcl = tcf + (1-mf)
+let j = 0
+while j lt nfb
+  let tk = vecmin(tcl)
+  let tfb[j] = tk
+  let tcl = tcl + (tcl le tk)
+  let j = j + 1
 end
+if nfb lt 3
+  echo "startup: fewer than 3 FB edges after PD falls"
+end
+let fb_first_ns = (tfb[0] - tpd)*1e9
+* ---- ring cycles and CK edges in each FB period ----
+let jok = -1
+let nwin = 0
+let nwrong = 0
+let j = 0
+while j lt nfb - 1
+  let i0 = floor(tfb[j]/dt)
+  let i1 = floor(tfb[j+1]/dt) - 1
+  let len = i1 - i0 + 1
+  let cr = floor(mean(mr[i0,i1])*len + 0.5)
+  let cc = floor(mean(mc[i0,i1])*len + 0.5)
+  let ok = (cr eq $nratio) and (cc eq $nratio)
+  if ok
+    if jok lt 0
+      let jok = j
+    end
+  else
+    let jok = -1
+  end
+  if tfb[j] ge tw
+    let nwin = nwin + 1
+    if ok eq 0
+      let nwrong = nwrong + 1
+      let tj = tfb[j]*1e9
+      echo "startup: the FB period from $&tj ns holds $&cr ring cycles and $&cc CK edges"
+    end
+  end
+  let j = j + 1
+end
+let fb_ok_ns = -1
+if jok ge 0
+  let fb_ok_ns = (tfb[jok] - tpd)*1e9
+end
+* ---- frequencies, duty and drift over the window's first 160 ns ----
+let iw0 = floor(tw/dt)
+let iw1 = n - 2
+let ih = floor((iw0 + iw1)/2)
+let c = mean(mr[iw0,iw1])*(iw1-iw0+1)
+let tcl = tcr + (1-mr)
+let f_ring = (c-1)/(vecmax(tcr[iw0,iw1]) - vecmin(tcl[iw0,iw1]))
+let c1 = mean(mr[iw0,ih])*(ih-iw0+1)
+let fa = (c1-1)/(vecmax(tcr[iw0,ih]) - vecmin(tcl[iw0,ih]))
+let c2 = mean(mr[ih+1,iw1])*(iw1-ih)
+let fb2 = (c2-1)/(vecmax(tcr[ih+1,iw1]) - vecmin(tcl[ih+1,iw1]))
+let f_drift_pct = 100*(fb2 - fa)/fa
+let kw0 = -1
+let kw1 = -1
+let j = 0
+while j lt nfb
+  if tfb[j] ge tw
+    if kw0 lt 0
+      let kw0 = j
+    end
+    let kw1 = j
+  end
+  let j = j + 1
+end
+let f_fb = 0
+if kw1 gt kw0
+  let f_fb = (kw1 - kw0)/(tfb[kw1] - tfb[kw0])
+end
+let n_ratio = 0
+if f_fb gt 0
+  let n_ratio = f_ring/f_fb
+end
+let fb_count_window = f_fb*2.56u
+let ckh = v(xpll.ck) gt hv
+let ck_duty_pct = 100*mean(ckh[iw0,iw1])
+let da = 100*mean(ckh[iw0,ih])
+let db = 100*mean(ckh[ih+1,iw1])
+let ck_duty_drift_pct = db - da
+let i_window_ma = mean(vit#branch[iw0,iw1])*1e3
+let f_ring_mhz = f_ring/1e6
+let f_fb_mhz = f_fb/1e6
+echo "i_pd_ua = $ipd"
+echo "fb_first_ns = $&fb_first_ns"
+echo "fb_ok_ns = $&fb_ok_ns"
+echo "fb_wrong_window = $&nwrong"
+echo "fb_periods_window = $&nwin"
+echo "f_ring_mhz = $&f_ring_mhz"
+echo "f_fb_mhz = $&f_fb_mhz"
+echo "n_ratio = $&n_ratio"
+echo "fb_count_window = $&fb_count_window"
+echo "f_drift_pct = $&f_drift_pct"
+echo "ck_duty_pct = $&ck_duty_pct"
+echo "ck_duty_drift_pct = $&ck_duty_drift_pct"
+echo "i_window_ma = $&i_window_ma"
+echo "steps = $steps"
 .endc
 .end
