@@ -35,7 +35,30 @@ SIGNOFF_VDD. Every figure comes from this run's own simulations of the schematic
    1 Gohm: the open-loop VCTRL noise, and the filter impedance Z(f) for the loop gain.
 6. pump (.op, .noise): bias and pump with VCTRL held: Icp up and down, then both on: the noise
    current into VCTRL. In lock both sources reach VCTRL only for the PFD's reset pulse t_on.
-7. pfd (transient): REF and FB with coincident edges (100 ps, 50 ohm), the pump as load: t_on.
+7. pfd (transient): REF_IN through 50 ohm (100 ps edges) into the reference buffer, FB_IN alike
+   into a copy of it (a bench driver, so that FB reaches the PFD with REF, as in lock), the PFD
+   with the pump as its load: t_on, and the waveforms of every held node of the reference
+   buffer, PFD and pump (below) around the last reference edge.
+8. edges (transient): the circuit of 1 at that VCTRL, with the divider (N = 15) on the S2
+   buffer's CK and a PFD (held in reset) as FB's load, 200 steps a cycle, kept from 36 ns: the
+   I buffer's rising OUTP, the divider's last FB edge and the S2 buffer's CK edge that clocks it.
+9. pfdnoise, edgenoise (.noise at held points): the edges' blocks with every held node (each
+   node that drives a gate, and each port net; stack nodes stay free, so a stack's devices all
+   add to the node they drive) fixed at its value at an instant of the transient. For each edge
+   node, at four instants of its hold before the edge (from its last edge the other way to
+   this one's start) and at its crossing, .noise gives its short-circuit noise current
+   (white W and 1/f part, from S = W + K/f fitted up to 10 GHz) and, from the gain to that
+   output, its admittance G + j w C. The nodes of each edge: the reference buffer's two stages
+   to REF's rising edge; the PFD's paths to the pump's switches on REF's and FB's rising edges
+   and on the reset's falling edges (each side's own part: the reset's common part moves UP and
+   DN alike and its charge cancels; the two complementary switch gates weighted by their slews,
+   as the switch changes over where their difference crosses zero); the divider's clock buffer,
+   retiming flop and FB driver from CK; and the S2 and I tap buffers' nodes found from the
+   netlist: those in the output's fan-in (through channels and passives to gates, not through
+   the inputs) that swing over a quarter of VDD and cross their middle between the input's
+   crossing and the output edge. No tap-buffer node is named, so another buffer drops in; a
+   node that switches there but does not set the edge (a cross-coupled other chain) is counted
+   too, which overstates.
 
 Equations (one-sided spectra; f offset frequency, w = 2 pi f, f0 = 750 MHz):
     ring, white     S_phi,vco(f) = Nn <h^2 S_w> / w^2
@@ -45,15 +68,30 @@ Equations (one-sided spectra; f offset frequency, w = 2 pi f, f0 = 750 MHz):
     VCTRL noise     S_phi,vco(f) = Kvco^2 S_v(f) / f^2
     VCO-internal    S_phi,out = S_phi,vco |1 / (1 + G)|^2
     pump current    S_phi,out = (d S_i,w + d^2 S_i,fl) (2 pi N / Icp)^2 |G / (1 + G)|^2, d = t_on / T_ref
+    edge node       over each part k of its hold and then over the edge (tau, from the edge's
+                    start to its crossing), with that instant's W, G, C:
+                    var <- var e^(-2 G dt / C) + W / (4 G C) (1 - e^(-2 G dt / C))
+                    from 0 after its last edge when it swings to the rails (driven there);
+                    periodic, var / (1 - e^(-2 sum G dt / C)), when it does not (an AC-coupled
+                    input: its stationary kT/C); sigma_t = sqrt(var) / slew (edge_jitter)
+    edge path       S_t(f) = sum_nodes w^2 (2 sigma_t^2 / f_e + S_fl,x(f) (m / slew)^2), white
+                    from edge to edge and sampled once an edge (f_e = 50 MHz at the PFD, 750 MHz
+                    on the output), m the volts a steady ampere leaves at the crossing
+    edge, at PFD    S_phi,out = (2 pi f0)^2 S_t |G / (1 + G)|^2   (refbuf, pfd, div, divclk)
+    edge, output    S_phi,out = (2 pi f0)^2 S_t                   (tapbuf: the I buffer, after the loop)
     G(f) = Icp Kvco Z(f) / (N j w)                                   (Kvco in Hz/V)
     jitter_ps = sqrt(integral of S_phi,out from 10 kHz to 25 MHz) / (2 pi f0)
 Nn = 8: the ring's eight nodes are alike, one stage (45 deg) apart, their own devices independent.
-Left out, and printed as such: the reference's own noise (outside the IP), the divider, PFD and
-reference-buffer jitter, the tap buffers' own noise on the output edges, and the ring noise
-that the tap buffers' AC-coupled inputs add (their bias resistors' noise is filtered at ~60 MHz).
+Left out, and printed as such: the reference's own noise (outside the IP), the tap buffers'
+correctors' own noise (slow: it steers the chains within the correctors' bandwidth; their nodes
+are held in the edges' .noise), and supply and substrate noise. The Q buffer is the I buffer's
+copy; its jitter is not added to I's.
 
 Prints `name = number` lines, among them jitter_ps and each source's share (ring_ps, pump_ps,
-rfilter_ps, v2i_ps, bias_ps, vref_ps when vref is a cell), the runs' steps and wall time, and
+rfilter_ps, v2i_ps, bias_ps, vref_ps when vref is a cell, refbuf_ps, pfd_ps, div_ps, divclk_ps,
+tapbuf_ps, and edges_ps for the last five together), each edge path's white rms per edge
+(edge_PATH_fs) and its white phase-noise level (PATH_floor_dbc_hz, in band where the loop
+tracks), a comment line for each edge node, the runs' steps and wall time, and
 writes phase_noise.csv (offset frequency, L(f) per source and total, dBc/Hz) for
 docs/plots/plot_noise.py. Exits non-zero when a simulation fails or a figure cannot be measured.
 """
@@ -103,6 +141,22 @@ STEPS_PER_CYCLE = 200
 J_BIAS = 32                      # bias points of the cycle for the ring's .noise
 GRID = 400                       # offset frequencies of the result
 F_NOISE = "dec 10 1k 3g"         # .noise sweeps
+# The edges' jitter (reference buffer, PFD, divider, tap buffers)
+F_EDGE_NOISE = "dec 5 1k 10g"    # the held nodes' .noise sweeps (the white level and |Y| up to GHz)
+F_WHITE = (1e8, 1e10)            # a held node's white noise: W + K / f fitted here
+F_Y = (2e8, 1e10)                # a held node's G and C: |Y| fitted here
+EDGE_START = 0.05                # an edge starts where its node moves at 5 % of its crossing's slew
+EDGE_TOL = 20e-12                # a stage may cross its middle this much after its input does
+HOLD_POINTS = 4                  # instants that stand for an edge node's hold before the edge
+RAIL_SWING = 0.8                 # a node that swings this share of VDD is driven to its rails
+SWING_MIN = 0.25                 # a tap-buffer node takes part in its output edge when it swings this
+#                                  share of VDD or more (the averaging and corrector nodes do not)
+GUARD = 0.15                     # ... and crosses its middle after the input's crossing less this
+#                                  share of a period (an AC-coupled input crosses with the ring's node)
+T_EDGES = 36e-9                  # edges run: the ring, its buffers and the divider settle until here
+T_EDGES_STOP = 66e-9             # and it is kept until here: one FB period and more
+EDGE_STEPS_PER_CYCLE = 200       # its step bound a VCO cycle, as the kicks run
+N_BITS = (1, 1, 1, 1, 0)         # N0..N4 for N = 15
 
 
 class NoiseError(RuntimeError):
@@ -269,6 +323,344 @@ def periodic_resample(x, y, n):
     return np.interp(grid, np.asarray(x)[o], np.asarray(y)[o], period=2 * np.pi)
 
 
+# ----------------------------------------------------------------------------- edge jitter
+
+def parse_subckts(text):
+    """{name: {"ports": [...], "lines": [[tokens], ...]}} of every .subckt of a netlist, lower case,
+    continuation lines joined and comments (* lines, $ tails) dropped. Fails on an unclosed or
+    nested definition."""
+    text = re.sub(r"\n\+", " ", text)
+    out, cur = {}, None
+    for raw in text.splitlines():
+        ln = raw.split("$")[0].strip().lower()
+        if not ln or ln.startswith("*"):
+            continue
+        tok = ln.split()
+        if tok[0] == ".subckt":
+            if cur is not None or len(tok) < 2:
+                raise NoiseError(f"a .subckt line inside {cur['name'] if cur else '?'} or without a name")
+            cur = {"name": tok[1], "ports": [t for t in tok[2:] if "=" not in t], "lines": []}
+        elif tok[0] == ".ends":
+            if cur is None:
+                raise NoiseError(".ends without .subckt")
+            out[cur.pop("name")] = cur
+            cur = None
+        elif cur is not None:
+            cur["lines"].append(tok)
+    if cur is not None:
+        raise NoiseError(f".subckt {cur['name']} has no .ends")
+    return out
+
+
+def flatten_cell(subckts, cell, nets, prefix):
+    """The devices of an instance of `cell`, flattened: [{"pins", "gate", "channel"}], nodes named
+    as ngspice names them: a port as the net it is connected to (nets, in port order), an internal
+    node as PREFIX.NODE (PREFIX.SUB.NODE inside a nested cell of the netlist). Kit devices (models
+    not defined in the netlist) are leaves: a *fet* has pins d g s b, its gate g and its channel
+    d, s; other kit devices and resistors, capacitors and diodes join their first two pins. Any
+    other element (a source, a controlled source, a behavioural or digital element) fails: the
+    bench can only hold a transistor circuit."""
+    sub = subckts.get(cell)
+    if sub is None:
+        raise NoiseError(f"cell {cell} is not in the netlist")
+    if len(nets) != len(sub["ports"]):
+        raise NoiseError(f"{cell}: {len(nets)} nets for {len(sub['ports'])} ports")
+    pmap = dict(zip(sub["ports"], [str(n).lower() for n in nets]))
+
+    def name(n):
+        if n in pmap:
+            return pmap[n]
+        return "0" if n in ("0", "gnd") else f"{prefix}.{n}"
+
+    out = []
+    for tok in sub["lines"]:
+        kind = tok[0][0]
+        if kind == ".":
+            raise NoiseError(f"{cell}: a {tok[0]} line inside the cell (not handled here)")
+        if kind == "x":
+            args = [t for t in tok[1:] if "=" not in t]
+            if len(args) < 3:
+                raise NoiseError(f"{cell}: instance {tok[0]} has fewer than two pins")
+            model, pins = args[-1], [name(p) for p in args[:-1]]
+            if model in subckts:
+                out += flatten_cell(subckts, model, pins, f"{prefix}.{tok[0]}")
+                continue
+            if "fet" in model:
+                if len(pins) != 4:
+                    raise NoiseError(f"{cell}: transistor {tok[0]} has {len(pins)} pins, not 4")
+                out.append({"pins": pins, "gate": pins[1], "channel": [pins[0], pins[2]]})
+            else:
+                out.append({"pins": pins, "gate": None, "channel": pins[:2]})
+        elif kind == "m":
+            pins = [name(p) for p in tok[1:5]]
+            out.append({"pins": pins, "gate": pins[1], "channel": [pins[0], pins[2]]})
+        elif kind in "rcld":
+            pins = [name(p) for p in tok[1:3]]
+            out.append({"pins": pins, "gate": None, "channel": pins})
+        else:
+            raise NoiseError(f"{cell}: element {tok[0]} is not a transistor, resistor, capacitor or diode")
+    return out
+
+
+def cell_nodes(subckts, cell, nets, prefix):
+    """{node: True when it drives a transistor's gate} of an instance (see flatten_cell)."""
+    out = {}
+    for d in flatten_cell(subckts, cell, nets, prefix):
+        for n in d["pins"]:
+            out[n] = out.get(n, False) or n == d["gate"]
+    return out
+
+
+def fan_in(devices, out, stop):
+    """The nodes that can move node `out`: from it, through every device whose channel (or
+    passive pin) touches a node already found, to that device's gate and its other channel pin;
+    nodes in `stop` (supplies, static controls, the block's inputs) are found but not gone
+    through. A chain that does not lead to `out` (a buffer's other output) stays out."""
+    found, todo = {out}, [out]
+    while todo:
+        n = todo.pop()
+        if n in stop:
+            continue
+        for d in devices:
+            if n in d["channel"]:
+                for m in d["channel"] + ([d["gate"]] if d["gate"] else []):
+                    if m not in found:
+                        found.add(m)
+                        todo.append(m)
+    return found
+
+
+def held_set(nodes, static):
+    """The nodes a held deck fixes: those that drive a gate, and every port net, less ground and
+    the nets that static sources drive. Nodes that only join channels (inside a stack) stay free:
+    the stack's devices then all add to the noise current of the node they drive."""
+    return sorted(n for n, g in nodes.items() if (g or "." not in n) and n != "0" and n not in static)
+
+
+def node_level(t, v, t0, t1):
+    """(level, swing) of a node over [t0, t1]: the middle of its range, and the range."""
+    m = (t >= t0) & (t <= t1)
+    if m.sum() < 3:
+        raise NoiseError(f"no samples between {t0 * 1e9:.3f} and {t1 * 1e9:.3f} ns")
+    lo, hi = float(v[m].min()), float(v[m].max())
+    return 0.5 * (lo + hi), hi - lo
+
+
+def edge_shape(t, v, t_x, level, swing, edge, slew_band=0.1, start=EDGE_START):
+    """Slew at the crossing t_x (a line through the samples within slew_band of the swing around
+    the level, the crossing's two neighbours at least), the edge's start t_r (the last sample
+    before t_x where the node moves its way at under `start` of that slew: a droop, a glitch
+    or a slow tail before it is no part of the edge) and the previous crossing the other way
+    t_p (the start of the hold before the edge; the record's start when there is none)."""
+    i = int(np.searchsorted(t, t_x))
+    if not 0 < i < t.size:
+        raise NoiseError(f"crossing at {t_x * 1e9:.4f} ns outside the record")
+    lo, hi = i - 1, i
+    while lo > 0 and abs(v[lo - 1] - level) <= slew_band * swing:
+        lo -= 1
+    while hi + 1 < t.size and abs(v[hi + 1] - level) <= slew_band * swing:
+        hi += 1
+    tt, vv = t[lo:hi + 1], v[lo:hi + 1]
+    slope = np.polyfit(tt - t_x, vv, 1)[0] if tt.size >= 3 else (vv[-1] - vv[0]) / (tt[-1] - tt[0])
+    if (slope > 0) != (edge == "rise") or slope == 0:
+        raise NoiseError(f"the {edge} at {t_x * 1e9:.4f} ns has a slope of the other sign")
+    other = crossings(t, v, level, edge="fall" if edge == "rise" else "rise")
+    other = other[other < t_x]
+    t_p = float(other[-1]) if other.size else float(t[0])
+    k = np.nonzero((t >= t_p) & (t < t_x))[0]
+    if k.size < 2:
+        raise NoiseError(f"too few samples before the {edge} at {t_x * 1e9:.4f} ns")
+    d = np.diff(v[k[0]:k[-1] + 2]) / np.diff(t[k[0]:k[-1] + 2]) * np.sign(slope)   # the edge's way
+    slow = np.nonzero(d < start * abs(slope))[0]
+    t_r = float(t[k[0] + slow[-1] + 1]) if slow.size else t_p
+    return float(abs(slope)), min(t_r, t_x - 1e-15), t_p
+
+
+def measure_edge(t, waves, node, edge, t_x, window):
+    """One node's edge: level and swing over window (t0, t1), slew, start and hold."""
+    level, swing = node_level(t, waves[node], *window)
+    slew, t_r, t_p = edge_shape(t, waves[node], t_x, level, swing, edge)
+    return dict(node=node, edge=edge, t=t_x, level=level, swing=swing, slew=slew, t_r=t_r, t_p=t_p,
+                tau=t_x - t_r, hold=t_r - t_p)
+
+
+def walk_back(t, waves, chain, t_end, window, tol=EDGE_TOL):
+    """A chain of stages [(node, edge), ...], input first: the output's last edge of its direction
+    before t_end, then each earlier node's last edge of its direction before the crossing of the
+    node after it (tol later at most: a skewed stage may cross its middle a little after its
+    input). window (t0, t1): where each node's level and swing are taken. Returns the edges in
+    chain order."""
+    if not chain:
+        raise NoiseError("walk_back: empty chain")
+    out, t_next = [], t_end
+    for node, edge in reversed(chain):
+        if node not in waves:
+            raise NoiseError(f"no waveform for node {node}")
+        level, swing = node_level(t, waves[node], *window)
+        if swing < 0.1:
+            raise NoiseError(f"node {node} swings {swing * 1e3:.0f} mV only: not an edge")
+        x = crossings(t, waves[node], level, edge=edge, hysteresis=0.2 * swing)
+        x = x[x < t_next + (tol if out else 0.0)]
+        if x.size == 0:
+            raise NoiseError(f"no {edge} of {node} before {t_next * 1e9:.4f} ns")
+        out.append(measure_edge(t, waves, node, edge, float(x[-1]), window))
+        t_next = out[-1]["t"]
+    return out[::-1]
+
+
+def auto_chain(t, waves, candidates, t_in, t_out, window, swing_min, guard):
+    """The edges of a block whose nodes are not named: every candidate node that swings at least
+    swing_min over window and crosses its middle (either way) between t_in - guard and t_out, its
+    last such crossing. Counting a node that switches there but does not lead to the output edge
+    overstates the jitter; a node left out understates it (the report lists the nodes)."""
+    out = []
+    for node in candidates:
+        if node not in waves:
+            raise NoiseError(f"no waveform for node {node}")
+        level, swing = node_level(t, waves[node], *window)
+        if swing < swing_min:
+            continue
+        best = None
+        for edge in ("rise", "fall"):
+            x = crossings(t, waves[node], level, edge=edge, hysteresis=0.2 * swing)
+            x = x[(x >= t_in - guard) & (x <= t_out + 1e-15)]
+            if x.size and (best is None or x[-1] > best[0]):
+                best = (float(x[-1]), edge)
+        if best is not None:
+            out.append(measure_edge(t, waves, node, best[1], best[0], window))
+    if not out:
+        raise NoiseError("no node of the block switches before its output edge")
+    return sorted(out, key=lambda e: e["t"])
+
+
+def held_variance(s, g, c, dt):
+    """Variance (V^2) of a node's voltage after a white noise current s (A^2/Hz, one-sided) has
+    acted for dt on its capacitance c against its conductance g, from no noise:
+    s / (4 g c) (1 - exp(-2 g dt / c)). While g dt / c is small, the current integrated on C,
+    s dt / (2 c^2); after many time constants, the stationary s / (4 g c) (kT/C for a resistor)."""
+    if not (c > 0 and g >= 0 and s >= 0 and dt >= 0):
+        raise NoiseError("held_variance: a capacitance that is not positive, or a negative value")
+    x = 2 * g * dt / c
+    span = dt if x < 1e-9 else -math.expm1(-x) * c / (2 * g)
+    return s * span / (2 * c * c)
+
+
+def _relax(g, c, dt):
+    """(exp(-g dt / c), (1 - exp(-g dt / c)) / g): a node's decay over dt, and the voltage that a
+    steady current of 1 A leaves on it (dt / c while g dt / c is small)."""
+    y = g * dt / c
+    k = 1.0 if y < 1e-9 else -math.expm1(-y) / y
+    return math.exp(-y), dt * k / c
+
+
+def edge_jitter(edge, holds, cross, f, f_edge, vdd):
+    """Edge-time noise of one node from its noise and admittance held at instants of its cycle.
+
+    holds: dicts (s_w: white noise current, A^2/Hz; g, c: the node's conductance and capacitance)
+    at the middles of equal parts of the hold before the edge (from t_p, its last edge the other
+    way, to t_r, this edge's start); cross: the same and s_fl, the 1/f part at f, at its crossing
+    t_x, which stand for the edge (tau = t_x - t_r). Over each part the node relaxes (exp(-g dt/c))
+    and gathers held_variance(s_w, g, c, dt). A node that swings to the rails (RAIL_SWING of vdd)
+    is driven there and starts its hold afresh at t_p. A node that stays between them (an
+    AC-coupled input on its resistor) is never reset: its variance is periodic, the fixed point
+    var / (1 - exp(-2 sum g dt / c)) over the hold and the edge, which is its stationary
+    s / (4 g c) when its noise and conductance do not change. The crossing moves by the voltage
+    over the slew: white from edge to edge, sampled once an edge, S_t = 2 sigma^2 / f_edge
+    one-sided up to f_edge / 2. A slow (1/f) current i at the crossing moves the node by i m, m
+    the volts that a steady ampere leaves over the same parts. Returns (sigma in s, S_t(f) in
+    s^2/Hz)."""
+    f = np.asarray(f, dtype=float)
+    if not (edge["slew"] > 0 and edge["tau"] > 0 and edge["hold"] >= 0 and f_edge > 0 and vdd > 0 and holds):
+        raise NoiseError(f"edge of {edge['node']}: slew, duration, hold or supply not positive, or no hold point")
+    if f.max() > f_edge / 2 * (1 + 1e-9):
+        raise NoiseError("edge_jitter: offsets above half the edge rate")
+    segs = [(h, edge["hold"] / len(holds)) for h in holds] + [(cross, edge["tau"])]
+    var, m, keep = 0.0, 0.0, 1.0
+    for p, dt in segs:
+        if not (p["c"] > 0 and p["g"] >= 0 and p["s_w"] >= 0):
+            raise NoiseError(f"edge of {edge['node']}: a capacitance that is not positive, or a negative value")
+        e, v = _relax(p["g"], p["c"], dt)
+        var = var * e * e + held_variance(p["s_w"], p["g"], p["c"], dt)
+        m = m * e + v
+        keep *= e
+    if edge["swing"] < RAIL_SWING * vdd:
+        if 1 - keep * keep < 1e-6:
+            raise NoiseError(f"node {edge['node']} is neither driven nor loaded: its noise has no bound")
+        var /= 1 - keep * keep
+        m /= 1 - keep
+    sigma = math.sqrt(var) / edge["slew"]
+    s_fl = np.broadcast_to(np.asarray(cross["s_fl"], dtype=float), f.shape)
+    if (s_fl < 0).any():
+        raise NoiseError("edge_jitter: negative flicker noise")
+    return sigma, 2 * sigma ** 2 / f_edge + s_fl * (m / edge["slew"]) ** 2
+
+
+def node_admittance(f, y_abs, band=F_Y):
+    """(G, C) of a held node from |Y(f)| = |G + j 2 pi f C|, a least-squares line of |Y|^2 against
+    (2 pi f)^2 over band. Fails when |Y| does not rise as a capacitance's would."""
+    f = np.asarray(f, dtype=float)
+    y_abs = np.asarray(y_abs, dtype=float)
+    m = (f >= band[0] * (1 - 1e-9)) & (f <= band[1] * (1 + 1e-9)) & np.isfinite(y_abs)
+    if m.sum() < 2:
+        raise NoiseError("node_admittance: fewer than two frequencies in the band")
+    w2 = (2 * np.pi * f[m]) ** 2
+    y2 = y_abs[m] ** 2
+    a = np.column_stack([np.ones(m.sum()), w2 / w2.max()]) / y2[:, None]    # scaled, relative errors
+    (g2, c2), *_ = np.linalg.lstsq(a, np.ones(m.sum()), rcond=None)
+    if not c2 > 1e-4 * y2.max():                 # (w C)^2 at the band's top: 1 % of |Y| there at least
+        raise NoiseError("node_admittance: |Y| does not rise with frequency (not a capacitive node)")
+    c2 /= w2.max()
+    fit = np.sqrt(np.maximum(g2 + c2 * w2, 0))
+    if np.max(np.abs(fit / y_abs[m] - 1)) > 0.2:
+        raise NoiseError("node_admittance: |Y| is not that of a G and a C (fit off by over 20 %)")
+    return math.sqrt(max(g2, 0.0)), math.sqrt(c2)
+
+
+def white_and_flicker(f, s, band=F_WHITE):
+    """A noise spectrum split into its white level and its 1/f part: S = W + K / f fitted over band
+    (relative errors; short devices' 1/f reaches hundreds of MHz, so the band reaches GHz). The
+    1/f part is what stays of S over W at every frequency (zero where under it)."""
+    f = np.asarray(f, dtype=float)
+    s = np.asarray(s, dtype=float)
+    if not np.isfinite(s).all() or (s <= 0).any():
+        raise NoiseError("white_and_flicker: a spectrum that is not finite and positive")
+    m = (f >= band[0] * (1 - 1e-9)) & (f <= band[1] * (1 + 1e-9))
+    if m.sum() < 3:
+        raise NoiseError("white_and_flicker: fewer than three frequencies in the band")
+    a = np.column_stack([np.ones(m.sum()), band[0] / f[m]]) / s[m][:, None]
+    (w, k), *_ = np.linalg.lstsq(a, np.ones(m.sum()), rcond=None)
+    fit = max(w, 0.0) + max(k, 0.0) * band[0] / f[m]
+    if not w > 0 or np.max(np.abs(fit / s[m] - 1)) > 0.25:
+        # not white plus 1/f: a node that no device drives, whose little noise rises with
+        # frequency above a plateau (a neighbour's noise through a capacitance, which leaves no
+        # charge on the node): the plateau, the least from 100 kHz up, as its white level
+        w = float(s[f >= 1e5].min())
+    return float(w), np.maximum(s - w, 0.0)
+
+
+def switch_weights(slew_a, slew_b):
+    """A differential switch driven by two complementary edges changes over when their difference
+    crosses zero: t = (s_a t_a + s_b t_b) / (s_a + s_b). The weight of each edge's time."""
+    if not (slew_a > 0 and slew_b > 0):
+        raise NoiseError("switch_weights: slews must be positive")
+    return slew_a / (slew_a + slew_b), slew_b / (slew_a + slew_b)
+
+
+def edge_phase_noise(s_t, g=None, f0=F_OUT):
+    """Output phase noise (rad^2/Hz) of an edge-time noise S_t (s^2/Hz): at the PFD's input
+    (g, the open-loop gain G(f), given) a time error is one of the output where the loop tracks,
+    (2 pi f0)^2 S_t |G / (1 + G)|^2; on the output itself (g None), (2 pi f0)^2 S_t."""
+    s_t = np.asarray(s_t, dtype=float)
+    h = 1.0 if g is None else np.abs(np.asarray(g) / (1 + np.asarray(g))) ** 2
+    return (2 * np.pi * f0) ** 2 * s_t * h
+
+
+def path_spectrum(items, f):
+    """Edge-time spectrum of a path: items [(weight, S_t(f))], the nodes independent:
+    sum of weight^2 S_t."""
+    return sum(w * w * np.asarray(s, dtype=float) for w, s in items) + np.zeros(np.asarray(f).size)
+
+
 # ----------------------------------------------------------------------------- ngspice files
 
 def read_raw(path):
@@ -408,9 +800,10 @@ class Bench:
         self.vdd = float(env("SIGNOFF_VDD"))
         self.dir.mkdir(parents=True, exist_ok=True)
         self.ports = subckt_ports(Path(self.netlist).read_text())
-        for cell in ("bias", "v2i", "csa_ring", "tapbuf", "cp", "lpf", "pfd"):
+        for cell in ("bias", "v2i", "csa_ring", "tapbuf", "cp", "lpf", "pfd", "refbuf", "div"):
             if cell not in self.ports:
-                raise NoiseError(f"cell {cell} is not in {self.netlist}")
+                raise NoiseError(f"cell {cell} is not in {self.netlist} (the noise bench's cell list must hold it)")
+        self.subckts = parse_subckts(Path(self.netlist).read_text())
         self.has_vref = "vref" in self.ports
         if "VBG" in [p.upper() for p in self.ports["v2i"]] and not self.has_vref:
             raise NoiseError("v2i has a VBG input but vref is not a cell of this bench")
@@ -459,21 +852,34 @@ class Bench:
     # from that (alaquad/tapbuf_start.py).
     RING_START = {"xti": True, "xtq": True, "xt2": False, "xt4": False}
 
-    def buffers(self):
-        """Four tap buffers at mid trim (10000), loaded as in the loop, started from RING_START."""
+    # the four tap buffers: (INP, INN, OUTP, OUTN) nets
+    BUFFERS = {"xti": ("s1p", "s1n", "ip", "in"), "xtq": ("s3p", "s3n", "qp", "qn"),
+               "xt2": ("s2p", "s2n", "ck", "ckb"), "xt4": ("s4p", "s4n", "ck4", "ck4b")}
+    BUFFER_LOADS = {"ip": "cli ip 0 150f $ spine", "in": "clib in 0 150f $ spine", "qp": "clq qp 0 150f $ spine",
+                    "qn": "clqb qn 0 150f $ spine",
+                    "ck": "cck ck 0 10f $ divider input and wire (est., as the top's replica loads)",
+                    "ckb": "cckb ckb 0 10f $ replica of the divider load", "ck4": "cck4 ck4 0 10f $ replica",
+                    "ck4b": "cck4b ck4b 0 10f $ replica"}
+
+    def buffer_nets(self, name):
+        """The port nets of tap buffer `name` (mid trim 10000, power-down and SETTLE low)."""
+        ip, inn, op, on = self.BUFFERS[name]
+        return {"INP": ip, "INN": inn, "OUTP": op, "OUTN": on, "TRIM0": "t0", "TRIM1": "t0", "TRIM2": "t0",
+                "TRIM3": "t0", "TRIM4": "t1", "HALF": "t0", "PD": "pd", "SETTLE": "settle", "VDD": "vdd",
+                "VSS": 0}
+
+    def buffers(self, divider=False):
+        """Four tap buffers at mid trim (10000), loaded as in the loop, started from RING_START.
+        divider: the deck holds the divider itself on CK, so CK carries only its wire (4 fF, as the
+        top's cw_ck) instead of the estimate of the divider's input."""
         v = self.vdd
         lines = [f"vt1 t1 0 {v}", "vt0 t0 0 0"]
-        for name, (ip, inn, op, on) in {"xti": ("s1p", "s1n", "ip", "in"), "xtq": ("s3p", "s3n", "qp", "qn"),
-                                        "xt2": ("s2p", "s2n", "ck", "ckb"), "xt4": ("s4p", "s4n", "ck4", "ck4b")}.items():
-            nets = {"INP": ip, "INN": inn, "OUTP": op, "OUTN": on, "TRIM0": "t0", "TRIM1": "t0", "TRIM2": "t0",
-                    "TRIM3": "t0", "TRIM4": "t1", "HALF": "t0", "PD": "pd", "SETTLE": "settle", "VDD": "vdd",
-                    "VSS": 0}
-            lines.append(self.inst(name, "tapbuf", nets))
-        lines += ["cli ip 0 150f $ spine", "clib in 0 150f $ spine", "clq qp 0 150f $ spine",
-                  "clqb qn 0 150f $ spine",
-                  "cck ck 0 10f $ divider input and wire (est., as the top's replica loads)",
-                  "cckb ckb 0 10f $ replica of the divider load", "cck4 ck4 0 10f $ replica",
-                  "cck4b ck4b 0 10f $ replica"]
+        for name in self.BUFFERS:
+            lines.append(self.inst(name, "tapbuf", self.buffer_nets(name)))
+        loads = dict(self.BUFFER_LOADS)
+        if divider:
+            loads["ck"] = "cck ck 0 4f $ wire to the divider (the divider is in the deck)"
+        lines += list(loads.values())
         lines.append(start_ic(self.RING_START, os.environ.get("SIGNOFF_CORNER", "tt"), v))
         return lines
 
@@ -511,6 +917,7 @@ class Bench:
         if rc != 0 or bad:
             raise NoiseError(f"ngspice failed on {path.name} (exit {rc}: {bad[0].strip() if bad else '-'}); see {log}")
         m = re.findall(r"^steps = (\d+)", text, re.M)
+        m = re.findall(r"^Transient timepoints = (\d+)", text, re.M) or m    # rusage: every step, stored or not
         if m:
             self.steps[path.stem] = int(m[-1])
         return text
@@ -809,33 +1216,224 @@ def pump_noise(b, band, vctrl):
     return iu, idn, f, w / 1e12, fl / 1e12
 
 
-def pfd_pulse(b, band, vctrl):
-    """The PFD's UP and DN pulse widths at coincident REF and FB edges (s)."""
+# The PFD's edge paths (node names of spice/pfd.spice, instance xpfd; the reference buffer xrb).
+# Each edge that steers the pump: its trigger, and the two branches that drive the pump's
+# complementary switch gates (input first). The reset's common part (RST0, RD, RST) moves UP's
+# and DN's falling edges alike, so its charge cancels; only each side's own part is counted.
+PFD_EDGES = {
+    "up_rise": (("ref", "rise"),
+                [[("xpfd.y_u", "fall"), ("xpfd.t_u", "fall"), ("up", "rise")],
+                 [("xpfd.y_u", "fall"), ("xpfd.q_u", "rise"), ("upb", "fall")]]),
+    "up_fall": (("xpfd.rst", "rise"),
+                [[("xpfd.x_u", "fall"), ("xpfd.y_u", "rise"), ("xpfd.t_u", "rise"), ("up", "fall")],
+                 [("xpfd.x_u", "fall"), ("xpfd.y_u", "rise"), ("xpfd.q_u", "fall"), ("upb", "rise")]]),
+    "dn_rise": (("fb", "rise"),
+                [[("xpfd.y_d", "fall"), ("xpfd.t_d", "fall"), ("dn", "rise")],
+                 [("xpfd.y_d", "fall"), ("xpfd.q_d", "rise"), ("dnb", "fall")]]),
+    "dn_fall": (("xpfd.rst", "rise"),
+                [[("xpfd.x_d", "fall"), ("xpfd.y_d", "rise"), ("xpfd.t_d", "rise"), ("dn", "fall")],
+                 [("xpfd.x_d", "fall"), ("xpfd.y_d", "rise"), ("xpfd.q_d", "fall"), ("dnb", "rise")]]),
+}
+REFBUF_PATH = [("xrb.n1", "fall"), ("ref", "rise")]
+# The divider's FB edge: the S2 buffer's CK, the clock buffer, the retiming flop's output and the
+# FB driver (node names of spice/div.spice, instance xdiv).
+DIV_PATH = [("ck", "rise"), ("xdiv.ckb", "fall"), ("xdiv.cki", "rise"), ("xdiv.fbz", "fall"), ("fb", "rise")]
+
+
+class Held:
+    """The held decks of one transient: its blocks with every held node (held_set) fixed by a
+    source at its value at an instant of the transient. For each probed node and instant, .noise
+    gives the node's short-circuit noise current (the output, the current in its source) and,
+    from the gain to that output from its source, its admittance |Y|."""
+
+    def __init__(self, b, blocks, static, loads):
+        self.b, self.blocks, self.static, self.loads = b, blocks, static, loads
+        nodes = {}
+        for inst, cell, nets in blocks:
+            pins = [nets[p.upper()] for p in b.ports[cell]]
+            for n, g in cell_nodes(b.subckts, cell, pins, inst).items():
+                nodes[n] = nodes.get(n, False) or g
+        self.held = held_set(nodes, static)
+        self.index = {n: i for i, n in enumerate(self.held)}
+
+    def saves(self, name):
+        """wrdata lines for the transient: every held node, forty vectors a file."""
+        files, lines = [], []
+        for k in range(0, len(self.held), 40):
+            files.append(f"{name}_{k // 40}.txt")
+            lines.append(f"wrdata {files[-1]} " + " ".join(f"v({n})" for n in self.held[k:k + 40]))
+        return files, lines
+
+    def read(self, files, t_stop):
+        """The transient's waveforms {node: v} and its time, from the files of saves()."""
+        t, waves = None, {}
+        for fn in files:
+            w = read_wrdata(self.b.dir / fn, expect_stop=t_stop)
+            if t is None:
+                t = w["time"]
+            elif w["time"].shape != t.shape or not np.allclose(w["time"], t, rtol=0, atol=1e-18):
+                raise NoiseError(f"{fn}: its time points differ from {files[0]}'s")
+            waves.update({k[2:-1]: val for k, val in w.items() if k.startswith("v(")})
+        missing = [n for n in self.held if n not in waves]
+        if missing:
+            raise NoiseError(f"held nodes not recorded: {', '.join(missing[:5])}")
+        return t, waves
+
+    def noise(self, name, probes, t, waves, f):
+        """probes: [(node, instant)]. Returns, for each, dict(s_w, s_fl (on f), g, c)."""
+        b = self.b
+        for n, _ in probes:
+            if n not in self.index:
+                raise NoiseError(f"probed node {n} is not held")
+        body = [f"vst_{k} {k} 0 {v:.6g}" for k, v in self.static.items() if k != "0"]
+        body += [b.inst(inst, cell, nets) for inst, cell, nets in self.blocks] + list(self.loads)
+        at = {}
+        for n, tx in probes:
+            at.setdefault(tx, {m: float(np.interp(tx, t, waves[m])) for m in self.held})
+        first = at[probes[0][1]]
+        body.append("* every held node at its value at an instant of the transient (noiseless probes)")
+        for n, i in self.index.items():
+            body += [f"vh{i} hn{i} 0 dc {first[n]:.6f} ac 0", f"vs{i} hn{i} {n} 0"]
+        for i in sorted({self.index[n] for n, _ in probes}):
+            body.append(f"hs{i} sn{i} 0 vs{i} 1e6")
+        ctl, cur = [], None
+        for j, (n, tx) in enumerate(probes):
+            if tx != cur:
+                ctl += [f"alter vh{i} dc = {at[tx][m]:.6f}" for m, i in self.index.items()]
+                cur = tx
+            i = self.index[n]
+            ctl += [f"alter @vh{i}[acmag] = 1", f"noise v(sn{i}) vh{i} {F_EDGE_NOISE}", "setplot noise1",
+                    f"write {name}_{j}.raw onoise_spectrum inoise_spectrum", "destroy all",
+                    f"alter @vh{i}[acmag] = 0"]
+        b.run(b.write(name, body, "\n".join(ctl)))
+        out = []
+        for j in range(len(probes)):
+            nm, vals, _ = read_raw(b.dir / f"{name}_{j}.raw")
+            fr = vals[:, nm.index("frequency")].real
+            on = np.abs(vals[:, nm.index("onoise_spectrum")])
+            inn = np.abs(vals[:, nm.index("inoise_spectrum")])
+            if (on <= 0).any() or (inn <= 0).any():
+                raise NoiseError(f"{name}_{j}.raw: a node with no noise or no gain ({probes[j][0]})")
+            s_i = (on / 1e6) ** 2                                    # 1 V per uA
+            s_w, s_fl = white_and_flicker(fr, s_i)
+            g, c = node_admittance(fr, on / inn / 1e6)
+            out.append(dict(s_w=s_w, s_fl=loglog_interp(f, fr, s_fl), g=g, c=c))
+        return out
+
+
+def hold_points(e, n=HOLD_POINTS):
+    """The instants that stand for an edge's hold: the middles of n equal parts of [t_p, t_r]."""
+    return [e["t_p"] + (k + 0.5) / n * (e["t_r"] - e["t_p"]) for k in range(n)]
+
+
+def edge_noise(held, name, t, waves, groups, f):
+    """Jitter of edges: groups {source: (f_edge, [(weight, edge), ...])}. Each edge's node is held
+    at HOLD_POINTS instants of its hold and at its crossing (one .noise deck for all). Returns
+    {source: (sigma_white, S_t)} and the lines that report each node."""
+    probes, seen = [], {}
+    for _, items in groups.values():
+        for _, e in items:
+            for tx in hold_points(e) + [e["t"]]:
+                if (e["node"], tx) not in seen:
+                    seen[(e["node"], tx)] = len(probes)
+                    probes.append((e["node"], tx))
+    res = held.noise(name, probes, t, waves, f)
+    out, notes = {}, []
+    for src, (f_edge, items) in groups.items():
+        var, parts = 0.0, []
+        for w, e in items:
+            holds = [res[seen[(e["node"], th)]] for th in hold_points(e)]
+            cross = res[seen[(e["node"], e["t"])]]
+            sigma, s_t = edge_jitter(e, holds, cross, f, f_edge, held.b.vdd)
+            var += (w * sigma) ** 2
+            parts.append((w, s_t))
+            notes.append(f"# edge {src} {e['node']} {e['edge']}: weight {w:.2f}, slew {e['slew'] * 1e-9:.2f} V/ns, "
+                         f"swing {e['swing']:.2f} V, start {e['tau'] * 1e12:.1f} ps before, "
+                         f"held {e['hold'] * 1e9:.2f} ns, C {cross['c'] * 1e15:.2f} fF, G {cross['g'] * 1e6:.1f} uS, "
+                         f"white {cross['s_w']:.3g} A2/Hz, sigma {sigma * 1e15:.1f} fs")
+        out[src] = (math.sqrt(var), path_spectrum(parts, f))
+    return out, notes
+
+
+def branch_edges(t, waves, trigger, branches, window):
+    """One PFD edge: each branch walked back from its output's first edge after the trigger's last
+    (or first after t_after) edge; the weight of each node the sum of its branches' switch weights."""
+    walks = []
+    for br in branches:
+        node, edge = br[-1]
+        lv, sw = node_level(t, waves[node], *window)
+        x = crossings(t, waves[node], lv, edge=edge, hysteresis=0.2 * sw)
+        x = x[x > trigger]
+        if x.size == 0:
+            raise NoiseError(f"no {edge} of {node} after {trigger * 1e9:.3f} ns")
+        walks.append(walk_back(t, waves, br, float(x[0]) + 1e-15, window))
+    w = switch_weights(walks[0][-1]["slew"], walks[1][-1]["slew"])
+    items = {}
+    for wk, walk in zip(w, walks):
+        for e in walk:
+            key = e["node"]
+            if key in items:
+                if abs(items[key][1]["t"] - e["t"]) > 1e-12:
+                    raise NoiseError(f"the branches find different edges of {key}")
+                items[key] = (items[key][0] + wk, items[key][1])
+            else:
+                items[key] = (wk, e)
+    return list(items.values())
+
+
+def trigger_edge(t, waves, node, edge, window, after=None):
+    """The last edge of node (or the first after `after`) inside window."""
+    lv, sw = node_level(t, waves[node], *window)
+    x = crossings(t, waves[node], lv, edge=edge, hysteresis=0.2 * sw)
+    x = x[(x >= window[0]) & (x <= window[1])]
+    if after is not None:
+        x = x[x > after]
+        if x.size == 0:
+            raise NoiseError(f"no {edge} of {node} after {after * 1e9:.3f} ns")
+        return float(x[0])
+    if x.size == 0:
+        raise NoiseError(f"no {edge} of {node} in the window")
+    return float(x[-1])
+
+
+def pfd_run(b, band, vctrl, f):
+    """The PFD with the pump as its load, REF through the reference buffer and FB through a copy of
+    it (a bench driver, so that the two edges reach the PFD together, as in lock). Returns the
+    UP and DN pulse width t_on at coincident edges, and the reference buffer's and PFD's edge
+    jitter."""
     v = b.vdd
-    body = b.core(band) + ["vhold vctrl 0 {:.5f}".format(vctrl)]
-    # the pump as the PFD's load, its output held
     icp = pump_bits(b.table[band])
-    body += [f"vicp{i} icp{i} 0 {v if icp[i] else 0}" for i in range(3)]
-    body.append(b.inst("xcp", "cp", {"UP": "up", "UPB": "upb", "DN": "dn", "DNB": "dnb", "VCTRL": "vctrl",
-                                     "NB": "nb", "PB": "pb", "ICP0": "icp0", "ICP1": "icp1", "ICP2": "icp2",
-                                     "VDD": "vdd", "VSS": 0}))
-    body.append(b.inst("xpfd", "pfd", {"EN": "en", "REF": "ref", "FB": "fb", "UP": "up", "UPB": "upb",
-                                       "DN": "dn", "DNB": "dnb", "VDD": "vdd", "VSS": 0}))
     tr = 1 / F_REF
-    body += [f"ven en 0 pwl(0 0 2n 0 2.1n {v})",
-             "* REF and FB: coincident 100 ps edges through 50 ohm (the reference's source impedance)",
+    static = {"vdd": v, "en": v, "vctrl": vctrl, **{f"icp{i}": v if icp[i] else 0 for i in range(3)}}
+    pfd_nets = {"EN": "en", "REF": "ref", "FB": "fb", "UP": "up", "UPB": "upb", "DN": "dn", "DNB": "dnb",
+                "VDD": "vdd", "VSS": 0}
+    cp_nets = {"UP": "up", "UPB": "upb", "DN": "dn", "DNB": "dnb", "VCTRL": "vctrl", "NB": "nb", "PB": "pb",
+               "ICP0": "icp0", "ICP1": "icp1", "ICP2": "icp2", "VDD": "vdd", "VSS": 0}
+    blocks = [("xrb", "refbuf", {"REF_IN": "ref_in", "REF": "ref", "VDD": "vdd", "VSS": 0}),
+              ("xpfd", "pfd", pfd_nets), ("xcp", "cp", cp_nets)]
+    loads = ["cref ref 0 2f $ est. wire load (top: cw_ref)", "cfb fb 0 2f $ est. wire load (top: cw_fb)",
+             "cup up 0 2f $ est. wire load (top)", "cupb upb 0 2f $ est. wire load",
+             "cdn dn 0 2f $ est. wire load", "cdnb dnb 0 2f $ est. wire load"]
+    held = Held(b, blocks, static, loads)
+    body = b.core(band) + [f"vhold vctrl 0 {vctrl:.5f}"]
+    body += [f"vicp{i} icp{i} 0 {v if icp[i] else 0}" for i in range(3)]
+    body += [b.inst(inst, cell, nets) for inst, cell, nets in blocks] + loads
+    body += [b.inst("xfbd", "refbuf", {"REF_IN": "fb_in", "REF": "fb", "VDD": "vdd", "VSS": 0})
+             + " $ bench driver of FB: the reference buffer's copy, so FB reaches the PFD with REF",
+             f"ven en 0 pwl(0 0 2n 0 2.1n {v})",
+             "* REF_IN and FB_IN: coincident 100 ps edges through 50 ohm (the reference's source impedance)",
              f"vrs rs 0 pulse(0 {v} 5n 100p 100p {tr / 2 - 100e-12:.4g} {tr:.4g})",
              f"vfs fs 0 pulse(0 {v} 5n 100p 100p {tr / 2 - 100e-12:.4g} {tr:.4g})",
-             "rrs rs ref 50", "rfs fs fb 50", "cref ref 0 5f $ est. wire load", "cfb fb 0 5f $ est. wire load"]
+             "rrs rs ref_in 50", "rfs fs fb_in 50"]
+    t_keep = 5e-9 + 1.75 * tr           # the last two reference edges (45 and 65 ns) are kept
     t_stop = 5e-9 + 4 * tr
-    b.run(b.write("pfd", body, f"tran 1p {t_stop:.4g} 0 5p\nwrdata pfd.txt v(up) v(dn)"))
-    w = read_wrdata(b.dir / "pfd.txt", expect_stop=t_stop)
-    t = w["time"]
+    files, saves = held.saves("pfd")
+    b.run(b.write("pfd", body, f"tran 1p {t_stop:.4g} {t_keep:.4g} 5p\nrusage tranpoints\n" + "\n".join(saves)))
+    t, waves = held.read(files, t_stop)
     widths = []
-    for sig in ("v(up)", "v(dn)"):
-        r = crossings(t, w[sig], v / 2, edge="rise")
-        fa = crossings(t, w[sig], v / 2, edge="fall")
-        r = r[r > 5e-9 + tr]             # from the second reference edge on
+    for sig in ("up", "dn"):
+        r = crossings(t, waves[sig], v / 2, edge="rise")
+        fa = crossings(t, waves[sig], v / 2, edge="fall")
         for a in r:
             nxt = fa[fa > a]
             if nxt.size == 0:
@@ -843,7 +1441,89 @@ def pfd_pulse(b, band, vctrl):
             widths.append(nxt[0] - a)
     if len(widths) < 4:
         raise NoiseError(f"only {len(widths)} PFD pulses at coincident edges")
-    return float(np.mean(widths))
+    # the edges around the last reference edge
+    window = (t[0], t[-1])
+    t_ref = trigger_edge(t, waves, "ref", "rise", window)
+    groups = {"refbuf": (F_REF, [(1.0, e) for e in walk_back(t, waves, REFBUF_PATH, t_ref + 1e-15, window)])}
+    items = []
+    t_fb = trigger_edge(t, waves, "fb", "rise", window)
+    for key, ((tnode, tedge), branches) in PFD_EDGES.items():
+        t0 = {"ref": t_ref, "fb": t_fb}.get(tnode)
+        if t0 is None:
+            t0 = trigger_edge(t, waves, tnode, tedge, window, after=min(t_ref, t_fb))
+        items += branch_edges(t, waves, t0, branches, window)
+    groups["pfd"] = (F_REF, items)
+    res, notes = edge_noise(held, "pfdnoise", t, waves, groups, f)
+    return float(np.mean(widths)), res, notes
+
+
+def edges_run(b, band, vctrl, f):
+    """The ring at VCTRL for 750 MHz with its four tap buffers, the divider (N = 15) on the S2
+    buffer's CK and a PFD (held in reset) as FB's load. The I buffer's rising OUTP, the S2
+    buffer's CK edge that clocks FB up, and the divider's path to FB: their edge jitter."""
+    v = b.vdd
+    t_per = 1 / F_OUT
+    static = {"vdd": v, "pd": 0, "settle": 0, "t0": 0, "t1": v, "enl": 0, "refl": 0,
+              **{f"n{i}": v if bit else 0 for i, bit in enumerate(N_BITS)}}
+    div_nets = {"CK": "ck", "PD": "pd", "FB": "fb", "VDD": "vdd", "VSS": 0, **{f"N{i}": f"n{i}" for i in range(5)}}
+    pfdl_nets = {"EN": "enl", "REF": "refl", "FB": "fb", "UP": "upl", "UPB": "upbl", "DN": "dnl", "DNB": "dnbl",
+                 "VDD": "vdd", "VSS": 0}
+    blocks = [("xti", "tapbuf", b.buffer_nets("xti")), ("xt2", "tapbuf", b.buffer_nets("xt2")),
+              ("xdiv", "div", div_nets), ("xpfdl", "pfd", pfdl_nets)]
+    loads = [b.BUFFER_LOADS["ip"], b.BUFFER_LOADS["in"],
+             "cck ck 0 4f $ wire to the divider (the divider is in the deck)",
+             b.BUFFER_LOADS["ckb"], "cfb fb 0 2f $ est. wire load (top: cw_fb)"]
+    held = Held(b, blocks, static, loads)
+    body = b.core(band) + b.ring() + b.buffers(divider=True)
+    body += [f"vct vctrl 0 {vctrl:.5f}", f"vst_enl enl 0 0", f"vst_refl refl 0 0",
+             *[f"vst_n{i} n{i} 0 {v if bit else 0}" for i, bit in enumerate(N_BITS)],
+             b.inst("xdiv", "div", div_nets),
+             b.inst("xpfdl", "pfd", pfdl_nets) + " $ FB's load: the PFD's FB input (held in reset here)",
+             "cfb fb 0 2f $ est. wire load (top: cw_fb)", f".ic v(s1p)={v} v(s1n)=0",
+             "* the divider's clock at the rail that S2's start gives it (CK low): the divider has no",
+             "* operating point with its clock near mid-rail, where an AC-coupled buffer rests at DC",
+             f".ic v(ck)=0 v(ckb)={v}"]
+    files, saves = held.saves("edges")
+    tmax = t_per / EDGE_STEPS_PER_CYCLE
+    # rshunt: gmin stepping finds the whole circuit's operating point (as the loop bench's top)
+    b.run(b.write("edges", body, f"tran 1p {T_EDGES_STOP:.6e} {T_EDGES:.6e} {tmax:.4e}\nrusage tranpoints\n"
+                  + "\n".join(saves), options="method=trap klu rshunt=1e10"))
+    t, waves = held.read(files, T_EDGES_STOP)
+    window = (t[0], t[-1])
+    # the divider's last FB edge (its ratio is the divider bench's; here FB must toggle), the I
+    # buffer's period
+    lv, sw = node_level(t, waves["fb"], *window)
+    fb = crossings(t, waves["fb"], lv, edge="rise", hysteresis=0.2 * sw)
+    fb_fall = crossings(t, waves["fb"], lv, edge="fall", hysteresis=0.2 * sw)
+    lv, sw = node_level(t, waves["ip"], *window)
+    ip = crossings(t, waves["ip"], lv, edge="rise", hysteresis=0.2 * sw)
+    if fb.size < 1 or fb_fall.size < 1 or sw < 0.5 * v or ip.size < 4:
+        raise NoiseError(f"{fb.size} FB rising and {fb_fall.size} falling edges, {ip.size} I rising edges "
+                         "in the edges run")
+    period = float(np.polyfit(np.arange(ip.size), ip, 1)[0])
+    if abs(period * F_OUT - 1) > 0.01:
+        raise NoiseError(f"the ring runs at {1e-6 / period:.1f} MHz in the edges run, not 750")
+    chain = walk_back(t, waves, DIV_PATH, float(fb[-1]) + 1e-15, window)
+    groups = {"div": (F_REF, [(1.0, e) for e in chain[1:]])}
+    t_ck = chain[0]["t"]
+
+    def buffer_edges(inst, inp, inn, out, t_out):
+        win = (max(t[0], t_out - 2 * period), min(t[-1], t_out + period))
+        d = waves[inp] - waves[inn]
+        x = np.concatenate([crossings(t, d, 0.0, edge="rise"), crossings(t, d, 0.0, edge="fall")])
+        x = x[x < t_out]
+        if x.size == 0 or t_out - x.max() > 0.5 * period:
+            raise NoiseError(f"{inst}: no input crossing within half a period before its output edge")
+        pins = [b.buffer_nets(inst)[p.upper()] for p in b.ports["tapbuf"]]
+        cone = fan_in(flatten_cell(b.subckts, "tapbuf", pins, inst), out, set(static) | {"0", inp, inn})
+        cand = [n for n in held.held if n in cone and n not in (inp, inn)]
+        return auto_chain(t, waves, cand, float(x.max()), t_out, win, SWING_MIN * v, GUARD * period)
+
+    groups["divclk"] = (F_REF, [(1.0, e) for e in buffer_edges("xt2", "s2p", "s2n", "ck", t_ck)])
+    t_i = float(ip[ip <= t[-1] - period][-1])
+    groups["tapbuf"] = (F_OUT, [(1.0, e) for e in buffer_edges("xti", "s1p", "s1n", "ip", t_i)])
+    res, notes = edge_noise(held, "edgenoise", t, waves, groups, f)
+    return res, notes, period
 
 
 # ----------------------------------------------------------------------------- main
@@ -861,13 +1541,20 @@ def main():
     v2i = v2i_noise(b, band, vctrl, kick)
     filt = filter_noise(b, band, vctrl)
     pump = pump_noise(b, band, vctrl)
-    t_on = pfd_pulse(b, band, vctrl)
-    report(b, band, vctrl, f_mid, kick, ring, v2i, filt, pump, t_on)
+    f = offsets()
+    t_on, edges, notes = pfd_run(b, band, vctrl, f)
+    edges_out, notes_out, _ = edges_run(b, band, vctrl, f)
+    report(b, band, vctrl, f_mid, kick, ring, v2i, filt, pump, t_on, {**edges, **edges_out}, notes + notes_out)
     print(f"bench_wall_s = {time.time() - t_start:.0f}")
     return 0
 
 
-def report(b, band, vctrl, f_mid, kick, ring, v2i, filt, pump, t_on):
+def offsets():
+    """The offset frequencies of the result: the integration band, log-spaced."""
+    return np.logspace(np.log10(F_LO), np.log10(F_HI), GRID)
+
+
+def report(b, band, vctrl, f_mid, kick, ring, v2i, filt, pump, t_on, edges, notes):
     """Each source through its transfer function, integrated; prints the figures, writes the curve."""
     f_r, white_r, flick_r, shared_r = ring
     f_v, g_v = v2i
@@ -876,7 +1563,7 @@ def report(b, band, vctrl, f_mid, kick, ring, v2i, filt, pump, t_on):
     # the loop
     icp = 0.5 * (icp_up + icp_dn)
     kvco = kick["kvco"]
-    f = np.logspace(np.log10(F_LO), np.log10(F_HI), GRID)
+    f = offsets()
     z_f = np.interp(np.log(f), np.log(f_z), z.real) + 1j * np.interp(np.log(f), np.log(f_z), z.imag)
     g = open_loop_gain(f, icp, kvco, z_f)
     hp = np.abs(1 / (1 + g)) ** 2              # VCO-internal noise to the output
@@ -913,9 +1600,16 @@ def report(b, band, vctrl, f_mid, kick, ring, v2i, filt, pump, t_on):
     out["pump"] = s_i * (2 * np.pi * N_DIV / icp) ** 2 * lp
     out["pump"] = out["pump"] + out.pop("pump_idle", 0)
     out["v2i"] = out.get("v2i", 0) + out.pop("v2i_in", 0)
+    # the edges: the reference buffer, the PFD, the divider and the S2 buffer as its clock move the
+    # edges at the PFD's inputs, and a time error there is one of the output in band (through
+    # |G / (1 + G)|^2); the I buffer's own edge is on the output itself, after the loop
+    w0 = 2 * np.pi * F_OUT
+    for src, (_, s_t) in edges.items():
+        out[src] = edge_phase_noise(s_t, None if src == "tapbuf" else g)
 
     total = sum(out.values())
     jit = {k: jitter_s(f, s) for k, s in {**out, **ring_parts}.items()}
+    jit["edges"] = jitter_s(f, sum(out[k] for k in edges))
     j_total = jitter_s(f, total)
 
     # the curve for the plot
@@ -946,9 +1640,16 @@ def report(b, band, vctrl, f_mid, kick, ring, v2i, filt, pump, t_on):
             print(f"{k}_ps = {jit[k] * 1e12:.4g}")
     if "ring_via_vp" in jit:
         print(f"other_ps = {jit['ring_via_vp'] * 1e12:.4g}")
-    print("# left out: the reference's own noise (outside the IP), divider, PFD and reference-buffer")
-    print("# jitter, and the tap buffers' own noise on the output edges (not simulated here)")
-    for name in ("find", "curve", "kicks"):
+    for src, (sigma, _) in edges.items():
+        f_e = F_OUT if src == "tapbuf" else F_REF
+        print(f"edge_{src}_fs = {sigma * 1e15:.4g}")
+        print(f"{src}_floor_dbc_hz = {10 * np.log10(0.5 * w0 ** 2 * 2 * sigma ** 2 / f_e):.4g}")
+    for ln in notes:
+        print(ln)
+    print("# left out: the reference's own noise (outside the IP), the tap buffers' correctors' own")
+    print("# noise (slow: it steers the chains within the correctors' bandwidth; their nodes are held")
+    print("# in the edges' .noise), and supply and substrate noise")
+    for name in ("find", "curve", "kicks", "pfd", "edges"):
         if name in b.steps:
             print(f"steps_{name} = {b.steps[name]}")
     for name, wall in b.walls.items():
