@@ -1,4 +1,4 @@
-"""The tap buffers' start state for the benches: `.ic` lines (without `uic`).
+"""The tap buffers' bench start state: `.ic` lines (without `uic`).
 
 Every bench that holds tap buffers starts them through `start_ic`, so that a buffer's start
 follows the buffer in spice/tapbuf.spice and lives in one place. The lines name nodes inside
@@ -11,27 +11,50 @@ reads its log should fail on "IC on non-existent node".
                  None where the ring's start leaves them equal or free.
         corner:  tt, ss, ff or a crossing (unknown names take tt's values)
 
-First cut (AC-coupled chains with a duty corrector on each output): the correctors' OTA outputs
-VBP and VBN (each the bias of an AC-coupled input, integrated on 1.7 pF) at each corner, the mean
-of sample 1's loops at the end of the quad bench's run (2026-12-21, ring on VDD: tt 0.826, ss
-0.848, ff 0.819 V), and the averages MP and MN at VREF (100/201 of vdd); mismatch spreads VBP
-and VBN by about 19 mV rms, and the loops' time constant is about 95 ns at ff. Its outputs follow
-their AC-coupled inputs, so the ring's start does not enter.
+The buffer (two cross-coupled chains, an SR-latch sensor of the pair's rising-edge error and one
+integrating corrector): its outputs, trim nodes and the nodes between are latched by the cross
+inverters, so they start at the rails, OUTP high where INP starts above INN (the chain INN ->
+OUTP inverts five times) and low otherwise; OUTP low where the ring leaves the inputs free, so
+that S2's CK, the divider's clock, starts at a rail either way (the divider has no DC operating
+point with its clock between about 0.9 and 1.8 V). The sensor's averages MQ1, MQ (and MQB1, MQB)
+start at their settled common level (SENSE_CM, a share of VDD), so the corrector starts balanced and its mirror
+node OX takes its balanced level in the operating point; the integrator VC starts at the
+corner's settled level (CORRECTOR_START). First-cut buffers have none of these nodes.
 """
 
 from __future__ import annotations
 
+# VC, the corrector's integrator, settled on the ring at 750 MHz, nominal (V): duty bench at each
+# corner (see docs/attempts/quad_after_trim_2.md); mismatch moves it by some tens of mV, which the
+# loop settles within the benches' settling time.
+CORRECTOR_START = {"tt": 0.833, "ss": 0.810, "ff": 0.890}
+# The averages' common level as a share of VDD: each latch node rises through the cross pair
+# (slower than its direct fall), so it sits below VDD/2.
+SENSE_CM = {"tt": 0.46, "ss": 0.46, "ff": 0.46}
+
+# The first-cut buffer's table (VBP, VBN at each corner), which the benches used before this
+# buffer; kept only for the quad bench's test of that start. This module no longer gives it.
 FIRST_CUT_START = {"tt": (0.83, 0.83), "ss": (0.85, 0.85), "ff": (0.82, 0.82)}
 
 
 def start_ic(buffers: dict[str, bool | None], corner: str, vdd: float) -> str:
-    """Deck lines that start each listed tap buffer near its settled state."""
+    """Deck lines that start each listed tap buffer at a rail-latched, balanced state."""
     if not buffers:
         raise ValueError("start_ic: no tap buffer instance given")
-    vbp, vbn = FIRST_CUT_START.get(corner, FIRST_CUT_START["tt"])
-    vref = vdd * 100 / 201
+    if not 1.0 < vdd < 2.5:
+        raise ValueError(f"start_ic: vdd {vdd} V is not a supply of this IP")
+    vc = CORRECTOR_START.get(corner, CORRECTOR_START["tt"])
+    half = f"{vdd * SENSE_CM.get(corner, SENSE_CM['tt']):.4f}"
+    hi, lo = f"{vdd:.4f}", "0"
     nodes = []
-    for path in buffers:
-        nodes += [f"v({path}.vbp)={vbp}", f"v({path}.vbn)={vbn}", f"v({path}.mp)={vref:.4f}",
-                  f"v({path}.mn)={vref:.4f}"]
-    return "* the tap buffers near their settled state (alaquad/tapbuf_start.py)\n.ic " + " ".join(nodes)
+    for path, inp_high in buffers.items():
+        p_high = inp_high is True
+        outp, outn = (hi, lo) if p_high else (lo, hi)
+        nodes += [f"v({path}.outp)={outp}", f"v({path}.outn)={outn}",
+                  # the trim node C follows OUT (two inversions), D is between
+                  f"v({path}.cp)={outp}", f"v({path}.cn)={outn}",
+                  f"v({path}.dp)={outn}", f"v({path}.dn)={outp}",
+                  f"v({path}.mq1)={half}", f"v({path}.mqb1)={half}",
+                  f"v({path}.mq)={half}", f"v({path}.mqb)={half}",
+                  f"v({path}.vc)={vc:.4f}"]
+    return "* the tap buffers latched at the rails, their correctors balanced (alaquad/tapbuf_start.py)\n.ic " + " ".join(nodes)
