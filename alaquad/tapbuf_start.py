@@ -12,11 +12,13 @@ reads its log should fail on "IC on non-existent node".
         corner:  tt, ss, ff or a crossing (unknown names take tt's values)
 
 The buffer (two cross-coupled chains, an SR-latch sensor of the pair's rising-edge error and one
-integrating corrector): its outputs, trim nodes and the nodes between are latched by the cross
-inverters, so they start at the rails, OUTP high where INP starts above INN (the chain INN ->
-OUTP inverts five times) and low otherwise; OUTP low where the ring leaves the inputs free, so
-that S2's CK, the divider's clock, starts at a rail either way (the divider has no DC operating
-point with its clock between about 0.9 and 1.8 V). The sensor's averages MQ1, MQ (and MQB1, MQB)
+integrating corrector): its trim nodes C and the nodes D after them are latched by the cross
+inverters, so they start at the rails, and the outputs follow D in the operating point (the
+outputs are ports: inside an instance they bear the bench's net names, so no .ic names them):
+OUTP high where INP starts above INN (the chain INN -> OUTP inverts five times) and low
+otherwise; OUTP low where the ring leaves the inputs free, so that S2's CK, the divider's clock,
+starts at a rail either way (the divider has no DC operating point with its clock between about
+0.9 and 1.8 V). The sensor's averages MQ1, MQ (and MQB1, MQB)
 start at their settled common level (SENSE_CM, a share of VDD), so the corrector starts balanced and its mirror
 node OX takes its balanced level in the operating point; the integrator VC starts at the
 corner's settled level (CORRECTOR_START). First-cut buffers have none of these nodes.
@@ -50,9 +52,9 @@ def start_ic(buffers: dict[str, bool | None], corner: str, vdd: float) -> str:
     for path, inp_high in buffers.items():
         p_high = inp_high is True
         outp, outn = (hi, lo) if p_high else (lo, hi)
-        nodes += [f"v({path}.outp)={outp}", f"v({path}.outn)={outn}",
-                  # the trim node C follows OUT (two inversions), D is between
-                  f"v({path}.cp)={outp}", f"v({path}.cn)={outn}",
+        # OUTP and OUTN are ports, named inside the instance by the bench's own nets, so they are
+        # set through D, the output inverter's input: D opposite to OUT, C with OUT
+        nodes += [f"v({path}.cp)={outp}", f"v({path}.cn)={outn}",
                   f"v({path}.dp)={outn}", f"v({path}.dn)={outp}",
                   f"v({path}.mq1)={half}", f"v({path}.mqb1)={half}",
                   f"v({path}.mq)={half}", f"v({path}.mqb)={half}",

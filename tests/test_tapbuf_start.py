@@ -13,15 +13,28 @@ def ic_values(text):
     return {m[0]: float(m[1]) for m in re.findall(r"v\(([\w.]+)\)=([-0-9.e]+)", lines[0])}
 
 
-def test_outputs_start_latched_as_the_ring_starts_them():
-    # INP above INN: OUTP high (five inversions from INN); below or free: OUTP low.
+def test_chains_start_latched_as_the_ring_starts_them():
+    # INP above INN: OUTP high (five inversions from INN), so C high and D low on the P side;
+    # below or free: OUTP low. The outputs themselves are ports and get no .ic.
     v = ic_values(start_ic({"xpll.xtbi": True, "xpll.xtb2": False, "xt4": None}, "tt", 1.8))
-    assert (v["xpll.xtbi.outp"], v["xpll.xtbi.outn"]) == (1.8, 0.0)
-    assert (v["xpll.xtb2.outp"], v["xpll.xtb2.outn"]) == (0.0, 1.8)
-    assert (v["xt4.outp"], v["xt4.outn"]) == (0.0, 1.8)
-    # the trim node follows its output, D the other way
-    assert (v["xpll.xtbi.cp"], v["xpll.xtbi.dp"]) == (1.8, 0.0)
-    assert (v["xpll.xtb2.cn"], v["xpll.xtb2.dn"]) == (1.8, 0.0)
+    assert (v["xpll.xtbi.cp"], v["xpll.xtbi.dp"], v["xpll.xtbi.cn"], v["xpll.xtbi.dn"]) == (1.8, 0.0, 0.0, 1.8)
+    assert (v["xpll.xtb2.cp"], v["xpll.xtb2.dp"], v["xpll.xtb2.cn"], v["xpll.xtb2.dn"]) == (0.0, 1.8, 1.8, 0.0)
+    assert (v["xt4.cp"], v["xt4.dp"]) == (0.0, 1.8)
+    assert not any(k.endswith((".outp", ".outn")) for k in v)
+
+
+def test_every_named_node_is_an_inner_node_of_the_buffer():
+    # ngspice warns and ignores an .ic on a node that is not there: each name must be a node of
+    # the subcircuit's body, not one of its ports.
+    import pathlib
+    import re as _re
+    text = (pathlib.Path(__file__).resolve().parents[1] / "spice" / "tapbuf.spice").read_text()
+    body = _re.search(r"^\.subckt tapbuf (.*?)$(.*?)^\.ends tapbuf", text, _re.M | _re.S)
+    ports = set(body.group(1).lower().split())
+    words = set(body.group(2).lower().split())
+    for k in ic_values(start_ic({"xt": True}, "tt", 1.8)):
+        node = k.split(".", 1)[1]
+        assert node in words and node not in ports, node
 
 
 def test_every_listed_instance_gets_its_corrector_at_the_corners_values():
