@@ -81,6 +81,24 @@ buffer's nodes saved) the I buffer's OTA settled with −0.16 mV at its inputs w
 device sensitivities give with ideal edges (0.33 ps σ; 0.42 ps σ with 300 Ω and 150 fF on its
 inputs, where the stack's kickback reaches the node it reads).
 
+Quad bench (the worktree's benches/quad.py in a private copy that takes the private duty copy
+and a 20 ps maximum step; schematic, 2026-12-21):
+
+| corner, sample | before (°) | after (°) | code, HALF | I→Q rising spacing after (°) | eI / eQ after (ps) | steps |
+|---|---|---|---|---|---|---|
+| tt nominal | 0.100 | 0.164 | 16, 0 | | | 41,568 |
+| ss 1 | 0.985 | 0.197 | 18, 0 | 90.10 | 0.38 / −0.95 | 48,449 |
+| ss 2 | 1.323 | **1.885** | 7, 1 | 88.32 | 1.22 / 0.59 | 48,453 |
+
+Each run went over the bench's 35,000-step budget at 20 ps (the bench itself fails there), so
+none of these is a pass of the bench; the figures were printed before that check. In ss sample
+2 the trim settled nine codes from mid with the comparator's last margin −0.32 mV, so the
+detector read zero where the rising edges of I and Q were 88.32° apart; the buffers' terms
+account for about 0.25° of that (e: 180° × 1.81 ps / T; the pair duty term 0.14 %: 0.24°), so
+the rest, about 1.4°, is the detector's and comparator's offset in that sample (not measured
+apart here). e and the duties in the quad run agree with the duty bench's for the same sample
+(1.22 / 0.55 ps there).
+
 ## Findings on the way (design runs, tt unless named)
 
 1. A NAND SR latch with edge-detecting NANDs and output drivers: 1.8 ps σ of sensor offset (20
