@@ -583,3 +583,54 @@ Pump bench (benches/cp.sp, tt) for reference: DC mismatch -1.6 % at 0.85 V (DN s
   VCTRL estimated from the whole top's curve, and a ring slower than that estimate drifts late
   over 12 cycles faster than the pump corrects it.
   Not mended (pending `crossings_loop`).
+
+## Fifth round: CI time, divider power-down, noise edges, duty and quad benches (schematic, 2026-12-21)
+
+- Loop bench, whole-top curve: each VCTRL level was read 12 ns after its step while the ring
+  still settled (752.3 against 753.03 MHz at 0.6 V, tt), and interpolated over 0.25 V: the fit was
+  2.4 MHz off at 0.6 V, which set the ff_highrc run in lock 106.9 ps off (C7). Fix: the kept band's
+  curve 0.1 V either side of lock on the kicked ring bench; the run in lock starts from the
+  settling run's own state and fails when its first three errors pass 100 ps.
+- Loop bench at ff: a 25 ps step bound rejected a quarter of the steps at twice the Newton
+  iterations. Fix: 14 ps at ff, 16 ps at tt and ss (A/B of iterations and edge noise; at 20 ps the
+  lock run's last errors jumped 2.7 ps edge to edge at tt).
+- Model: the behavioural oscillator's trapezoidal lag (0.12 % at its step bound) put the model's
+  lock 2 to 6 mV high. Fix: the lag, measured on the oscillator alone, divided out of its curve.
+- Whole top at ss with the buffers started by `start_ic`: gmin and source stepping failed and the
+  transient operating point ran past 16 minutes. Fix: `.ic` on the divider's clock at a rail and
+  `rshunt=1e10` (7.6 s).
+- Loop bench at ff: its band was chosen at 0.85 V, a tie between bands 0 and 1. Fix: the search
+  at the logic's preset level, 8/17 VDD (band 0 at ff).
+- Loop bench at tt: a 1.15 µs lock run left a 9.7 ps spread (limit 10). Kept 1.25 µs.
+- Divider PD, first form: PDB's inverter was a new subcircuit, so the divider no longer used
+  div_inv_s, which the top's replicas need; the cell's sign-off netlist keeps only the subcircuits
+  the cell uses, and every whole-top deck failed with "unknown subckt". Fix: PDB's inverter is
+  div_inv_s.
+- Divider PD foot: w = 2 in series with CK's NMOS added 10.8 ps to CK to FB at tt (the flops'
+  clocking edge). Fix: w = 4 (+7.5 ps; w = 8 gave +5.9 ps for twice the load on PDB).
+- Start-up bench: FB's edges read by `meas ... rise=k` until one failed, which the sign-off tool
+  reads as a failed figure. Fix: the rising crossings as one vector. Vectors made by `let`
+  before `linearize` are lost (a new plot): kept in shell variables. The tool's default 30-minute
+  time-out stopped the tt run (127,000 steps). Fix: minutes from the measured run.
+- pd bench: the first-cut buffers' PD operating point is reached only by source stepping and is
+  not unique (the detector 75.3 against 44.0 µA at ff in two decks that differ elsewhere); blocks
+  fed by those buffers hold to tens of µA only.
+- Noise edges: the G and C fit of each edge node failed (its two columns about 20 decades apart).
+  Fix: scaled columns. The small devices' 1/f reaches 0.1 to 1 GHz, so a white level read there
+  counted 1/f. Fix: white plus 1/f fitted over 0.1 to 10 GHz. The retiming flop's output
+  overshoots to 1.86 V and droops, so its edge "started" 614 ps early (div 0.33 ps). Fix: the edge
+  starts where the node moves at 5 % of its crossing slope. Both chains of the first cut were
+  counted (572 fs). Fix: only the nodes upstream of OUTP (426 fs).
+- Duty bench, step control: with the kit's chgtol of 1e-14 C (ten times the charge on the
+  buffers' fF nodes) duty read 0.1 % off, e 0.7 ps and the crossing skew 1.5 ps, with 0.3 ps of
+  window-to-window noise. Fix: chgtol 1e-15 (A/B against trtol 1).
+- Duty and quad benches, VCTRL search inside the settling windows: it oscillated at ff (the
+  frequency lags VCTRL by some ns). Fix: VCTRL moves only on clean windows, by the secant of the
+  last two. At ss a window missed its 13 edges with the ring 1 % slow. Fix: windows reach back
+  1.25 times.
+- Quad bench: every wait was one REF cycle long (a floating-point compare, 1.99999 < 2). Fix:
+  rounded. Three of ten samples failed to read their decisions: ngspice's stop messages on stderr
+  cut the log's lines. Fix: stderr to its own file. A read-out at 0.82 V 2 ns after QCLK (tt
+  sample 7). Fix: read again with QCLK held high.
+- First-cut buffer on the duty bench: the outputs' means were flat while e still drifted 0.2 ps a
+  window. Fix: eI and eQ in the settling rule.
