@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""duty: duty cycle and the pairs' terms of the four tap buffers on the ring at 750 MHz.
+"""duty: duty cycle and the pairs' terms of the I and Q tap buffers on the ring at 750 MHz.
 
 Rows duty_low, duty_high (duty.min_pct, duty.max_pct), duty_match (duty.pair_duty_pct),
 pair_rise_skew (duty.rise_skew_ps) and pair_skew (duty.skew_ps), at tt, ss and ff with ten
@@ -13,12 +13,16 @@ Run by the sign-off tool from the project root, once per corner and sample, with
 The circuit is the top's clock path: bias, vref, v2i, csa_ring and four tap buffers as in
 spice/alaquad_pll.spice, untrimmed (mid code 10000, HALF off, PD and SETTLE low), with the
 top's wire loads; I and Q carry 150 fF each (the spine), S2's and S4's outputs 10 fF (the
-divider's input and its replica). No reference loop: the ring is held at 750 MHz by its
-control voltage.
+divider's input and its replica). S2's and S4's buffers are load replicas (alaquad/tapbuf_load.py:
+the same chains and ring load, no sensor or corrector), since no row reads them; an A/B at tt,
+nominal (2026-12-21) gave the I and Q figures within 0.06 ps of e and 0.01 % of duty of the
+full buffers', for 0.79 of the CPU and 0.93 of the steps (the ring 0.6 % faster at one VCTRL).
+No reference loop: the ring is held at 750 MHz by its control voltage.
 
 One transient (duty_run.sp), its start in the .control (see `control_start`):
-1. The ring starts latched (S1P at vdd, S1N at 0, as in the loop bench), the buffers from
-   alaquad/tapbuf_start.py consistent with it, VCTRL at the corner's table value.
+1. The ring starts latched at its own levels (RING_IC: S1P high, S1N low), the buffers from
+   alaquad/tapbuf_start.py consistent with it (their input nodes with the coupling capacitors'
+   running charge), VCTRL at the corner's table value.
 2. Windows of 12 ring cycles. Each reads the ring's frequency (S1P - S1N rising) and each clock
    output's mean over its own last 12 cycles (rising edge to rising edge, so no part cycle
    enters). From the second window on, a frequency more than 0.1 % off 750 MHz moves VCTRL by
@@ -31,7 +35,7 @@ Figures over the judged window's whole I cycles (at least 20, section 9): min_pc
 (least and greatest duty of I, IB, Q, QB), pair_duty_pct (|(dQ + dQB) - (dI + dIB)| / 2),
 rise_skew_ps (|eI| + |eQ|, e = t(OUTN rising) - t(OUTP rising) - T/2 of each pair; I: CLK_I
 is OUTP, CLK_IB OUTN), skew_ps (crossing skew: the largest |OUTP rise - OUTN fall| or |OUTP
-fall - OUTN rise| of the four buffers, as the pair_skew row asks); each of the five also over
+fall - OUTN rise| of the I and Q buffers, as the pair_skew row asks); each of the five also over
 the window's two halves, and drift_NAME = second half less first. The run counts as settled
 when every |drift_NAME| is within DRIFT_TOL; otherwise the bench prints its figures and fails.
 For the record: every duty, e and crossing skew, f_mhz, vctrl_v, band, search_iter (VCTRL
@@ -55,6 +59,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from alaquad.tapbuf_start import start_ic  # noqa: E402
+from alaquad.tapbuf_load import load_replica  # noqa: E402
 from alaquad import (WaveformError, crossing_skew, crossings, duty_cycle, frequency,  # noqa: E402
                      pair_duty_term, read_wrdata, rise_edge_error, worst_abs)
 
@@ -69,9 +74,9 @@ STEPS_RUN = 24             # the largest time step, T/24; the error control sets
 # noise of 0.05 % that no settling rule could read).
 NUMERICS = "method=trap chgtol=1e-15"
 # The search's start at each corner: band, VCTRL (V) and the slope (Hz/V) of a step where no
-# secant is at hand. From the bench's own nominal runs on the first-cut buffer with chgtol
-# 1e-15 (2026-12-21); a stale table costs windows, not accuracy.
-START = {"tt": (2, 0.576, 165e6), "ss": (3, 0.937, 110e6), "ff": (1, 0.520, 220e6)}
+# secant is at hand. From the bench's own nominal runs on this buffer with chgtol 1e-15
+# (2026-12-21; ff falls to band 0 near 1.0 V); a stale table costs windows, not accuracy.
+START = {"tt": (2, 0.421, 165e6), "ss": (3, 0.856, 110e6), "ff": (0, 1.000, 220e6)}
 F_TOL = 1e-3               # the search ends within 0.1 % of 750 MHz (the figures need 1 %)
 T_RING_START = 5e-9        # the ring's start from its latched state, before the first window
 MAX_SEARCH = 6             # VCTRL moves at most
@@ -96,14 +101,24 @@ STEP_BUDGET = {"tt": 12000, "ss": 12000, "ff": 14800}
 DRIFT_TOL = {"min_pct": 0.05, "max_pct": 0.05, "pair_duty_pct": 0.025, "rise_skew_ps": 0.25,
              "skew_ps": 0.25}
 BANDS_TRIED = 3
+# The ring's start: latched, but at its own levels rather than the rails. (high, low, mean) of
+# its outputs: the operating point's levels with S1 latched (the other stages follow it) and the
+# mean while it runs at 750 MHz, nominal, from the bench's runs at each corner (2026-12-21). From
+# the rails (S1P at vdd) the I buffer's coupling capacitor held 1.2 V too much, its first cycles
+# kicked the sensor's averages, and its corrector took about 150 ns to come back.
+RING_IC = {"tt": (0.880, 0.106, 0.570), "ss": (0.970, 0.141, 0.618), "ff": (0.818, 0.087, 0.545)}
 
 # buffer: (OUTP node, OUTN node); I's OUTP is CLK_I, its OUTN CLK_IB
-PAIRS = {"I": ("ip", "in"), "Q": ("qp", "qn"), "S2": ("ck2p", "ck2n"), "S4": ("ck4p", "ck4n")}
+PAIRS = {"I": ("ip", "in"), "Q": ("qp", "qn")}
 # the pairs whose e the settling watches: the pair_rise_skew row's
 E_PAIRS = [PAIRS["I"], PAIRS["Q"]]
 # each buffer's instance and whether the ring's latched start puts its INP above its INN
 # (S1P high: S2P low, S3P high, S4P low; each CSA half inverts)
 BUFFERS = {"xti": True, "xtq": True, "xt2": False, "xt4": False}
+# S2's and S4's buffers are load replicas (alaquad/tapbuf_load.py): no row reads their outputs,
+# and without their sensors and correctors a run costs about 0.6 of the CPU (nominal, tt,
+# 2026-12-21)
+LOADS = ("xt2", "xt4")
 
 
 class BenchError(RuntimeError):
@@ -139,7 +154,7 @@ def run_ngspice(deck: Path, rundir: Path) -> str:
 # The clock path of the top (spice/alaquad_pll.spice): its blocks and estimated wire loads.
 CIRCUIT = """.include {header}
 .include {netlist}
-vdd vdd 0 {{vdd}}
+{replica}vdd vdd 0 {{vdd}}
 vpd pd 0 0
 vset settle 0 0
 xb pd nb pb vdd 0 bias
@@ -168,8 +183,8 @@ vt1 t1 0 {{vdd}}
 vt0 t0 0 0
 xti s1p s1n t0 t0 t0 t0 t1 t0 pd settle ip in vdd 0 tapbuf
 xtq s3p s3n t0 t0 t0 t0 t1 t0 pd settle qp qn vdd 0 tapbuf
-xt2 s2p s2n t0 t0 t0 t0 t1 t0 pd settle ck2p ck2n vdd 0 tapbuf
-xt4 s4p s4n t0 t0 t0 t0 t1 t0 pd settle ck4p ck4n vdd 0 tapbuf
+xt2 s2p s2n t0 t0 t0 t0 t1 t0 pd settle ck2p ck2n vdd 0 tapbuf_load
+xt4 s4p s4n t0 t0 t0 t0 t1 t0 pd settle ck4p ck4n vdd 0 tapbuf_load
 * I and Q on the spine (150 fF each); S2's CK into the divider and S2's complement and S4's
 * outputs into its replica (the top: 6 fF of gates and 4 fF of wire)
 cl1 ip 0 150f
@@ -186,8 +201,6 @@ cl8 ck4n 0 10f
 RUN_DECK = """duty: four tap buffers on the ring at 750 MHz, band {band}
 """ + CIRCUIT + """vct vctrl 0 {vctrl:.6f}
 {ic}
-* the ring from its latched state, as in the loop bench
-.ic v(s1p)={{vdd}} v(s1n)=0
 .save {save}
 .control
 set wr_singlescale
@@ -211,9 +224,14 @@ def value_of(log: str, name: str) -> float:
 
 
 def buffer_ic(corner: str, vdd: float, prefix: str = "") -> str:
-    """Deck lines that start the four buffers near their settled state, consistent with the
-    ring's latched start (alaquad/tapbuf_start.py)."""
-    return start_ic({prefix + k: v for k, v in BUFFERS.items()}, corner, vdd)
+    """Deck lines that start the ring latched at its own levels (RING_IC) and the four buffers
+    near their settled state, consistent with it (alaquad/tapbuf_start.py, with the ring's
+    levels, so that the coupling capacitors start with their running charge)."""
+    hi, lo, mean = RING_IC.get(corner, RING_IC["tt"])
+    return (f"* the ring latched at its own levels (S1P high, S1N low), as it runs at 750 MHz\n"
+            f".ic v({prefix}s1p)={hi:.4f} v({prefix}s1n)={lo:.4f}\n"
+            + start_ic({prefix + k: v for k, v in BUFFERS.items()}, corner, vdd, ring=(hi, lo, mean),
+                       loads=tuple(prefix + k for k in LOADS)))
 
 
 def control_windows(vdd: float, clocks: list[str], epairs: list[tuple[str, str]], kv: float | None,
@@ -465,6 +483,7 @@ def run_deck(rundir: Path, header: str, netlist: str, band: int, vctrl: float, i
              **extra) -> str:
     deck = rundir / name
     deck.write_text(body.format(header=header, netlist=netlist, band=band, vctrl=vctrl, ic=ic,
+                                replica=load_replica(Path(netlist).read_text()),
                                 numerics=NUMERICS,
                                 save=" ".join(f"v({n})" for n in save), start=control,
                                 **bits(band), **extra))

@@ -85,7 +85,7 @@ PHASE_OFFSET = 2e-9     # the reference arrives this long after the feedback edg
 # state and VCTRL from the fitted curve it crept from 2 to 16 ps, toward its static error, between
 # 0.56 and 0.92 us (at 16 and at 20 ps steps), and a 1.15 us run left a 9.7 ps spread in its last
 # 20 cycles (against 10).
-T_LOCK = float(os.environ.get("ALAQUAD_LOOP_US", "1.25")) * 1e-6
+T_LOCK = float(os.environ.get("ALAQUAD_LOOP_US", "1.4")) * 1e-6
 # The two-run form's settling run: at ff it settled into 5 ps by 0.80 us of 1.25 us (0.04 us
 # before its last 20 cycles, 2026-12-21); it is a small circuit, so it runs longer.
 T_SETTLE_RUN = 1.5e-6

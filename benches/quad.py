@@ -23,7 +23,8 @@ QCLK moved VX - VXB by 16 mV through the StrongARM's kickback, ff sample 1, 2026
 One transient (quad_run.sp):
 1. The start of the duty bench (benches/duty.py, `control_start`): VCTRL's search and settling
    windows. The detector's filters start at vdd/2 (90 deg), the ring latched, the buffers from
-   alaquad/tapbuf_start.py. Unsettled by T_MAX, the run goes on and the bench fails at its end.
+   alaquad/tapbuf_start.py (S2's and S4's are the duty bench's load replicas). Unsettled by
+   T_MAX, the deck runs no search: the bench prints before_unsettled_deg and fails.
 2. before_deg over the settled window (the last 25 cycles), at mid code.
 3. The trim search by the logic's rule (rtl/qtrim.sv), inside the transient (stop / alter /
    resume): SAR over QTRIM[4:0], MSB first, from 10000, QCMP = 1 (Q late) clearing the bit on
@@ -35,7 +36,8 @@ One transient (quad_run.sp):
    zero before it settles (see TAU_DET); the
    deck reads QCMP T_READ after each rising edge and changes the code there. The deck's codes
    are replayed here by the same rule and must agree; margin_mv_k and drift_mv_k show what was
-   left at each decision.
+   left at each decision. Past the step budget after a decision, the search stops there and the
+   bench fails (a run that fails costs no more than it must: design review C4).
 4. After the last decision, settling windows again (duty loops and ring, no VCTRL move); after_deg
    over the last 25 cycles once settled.
 Figures (`name = number`): before_deg, after_deg, drift_before_deg and drift_after_deg (each
@@ -128,8 +130,7 @@ cwvx vx 0 2f
 cwvxb vxb 0 2f
 cwqc qc 0 5f
 {ic}
-* the ring latched, as in the duty bench; the detector's filters at vdd/2 (90 degrees)
-.ic v(s1p)={{vdd}} v(s1n)=0
+* the ring latched as in the duty bench (its start lines above); the detector's filters at vdd/2 (90 degrees)
 .ic v(vx)={{vdd/2}} v(vxb)={{vdd/2}} v(xqd.fx)={{vdd/2}} v(xqd.fxb)={{vdd/2}}
 .save {save}
 .control
@@ -138,13 +139,16 @@ set wr_vecnames
 {start}
 let half = {half}
 let vhi = {vdd}
-* settled (1) or not by T_MAX (2): the search runs either way, and the bench fails on 2
+* settled (1): the search runs; not settled by T_MAX (2): the bench fails, so the search is
+* not run (design review C4: a run that fails costs no more than it must)
 let h_go0 = 0
 if h_state = 1
   let h_go0 = 1
 end
-if h_state = 2
-  let h_go0 = 1
+if h_go0 = 0
+  let h_n1 = length(time) - 1
+  echo "search_skipped = 1"
+  echo "unsettled_steps = $&h_n1"
 end
 if h_go0 = 1
   compose h_nmax values {nmax}
@@ -348,6 +352,13 @@ if h_go0 = 1
     if bad = 1
       let done = 1
     end
+    * over the step budget (the bench fails there): the search stops at this decision
+    let h_nb = length(time) - 1
+    if h_nb > {budget}
+      echo "over_budget = $&h_nb at decision $&st"
+      let bad = 2
+      let done = 1
+    end
   end
   echo "result_code = $&code"
   echo "result_half = $&hf"
@@ -377,6 +388,26 @@ wrdata run.txt {save}
 .endc
 .end
 """
+
+
+def unsettled(rundir: Path, log: str, half: float, tmax: float, spent: int) -> None:
+    """A start not settled by T_MAX: print what was measured (before_deg over the last window,
+    unjudged, and the steps) and fail; the deck ran no search."""
+    if value_of(log, "search_skipped") != 1:
+        raise duty.BenchError("the start did not settle, yet the deck did not say it skipped the search")
+    t_now = value_of(log, "t_settled")
+    d = read_wrdata(rundir / "run.txt")
+    t = d["time"]
+    v = {n: d[f"v({n})"] for n in ("ip", "in", "qp", "qn")}
+    try:
+        before, _, drift = settled_quad(t, v, half, t_now)
+        print(f"before_unsettled_deg = {before['worst_deg']:.6g}")
+        print(f"drift_before_unsettled_deg = {drift:.6g}")
+    except (WaveformError, duty.BenchError) as e:
+        print(f"quad: before_deg of the unsettled start not measured: {e}")
+    print(f"steps_start = {int(value_of(log, 'unsettled_steps')) + spent}")
+    raise duty.BenchError(f"the outputs had not settled by {tmax * 1e9:.0f} ns, before the search; "
+                          "the search was not run")
 
 
 def value_of(log: str, name: str) -> float:
@@ -509,7 +540,7 @@ def main() -> int:
                             nmin=N_MIN, m0=f"{M0:.6g}", kres=f"{kres:.4g}",
                             margin=f"{T_MARGIN:.6g}", tref=f"{T_REF:.6g}", tedge=f"{T_EDGE:.6g}",
                             tread=f"{T_READ:.6g}", back=f"{duty.BACK:.6g}", nread=N_REREAD,
-                            after=after)
+                            after=after, budget=budget - spent)
         state, nxt = duty.started(log, band)
         if nxt is None:
             break
@@ -520,6 +551,14 @@ def main() -> int:
         raise duty.BenchError("the VCTRL search found no step to 750 MHz")
     for line in re.findall(r"^quad_error: .*$", log, re.M):
         raise duty.BenchError(line)
+    if state == 2:
+        # not settled by T_MAX: the deck ran no search; before_deg over the last window, unjudged
+        unsettled(rundir, log, half, tmax, spent)
+    over = re.findall(r"^over_budget = (\d+) at decision (\d+)", log, re.M)
+    if over:
+        n, k = int(float(over[0][0])), int(over[0][1])
+        raise duty.BenchError(f"the quad run passed its budget of {budget} time steps ({n + spent} at "
+                              f"decision {k} of the search, which stopped there)")
     if value_of(log, "bad_run") != 0:
         raise duty.BenchError("the deck could not finish the trim search")
     t_settled = value_of(log, "t_settled")
@@ -624,9 +663,6 @@ def main() -> int:
         raise duty.BenchError(f"the ring ran at {f_ring / 1e6:.1f} MHz, not within 1 % of 750 MHz")
     if fig["qcal_fail"]:
         print("qcal_fail: the check at r - 1 and r + 2 did not decide low and high, or r reached 0 or 31")
-    if state == 2:
-        raise duty.BenchError(f"the outputs had not settled by {tmax * 1e9:.0f} ns, before the search: "
-                              "its figures are printed but not judged settled")
     if after_state != 1:
         raise duty.BenchError(f"the outputs had not settled {T_AFTER_MAX * 1e9:.0f} ns after the last decision")
     late = [f"{k} moved {fig[k]:+.4g} deg" for k in ("drift_before_deg", "drift_after_deg")

@@ -6,6 +6,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import sys
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from alaquad.tapbuf_load import load_replica  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -47,10 +51,11 @@ def waves(duties, es, drift=None, cycles=40, points=200):
 
 
 def test_figures_known_answer():
-    # Catches: the pair term from one output, e's sign, |eI| + |eQ| with S2 or S4 in it, the
-    # min and max over the wrong phases.
-    du = {"I": 0.5, "IB": 0.5, "Q": 0.5, "QB": 0.505, "S2": 0.47, "S2B": 0.53}
-    es = {"I": 0.4 * PS, "Q": -0.9 * PS, "S2": 5 * PS}
+    # Catches: the pair term from one output, e's sign, the min and max over the wrong phases.
+    # S2's and S4's buffers are load replicas in the bench (alaquad/tapbuf_load.py): not read.
+    assert set(duty.PAIRS) == {"I", "Q"}
+    du = {"I": 0.5, "IB": 0.5, "Q": 0.5, "QB": 0.505}
+    es = {"I": 0.4 * PS, "Q": -0.9 * PS}
     d = waves(du, es)
     t = d["time"]
     whole, drift = duty.judged(t, d, VDD / 2, t[-1])
@@ -60,8 +65,8 @@ def test_figures_known_answer():
     assert whole["max_pct"] == pytest.approx(50.5, abs=2e-3)
     assert whole["e"]["I"] == pytest.approx(0.4 * PS, abs=0.02 * PS)
     assert whole["e"]["Q"] == pytest.approx(-0.9 * PS, abs=0.02 * PS)
-    # S2 at 47 / 53 % with e = 5 ps: OUTN falls 0.03 T + 5 ps after OUTP rises, the worst of the four
-    assert whole["skew_ps"] == pytest.approx(0.03 * T / PS + 5, abs=0.05)
+    # Q: QB at 50.5 % with e = -0.9 ps: OUTN falls 0.005 T - 0.9 ps off OUTP's rise, the worse pair
+    assert whole["skew_ps"] == pytest.approx(0.005 * T / PS - 0.9, abs=0.05)
     assert not duty.unsettled(drift)
 
 
@@ -138,12 +143,16 @@ def test_duty_deck_renders(tmp_path):
     control = duty.control_start("ss", 1.71, clocks, 77.9, 400e-9, 0.8)
     assert balanced(control)
     text = duty.RUN_DECK.format(header="h", netlist="n", band=3, vctrl=0.8, ic=duty.buffer_ic("ss", 1.71),
+                                replica=load_replica((ROOT / "spice" / "tapbuf.spice").read_text()),
                                 save=" ".join(f"v({c})" for c in clocks), start=control, numerics=duty.NUMERICS,
                                 **duty.bits(3))
     assert not re.search(r"\{(?!vdd\})", text.replace("{vdd/2}", "")), "an unfilled placeholder"
     assert text.count("meas tran h_rb") == len(clocks) + 1
     assert text.count("targ v(in) val=0.85500 rise=12 td=$&h_ra") == 1   # e of I over 12 cycles
-    assert ".ic v(s1p)={vdd} v(s1n)=0" in text
+    # the ring latched at its own levels at ss, the buffers' input nodes with it; S2 and S4 replicas
+    assert ".ic v(s1p)=0.9700 v(s1n)=0.1410" in text
+    assert "v(xti.an)=" in text and "v(xt2.ap)=" in text and "v(xt2.vc)" not in text
+    assert text.count("tapbuf_load\n") >= 2 and ".subckt tapbuf_load " in text
 
 
 def test_quad_deck_renders():
@@ -151,9 +160,12 @@ def test_quad_deck_renders():
     after = "\n".join(duty.control_windows(1.8, clocks, duty.E_PAIRS, None, "3e-7 + tnow", "after"))
     start = duty.control_start("tt", 1.8, clocks, 55.6, 1e-6, 0.586)
     text = quad.DECK.format(header="h", netlist="n", band=2, vctrl=0.586, ic="", save="v(ip)", start=start,
+                            replica="", budget=35000,
                             half="0.9", vdd="1.8", nmax="0 5 4 3 2 3 4 3", nmin=2, m0="0.008", kres="1.6", margin="5e-10", tref="2e-08",
                             tedge="1e-10", tread="2e-09", back="1.76e-08", after=after, nread=4, numerics=duty.NUMERICS,
                             **duty.bits(2))
     control = text[text.index(".control"):text.index(".endc")]
     assert balanced(control)
     assert "alter @vqclk[pwl]" in control and "meas tran h_a1 avg v(vx)" in control
+    # no search on an unsettled start, and a stop past the step budget
+    assert 'echo "search_skipped = 1"' in control and "if h_nb > 35000" in control
