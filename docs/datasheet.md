@@ -130,40 +130,39 @@ offset −25.4 ps driven from the PFD.
 
 ### Tap buffer (`tapbuf`)
 
-The buffer in the top is the first cut: two identical single-ended paths, AC coupled, five
-inversions each, each taking the opposite input so that OUTP follows INP and OUTN follows INN.
-AC coupling takes any ring common mode (0.5..1.0 V) and swing. One duty-cycle corrector a path:
-the output is averaged by res_high_po into a MOS capacitor, a 5-transistor OTA compares it with
-VREF (0.4976 of VDD: the 150 fF edges are not shaped alike, so the average reads about 0.25 %
-below the crossing duty) and sets the DC level of the path's input. The trim switches 16, 8, 4,
-2 and 1 unit loads onto both paths' internal nodes alike: about 1.2 ps a unit at 750 MHz.
-The HALF and PD ports are wired but not used by this cut.
+Two chains, INN → OUTP and INP → OUTN, each behind the first cut's input network (20 fF of MIM
+into a small inverter i1, so the ring's load is the first cut's), i1 self-biased at its own trip
+through 150 kΩ, then i1b, i2 on the trim node C, i3 and i4 into the 150 fF spine. The chains are
+cross-coupled strongly at C and D and weakly at the outputs, so the pair leaves complementary and
+with like edges (the pair duty term stays small). The corrector senses the pair's rising-edge
+error itself (design review C1, C2): an SR latch set by OUTP rising and reset by OUTN rising,
+pulled low directly by NMOS stacks, gives avg(Q) − avg(QB) = 2e·VDD/T, 0.37 ps a mV at
+750 MHz, with e = t(OUTN↑) − t(OUTP↑) − T/2. One OTA (pair nfet 16/6 µm, mirror pfet lvt 10/14
+µm, 9 µA, doubled while SETTLE is high) integrates that on 1.6 pF and steers ±0.55 µA into the
+two chains' input nodes, about ±30 ps of e, so e is nulled whatever its source (the ring's
+halves, the chains). There is no common-mode duty loop: the output stage is centred for the
+48..52 % rows. The trim unit is two minimum half units on C (16, 8, 4, 2 and 1 units), and HALF
+switches one half unit; every buffer carries them, so the ring's taps are loaded alike. PD
+parks both chains low with every node at a rail. The corrector's offset is 0.50 mV σ (0.19 ps
+of e) over 30 mismatch operating points at tt (`tapbuf_offset` in `blocks/blocks.toml`). The
+design, its runs and what would be next are in `docs/attempts/quad_after_trim_2.md` (attempt 1
+was the first-cut buffer).
 
-The pair skew of two independent chains is structural (design review L3: 3.2 / 1.2 / 3.6 ps at
-tt / ss / ff on its bench against 1.3 ps). A differential buffer was built (commit d2d33f1):
-latches on the trim node and on the outputs tie the two chains, and a differential and a
-common-mode integrating corrector steer the first stage; it met its duty and its trim, and ran
-at 1.9 GHz at ff, but its skew with mismatch was 5 ps at tt, and the whole loop then had no DC
-operating point, so it waits (`docs/attempts/pair_skew_1.md`). A second differential buffer, with no latch (a PMOS
-pair with diode and cross-coupled loads, a pseudo-differential second stage, a differential and
-a common-mode duty loop, a half unit and PD), kept the whole loop's operating point at every
-corner but was withdrawn after the CI run of commit d54805d (2026-12-21, not finished): with it
-the ring stopped at band 0's window bottom at tt (tune_low not measured), the buffer missed edges
-at band 7's top, the least duty reached 47.8 % and the greatest 52.6 % with mismatch, and its pair
-skew was 7 to 52 ps (`docs/attempts/pair_skew_2.md`). A third (2026-12-21,
-`docs/attempts/pair_skew_3.md`) kept the first cut's input network, self-biased the first
-inverters, tied the two chains with AC-coupled cross inverters and steered the inputs with one
-differential duty loop (pair WL 20 µm², shared tail) and a common one, with a half unit and a
-full PD path (four buffers 0.016 to 1.09 µA in PD): with its loops acting at DC its outputs sat
-at mid-rail in the operating point, where the divider has no DC solution at tt; with its outputs
-held low instead the top had no operating point at ff and its duty reached 46.96 % at ff. It was
-not put in the top. pair_skew stays pending after three recorded attempts.
+Buffer bench (schematic, nominal, working tree of 2026-12-21, recorded there): duty 50.35 /
+50.8 / 50.11 % at tt / ss / ff, e 0.007 / 0.345 / −0.033 ps, delay 518 / 658 / 383 ps, trim LSB
+1.22 / 1.31 / 1.07 ps, power 2.96 / 2.75 / 3.28 mW with 150 fF a side (against the plan's 1.5 mW:
+the sensor takes about 0.9 mW), PD current 0.0099 / 0.18 / 0.0021 µA. In the whole top the four
+buffers bring the loop's power at tt from 7.47 to 13.48 mW (loop bench, design run of commit
+053bc83's circuits, 2026-12-21), within the 16 mW row.
 
-On the duty bench the first cut (ring on VDD, correctors started from the operating point,
-design runs of 2026-12-21) gives 49.13..49.15 % duty at tt and 49.46..49.54 % at ss nominal,
-and 48.07..50.13 % in two mismatch samples at each of tt and ss; its pair skew there is 14.4 ps
-at tt and 11.8 ps at ss nominal (25 to 32 ps in the samples), a common duty error of its two
-single-ended chains. The duty and quad benches are out of the configuration (pending).
+In the duty and quad benches S2's and S4's buffers are load replicas, `tapbuf_load`, generated
+by `alaquad/tapbuf_load.py` from this subcircuit: the same chains, trims and cross inverters,
+without the sensor, its averages, the corrector and the steering. No row reads their outputs.
+
+The crossing skew (OUTP rising against OUTN falling, the `pair_skew` row) is (d − ½)·T for two
+chains at a common duty d: it moves no rising edge and the quadrature row does not see it
+(design review C1). This buffer, centred at 50.3 % at tt, has 4.1 ps of it on I and Q; the
+row stays pending with its three earlier attempts (`docs/attempts/pair_skew_1.md` to `_3.md`).
 
 ### Bias (`bias`)
 
@@ -227,8 +226,8 @@ loop filter. Native NMOS input pairs (Vgs about 0.1..0.3 V) let one design work 
 ### Divider (`div`)
 
 N = 12..16 (N[4:0] binary). A 3/4 dual-modulus prescaler (two TSPC flops at full rate), a
-2-bit Johnson counter clocked once per prescaler cycle, a static mode decode and one retiming
-flop: 73 transistors. The TSPC flops (Yuan-Svensson) have no output inverter: their stage-3
+2-bit Johnson counter clocked once per prescaler cycle, a static mode decode, one retiming
+flop and a power-down path: 82 transistors. The TSPC flops (Yuan-Svensson) have no output inverter: their stage-3
 node is the state, Q = not D at the rising clock edge. Prescaler, clocked by CKI (CK buffered),
 bb = not b: a' = b | (not a & not M4), b' = not a; M4 = 1 divides by 4, M4 = 0 by 3, and every
 state is in the loop in both modes (no lock-up state). Counter, clocked by bb: c' = d,
@@ -237,6 +236,27 @@ for 10000 (N2 and N3 enter no gate; the logic refuses other values). FB is d ret
 one rising edge every N CK cycles, and CK to FB is one buffer, one clk-q and the output
 inverter, whatever the counter's delay. The full-rate paths are one CK period each; at ss,
 1.2 GHz, d settles 290 ps after the CKI edge and M4 520 ps after it.
+
+Power-down. PD = 1 makes the first clock stage, NAND(CK, PDB), hold CKB high and CKI low
+whatever CK does: its foot (w = 4, eight times the CK device) opens, so a CK left at mid-rail
+draws no current there. With CKI low every flop's first two stages are static and only the five
+stage-3 state nodes float; one minimum device each holds them at a rail: b and fbz high, a, c and
+d low (b high keeps bb, the counter's clock, low; fbz high leaves FB low). The held state is one
+of the cycle's, so at PD's fall the divider counts from a known state: the first FB edge comes
+3.4 ns (750 MHz, N = 15) and 1.2 ns (1.9 GHz, N = 12) after PD falls at tt, and the first whole
+period is right (div_start cases 7 and 8, at every corner). In PD the divider draws 0.0029 /
+0.053 / 0.00056 µA at tt / ss / ff with CK held at 0, VDD/2 or VDD (div bench); before the path,
+with its clock parked, its nodes sat mid-rail and drew 157 µA at ff. The path costs 7.5 / 11.5
+/ 4.7 ps of CK to FB at tt / ss / ff; CK's own gates are unchanged, and PDB's inverter is
+div_inv_s, which keeps that subcircuit in the sign-off netlist for the top's replicas on CKB,
+CK4 and CK4B. With PD = 0 and CK held between about 0.9 and 1.8 V the divider has no ordinary DC
+solution (its flops' dynamic nodes float), so benches start the tap buffers at a rail.
+
+Divider bench (schematic, commit e98edb4, 2026-12-21): every ratio N = 12..16 right at 300, 750,
+1200, 1600 and 1900 MHz at tt, ss and ff (`fb_wrong_count` 0); CK to FB 190.5 / 253.8 / 146.0 ps
+and 0.120 / 0.112 / 0.130 mW at 750 MHz, N = 15; from forced states and from PD it reaches its
+cycle at 750 MHz (N = 15) and at 1.9 GHz (N = 12) at every corner (benches/div.sp and
+div_start.sp).
 
 ### Quadrature detector (`qdet`)
 
@@ -305,7 +325,7 @@ response to the same reference phase step (the agreement row).
 |---|---|---|---|
 | REF_IN | in | CMOS, 50 MHz | reference from the pad (the benches drive it through 50 Ω with 100 ps edges) |
 | EN | in | CMOS | PFD enable; low holds both flip-flops in reset (pump idle) |
-| PD | in | CMOS | power-down of every block, 1 = off (the first-cut tap buffers do not use it yet: see the pending list) |
+| PD | in | CMOS | power-down of every block, 1 = off (the whole IP then draws under 1.1 µA at every corner: pd bench) |
 | PRESET | in | CMOS | loop filter preset to 8/17 of VDD, 1 = on |
 | SETTLE | in | CMOS | bypass of the V-to-I's bias and reference filters during start-up, 1 = bypass |
 | BAND0..BAND2 | in | CMOS | oscillator band, binary (BAND2 the MSB) |

@@ -634,3 +634,31 @@ Pump bench (benches/cp.sp, tt) for reference: DC mismatch -1.6 % at 0.85 V (DN s
   sample 7). Fix: read again with QCLK held high.
 - First-cut buffer on the duty bench: the outputs' means were flat while e still drifted 0.2 ps a
   window. Fix: eI and eQ in the settling rule.
+
+## Sixth round: the new tap buffer in the top, duty and quad benches on it (schematic, 2026-12-21)
+
+- CI of the fifth round's last submission ended SIGNOFF FAIL (2,929 s): the duty bench's own
+  rows duty_match and pair_rise_skew failed and were not in `signoff/pending`, which the tool
+  counts as a failure rather than an open item. Fix: every row that a CI run can miss is listed,
+  and the pending list is set from the design runs of the commit that goes to CI.
+- Loop bench at tt with the new buffers: the 1.25 µs lock run left 10.8 ps of spread in its last
+  20 reference cycles (settle row ≤ 10): the error crept from +1.5 to −20.5 ps, its static value,
+  between 0.62 and 1.08 µs (band 1 at 1.128 V, where the pump's mismatch is larger than band 2's).
+  Fix: 1.4 µs (2.2 ps spread; 953 s wall at tt).
+- Duty bench on the new buffer: not settled by T_MAX at any corner, nominal. Causes: the START
+  table was the first cut's (the new buffer loads the ring less: band 2 at 0.421 V, not 0.576, for
+  750 MHz at tt; band 0 near 1.0 V at ff), and the ring's latched start at the rails left the I
+  buffer's coupling capacitor 1.2 V off its running charge (the ring runs 0.12..0.88 V), which
+  kicked the sensor's averages: the corrector's VC fell 60 mV below its settled level and took
+  some 150 ns back (its loop crosses near 4 MHz). Fixes: START re-measured; the ring latched at its own levels;
+  the input nodes started shifted by 0.45 of their input's step (1.0 over-corrected: +27 mV);
+  CORRECTOR_START re-measured (ss 0.810 → 0.828 V). tt nominal then settled at 155 ns, ss at 155
+  ns; ff still at 219 ns (its first windows' e moves 5 to 7 ps whatever the input nodes' start).
+- Corrector speed: doubling the steering tail (for a faster loop) made e ring at tt and ff
+  (window-to-window moves of 0.2 to 0.4 ps at tt, 12.7 ps excursions at ff) and settled later at
+  tt (267 against 171 ns). Not kept. SETTLE high through the start (twice the OTA's tail) did not
+  shorten it either: the loop's proportional path, through the mirror node, sets its speed.
+- Step control: trtol 15 or reltol 2e-3 left 0.5 to 1 ps of numerical noise a window in e (the
+  settling rule's tolerance is 0.2 ps), so neither run settled. Kept: trap, chgtol 1e-15, default
+  trtol and reltol. The maximum step (T/24, T/36, T/48) does not set the steps on this buffer
+  (10,944 / 10,935 / 10,944 at tt): the error control does.
