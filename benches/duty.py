@@ -15,7 +15,7 @@ spice/alaquad_pll.spice, untrimmed (mid code 10000, HALF off, PD and SETTLE low)
 top's wire loads; I and Q carry 150 fF each (the spine), S2's and S4's outputs 10 fF (the
 divider's input and its replica). S2's and S4's buffers are load replicas (alaquad/tapbuf_load.py:
 the same chains and ring load, no sensor or corrector), since no row reads them; an A/B at tt,
-nominal (2026-12-21) gave the I and Q figures within 0.06 ps of e and 0.01 % of duty of the
+nominal (2026-12-21/22) gave the I and Q figures within 0.06 ps of e and 0.01 % of duty of the
 full buffers', for 0.79 of the CPU and 0.93 of the steps (the ring 0.6 % faster at one VCTRL).
 No reference loop: the ring is held at 750 MHz by its control voltage.
 

@@ -152,8 +152,8 @@ Buffer bench (schematic, nominal, working tree of 2026-12-21, recorded there): d
 50.8 / 50.11 % at tt / ss / ff, e 0.007 / 0.345 / −0.033 ps, delay 518 / 658 / 383 ps, trim LSB
 1.22 / 1.31 / 1.07 ps, power 2.96 / 2.75 / 3.28 mW with 150 fF a side (against the plan's 1.5 mW:
 the sensor takes about 0.9 mW), PD current 0.0099 / 0.18 / 0.0021 µA. In the whole top the four
-buffers bring the loop's power at tt from 7.47 to 13.48 mW (loop bench, design run of commit
-053bc83's circuits, 2026-12-21), within the 16 mW row.
+buffers bring the loop's power at tt from 7.47 to 13.48 mW (loop bench, CI run of commit
+28422ee), within the 16 mW row.
 
 In the duty and quad benches S2's and S4's buffers are load replicas, `tapbuf_load`, generated
 by `alaquad/tapbuf_load.py` from this subcircuit: the same chains, trims and cross inverters,
@@ -395,54 +395,56 @@ with at least 61° of margin.
 
 Corners as the locked limits define them: tt is 1.8 V, 27 °C; ss is slow, 1.71 V, 125 °C, high
 R and C; ff is fast, 1.89 V, −40 °C, low R and C. Unless a row says otherwise, each figure
-comes from the sign-off run of commit d2cf052 on 2026-12-21 (`HOME=$(mktemp -d) CI=true bash
+comes from the sign-off run of commit 28422ee on 2026-12-22 (`HOME=$(mktemp -d) CI=true bash
 .ci/run` in a clean clone, which runs `signoff run signoff/alaquad.toml`; runs named "CI"
-below; its circuits are those of d512a52), on the schematic: kit devices with junction areas and estimated wire loads. Figures in
+below), on the schematic: kit devices with junction areas and estimated wire loads. Figures in
 brackets are printed, not judged.
 
 | row | figure | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|---|
-| tune_low | lowest frequency of band 0 | ≤ 600 MHz | 393 | 336 | 484 | tune, CI, schematic |
-| tune_high | highest frequency of band 7 | ≥ 800 MHz | 1343 | 1083 | 1668 | tune, CI, schematic |
-| tune_overlap | least overlap of adjacent bands | ≥ 10 % | 43.9 | 29.0 | 50.9 | tune, CI, schematic |
+| tune_low | lowest frequency of band 0 | ≤ 600 MHz | 429 | 363 | 524 | tune, CI, schematic |
+| tune_high | highest frequency of band 7 | ≥ 800 MHz | 1341 | 1073 | 1674 | tune, CI, schematic |
+| tune_overlap | least overlap of adjacent bands | ≥ 10 % | 43.9 | 29.1 | 50.8 | tune, CI, schematic |
 | (D1) | bands that oscillate from a latched common mode | 8 | 8 | 8 | 8 | tune, CI, schematic |
-| supply_pushing (own) | kvdd as a share of Kvco at 750 MHz | ≤ 50 % | 126.5 | 206.7 | 56.2 | tune, CI, schematic: **not met** after four attempts (the fourth met it on the tune bench, 16.5 / 31.2 / 12.0 %, and was withdrawn: the loop at ss did not settle) |
-| ugb | unity-gain frequency | 1..3 MHz | 1.92 | 1.57 | 2.08 | model, CI |
-| phase_margin | phase margin | ≥ 50° | 62.2 | 62.2 | 61.3 | model, CI |
-| lock_time | lock from the release of reset | ≤ 30 µs | 19.93 | 18.65 | 18.65 | model, CI (quantised by the lock detector's 1.28 µs windows: at tt the start-up's 10 ns later settling, 0.85 against 0.84 µs since that run leaves out the tap buffers, moved it one window from 18.65) |
-| jitter | rms, 10 kHz..25 MHz | ≤ 12 ps (tt) | 9.79 | | | noise estimate, CI |
-| jitter_stretch | the same | ≤ 9 ps (tt, stretch) | 9.79 | | | noise estimate, CI: not met |
-| lock_typ, lock | phase error, last 20 reference cycles | ≤ 100 ps | 25.22 | 29.07 | 13.56 | loop, CI; ff: the settling run (behavioural oscillator and divider fitted at ff, transistor PFD, pump and filter); schematic |
-| settle_typ, settle | its peak-to-peak | ≤ 10 ps | 2.35 | 7.05 | 4.60 | as lock |
-| spur | reference spur at the I output | ≤ −35 dBc | −79.5 | −74.8 | −52.5 | loop, CI; ff: twelve reference cycles on transistors started in lock; schematic |
-| power | mean supply power in lock | ≤ 16 mW (tt) | 7.47 | (7.20) | (7.97) | as spur |
-| agreement | model against the loop, phase step | ≤ 20 % | 12.0 | 15.6 | 16.5 | as lock |
-| pd_current (own) | supply current with PD high | ≤ 10 µA | 3,705 | 3,373 | 5,318 | pd, CI, schematic: **not met** (first-cut tap buffers) |
-| pair_skew (own) | tap buffer OUTP/OUTN skew with mismatch | ≤ 1.3 ps | | | | duty bench not in the configuration with the first-cut buffer (pending after three attempts; the first cut 14.4 / 11.8 ps nominal at tt / ss, design runs of 2026-12-21) |
-| duty_low, duty_high | least and greatest duty of the four phases | 48..52 % | | | | duty bench not in the configuration (pending; the first cut 48.07..50.13 % in two samples at each of tt and ss, design runs of 2026-12-21) |
-| quad_after_trim | quadrature error after trim | ≤ 1.5° | | | | quad bench not in the configuration (pending; the first cut, sample 1: 2.31 / 3.06° at tt / ss, qcal_fail at ff, design runs of 2026-12-21) |
+| supply_pushing (own) | kvdd as a share of Kvco at 750 MHz | ≤ 50 % | 107.0 | 232.6 | 50.1 | tune, CI, schematic: **not met** after four attempts (the fourth met it on the tune bench, 16.5 / 31.2 / 12.0 %, and was withdrawn: the loop at ss did not settle) |
+| ugb | unity-gain frequency | 1..3 MHz | 1.76 | 1.50 | 2.11 | model, CI |
+| phase_margin | phase margin | ≥ 50° | 62.0 | 62.2 | 61.4 | model, CI |
+| lock_time | lock from the release of reset | ≤ 30 µs | 18.65 | 19.93 | 18.65 | model, CI (quantised by the lock detector's 1.28 µs windows) |
+| jitter | rms, 10 kHz..25 MHz | ≤ 12 ps (tt) | 10.06 | | | noise estimate, CI |
+| jitter_stretch | the same | ≤ 9 ps (tt, stretch) | 10.06 | | | noise estimate, CI: not met |
+| lock_typ, lock | phase error, last 20 reference cycles | ≤ 100 ps | 20.52 | 12.56 | 29.36 | loop, CI; ss and ff: the settling run (behavioural oscillator and divider fitted at the corner, transistor PFD, pump and filter); schematic |
+| settle_typ, settle | its peak-to-peak | ≤ 10 ps | 2.217 | 1.097 | 0.114 | as lock |
+| spur | reference spur at the I output | ≤ −35 dBc | −81.1 | −66.7 | −81.6 | loop, CI; ss and ff: ten reference cycles on transistors started from the settling run's state; schematic |
+| power | mean supply power in lock | ≤ 16 mW (tt) | 13.48 | (12.85) | (15.00) | as spur |
+| agreement | model against the loop, phase step | ≤ 20 % | 13.5 | 11.7 | 13.6 | as lock |
+| pd_current (own) | supply current with PD high | ≤ 10 µA | 0.056 | 1.08 | 0.012 | pd, CI, schematic |
+| duty_low, duty_high | least and greatest duty of the four phases | 48..52 % | | | | duty, CI: **not measured**: 9 / 9 / 8 of the ten runs at tt / ss / ff not settled by T_MAX (pending); 49.86..51.26 % over all 30 runs' last windows |
+| duty_match (own) | the pairs' duty term \|(dQ + dQB) − (dI + dIB)\|/2 | ≤ 0.25 % | | | | duty, CI: **not measured** (as duty_low); at most 0.146 % over all runs' last windows |
+| pair_rise_skew (own) | \|eI\| + \|eQ\| | ≤ 1.3 ps | | | | duty, CI: **not measured** (as duty_low); 0.93 / 2.26 / 1.92 and 0.37 ps in the four settled runs |
+| pair_skew (own) | the buffers' crossing skew | ≤ 1.3 ps | | | | duty, CI: **not measured** (as duty_low; pending after three attempts: it measures a common duty error, C1); 3.98..5.94 / 10.2..12.9 / 0.50..1.93 ps over the runs' last windows |
+| quad_after_trim | quadrature error after trim | ≤ 1.5° | | | | quad, CI: **not measured**: no run settled before its search and finished within budget (pending) |
 | logic_bench, logic_cases, logic_reset | failures, cases, unknown outputs after reset | 0, ≥ 5, 0 | 0, 74, 0 | | | logic bench, CI (RTL, no corner) |
 | flow rows | routing, slack | | | | | not built (pending) |
 
-More figures, from the CI run of commit 9f4e87b (2026-12-21), whose circuits are this release's:
+More figures, from the same CI run (commit 28422ee):
 
 | figure | tt | ss | ff | from |
 |---|---|---|---|---|
-| band kept by the search for 750 MHz | 2 | 3 | 0 | model, CI |
-| VCTRL locked (model) | 0.572 V | 0.939 V | 1.158 V | model, CI |
-| Kvco at 750 MHz | 168 MHz/V | 105 MHz/V | 262 MHz/V | model, CI |
-| pump code from the table, Icp | 2, 45.3 µA | 3, 50.4 µA | 0, 36.7 µA | model, CI |
+| band kept by the search for 750 MHz | 1 | 3 | 0 | model, CI |
+| VCTRL locked (model) | 1.133 V | 0.853 V | 1.002 V | model, CI |
+| Kvco at 750 MHz | 172 MHz/V | 100 MHz/V | 265 MHz/V | model, CI |
+| pump code from the table, Icp | 1, 40.2 µA | 3, 50.4 µA | 0, 36.7 µA | model, CI |
 | R, C1, C2 of the filter | 25.0 kΩ, 12.5 pF, 0.81 pF | 29.9 kΩ, 14.1 pF, 0.91 pF | 21.0 kΩ, 11.1 pF, 0.71 pF | model, CI |
 | pump window (both currents within 10 %) | 0.20..1.59 V | 0.23..1.465 V | 0.20..1.70 V | tune, CI |
 | window detector trips | 0.299 / 1.393 V | 0.284 / 1.323 V | 0.314 / 1.463 V | model, CI |
-| PFD delay, divider delay | 127, 183 ps | 184, 242 ps | 91, 142 ps | model, CI |
-| bias and ring settled to 1 % after PD | 840 ns | 1,080 ns | 660 ns | model, CI |
-| ring current at 750 MHz | 1.01 mA | 1.19 mA | 0.87 mA | tune, CI |
-| ring supply ripple over a cycle | 1.53 % | 1.83 % | 1.99 % | tune, CI |
-| kvdd (frequency per volt of VDD at 750 MHz) | 212 MHz/V | 236 MHz/V | 145 MHz/V | tune, CI |
+| PFD delay, divider delay, reference buffer delay | 115, 191, 105 ps | 169, 254, 136 ps | 81, 147, 82 ps | model, CI |
+| bias and ring settled to 1 % after PD | 850 ns | 1,080 ns | 650 ns | model, CI |
+| ring current at 750 MHz | 0.96 mA | 1.17 mA | 0.81 mA | tune, CI |
+| ring supply ripple over a cycle | 1.56 % | 1.18 % | 1.98 % | tune, CI |
+| kvdd (frequency per volt of VDD at 750 MHz) | 185 MHz/V | 254 MHz/V | 127 MHz/V | tune, CI |
 
-Lock from reset at tt is 19.93 µs against the plan's 22.5 µs: bias 2 µs, band search 11.44 µs,
-then acquisition and four lock windows (18.65 µs at ss and ff, one window less). The logic bench, on its plant, locks in 18.7..20.0 µs
+Lock from reset is 18.65 / 19.93 / 18.65 µs at tt / ss / ff against the plan's 22.5 µs: bias
+2 µs, band search 11.44 µs, then acquisition and four lock windows (ss one window more). The logic bench, on its plant, locks in 18.7..20.0 µs
 at N = 12..16 at every corner's band table and in 30.2 µs after one band retry.
 
 
@@ -491,6 +493,27 @@ benches (the same source, loads and check) found the first wrong ratio at 4.0 GH
 15) and 2.2 GHz at ss (N = 14): at the limit a divide-by-3 step of the prescaler comes out as
 divide-by-4, so the mode path (counter, decode, prescaler), not the full-rate loop, sets it.
 
+Block benches at tt and the blocks' crossings (`make blocks CORNER=tt` and `make crossings` for
+pfd, vwin, qdet, qcmp and cp, schematic, commit 512f356's circuits, which for these blocks are
+this release's, 2026-12-21): bias 2 s, cp 446 s, lpf 2 s, vwin 170 s, refbuf 13 s, pfd 216 s,
+qdet 87 s and qcmp 100 s at tt; at the four crossings qdet gives 19.8..21.5 mV a degree with
+0.17..0.40 mV of ripple, settled in 66..101 ns, qcmp reads its offset as 0, vwin trips at 0.167
+and 0.775 of VDD, the PFD's pulses are 290..530 ps wide with no dead zone, and the pump's window
+reaches 0.17..1.55 V at ss_cold with its replica within 1.9 mV (the pump bench there took
+1,530 s). The crossings of the loop above, of tune, model and the divider ran with the first-cut
+tap buffers and were not rerun with this release's (pending `crossings_loop`, `crossings_blocks`).
+
+This release's tap buffer on its own bench at tt, ss and ff is in its section above. The
+start-up bench (`benches/startup.sp`, the whole top from PD with SETTLE high, design review C9;
+schematic, this release's circuits, 2026-12-21): FB right from its first period at tt and ss,
+17.6 / 26.1 ns after PD falls, no window of the band search's first count wrong (10 / 8 FB
+periods in it), N = 15, the ring at 1024.1 / 825.9 MHz in band 4 as the search starts;
+132,097 / 125,408 steps, 34 minutes of CPU at tt. At ff the first FB edge comes 23.6 ns after PD falls
+and FB holds N ring cycles and N CK edges in every period from 100.0 ns on (the periods before
+are not right: the buffers' start from PD), long before the first window at 2.31 µs: 12 FB
+periods in the first window, none wrong, the ring at 1275.4 MHz in band 4, 154,546 steps
+(71 minutes wall, shared with other runs).
+
 ## Changes from the original CSA ring
 
 The oscillator carries the current-steering amplifier ring of Yang et al. ("A Low Jitter
@@ -522,8 +545,17 @@ filter. Each source goes through its transfer function: the ring's devices throu
 free-running phase noise, high-passed by the loop; VCTRL and current sources through Kvco or
 the measured gains of VP and VPB, low-passed by the loop (the filter's impedance from `.ac`, the
 measured Icp and Kvco, N = 15). The output phase noise is integrated from 10 kHz to 25 MHz.
-Reference, divider, PFD, reference buffer and tap buffer jitter are left out, and the bench says
-so (pending). The phase noise by source is `docs/plots/phase_noise.png`.
+The edges of the reference buffer, the PFD, the divider, S2's buffer (the divider's clock) and
+the I tap buffer add their own jitter: one transient of the ring at 750 MHz with its four
+buffers, the divider at N = 15 and the PFD's load gives each edge; small decks hold the nodes
+that drive its gates at their transient values, `.noise` at points of the hold and at the
+crossing gives each node's noise current (white and 1/f, fitted up to 10 GHz), conductance and
+capacitance, and the noise charge over the hold and the edge, over the edge's slope, is its
+jitter (the `edge_*_fs` figures). With this release's buffer the I buffer's edge is 856 fs and
+the five edges together 0.56 ps of the total at tt (noise bench, design run of 2026-12-21; the
+first cut's were 426 fs and 0.27 ps). Left out, and printed as such: the reference's own noise,
+the correctors' slow noise, supply and substrate noise. The phase noise by source is
+`docs/plots/phase_noise.png` (plotted from the first cut's run).
 
 
 ## Plots
@@ -552,46 +584,54 @@ runs it in a clean clone after the unit tests (`make test`). The benches:
 | noise | command (`model/noise.py`) | bias, cp, lpf, pfd, vref, v2i, csa_ring, tapbuf | jitter_ps and each source's share |
 | logic | command (`benches/logic.py`), no corner | rtl/ and tb/ in Icarus | failures, cases, x_after_reset |
 | pd | deck (`benches/pd.sp`) | the whole top, PD high | idd_ua and each block's share |
+| duty | command (`benches/duty.py`), ten samples a corner | bias, vref, v2i, csa_ring, the I and Q tap buffers, S2's and S4's as load replicas, the top's wire loads | min_pct, max_pct, pair_duty_pct, rise_skew_ps, skew_ps, their drifts, steps |
+| quad | command (`benches/quad.py`), ten samples a corner | the duty bench's path with qdet, qcmp clocked by QCLK as the logic gives it, the divider's input gates | before_deg, after_deg, the trim's decisions and margins, steps |
 
-The loop bench starts the whole transistor loop in the band a search keeps, VCTRL 50 mV above
-its locked value (the band from the model it fits at that corner first, whose ring curves give
-each band's frequency at mid-window, and VCTRL from its own five-level curve of that band on
-the whole top) and the reference 2 ns
-after a divided-clock edge, and runs 1.25 µs at a step bound of 25 ps; it fails when the start
-is not the one intended or the run stops early. At ff, where the whole loop would take over 30
-minutes, two runs serve in its place: the settling run with the oscillator and divider fitted at
-ff (the PFD, pump and filter on transistors), and twelve reference cycles on transistors alone
-started in lock, which show 15 divider clock edges in every cycle and a first correction of the
-right sign. The planted faults are patches in `tests/faults/`, applied by `signoff run` to a
-copy. The block benches (`blocks/blocks.toml`, `make blocks CORNER=...`) are design benches, not
-sign-off; so are `benches/startup.sp`, `benches/duty.py` and `benches/quad.py`.
+The loop bench fits the loop's model near lock first (the pump, filter, window detector and
+timing, the band that the logic's search keeps, and that band's curve at three points near its
+lock point on the ring bench); at tt it then starts the whole transistor loop in that band,
+VCTRL 50 mV above its locked value and the reference 2 ns after a divided-clock edge, and runs
+1.4 µs at a step bound of 16 ps; it fails when the start is not the one intended or the run
+stops early. At ss and ff, where the whole loop would take over its time, the specification's
+two runs serve in its place: the settling run with the oscillator and divider fitted at the
+corner (the PFD, pump and filter on transistors), then ten reference cycles on transistors alone
+started from the settling run's settled state, which must show 15 divider clock edges in every
+cycle and first errors within the lock row (design review C7). The duty and quad benches hold
+the ring at 750 MHz by its control voltage and settle by rule within the corner's T_MAX (the
+simulated time the step budget buys); a run that has not settled, or passes its budget, fails
+(the quad bench then runs no search, or stops it). The planted faults are patches in
+`tests/faults/`, applied by `signoff run` to a copy. The block benches (`blocks/blocks.toml`,
+`make blocks CORNER=...`), among them the start-up bench (`benches/startup.sp`: the whole top
+from PD) and the corrector's offset (`tapbuf_offset`), are design benches, not sign-off.
 
 ### Run time
 
 One ngspice thread a run; the runs of a `signoff run` go side by side on 8 cores. From the CI
-run of commit d2cf052 (2026-12-21; the circuits of d512a52) and the design runs named; "steps"
-are accepted time steps.
+run of commit 28422ee (2026-12-22, SIGNOFF OPEN; the start-up bench's ff run, a design run,
+shared the machine for the CI's first 26 minutes). Wall time is each run's, from its command
+to its log's end; a run holds one core, so its CPU time is within a few per cent of it where the
+bench prints it (loop: 931 / 379 / 510 s CPU at tt / ss / ff; model: 307 / 288 / 362 s).
+"Steps" are accepted time steps.
 
 | bench | corner | what runs | time steps | wall time | core-minutes |
 |---|---|---|---|---|---|
-| tune | tt / ss / ff | pump window, 8 bands, supply pushing | about 45,000 (a design run of 2026-12-20: 39,205 + 6,008 at tt) | 390 / 288 / 772 s | 6.5 / 4.8 / 12.9 |
-| loop | tt | whole loop: model fit (it gives the band and the agreement), curve, phase, 1.25 µs lock run | lock run 57,208 | 1,681 s (lock run 1,245 s, fit 233 s) | 28.0 |
-| loop | ss | the same | lock run 51,616 | 1,142 s (lock run 822 s, fit 190 s) | 19.0 |
-| loop | ff | two runs: 12 reference cycles in lock on transistors, settling run with the fitted oscillator and divider, model fit | 15,988 in lock and 66,694 settling | 1,640 s (fit 464 s) | 27.3 |
-| model | tt / ss / ff | blocks, pump, ring, timing, start-up from PD (ring without the tap buffers), behavioural lock run with the logic | start-up 36,011 at every corner; lock 1.2 M (behavioural) | 467 / 398 / 705 s (ngspice CPU 448 / 382 / 681 s, of it the start-up 73 / 69 / 68 s) | 7.8 / 6.6 / 11.8 |
-| noise | tt | band search, curve, 32 charge kicks, .noise at 32 points | 17,039 + 6,322 + 62,339 | 541 s | 9.0 |
-| logic | — | Icarus build, bench (74 cases) and reset test | — | 117 s | 2.0 |
-| pd | tt / ss / ff | operating point and 200 ns with PD high | — | 211 / 130 / 293 s | 3.5 / 2.2 / 4.9 |
-| duty (out of CI; first-cut buffer, design runs of 2026-12-21) | tt / ss, nominal and two samples | ring, V-to-I, vref, bias, four buffers at 750 MHz, correctors started near settled | 10,845 / 11,014 nominal (budget 12,000); ff took 14,044 with a 215 ns settle, now 165 ns (not rerun) | about 2 to 6 minutes a run | 30 runs: about 120 |
-| quad (out of CI; first-cut buffer, design runs of 2026-12-21) | tt / ss / ff, sample 1 | the duty bench's path with the detector, the comparator clocked by QCLK, the divider's input gates, the trim in one transient | 31,215 / 27,649 / 26,773 (budget 35,000); ff sample 2 37,208, over it | 424 / 451 / 716 CPU-s (7.8 / 8.3 / 12.7 minutes on a loaded machine) | 30 runs: about 300 |
+| tune | tt / ss / ff | pump window, 8 bands, supply pushing | (not printed) | 372 / 344 / 505 s | 6.2 / 5.7 / 8.4 |
+| loop | tt | model fit near lock (band, curve, fitted loop), phase run, 1.4 µs lock run at 16 ps | lock run 89,008 (2,484 rejected) | 954 s (lock run 786 s, fit 129 s) | 15.9 |
+| loop | ss | fit, settling run (fitted oscillator and divider), phase run, ten cycles in lock on transistors | settling 109,493, in lock 14,786 | 400 s (fit 115, settling 139, in lock 116) | 6.7 |
+| loop | ff | the same at 14 ps | settling 122,683, in lock 17,112 | 527 s (fit 175, settling 149, in lock 161) | 8.8 |
+| model | tt / ss / ff | blocks, pump, ring, timing, start-up from PD (ring without the buffers), behavioural lock with the logic | ring 29,456 / 29,456 / 33,900; start-up 36,011; lock 1.26 / 1.20 / 1.34 M (behavioural) | 344 / 326 / 396 s | 5.7 / 5.4 / 6.6 |
+| noise | tt | band search, curve, 32 charge kicks, .noise at 32 points, PFD run, edges | 16,938 + 6,292 + 62,339 + 17,064 + 9,911 | 539 s | 9.0 |
+| logic | — | Icarus build, bench (74 cases) and reset test | — | 77 s | 1.3 |
+| pd | tt / ss / ff | operating point and 200 ns with PD high | — | 12 / 24 / 18 s | 0.9 in all |
+| duty | tt / ss / ff, ten samples each | ring, V-to-I, vref, bias, I and Q buffers, S2 and S4 replicas, to T_MAX (170 / 210 / 170 ns) | 10,818..11,196 / 10,653..11,762 / 10,719..13,528 | 83..115 / 80..91 / 89..120 s a run; 925 / 874 / 1,096 s | 48.3 in all |
+| quad | tt / ss / ff, ten samples each | the duty path with the detector and comparator; no search on an unsettled start, the search stopped past 35,000 / 35,000 / 43,000 steps | start 11,780..15,212 / 12,724..74,523 / 13,986..14,462 | 121..380 / 119..706 / 130..420 s a run; 1,592 / 2,505 / 2,135 s | 103.9 in all |
+| faults | band bits (tune ×3), filter resistor (model ×3), band search (logic) | each row rerun at every corner after the benches | as tune, model, logic | 304 / 276 / 403, 313 / 292 / 371, 95 s | 34.2 |
 
-The sign-off's benches took 2,031 s of wall time on 8 cores in that CI run (2,431 s in the CI
-run of d512a52): the model's start-up run without the tap buffers (an eighth of its CPU time)
-and the loop bench's band from the fitted model instead of a whole-top sweep of eight bands
-(452 s of the bench at tt) are the difference. The three planted faults rerun their rows at
-every corner after the benches (the filter fault reruns the model bench three times). At ff a
-time step of the whole loop costs about twice what it does at tt: Newton needs 11.5 iterations a
-step against 5.7, with a quarter of the steps rejected, while an iteration costs about the same
-(1.9 against 1.8 ms). That is why ff takes the two-run form. The first loop's CI took 4,433 s
-(74 minutes), with the whole loop at ff alone 64 minutes.
-
+The benches took 232.8 core-minutes and 2,261 s of wall time on 8 cores, the faults 34.2
+core-minutes and 680 s after them; the whole CI, with the set-up, the build and the 237 unit
+tests, took 2,966 s (49.4 minutes; 14,493 s of user CPU). On a machine twice as slow that is
+about 99 minutes against CI's 120, and every time-out is at least twice its run's time here
+(loop 60 minutes, quad 25, tune 20, model and noise 30, duty and logic 10). The duty and quad
+runs are short because they fail early, unsettled or over budget (pending
+`tapbuf_corrector_settling`); a quad run that settles and finishes its search takes about 4 to
+7 minutes here, which would add about 100 core-minutes.

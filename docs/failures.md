@@ -635,7 +635,7 @@ Pump bench (benches/cp.sp, tt) for reference: DC mismatch -1.6 % at 0.85 V (DN s
 - First-cut buffer on the duty bench: the outputs' means were flat while e still drifted 0.2 ps a
   window. Fix: eI and eQ in the settling rule.
 
-## Sixth round: the new tap buffer in the top, duty and quad benches on it (schematic, 2026-12-21)
+## Sixth round: the new tap buffer in the top, duty and quad benches on it (schematic, 2026-12-21 and 22)
 
 - CI of the fifth round's last submission ended SIGNOFF FAIL (2,929 s): the duty bench's own
   rows duty_match and pair_rise_skew failed and were not in `signoff/pending`, which the tool

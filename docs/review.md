@@ -15,7 +15,7 @@ date.
 |---|---|---|---|---|
 | D1 | Eight plain CSA halves form an even loop and latch at common mode. | A cross-coupled NMOS pair across each stage's outputs beside the diode loads (`spice/csa_ring.spice`), sized so that the common-mode loop gain is below 1 and the differential gain above √2. | `tune` bench: every band started from a latched common-mode state must oscillate (`latched_bands_ok`), at every corner. | mended: 8 of 8 bands at tt, ss and ff (tune bench, schematic, 2026-12-20) |
 | D2 | The band search can end on a band that cannot reach the target; nothing times out. | Logic (`rtl/bandsearch.sv`, `rtl/seq.sv`): both bands either side counted, the nearer kept; a 10 µs lock-wait time-out steps the band once each way, then band_fail; `locked` needs HI = LO = 0 from `vwin`. `vwin`'s trips moved to 3/18 and 14/18 of VDD so that 750 MHz lies inside the lock window at ss (at 5/18 and 12/18 band 3 topped at 739 and band 4 began at 759 MHz there). | Logic bench (`logic`): lock at N = 12..16 on each corner's band table, a target at every band edge, a gap between bands, retry each way; model bench: lock_time with the logic through d_cosim at every corner. | logic bench met (74 cases, 0 failures); lock_time 18.65 / 18.65 / 19.93 µs at tt / ss / ff (model, CI run of 9f4e87b) |
-| D3 | The XOR trim nulls the mean of rising and falling edges, so a duty difference stays on the rising edges. | A continuous duty-cycle corrector in each tap buffer (`spice/tapbuf.spice`). | `benches/duty.py` prints dQ − dI and each pair's skew. | superseded by C1: the pairs' duty term (dQ + dQB) − (dI + dIB) is what the trim can't move; on this release's buffer at most 0.146 % over all 30 duty runs' last windows, but 26 of 30 runs unsettled by T_MAX (design run of commit 053bc83, 2026-12-21; pending `duty_match`) |
+| D3 | The XOR trim nulls the mean of rising and falling edges, so a duty difference stays on the rising edges. | A continuous duty-cycle corrector in each tap buffer (`spice/tapbuf.spice`). | `benches/duty.py` prints dQ − dI and each pair's skew. | superseded by C1: the pairs' duty term (dQ + dQB) − (dI + dIB) is what the trim can't move; on this release's buffer at most 0.146 % over all 30 duty runs' last windows, but 26 of 30 runs unsettled by T_MAX (design run of commit 053bc83, 2026-12-22; pending `duty_match`) |
 | D4 | Ripple on one RC section of the detector is ±0.75°. | Two RC sections in `spice/qdet.spice`, about 2 × 10 ns. | `benches/qdet.sp` prints the ripple on VX − VXB; the quad bench prints it with the comparator's kickback. | qdet alone 0.14 / 0.485 mV at ss / ff (make blocks, 2026-12-21); with the comparator's kickback 16.5..18.5 mV peak-to-peak over the FB cycle, every decision's margin 81 mV or more (quad bench on the withdrawn differential buffer, tt and ff nominal, 2026-12-21); the quad bench is out of CI (pending) |
 | D5 | The V-to-I is dead over the bottom of the window; band step and span move apart over corners. | `spice/v2i.spice`: a V-to-I linear over the window; base and band currents now go as VBG/R from `vref`, so step and span are ratios of like resistors. | `tune` bench prints Kvco at the bottom, middle and top of each band at every corner; the model fits f(VCTRL, band) of every band. | linear over the window at tt, ss, ff; overlap 43.8 / 28.3 / 50.7 % (tune, 2026-12-20); Kvco at 750 MHz 160 / 90 / 237 MHz/V, held in ±40 % of Icp × Kvco by the pump table (see L4). Crossings not run (pending) |
 | D6 | Bias noise mirrored into the ring. | The ring's currents all come through `v2i`, whose bias input passes a ~100 kHz RC low-pass bypassed by SETTLE. | `noise` bench: the bias path through that filter is its own source, `noise.bias_ps`. | 1.28 ps of 9.54 ps at tt (noise bench, 2026-12-21, schematic) |
@@ -36,7 +36,7 @@ date.
 |---|---|---|---|---|
 | L1 | The V-to-I's MOS capacitor on VF had its gate on VSS. | Gate on VF; VF now filtered to about 80 kHz (680 kΩ, 2.9 pF) with a SETTLE bypass. | AC from VDD to VF (bias, vref, v2i at tt, 2026-12-20): −28 dB at 1 kHz, −36 dB at 25 MHz (was −3.5 dB to 25 MHz). | mended |
 | L2 | VF was 2/3 of VDD: supply pushing near 330 MHz/V at tt. | `vref`, a Banba bandgap, feeds VF (attempt 1); cascoded ring sources (attempt 2, rejected); a regulator for the ring and its V-to-I (attempt 3: met the row but raised the jitter estimate to 26.7 ps; withdrawn); attempt 4: the regulator with its reference through 1 MΩ and 10 pF (bypassed while SETTLE is high), a quieter feedback divider and a stronger vref output (met the row, 16.5 / 31.2 / 12.0 %, with jitter 9.85 ps, but the loop at ss then did not settle: spread 21.5 ps, agreement 27.7 %; withdrawn, commit ad071b3). | `tune.kvdd_mhz_v` and own row `supply_pushing` (`tune.kvdd_ratio_pct` ≤ 50) at every corner, with the jitter, loop and model rows kept. | open after four recorded attempts (`docs/attempts/supply_pushing_1.md` to `_4.md`; pending) |
-| L3 | The tap buffer's pair skew is structural (two single-ended chains). | Three differential buffers built and withdrawn: a latched one (commit d2d33f1: no DC operating point for the whole loop), an unlatched one (commit d54805d: the ring stopped at band 0's window bottom at tt, duty missed with mismatch, skew 7 to 52 ps) and attempt 3 (self-biased inputs, AC-coupled cross inverters, one differential loop: no operating point for the whole top at ff, 3.3 / 16.7 / 44.1 ps nominal at tt / ss / ff). The first cut is in the top. | `duty.skew_ps`, own row `pair_skew` (≤ 1.3 ps, ten samples a corner). | open after three recorded attempts (`docs/attempts/pair_skew_1.md` to `_3.md`; pending): the row measures a pair's common duty error (C1); this release's buffer gives 3.98..5.94 / 10.2..12.9 / 0.50..1.93 ps at tt / ss / ff over the 30 duty runs' last windows (design run of commit 053bc83, 2026-12-21) |
+| L3 | The tap buffer's pair skew is structural (two single-ended chains). | Three differential buffers built and withdrawn: a latched one (commit d2d33f1: no DC operating point for the whole loop), an unlatched one (commit d54805d: the ring stopped at band 0's window bottom at tt, duty missed with mismatch, skew 7 to 52 ps) and attempt 3 (self-biased inputs, AC-coupled cross inverters, one differential loop: no operating point for the whole top at ff, 3.3 / 16.7 / 44.1 ps nominal at tt / ss / ff). The first cut is in the top. | `duty.skew_ps`, own row `pair_skew` (≤ 1.3 ps, ten samples a corner). | open after three recorded attempts (`docs/attempts/pair_skew_1.md` to `_3.md`; pending): the row measures a pair's common duty error (C1); this release's buffer gives 3.98..5.94 / 10.2..12.9 / 0.50..1.93 ps at tt / ss / ff over the 30 duty runs' last windows (design run of commit 053bc83, 2026-12-22) |
 | L4 | Kvco at 750 MHz spans 102..251 MHz/V with Icp from the bias. | Pump setting ICP (35 + 5 µA a code) from one fixed band-indexed table in `rtl/pump_table.svh`, chosen by `model/alaquad_model.py --choose-table` over tt, ss and ff. | Model bench ugb and phase_margin at every corner with the table's code for the searched band; the logic bench checks ICP follows the table. | ugb 1.92 / 1.57 / 2.08 MHz, margin 62.2 / 62.2 / 61.3° at tt / ss / ff (model, CI run of d2cf052); at the four crossings 1.50 / 2.28 / 2.10 / 1.58 MHz and 62.1 / 62.1 / 61.6 / 62.2° at ss_cold / ff_hot / ss_lowrc / ff_highrc (model, make crossings, 2026-12-21): met; the loop's settling at ss_cold missed (pending `crossings_loop`) |
 | L5 | PD stopped the bias only. | Power-down in vref, v2i (switches at the bottom of its resistors), lpf's preset divider, vwin's ladder; pump and buffers' mirrors follow the bias. The first-cut tap buffer has no PD path. | `pd` bench, own row `pd_current` (whole top, PD high, ≤ 10 µA); its comparators' SR latches start resolved (their metastable operating point drew 86 µA). | met on the schematic: every block, the tap buffers and the divider included, has a PD path; 0.056 / 1.08 / 0.012 µA for the whole IP at tt / ss / ff (pd bench, design runs on this release's circuits, 2026-12-21) |
 | L6 | Top band 900 MHz at ss: no headroom for extraction. | lvt NMOS ×1.7, l = 0.75 sources, a larger band unit. | Tune at ss with the ring's stage wire loads doubled (`TUNE_WIRE_FF=6`). | open: 975 MHz against 1000 (2026-12-20; 976.9 MHz with the withdrawn regulator of attempt 4, 2026-12-21; pending `ring_headroom_l6`) |
@@ -61,13 +61,13 @@ date.
 
 | id | finding, in short | fix in the design | test or run that shows it | state |
 |---|---|---|---|---|
-| C1 | The plan's pair term was the crossing skew, which a common duty error makes and the quadrature row does not see; the row sees the pairs' duty difference and rising-edge errors. | The duty bench prints the two budget terms per run: `pair_duty_pct` = \|(dQ + dQB) − (dI + dIB)\|/2 and `rise_skew_ps` = \|eI\| + \|eQ\|, e = t(OUTN↑) − t(OUTP↑) − T/2, as own rows `duty_match` (≤ 0.25 %) and `pair_rise_skew` (≤ 1.3 ps) with ten samples at tt, ss and ff; the crossing skew stays printed (`pair_skew`), its pending reason saying what it measures. | `tests/test_duty_bench.py` (both terms and their signs on synthetic edges); duty bench, CI. | built; the duty bench prints both terms and the crossing skew in every run, but 26 of 30 runs were unsettled by T_MAX (design run of commit 053bc83, 2026-12-21), so duty_match and pair_rise_skew are not measured (pending): over all 30 runs' last windows the pair duty term is at most 0.146 %, and \|eI\| + \|eQ\| 0.37..2.26 ps in the four settled runs |
+| C1 | The plan's pair term was the crossing skew, which a common duty error makes and the quadrature row does not see; the row sees the pairs' duty difference and rising-edge errors. | The duty bench prints the two budget terms per run: `pair_duty_pct` = \|(dQ + dQB) − (dI + dIB)\|/2 and `rise_skew_ps` = \|eI\| + \|eQ\|, e = t(OUTN↑) − t(OUTP↑) − T/2, as own rows `duty_match` (≤ 0.25 %) and `pair_rise_skew` (≤ 1.3 ps) with ten samples at tt, ss and ff; the crossing skew stays printed (`pair_skew`), its pending reason saying what it measures. | `tests/test_duty_bench.py` (both terms and their signs on synthetic edges); duty bench, CI. | built; the duty bench prints both terms and the crossing skew in every run, but 26 of 30 runs were unsettled by T_MAX (design run of commit 053bc83, 2026-12-22), so duty_match and pair_rise_skew are not measured (pending): over all 30 runs' last windows the pair duty term is at most 0.146 %, and \|eI\| + \|eQ\| 0.37..2.26 ps in the four settled runs |
 | C2 | e has three sources that no per-output duty corrector sees; the correctors' offset was 2.4 mV σ. | The tap buffer of `docs/attempts/quad_after_trim_2.md`: an SR-latch sensor of e, one integrating OTA a buffer (pair 16/6 µm, mirror lvt 10/14 µm) steering the two chains' inputs, chains cross-coupled at C, D and the outputs, no common-mode duty loop; benches start through `alaquad/tapbuf_start.py` (`.ic` without `uic`, latched outputs, balanced corrector; in the duty and quad benches the ring latched at its own levels and the chains' input nodes with their running charge). | Corrector offset: `tapbuf_offset` (blocks configuration, 30 mismatch operating points at tt): 0.50 mV σ. Duty and quad benches, ten samples at tt, ss, ff (CI and design runs with a longer settling). | built; the corrector's offset met (0.50 mV σ); e after settling 0.37..2.26 ps (four settled runs); the corrector takes 155..235 ns to settle from the benches' start, past the duty and quad budgets (pending `tapbuf_corrector_settling`) |
 | C3 | The quadrature and duty rows were not judged in CI. | `duty` and `quad` in `signoff/alaquad.toml`, every row with its samples. | CI. | both benches in CI; every duty and quad row fails unsettled or over budget and is listed with its figures (pending) |
-| C4 | CI does not fit: some 620 core-minutes with the mismatch runs. | Budgets per corner in steps with the settling in simulated time (T_MAX); drift printed and judged; S2's and S4's buffers as load replicas in the duty and quad benches (`alaquad/tapbuf_load.py`; 0.79 of the CPU at tt, A/B within 0.06 ps of e); the quad bench runs no search on an unsettled start and stops past its budget; the loop bench's fit near lock, 16 / 14 ps step bounds, the two-run form at ss and ff; faults on the shortest benches that carry their rows (tune, model, logic). | CI's run-time table in the datasheet. | {C4STATE} |
+| C4 | CI does not fit: some 620 core-minutes with the mismatch runs. | Budgets per corner in steps with the settling in simulated time (T_MAX); drift printed and judged; S2's and S4's buffers as load replicas in the duty and quad benches (`alaquad/tapbuf_load.py`; 0.79 of the CPU at tt, A/B within 0.06 ps of e); the quad bench runs no search on an unsettled start and stops past its budget; the loop bench's fit near lock, 16 / 14 ps step bounds, the two-run form at ss and ff; faults on the shortest benches that carry their rows (tune, model, logic). | CI's run-time table in the datasheet. | met in the CI run of commit 28422ee: 232.8 core-minutes of benches and 34.2 of faults (against 450), 49.4 minutes for the whole CI on 8 cores (against 60); but the duty and quad runs are short because they fail early, and quad runs that settle and search would add about 100 core-minutes (datasheet, run time) |
 | C5 | PD high drew milliamps (buffers) and 157 µA at ff (divider). | The buffer's PD path (both chains parked low, every node at a rail); the divider's PD (NAND first stage, five holding devices). | pd bench, CI. | met on the schematic: 0.056 / 1.08 / 0.012 µA at tt / ss / ff (pd bench, design runs on this release's circuits, 2026-12-21), the four buffers 0.039 / 0.73 / 0.0085 µA of it |
 | C6 | The extracted ring may fall short of tune_high at ss. | Draw the ring first and extract it alone (the layout issue). | ring_top on the drawn ring. | open: not drawn yet (pending `layout_csa_ring`) |
 | C7 | The run "in lock" at ff_highrc did not start in lock. | The in-lock run starts from the settling run's state (VCTRL, the filter's C1 node, the error at its last judged edge) and fails when its first three errors are not within the lock row. | Loop bench at ss and ff (CI) and at the four crossings (`make crossings CROSS_BENCHES=loop`, 2026-12-21, first-cut buffers). | met at the crossings on the first-cut buffers (ss_cold 12.87 ps / 0.98 ps p-p, ff_hot 19.67 / 0.32, ss_lowrc 12.74 / 0.40, ff_highrc 42.72 / 3.86; in lock the first three errors within the row); on this buffer met at ss and ff in CI; crossings not rerun on this buffer |
 | C8 | Supply pushing 126 / 207 / 56 % of Kvco. | Stays pending after four attempts until the whole specification is built. | Tune, CI. | open (pending): 107.1 % of Kvco at tt with this release's buffers (tune, design run of 2026-12-21) |
-| C9 | The corrector's start from PD could leave S2 without a clock for part of the band search's first count. | The OTA's tail doubled while SETTLE is high; the start-up bench runs the whole top from PD with S2's buffer and the divider, and checks that FB counts right from the first band-search window. | Start-up bench (blocks configuration) at tt, ss, ff; model lock_time (CI). | {C9STATE} |
-| C10 | CI on a slower machine ran past its time-outs. | Every time-out at least twice the measured run; no run over 15 minutes but the whole loop at tt (under 25); the core-minutes cut as in C4. | CI's run-time table. | {C10STATE} |
+| C9 | The corrector's start from PD could leave S2 without a clock for part of the band search's first count. | The OTA's tail doubled while SETTLE is high; the start-up bench runs the whole top from PD with S2's buffer and the divider, and checks that FB counts right from the first band-search window. | Start-up bench (blocks configuration) at tt, ss, ff; model lock_time (CI). | met on the schematic: FB counts right from its first period 17.6 / 26.1 ns after PD falls at tt / ss and from 100 ns at ff (first edge 23.6 ns), long before the first count window at 2.31 µs, with no wrong period in that window at any corner (start-up bench, this release's circuits, design runs of 2026-12-21) |
+| C10 | CI on a slower machine ran past its time-outs. | Every time-out at least twice the measured run; no run over 15 minutes but the whole loop at tt (under 25); the core-minutes cut as in C4. | CI's run-time table. | met in the CI run of commit 28422ee: every time-out at least twice its run (the longest runs: loop at tt 954 s against 60 minutes, quad ss sample 8 706 s against 25, tune at ff 505 s against 20); about 99 minutes on a machine twice as slow; a second CI run with the cores shared was not made |
