@@ -551,23 +551,25 @@ buffers, the divider at N = 15 and the PFD's load gives each edge; small decks h
 that drive its gates at their transient values, `.noise` at points of the hold and at the
 crossing gives each node's noise current (white and 1/f, fitted up to 10 GHz), conductance and
 capacitance, and the noise charge over the hold and the edge, over the edge's slope, is its
-jitter (the `edge_*_fs` figures). With this release's buffer the I buffer's edge is 856 fs and
-the five edges together 0.56 ps of the total at tt (noise bench, design run of 2026-12-21; the
+jitter (the `edge_*_fs` figures). With this release's buffer the I buffer's edge is 857 fs and
+the five edges together 0.56 ps of the 10.06 ps at tt (noise bench, CI run of commit 28422ee; the
 first cut's were 426 fs and 0.27 ps). Left out, and printed as such: the reference's own noise,
 the correctors' slow noise, supply and substrate noise. The phase noise by source is
-`docs/plots/phase_noise.png` (plotted from the first cut's run).
+`docs/plots/phase_noise.png`.
 
 
 ## Plots
 
+All three are drawn from the run folders of the CI run of commit 28422ee (schematic, 2026-12-22).
+
 - `docs/plots/tuning_curves.png`: the eight bands over the pump's window at tt, ss and ff (tune
-  bench, schematic, runs of 2026-12-20 on the V-to-I, vref and ring of this release, with the
-  differential tap buffers' load then in the bench; `docs/plots/plot_tune.py`).
+  bench; `docs/plots/plot_tune.py`).
 - `docs/plots/lock_transient.png`: the closed transistor loop at tt, the phase error at each
-  reference edge and VCTRL, with the fitted model's response to the same phase step (`make
-  lock`; `docs/plots/plot_lock.py`). The plot is from the CI run's tt loop: the model has no static phase offset, so it settles near zero where the transistor loop holds −23.6 ps.
+  reference edge and VCTRL, with the fitted model's response to the same phase step (loop bench,
+  as `make lock` draws it; `docs/plots/plot_lock.py`). The model has no static phase offset, so it
+  settles near zero where the transistor loop holds −20.5 ps.
 - `docs/plots/phase_noise.png`: the output phase noise by source and in total at tt (noise
-  bench, schematic sensitivities and device noise, 2026-12-21; `docs/plots/plot_noise.py`).
+  bench, schematic sensitivities and device noise; `docs/plots/plot_noise.py`).
 - Layout: not drawn yet.
 
 ## Verification set-up
