@@ -129,3 +129,39 @@ apart here). e and the duties in the quad run agree with the duty bench's for th
 - Power: 2.96 mW at tt with 150 fF a side and 2.5 mW with 10 fF (S2, S4), against the
   architecture's 1.5 and 0.8 mW: the sensor takes 0.9 mW, the two chains 0.6 mW each beside
   their loads. With four buffers the loop's power rises by about 6.5 mW from 7.47 mW.
+
+## In the top and in CI (schematic, 2026-12-22)
+
+The buffer was merged into the top (branch h/dq, commit 053bc83), with the benches' start
+changed for it (the ring latched at its own levels, the chains' input nodes started with the
+coupling capacitors' running charge, the corrector starts re-measured) and S2's and S4's
+buffers as load replicas in the duty and quad benches (`alaquad/tapbuf_load.py`).
+
+In CI (commit 28422ee, SIGNOFF OPEN) the duty and quad rows are not measured: 26 of 30 duty
+runs had not settled by T_MAX (170 / 210 / 170 ns at tt / ss / ff, what the 12,000-step budget
+buys), and no quad run both settled before its search and finished within 35,000 steps.
+
+With a longer settling (T_MAX 450 ns and no step budget; a private copy of the benches, the
+same commit's circuits, `signoff sim -j 8` on the locked rows, 2026-12-22; 34 minutes on 8
+cores, 262 CPU-minutes):
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| duty runs settled (of 10) | 10 | 9 | 9 | |
+| settling time of the duty runs (ns) | 155..235 | 187..427 | 123..251 | T_MAX 170 / 210 / 170 |
+| least / greatest duty (%) | 50.06 / 50.44 | 50.41 / 50.99 | 49.85 / 50.16 | 48 / 52 |
+| pair duty term (%) | ≤ 0.111 | ≤ 0.147 | ≤ 0.084 | 0.25 |
+| \|eI\| + \|eQ\| (ps) | 0.47..2.67, 4 over 1.3 | 0.50..3.02, 6 over | 0.37..1.92, 2 over | 1.3 |
+| crossing skew (ps) | 4.0..6.0 | 10.2..13.0 | 0.5..1.9 | 1.3 |
+| quad runs settled and finished (of 10) | 9 | 7 | 9 | |
+| before trim (°) | 0.46..4.13 | 0.28..5.43 | 0.96..3.26 | |
+| after trim (°) | 0.28..2.01, 3 over 1.5 | 0.32..2.82, 5 over 1.5 (sample 4 qcal_fail, 4.32, unsettled after) | 0.21..1.47, none over | 1.5 |
+| quad steps (finished runs) | 42,357..54,014 | 43,695..56,703 | 49,641..56,933 | 35,000 / 35,000 / 43,000 |
+
+So the buffer meets the duty rows and the pair duty term in every settled run, and the trim
+meets the quadrature row at ff; at tt and ss it leaves up to 2.01 and 2.82°. In several
+samples the error after trim is larger than before it (tt sample 9: 0.66 → 2.01°, ss sample 9:
+0.28 → 2.82°): the trim nulls the detector's reading, and the detector's zero lies up to about
+2.5° from the rising-edge quadrature in those samples. The buffers' terms account for at most
+about 0.4° (e) and 0.26° (the pair duty term), so most of it is the detector's and comparator's
+offset in place with mismatch. The C1 budget gave that 0.5°. It was not measured apart here.
