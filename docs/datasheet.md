@@ -159,6 +159,18 @@ In the duty and quad benches S2's and S4's buffers are load replicas, `tapbuf_lo
 by `alaquad/tapbuf_load.py` from this subcircuit: the same chains, trims and cross inverters,
 without the sensor, its averages, the corrector and the steering. No row reads their outputs.
 
+On the ring, with the correctors settled (duty and quad benches with T_MAX 450 ns and no step
+budget, ten samples at each corner, the circuits of commit 053bc83, design runs of 2026-12-22;
+the table is in `docs/attempts/quad_after_trim_2.md`): the correctors settle in 123 to 427 ns
+from the benches' start, against the 170 ns (tt) that the benches' step budgets buy, which is
+why the CI runs are not measured. Settled, the duty is 49.85..50.99 % and the pairs' duty term at
+most 0.147 % in every run; \|eI\| + \|eQ\| is 0.37..3.02 ps, over 1.3 ps in 12 of 28 runs (the
+sensor's offset in place). After the trim search the quadrature error is 0.28..2.01 / 0.42..2.82
+/ 0.21..1.47° at tt / ss / ff in the 25 runs that finished, over 1.5° in 3 and 5 samples at tt
+and ss, and in several samples larger than before the trim: the detector's zero lies up to about
+2.5° from the rising-edge quadrature there (the detector's and comparator's offset with
+mismatch, not measured apart).
+
 The crossing skew (OUTP rising against OUTN falling, the `pair_skew` row) is (d − ½)·T for two
 chains at a common duty d: it moves no rising edge and the quadrature row does not see it
 (design review C1). This buffer, centred at 50.3 % at tt, has 4.1 ps of it on I and Q; the
