@@ -283,6 +283,13 @@ VX − VXB. Each side is filtered by two RC sections of kit res_high_po and MIM 
 The differential ripple at 1.5 GHz goes as 1/(τ1·τ2); τ1·τ2 ≈ 190 ns² keeps it under 0.5 mV
 at ff. The second section isolates the first from the comparator's kickback. About 0.43 mW.
 
+With mismatch the detector's zero moves far more than the plan's budget: on its block bench
+(ideal edges, ten mismatch samples at each corner, design runs of 2026-12-22) its offset is
+−1.11..+0.84° at tt and −1.53..+1.23° at ss, and its gain 10 to 31 mV a degree. Design review
+C1 gave the detector, the comparator and the ripple 0.5° together; this is what the quad runs
+with settled buffers show (up to 2.82° after trim at ss) and the next work on the quadrature
+row.
+
 ### Quadrature comparator (`qcmp`)
 
 A StrongARM latch and a NOR SR latch: CLK low resets the StrongARM and the SR latch holds; on

@@ -662,3 +662,10 @@ Pump bench (benches/cp.sp, tt) for reference: DC mismatch -1.6 % at 0.85 V (DN s
   settling rule's tolerance is 0.2 ps), so neither run settled. Kept: trap, chgtol 1e-15, default
   trtol and reltol. The maximum step (T/24, T/36, T/48) does not set the steps on this buffer
   (10,944 / 10,935 / 10,944 at tt): the error control does.
+- Quad trim with the buffers settled (design runs with T_MAX 450 ns, 2026-12-22): after trim up
+  to 2.01 / 2.82° at tt / ss, and in several samples more than before the trim (ss sample 9:
+  0.28 → 2.82°). Cause: the trim nulls the detector's reading, and the detector's own zero moves
+  −1.11..+0.84 / −1.53..+1.23° with mismatch (qdet block bench, ten samples, ideal edges), with its
+  gain 10 to 31 mV a degree, against the 0.5° design review C1 gave the detector and comparator.
+  Not fixed in this round: the detector's gates and filter need sizing for mismatch (pending
+  `quad_after_trim`).
