@@ -652,7 +652,8 @@ The benches took 232.8 core-minutes and 2,261 s of wall time on 8 cores, the fau
 core-minutes and 680 s after them; the whole CI, with the set-up, the build and the 237 unit
 tests, took 2,966 s (49.4 minutes; 14,493 s of user CPU). On a machine twice as slow that is
 about 99 minutes against CI's 120, and every time-out is at least twice its run's time here
-(loop 60 minutes, quad 25, tune 20, model and noise 30, duty and logic 10). The duty and quad
+(loop 60 minutes, quad and model and noise 30, tune 25, duty and logic 10; quad and tune were
+raised from 25 and 20 after this run, for a machine 2.2 times as slow). The duty and quad
 runs are short because they fail early, unsettled or over budget (pending
 `tapbuf_corrector_settling`); a quad run that settles and finishes its search takes about 4 to
 7 minutes here, which would add about 100 core-minutes.

@@ -70,4 +70,4 @@ date.
 | C7 | The run "in lock" at ff_highrc did not start in lock. | The in-lock run starts from the settling run's state (VCTRL, the filter's C1 node, the error at its last judged edge) and fails when its first three errors are not within the lock row. | Loop bench at ss and ff (CI) and at the four crossings (`make crossings CROSS_BENCHES=loop`, 2026-12-21, first-cut buffers). | met at the crossings on the first-cut buffers (ss_cold 12.87 ps / 0.98 ps p-p, ff_hot 19.67 / 0.32, ss_lowrc 12.74 / 0.40, ff_highrc 42.72 / 3.86; in lock the first three errors within the row); on this buffer met at ss and ff in CI; crossings not rerun on this buffer |
 | C8 | Supply pushing 126 / 207 / 56 % of Kvco. | Stays pending after four attempts until the whole specification is built. | Tune, CI. | open (pending): 107.1 % of Kvco at tt with this release's buffers (tune, design run of 2026-12-21) |
 | C9 | The corrector's start from PD could leave S2 without a clock for part of the band search's first count. | The OTA's tail doubled while SETTLE is high; the start-up bench runs the whole top from PD with S2's buffer and the divider, and checks that FB counts right from the first band-search window. | Start-up bench (blocks configuration) at tt, ss, ff; model lock_time (CI). | met on the schematic: FB counts right from its first period 17.6 / 26.1 ns after PD falls at tt / ss and from 100 ns at ff (first edge 23.6 ns), long before the first count window at 2.31 µs, with no wrong period in that window at any corner (start-up bench, this release's circuits, design runs of 2026-12-21) |
-| C10 | CI on a slower machine ran past its time-outs. | Every time-out at least twice the measured run; no run over 15 minutes but the whole loop at tt (under 25); the core-minutes cut as in C4. | CI's run-time table. | met in the CI run of commit 28422ee: every time-out at least twice its run (the longest runs: loop at tt 954 s against 60 minutes, quad ss sample 8 706 s against 25, tune at ff 505 s against 20); about 99 minutes on a machine twice as slow; a second CI run with the cores shared was not made |
+| C10 | CI on a slower machine ran past its time-outs. | Every time-out at least twice the measured run; no run over 15 minutes but the whole loop at tt (under 25); the core-minutes cut as in C4. | CI's run-time table. | met in the CI run of commit 28422ee: every time-out at least twice its run (the longest runs: loop at tt 954 s against 60 minutes, quad ss sample 8 706 s against 25, tune at ff 505 s against 20; quad and tune raised to 30 and 25 minutes after the run, for a machine 2.2 times as slow); about 99 minutes on a machine twice as slow; a second CI run with the cores shared was not made |
