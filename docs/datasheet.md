@@ -350,7 +350,7 @@ response to the same reference phase step (the agreement row).
 | BAND0..BAND2 | in | CMOS | oscillator band, binary (BAND2 the MSB) |
 | N0..N4 | in | CMOS | feedback ratio 12..16, binary (15 = 01111) |
 | QTRIM0..QTRIM4 | in | CMOS | load trim of the Q-pair tap buffer (mid code 10000) |
-| QHALF | in | CMOS | half-LSB load of the Q-pair tap buffer (the port is wired; the first-cut buffer has no half unit) |
+| QHALF | in | CMOS | half-LSB load of the Q-pair tap buffer (one half unit; the logic drives it after its check) |
 | ICP0..ICP2 | in | CMOS | pump setting, binary: Icp = 35 µA + 5 µA × ICP (code 3 = 50 µA) |
 | QCLK | in | CMOS | quadrature comparator clock |
 | CLK_I, CLK_IB, CLK_Q, CLK_QB | out | CMOS | the four phases, each for 150 fF of spine |
