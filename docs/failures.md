@@ -669,3 +669,12 @@ Pump bench (benches/cp.sp, tt) for reference: DC mismatch -1.6 % at 0.85 V (DN s
   gain 10 to 31 mV a degree, against the 0.5° design review C1 gave the detector and comparator.
   Not fixed in this round: the detector's gates and filter need sizing for mismatch (pending
   `quad_after_trim`).
+- Corrector speed, a third try (design runs, nominal, T_MAX 450 ns, 2026-12-22; not kept): the
+  buffer's bias unit at about twice and four times its current (tapbuf_bias's resistor 120 and
+  60 µm long instead of 240), which raises the OTA's, the mirror's and the steering's currents
+  together. It settled no sooner: 251 / 267 / 235 ns at tt / ss / ff at twice (155 / 155 / 219
+  with the release's), 203 / 267 / 363 ns at four times, with larger first excursions of e (up
+  to 42 ps at ff: the corrector's start table no longer fits) and tails of 0.2 to 0.5 ps a
+  window that die slowly, a loop with less damping. So neither the steering gain, the OTA's tail
+  nor the bias unit shortens the settling; the next try is the loop's compensation itself (the
+  mirror pole against the integrator's cap).
