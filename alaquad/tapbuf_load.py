@@ -9,8 +9,6 @@ the input nodes, so the chains' self-bias is the same). Without the sensor's sta
 a replica's output edges are faster; those outputs drive only the bench's wire loads.
 
     load_replica(netlist_text) -> str   the subcircuit's lines
-    LOAD_NODES                          the inner nodes a replica keeps of those that
-                                        alaquad/tapbuf_start.py starts
 """
 from __future__ import annotations
 
@@ -20,7 +18,6 @@ import re
 # steering pair with its sources
 DROPPED = ("xse", "xraq", "xcaq", "xrbq", "xrab", "xcab", "xrbb", "xcor",
            "xms1", "xms2", "xms3", "xmst", "xms4", "xms5", "xmsd", "xms6", "xms7")
-LOAD_NODES = ("cp", "cn", "dp", "dn", "ap", "an")
 
 
 def load_replica(netlist_text: str) -> str:

@@ -12,11 +12,10 @@ reads its log should fail on "IC on non-existent node".
         corner:  tt, ss, ff or a crossing (unknown names take tt's values)
         ring:    optional (high, low, mean): the levels of the ring's outputs at the start (its
                  latched state) and their mean while it runs. Given, the chains' AC-coupled
-                 input nodes A start shifted from their running level by their input's step
-                 from its start to its mean, so the coupling capacitors hold their running charge
-                 and the ring's first cycles do not kick the sensor's averages (design runs on the
-                 duty bench, 2026-12-21: without it the I buffer's VC left its settled level by
-                 60 mV at tt and took some 150 ns back).
+                 input nodes A start shifted from their running level by A_SHARE of their input's
+                 step from its start to its mean, which shrinks the kick that the ring's first
+                 cycles give the sensor's averages (a measured share, tuned at tt nominal on the
+                 duty bench; it did not shrink the kick at ff: see A_SHARE).
         loads:   the paths among buffers that are load replicas (alaquad/tapbuf_load.py), which
                  have the chains but no sensor or corrector: only their chains' nodes are set.
 
@@ -49,6 +48,8 @@ A_RUN = {"tt": 0.850, "ss": 0.847, "ff": 0.866}
 # The share of the input's step that A starts shifted by: the ring's first cycles are not yet
 # its running ones, so the whole step (1.0) over-corrects (the I buffer's VC then left its level
 # by +27 mV at tt, against -17 mV with none); 0.45 lies between (duty bench, tt, 2026-12-21).
+# At ff the first windows' e moved 5 to 7 ps with 0.45 and with 1.0 alike: there the kick has
+# another source, not found.
 A_SHARE = 0.45
 
 # The first-cut buffer's table (VBP, VBN at each corner), which the benches used before this

@@ -116,8 +116,8 @@ E_PAIRS = [PAIRS["I"], PAIRS["Q"]]
 # (S1P high: S2P low, S3P high, S4P low; each CSA half inverts)
 BUFFERS = {"xti": True, "xtq": True, "xt2": False, "xt4": False}
 # S2's and S4's buffers are load replicas (alaquad/tapbuf_load.py): no row reads their outputs,
-# and without their sensors and correctors a run costs about 0.6 of the CPU (nominal, tt,
-# 2026-12-21)
+# and without their sensors and correctors a run costs about 0.79 of the CPU (the A/B in the
+# docstring)
 LOADS = ("xt2", "xt4")
 
 
@@ -198,7 +198,7 @@ cl8 ck4n 0 10f
 .option {numerics}
 """
 
-RUN_DECK = """duty: four tap buffers on the ring at 750 MHz, band {band}
+RUN_DECK = """duty: the I and Q tap buffers, S2 and S4 as load replicas, on the ring at 750 MHz, band {band}
 """ + CIRCUIT + """vct vctrl 0 {vctrl:.6f}
 {ic}
 .save {save}

@@ -80,11 +80,11 @@ N_DIV = 15
 F_OUT = F_REF * N_DIV
 VCTRL_OFFSET = 0.050    # start VCTRL this far above the fitted curve's lock point
 PHASE_OFFSET = 2e-9     # the reference arrives this long after the feedback edge
-# The whole loop's run (tt): 1.25 us. The loop settled into 5 ps of its final error by 0.62 us at
-# 25 ps steps (a51f39b's circuits, 2026-12-21), but with the buffers started near their settled
-# state and VCTRL from the fitted curve it crept from 2 to 16 ps, toward its static error, between
-# 0.56 and 0.92 us (at 16 and at 20 ps steps), and a 1.15 us run left a 9.7 ps spread in its last
-# 20 cycles (against 10).
+# The whole loop's run (tt): 1.4 us. After its fast settling the error creeps to its static value
+# (first-cut buffers: from 2 to 16 ps between 0.56 and 0.92 us, a51f39b's circuits; this
+# release's buffers: from +1.5 to -20.5 ps between 0.62 and 1.08 us, band 1, 2026-12-21), and
+# a 1.25 us run left that creep in its last 20 cycles: a 10.8 ps spread against 10 (2.2 ps at
+# 1.4 us).
 T_LOCK = float(os.environ.get("ALAQUAD_LOOP_US", "1.4")) * 1e-6
 # The two-run form's settling run: at ff it settled into 5 ps by 0.80 us of 1.25 us (0.04 us
 # before its last 20 cycles, 2026-12-21); it is a small circuit, so it runs longer.

@@ -410,11 +410,7 @@ def unsettled(rundir: Path, log: str, half: float, tmax: float, spent: int) -> N
                           "the search was not run")
 
 
-def value_of(log: str, name: str) -> float:
-    m = re.findall(rf"^{name} = (\S+)", log, re.M)
-    if len(m) != 1:
-        raise duty.BenchError(f"the deck did not print {name} once")
-    return float(m[0])
+value_of = duty.value_of     # a figure the deck printed once (the duty bench's reader)
 
 
 def replay(decisions: list[int]) -> tuple[list[int], int, int, int, bool]:
