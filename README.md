@@ -82,7 +82,8 @@ by `signoff run`, each in a copy. In the CI run of 28422ee the band-bits fault t
 tune_overlap to −85.7 / −134.0 / −60.4 % at tt / ss / ff, the band-search fault gave 202
 logic-bench failures, and the filter fault took the phase margin to 0.0004 / −0.004 / 0.003°
 at tt / ss / ff, with ugb 0.94 / 0.75 / 1.18 MHz: each row went from pass to fail. The CI run
-took 2,966 s on 8 cores (benches 2,261 s, faults 680 s; 267 core-minutes).
+took 2,966 s on 8 cores (benches 2,261 s, faults 680 s; 267 core-minutes); the CI run of
+f7c66d9, after the review's mends, gave the same figures in 2,743 s.
 The missing-contact fault of the ring's layout comes with the layout.
 
 ## Commands

@@ -657,3 +657,8 @@ raised from 25 and 20 after this run, for a machine 2.2 times as slow). The duty
 runs are short because they fail early, unsettled or over budget (pending
 `tapbuf_corrector_settling`); a quad run that settles and finishes its search takes about 4 to
 7 minutes here, which would add about 100 core-minutes.
+
+A second CI run, of commit f7c66d9 (2026-12-22, after the review's mends: a shared helper and
+comments in the benches, time-outs, pending text), alone on the machine, gave every figure of
+the table above to the digit, SIGNOFF OPEN, in 2,743 s (spec 2,067 s, faults 651 s); its longest
+runs took at most 35 % of their time-outs (quad ss sample 8, 636 s of 30 minutes).
