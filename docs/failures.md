@@ -678,3 +678,21 @@ Pump bench (benches/cp.sp, tt) for reference: DC mismatch -1.6 % at 0.85 V (DN s
   window that die slowly, a loop with less damping. So neither the steering gain, the OTA's tail
   nor the bias unit shortens the settling; the next try is the loop's compensation itself (the
   mirror pole against the integrator's cap).
+- Corrector speed, a fourth try: the loop's compensation (design runs on a scratch step bench,
+  2026-12-22, schematic, nominal; not kept). The bench drives one buffer with ring-like inputs,
+  lets it settle for 400 ns, then delays INN by 20 ps and reads e every ten periods. With the
+  integrator's cap equal to the mirror node's, VC − OX = i/(sC): the mirror pole cancels and the
+  corrector is a pure integrator, so the averages' slow pole (about 11.7 ns) bounds its crossing.
+  The release's buffer moved e by 3.1 / 5.3 ps at the step and came within 0.2 ps of its end in
+  about 86 / 135 ns at tt / ss. A resistor in series with the integrator's cap (7.3, 10 and
+  14.6 kΩ, a zero on that pole) with the steering tail at two and three times its current
+  settled the step at tt in about 66 ns (7.3 kΩ, twice the steering), but left a slow tail: the
+  zero is a proportional path through the mirror, whose gain halves above the mirror's pole
+  (about 3 MHz), a pole-zero pair inside the loop. At ss the 7.3 kΩ, twice-steering buffer went
+  0.46 ps past zero and was still 0.16 ps off 190 ns later, slower than the release's; with 14.6
+  kΩ and three times the steering, tt overshot 0.71 ps and crept back over 200 ns. Halving the
+  averages' resistors (5 kΩ) moved e's settled value by about 0.9 ps (the latch's on-resistance
+  against a smaller load) and was dropped. A faster corrector needs a steering reference that
+  does not pass the mirror (a differential integrator with its own common-mode loop), not a
+  retuned 5-transistor OTA; the duty and quad runs stay unsettled within their budgets
+  (`tapbuf_corrector_settling`).
