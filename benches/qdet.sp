@@ -4,8 +4,14 @@ qdet: quadrature detector gain, ripple, settling and power at 750 MHz
 * 90 deg plus an offset: -2, 0 and +2 deg (xdm, xd0, xdp), and a fourth (xds) whose Q steps
 * from 90 to 92.4 deg (the trim search's first step, 8 LSB) at tstep, half a period into Q's
 * high time so the step makes no glitch.
-* gain_mv_per_deg = (VX - VXB at +2 minus at -2) / 4 deg
-* offset_mv       = VX - VXB at exactly 90 deg (systematic; sign: > 0 means Q reads late)
+* gain_mv_per_deg = (VX - VXB at +2 minus at -2) / 4 deg (two detectors: with mismatch their
+*                   offsets enter it, so it is the nominal run's figure)
+* step_gain_mv_per_deg = the step's VX - VXB change / 2.4 deg (one detector, xds: its own
+*                   offset cancels, so it holds with mismatch)
+* offset_mv       = VX - VXB at exactly 90 deg (sign: > 0 means Q reads late); with mismatch
+*                   samples the detector's own zero
+* offset_deg      = offset_mv / step_gain_mv_per_deg
+* cin_ff          = the charge into xd0's I input over a rising edge, less its 150 fF, over vdd
 * ripple_mv       = peak-to-peak of VX - VXB at 90 deg after settling
 * settle_ns       = time after the 2.4 deg step until VX - VXB stays within 0.1 deg of its end value
 * power_mw        = supply power of one detector (xd0); the input gate charge is the tap buffers'
@@ -69,7 +75,7 @@ cks2 vxbs 0 50f
 
 .tran 5p 600n
 .control
-save vx0 vxb0 vxm vxbm vxp vxbp vxs vxbs vd0 i(vdd0)
+save vx0 vxb0 vxm vxbm vxp vxbp vxs vxbs vd0 i(vdd0) si i0
 run
 let dm = v(vxm) - v(vxbm)
 let d0 = v(vx0) - v(vxb0)
@@ -87,7 +93,6 @@ meas tran sfin avg ds from=560n to=600n
 meas tran spre avg ds from=280n to=300n
 let gain_mv_per_deg = (ap - am)/4*1e3
 let offset_mv = a0*1e3
-let offset_deg = offset_mv/gain_mv_per_deg
 let ripple_mv = rpp*1e3
 let power_mw = -ipw*vsup*1e3
 let vcm_v = acm
@@ -95,12 +100,19 @@ let thr = sfin - 0.1*gain_mv_per_deg*1e-3
 meas tran tlast when ds=$&thr cross=last
 let settle_ns = (tlast - 225.5/750e6)*1e9     $ tstep
 let step_mv = (sfin - spre)*1e3
+let step_gain_mv_per_deg = step_mv/2.4
+let offset_deg = offset_mv/step_gain_mv_per_deg
+let iin = (v(si) - v(i0))/100
+meas tran qin integ iin from=500n to=500.6n
+let cin_ff = (qin/vsup - 150e-15)*1e15
 echo "gain_mv_per_deg = $&gain_mv_per_deg"
 echo "offset_mv = $&offset_mv"
 echo "offset_deg = $&offset_deg"
 echo "ripple_mv = $&ripple_mv"
 echo "settle_ns = $&settle_ns"
 echo "step_mv = $&step_mv"
+echo "step_gain_mv_per_deg = $&step_gain_mv_per_deg"
+echo "cin_ff = $&cin_ff"
 echo "vcm_v = $&vcm_v"
 echo "power_mw = $&power_mw"
 .endc

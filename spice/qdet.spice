@@ -4,35 +4,41 @@
 * Notes: the datasheet, section Quadrature detector.
 .subckt qdet I IB Q QB VX VXB VDD VSS
 * ---- g1 = XOR(I,Q) on node x1 ------------------------------------------------------------
-* NMOS 0.84/0.15 in stacks of two: ~80 ps fall into ~8 fF at ss and -40 C; small for input load
-xn1a x1  Q   n1a VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xn1b n1a I   VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xn1c x1  QB  n1c VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xn1d n1c IB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* PMOS 2.5/0.15 in stacks of two (3x NMOS: holes, and the weak pfet at ss and cold): ~100 ps rise.
+* Gate sizes are set by mismatch: every edge's delay mismatch moves a pulse's width, and 1 deg
+* is 3.7 ps. At 0.84 / 2.5 um the detector's zero spread -32..+20 mV (-1.5..+1.0 deg) over ten
+* samples at tt; four times the width of every XOR device and first inverter gives -3.9..+4.5 mV
+* (qdet bench, ten samples, 2026-12-22), inside the 0.5 deg of design review C1 with the comparator.
+* The cost: about 23 fF of input charge a phase (6 fF before) and 0.79 mW (0.43 mW before).
+* NMOS 3.36/0.15 in stacks of two
+xn1a x1  Q   n1a VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xn1b n1a I   VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xn1c x1  QB  n1c VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xn1d n1c IB  VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+* PMOS 10/0.15 in stacks of two (3x NMOS: holes, and the weak pfet at ss and cold).
 * Edges must settle well inside the 333 ps XOR pulse, else a pulse's width depends on the last.
-xp1a x1  IB  p1a VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xp1b p1a Q   VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xp1c x1  I   p1c VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xp1d p1c QB  VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xp1a x1  IB  p1a VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xp1b p1a Q   VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xp1c x1  I   p1c VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xp1d p1c QB  VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * ---- g2 = XNOR(I,Q) on node x2 (same sizes; tops I, IB, Q, QB where g1 has them at the bottom)
-xn2a x2  I   n2a VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xn2b n2a QB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xn2c x2  IB  n2c VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xn2d n2c Q   VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xp2a x2  Q   p2a VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xp2b p2a I   VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xp2c x2  QB  p2c VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xp2d p2c IB  VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xn2a x2  I   n2a VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xn2b n2a QB  VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xn2c x2  IB  n2c VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xn2d n2c Q   VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xp2a x2  Q   p2a VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xp2b p2a I   VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xp2c x2  QB  p2c VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xp2d p2c IB  VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * ---- output buffers, identical, two inverters each (g1 -> VX path, g2 -> VXB path):
-* a small first inverter (0.6/1.5, ~3.5 fF) keeps g1/g2 lightly loaded; the second (2/5) pulls
-* the R1 current (up to ~0.1 mA) with ~0.2 k on, so the pulses are square and rail to rail
-xpax ax  x1  VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xnax ax  x1  VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* the first inverter (2.4/6, four times its first size with the gates, for mismatch); the second
+* (2/5) pulls the R1 current (up to ~0.1 mA) with ~0.2 k on, so the pulses are square and rail to
+* rail (at four times it gave no less offset and 0.38 mW more)
+xpax ax  x1  VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnax ax  x1  VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xpbx bx  ax  VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnbx bx  ax  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpab axb x2  VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xnab axb x2  VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xpab axb x2  VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnab axb x2  VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xpbb bxb axb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnbb bxb axb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- first RC section: R1 = 2 units res_high_po 0.35 x 19.2 (~20.9 k each) in parallel,

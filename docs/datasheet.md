@@ -548,7 +548,7 @@ at 1.8 V. Each change and its reason:
 | Three binary bits of band legs (1, 2, 4 units) from a band unit that is a replica of the V-to-I | Range over process, supply and temperature with a modest Kvco; band step and in-band span are ratios of like devices (D5). |
 | The V-to-I's fixed reference from a bandgap (`vref`) instead of a fraction of VDD | With VF at 2/3 of VDD the base and band currents followed the supply and the ring pushed near 330 MHz/V, twice its Kvco, throwing away the supply rejection that is the reason for the CSA stage (L2); bias current through a resistor would go as 1/(µR²) and part step from span over corners again (F1). |
 | lvt NMOS at l = 0.2 µm, wide loads; sources and legs in pfet_01v8_lvt at l = 0.75 µm | 1.8 V headroom: a high level near 1.2 V keeps the sources saturated at 1.71 V (L7); the longer sources halve channel-length modulation (supply pushing) and lower their flicker. |
-| Identical tap buffers on all four stages, each with a duty corrector and a 5-bit load trim | CMOS clocks for 150 fF of spine, equal loading of every stage, duty held at 50 % (D3), the quadrature trim. The symmetric differential buffer that the specification asks for (L3) is built but not yet in the top: the latches that tie its two chains leave the whole loop without a DC operating point. |
+| Identical tap buffers on all four stages: two AC-coupled chains cross-coupled into a complementary pair, an SR latch that senses the pair's rising-edge error and one integrating corrector that steers the chains, a 5-bit load trim with a half unit | CMOS clocks for 150 fF of spine and equal loading of every stage (D3); the quadrature row reads rising edges only, so the buffer nulls its pair's rising-edge error e rather than each output's duty (C1, C2); the symmetric differential input that the specification asks for (L3); the quadrature trim with a half step (F3). |
 
 ## Noise estimate (`model/noise.py`)
 
