@@ -12,11 +12,12 @@ Run by the sign-off tool from the project root, once per corner and sample, with
     SIGNOFF_VDD, SIGNOFF_CORNER
 The circuit is the top's clock path: bias, vref, v2i, csa_ring and four tap buffers as in
 spice/alaquad_pll.spice, untrimmed (mid code 10000, HALF off, PD and SETTLE low), with the
-top's wire loads; I and Q carry 150 fF each (the spine), S2's and S4's outputs 10 fF (the
-divider's input and its replica). S2's and S4's buffers are load replicas (alaquad/tapbuf_load.py:
-the same chains and ring load, no sensor or corrector), since no row reads them; an A/B at tt,
-nominal (2026-12-21/22) gave the I and Q figures within 0.06 ps of e and 0.01 % of duty of the
-full buffers', for 0.79 of the CPU and 0.93 of the steps (the ring 0.6 % faster at one VCTRL).
+top's wire loads; I and Q carry 150 fF each (the spine) and 23 fF (the detector's gates), S2's
+and S4's outputs 10 fF (the divider's input and its replica). S2's and S4's buffers are load
+replicas (alaquad/tapbuf_load.py: the same chains and ring load, no sensor or corrector), since no
+row reads them; an A/B at tt, nominal (2026-12-21/22) gave the I and Q figures within 0.06 ps
+of e and 0.01 % of duty of the full buffers', for 0.79 of the CPU and 0.93 of the steps (the
+ring 0.6 % faster at one VCTRL).
 No reference loop: the ring is held at 750 MHz by its control voltage.
 
 One transient (duty_run.sp), its start in the .control (see `control_start`):
@@ -191,6 +192,12 @@ cl1 ip 0 150f
 cl2 in 0 150f
 cl3 qp 0 150f
 cl4 qn 0 150f
+* the quadrature detector's gates on I, IB, Q and QB: its input charge over an edge as a capacitor
+* (cin_ff of its block bench: 23.3 fF at tt, 2026-12-22; the quad bench has the detector itself)
+cd1 ip 0 23f
+cd2 in 0 23f
+cd3 qp 0 23f
+cd4 qn 0 23f
 cl5 ck2p 0 10f
 cl6 ck2n 0 10f
 cl7 ck4p 0 10f
