@@ -277,18 +277,35 @@ XOR is high φ/180 of the time, so VX − VXB = (2·VDD/180)·(φ − 90°), abo
 1.8 V, positive when Q lags by more than 90°. Two static complementary gates on the true and
 complement inputs, each followed by an identical two-inverter buffer; every input drives one
 top and one bottom NMOS and one top and one bottom PMOS, so I, IB, Q and QB see the same gate
-load (about 7 fF each), and the XOR and XNOR pulse-width errors are equal and cancel in
-VX − VXB. Each side is filtered by two RC sections of kit res_high_po and MIM units: R1 about
-10.5 kΩ with C1 about 1.26 pF (τ1 ≈ 13 ns), R2 about 63 kΩ with C2 about 0.23 pF (τ2 ≈ 14 ns).
-The differential ripple at 1.5 GHz goes as 1/(τ1·τ2); τ1·τ2 ≈ 190 ns² keeps it under 0.5 mV
-at ff. The second section isolates the first from the comparator's kickback. About 0.43 mW.
+load, and the XOR and XNOR pulse-width errors are equal and cancel in VX − VXB. Each side is
+filtered by two RC sections of kit res_high_po and MIM units: R1 about 10.5 kΩ with C1 about
+1.26 pF (τ1 ≈ 13 ns), R2 about 63 kΩ with C2 about 0.23 pF (τ2 ≈ 14 ns). The differential
+ripple at 1.5 GHz goes as 1/(τ1·τ2); τ1·τ2 ≈ 190 ns² keeps it under 0.5 mV at ff. The second
+section isolates the first from the comparator's kickback.
 
-With mismatch the detector's zero moves far more than the plan's budget: on its block bench
-(ideal edges, ten mismatch samples at each corner, design runs of 2026-12-22) its offset is
-−1.11..+0.84° at tt and −1.53..+1.23° at ss, and its gain 10 to 31 mV a degree. Design review
-C1 gave the detector, the comparator and the ripple 0.5° together; this is what the quad runs
-with settled buffers show (up to 2.82° after trim at ss) and the next work on the quadrature
-row.
+The gates are sized for mismatch. Each edge's delay mismatch moves a pulse's width, and 1° is
+3.7 ps; with the first sizes (0.84 / 2.5 µm gates, 0.6 / 1.5 µm first inverters) the detector's
+own zero moved −32.2..+19.7 mV over ten mismatch samples at tt (about −1.6..+1.0°; block bench,
+design run of 2026-12-22), against the 0.5° that design review C1 gives the detector, the
+comparator and the ripple together. Every XOR device and first inverter is now four times as
+wide (3.36 / 10 µm and 2.4 / 6 µm); the output drivers stay (at four times they gave no less
+offset and 0.38 mW more). Block bench (`qdet` in `blocks/blocks.toml`, ideal edges, schematic,
+2026-12-22, commit af18f3b):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| gain (mV/°), one detector's 2.4° step | 20.44 | 19.63 | 21.32 |
+| offset with mismatch, ten samples (mV) | −4.68..+4.75 | −6.38..+6.49 | not run |
+| the same in degrees | −0.23..+0.23 | −0.33..+0.33 | |
+| ripple (mV p-p) | 0.27 | 0.14 | 0.49 |
+| settling after a 2.4° step to 0.1° (ns) | 79.8 | 104.5 | 61.1 |
+| input charge a phase, as a capacitance (fF) | 23.3 | 23.2 | 23.5 |
+| power (mW) | 0.83 | 0.77 | 0.90 |
+
+The bench's `gain_mv_per_deg` takes two detectors (at −2 and +2°), so with mismatch their
+offsets enter it: that, not the detector, gave the spread of 10 to 31 mV a degree read in the
+first round; `step_gain_mv_per_deg` takes one detector's own step and stays at 20.4 mV a degree
+in every tt sample.
 
 ### Quadrature comparator (`qcmp`)
 
@@ -624,6 +641,16 @@ simulated time the step budget buys); a run that has not settled, or passes its 
 `tests/faults/`, applied by `signoff run` to a copy. The block benches (`blocks/blocks.toml`,
 `make blocks CORNER=...`), among them the start-up bench (`benches/startup.sp`: the whole top
 from PD) and the corrector's offset (`tapbuf_offset`), are design benches, not sign-off.
+
+The step bound. The whole loop at tt at 10 ps instead of 16 (a design run of the loop bench, commit
+3014005 with the bound changed in a scratch copy, 2026-12-22, schematic): lock 22.53 against
+20.52 ps, the settle row's spread 3.82 against 2.22 ps, spur −85.1 against −81.1 dBc, power
+13.457 against 13.48 mW, agreement 13.6 against 13.5 %, settled within 5 ps at 0.92 µs in both;
+140,905 steps and 1,043 s for the lock run against 89,008 and 729 s (the 16 ps figures from the
+CI run of 28422ee). So the bound's error in the loop's figures is about 2 ps, against rows of 100
+and 10 ps. The ring itself runs 190 ppm faster at 10 ps than at 16 (trapezoidal integration
+lengthens an oscillator's period as its step grows; `loop.py --ab 16p 10p`, five reference cycles
+from lock, the same date), which the loop absorbs in VCTRL; at ff 125 ppm between 14 and 9 ps.
 
 ### Run time
 

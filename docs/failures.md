@@ -696,3 +696,12 @@ Pump bench (benches/cp.sp, tt) for reference: DC mismatch -1.6 % at 0.85 V (DN s
   does not pass the mirror (a differential integrator with its own common-mode loop), not a
   retuned 5-transistor OTA; the duty and quad runs stay unsettled within their budgets
   (`tapbuf_corrector_settling`).
+- Quadrature detector mismatch (block bench `qdet`, ten samples at tt and ss, 2026-12-22): its own
+  zero moved −32.2..+19.7 mV at tt (about −1.6..+1.0°) with minimum gates. Cause: each edge's
+  delay mismatch moves a pulse's width, and the 0.84 / 2.5 µm gates and the small first
+  inverters carry a few per cent of β mismatch. Fix: every XOR device and first inverter four
+  times as wide: −4.68..+4.75 mV at tt and −6.38..+6.49 mV at ss (0.33° at most), 0.83 mW
+  (0.43 before) and 23 fF of input charge a phase (6 before). The duty bench had left the
+  detector's gates off I and Q; they are now on it as 23 fF each. The gain spread of 10 to 31 mV
+  a degree read before was the bench's: its gain came from two detectors, whose offsets entered
+  it; the bench now also takes one detector's own step (20.4 mV a degree in every tt sample).
