@@ -295,8 +295,8 @@ offset and 0.38 mW more). Block bench (`qdet` in `blocks/blocks.toml`, ideal edg
 | figure | tt | ss | ff |
 |---|---|---|---|
 | gain (mV/°), one detector's 2.4° step | 20.44 | 19.63 | 21.32 |
-| offset with mismatch, ten samples (mV) | −4.68..+4.75 | −6.38..+6.49 | not run |
-| the same in degrees | −0.23..+0.23 | −0.33..+0.33 | |
+| offset with mismatch, ten samples (mV) | −4.68..+4.75 | −6.38..+6.49 | −3.53..+3.63 |
+| the same in degrees | −0.23..+0.23 | −0.33..+0.33 | −0.17..+0.17 |
 | ripple (mV p-p) | 0.27 | 0.14 | 0.49 |
 | settling after a 2.4° step to 0.1° (ns) | 79.8 | 104.5 | 61.1 |
 | input charge a phase, as a capacitance (fF) | 23.3 | 23.2 | 23.5 |
