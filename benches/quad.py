@@ -100,9 +100,14 @@ SAVE = ("ip", "in", "qp", "qn", "ck2p", "ck2n", "ck4p", "ck4n", "vx", "vxb", "qc
         "s1n")
 
 _xtq = re.compile(r"^xtq (\S+) (\S+)( \S+){6} (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) tapbuf$", re.M)
-if len(_xtq.findall(duty.CIRCUIT)) != 1 or len(re.findall(r"^cl5 ck2p 0 10f$", duty.CIRCUIT, re.M)) != 1:
+# the duty bench's stand-in for the detector's gates (cd1..cd4): this bench has the detector
+_cdet = re.compile(r"^(\* the quadrature detector's gates .*\n\* \(cin_ff .*\n)?cd[1-4] (ip|in|qp|qn) 0 23f\n",
+                   re.M)
+if (len(_xtq.findall(duty.CIRCUIT)) != 1 or len(_cdet.findall(duty.CIRCUIT)) != 4
+        or len(re.findall(r"^cl5 ck2p 0 10f$", duty.CIRCUIT, re.M)) != 1):
     raise RuntimeError("quad: the duty bench's circuit changed; update the substitutions")
 CIRCUIT = _xtq.sub(r"xtq \1 \2 q0 q1 q2 q3 q4 qh \4 \5 \6 \7 \8 \9 tapbuf", duty.CIRCUIT)
+CIRCUIT = _cdet.sub("", CIRCUIT)
 CIRCUIT = re.sub(r"^cl5 ck2p 0 10f$", "cl5 ck2p 0 4f", CIRCUIT, flags=re.M)
 
 DECK = """quad: trim search on the comparator's decisions, band {band}

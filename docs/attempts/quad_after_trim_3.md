@@ -23,7 +23,7 @@ detector's zero −4.68..+4.75 / −6.38..+6.49 / −3.53..+3.63 mV at tt / ss /
 −0.23..+0.23 / −0.33..+0.33 / −0.17..+0.17° at its gain (20.44 / 19.63 / 21.32 mV a degree,
 one detector's own 2.4° step).
 
-Quad bench with the buffers settled (design runs of commit 48b8d14's circuits with the benches'
+Quad bench with the buffers settled (design runs of commit af18f3b's circuits with the benches'
 T_MAX at 450 ns and no step budget, as in attempt 2's settled runs; a private configuration with
 the locked rows; schematic, 2026-12-22). At tt:
 
