@@ -488,31 +488,51 @@ at N = 12..16 at every corner's band table and in 30.2 µs after one band retry.
 
 `make crossings` (blocks/crossings.toml: ss_cold = ss, 1.71 V, −40 °C, high R and C; ff_hot =
 ff, 1.71 V, 125 °C, low R and C; ss_lowrc = ss, 1.71 V, 125 °C, low R and C; ff_highrc = ff,
-1.89 V, −40 °C, high R and C) and `make blocks CORNER=ss|ff` ran on 2026-12-21 on the circuits of
-commit d57b2b1, which are this release's (schematic; the loop and model benches have changed
-since in how they measure the ring, not in what they judge).
+1.89 V, −40 °C, high R and C) ran every bench at the four crossings on 2026-12-22 on commit
+3014005's circuits, with this release's tap buffers (schematic; four runs side by side, shared
+with other design runs). The detector was resized after (commit af18f3b); its own bench was rerun
+at the crossings on that commit (below), and the loop runs here carry its earlier gates, 17 fF a
+phase lighter on I and Q. Supply pushing was not run at the crossings.
 
-| crossing | tune low / high MHz, overlap % | pushing % of Kvco | model ugb MHz, margin °, lock µs | loop (two runs) |
-|---|---|---|---|---|
-| ss_cold | 306 / 1130, 52.4 | 171 (not met) | 1.50, 62.1, 19.93 | band 3: 6.75 ps, **12.52 ps p-p (settle not met)**, −57.6 dBc, 6.61 mW, agreement 10.3 % (commit 4760e90) |
-| ff_hot | 506 / 1496, 21.4 | 112 (not met) | 2.28, 62.1, 18.65 | 17.3 ps, 0.08 ps p-p, −51.4 dBc, agreement 10.8 % |
-| ss_lowrc | 432 / 1233, 26.6 | 199 (not met) | 2.10, 61.6, 19.93 | band 2: 11.05 ps, 1.48 ps p-p, −51.9 dBc, 7.41 mW, agreement 12.5 % (commit 4760e90) |
-| ff_highrc | 388 / 1446, 49.1 | 86 (not met) | 1.58, 62.2, 18.65 (commit 4760e90, 697 s) | band 1: **the run in lock failed its check** (VCTRL down 1.99 mV, the right sign, but the error grew from −106.9 to −130.1 ps over 12 cycles; commit 4760e90) |
+| crossing | tune low / high MHz, overlap % | model ugb MHz, margin °, lock µs | loop, settling run: error, spread of the last 20 cycles, within 5 ps from | spur dBc, power mW, agreement % | loop, run in lock on transistors: first error, pump slope |
+|---|---|---|---|---|---|
+| ss_cold | 354 / 1109, 52.6 | 1.40, 61.8, 18.65 | band 3: 10.15 ps, 3.24 ps, 1.04 µs | −76.2, 11.99, 9.7 | −15.1 ps, 0.83 |
+| ff_hot | 528 / 1497, 21.5 | 2.33, 62.2, 19.93 | band 1: 20.31 ps, 1.32 ps, 0.72 µs | −57.7, 13.22, 12.1 | −25.9 ps, 0.98 |
+| ss_lowrc | 463 / 1232, 26.7 | 2.04, 61.5, 19.93 | band 2: 16.90 ps, 0.60 ps, 0.84 µs | −63.1, 13.00, 14.3 | −22.2 ps, 0.97 |
+| ff_highrc | 438 / 1441, 49.1 | 1.55, 62.2, 18.65 | band 1: 40.94 ps, 3.59 ps, 1.04 µs | −77.8, 14.68, 14.0 | −42.7 ps, 1.00 |
 
-The loop and model runs marked 4760e90 ran on 2026-12-21 with `make crossings
-CROSS_BENCHES=loop` and `model` (the same circuits; the loop bench's band from the fitted model,
-the model's start-up without the tap buffers). At ss_cold the settling run's last 20 cycles
-spread 12.52 ps against the settle row's 10, and at ff_highrc the twelve cycles in lock on
-transistors did not show an error that shrinks: two misses at crossings, kept in the pending
-list (`crossings_loop`). Every band started from a latched common mode at every crossing. Hot at 1.71 V the upper bands
-flatten at the window's top (Kvco 59 to 19 MHz/V in bands 4..7 at ff_hot), the headroom of L6
-and L7; 750 MHz lies in bands 1..3 and is not affected. Where margin is thin: the pump's
-mismatch at ff_hot (4.7 % against 5 %), qdet's ripple at ff (0.485 mV against 0.5 mV). The cp
-bench at ff_hot reads a static phase offset of −72.9 ps from a two-point fit (FB at 0 and
-+30 ps) while the loop there holds −17 ps: the fit is unreliable this close to zero. The bias
-unit current spans 7.2 (ss_cold) to 15.4 µA (ss_lowrc), the beta multiplier's 1/(µR²).
+Every figure above is within its row (tune low ≤ 600 MHz, high ≥ 800 MHz, overlap ≥ 10 %; lock
+≤ 100 ps; settle ≤ 10 ps; spur ≤ −35 dBc), and in every run in lock each error lay within the
+lock row from the first cycle, with the pump's charge of the right sign (design review C7). The
+two misses of the first-cut buffers' crossings (ss_cold's spread of 12.52 ps and ff_highrc's run
+in lock; 2026-12-21) are gone. Run times: tune 290..448 s, model 290..346 s, loop 370..483 s.
 
-Block benches at ss and ff (all twelve ran and printed their figures): pump code 3 at
+Blocks at the crossings (the same runs): the bias unit 7.2 (ss_cold) to 15.4 µA (ss_lowrc), the
+beta multiplier's 1/(µR²); the pump's window 0.17..1.55 V at ss_cold, its code-3 mismatch at
+most 2.2 % and over the window at most 4.7 % (ff_hot; against 5 %); vwin's trips at 0.167 and
+0.775 of VDD; PFD pulses 290..530 ps wide with no dead zone; the reference buffer 98..159 ps; the
+filter's preset 714..1,129 ns; the divider right at every ratio N = 12..16 from 300 to 1,900 MHz
+(CK to FB 146..254 ps) and from every forced state. The tap buffer alone: duty 49.79..50.82 %,
+e within 0.45 ps, delay 417..758 ps, trim range 30.6..41.0 ps, 2.55..3.24 mW with 150 fF a side,
+e within 0.1 ps of its end 127..167 ns after SETTLE falls. The detector (commit af18f3b's, 2026-12-22):
+gain 19.4..21.3 mV a degree, ripple 0.17..0.41 mV, settled in 64..100 ns, 0.70..0.86 mW. The
+comparator decides right at ±0.1 mV. The start-up bench at ff_hot and ss_lowrc: FB right from its
+first period (14.6 / 15.1 ns after PD falls), no wrong period in the band search's first window
+(11 / 9 periods in it); at ss_cold and ff_highrc it stopped at the bench's 30-minute time-out
+with four runs sharing the machine (pending `crossings_blocks`).
+
+Two findings at the crossings, both open in the pending list:
+- PD current at ff_hot: the whole top draws 42.4 µA with PD high (start-up bench's operating
+  point), the tap buffer alone 7.62 µA (its bench), against the 10 µA that the `pd_current` row
+  (design review L5) asks at tt, ss and ff, where it is met (0.056 / 1.08 / 0.012 µA). It is the
+  wide devices' subthreshold leakage at fast and hot (`pd_leak_ff_hot`).
+- The trim's step at ss_cold: the LSB is 0.45 ps and the half step 0.17 ps (1.08..1.33 and
+  0.54..0.64 ps at the other crossings and corners), while the range is still 39.7 ps: at −40 °C
+  on slow devices the NMOS switch passes too little to invert the unit's PMOS gate capacitor
+  near mid code, so the steps are uneven there. The quad trim was not run at ss_cold
+  (`trim_step_ss_cold`).
+
+Block benches at ss and ff (2026-12-21, the first-cut tap buffers; all twelve ran and printed their figures): pump code 3 at
 50.2 / 50.9 µA (ss) and 51.8 / 52.9 µA (ff) up / down, window 0.23..1.46 V and 0.20..1.70 V,
 mismatch 3.3 % at worst; vwin trips 0.288 / 1.327 V (ss) and 0.316 / 1.465 V (ff); PFD pulses
 449 / 455 ps (ss) and 290 / 292 ps (ff); qdet 20.8 mV/° with 0.14
@@ -536,8 +556,7 @@ qdet 87 s and qcmp 100 s at tt; at the four crossings qdet gives 19.8..21.5 mV a
 0.17..0.40 mV of ripple, settled in 66..101 ns, qcmp reads its offset as 0, vwin trips at 0.167
 and 0.775 of VDD, the PFD's pulses are 290..530 ps wide with no dead zone, and the pump's window
 reaches 0.17..1.55 V at ss_cold with its replica within 1.9 mV (the pump bench there took
-1,530 s). The crossings of the loop above, of tune, model and the divider ran with the first-cut
-tap buffers and were not rerun with this release's (pending `crossings_loop`, `crossings_blocks`).
+1,530 s).
 
 This release's tap buffer on its own bench at tt, ss and ff is in its section above. The
 start-up bench (`benches/startup.sp`, the whole top from PD with SETTLE high, design review C9;
