@@ -65,7 +65,7 @@ date.
 | C2 | e has three sources that no per-output duty corrector sees; the correctors' offset was 2.4 mV σ. | The tap buffer of `docs/attempts/quad_after_trim_2.md`: an SR-latch sensor of e, one integrating OTA a buffer (pair 16/6 µm, mirror lvt 10/14 µm) steering the two chains' inputs, chains cross-coupled at C, D and the outputs, no common-mode duty loop; benches start through `alaquad/tapbuf_start.py` (`.ic` without `uic`, latched outputs, balanced corrector; in the duty and quad benches the ring latched at its own levels and the chains' input nodes with their running charge). | Corrector offset: `tapbuf_offset` (blocks configuration, 30 mismatch operating points at tt): 0.50 mV σ. Duty and quad benches, ten samples at tt, ss, ff (CI and design runs with a longer settling). | built; the corrector's offset met (0.50 mV σ); e after settling 0.37..2.26 ps (four settled runs); the corrector takes 155..235 ns to settle from the benches' start, past the duty and quad budgets (pending `tapbuf_corrector_settling`) |
 | C3 | The quadrature and duty rows were not judged in CI. | `duty` and `quad` in `signoff/alaquad.toml`, every row with its samples. | CI. | both benches in CI; every duty and quad row fails unsettled or over budget and is listed with its figures (pending) |
 | C4 | CI does not fit: some 620 core-minutes with the mismatch runs. | Budgets per corner in steps with the settling in simulated time (T_MAX); drift printed and judged; S2's and S4's buffers as load replicas in the duty and quad benches (`alaquad/tapbuf_load.py`; 0.79 of the CPU at tt, A/B within 0.06 ps of e); the quad bench runs no search on an unsettled start and stops past its budget; the loop bench's fit near lock, 16 / 14 ps step bounds, the two-run form at ss and ff; faults on the shortest benches that carry their rows (tune, model, logic). | CI's run-time table in the datasheet. | met in the CI run of commit 28422ee: 232.8 core-minutes of benches and 34.2 of faults (against 450), 49.4 minutes for the whole CI on 8 cores (against 60); but the duty and quad runs are short because they fail early, and quad runs that settle and search would add about 100 core-minutes (datasheet, run time) |
-| C5 | PD high drew milliamps (buffers) and 157 µA at ff (divider). | The buffer's PD path (both chains parked low, every node at a rail); the divider's PD (NAND first stage, five holding devices). | pd bench, CI. | met on the schematic: 0.056 / 1.08 / 0.012 µA at tt / ss / ff (pd bench, design runs on this release's circuits, 2026-12-21), the four buffers 0.039 / 0.73 / 0.0085 µA of it |
+| C5 | PD high drew milliamps (buffers) and 157 µA at ff (divider). | The buffer's PD path (both chains parked low, every node at a rail); the divider's PD (NAND first stage, five holding devices). | pd bench, CI. | met on the schematic: 0.056 / 1.08 / 0.012 µA at tt / ss / ff (pd bench, design runs on this release's circuits, 2026-12-21), the four buffers 0.039 / 0.73 / 0.0085 µA of it; at the ff_hot crossing (ff, 1.71 V, 125 °C) the top draws 42.4 µA, the buffers' leakage (start-up bench, `make crossings`, 2026-12-22; pending `pd_leak_ff_hot`) |
 | C6 | The extracted ring may fall short of tune_high at ss. | Draw the ring first and extract it alone (the layout issue). | ring_top on the drawn ring. | open: not drawn yet (pending `layout_csa_ring`) |
 | C7 | The run "in lock" at ff_highrc did not start in lock. | The in-lock run starts from the settling run's state (VCTRL, the filter's C1 node, the error at its last judged edge) and fails when its first three errors are not within the lock row. | Loop bench at ss and ff (CI) and at the four crossings (`make crossings`, this release's tap buffers, commit 3014005's circuits, 2026-12-22; first-cut buffers on 2026-12-21). | met at ss and ff in CI and at the four crossings on this release's buffers: the settling run's phase error and last-20-cycle spread ss_cold 10.15 / 3.24 ps, ff_hot 20.31 / 1.32, ss_lowrc 16.90 / 0.60, ff_highrc 40.94 / 3.59; the run in lock on transistors starts −15.1 / −25.9 / −22.2 / −42.7 ps off, every error within the lock row, the pump's charge of the right sign (slope 0.83..1.00) |
 | C8 | Supply pushing 126 / 207 / 56 % of Kvco. | Stays pending after four attempts until the whole specification is built. | Tune, CI. | open (pending): 107.1 % of Kvco at tt with this release's buffers (tune, design run of 2026-12-21) |
