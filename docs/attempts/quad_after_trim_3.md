@@ -40,7 +40,24 @@ the locked rows; schematic, 2026-12-22). At tt:
 | 9 | 0.711 | 0.432 | 15, 0 | −0.029 | 48,544 | 2.014 |
 | 10 | 3.857 | 0.650 (its before-trim window drifted 0.057°, over the bench's 0.05: the run fails) | 25, 1 | −0.278 | 54,813 | 1.593 |
 
+At ss (the same configuration and commit):
+
+| sample | before (°) | after (°) | code, HALF | dQ − dI (%) | steps | attempt 2's after (°) |
+|---|---|---|---|---|---|---|
+| 1 | 0.977 | 0.775 | 16, 1 | −0.357 | 50,621 | 1.626 |
+| 2 | 1.476 | 0.842 | 11, 0 | −0.050 | 59,049 | 0.421 |
+| 3 | 2.124 | 1.464 (its before-trim window drifted 0.055°: the run fails) | 8, 1 | 0.235 | 53,817 | 2.564 |
+| 4 | 4.322 | 0.980 | 3, 1 | −0.182 | 55,158 | qcal_fail |
+| 5 | 1.861 | 0.942 | 18, 1 | 0.273 | 54,801 | 1.796 |
+| 6 | 2.901 | 0.311 | 24, 1 | −0.016 | 58,277 | 0.316 |
+| 7 | 5.531 | 0.436 | 1, 0 | 0.050 | 59,793 | 0.695 |
+| 8 | 0.836 | 0.368 | 17, 0 | −0.006 | 52,644 | (did not finish) |
+| 9 | 0.329 | 0.484 | 17, 1 | −0.059 | 54,246 | 2.822 |
+| 10 | 4.914 | 0.899 | 26, 1 | −0.333 | 57,148 | 2.158 |
+
 So at tt the error after trim is 0.15..0.89° in the nine runs that settled, against 0.28..2.01°
-with the first detector: the row is met there in design runs. The runs take 45,500..56,800 steps,
+with the first detector, and at ss 0.31..0.98° in nine (1.46° in the tenth, whose start had not
+settled), against 0.42..2.82° and a failed calibration: the row is met at tt and ss in these design
+runs. ff was not rerun with this detector (0.21..1.47° with the first). The runs take 45,500..59,800 steps,
 over the bench's 35,000-step budget, because the buffers' correctors need 123 to 427 ns to
 settle (`tapbuf_corrector_settling`), so in CI the row is still not measured.
