@@ -34,7 +34,7 @@ listed, with its reason, in `signoff/pending`; the user guide is `docs/datasheet
 ## Results
 
 Schematic figures (kit devices with junction areas, estimated wire loads, no layout) and model
-figures, ngspice 45, one thread a run. "CI" is the sign-off run of commit 28422ee in a clean
+figures, ngspice 45, one thread a run. "CI" is the sign-off run of commit a7cc440 in a clean
 clone on 2026-12-22 (`HOME=$(mktemp -d) CI=true bash .ci/run`, which runs `signoff run
 signoff/alaquad.toml`; SIGNOFF OPEN, everything that failed on the pending list). tt, ss, ff as
 the locked limits define them: 1.8 V 27 °C; slow, 1.71 V, 125 °C, high R and C; fast, 1.89 V,
@@ -49,25 +49,27 @@ Rows marked "own" are the project's own rows from the design reviews.
 | supply_pushing (own): kvdd / Kvco at 750 MHz | ≤ 50 % | 107.0 | 232.6 | 50.1 | tune, CI, schematic | **not met** (pending, four attempts recorded: the third and fourth met it with a regulator for the ring and were withdrawn, the third for its jitter, the fourth because the loop at ss then did not settle) |
 | lock_typ, lock: phase error, last 20 cycles | ≤ 100 ps | 20.52 | 12.56 | 29.36 | loop, CI (ss, ff: the settling run with the oscillator and divider fitted at the corner) | met |
 | settle_typ, settle: its peak-to-peak | ≤ 10 ps | 2.22 | 1.10 | 0.11 | as lock | met |
-| spur_dbc at 750 MHz | ≤ −35 dBc | −81.1 | −66.7 | −81.6 | loop, CI (ss, ff: ten reference cycles on transistors started from the settled state) | met |
-| power_mw at 750 MHz, buffers and loads | ≤ 16 mW (tt) | 13.48 | (12.85) | (15.00) | as spur | met |
+| spur_dbc at 750 MHz | ≤ −35 dBc | −81.0 | −66.7 | −82.6 | loop, CI (ss, ff: ten reference cycles on transistors started from the settled state) | met |
+| power_mw at 750 MHz, buffers and loads | ≤ 16 mW (tt) | 14.05 | (13.40) | (15.61) | as spur | met |
 | agreement: model against transistors, phase step | ≤ 20 % | 13.5 | 11.7 | 13.6 | as lock | met |
 | ugb | 1..3 MHz | 1.76 | 1.50 | 2.11 | model, CI | met |
 | phase_margin | ≥ 50° | 62.0 | 62.2 | 61.4 | model, CI | met |
 | lock_time: from reset, band search included | ≤ 30 µs | 18.65 | 19.93 | 18.65 | model, CI (the lock detector's 1.28 µs windows quantise it) | met |
 | jitter: 10 kHz..25 MHz | ≤ 12 ps rms (tt) | 10.06 | | | noise estimate, CI | met (stretch 9 ps: not met) |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0, 74, 0 | | | logic bench, CI (RTL) | met |
-| pd_current (own): PD high | ≤ 10 µA | 0.056 | 1.08 | 0.012 | pd, CI, schematic | met |
-| duty_low, duty_high | 48..52 % | | | | duty, CI, ten samples a corner | **not measured**: 26 of 30 runs not settled by T_MAX (pending); 49.86..51.26 % over all runs' last windows |
-| duty_match (own), pair_rise_skew (own) | ≤ 0.25 %, ≤ 1.3 ps | | | | duty, CI | **not measured** (as duty_low); the duty term at most 0.146 %; \|eI\| + \|eQ\| 0.37..2.26 ps in the four settled runs |
+| pd_current (own): PD high | ≤ 10 µA | 0.057 | 1.09 | 0.012 | pd, CI, schematic | met |
+| duty_low, duty_high | 48..52 % | | | | duty, CI, ten samples a corner | **not measured**: 25 of 30 runs not settled by T_MAX (pending); 49.72..51.22 % over all runs' last windows |
+| duty_match (own), pair_rise_skew (own) | ≤ 0.25 %, ≤ 1.3 ps | | | | duty, CI | **not measured** (as duty_low); the duty term at most 0.155 %; \|eI\| + \|eQ\| 0.27..2.36 ps in the five settled runs |
 | pair_skew (own) | ≤ 1.3 ps | | | | duty, CI | **not measured** (as duty_low; pending after three attempts: a common duty error, which the quadrature row does not see) |
-| quad_after_trim | ≤ 1.5° | | | | quad, CI, ten samples a corner | **not measured**: no run settled before its search and finished within its step budget (pending) |
+| quad_after_trim | ≤ 1.5° | | | | quad, CI, ten samples a corner | **not measured**: no run settled before its search (pending); with the correctors settled (design runs, T_MAX 450 ns, no budget) 0.15..0.89° at tt and 0.31..0.98° at ss after trim in nine runs each, ff not rerun |
 | flow rows | | | | | logic flow | not built (pending) |
 
 The tap buffer's corrector senses its pair's rising-edge error and nulls it (design review C1,
-C2); it settles in 155 to 235 ns from the benches' start, and the duty and quad benches' step
+C2); it settles in 123 to 427 ns from the benches' start, and the duty and quad benches' step
 budgets buy 170 ns at tt, so most of their runs fail unsettled (pending
-`tapbuf_corrector_settling`). Design runs with a longer settling are in the datasheet.
+`tapbuf_corrector_settling`). Design runs with a longer settling are in the datasheet and in
+`docs/attempts/`: with the quadrature detector sized for mismatch (attempt 3) the quadrature row
+is met at tt and ss in every run that settled.
 
 The jitter is an estimate from simulated sensitivities and device noise (the ring's impulse
 sensitivity from 32 charge kicks, device noise from `.noise`, each edge's own noise at held
@@ -78,12 +80,11 @@ the I buffer 0.56 ps (`docs/plots/phase_noise.png`).
 
 The faults: the band bits wired in reverse (tune_overlap), the loop filter's resistor with w and
 l exchanged (phase_margin) and the band search stepping the wrong way (logic_bench) are planted
-by `signoff run`, each in a copy. In the CI run of 28422ee the band-bits fault took
+by `signoff run`, each in a copy. In the CI run of a7cc440 the band-bits fault took
 tune_overlap to −85.7 / −134.0 / −60.4 % at tt / ss / ff, the band-search fault gave 202
 logic-bench failures, and the filter fault took the phase margin to 0.0004 / −0.004 / 0.003°
 at tt / ss / ff, with ugb 0.94 / 0.75 / 1.18 MHz: each row went from pass to fail. The CI run
-took 2,966 s on 8 cores (benches 2,261 s, faults 680 s; 267 core-minutes); the CI run of
-f7c66d9, after the review's mends, gave the same figures in 2,743 s.
+took 2,891 s on 8 cores (benches 2,191 s, faults 677 s; 257 core-minutes).
 The missing-contact fault of the ring's layout comes with the layout.
 
 ## Commands

@@ -153,7 +153,8 @@ Buffer bench (schematic, nominal, working tree of 2026-12-21, recorded there): d
 1.22 / 1.31 / 1.07 ps, power 2.96 / 2.75 / 3.28 mW with 150 fF a side (against the plan's 1.5 mW:
 the sensor takes about 0.9 mW), PD current 0.0099 / 0.18 / 0.0021 µA. In the whole top the four
 buffers bring the loop's power at tt from 7.47 to 13.48 mW (loop bench, CI run of commit
-28422ee), within the 16 mW row.
+28422ee), within the 16 mW row; with the detector sized for mismatch it is 14.05 mW (CI run of
+commit a7cc440).
 
 In the duty and quad benches S2's and S4's buffers are load replicas, `tapbuf_load`, generated
 by `alaquad/tapbuf_load.py` from this subcircuit: the same chains, trims and cross inverters,
@@ -431,7 +432,7 @@ with at least 61° of margin.
 
 Corners as the locked limits define them: tt is 1.8 V, 27 °C; ss is slow, 1.71 V, 125 °C, high
 R and C; ff is fast, 1.89 V, −40 °C, low R and C. Unless a row says otherwise, each figure
-comes from the sign-off run of commit 28422ee on 2026-12-22 (`HOME=$(mktemp -d) CI=true bash
+comes from the sign-off run of commit a7cc440 on 2026-12-22 (`HOME=$(mktemp -d) CI=true bash
 .ci/run` in a clean clone, which runs `signoff run signoff/alaquad.toml`; runs named "CI"
 below), on the schematic: kit devices with junction areas and estimated wire loads. Figures in
 brackets are printed, not judged.
@@ -449,11 +450,11 @@ brackets are printed, not judged.
 | jitter | rms, 10 kHz..25 MHz | ≤ 12 ps (tt) | 10.06 | | | noise estimate, CI |
 | jitter_stretch | the same | ≤ 9 ps (tt, stretch) | 10.06 | | | noise estimate, CI: not met |
 | lock_typ, lock | phase error, last 20 reference cycles | ≤ 100 ps | 20.52 | 12.56 | 29.36 | loop, CI; ss and ff: the settling run (behavioural oscillator and divider fitted at the corner, transistor PFD, pump and filter); schematic |
-| settle_typ, settle | its peak-to-peak | ≤ 10 ps | 2.217 | 1.097 | 0.114 | as lock |
-| spur | reference spur at the I output | ≤ −35 dBc | −81.1 | −66.7 | −81.6 | loop, CI; ss and ff: ten reference cycles on transistors started from the settling run's state; schematic |
-| power | mean supply power in lock | ≤ 16 mW (tt) | 13.48 | (12.85) | (15.00) | as spur |
+| settle_typ, settle | its peak-to-peak | ≤ 10 ps | 2.223 | 1.097 | 0.114 | as lock |
+| spur | reference spur at the I output | ≤ −35 dBc | −81.0 | −66.7 | −82.6 | loop, CI; ss and ff: ten reference cycles on transistors started from the settling run's state; schematic |
+| power | mean supply power in lock | ≤ 16 mW (tt) | 14.05 | (13.40) | (15.61) | as spur |
 | agreement | model against the loop, phase step | ≤ 20 % | 13.5 | 11.7 | 13.6 | as lock |
-| pd_current (own) | supply current with PD high | ≤ 10 µA | 0.056 | 1.08 | 0.012 | pd, CI, schematic |
+| pd_current (own) | supply current with PD high | ≤ 10 µA | 0.057 | 1.09 | 0.012 | pd, CI, schematic |
 | duty_low, duty_high | least and greatest duty of the four phases | 48..52 % | | | | duty, CI: **not measured**: 9 / 9 / 8 of the ten runs at tt / ss / ff not settled by T_MAX (pending); 49.86..51.26 % over all 30 runs' last windows |
 | duty_match (own) | the pairs' duty term \|(dQ + dQB) − (dI + dIB)\|/2 | ≤ 0.25 % | | | | duty, CI: **not measured** (as duty_low); at most 0.146 % over all runs' last windows |
 | pair_rise_skew (own) | \|eI\| + \|eQ\| | ≤ 1.3 ps | | | | duty, CI: **not measured** (as duty_low); 0.93 / 2.26 / 1.92 and 0.37 ps in the four settled runs |
@@ -462,7 +463,7 @@ brackets are printed, not judged.
 | logic_bench, logic_cases, logic_reset | failures, cases, unknown outputs after reset | 0, ≥ 5, 0 | 0, 74, 0 | | | logic bench, CI (RTL, no corner) |
 | flow rows | routing, slack | | | | | not built (pending) |
 
-More figures, from the same CI run (commit 28422ee):
+More figures, from the same CI run (commit a7cc440):
 
 | figure | tt | ss | ff | from |
 |---|---|---|---|---|
@@ -674,37 +675,34 @@ from lock, the same date), which the loop absorbs in VCTRL; at ff 125 ppm betwee
 ### Run time
 
 One ngspice thread a run; the runs of a `signoff run` go side by side on 8 cores. From the CI
-run of commit 28422ee (2026-12-22, SIGNOFF OPEN; the start-up bench's ff run, a design run,
-shared the machine for the CI's first 26 minutes). Wall time is each run's, from its command
-to its log's end; a run holds one core, so its CPU time is within a few per cent of it where the
-bench prints it (loop: 931 / 379 / 510 s CPU at tt / ss / ff; model: 307 / 288 / 362 s).
-"Steps" are accepted time steps.
+run of commit a7cc440 (2026-12-22, SIGNOFF OPEN; the quad bench's ss design runs, four at a time,
+shared the machine for the CI's first 20 minutes). Wall time is each run's, from its command to
+its log's end; a run holds one core, so its CPU time is within a few per cent of it where the
+bench prints it. "Steps" are accepted time steps.
 
 | bench | corner | what runs | time steps | wall time | core-minutes |
 |---|---|---|---|---|---|
-| tune | tt / ss / ff | pump window, 8 bands, supply pushing | (not printed) | 372 / 344 / 505 s | 6.2 / 5.7 / 8.4 |
-| loop | tt | model fit near lock (band, curve, fitted loop), phase run, 1.4 µs lock run at 16 ps | lock run 89,008 (2,484 rejected) | 954 s (lock run 786 s, fit 129 s) | 15.9 |
-| loop | ss | fit, settling run (fitted oscillator and divider), phase run, ten cycles in lock on transistors | settling 109,493, in lock 14,786 | 400 s (fit 115, settling 139, in lock 116) | 6.7 |
-| loop | ff | the same at 14 ps | settling 122,683, in lock 17,112 | 527 s (fit 175, settling 149, in lock 161) | 8.8 |
-| model | tt / ss / ff | blocks, pump, ring, timing, start-up from PD (ring without the buffers), behavioural lock with the logic | ring 29,456 / 29,456 / 33,900; start-up 36,011; lock 1.26 / 1.20 / 1.34 M (behavioural) | 344 / 326 / 396 s | 5.7 / 5.4 / 6.6 |
-| noise | tt | band search, curve, 32 charge kicks, .noise at 32 points, PFD run, edges | 16,938 + 6,292 + 62,339 + 17,064 + 9,911 | 539 s | 9.0 |
-| logic | — | Icarus build, bench (74 cases) and reset test | — | 77 s | 1.3 |
-| pd | tt / ss / ff | operating point and 200 ns with PD high | — | 12 / 24 / 18 s | 0.9 in all |
-| duty | tt / ss / ff, ten samples each | ring, V-to-I, vref, bias, I and Q buffers, S2 and S4 replicas, to T_MAX (170 / 210 / 170 ns) | 10,818..11,196 / 10,653..11,762 / 10,719..13,528 | 83..115 / 80..91 / 89..120 s a run; 925 / 874 / 1,096 s | 48.3 in all |
-| quad | tt / ss / ff, ten samples each | the duty path with the detector and comparator; no search on an unsettled start, the search stopped past 35,000 / 35,000 / 43,000 steps | start 11,780..15,212 / 12,724..74,523 / 13,986..14,462 | 121..380 / 119..706 / 130..420 s a run; 1,592 / 2,505 / 2,135 s | 103.9 in all |
-| faults | band bits (tune ×3), filter resistor (model ×3), band search (logic) | each row rerun at every corner after the benches | as tune, model, logic | 304 / 276 / 403, 313 / 292 / 371, 95 s | 34.2 |
+| tune | tt / ss / ff | pump window, 8 bands, supply pushing | (not printed) | 398 / 353 / 541 s | 6.6 / 5.9 / 9.0 |
+| loop | tt | model fit near lock (band, curve, fitted loop), phase run, 1.4 µs lock run at 16 ps | lock run 89,010 | 950 s (lock run 809 s, fit 110 s) | 15.8 |
+| loop | ss | fit, settling run (fitted oscillator and divider), phase run, ten cycles in lock on transistors | settling 109,493 | 398 s (fit 97, settling 147, in lock 123) | 6.6 |
+| loop | ff | the same at 14 ps | settling 122,683 | 541 s (fit 164, settling 163, in lock 169) | 9.0 |
+| model | tt / ss / ff | blocks, pump, ring, timing, start-up from PD (ring without the buffers), behavioural lock with the logic | (not printed) | 314 / 294 / 377 s | 5.2 / 4.9 / 6.3 |
+| noise | tt | band search, curve, 32 charge kicks, .noise at 32 points, PFD run, edges | (not printed) | 518 s | 8.6 |
+| logic | — | Icarus build, bench (74 cases) and reset test | — | 67 s | 1.1 |
+| pd | tt / ss / ff | operating point and 200 ns with PD high | — | 10 / 22 / 18 s | 0.8 in all |
+| duty | tt / ss / ff, ten samples each | ring, V-to-I, vref, bias, I and Q buffers with the detector's gates as capacitors, S2 and S4 replicas, to T_MAX (170 / 210 / 170 ns) | 10,778..11,084 / 10,926..11,994 / 10,400..13,409 | 73..92 / 69..77 / 75..95 s a run; 782 / 749 / 889 s | 40.3 in all |
+| quad | tt / ss / ff, ten samples each | the duty path with the detector and comparator; no search on an unsettled start, the search stopped past 35,000 / 35,000 / 43,000 steps | start 11,973..15,983 / 14,163..14,590 / 15,141..15,503 | 122..370 / 129..373 / 127..393 s a run; 1,651 / 2,004 / 2,517 s | 102.9 in all |
+| faults | band bits (tune ×3), filter resistor (model ×3), band search (logic) | each row rerun at every corner after the benches | as tune, model, logic | 306 / 392 / 284, 317 / 357 / 300, 93 s | 34.1 |
 
-The benches took 232.8 core-minutes and 2,261 s of wall time on 8 cores, the faults 34.2
-core-minutes and 680 s after them; the whole CI, with the set-up, the build and the 237 unit
-tests, took 2,966 s (49.4 minutes; 14,493 s of user CPU). On a machine twice as slow that is
-about 99 minutes against CI's 120, and every time-out is at least twice its run's time here
-(loop 60 minutes, quad and model and noise 30, tune 25, duty and logic 10; quad and tune were
-raised from 25 and 20 after this run, for a machine 2.2 times as slow). The duty and quad
-runs are short because they fail early, unsettled or over budget (pending
-`tapbuf_corrector_settling`); a quad run that settles and finishes its search takes about 4 to
-7 minutes here, which would add about 100 core-minutes.
+The benches took 223 core-minutes and 2,191 s of wall time on 8 cores, the faults 34.1
+core-minutes and 677 s after them; the whole CI, with the set-up, the build and the 237 unit
+tests, took 2,891 s (48.2 minutes). On a machine twice as slow that is about 96 minutes against
+CI's 120, and every time-out is at least twice its run's time here (loop 60 minutes, quad and
+model and noise 30, tune 25, duty and logic 10); the longest share of a time-out is tune at ff,
+541 s of 25 minutes (36 %). The duty and quad runs are short because they fail early, unsettled
+or over budget (pending `tapbuf_corrector_settling`); a quad run that settles and finishes its
+search takes about 7 to 10 minutes of CPU (attempt 3's design runs, on a shared machine), which would add
+about 150 core-minutes.
 
-A second CI run, of commit f7c66d9 (2026-12-22, after the review's mends: a shared helper and
-comments in the benches, time-outs, pending text), alone on the machine, gave every figure of
-the table above to the digit, SIGNOFF OPEN, in 2,743 s (spec 2,067 s, faults 651 s); its longest
-runs took at most 35 % of their time-outs (quad ss sample 8, 636 s of 30 minutes).
+Earlier CI runs: commit 28422ee (2,966 s, 232.8 + 34.2 core-minutes) and commit f7c66d9 (alone
+on the machine, 2,743 s; every figure as in 28422ee's run), before the detector was resized.
