@@ -61,7 +61,7 @@ Rows marked "own" are the project's own rows from the design reviews.
 | duty_low, duty_high | 48..52 % | | | | duty, CI, ten samples a corner | **not measured**: 25 of 30 runs not settled by T_MAX (pending); 49.72..51.22 % over all runs' last windows |
 | duty_match (own), pair_rise_skew (own) | ≤ 0.25 %, ≤ 1.3 ps | | | | duty, CI | **not measured** (as duty_low); the duty term at most 0.155 %; \|eI\| + \|eQ\| 0.27..2.36 ps in the five settled runs |
 | pair_skew (own) | ≤ 1.3 ps | | | | duty, CI | **not measured** (as duty_low; pending after three attempts: a common duty error, which the quadrature row does not see) |
-| quad_after_trim | ≤ 1.5° | | | | quad, CI, ten samples a corner | **not measured**: no run settled before its search (pending); with the correctors settled (design runs, T_MAX 450 ns, no budget) 0.15..0.89° at tt and 0.31..0.98° at ss after trim in nine runs each, ff not rerun |
+| quad_after_trim | ≤ 1.5° | | | | quad, CI, ten samples a corner | **not measured**: no run settled before its search (pending); with the correctors settled (design runs, T_MAX 450 ns, no budget) 0.15..0.89 / 0.31..0.98 / 0.20..0.91° at tt / ss / ff after trim in the 28 of 30 runs that settled |
 | flow rows | | | | | logic flow | not built (pending) |
 
 The tap buffer's corrector senses its pair's rising-edge error and nulls it (design review C1,
@@ -69,7 +69,7 @@ C2); it settles in 123 to 427 ns from the benches' start, and the duty and quad 
 budgets buy 170 ns at tt, so most of their runs fail unsettled (pending
 `tapbuf_corrector_settling`). Design runs with a longer settling are in the datasheet and in
 `docs/attempts/`: with the quadrature detector sized for mismatch (attempt 3) the quadrature row
-is met at tt and ss in every run that settled.
+is met at every corner in every run that settled.
 
 The jitter is an estimate from simulated sensitivities and device noise (the ring's impulse
 sensitivity from 32 charge kicks, device noise from `.noise`, each edge's own noise at held

@@ -168,9 +168,12 @@ why the CI runs are not measured. Settled, the duty is 49.85..50.99 % and the pa
 most 0.147 % in every run; \|eI\| + \|eQ\| is 0.37..3.02 ps, over 1.3 ps in 12 of 28 runs (the
 sensor's offset in place). After the trim search the quadrature error is 0.28..2.01 / 0.42..2.82
 / 0.21..1.47° at tt / ss / ff in the 25 runs that finished, over 1.5° in 3 and 5 samples at tt
-and ss, and in several samples larger than before the trim: the detector's zero lies up to about
-2.5° from the rising-edge quadrature there (the detector's and comparator's offset with
-mismatch, not measured apart).
+and ss, and in several samples larger than before the trim: the first detector's own zero moved
+up to 1.6° with mismatch. With the detector sized for mismatch (attempt 3,
+`docs/attempts/quad_after_trim_3.md`; the same kind of design runs on commit af18f3b's circuits)
+the error after trim is 0.15..0.89 / 0.31..0.98 / 0.20..0.91° at tt / ss / ff in the 28 of 30
+runs that settled (the other two, unsettled before their search, 0.65 and 1.46°): the row is met
+in every settled run, though not in CI, where no run settles within the step budget.
 
 The crossing skew (OUTP rising against OUTN falling, the `pair_skew` row) is (d − ½)·T for two
 chains at a common duty d: it moves no rising edge and the quadrature row does not see it
@@ -459,7 +462,7 @@ brackets are printed, not judged.
 | duty_match (own) | the pairs' duty term \|(dQ + dQB) − (dI + dIB)\|/2 | ≤ 0.25 % | | | | duty, CI: **not measured** (as duty_low); at most 0.146 % over all runs' last windows |
 | pair_rise_skew (own) | \|eI\| + \|eQ\| | ≤ 1.3 ps | | | | duty, CI: **not measured** (as duty_low); 0.93 / 2.26 / 1.92 and 0.37 ps in the four settled runs |
 | pair_skew (own) | the buffers' crossing skew | ≤ 1.3 ps | | | | duty, CI: **not measured** (as duty_low; pending after three attempts: it measures a common duty error, C1); 3.98..5.94 / 10.2..12.9 / 0.50..1.93 ps over the runs' last windows |
-| quad_after_trim | quadrature error after trim | ≤ 1.5° | | | | quad, CI: **not measured**: no run settled before its search and finished within budget (pending) |
+| quad_after_trim | quadrature error after trim | ≤ 1.5° | | | | quad, CI: **not measured**: no run settled before its search (pending); settled design runs: 0.15..0.89 / 0.31..0.98 / 0.20..0.91° (attempt 3) |
 | logic_bench, logic_cases, logic_reset | failures, cases, unknown outputs after reset | 0, ≥ 5, 0 | 0, 74, 0 | | | logic bench, CI (RTL, no corner) |
 | flow rows | routing, slack | | | | | not built (pending) |
 

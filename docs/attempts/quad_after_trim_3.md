@@ -55,9 +55,25 @@ At ss (the same configuration and commit):
 | 9 | 0.329 | 0.484 | 17, 1 | −0.059 | 54,246 | 2.822 |
 | 10 | 4.914 | 0.899 | 26, 1 | −0.333 | 57,148 | 2.158 |
 
+At ff (the same configuration and commit):
+
+| sample | before (°) | after (°) | code, HALF | dQ − dI (%) | steps | attempt 2's after (°) |
+|---|---|---|---|---|---|---|
+| 1 | 1.990 | 0.245 | 22, 0 | −0.168 | 52,088 | 0.879 |
+| 2 | 0.994 | 0.466 | 18, 0 | 0.002 | 54,033 | 0.218 |
+| 3 | 1.483 | 0.915 | 18, 0 | 0.163 | 54,982 | 1.473 |
+| 4 | 1.876 | 0.531 | 20, 1 | −0.109 | 60,165 | 1.192 |
+| 5 | 2.059 | 0.488 | 21, 0 | 0.143 | 49,043 | 0.988 |
+| 6 | 3.189 | 0.252 | 28, 0 | 0.015 | 57,420 | 0.364 |
+| 7 | 2.496 | 0.284 | 8, 0 | 0.129 | 60,524 | 0.208 |
+| 8 | 2.273 | 0.240 | 8, 1 | 0.004 | 61,439 | 0.938 |
+| 9 | 2.427 | 0.199 | 8, 1 | −0.036 | 61,782 | 1.339 |
+| 10 | 1.070 | 0.464 | 18, 0 | −0.198 | 61,167 | 1.137 |
+
 So at tt the error after trim is 0.15..0.89° in the nine runs that settled, against 0.28..2.01°
 with the first detector, and at ss 0.31..0.98° in nine (1.46° in the tenth, whose start had not
-settled), against 0.42..2.82° and a failed calibration: the row is met at tt and ss in these design
-runs. ff was not rerun with this detector (0.21..1.47° with the first). The runs take 45,500..59,800 steps,
+settled), against 0.42..2.82° and a failed calibration, and at ff 0.20..0.91° in all ten, against
+0.21..1.47°: the row is met at every corner in these design runs (28 of 30 settled; the other
+two, 0.65 and 1.46°, would meet it too but their start had not settled). The runs take 45,500..61,800 steps,
 over the bench's 35,000-step budget, because the buffers' correctors need 123 to 427 ns to
 settle (`tapbuf_corrector_settling`), so in CI the row is still not measured.
