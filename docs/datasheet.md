@@ -365,7 +365,7 @@ response to the same reference phase step (the agreement row).
 |---|---|---|---|
 | REF_IN | in | CMOS, 50 MHz | reference from the pad (the benches drive it through 50 Ω with 100 ps edges) |
 | EN | in | CMOS | PFD enable; low holds both flip-flops in reset (pump idle) |
-| PD | in | CMOS | power-down of every block, 1 = off (the whole IP then draws under 1.1 µA at every corner: pd bench) |
+| PD | in | CMOS | power-down of every block, 1 = off (the whole IP then draws under 1.1 µA at tt, ss and ff: pd bench; 42.4 µA at the ff_hot crossing, pending) |
 | PRESET | in | CMOS | loop filter preset to 8/17 of VDD, 1 = on |
 | SETTLE | in | CMOS | bypass of the V-to-I's bias and reference filters during start-up, 1 = bypass |
 | BAND0..BAND2 | in | CMOS | oscillator band, binary (BAND2 the MSB) |
