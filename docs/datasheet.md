@@ -166,7 +166,11 @@ the table is in `docs/attempts/quad_after_trim_2.md`): the correctors settle in 
 from the benches' start, against the 170 ns (tt) that the benches' step budgets buy, which is
 why the CI runs are not measured. Settled, the duty is 49.85..50.99 % and the pairs' duty term at
 most 0.147 % in every run; \|eI\| + \|eQ\| is 0.37..3.02 ps, over 1.3 ps in 12 of 28 runs (the
-sensor's offset in place). After the trim search the quadrature error is 0.28..2.01 / 0.42..2.82
+sensor's offset in place). With the detector's gates on the bench's I and Q (23 fF a phase; the
+same kind of design runs on commit d208332's circuits, 2026-12-22) 27 of 30 runs settle (123 to
+363 ns): duty 49.73..50.99 %, the pairs' duty term at most 0.157 %, \|eI\| + \|eQ\| 0.27..3.91 ps,
+over 1.3 ps in 16 of 27, the slower output edges making the sensor's offset larger in time.
+After the trim search the quadrature error is 0.28..2.01 / 0.42..2.82
 / 0.21..1.47° at tt / ss / ff in the 25 runs that finished, over 1.5° in 3 and 5 samples at tt
 and ss, and in several samples larger than before the trim: the first detector's own zero moved
 up to 1.6° with mismatch. With the detector sized for mismatch (attempt 3,
