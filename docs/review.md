@@ -61,7 +61,7 @@ date.
 
 | id | finding, in short | fix in the design | test or run that shows it | state |
 |---|---|---|---|---|
-| C1 | The plan's pair term was the crossing skew, which a common duty error makes and the quadrature row does not see; the row sees the pairs' duty difference and rising-edge errors. | The duty bench prints the two budget terms per run: `pair_duty_pct` = \|(dQ + dQB) − (dI + dIB)\|/2 and `rise_skew_ps` = \|eI\| + \|eQ\|, e = t(OUTN↑) − t(OUTP↑) − T/2, as own rows `duty_match` (≤ 0.25 %) and `pair_rise_skew` (≤ 1.3 ps) with ten samples at tt, ss and ff; the crossing skew stays printed (`pair_skew`), its pending reason saying what it measures. | `tests/test_duty_bench.py` (both terms and their signs on synthetic edges); duty bench, CI. | built; the duty bench prints both terms and the crossing skew in every run, but 26 of 30 runs were unsettled by T_MAX (design run of commit 053bc83, 2026-12-22), so duty_match and pair_rise_skew are not measured (pending): over all 30 runs' last windows the pair duty term is at most 0.146 %, and \|eI\| + \|eQ\| 0.37..2.26 ps in the four settled runs; with the correctors settled (T_MAX 450 ns, design runs of 2026-12-22) the pair duty term is at most 0.147 % in every run and \|eI\| + \|eQ\| over 1.3 ps in 12 of 28 runs, and the budget's 0.5° for the detector and comparator was not held by the first detector (its zero −32.2..+19.7 mV, about −1.6..+1.0°, ten samples at tt); the detector sized for mismatch (`docs/attempts/quad_after_trim_3.md`) holds it: −0.23..+0.23 / −0.33..+0.33 / −0.17..+0.17° at tt / ss / ff (qdet block bench, ten samples, 2026-12-22), and the quad runs with settled buffers give 0.15..0.89 / 0.31..0.98 / 0.20..0.91° after trim at tt / ss / ff (28 of 30 runs settled; design runs of af18f3b's circuits) |
+| C1 | The plan's pair term was the crossing skew, which a common duty error makes and the quadrature row does not see; the row sees the pairs' duty difference and rising-edge errors. | The duty bench prints the two budget terms per run: `pair_duty_pct` = \|(dQ + dQB) − (dI + dIB)\|/2 and `rise_skew_ps` = \|eI\| + \|eQ\|, e = t(OUTN↑) − t(OUTP↑) − T/2, as own rows `duty_match` (≤ 0.25 %) and `pair_rise_skew` (≤ 1.3 ps) with ten samples at tt, ss and ff; the crossing skew stays printed (`pair_skew`), its pending reason saying what it measures. | `tests/test_duty_bench.py` (both terms and their signs on synthetic edges); duty bench, CI. | built; the duty bench prints both terms and the crossing skew in every run, but 26 of 30 runs were unsettled by T_MAX (design run of commit 053bc83, 2026-12-22), so duty_match and pair_rise_skew are not measured (pending): over all 30 runs' last windows the pair duty term is at most 0.146 %, and \|eI\| + \|eQ\| 0.37..2.26 ps in the four settled runs; with the correctors settled (T_MAX 450 ns, design runs of 2026-12-22) the pair duty term is at most 0.147 % in every run and \|eI\| + \|eQ\| over 1.3 ps in 12 of 28 runs (16 of 27, up to 3.91 ps, with the detector's gates on the bench: design runs of d208332's circuits), and the budget's 0.5° for the detector and comparator was not held by the first detector (its zero −32.2..+19.7 mV, about −1.6..+1.0°, ten samples at tt); the detector sized for mismatch (`docs/attempts/quad_after_trim_3.md`) holds it: −0.23..+0.23 / −0.33..+0.33 / −0.17..+0.17° at tt / ss / ff (qdet block bench, ten samples, 2026-12-22), and the quad runs with settled buffers give 0.15..0.89 / 0.31..0.98 / 0.20..0.91° after trim at tt / ss / ff (28 of 30 runs settled; design runs of af18f3b's circuits) |
 | C2 | e has three sources that no per-output duty corrector sees; the correctors' offset was 2.4 mV σ. | The tap buffer of `docs/attempts/quad_after_trim_2.md`: an SR-latch sensor of e, one integrating OTA a buffer (pair 16/6 µm, mirror lvt 10/14 µm) steering the two chains' inputs, chains cross-coupled at C, D and the outputs, no common-mode duty loop; benches start through `alaquad/tapbuf_start.py` (`.ic` without `uic`, latched outputs, balanced corrector; in the duty and quad benches the ring latched at its own levels and the chains' input nodes with their running charge). | Corrector offset: `tapbuf_offset` (blocks configuration, 30 mismatch operating points at tt): 0.50 mV σ. Duty and quad benches, ten samples at tt, ss, ff (CI and design runs with a longer settling). | built; the corrector's offset met (0.50 mV σ); e after settling 0.37..2.26 ps (four settled runs); the corrector takes 155..235 ns to settle from the benches' start, past the duty and quad budgets (pending `tapbuf_corrector_settling`) |
 | C3 | The quadrature and duty rows were not judged in CI. | `duty` and `quad` in `signoff/alaquad.toml`, every row with its samples. | CI. | both benches in CI; every duty and quad row fails unsettled or over budget and is listed with its figures (pending) |
 | C4 | CI does not fit: some 620 core-minutes with the mismatch runs. | Budgets per corner in steps with the settling in simulated time (T_MAX); drift printed and judged; S2's and S4's buffers as load replicas in the duty and quad benches (`alaquad/tapbuf_load.py`; 0.79 of the CPU at tt, A/B within 0.06 ps of e); the quad bench runs no search on an unsettled start and stops past its budget; the loop bench's fit near lock, 16 / 14 ps step bounds, the two-run form at ss and ff; faults on the shortest benches that carry their rows (tune, model, logic). | CI's run-time table in the datasheet. | met in the CI run of commit a7cc440: 223 core-minutes of benches and 34.1 of faults (against 450), 48.2 minutes for the whole CI on 8 cores (against 60; 49.4 in the run of 28422ee); but the duty and quad runs are short because they fail early, and quad runs that settle and search would add about 150 core-minutes (datasheet, run time) |
