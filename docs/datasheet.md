@@ -526,8 +526,12 @@ e within 0.1 ps of its end 127..167 ns after SETTLE falls. The detector (commit 
 gain 19.4..21.3 mV a degree, ripple 0.17..0.41 mV, settled in 64..100 ns, 0.70..0.86 mW. The
 comparator decides right at ±0.1 mV. The start-up bench at ff_hot and ss_lowrc: FB right from its
 first period (14.6 / 15.1 ns after PD falls), no wrong period in the band search's first window
-(11 / 9 periods in it); at ss_cold and ff_highrc it stopped at the bench's 30-minute time-out
-with four runs sharing the machine (pending `crossings_blocks`).
+(11 / 9 periods in it). At ss_cold and ff_highrc it first stopped at the crossings' 30-minute
+time-out with four runs sharing the machine; rerun with the 100-minute time-out on commit
+a7cc440's circuits (the resized detector; 2026-12-22): at ss_cold the first FB edge 101.1 ns
+after PD falls and right from it, at ff_highrc the first edge at 21.6 ns and every period right
+from 105.6 ns, long before the first window at 2.31 µs, with no wrong period in it (8 / 11
+periods), N = 15; 130,410 / 144,100 steps.
 
 Two findings at the crossings, both open in the pending list:
 - PD current at ff_hot: the whole top draws 42.4 µA with PD high (start-up bench's operating
