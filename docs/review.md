@@ -37,7 +37,7 @@ date.
 | L1 | The V-to-I's MOS capacitor on VF had its gate on VSS. | Gate on VF; VF now filtered to about 80 kHz (680 kΩ, 2.9 pF) with a SETTLE bypass. | AC from VDD to VF (bias, vref, v2i at tt, 2026-12-20): −28 dB at 1 kHz, −36 dB at 25 MHz (was −3.5 dB to 25 MHz). | mended |
 | L2 | VF was 2/3 of VDD: supply pushing near 330 MHz/V at tt. | `vref`, a Banba bandgap, feeds VF (attempt 1); cascoded ring sources (attempt 2, rejected); a regulator for the ring and its V-to-I (attempt 3: met the row but raised the jitter estimate to 26.7 ps; withdrawn); attempt 4: the regulator with its reference through 1 MΩ and 10 pF (bypassed while SETTLE is high), a quieter feedback divider and a stronger vref output (met the row, 16.5 / 31.2 / 12.0 %, with jitter 9.85 ps, but the loop at ss then did not settle: spread 21.5 ps, agreement 27.7 %; withdrawn, commit ad071b3). | `tune.kvdd_mhz_v` and own row `supply_pushing` (`tune.kvdd_ratio_pct` ≤ 50) at every corner, with the jitter, loop and model rows kept. | open after four recorded attempts (`docs/attempts/supply_pushing_1.md` to `_4.md`; pending) |
 | L3 | The tap buffer's pair skew is structural (two single-ended chains). | Three differential buffers built and withdrawn: a latched one (commit d2d33f1: no DC operating point for the whole loop), an unlatched one (commit d54805d: the ring stopped at band 0's window bottom at tt, duty missed with mismatch, skew 7 to 52 ps) and attempt 3 (self-biased inputs, AC-coupled cross inverters, one differential loop: no operating point for the whole top at ff, 3.3 / 16.7 / 44.1 ps nominal at tt / ss / ff). The first cut is in the top. | `duty.skew_ps`, own row `pair_skew` (≤ 1.3 ps, ten samples a corner). | open after three recorded attempts (`docs/attempts/pair_skew_1.md` to `_3.md`; pending): the row measures a pair's common duty error (C1); this release's buffer gives 3.98..5.94 / 10.2..12.9 / 0.50..1.93 ps at tt / ss / ff over the 30 duty runs' last windows (design run of commit 053bc83, 2026-12-22) |
-| L4 | Kvco at 750 MHz spans 102..251 MHz/V with Icp from the bias. | Pump setting ICP (35 + 5 µA a code) from one fixed band-indexed table in `rtl/pump_table.svh`, chosen by `model/alaquad_model.py --choose-table` over tt, ss and ff. | Model bench ugb and phase_margin at every corner with the table's code for the searched band; the logic bench checks ICP follows the table. | ugb 1.92 / 1.57 / 2.08 MHz, margin 62.2 / 62.2 / 61.3° at tt / ss / ff (model, CI run of d2cf052); at the four crossings 1.50 / 2.28 / 2.10 / 1.58 MHz and 62.1 / 62.1 / 61.6 / 62.2° at ss_cold / ff_hot / ss_lowrc / ff_highrc (model, make crossings, 2026-12-21): met; the loop's settling at ss_cold missed (pending `crossings_loop`) |
+| L4 | Kvco at 750 MHz spans 102..251 MHz/V with Icp from the bias. | Pump setting ICP (35 + 5 µA a code) from one fixed band-indexed table in `rtl/pump_table.svh`, chosen by `model/alaquad_model.py --choose-table` over tt, ss and ff. | Model bench ugb and phase_margin at every corner with the table's code for the searched band; the logic bench checks ICP follows the table. | ugb 1.92 / 1.57 / 2.08 MHz, margin 62.2 / 62.2 / 61.3° at tt / ss / ff (model, CI run of d2cf052); at the four crossings (model, `make crossings`, this release's tap buffers, 2026-12-22) 1.40 / 2.33 / 2.04 / 1.55 MHz and 61.8 / 62.2 / 61.5 / 62.2° at ss_cold / ff_hot / ss_lowrc / ff_highrc: met; the loop's settling met there too (review C7) |
 | L5 | PD stopped the bias only. | Power-down in vref, v2i (switches at the bottom of its resistors), lpf's preset divider, vwin's ladder; pump and buffers' mirrors follow the bias. The first-cut tap buffer has no PD path. | `pd` bench, own row `pd_current` (whole top, PD high, ≤ 10 µA); its comparators' SR latches start resolved (their metastable operating point drew 86 µA). | met on the schematic: every block, the tap buffers and the divider included, has a PD path; 0.056 / 1.08 / 0.012 µA for the whole IP at tt / ss / ff (pd bench, design runs on this release's circuits, 2026-12-21) |
 | L6 | Top band 900 MHz at ss: no headroom for extraction. | lvt NMOS ×1.7, l = 0.75 sources, a larger band unit. | Tune at ss with the ring's stage wire loads doubled (`TUNE_WIRE_FF=6`). | open: 975 MHz against 1000 (2026-12-20; 976.9 MHz with the withdrawn regulator of attempt 4, 2026-12-21; pending `ring_headroom_l6`) |
 | L7 | The ring's PMOS sources left saturation at the high level. | The same changes lower the high level (1.42 → 1.17 V at the ss top). | `tune.iring_ripple_pct` at 750 MHz: 1.34 / 1.33 / 1.97 % at tt / ss / ff (2026-12-20). | mended at 750 MHz; the top band at ss still flattens (Kvco 15 MHz/V there) |
