@@ -9,9 +9,15 @@ tapbuf: one tap buffer at 750 MHz from power-down: PD current, settling, duty, r
 *   220 ns       SETTLE low
 *   400 ns       window W1, code 10000 (mid), HALF 0: duty, e, crossing skew, delay, power
 *   427 ns       code 10001: window W2 from 450 ns (trim step)
-*   477 ns       HALF on:    window W3 from 500 ns (half step)
-*   527 ns       code 11111, HALF off: window W4 from 550 ns
-*   577 ns       code 00000: window W5 from 600 ns (trim range)
+*   477 ns       code 10000: window W3 from 500 ns
+*   527 ns       HALF on:    window W4 from 550 ns (half step)
+*   577 ns       HALF off:   window W5 from 600 ns
+*   627 ns       code 11111: window W6 from 650 ns
+*   677 ns       code 00000: window W7 from 700 ns (trim range)
+*   727 ns       code 11111: window W8 from 750 ns
+* Each step is read against the mean of the windows on either side of it at the code before, so
+* a delay that still drifts linearly (the corrector's slow tail: about -0.8 ps in 50 ns at the
+* ss_cold crossing, 2026-12-22) does not enter it.
 * Each window is 20 periods from half a period before an OUTP rise; crossings at vdd/2 on the
 * outputs, at zero on INP - INN. Figures:
 *   pd_current_ua        supply current with PD high (operating point)
@@ -19,8 +25,10 @@ tapbuf: one tap buffer at 750 MHz from power-down: PD current, settling, duty, r
 *   rise_err_ps          e = t(OUTN rise) - t(OUTP rise) - T/2, mean over W1
 *   skew_ps              crossing skew, OUTP rise minus the OUTN fall nearest it, mean over W1
 *   delay_ps             input crossing to OUTP crossing, mean of rise and fall, W1
-*   trim_step_ps, half_step_ps, trim_range_ps   delay(W2) - delay(W1), delay(W3) - delay(W2),
-*                        delay(W4) - delay(W5)
+*   trim_step_ps         delay(W2) - (delay(W1) + delay(W3)) / 2
+*   half_step_ps         delay(W4) - (delay(W3) + delay(W5)) / 2
+*   trim_range_ps        (delay(W6) + delay(W8)) / 2 - delay(W7)
+*   delay_drift_ps       delay(W5) - delay(W1): the same code 200 ns apart
 *   power_mw             mean supply power over W1, loads included
 *   start_ns             from PD low to the first OUTP rise
 *   settle_pd_ns         from PD low until e stays within 1 ps of its W1 value (SETTLE falls at 220 ns)
@@ -41,12 +49,12 @@ cwn inn 0 5f
 * PD and SETTLE as the sequencer gives them at start-up; the trim codes as PWL levels
 vpd pd 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 vse settle 0 pwl(0 {vdd} 220n {vdd} 220.1n 0)
-vt0 trim0 0 pwl(0 0 427n 0 427.1n {vdd} 527n {vdd} 527.1n {vdd} 577n {vdd} 577.1n 0)
-vt1 trim1 0 pwl(0 0 527n 0 527.1n {vdd} 577n {vdd} 577.1n 0)
-vt2 trim2 0 pwl(0 0 527n 0 527.1n {vdd} 577n {vdd} 577.1n 0)
-vt3 trim3 0 pwl(0 0 527n 0 527.1n {vdd} 577n {vdd} 577.1n 0)
-vt4 trim4 0 pwl(0 {vdd} 577n {vdd} 577.1n 0)
-vth half 0 pwl(0 0 477n 0 477.1n {vdd} 527n {vdd} 527.1n 0)
+vt0 trim0 0 pwl(0 0 427n 0 427.1n {vdd} 477n {vdd} 477.1n 0 627n 0 627.1n {vdd} 677n {vdd} 677.1n 0 727n 0 727.1n {vdd})
+vt1 trim1 0 pwl(0 0 627n 0 627.1n {vdd} 677n {vdd} 677.1n 0 727n 0 727.1n {vdd})
+vt2 trim2 0 pwl(0 0 627n 0 627.1n {vdd} 677n {vdd} 677.1n 0 727n 0 727.1n {vdd})
+vt3 trim3 0 pwl(0 0 627n 0 627.1n {vdd} 677n {vdd} 677.1n 0 727n 0 727.1n {vdd})
+vt4 trim4 0 pwl(0 {vdd} 677n {vdd} 677.1n 0 727n 0 727.1n {vdd})
+vth half 0 pwl(0 0 527n 0 527.1n {vdd} 577n {vdd} 577.1n 0)
 
 xbuf inp inn trim0 trim1 trim2 trim3 trim4 half pd settle outp outn vdd 0 tapbuf
 clp outp 0 150f
@@ -57,7 +65,7 @@ cln outn 0 150f
 op
 let pd_current_ua = -1e6 * i(vdd)
 echo "pd_current_ua = $&pd_current_ua"
-tran 10p 630n 0 10p
+tran 10p 780n 0 10p
 let tp = 1 / 750e6
 let vh = v(vdd)[0] / 2
 let n = length(time)
@@ -112,17 +120,12 @@ while k < nw
   let k = k + 1
 end
 
-* ---- the five windows ----
-let ws = vector(5)
-let ws[0] = 400e-9
-let ws[1] = 450e-9
-let ws[2] = 500e-9
-let ws[3] = 550e-9
-let ws[4] = 600e-9
-let dl = vector(5) * 0
+* ---- the eight windows ----
+let ws = 400e-9 + 50e-9 * vector(8)
+let dl = vector(8) * 0
 let res = vector(6) * 0
 let k = 0
-while k < 5
+while k < 8
   let q = ws[k]
   let mq = rp and (t0 ge q)
   let r0 = vecmin(mq * xp + (1 - mq) * 1)
@@ -205,9 +208,10 @@ if bad = 0
   let rise_err_ps = res[2]
   let skew_ps = res[3]
   let delay_ps = 1e12 * dl[0]
-  let trim_step_ps = 1e12 * (dl[1] - dl[0])
-  let half_step_ps = 1e12 * (dl[2] - dl[1])
-  let trim_range_ps = 1e12 * (dl[3] - dl[4])
+  let trim_step_ps = 1e12 * (dl[1] - 0.5 * (dl[0] + dl[2]))
+  let half_step_ps = 1e12 * (dl[3] - 0.5 * (dl[2] + dl[4]))
+  let trim_range_ps = 1e12 * (0.5 * (dl[5] + dl[7]) - dl[6])
+  let delay_drift_ps = 1e12 * (dl[4] - dl[0])
   let power_mw = res[4]
   echo "duty_p_pct = $&duty_p_pct"
   echo "duty_n_pct = $&duty_n_pct"
@@ -217,6 +221,7 @@ if bad = 0
   echo "trim_step_ps = $&trim_step_ps"
   echo "half_step_ps = $&half_step_ps"
   echo "trim_range_ps = $&trim_range_ps"
+  echo "delay_drift_ps = $&delay_drift_ps"
   echo "power_mw = $&power_mw"
   echo "settle_pd_ns = $&settle_pd_ns"
   echo "settle_ns = $&settle_ns"

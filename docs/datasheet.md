@@ -150,7 +150,8 @@ was the first-cut buffer).
 
 Buffer bench (schematic, nominal, working tree of 2026-12-21, recorded there): duty 50.35 /
 50.8 / 50.11 % at tt / ss / ff, e 0.007 / 0.345 / −0.033 ps, delay 518 / 658 / 383 ps, trim LSB
-1.22 / 1.31 / 1.07 ps, power 2.96 / 2.75 / 3.28 mW with 150 fF a side (against the plan's 1.5 mW:
+1.22 / 1.36 / 1.04 ps and half step 0.61 / 0.66 / 0.53 ps (each step read against the windows on
+either side of it; `make blocks`, commit fe7eee3's circuits, 2026-12-22), power 2.96 / 2.75 / 3.28 mW with 150 fF a side (against the plan's 1.5 mW:
 the sensor takes about 0.9 mW), PD current 0.0099 / 0.18 / 0.0021 µA. In the whole top the four
 buffers bring the loop's power at tt from 7.47 to 13.48 mW (loop bench, CI run of commit
 28422ee), within the 16 mW row; with the detector sized for mismatch it is 14.05 mW (CI run of
@@ -538,11 +539,15 @@ Two findings at the crossings, both open in the pending list:
   point), the tap buffer alone 7.62 µA (its bench), against the 10 µA that the `pd_current` row
   (design review L5) asks at tt, ss and ff, where it is met (0.056 / 1.08 / 0.012 µA). It is the
   wide devices' subthreshold leakage at fast and hot (`pd_leak_ff_hot`).
-- The trim's step at ss_cold: the LSB is 0.45 ps and the half step 0.17 ps (1.08..1.33 and
-  0.54..0.64 ps at the other crossings and corners), while the range is still 39.7 ps: at −40 °C
-  on slow devices the NMOS switch passes too little to invert the unit's PMOS gate capacitor
-  near mid code, so the steps are uneven there. The quad trim was not run at ss_cold
-  (`trim_step_ss_cold`).
+
+The trim at the crossings (buffer bench, each step read against the windows on either side of
+it, commit fe7eee3's circuits, 2026-12-22): LSB 1.13 / 1.22 / 1.38 / 1.05 ps, half step 0.58 /
+0.63 / 0.67 / 0.53 ps, range 39.6 / 35.5 / 41.0 / 31.0 ps at ss_cold / ff_hot / ss_lowrc /
+ff_highrc. The first reading at ss_cold, 0.45 ps, was the bench's: it took the step as the
+difference of two windows 50 ns apart while the buffer's delay still drifted, −1.69 ps over
+200 ns at ss_cold (the corrector's slow tail; at most 0.13 ps elsewhere). A sweep of all 32 codes
+at ss_cold (a scratch bench of one buffer, 2026-12-22, not kept) gave steps of 0.87..1.65 ps,
+monotonic. The quad trim itself was not run at the crossings.
 
 Block benches at ss and ff (2026-12-21, the first-cut tap buffers; all twelve ran and printed their figures): pump code 3 at
 50.2 / 50.9 µA (ss) and 51.8 / 52.9 µA (ff) up / down, window 0.23..1.46 V and 0.20..1.70 V,

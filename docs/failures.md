@@ -705,3 +705,28 @@ Pump bench (benches/cp.sp, tt) for reference: DC mismatch -1.6 % at 0.85 V (DN s
   detector's gates off I and Q; they are now on it as 23 fF each. The gain spread of 10 to 31 mV
   a degree read before was the bench's: its gain came from two detectors, whose offsets entered
   it; the bench now also takes one detector's own step (20.4 mV a degree in every tt sample).
+- Trim step at the ss_cold crossing (buffer bench, `make crossings`): 0.45 ps and a half step of
+  0.17 ps against 1.04..1.38 ps elsewhere. Cause: the bench took each step as the difference of two
+  windows 50 ns apart while the buffer's delay still drifted (−1.69 ps over 200 ns at ss_cold, the
+  corrector's slow tail); the switch was not at fault (a scratch sweep of all 32 codes at ss_cold:
+  steps 0.87..1.65 ps, monotonic). Fix: the bench reads each step against the mean of the windows
+  on either side of it and prints the drift: 1.13 / 0.58 ps at ss_cold (2026-12-22).
+- Corrector speed, a fifth try (design runs, 2026-12-22, schematic; not kept): the steering
+  referred to VR, a replica of the mirror's diode at half the tail, instead of the mirror node OX,
+  with a small mirror so that its pole lies above the crossing (lvt w=3 l=6: offset 0.68 mV σ over
+  30 samples at tt; w=2 l=4 gave 0.95 mV, over the 0.8 mV budget), an integrator of 0.4 to 1.6 pF,
+  and the averages at 7.5 / 5 kΩ or with the second resistor shorted. On a step bench of one
+  buffer (20 ps step of INN's delay) 0.83 pF settled the start in about 40 ns against the
+  release's 110 ns at tt, but 0.4 pF rang at 18 to 25 MHz, every variant with the second resistor
+  shorted wandered by 0.1 to 0.9 ps a window at ff after the step, and ss was slower. On the duty
+  bench at tt (ten samples, T_MAX 450 ns) the w=3 l=6, 0.83 pF, 7.5 / 5 kΩ buffer settled at 187 to
+  283 ns: after e had settled the duty means still moved 0.03 to 0.06 % a window, above the
+  settling rule's 0.03 %. A mirror of w=5 l=14 with 0.83 pF (the release's scheme, scaled) left
+  OX at 0.64 V at ss and rang at tt. So the averages, which must take the latch's 750 MHz square
+  wave down about 150 times, and the damping that the duty means' flatness needs hold the loop
+  near its 4 to 5 MHz; a faster corrector needs a sensor with less ripple to filter.
+- Sensor offset in place (scratch bench of one buffer, ten samples at tt, 2026-12-22): with the
+  loop settled, e read at 0.5 / 0.9 / 1.3 V on the outputs spreads 0.87 / 0.63 / 0.49 ps σ, while
+  the corrector's own input offset is 0.49 mV σ (0.18 ps). The rest is the sensor's null, which
+  lies nearer the top of the output edges than at VDD/2: the two outputs' edge shapes differ by
+  sample, so e at VDD/2 differs from what the latch nulls (pending `pair_rise_skew`).
