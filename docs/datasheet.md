@@ -534,7 +534,7 @@ after PD falls and right from it, at ff_highrc the first edge at 21.6 ns and eve
 from 105.6 ns, long before the first window at 2.31 µs, with no wrong period in it (8 / 11
 periods), N = 15; 130,410 / 144,100 steps.
 
-Two findings at the crossings, both open in the pending list:
+One finding at the crossings, open in the pending list:
 - PD current at ff_hot: the whole top draws 42.4 µA with PD high (start-up bench's operating
   point), the tap buffer alone 7.62 µA (its bench), against the 10 µA that the `pd_current` row
   (design review L5) asks at tt, ss and ff, where it is met (0.056 / 1.08 / 0.012 µA). It is the
