@@ -730,3 +730,14 @@ Pump bench (benches/cp.sp, tt) for reference: DC mismatch -1.6 % at 0.85 V (DN s
   the corrector's own input offset is 0.49 mV σ (0.18 ps). The rest is the sensor's null, which
   lies nearer the top of the output edges than at VDD/2: the two outputs' edge shapes differ by
   sample, so e at VDD/2 differs from what the latch nulls (pending `pair_rise_skew`).
+  Sizing tried on that bench (20 samples at tt; not kept): the sensor's stacks 30 / 40 µm wide
+  instead of 20 gave 0.44 / 0.42 ps σ at VDD/2 against 0.52, the latch's PMOS at 6 µm 0.63 ps; a
+  small gain for 15 to 30 fF more on each output.
+- Settling and the chains' own mismatch (design runs, 2026-12-22; not kept): the integrator's
+  settled level VC spreads 44.7 mV σ over 20 samples at tt on the one-buffer bench, about 8 ps of
+  raw e for the corrector to take out. i1b four times as wide gave 33.3 mV, i1 twice as wide
+  29.3 mV. The duty bench at tt with both (ten samples, T_MAX 450 ns, no step budget) settled at
+  155..251 ns, as the release did on the same bench (155..251 ns): the raw e does not set the
+  settling. In the release's runs the e moves of the last windows stay at 0.1 to 0.25 ps for
+  several windows after the decay (tt sample 4: 0.14, 0.21, 0.25, 0.09, 0.12 ps), close to the
+  settling rule's 0.2 ps, while the ring's frequency still drifts by about 40 kHz in 100 ns.
