@@ -34,8 +34,8 @@ listed, with its reason, in `signoff/pending`; the user guide is `docs/datasheet
 ## Results
 
 Schematic figures (kit devices with junction areas, estimated wire loads, no layout) and model
-figures, ngspice 45, one thread a run. "CI" is the sign-off run of commit a7cc440 in a clean
-clone on 2026-12-22 (`HOME=$(mktemp -d) CI=true bash .ci/run`, which runs `signoff run
+figures, ngspice 45, one thread a run. "CI" is the sign-off run of commit 83a6442 in a clean
+clone on 2026-12-22 (the run of a7cc440, with the same circuits, gave the same figures) (`HOME=$(mktemp -d) CI=true bash .ci/run`, which runs `signoff run
 signoff/alaquad.toml`; SIGNOFF OPEN, everything that failed on the pending list). tt, ss, ff as
 the locked limits define them: 1.8 V 27 °C; slow, 1.71 V, 125 °C, high R and C; fast, 1.89 V,
 −40 °C, low R and C. Power is judged at tt only: figures in brackets are printed, not judged.
@@ -80,11 +80,11 @@ the I buffer 0.56 ps (`docs/plots/phase_noise.png`).
 
 The faults: the band bits wired in reverse (tune_overlap), the loop filter's resistor with w and
 l exchanged (phase_margin) and the band search stepping the wrong way (logic_bench) are planted
-by `signoff run`, each in a copy. In the CI run of a7cc440 the band-bits fault took
+by `signoff run`, each in a copy. In the CI run of 83a6442 the band-bits fault took
 tune_overlap to −85.7 / −134.0 / −60.4 % at tt / ss / ff, the band-search fault gave 202
 logic-bench failures, and the filter fault took the phase margin to 0.0004 / −0.004 / 0.003°
 at tt / ss / ff, with ugb 0.94 / 0.75 / 1.18 MHz: each row went from pass to fail. The CI run
-took 2,891 s on 8 cores (benches 2,191 s, faults 677 s; 257 core-minutes).
+took 3,024 s on 8 cores, alone on the machine (benches 2,330 s, faults 666 s; 269 core-minutes).
 The missing-contact fault of the ring's layout comes with the layout.
 
 ## Commands

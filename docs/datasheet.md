@@ -154,8 +154,8 @@ Buffer bench (schematic, nominal, working tree of 2026-12-21, recorded there): d
 either side of it; `make blocks`, commit fe7eee3's circuits, 2026-12-22), power 2.96 / 2.75 / 3.28 mW with 150 fF a side (against the plan's 1.5 mW:
 the sensor takes about 0.9 mW), PD current 0.0099 / 0.18 / 0.0021 µA. In the whole top the four
 buffers bring the loop's power at tt from 7.47 to 13.48 mW (loop bench, CI run of commit
-28422ee), within the 16 mW row; with the detector sized for mismatch it is 14.05 mW (CI run of
-commit a7cc440).
+28422ee), within the 16 mW row; with the detector sized for mismatch it is 14.05 mW (CI runs of
+commits a7cc440 and 83a6442).
 
 In the duty and quad benches S2's and S4's buffers are load replicas, `tapbuf_load`, generated
 by `alaquad/tapbuf_load.py` from this subcircuit: the same chains, trims and cross inverters,
@@ -440,7 +440,7 @@ with at least 61° of margin.
 
 Corners as the locked limits define them: tt is 1.8 V, 27 °C; ss is slow, 1.71 V, 125 °C, high
 R and C; ff is fast, 1.89 V, −40 °C, low R and C. Unless a row says otherwise, each figure
-comes from the sign-off run of commit a7cc440 on 2026-12-22 (`HOME=$(mktemp -d) CI=true bash
+comes from the sign-off run of commit 83a6442 on 2026-12-22 (the run of a7cc440 gave the same figures) (`HOME=$(mktemp -d) CI=true bash
 .ci/run` in a clean clone, which runs `signoff run signoff/alaquad.toml`; runs named "CI"
 below), on the schematic: kit devices with junction areas and estimated wire loads. Figures in
 brackets are printed, not judged.
@@ -471,7 +471,7 @@ brackets are printed, not judged.
 | logic_bench, logic_cases, logic_reset | failures, cases, unknown outputs after reset | 0, ≥ 5, 0 | 0, 74, 0 | | | logic bench, CI (RTL, no corner) |
 | flow rows | routing, slack | | | | | not built (pending) |
 
-More figures, from the same CI run (commit a7cc440):
+More figures, from the same CI run (commit 83a6442):
 
 | figure | tt | ss | ff | from |
 |---|---|---|---|---|
@@ -691,34 +691,33 @@ from lock, the same date), which the loop absorbs in VCTRL; at ff 125 ppm betwee
 ### Run time
 
 One ngspice thread a run; the runs of a `signoff run` go side by side on 8 cores. From the CI
-run of commit a7cc440 (2026-12-22, SIGNOFF OPEN; the quad bench's ss design runs, four at a time,
-shared the machine for the CI's first 20 minutes). Wall time is each run's, from its command to
-its log's end; a run holds one core, so its CPU time is within a few per cent of it where the
-bench prints it. "Steps" are accepted time steps.
+run of commit 83a6442 (2026-12-22, SIGNOFF OPEN, alone on the machine). Wall time is each run's,
+from its command to its log's end; a run holds one core, so its CPU time is within a few per cent
+of it where the bench prints it. "Steps" are accepted time steps.
 
 | bench | corner | what runs | time steps | wall time | core-minutes |
 |---|---|---|---|---|---|
-| tune | tt / ss / ff | pump window, 8 bands, supply pushing | (not printed) | 398 / 353 / 541 s | 6.6 / 5.9 / 9.0 |
-| loop | tt | model fit near lock (band, curve, fitted loop), phase run, 1.4 µs lock run at 16 ps | lock run 89,010 | 950 s (lock run 809 s, fit 110 s) | 15.8 |
-| loop | ss | fit, settling run (fitted oscillator and divider), phase run, ten cycles in lock on transistors | settling 109,493 | 398 s (fit 97, settling 147, in lock 123) | 6.6 |
-| loop | ff | the same at 14 ps | settling 122,683 | 541 s (fit 164, settling 163, in lock 169) | 9.0 |
-| model | tt / ss / ff | blocks, pump, ring, timing, start-up from PD (ring without the buffers), behavioural lock with the logic | (not printed) | 314 / 294 / 377 s | 5.2 / 4.9 / 6.3 |
-| noise | tt | band search, curve, 32 charge kicks, .noise at 32 points, PFD run, edges | (not printed) | 518 s | 8.6 |
-| logic | — | Icarus build, bench (74 cases) and reset test | — | 67 s | 1.1 |
-| pd | tt / ss / ff | operating point and 200 ns with PD high | — | 10 / 22 / 18 s | 0.8 in all |
-| duty | tt / ss / ff, ten samples each | ring, V-to-I, vref, bias, I and Q buffers with the detector's gates as capacitors, S2 and S4 replicas, to T_MAX (170 / 210 / 170 ns) | 10,778..11,084 / 10,926..11,994 / 10,400..13,409 | 73..92 / 69..77 / 75..95 s a run; 782 / 749 / 889 s | 40.3 in all |
-| quad | tt / ss / ff, ten samples each | the duty path with the detector and comparator; no search on an unsettled start, the search stopped past 35,000 / 35,000 / 43,000 steps | start 11,973..15,983 / 14,163..14,590 / 15,141..15,503 | 122..370 / 129..373 / 127..393 s a run; 1,651 / 2,004 / 2,517 s | 102.9 in all |
-| faults | band bits (tune ×3), filter resistor (model ×3), band search (logic) | each row rerun at every corner after the benches | as tune, model, logic | 306 / 392 / 284, 317 / 357 / 300, 93 s | 34.1 |
+| tune | tt / ss / ff | pump window, 8 bands, supply pushing | (not printed) | 346 / 335 / 474 s | 5.8 / 5.6 / 7.9 |
+| loop | tt | model fit near lock (band, curve, fitted loop), phase run, 1.4 µs lock run at 16 ps | lock run 89,010 | 1,017 s (lock run 851 s, fit 125 s) | 17.0 |
+| loop | ss | fit, settling run (fitted oscillator and divider), phase run, ten cycles in lock on transistors | settling 109,493 | 417 s (fit 105, settling 135, in lock 137) | 7.0 |
+| loop | ff | the same at 14 ps | settling 122,683 | 565 s (fit 168, settling 150, in lock 193) | 9.4 |
+| model | tt / ss / ff | blocks, pump, ring, timing, start-up from PD (ring without the buffers), behavioural lock with the logic | (not printed) | 326 / 303 / 391 s | 5.4 / 5.1 / 6.5 |
+| noise | tt | band search, curve, 32 charge kicks, .noise at 32 points, PFD run, edges | (not printed) | 532 s | 8.9 |
+| logic | — | Icarus build, bench (74 cases) and reset test | — | 68 s | 1.1 |
+| pd | tt / ss / ff | operating point and 200 ns with PD high | — | 12 / 26 / 17 s | 0.9 in all |
+| duty | tt / ss / ff, ten samples each | ring, V-to-I, vref, bias, I and Q buffers with the detector's gates as capacitors, S2 and S4 replicas, to T_MAX (170 / 210 / 170 ns) | 10,778..11,084 / 10,926..11,994 / 10,400..13,409 | 72..98 / 78..88 / 75..97 s a run; 831 / 824 / 909 s | 42.7 in all |
+| quad | tt / ss / ff, ten samples each | the duty path with the detector and comparator; no search on an unsettled start, the search stopped past 35,000 / 35,000 / 43,000 steps | start 11,973..15,983 / 14,163..14,590 / 15,141..15,503 | 102..373 / 123..412 / 143..478 s a run; 1,557 / 2,142 / 3,018 s | 112.0 in all |
+| faults | band bits (tune ×3), filter resistor (model ×3), band search (logic) | each row rerun at every corner after the benches | as tune, model, logic | 293 / 269 / 396, 308 / 287 / 367, 91 s | 33.5 |
 
-The benches took 223 core-minutes and 2,191 s of wall time on 8 cores, the faults 34.1
-core-minutes and 677 s after them; the whole CI, with the set-up, the build and the 237 unit
-tests, took 2,891 s (48.2 minutes). On a machine twice as slow that is about 96 minutes against
+The benches took 235 core-minutes and 2,330 s of wall time on 8 cores, the faults 33.5
+core-minutes and 666 s after them; the whole CI, with the set-up, the build and the 237 unit
+tests, took 3,024 s (50.4 minutes). On a machine twice as slow that is about 101 minutes against
 CI's 120, and every time-out is at least twice its run's time here (loop 60 minutes, quad and
-model and noise 30, tune 25, duty and logic 10); the longest share of a time-out is tune at ff,
-541 s of 25 minutes (36 %). The duty and quad runs are short because they fail early, unsettled
-or over budget (pending `tapbuf_corrector_settling`); a quad run that settles and finishes its
-search takes about 7 to 10 minutes of CPU (attempt 3's design runs, on a shared machine), which would add
-about 150 core-minutes.
+model and noise 30, tune 25, duty and logic 10); the longest share of a time-out is loop at tt,
+1,017 s of 60 minutes (28 %), then quad at ff, 478 s of 30 minutes (27 %). The duty and quad runs
+are short because they fail early, unsettled or over budget (pending `tapbuf_corrector_settling`);
+a quad run that settles and finishes its search takes about 7 to 10 minutes of CPU (attempt 3's
+design runs, on a shared machine), which would add about 150 core-minutes.
 
-Earlier CI runs: commit 28422ee (2,966 s, 232.8 + 34.2 core-minutes) and commit f7c66d9 (alone
+Earlier CI runs: commit a7cc440 (2,891 s, 223 + 34.1 core-minutes, its first 20 minutes shared with design runs), commit 28422ee (2,966 s, 232.8 + 34.2 core-minutes) and commit f7c66d9 (alone
 on the machine, 2,743 s; every figure as in 28422ee's run), before the detector was resized.

@@ -64,10 +64,10 @@ date.
 | C1 | The plan's pair term was the crossing skew, which a common duty error makes and the quadrature row does not see; the row sees the pairs' duty difference and rising-edge errors. | The duty bench prints the two budget terms per run: `pair_duty_pct` = \|(dQ + dQB) − (dI + dIB)\|/2 and `rise_skew_ps` = \|eI\| + \|eQ\|, e = t(OUTN↑) − t(OUTP↑) − T/2, as own rows `duty_match` (≤ 0.25 %) and `pair_rise_skew` (≤ 1.3 ps) with ten samples at tt, ss and ff; the crossing skew stays printed (`pair_skew`), its pending reason saying what it measures. | `tests/test_duty_bench.py` (both terms and their signs on synthetic edges); duty bench, CI. | built; the duty bench prints both terms and the crossing skew in every run, but 26 of 30 runs were unsettled by T_MAX (design run of commit 053bc83, 2026-12-22), so duty_match and pair_rise_skew are not measured (pending): over all 30 runs' last windows the pair duty term is at most 0.146 %, and \|eI\| + \|eQ\| 0.37..2.26 ps in the four settled runs; with the correctors settled (T_MAX 450 ns, design runs of 2026-12-22) the pair duty term is at most 0.147 % in every run and \|eI\| + \|eQ\| over 1.3 ps in 12 of 28 runs (16 of 27, up to 3.91 ps, with the detector's gates on the bench: design runs of d208332's circuits), and the budget's 0.5° for the detector and comparator was not held by the first detector (its zero −32.2..+19.7 mV, about −1.6..+1.0°, ten samples at tt); the detector sized for mismatch (`docs/attempts/quad_after_trim_3.md`) holds it: −0.23..+0.23 / −0.33..+0.33 / −0.17..+0.17° at tt / ss / ff (qdet block bench, ten samples, 2026-12-22), and the quad runs with settled buffers give 0.15..0.89 / 0.31..0.98 / 0.20..0.91° after trim at tt / ss / ff (28 of 30 runs settled; design runs of af18f3b's circuits) |
 | C2 | e has three sources that no per-output duty corrector sees; the correctors' offset was 2.4 mV σ. | The tap buffer of `docs/attempts/quad_after_trim_2.md`: an SR-latch sensor of e, one integrating OTA a buffer (pair 16/6 µm, mirror lvt 10/14 µm) steering the two chains' inputs, chains cross-coupled at C, D and the outputs, no common-mode duty loop; benches start through `alaquad/tapbuf_start.py` (`.ic` without `uic`, latched outputs, balanced corrector; in the duty and quad benches the ring latched at its own levels and the chains' input nodes with their running charge). | Corrector offset: `tapbuf_offset` (blocks configuration, 30 mismatch operating points at tt): 0.50 mV σ. Duty and quad benches, ten samples at tt, ss, ff (CI and design runs with a longer settling). | built; the corrector's offset met (0.50 mV σ); e after settling 0.37..2.26 ps (four settled runs); the corrector takes 155..235 ns to settle from the benches' start, past the duty and quad budgets (pending `tapbuf_corrector_settling`) |
 | C3 | The quadrature and duty rows were not judged in CI. | `duty` and `quad` in `signoff/alaquad.toml`, every row with its samples. | CI. | both benches in CI; every duty and quad row fails unsettled or over budget and is listed with its figures (pending) |
-| C4 | CI does not fit: some 620 core-minutes with the mismatch runs. | Budgets per corner in steps with the settling in simulated time (T_MAX); drift printed and judged; S2's and S4's buffers as load replicas in the duty and quad benches (`alaquad/tapbuf_load.py`; 0.79 of the CPU at tt, A/B within 0.06 ps of e); the quad bench runs no search on an unsettled start and stops past its budget; the loop bench's fit near lock, 16 / 14 ps step bounds, the two-run form at ss and ff; faults on the shortest benches that carry their rows (tune, model, logic). | CI's run-time table in the datasheet. | met in the CI run of commit a7cc440: 223 core-minutes of benches and 34.1 of faults (against 450), 48.2 minutes for the whole CI on 8 cores (against 60; 49.4 in the run of 28422ee); but the duty and quad runs are short because they fail early, and quad runs that settle and search would add about 150 core-minutes (datasheet, run time) |
+| C4 | CI does not fit: some 620 core-minutes with the mismatch runs. | Budgets per corner in steps with the settling in simulated time (T_MAX); drift printed and judged; S2's and S4's buffers as load replicas in the duty and quad benches (`alaquad/tapbuf_load.py`; 0.79 of the CPU at tt, A/B within 0.06 ps of e); the quad bench runs no search on an unsettled start and stops past its budget; the loop bench's fit near lock, 16 / 14 ps step bounds, the two-run form at ss and ff; faults on the shortest benches that carry their rows (tune, model, logic). | CI's run-time table in the datasheet. | met in the CI run of commit 83a6442, alone on the machine: 235 core-minutes of benches and 33.5 of faults (against 450), 50.4 minutes for the whole CI on 8 cores (against 60; 48.2 in the run of a7cc440, 49.4 in that of 28422ee); but the duty and quad runs are short because they fail early, and quad runs that settle and search would add about 150 core-minutes (datasheet, run time) |
 | C5 | PD high drew milliamps (buffers) and 157 µA at ff (divider). | The buffer's PD path (both chains parked low, every node at a rail); the divider's PD (NAND first stage, five holding devices). | pd bench, CI. | met on the schematic: 0.056 / 1.08 / 0.012 µA at tt / ss / ff (pd bench, design runs on this release's circuits, 2026-12-21), the four buffers 0.039 / 0.73 / 0.0085 µA of it; at the ff_hot crossing (ff, 1.71 V, 125 °C) the top draws 42.4 µA, the buffers' leakage (start-up bench, `make crossings`, 2026-12-22; pending `pd_leak_ff_hot`) |
 | C6 | The extracted ring may fall short of tune_high at ss. | Draw the ring first and extract it alone (the layout issue). | ring_top on the drawn ring. | open: not drawn yet (pending `layout_csa_ring`) |
 | C7 | The run "in lock" at ff_highrc did not start in lock. | The in-lock run starts from the settling run's state (VCTRL, the filter's C1 node, the error at its last judged edge) and fails when its first three errors are not within the lock row. | Loop bench at ss and ff (CI) and at the four crossings (`make crossings`, this release's tap buffers, commit 3014005's circuits, 2026-12-22; first-cut buffers on 2026-12-21). | met at ss and ff in CI and at the four crossings on this release's buffers: the settling run's phase error and last-20-cycle spread ss_cold 10.15 / 3.24 ps, ff_hot 20.31 / 1.32, ss_lowrc 16.90 / 0.60, ff_highrc 40.94 / 3.59; the run in lock on transistors starts −15.1 / −25.9 / −22.2 / −42.7 ps off, every error within the lock row, the pump's charge of the right sign (slope 0.83..1.00) |
 | C8 | Supply pushing 126 / 207 / 56 % of Kvco. | Stays pending after four attempts until the whole specification is built. | Tune, CI. | open (pending): 107.1 % of Kvco at tt with this release's buffers (tune, design run of 2026-12-21) |
 | C9 | The corrector's start from PD could leave S2 without a clock for part of the band search's first count. | The OTA's tail doubled while SETTLE is high; the start-up bench runs the whole top from PD with S2's buffer and the divider, and checks that FB counts right from the first band-search window. | Start-up bench (blocks configuration) at tt, ss, ff; model lock_time (CI). | met on the schematic: FB counts right from its first period 17.6 / 26.1 ns after PD falls at tt / ss and from 100 ns at ff (first edge 23.6 ns), long before the first count window at 2.31 µs, with no wrong period in that window at any corner (start-up bench, this release's circuits, design runs of 2026-12-21) |
-| C10 | CI on a slower machine ran past its time-outs. | Every time-out at least twice the measured run; no run over 15 minutes but the whole loop at tt (under 25); the core-minutes cut as in C4. | CI's run-time table. | met in the CI run of commit a7cc440 (its first 20 minutes shared with four design runs): every time-out at least twice its run (the longest runs: loop at tt 950 s against 60 minutes, quad ff sample 393 s against 30, tune at ff 541 s against 25, 36 %); about 96 minutes on a machine twice as slow |
+| C10 | CI on a slower machine ran past its time-outs. | Every time-out at least twice the measured run; no run over 15 minutes but the whole loop at tt (under 25); the core-minutes cut as in C4. | CI's run-time table. | met in the CI run of commit 83a6442, alone on the machine: every time-out at least twice its run (the longest runs: loop at tt 1,017 s against 60 minutes, 28 %; a quad ff sample 478 s against 30, 27 %; tune at ff 474 s against 25); about 101 minutes on a machine twice as slow (the run of a7cc440: tune at ff 541 s of 25, 36 %) |
