@@ -547,7 +547,11 @@ ff_highrc. The first reading at ss_cold, 0.45 ps, was the bench's: it took the s
 difference of two windows 50 ns apart while the buffer's delay still drifted, −1.69 ps over
 200 ns at ss_cold (the corrector's slow tail; at most 0.13 ps elsewhere). A sweep of all 32 codes
 at ss_cold (a scratch bench of one buffer, 2026-12-22, not kept) gave steps of 0.87..1.65 ps,
-monotonic. The quad trim itself was not run at the crossings.
+monotonic. The quad bench at the crossings, nominal (design runs of commit 83a6442's circuits with
+the settling's T_MAX at 450 ns and no step budget, so not the CI's budgets; 2026-12-22): before
+/ after trim 0.105 / 0.058°, 0.048 / 0.051°, 0.091 / 0.015° and 0.182 / 0.190° at ss_cold /
+ff_hot / ss_lowrc / ff_highrc, code 16 / 15 + half / 16 / 16, no qcal_fail; 49,159 to 87,412
+steps a run (ff_highrc's start took 32,595). Mismatch samples were not run there.
 
 Block benches at ss and ff (2026-12-21, the first-cut tap buffers; all twelve ran and printed their figures): pump code 3 at
 50.2 / 50.9 µA (ss) and 51.8 / 52.9 µA (ff) up / down, window 0.23..1.46 V and 0.20..1.70 V,
