@@ -165,7 +165,8 @@ On the ring, with the correctors settled (duty and quad benches with T_MAX 450 n
 budget, ten samples at each corner, the circuits of commit 053bc83, design runs of 2026-12-22;
 the table is in `docs/attempts/quad_after_trim_2.md`): the correctors settle in 123 to 427 ns
 from the benches' start, against the 170 ns (tt) that the benches' step budgets buy, which is
-why the CI runs are not measured. Settled, the duty is 49.85..50.99 % and the pairs' duty term at
+why the CI runs are not measured (the tries at a faster corrector and what sets its settling:
+`docs/attempts/corrector_settling.md`). Settled, the duty is 49.85..50.99 % and the pairs' duty term at
 most 0.147 % in every run; \|eI\| + \|eQ\| is 0.37..3.02 ps, over 1.3 ps in 12 of 28 runs (the
 sensor's offset in place). With the detector's gates on the bench's I and Q (23 fF a phase; the
 same kind of design runs on commit d208332's circuits, 2026-12-22) 27 of 30 runs settle (123 to

@@ -654,10 +654,15 @@ Pump bench (benches/cp.sp, tt) for reference: DC mismatch -1.6 % at 0.85 V (DN s
   the input nodes started shifted by 0.45 of their input's step (1.0 over-corrected: +27 mV);
   CORRECTOR_START re-measured (ss 0.810 → 0.828 V). tt nominal then settled at 155 ns, ss at 155
   ns; ff still at 219 ns (its first windows' e moves 5 to 7 ps whatever the input nodes' start).
-- Corrector speed: doubling the steering tail (for a faster loop) made e ring at tt and ff
-  (window-to-window moves of 0.2 to 0.4 ps at tt, 12.7 ps excursions at ff) and settled later at
-  tt (267 against 171 ns). Not kept. SETTLE high through the start (twice the OTA's tail) did not
-  shorten it either: the loop's proportional path, through the mirror node, sets its speed.
+- Corrector settling: the duty and quad runs do not settle within the T_MAX that their step
+  budgets buy (170 / 210 / 170 ns); the release's corrector takes 155..251 ns on the duty bench at
+  tt (ten samples, T_MAX 450 ns, 2026-12-22). Cause: the averages must take the sensor latch's
+  750 MHz square wave down about 150 times, and that pole, with the damping that the duty means'
+  flatness needs, holds the loop near 4 to 5 MHz. Not fixed after five tries (steering or OTA tail
+  doubled, SETTLE through the start, the bias unit at two and four times, a zero on the averages'
+  pole, a reference off the mirror with a small mirror and faster averages, a degenerated pair):
+  `docs/attempts/corrector_settling.md`, pending `tapbuf_corrector_settling`. Next: a sense of e
+  with little ripple at balance.
 - Step control: trtol 15 or reltol 2e-3 left 0.5 to 1 ps of numerical noise a window in e (the
   settling rule's tolerance is 0.2 ps), so neither run settled. Kept: trap, chgtol 1e-15, default
   trtol and reltol. The maximum step (T/24, T/36, T/48) does not set the steps on this buffer
@@ -669,33 +674,6 @@ Pump bench (benches/cp.sp, tt) for reference: DC mismatch -1.6 % at 0.85 V (DN s
   gain 10 to 31 mV a degree, against the 0.5° design review C1 gave the detector and comparator.
   Not fixed in this round: the detector's gates and filter need sizing for mismatch (pending
   `quad_after_trim`).
-- Corrector speed, a third try (design runs, nominal, T_MAX 450 ns, 2026-12-22; not kept): the
-  buffer's bias unit at about twice and four times its current (tapbuf_bias's resistor 120 and
-  60 µm long instead of 240), which raises the OTA's, the mirror's and the steering's currents
-  together. It settled no sooner: 251 / 267 / 235 ns at tt / ss / ff at twice (155 / 155 / 219
-  with the release's), 203 / 267 / 363 ns at four times, with larger first excursions of e (up
-  to 42 ps at ff: the corrector's start table no longer fits) and tails of 0.2 to 0.5 ps a
-  window that die slowly, a loop with less damping. So neither the steering gain, the OTA's tail
-  nor the bias unit shortens the settling; the next try is the loop's compensation itself (the
-  mirror pole against the integrator's cap).
-- Corrector speed, a fourth try: the loop's compensation (design runs on a scratch step bench,
-  2026-12-22, schematic, nominal; not kept). The bench drives one buffer with ring-like inputs,
-  lets it settle for 400 ns, then delays INN by 20 ps and reads e every ten periods. With the
-  integrator's cap equal to the mirror node's, VC − OX = i/(sC): the mirror pole cancels and the
-  corrector is a pure integrator, so the averages' slow pole (about 11.7 ns) bounds its crossing.
-  The release's buffer moved e by 3.1 / 5.3 ps at the step and came within 0.2 ps of its end in
-  about 86 / 135 ns at tt / ss. A resistor in series with the integrator's cap (7.3, 10 and
-  14.6 kΩ, a zero on that pole) with the steering tail at two and three times its current
-  settled the step at tt in about 66 ns (7.3 kΩ, twice the steering), but left a slow tail: the
-  zero is a proportional path through the mirror, whose gain halves above the mirror's pole
-  (about 3 MHz), a pole-zero pair inside the loop. At ss the 7.3 kΩ, twice-steering buffer went
-  0.46 ps past zero and was still 0.16 ps off 190 ns later, slower than the release's; with 14.6
-  kΩ and three times the steering, tt overshot 0.71 ps and crept back over 200 ns. Halving the
-  averages' resistors (5 kΩ) moved e's settled value by about 0.9 ps (the latch's on-resistance
-  against a smaller load) and was dropped. A faster corrector needs a steering reference that
-  does not pass the mirror (a differential integrator with its own common-mode loop), not a
-  retuned 5-transistor OTA; the duty and quad runs stay unsettled within their budgets
-  (`tapbuf_corrector_settling`).
 - Quadrature detector mismatch (block bench `qdet`, ten samples at tt and ss, 2026-12-22): its own
   zero moved −32.2..+19.7 mV at tt (about −1.6..+1.0°) with minimum gates. Cause: each edge's
   delay mismatch moves a pulse's width, and the 0.84 / 2.5 µm gates and the small first
@@ -711,22 +689,6 @@ Pump bench (benches/cp.sp, tt) for reference: DC mismatch -1.6 % at 0.85 V (DN s
   corrector's slow tail); the switch was not at fault (a scratch sweep of all 32 codes at ss_cold:
   steps 0.87..1.65 ps, monotonic). Fix: the bench reads each step against the mean of the windows
   on either side of it and prints the drift: 1.13 / 0.58 ps at ss_cold (2026-12-22).
-- Corrector speed, a fifth try (design runs, 2026-12-22, schematic; not kept): the steering
-  referred to VR, a replica of the mirror's diode at half the tail, instead of the mirror node OX,
-  with a small mirror so that its pole lies above the crossing (lvt w=3 l=6: offset 0.68 mV σ over
-  30 samples at tt; w=2 l=4 gave 0.95 mV, over the 0.8 mV budget), an integrator of 0.4 to 1.6 pF,
-  and the averages at 7.5 / 5 kΩ or with the second resistor shorted. On a step bench of one
-  buffer (20 ps step of INN's delay) 0.83 pF settled the start in about 40 ns against the
-  release's 110 ns at tt, but 0.4 pF rang at 18 to 25 MHz, every variant with the second resistor
-  shorted wandered by 0.1 to 0.9 ps a window at ff after the step, and ss was slower. On the duty
-  bench at tt (ten samples, T_MAX 450 ns) the w=3 l=6, 0.83 pF, 7.5 / 5 kΩ buffer settled at 187 to
-  283 ns: after e had settled the duty means still moved 0.03 to 0.06 % a window, above the
-  settling rule's 0.03 %. A mirror of w=5 l=14 with 0.83 pF (the release's scheme, scaled) left
-  OX at 0.64 V at ss and rang at tt. So the averages, which must take the latch's 750 MHz square
-  wave down about 150 times, and the damping that the duty means' flatness needs hold the loop
-  near its 4 to 5 MHz; a faster corrector needs a sensor with less ripple to filter. A pair
-  degenerated by 25 to 100 kΩ (so that a single fast pole's ripple stays in its linear range;
-  integrator 0.2 to 0.4 pF) was no faster on the step bench at tt and left tails of 0.1 to 0.4 ps.
 - Sensor offset in place (scratch bench of one buffer, ten samples at tt, 2026-12-22): with the
   loop settled, e read at 0.5 / 0.9 / 1.3 V on the outputs spreads 0.87 / 0.63 / 0.49 ps σ, while
   the corrector's own input offset is 0.49 mV σ (0.18 ps). The rest is the sensor's null, which
@@ -735,11 +697,3 @@ Pump bench (benches/cp.sp, tt) for reference: DC mismatch -1.6 % at 0.85 V (DN s
   Sizing tried on that bench (20 samples at tt; not kept): the sensor's stacks 30 / 40 µm wide
   instead of 20 gave 0.44 / 0.42 ps σ at VDD/2 against 0.52, the latch's PMOS at 6 µm 0.63 ps; a
   small gain for 15 to 30 fF more on each output.
-- Settling and the chains' own mismatch (design runs, 2026-12-22; not kept): the integrator's
-  settled level VC spreads 44.7 mV σ over 20 samples at tt on the one-buffer bench, about 8 ps of
-  raw e for the corrector to take out. i1b four times as wide gave 33.3 mV, i1 twice as wide
-  29.3 mV. The duty bench at tt with both (ten samples, T_MAX 450 ns, no step budget) settled at
-  155..251 ns, as the release did on the same bench (155..251 ns): the raw e does not set the
-  settling. In the release's runs the e moves of the last windows stay at 0.1 to 0.25 ps for
-  several windows after the decay (tt sample 4: 0.14, 0.21, 0.25, 0.09, 0.12 ps), close to the
-  settling rule's 0.2 ps, while the ring's frequency still drifts by about 40 kHz in 100 ns.
