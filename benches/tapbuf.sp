@@ -15,9 +15,9 @@ tapbuf: one tap buffer at 750 MHz from power-down: PD current, settling, duty, r
 *   627 ns       code 11111: window W6 from 650 ns
 *   677 ns       code 00000: window W7 from 700 ns (trim range)
 *   727 ns       code 11111: window W8 from 750 ns
-* Each step is read against the mean of the windows on either side of it at the code before, so
-* a delay that still drifts linearly (the corrector's slow tail: about -0.8 ps in 50 ns at the
-* ss_cold crossing, 2026-12-22) does not enter it.
+* Each step is read against the mean of the windows on either side of it, so a delay that still
+* drifts linearly (the corrector's slow tail: delay_drift_ps -1.69 ps at the ss_cold crossing,
+* within 0.13 ps at tt, ss, ff and the other crossings, 2026-12-22) does not enter it.
 * Each window is 20 periods from half a period before an OUTP rise; crossings at vdd/2 on the
 * outputs, at zero on INP - INN. Figures:
 *   pd_current_ua        supply current with PD high (operating point)

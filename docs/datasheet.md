@@ -151,7 +151,7 @@ was the first-cut buffer).
 Buffer bench (schematic, nominal, working tree of 2026-12-21, recorded there): duty 50.35 /
 50.8 / 50.11 % at tt / ss / ff, e 0.007 / 0.345 / −0.033 ps, delay 518 / 658 / 383 ps, trim LSB
 1.22 / 1.36 / 1.04 ps and half step 0.61 / 0.66 / 0.53 ps (each step read against the windows on
-either side of it; `make blocks`, commit fe7eee3's circuits, 2026-12-22), power 2.96 / 2.75 / 3.28 mW with 150 fF a side (against the plan's 1.5 mW:
+either side of it; `signoff sim blocks/blocks.toml tapbuf` at each corner, commit fe7eee3's circuits, 2026-12-22), power 2.96 / 2.75 / 3.28 mW with 150 fF a side (against the plan's 1.5 mW:
 the sensor takes about 0.9 mW), PD current 0.0099 / 0.18 / 0.0021 µA. In the whole top the four
 buffers bring the loop's power at tt from 7.47 to 13.48 mW (loop bench, CI run of commit
 28422ee), within the 16 mW row; with the detector sized for mismatch it is 14.05 mW (CI runs of

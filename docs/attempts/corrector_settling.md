@@ -16,10 +16,10 @@ T_MAX at 450 ns and no step budget, the quad and duty rows are met in every sett
 - **Integrator.** A 5-transistor OTA whose output VC is the integrator (1.6 pF). Its mirror node
   OX is the steering's reference. With the integrator's cap equal to the mirror node's,
   VC − OX = 2i/(sC), a pure integrator.
-- **Steering.** A differential pair on VC − OX: 0.17 ps of e a mV at tt (a plant step on a scratch
-  bench).
+- **Steering.** A differential pair on VC − OX: 0.17 ps of e a mV at tt (a 5 mV step of the steering's
+  input on a scratch bench of one buffer, 2026-12-22).
 - **Crossing.** Near 4 to 5 MHz at tt. On the duty bench the decay of e after the VCTRL search
-  runs about 0.7 a 16 ns window (τ ≈ 45 ns).
+  runs about 0.7 a 16 ns window (τ ≈ 45 ns; tt sample 4, the design runs below).
 
 ## Tries (all schematic, design runs, not kept)
 
