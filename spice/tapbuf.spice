@@ -8,6 +8,7 @@
 * chains' AC-coupled input nodes, so e is nulled whatever its source (the ring's halves, the
 * chains). No common-mode duty loop: the output stage is centred for the 48..52 % rows.
 * PD parks both chains low with every node at a rail; SETTLE doubles the corrector's tail.
+* tapbuf_tap (below) is the same buffer without the sensor and corrector, for S2 and S4.
 
 * ---------------- PD inverter and the corrector's bias ----------------
 xbias PD PDB NBO VDD VSS tapbuf_bias
@@ -65,6 +66,38 @@ xms6 AP PBS VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=
 xms7 AN PBS VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends tapbuf
 
+* tapbuf_tap: S2's and S4's buffer (design review B2). tapbuf's two chains, their trim loads (tied
+* at mid code in the top) and cross inverters, without the e sensor, its averages, the corrector
+* and the steering: no row reads S2's or S4's e, and each would cost about 0.9 mW. The ring sees
+* the same input network at every tap (the steering's ~0.5 fF on AP and AN aside). Its outputs
+* carry no sensor stacks (about 30 fF a side in tapbuf), so its edges are faster at 10 fF.
+.subckt tapbuf_tap INP INN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 HALF PD OUTP OUTN VDD VSS
+xmpi PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ PDB = not PD
+xmpn PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp INN AP CP DP OUTP PD PDB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 HALF VDD VSS tapbuf_half $ OUTP follows INP
+xhn INP AN CN DN OUTN PD PDB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 HALF VDD VSS tapbuf_half $ OUTN follows INN
+* cross inverters: strong at C (0.75 of i2) and D (1.0 of i3), where they merge the two chains'
+* timing, weak at the outputs (0.06 of i4), so that the output edges are shaped by i4 alone and
+* e does not depend on the level it is read at (with 0.5 there it moved 1.3 ps from 0.5 to 1.3 V
+* with mismatch). C and OUT pairs on a header (both ends sit low in PD), the D pair on a footer.
+xkh VDK PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ header
+xkhd VDK PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PD: VDK low, at a rail
+xkcnp CN CP VSS VSS sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ at the trim node
+xkcpp CN CP VDK VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xkcnn CP CN VSS VSS sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xkcpn CP CN VDK VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xkf VSK PDB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ footer of the D pair: both D nodes sit high in PD
+xkfu VSK PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PD: VSK high, at a rail
+xkdnp DN DP VSK VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ at D
+xkdpp DN DP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkdnn DP DN VSK VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkdpn DP DN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkonp OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ at the outputs
+xkopp OUTN OUTP VDK VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+xkonn OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkopn OUTP OUTN VDK VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+.ends tapbuf_tap
+
 * One chain: the AC-coupled input (the first cut's ring load: 20 fF into the same small i1), i1
 * self-biased at its own trip through 150 kohm (so i1's threshold mismatch does not enter), and
 * four inverters to the 150 fF output; the 5-bit load trim on the trim node C.
@@ -90,20 +123,22 @@ cwd D VSS 2f $ est. wire load
 xm4n OUT D VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ i4: 150 fF of spine and ~40 fF of sensor
 xm4p OUT D VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ p/n 2.3 centres the duty on the ring (-0.25 % a um of p)
 cwo OUT VSS 3f $ est. wire load
-* trim: the half unit is a minimum NMOS switch into a minimum PMOS gate cap (S/D/well at VDD,
-* inverted over the 0..1.1 V the switch passes); the unit is two of them, bit k 2^k units
-xts0 C TRIM0 TU0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 $ 1 unit: two half units, so HALF is exactly half an LSB
-xtc0 VDD TU0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+* trim: the half unit is a minimum NMOS switch into a PMOS gate cap 0.525 um wide (S/D/well at
+* VDD, inverted over the 0..1.1 V the switch passes); the unit is two of them, bit k 2^k units.
+* The cap is 1.25 times the first unit's 0.42 um (design review B3: with the I bank as the trim's
+* other half the range must hold the code's mean and 4 sigma), so HALF is still exactly half.
+xts0 C TRIM0 TU0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 $ 1 unit: two half units
+xtc0 VDD TU0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 nf=2 ad=0.1523 as=0.3045 pd=1.63 ps=3.26
 xts1 C TRIM1 TU1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26 $ 2 unit(s)
-xtc1 VDD TU1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26
+xtc1 VDD TU1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 nf=4 ad=0.3045 as=0.4568 pd=3.26 ps=4.89
 xts2 C TRIM2 TU2 VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=8 ad=0.4872 as=0.609 pd=5.68 ps=7.1 $ 4 unit(s)
-xtc2 VDD TU2 VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=8 ad=0.4872 as=0.609 pd=5.68 ps=7.1
+xtc2 VDD TU2 VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=8 ad=0.609 as=0.7613 pd=6.52 ps=8.15
 xts3 C TRIM3 TU3 VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=16 ad=0.9744 as=1.0962 pd=11.36 ps=12.78 $ 8 unit(s)
-xtc3 VDD TU3 VDD VDD sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 nf=16 ad=0.9744 as=1.0962 pd=11.36 ps=12.78
+xtc3 VDD TU3 VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 nf=16 ad=1.218 as=1.3703 pd=13.04 ps=14.67
 xts4 C TRIM4 TU4 VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=32 ad=1.9488 as=2.0706 pd=22.72 ps=24.14 $ 16 unit(s)
-xtc4 VDD TU4 VDD VDD sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 nf=32 ad=1.9488 as=2.0706 pd=22.72 ps=24.14
+xtc4 VDD TU4 VDD VDD sky130_fd_pr__pfet_01v8 w=16.8 l=0.15 nf=32 ad=2.436 as=2.5883 pd=26.08 ps=27.71
 xtsh C HALF TH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half unit
-xtch VDD TH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtch VDD TH VDD VDD sky130_fd_pr__pfet_01v8 w=0.525 l=0.15 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
 .ends tapbuf_half
 
 * e sensor: an SR latch whose nodes are pulled low directly by NMOS stacks, QB at OUTP rising and Q
