@@ -3,12 +3,13 @@
 #                and writes the lock-transient plot (docs/plots/lock_transient.png)
 #   make tune    the tuning bench at typical, and the tuning-curve plot
 #   make model   the behavioural loop (model/)
+#   make flow    the logic through the stock OpenROAD flow (flow/, into build/flow) and its figures
 #   make test    the tests, then `signoff run` on each configuration in signoff/
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/alaquad.sim
 
-.PHONY: all setup build lock tune model test unit signoff clean
+.PHONY: all setup build lock tune model flow test unit signoff clean
 
 all: build
 
@@ -32,6 +33,9 @@ tune: build
 
 model: build
 	$(PYTHON) model/run_model.py
+
+flow:
+	signoff sim signoff/alaquad.toml flow -j 1 --out build/flowbench
 
 unit: setup build
 	$(PYTHON) -m pytest -q tests

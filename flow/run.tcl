@@ -13,6 +13,10 @@
 #    '== check_setup' (its findings; empty when every path is constrained) and '== paths'.
 # FLOW_CORES (default 1) threads for the flow. Exits non-zero when any step fails.
 
+# the machine's kit and flow, where the environment does not name them
+foreach {var dir} {PDK_ROOT /opt/pdk FLOW_HOME /opt/orfs/flow} {
+    if {![info exists ::env($var)] || $::env($var) eq ""} { set ::env($var) $dir }
+}
 set root  [file normalize [file join [file dirname [info script]] ..]]
 set build [file join $root build flow]
 set base  [file join $build results sky130hd alaquad_ctrl base]

@@ -9,8 +9,8 @@ are sta_slow.rpt and sta_fast.rpt with their paths cut to the first; flow_metric
 holds the finish__design__ keys of 6_report.json. The other cases are edited copies: the
 antenna log's last count and antenna check changed to 4 markers and 3 nets / 5 pins, a marker
 count with a letter O, a bbox with a stray number, a marker cut off, check_setup's findings of an
-earlier SDC (asynchronous inputs without an input delay), OpenSTA's 1e32 of 'no path', a
-section or a line removed.
+earlier SDC (asynchronous inputs without an input delay), the slack that OpenSTA gives where no
+path is constrained (about 1e39), a section or a line removed.
 """
 import importlib.util
 import shutil

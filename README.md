@@ -62,7 +62,7 @@ Rows marked "own" are the project's own rows from the design reviews.
 | duty_match (own), pair_rise_skew (own) | ≤ 0.25 %, ≤ 1.3 ps | | | | duty, CI | **not measured** (as duty_low); the duty term at most 0.155 %; \|eI\| + \|eQ\| 0.27..2.36 ps in the five settled runs |
 | pair_skew (own) | ≤ 1.3 ps | | | | duty, CI | **not measured** (as duty_low; pending after three attempts: a common duty error, which the quadrature row does not see) |
 | quad_after_trim | ≤ 1.5° | | | | quad, CI, ten samples a corner | **not measured**: no run settled before its search (pending); with the correctors settled (design runs, T_MAX 450 ns, no budget) 0.15..0.89 / 0.31..0.98 / 0.20..0.91° at tt / ss / ff after trim in the 28 of 30 runs that settled |
-| flow rows | | | | | logic flow | not built (pending) |
+| flow_violations; setup, hold at slow and fast Liberty | 0; ≥ 0 ns | 0; setup 0.812 / 4.387, hold 0.316 / 0.113 ns (slow / fast) | | | flow bench, design run (commit 40e6b3a, 2026-12-22), routed, extracted parasitics | met (not yet in CI) |
 
 The tap buffer's corrector senses its pair's rising-edge error and nulls it (design review C1,
 C2); it settles in 123 to 427 ns from the benches' start, and the duty and quad benches' step
@@ -107,7 +107,8 @@ own bench (`blocks/blocks.toml`, not part of CI), and `make model` the behaviour
 
 ## Layout of the repository
 
-`spice/` blocks, one file each, and the top · `rtl/` the logic · `tb/` its bench · `benches/`
+`spice/` blocks, one file each, and the top · `rtl/` the logic · `tb/` its bench · `flow/` the
+logic's OpenROAD flow (config.mk, SDC, run.tcl; builds into build/flow) · `benches/`
 decks and command benches · `model/` fitted behavioural loop and noise estimate · `alaquad/`
 measurement code · `blocks/` the block benches' configuration · `tests/` (`cases/` inputs the
 project writes, `faults/` planted bugs) · `signoff/` configuration, the locked limits (exact

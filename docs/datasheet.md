@@ -341,6 +341,28 @@ code goes to 16 with QHALF off. `rtl/alaquad_ctrl_cosim.sv` wraps the logic for 
 d_cosim with one input vector {qcmp, lo, hi, fb, ref, rst_n} and one output vector (27 bits,
 EN first); Icarus lists a vector's bits MSB first.
 
+### Logic implementation (`flow/`)
+
+`flow/run.tcl` takes `alaquad_ctrl` (every file in `rtl/` but the d_cosim wrapper, read by
+Yosys's slang front end) through the stock OpenROAD flow on sky130hd (`flow/config.mk`), which
+repairs at the kit's slow and fast Liberty corners (hold 0.1 ns and setup 0.05 ns past zero),
+then times the routed block in one session a corner: ss 1.60 V 100 °C with the max calibre RC
+rules, ff 1.95 V −40 °C with the min ones, parasitics extracted by OpenRCX, the SDC's 5 % derate
+early and late on cells and nets, clocks propagated. The SDC (`flow/alaquad_ctrl.sdc`): REF
+20 ns, FB 6 ns (154 MHz, the top band at ff at N = 12); the register port and the outputs 20 %
+of REF; the asynchronous inputs (rst_n, HI, LO, QCMP) and the REF/FB crossings (the Gray count
+and ref_lost into REF, the slow toggle into FB, each into two flops) bounded at one FB period of
+data path with no hold check; the watchdog's gating of EN, `locked` and ref_lost is not timed
+(REF has stopped when it acts). The flow bench (`benches/flow.py`) reads the route log and DRC
+report and the two timing reports, and fails when check_setup finds an unconstrained path.
+Routed (`signoff sim signoff/alaquad.toml flow -j 1 --out build/flowbench`, commit 40e6b3a,
+2026-12-22; the routed layout with extracted parasitics): 0 routing DRC markers, 0 antenna
+violations; worst setup / hold slack 0.812 / 0.316 ns at slow (setup: FB's 10-bit count) and
+4.387 / 0.113 ns at fast; 1,331 cells (97 of them buffers that repair added) besides 455 tap
+cells and the fill, 13,768 µm² of cells in a 34,628 µm² core (a 36,051 µm² die, 41 % used with
+the taps). The flow took 384 s on one thread (detailed routing 228 s, pin access 89 s), the two
+timing sessions 2 s: 386 s of wall time, 374 s of CPU, on a machine shared with other runs.
+
 ### Model (`model/`)
 
 `model/alaquad_model.py` is one command bench that measures every block at the corner through
@@ -398,7 +420,7 @@ BAND[2:0], N[4:0], ICP[2:0], QTRIM[4:0], QHALF, QCLK, rdata[7:0] and the status 
 HI, LO and QCMP come from the analog top; FB is counted in its own clock domain (a Gray counter
 read through two-flop synchronisers), and a watchdog clocked by FB drops `locked` and raises
 ref_lost when REF stops. Synthesis check (Yosys with read_slang, `synth -top alaquad_ctrl`, run
-2026-12-20): 1,283 cells, 233 flip-flops, no latch. The OpenROAD flow is not built yet.
+2026-12-20): 1,283 cells, 233 flip-flops, no latch. Routed: see Logic implementation (`flow/`).
 
 ## Register map
 
@@ -470,7 +492,7 @@ brackets are printed, not judged.
 | pair_skew (own) | the buffers' crossing skew | ≤ 1.3 ps | | | | duty, CI: **not measured** (as duty_low; pending after three attempts: it measures a common duty error, C1); 3.98..5.94 / 10.2..12.9 / 0.50..1.93 ps over the runs' last windows |
 | quad_after_trim | quadrature error after trim | ≤ 1.5° | | | | quad, CI: **not measured**: no run settled before its search (pending); settled design runs: 0.15..0.89 / 0.31..0.98 / 0.20..0.91° (attempt 3) |
 | logic_bench, logic_cases, logic_reset | failures, cases, unknown outputs after reset | 0, ≥ 5, 0 | 0, 74, 0 | | | logic bench, CI (RTL, no corner) |
-| flow rows | routing, slack | | | | | not built (pending) |
+| flow_violations; setup_slow, hold_slow; setup_fast, hold_fast | routing and antenna violations; worst setup and hold slack, 5 % derate | 0; ≥ 0 ns | 0; 0.812, 0.316 ns (slow Liberty); 4.387, 0.113 ns (fast Liberty) | | | flow bench, design run (commit 40e6b3a, 2026-12-22, not yet in CI), routed layout, extracted parasitics; the flow times its own corners |
 
 More figures, from the same CI run (commit 83a6442):
 
@@ -662,6 +684,7 @@ runs it in a clean clone after the unit tests (`make test`). The benches:
 | model | command (`model/alaquad_model.py`) | every block, measured; the behavioural loop with the logic through d_cosim | ugb_mhz, pm_deg, lock_us, the fitted parameters |
 | noise | command (`model/noise.py`) | bias, cp, lpf, pfd, vref, v2i, csa_ring, tapbuf | jitter_ps and each source's share |
 | logic | command (`benches/logic.py`), no corner | rtl/ and tb/ in Icarus | failures, cases, x_after_reset |
+| flow | command (`benches/flow.py`), no corner | rtl/ through the stock OpenROAD flow (`flow/run.tcl`), timed at the slow and fast Liberty corners | violations, setup_ss_ns, hold_ss_ns, setup_ff_ns, hold_ff_ns; cells, area and run time as notes |
 | pd | deck (`benches/pd.sp`) | the whole top, PD high | idd_ua and each block's share |
 | duty | command (`benches/duty.py`), ten samples a corner | bias, vref, v2i, csa_ring, the I and Q tap buffers, S2's and S4's as load replicas, the top's wire loads | min_pct, max_pct, pair_duty_pct, rise_skew_ps, skew_ps, their drifts, steps |
 | quad | command (`benches/quad.py`), ten samples a corner | the duty bench's path with qdet, qcmp clocked by QCLK as the logic gives it, the divider's input gates | before_deg, after_deg, the trim's decisions and margins, steps |

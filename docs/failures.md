@@ -697,3 +697,9 @@ Pump bench (benches/cp.sp, tt) for reference: DC mismatch -1.6 % at 0.85 V (DN s
   Sizing tried on that bench (20 samples at tt; not kept): the sensor's stacks 30 / 40 µm wide
   instead of 20 gave 0.44 / 0.42 ps σ at VDD/2 against 0.52, the latch's PMOS at 6 µm 0.63 ps; a
   small gain for 15 to 30 fF more on each output.
+- The logic's first SDC (flow bench, design run, 2026-12-22): the asynchronous inputs rst_n, HI,
+  LO and QCMP had a set_max_delay but no input delay, so check_setup found four inputs without
+  one and HI, LO and QCMP's first synchroniser flops unconstrained, while the worst slacks looked
+  met. Cause: OpenSTA times a max delay only from a point that some clock launches. Fix: an
+  input delay of 0 on REF gives the bound its start (every path then constrained), and the flow
+  bench fails when check_setup finds anything.
