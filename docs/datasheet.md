@@ -362,6 +362,7 @@ violations; worst setup / hold slack 0.812 / 0.316 ns at slow (setup: FB's 10-bi
 cells and the fill, 13,768 µm² of cells in a 34,628 µm² core (a 36,051 µm² die, 41 % used with
 the taps). The flow took 384 s on one thread (detailed routing 228 s, pin access 89 s), the two
 timing sessions 2 s: 386 s of wall time, 374 s of CPU, on a machine shared with other runs.
+The same command at commit 637ec18 (the same date) gave the same figures in 384 s.
 
 ### Model (`model/`)
 
