@@ -3,7 +3,8 @@ qcmp: comparator decisions at +/-2 mV, offset from slow ramps, power at 50 MHz
 * (INP - INN, common mode vdd/2) changes at CLK's falling edges.
 * Steps: decisions k = 0..9 at vd = +2, -2, +1, -1, +0.5, -0.5, +0.2, -0.2, +0.1, -0.1 mV,
 * alternating, so a memory of the last decision shows; printed as dec_k (1 = INP > INN).
-* Ramps: vd from -2 to +2 mV over 100 cycles (0.04 mV a decision), then back to -2 mV.
+* Ramps: vd from -8 to +8 mV over 200 cycles (0.08 mV a decision), then back to -8 mV: wide
+* enough for a mismatch sample's offset (about 2.2 mV sigma, so up to 3.6 sigma).
 * The count of 0s on the way up and of 1s on the way down give two thresholds:
 *   offset_mv = their mean, hyst_mv = up minus down (a memory of past decisions).
 * A second comparator (xk) sees the same vd through the detector's two RC sections (10.5 k,
@@ -18,7 +19,7 @@ rclk clks clk 100                      $ QCLK from the logic: 100 ps edges throu
 vd d 0 pwl(0 2m  20n 2m  20.5n -2m  40n -2m  40.5n 1m  60n 1m  60.5n -1m
 +          80n -1m  80.5n 0.5m  100n 0.5m  100.5n -0.5m  120n -0.5m  120.5n 0.2m
 +          140n 0.2m  140.5n -0.2m  160n -0.2m  160.5n 0.1m  180n 0.1m  180.5n -0.1m
-+          200n -0.1m  200.5n -2m  220n -2m  2220n 2m  2240n 2m  4240n -2m  4400n -2m)
++          200n -0.1m  200.5n -8m  220n -8m  4220n 8m  4240n 8m  8240n -8m  8400n -8m)
 binp inp 0 v = {vdd/2} + 0.5*v(d)
 binn inn 0 v = {vdd/2} - 0.5*v(d)
 x1 inp inn clk out vd0 0 qcmp
@@ -36,7 +37,7 @@ ck2n kn   0   180f
 xk kp kn clk outk vdk 0 qcmp
 cl2 outk 0 10f
 
-.tran 20p 4400n
+.tran 20p 8400n
 .control
 save d out outk clk kp kn i(vdd0) vd0
 run
@@ -51,15 +52,15 @@ while k < 10
   let k = k + 1
 end
 * thresholds from the ramps: the number of 0s on the way up (1s on the way down), each
-* decision 0.04 mV from the last, places the threshold even where decisions chatter
+* decision 0.08 mV from the last, places the threshold even where decisions chatter
 let n0 = 0
 let n1 = 0
 let n0k = 0
 let n1k = 0
 let k = 0
-while k < 100
+while k < 200
   let tu = 245n + 20n*k
-  let td = 2265n + 20n*k
+  let td = 4265n + 20n*k
   meas tran ou find v(out) at=$&tu
   meas tran od find v(out) at=$&td
   meas tran ouk find v(outk) at=$&tu
@@ -70,22 +71,24 @@ while k < 100
   let n1k = n1k + floor(odk/vsup + 0.5)
   let k = k + 1
 end
-let vup = -2 + 0.04*n0
-let vdn = 2 - 0.04*n1
+let vup = -8 + 0.08*n0
+let vdn = 8 - 0.08*n1
 let offset_mv = (vup + vdn)/2
 let hyst_mv = vup - vdn
-let vupk = -2 + 0.04*n0k
-let vdnk = 2 - 0.04*n1k
+let vupk = -8 + 0.08*n0k
+let vdnk = 8 - 0.08*n1k
 let offset_rc_mv = (vupk + vdnk)/2
 let hyst_rc_mv = vupk - vdnk
 * the kick seen at the comparator's input behind the filter (common mode, peak-to-peak)
 let kcm = (v(kp) + v(kn))/2
 meas tran kick_pp pp kcm from=3000n to=3100n
 let kick_cm_mv = kick_pp*1e3
-* clock to output: the decision at 50 ns (+1 mV after -2 mV: OUT rises)
+* clock to output: OUT's first rise on the up ramp, from the clock edge before it (edges at
+* 10 ns + k 20 ns, mid-swing 50 ps later)
 let hv = vsup/2
-meas tran tq when v(out)=$&hv rise=1 from=50n to=60n
-let tclkq_ps = (tq - 50.05n)*1e12
+meas tran tq when v(out)=$&hv rise=1 from=230n to=4230n
+let tedge = floor((tq - 10n)/20n)*20n + 10.05n
+let tclkq_ps = (tq - tedge)*1e12
 meas tran ipw avg i(vdd0) from=10n to=210n
 let power_mw = -ipw*vsup*1e3
 echo "offset_mv = $&offset_mv"
