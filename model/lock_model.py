@@ -1,10 +1,10 @@
 """Lock time of the fitted behavioural loop with the logic through d_cosim (row lock_time).
 
-    run(p, runner) -> {"lock_us", "locked_us", "phase_us", "band", "icp_code", "n"}
+    run(p, runner) -> {"lock_us", "locked_us", "phase_us", "band", "icp_code", "n", "trim_k"}
 
 The loop of model/pll_model.sp, with the logic closing it: rtl/alaquad_ctrl_cosim.sv, compiled
 by Icarus into the run folder and run by ngspice's d_cosim (one input vector din[5:0], one output
-vector dout[26:0], layout in the wrapper). Its parts, each the fitted model of a block:
+vector dout[31:0], layout in the wrapper). Its parts, each the fitted model of a block:
 
     oscillator  model/vco.va, the fitted f(VCTRL, band) of every band, band bits from the
                 logic; off until PD falls, then its frequency rises with the measured bias
@@ -17,7 +17,8 @@ vector dout[26:0], layout in the wrapper). Its parts, each the fitted model of a
     filter      the fitted R, C1, C2; PRESET connects VCTRL and C1 to 8/17 of vdd (the lpf's
                 divider) through 1 kohm
     vwin        HI above vwin_hi, LO below vwin_lo (the window detector's ladder taps, measured)
-    qcmp        a part whose quadrature is right at trim code 15.6: QCMP = 1 above it
+    qcmp        a part whose quadrature is right at an I-Q spacing of -0.4 units (QTRIM + QHALF/2
+                - ITRIM, the logic's k with its half unit): QCMP = 1 above it
 
 The reference starts at 10 ns and rst_n rises at T_RST. lock_us is the time from rst_n's rise
 to the moment from which |REF - FB| at the PFD stays within 100 ps at every reference edge and
@@ -44,12 +45,13 @@ T_REF0 = 10e-9            # first reference edge
 T_RST = 100e-9            # rst_n rises
 T_RUN = 32e-6             # after rst_n: the row's 30 us and 2 us to show that lock stays
 NSTEP = 30                # oscillator steps a cycle (frequency to 0.4 %; edges refined to 1 ps)
-Q_RIGHT = 15.6            # trim code at which the model part's quadrature is right
+Q_RIGHT = -0.4            # I-Q spacing (units) at which the model part's quadrature is right
 LOCK_WINDOW = 100e-12
+T_TRIM = 9 * 11 + 10      # REF cycles from `locked` to the trim's end: 9 decisions of 11, and margin
 DIN = ["rst_n", "ref", "fb", "hi", "lo", "qcmp"]
 DOUT = (["en", "pd", "preset", "settle", "b0", "b1", "b2", "n0", "n1", "n2", "n3", "n4",
          "q0", "q1", "q2", "q3", "q4", "qhalf", "i0", "i1", "i2", "qclk", "locked",
-         "loss_of_lock", "band_fail", "qcal_fail", "ref_lost"])
+         "loss_of_lock", "band_fail", "qcal_fail", "ref_lost", "it0", "it1", "it2", "it3", "it4"])
 
 
 class ModelError(RuntimeError):
@@ -83,7 +85,7 @@ def deck(p: dict, vvp: Path, ton: float) -> str:
     dn = ", ".join(f"{k}, {p['icp_dn_codes'][k]:.6g}" for k in range(8))
     tbias = max(p["t_bias_settle"], 1e-9) / math.log(100)
     vpre = vdd * 8 / 17
-    # d_cosim (ivlng) lists a vector's bits MSB first: din[5] first, dout[26] first
+    # d_cosim (ivlng) lists a vector's bits MSB first: din[5] first, dout[31] first
     dins = " ".join(reversed(DIN))
     douts = " ".join(reversed(DOUT))
     return f"""model: lock from reset, the fitted loop with the logic through d_cosim
@@ -96,9 +98,10 @@ aref [refa rsta hia loa qa] [ref rst_n hi lo qcmp] adc_th
 * window flags and the quadrature comparator (model parts)
 bhi hia 0 v = v(vctrl) > {p['vwin_hi']:.5f} ? {vdd} : 0
 blo loa 0 v = v(vctrl) < {p['vwin_lo']:.5f} ? {vdd} : 0
-bq qa 0 v = (v(a_q0) + 2*v(a_q1) + 4*v(a_q2) + 8*v(a_q3) + 16*v(a_q4) + 0.5*v(a_qhalf)) > {Q_RIGHT} ? {vdd} : 0
+bq qa 0 v = (v(a_q0) + 2*v(a_q1) + 4*v(a_q2) + 8*v(a_q3) + 16*v(a_q4) + 0.5*v(a_qhalf)
++ - v(a_it0) - 2*v(a_it1) - 4*v(a_it2) - 8*v(a_it3) - 16*v(a_it4)) > {Q_RIGHT} ? {vdd} : 0
 
-* the logic: din[5:0] = {{qcmp, lo, hi, fb, ref, rst_n}}, dout[26:0] (rtl/alaquad_ctrl_cosim.sv),
+* the logic: din[5:0] = {{qcmp, lo, hi, fb, ref, rst_n}}, dout[31:0] (rtl/alaquad_ctrl_cosim.sv),
 * each listed MSB first
 actl [{dins}] [{douts}] ctl
 .model ctl d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay=1e-12
@@ -169,7 +172,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 run
-wrdata lock.txt v(refm) v(fbm) v(vctrl) v(a_locked) v(a_pd) v(a_en) v(icode) v(a_b0) v(a_b1) v(a_b2) v(a_n0) v(a_n1) v(a_n2) v(a_n3) v(a_n4) v(a_band_fail)
+wrdata lock.txt v(refm) v(fbm) v(vctrl) v(a_locked) v(a_pd) v(a_en) v(icode) v(a_b0) v(a_b1) v(a_b2) v(a_n0) v(a_n1) v(a_n2) v(a_n3) v(a_n4) v(a_band_fail) v(a_qcal_fail) v(a_q0) v(a_q1) v(a_q2) v(a_q3) v(a_q4) v(a_qhalf) v(a_it0) v(a_it1) v(a_it2) v(a_it3) v(a_it4)
 .endc
 .end
 """
@@ -253,6 +256,20 @@ def measure(w, p) -> dict:
         raise ModelError("locked is 1 from the start: the lock detector is not working")
     t_locked = float(rises[0])
     band = sum(int(round(w[f"v(a_b{i})"][-1])) << i for i in range(3))
+    # the trim's end: the model part is right at a spacing of Q_RIGHT units, well inside the
+    # trim's range, so qcal_fail there is the logic's fault; the spacing QTRIM - ITRIM is k
+    qcode = sum(int(round(w[f"v(a_q{i})"][-1])) << i for i in range(5))
+    icode = sum(int(round(w[f"v(a_it{i})"][-1])) << i for i in range(5))
+    half = int(round(w["v(a_qhalf)"][-1]))
+    # judged only when the trim has had its time after `locked` (9 decisions of 11 REF cycles)
+    if last - t_locked > T_TRIM * period:
+        if w["v(a_qcal_fail)"][-1] > 0.5:
+            raise ModelError(f"the logic raised qcal_fail on a part right at {Q_RIGHT} units of spacing")
+        if abs(qcode + 0.5 * half - icode - Q_RIGHT) > 0.5:
+            raise ModelError(f"the trim ended at Q {qcode} + {half}/2, I {icode}: not within half a unit "
+                             f"of the part's {Q_RIGHT}")
+    else:
+        print("# model: the trim had not ended by the run's end; its codes are not judged")
     return {"lock_us": (max(t_phase, t_locked) - T_RST) * 1e6, "locked_us": (t_locked - T_RST) * 1e6,
             "phase_us": (t_phase - T_RST) * 1e6, "band": band,
-            "icp_code": int(round(w["v(icode)"][-1])), "n": n}
+            "icp_code": int(round(w["v(icode)"][-1])), "n": n, "trim_k": qcode - icode}

@@ -6,6 +6,8 @@
 // ICP follows the band through the fixed pump table (pump_table.svh), plus the register's
 // trim, or the register's override. While REF is lost (FB-domain watchdog) EN and locked
 // drop at once, without a REF edge; REF's return restarts the band search.
+// The quadrature trim's signed code k sets both tap buffers' banks: QTRIM for Q and ITRIM for I
+// (rtl/qtrim.sv).
 `timescale 1ns / 1ps
 module alaquad_ctrl #(
     parameter int T_BIAS  = 100,  // 2 us bias wait at 50 MHz
@@ -35,8 +37,9 @@ module alaquad_ctrl #(
     output logic       settle,
     output logic [2:0] band,
     output logic [4:0] n,
-    output logic [4:0] qtrim,
+    output logic [4:0] qtrim,     // Q tap buffer's bank
     output logic       qhalf,
+    output logic [4:0] itrim,     // I tap buffer's bank (its half unit is tied off)
     output logic [2:0] icp,
     output logic       qclk,
     // status
@@ -105,7 +108,7 @@ module alaquad_ctrl #(
     // ---- registers ----
     logic       enable, restart, retrim, band_ovr, trim_ovr, pump_ovr;
     logic [2:0] band_val, pump_val, pump_trim, lockwin;
-    logic [4:0] trim_val;
+    logic [5:0] trim_val, qk;
     logic       half_val;
     logic       lol_set, rl_sticky;
     logic [3:0] state;
@@ -180,10 +183,12 @@ module alaquad_ctrl #(
         .start   (qt_start),
         .abort   (qt_abort),
         .ovr_en  (trim_ovr),
-        .ovr_code(trim_val),
+        .ovr_k   (trim_val),
         .ovr_half(half_val),
         .qcmp    (qcmp_s),
-        .code    (qtrim),
+        .k       (qk),
+        .qcode   (qtrim),
+        .icode   (itrim),
         .half    (qhalf),
         .qclk    (qclk_q),
         .busy    (qt_busy),
@@ -217,7 +222,7 @@ module alaquad_ctrl #(
         .lol_set     (lol_set),
         .rl_set      (ref_back),
         .band        (band),
-        .qtrim       (qtrim),
+        .qk          (qk),
         .qhalf       (qhalf),
         .icp         (icp),
         .state       (state),

@@ -4,7 +4,9 @@
 //   din[0] rst_n  din[1] ref  din[2] fb  din[3] hi  din[4] lo  din[5] qcmp
 //   dout[0] en  [1] pd  [2] preset  [3] settle  [6:4] band  [11:7] n  [16:12] qtrim
 //   [17] qhalf  [20:18] icp  [21] qclk  [22] locked  [23] loss_of_lock  [24] band_fail
-//   [25] qcal_fail  [26] ref_lost
+//   [25] qcal_fail  [26] ref_lost  [31:27] itrim
+// (itrim, the I tap buffer's bank, was appended after ref_lost so that the older bits keep
+// their places.)
 // The register port is tied off: the registers keep their reset values (enable, N = 15).
 // The timing parameters pass through with the product's values unless set.
 `timescale 1ns / 1ps
@@ -19,7 +21,7 @@ module alaquad_ctrl_cosim #(
     parameter int T_QCLK  = 3
 ) (
     input  logic [5:0]  din,
-    output logic [26:0] dout
+    output logic [31:0] dout
 );
     alaquad_ctrl #(
         .T_BIAS(T_BIAS), .T_STEP(T_STEP), .N_COUNT(N_COUNT), .T_LOCK(T_LOCK),
@@ -43,6 +45,7 @@ module alaquad_ctrl_cosim #(
         .n           (dout[11:7]),
         .qtrim       (dout[16:12]),
         .qhalf       (dout[17]),
+        .itrim       (dout[31:27]),
         .icp         (dout[20:18]),
         .qclk        (dout[21]),
         .locked      (dout[22]),

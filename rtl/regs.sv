@@ -5,7 +5,9 @@
 //             [3] band_ovr (0)  [4] trim_ovr (0)  [5] pump_ovr (0)
 //   1 NDIV    [4:0] N (15), 12..16; an accepted write restarts the band search
 //   2 BAND    write [2:0] override band (0); read [2:0] BAND in use, [6:4] override band
-//   3 TRIM    write [4:0] override code (16), [5] override half (0); read [4:0] QTRIM, [5] QHALF
+//   3 TRIM    write [5:0] override k, signed (0), [6] override half (0); read [5:0] k in use,
+//             [6] QHALF in use (k sets both banks: QTRIM = 16 + ceil(k/2), ITRIM = 16 - floor(k/2),
+//             clamped to 0..31)
 //   4 PUMP    write [2:0] override ICP (3), [6:4] trim added to the table, -4..+3 (0);
 //             read [2:0] ICP in use, [6:4] trim
 //   5 STATUS  read [0] locked [1] loss_of_lock [2] band_fail [3] qcal_fail [4] ref_lost
@@ -14,6 +16,7 @@
 //   7 STATE   read [3:0] sequencer state; read only
 // A write of a value out of range (N outside 12..16, LOCKWIN outside 1..4, a reserved bit
 // set, a read-only or unused address) is refused: the old value stays and bad_write is set.
+// Every 6-bit k (-32..31) is accepted; TRIM's bit 7 is reserved.
 `timescale 1ns / 1ps
 module regs (
     input  logic       clk,
@@ -31,7 +34,7 @@ module regs (
     output logic       pump_ovr,
     output logic [4:0] n,
     output logic [2:0] band_val,
-    output logic [4:0] trim_val,
+    output logic [5:0] trim_val,    // override k, two's complement
     output logic       half_val,
     output logic [2:0] pump_val,
     output logic [2:0] pump_trim,
@@ -43,7 +46,7 @@ module regs (
     input  logic       lol_set,     // pulse: lock lost
     input  logic       rl_set,      // pulse: REF was lost
     input  logic [2:0] band,
-    input  logic [4:0] qtrim,
+    input  logic [5:0] qk,          // k in use
     input  logic       qhalf,
     input  logic [2:0] icp,
     input  logic [3:0] state,
@@ -58,7 +61,7 @@ module regs (
             4'd0:    ok = (wdata[7:6] == 2'b00);
             4'd1:    ok = (wdata[7:5] == 3'b000) && (wdata[4:0] >= 5'd12) && (wdata[4:0] <= 5'd16);
             4'd2:    ok = (wdata[7:3] == 5'b00000);
-            4'd3:    ok = (wdata[7:6] == 2'b00);
+            4'd3:    ok = (wdata[7] == 1'b0);
             4'd4:    ok = (wdata[7] == 1'b0) && (wdata[3] == 1'b0);
             4'd5:    ok = (wdata[7:6] == 2'b00);
             4'd6:    ok = (wdata[7:3] == 5'b00000) && (wdata[2:0] >= 3'd1) && (wdata[2:0] <= 3'd4);
@@ -76,7 +79,7 @@ module regs (
             pump_ovr     <= 1'b0;
             n            <= 5'd15;
             band_val     <= 3'd0;
-            trim_val     <= 5'd16;
+            trim_val     <= 6'd0;
             half_val     <= 1'b0;
             pump_val     <= 3'd3;
             pump_trim    <= 3'd0;
@@ -106,8 +109,8 @@ module regs (
                     end
                     4'd2: band_val <= wdata[2:0];
                     4'd3: begin
-                        trim_val <= wdata[4:0];
-                        half_val <= wdata[5];
+                        trim_val <= wdata[5:0];
+                        half_val <= wdata[6];
                     end
                     4'd4: begin
                         pump_val  <= wdata[2:0];
@@ -129,7 +132,7 @@ module regs (
             4'd0:    rdata = {2'b00, pump_ovr, trim_ovr, band_ovr, 2'b00, enable};
             4'd1:    rdata = {3'b000, n};
             4'd2:    rdata = {1'b0, band_val, 1'b0, band};
-            4'd3:    rdata = {2'b00, qhalf, qtrim};
+            4'd3:    rdata = {1'b0, qhalf, qk};
             4'd4:    rdata = {1'b0, pump_trim, 1'b0, icp};
             4'd5:    rdata = {2'b00, bad_write, ref_lost, qcal_fail, band_fail, loss_of_lock, locked};
             4'd6:    rdata = {5'b00000, lockwin};

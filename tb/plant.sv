@@ -9,7 +9,8 @@
 //     C2 dV/dt = Ip - (V - V1) / R,      C1 dV1/dt = (V - V1) / R
 // PRESET pulls V and V1 to 8/17 VDD (lpf: tau 0.2 us). vwin: V through two 50 ns RC sections,
 // compared at each REF edge against VW_LO and VW_HI of VDD (spice/vwin.spice's ladder taps): HI, LO. Quadrature: the phase error
-// of Q, err = e_part + LSB * (QTRIM + QHALF / 2 - 16) degrees (a higher code delays Q), and
+// of Q against I, err = e_part + LSB * (QTRIM + QHALF / 2 - ITRIM) degrees (a higher Q code
+// delays Q, a higher I code delays I; e_part is the error at mid code 16 on both banks), and
 // QCMP = (err + offset + noise) > 0 at each rising edge of QCLK, held until the next.
 `timescale 1ns / 1ps
 module plant (
@@ -22,6 +23,7 @@ module plant (
     input  logic [2:0] icp,
     input  logic [4:0] qtrim,
     input  logic       qhalf,
+    input  logic [4:0] itrim,
     input  logic       qclk,
     output logic       fb,
     output logic       hi,
@@ -36,7 +38,7 @@ module plant (
     localparam real C2   = 0.8e-12;    // F
     localparam real TPRE = 200.0;      // ns, preset time constant (lpf)
     localparam real TVW  = 50.0;       // ns, each vwin input section
-    localparam real LSB  = 0.3;        // deg, trim step at 750 MHz
+    localparam real LSB  = 0.4;        // deg, one unit of I-Q spacing at 750 MHz (about 1.5 ps)
 
     // ---- set by the bench ----
     real tab_v [0:5];                  // VCTRL of the six plateaus
@@ -44,7 +46,7 @@ module plant (
     real bscale [0:7];                 // per-band factor (gaps, slow or fast parts)
     real bslope [0:7];                 // per-band factor on the slope about mid-window
     real vdd;
-    real e_part;                       // deg, Q error at mid code 16 (QHALF off)
+    real e_part;                       // deg, Q error at mid code 16 on both banks (QHALF off)
     real q_offset;                     // deg, comparator offset referred to the phase
     real q_sigma;                      // deg, comparator noise (rms)
     integer q_seed;
@@ -118,7 +120,7 @@ module plant (
     real e_q;
     always @(posedge qclk) begin
         #1;                                            // comparator decision time
-        e_q = e_part + LSB * ($itor(qtrim) + (qhalf ? 0.5 : 0.0) - 16.0) + q_offset;
+        e_q = e_part + LSB * ($itor(qtrim) + (qhalf ? 0.5 : 0.0) - $itor(itrim)) + q_offset;
         if (q_sigma > 0.0) e_q = e_q + q_sigma * $itor($dist_normal(q_seed, 0, 1000)) / 1000.0;
         if (q_stuck == 0) qcmp = 1'b0;
         else if (q_stuck == 1) qcmp = 1'b1;

@@ -7,7 +7,7 @@
 `timescale 1ns / 1ps
 module tb_alaquad_ctrl;
     localparam real TREF = 20.0;     // ns, 50 MHz
-    localparam real LSB  = 0.3;      // deg a trim code
+    localparam real LSB  = 0.4;      // deg, one unit of I-Q spacing (the plant's)
 
 `include "bands.svh"
 
@@ -19,21 +19,22 @@ module tb_alaquad_ctrl;
     wire        en, pd, preset, settle, qhalf, qclk;
     wire        locked, lol, band_fail, qcal_fail, ref_lost;
     wire  [2:0] band, icp;
-    wire  [4:0] n, qtrim;
+    wire  [4:0] n, qtrim, itrim;
     wire        fb, hi, lo, qcmp;
 
     alaquad_ctrl dut (
         .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .hi(hi), .lo(lo), .qcmp(qcmp),
         .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
         .en(en), .pd(pd), .preset(preset), .settle(settle), .band(band), .n(n),
-        .qtrim(qtrim), .qhalf(qhalf), .icp(icp), .qclk(qclk),
+        .qtrim(qtrim), .qhalf(qhalf), .itrim(itrim), .icp(icp), .qclk(qclk),
         .locked(locked), .loss_of_lock(lol), .band_fail(band_fail), .qcal_fail(qcal_fail),
         .ref_lost(ref_lost)
     );
 
     plant u_plant (
         .ref_clk(ref_clk), .pd(pd), .en(en), .preset(preset), .band(band), .n(n), .icp(icp),
-        .qtrim(qtrim), .qhalf(qhalf), .qclk(qclk), .fb(fb), .hi(hi), .lo(lo), .qcmp(qcmp)
+        .qtrim(qtrim), .qhalf(qhalf), .itrim(itrim), .qclk(qclk), .fb(fb), .hi(hi), .lo(lo),
+        .qcmp(qcmp)
     );
 
     always #(TREF / 2.0) if (ref_run) ref_clk = ~ref_clk;
@@ -49,7 +50,7 @@ module tb_alaquad_ctrl;
     integer bad_truth, bad_x, bad_wait;
     integer off_run;                 // REF cycles in a row locked while off target
     integer since_code;              // REF cycles since the trim code last changed
-    logic [5:0] code_d;
+    logic [10:0] code_d;
     logic   qclk_d;
     integer seen_search;             // sequencer passed SEARCH (counts entries)
     logic [3:0] st_d;
@@ -82,7 +83,7 @@ module tb_alaquad_ctrl;
             if (t_lock < 0.0) t_lock = $realtime - t_case;
         end else off_run = 0;
         // every output known once reset has acted
-        if (^{en, pd, preset, settle, band, n, qtrim, qhalf, icp, qclk, locked, lol, band_fail,
+        if (^{en, pd, preset, settle, band, n, qtrim, qhalf, itrim, icp, qclk, locked, lol, band_fail,
               qcal_fail, ref_lost, rdata} === 1'bx && bad_x == 0) begin
             bad_x = 1;
             fail("an output is x or z");
@@ -91,9 +92,9 @@ module tb_alaquad_ctrl;
         if (en && !en_d && first_band < 0) first_band = band;
         en_d = en;
         // trim: each QCLK at least 6 REF cycles after a code change (design review D4)
-        if ({qhalf, qtrim} !== code_d) since_code = 0;
+        if ({qhalf, qtrim, itrim} !== code_d) since_code = 0;
         else since_code = since_code + 1;
-        code_d = {qhalf, qtrim};
+        code_d = {qhalf, qtrim, itrim};
         if (qclk && !qclk_d && since_code < 6 && bad_wait == 0) begin
             bad_wait = 1;
             fail($sformatf("QCLK %0d REF cycles after a code change (at least 6)", since_code));
@@ -101,6 +102,18 @@ module tb_alaquad_ctrl;
         qclk_d = qclk;
         if (dut.state == 4'd2 && st_d != 4'd2) seen_search = seen_search + 1;
         st_d = dut.state;
+    end
+
+    // a plant whose null moves after the SAR (qcal_ends): e_part steps by jump_deg just after
+    // the comparator's decision at the jump_after-th QCLK from now (-1: off)
+    integer jump_after = -1;
+    real    jump_deg = 0.0;
+    always @(posedge qclk) if (jump_after > 0) begin
+        jump_after = jump_after - 1;
+        if (jump_after == 0) begin
+            #2;                                  // after the plant's decision (1 ns)
+            u_plant.e_part = u_plant.e_part + jump_deg;
+        end
     end
 
     // ---- register port ----
@@ -208,7 +221,7 @@ module tb_alaquad_ctrl;
         bad_x = 0;
         bad_wait = 0;
         since_code = 0;
-        code_d = 6'd0;
+        code_d = 11'd0;
         qclk_d = 1'b0;
         seen_search = 0;
         st_d = 4'd0;
@@ -223,15 +236,53 @@ module tb_alaquad_ctrl;
         $display("case %s: done, %0d failures so far", cname, failures);
     endtask
 
-    // trim result against the plant's null
+    // the banks' codes of a signed k (the trim rule): Q = clamp(16 + ceil(k/2)), I = clamp(16 -
+    // floor(k/2)), both to 0..31; written from the rule with reals, not from the RTL's shifts
+    function automatic integer q_of(input integer kk);
+        integer v;
+        v = 16 + $rtoi($ceil($itor(kk) / 2.0));
+        return (v > 31) ? 31 : ((v < 0) ? 0 : v);
+    endfunction
+    function automatic integer i_of(input integer kk);
+        integer v;
+        v = 16 - $rtoi($floor($itor(kk) / 2.0));
+        return (v > 31) ? 31 : ((v < 0) ? 0 : v);
+    endfunction
+
+    // TRIM read back: k (signed) and HALF; and the banks against the rule for that k
+    task automatic read_trim(output integer kk, output logic hh);
+        logic [7:0] d;
+        rd(4'd3, d);
+        kk = $signed(d[5:0]);
+        hh = d[6];
+        check(d[7] === 1'b0 && hh === qhalf, $sformatf("TRIM reads %h, QHALF %b", d, qhalf));
+        check(qtrim == q_of(kk) && itrim == i_of(kk),
+              $sformatf("k %0d: banks Q %0d I %0d, the rule gives Q %0d I %0d", kk, qtrim, itrim,
+                        q_of(kk), i_of(kk)));
+    endtask
+
+    // trim result against the plant's null, in units of I-Q spacing
     task automatic check_trim(input real tol);
         real cstar, eff, d;
-        cstar = 16.0 - (u_plant.e_part + u_plant.q_offset) / LSB;
-        eff = $itor(qtrim) + (qhalf ? 0.5 : 0.0);
+        integer kk;
+        logic hh;
+        cstar = -(u_plant.e_part + u_plant.q_offset) / LSB;
+        eff = $itor(qtrim) + (qhalf ? 0.5 : 0.0) - $itor(itrim);
         d = eff - cstar;
         if (d < 0.0) d = -d;
         check(qcal_fail === 1'b0, "qcal_fail on a part inside the trim range");
         check(d <= tol, $sformatf("trim %0.1f against null %0.2f (within %0.1f)", eff, cstar, tol));
+        read_trim(kk, hh);
+    endtask
+
+    // a failed trim: qcal_fail, k = 0 (mid code on both banks), QHALF off
+    task automatic check_qcal_fail(input string what);
+        integer kk;
+        logic hh;
+        check(qcal_fail === 1'b1 && qtrim == 5'd16 && itrim == 5'd16 && qhalf === 1'b0,
+              $sformatf("%s: qcal_fail %0d, Q %0d, I %0d, half %0d", what, qcal_fail, qtrim, itrim, qhalf));
+        read_trim(kk, hh);
+        check(kk == 0 && hh === 1'b0, $sformatf("%s: TRIM reads k %0d half %0d after qcal_fail", what, kk, hh));
     endtask
 
     // lock at a target: expected band, lock or band_fail as the table says, trim, pump code
@@ -278,8 +329,9 @@ module tb_alaquad_ctrl;
         cycles(2);
         check(icp === PUMP_PACKED[3 * band +: 3], $sformatf("ICP %0d, table %0d for band %0d", icp,
               PUMP_PACKED[3 * band +: 3], band));
-        $display("  %s: target %0.1f MHz, first band %0d, band %0d, lock %0.2f us, locked %0d, band_fail %0d, code %0d%s",
-                 name, tgt, first_band, band, t_lock / 1000.0, locked, band_fail, qtrim, qhalf ? ".5" : "");
+        $display("  %s: target %0.1f MHz, first band %0d, band %0d, lock %0.2f us, locked %0d, band_fail %0d, Q %0d%s I %0d",
+                 name, tgt, first_band, band, t_lock / 1000.0, locked, band_fail, qtrim, qhalf ? ".5" : "",
+                 itrim);
         end_case();
     endtask
 
@@ -352,37 +404,77 @@ module tb_alaquad_ctrl;
             end_case();
         end
 
-        // 4. quadrature trim beyond its range, stuck comparators, then a good part
-        start_case("qcal_beyond_range", 0, 15);
-        u_plant.e_part = 6.5;                    // null at code -5.7: beyond the range
+        // 4. the trim at both ends of k and at the mid code (the trim rule: k -32..31, the banks'
+        //    spacing Q - I = k within the clamps, -31..+30 units): nulls beyond +30 and below -31
+        //    raise qcal_fail with k = 0; nulls near +29, -30 and 0 are found; stuck comparators
+        //    fail; a null that moves after the SAR fails its check (each way); then a good part.
+        //    Nulls in units of I-Q spacing: e_part = -null * LSB.
+        start_case("qcal_ends", 0, 15);
+        u_plant.e_part = -30.4 * LSB;            // beyond +30: pinned at k = +31
         wait_for(2, 3000, hit);
         check(hit && locked === 1'b1, "no lock");
-        check(qcal_fail === 1'b1 && qtrim == 5'd16 && qhalf === 1'b0,
-              $sformatf("+6.5 deg: qcal_fail %0d, code %0d", qcal_fail, qtrim));
-        for (k = 0; k < 4; k++) begin
-            u_plant.e_part = (k == 0) ? -6.5 : 0.9;
-            u_plant.q_stuck = (k == 1) ? 0 : ((k == 2) ? 1 : -1);
+        check_qcal_fail("null +30.4");
+        $display("  qcal_ends: null +30.4: qcal_fail %0d, Q %0d I %0d", qcal_fail, qtrim, itrim);
+        for (k = 0; k < 12; k++) begin
+            real nul;
+            integer kexp, kk;
+            logic hh;
+            u_plant.q_stuck = (k == 8) ? 0 : ((k == 9) ? 1 : -1);
+            case (k)
+                0: nul = -31.6;                  // below -31: pinned at k = -32
+                1: nul = 29.3;                   // found at k = +29, half off
+                2: nul = 29.7;                   // k = +29, half on
+                3: nul = -29.6;                  // k = -30, half off
+                4: nul = -29.2;                  // k = -30, half on
+                5: nul = 0.3;                    // mid code: k = 0, half off
+                6: nul = -0.3;                   // k = -1, half on
+                7: nul = 12.4;                   // k = +12, half off
+                10: nul = 10.2;                  // moves by -20 after the SAR: check r - 1 fails
+                11: nul = 10.2;                  // moves by +20 after the SAR: check r + 2 fails
+                default: nul = 0.9;              // stuck comparators
+            endcase
+            u_plant.e_part = -nul * LSB;
+            if (k == 10 || k == 11) begin
+                jump_deg = (k == 10) ? 20.0 * LSB : -20.0 * LSB;
+                jump_after = 6;                  // after the SAR's sixth decision
+            end
             wr(4'd0, 8'h05);                     // enable, retrim
             cycles(3);
             wait_for(2, 200, hit);
             check(hit, "retrim did not end");
-            if (k < 3)
-                check(qcal_fail === 1'b1 && qtrim == 5'd16 && qhalf === 1'b0,
-                      $sformatf("%s: qcal_fail %0d, code %0d", (k == 0) ? "-6.5 deg" :
-                                ((k == 1) ? "QCMP stuck at 0" : "QCMP stuck at 1"), qcal_fail, qtrim));
-            else check_trim(0.5);
+            if (k == 0 || k >= 8) begin
+                check_qcal_fail($sformatf("%s", (k == 0) ? "null -31.6" : ((k == 8) ? "QCMP stuck at 0" :
+                                ((k == 9) ? "QCMP stuck at 1" : "null moved after the SAR"))));
+                $display("  qcal_ends: case %0d (null %0.1f, stuck %0d): qcal_fail %0d, Q %0d I %0d",
+                         k, nul, u_plant.q_stuck, qcal_fail, qtrim, itrim);
+            end else begin
+                check_trim(0.5);
+                read_trim(kk, hh);
+                kexp = $rtoi($floor(nul));
+                check(kk == kexp, $sformatf("null %0.1f: k %0d, expected %0d", nul, kk, kexp));
+                $display("  qcal_ends: null %0.1f: k %0d half %0d, Q %0d I %0d", nul, kk, hh, qtrim, itrim);
+            end
+            jump_after = -1;
         end
+        u_plant.q_stuck = -1;
+        u_plant.e_part = 0.9;
+        wr(4'd0, 8'h05);
+        cycles(3);
+        wait_for(2, 200, hit);
+        check(hit, "retrim did not end");
+        check_trim(0.5);
         check(locked === 1'b1, "lock lost during the trims");
         end_case();
 
-        // 5. trimmed parts with comparator noise: no false qcal_fail, within one LSB
+        // 5. trimmed parts with comparator noise: no false qcal_fail, within one unit
         start_case("trim_with_noise", 0, 15);
         wait_for(2, 3000, hit);
         check(hit && locked === 1'b1, "no lock");
         u_plant.q_seed = 20261220;
-        u_plant.q_sigma = 0.03;                  // deg rms (0.1 LSB, 0.6 mV at 20 mV/deg)
+        u_plant.q_sigma = 0.03;                  // deg rms (0.08 unit, 0.6 mV at 20 mV/deg)
         for (k = 0; k < 24; k++) begin
-            u_plant.e_part = $itor($dist_uniform(u_plant.q_seed, -4000, 4000)) / 1000.0;
+            // nulls over +-27 units of the -31..+30 range
+            u_plant.e_part = $itor($dist_uniform(u_plant.q_seed, -10800, 10800)) / 1000.0;
             u_plant.q_offset = $itor($dist_uniform(u_plant.q_seed, -300, 300)) / 1000.0;
             wr(4'd0, 8'h05);
             cycles(3);
@@ -494,14 +586,34 @@ module tb_alaquad_ctrl;
         wr(4'd0, 8'h21);                         // enable, pump override
         cycles(2);
         check(icp == 3'd5, $sformatf("pump override 5: ICP %0d", icp));
-        wr(4'd3, 8'h2a);                         // trim override: code 10, half on
-        wr(4'd0, 8'h15);                         // enable, trim override, retrim
+        // trim override: every k from -32 to +31, HALF on at odd k; the banks by the rule and the
+        // read-back (k, HALF); then a write with the reserved bit 7 is refused
+        for (int kk = -32; kk < 32; kk++) begin
+            integer kr;
+            logic hh;
+            wr(4'd3, {1'b0, 1'(kk & 1), 6'(kk)});
+            wr(4'd0, 8'h15);                     // enable, trim override, retrim
+            cycles(4);
+            wait_for(2, 200, hit);
+            check(hit && qcal_fail === 1'b0 && qhalf === 1'(kk & 1) && qtrim == q_of(kk) && itrim == i_of(kk),
+                  $sformatf("trim override k %0d: Q %0d I %0d half %0d", kk, qtrim, itrim, qhalf));
+            read_trim(kr, hh);
+            check(kr == kk && hh === 1'(kk & 1), $sformatf("override k %0d: TRIM reads k %0d half %0d", kk, kr, hh));
+            if (kk == -32 || kk == -31 || kk == 0 || kk == 1 || kk == 30 || kk == 31)
+                $display("  override k %0d: Q %0d I %0d half %0d", kk, qtrim, itrim, qhalf);
+        end
+        wr(4'd3, 8'h2a);                         // k = -22, half off
+        wr(4'd5, 8'h20);
+        wr(4'd3, 8'h85);                         // reserved bit 7: refused
+        rd(4'd5, d);
+        check(d[5] === 1'b1, "TRIM with the reserved bit 7 not refused");
+        wr(4'd0, 8'h15);
         cycles(4);
         wait_for(2, 200, hit);
-        check(hit && qtrim == 5'd10 && qhalf === 1'b1 && qcal_fail === 1'b0,
-              $sformatf("trim override: code %0d half %0d", qtrim, qhalf));
         rd(4'd3, d);
-        check(d == 8'h2a, $sformatf("TRIM reads %h", d));
+        check(d == 8'h2a && qtrim == q_of(-22) && itrim == i_of(-22),
+              $sformatf("after a refused TRIM write: reads %h, Q %0d I %0d", d, qtrim, itrim));
+        wr(4'd5, 8'h20);
         wr(4'd4, 8'h03);
         wr(4'd0, 8'h01);                         // overrides off
         cycles(2);

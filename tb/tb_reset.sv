@@ -15,40 +15,52 @@ module tb_reset;
     wire  [7:0] rdata;
     wire        en, pd, preset, settle, qhalf, qclk, locked, lol, band_fail, qcal_fail, ref_lost;
     wire  [2:0] band, icp;
-    wire  [4:0] n, qtrim;
+    wire  [4:0] n, qtrim, itrim;
 
     alaquad_ctrl dut (
         .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .hi(hi), .lo(lo), .qcmp(qcmp),
         .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
         .en(en), .pd(pd), .preset(preset), .settle(settle), .band(band), .n(n),
-        .qtrim(qtrim), .qhalf(qhalf), .icp(icp), .qclk(qclk),
+        .qtrim(qtrim), .qhalf(qhalf), .itrim(itrim), .icp(icp), .qclk(qclk),
         .locked(locked), .loss_of_lock(lol), .band_fail(band_fail), .qcal_fail(qcal_fail),
         .ref_lost(ref_lost)
     );
 
-    // every output, 54 bits
-    wire [53:0] outs = {rdata, en, pd, preset, settle, band, n, qtrim, qhalf, icp, qclk,
+    // every output, 59 bits
+    wire [58:0] outs = {rdata, en, pd, preset, settle, band, n, qtrim, qhalf, itrim, icp, qclk,
                         locked, lol, band_fail, qcal_fail, ref_lost};
-    logic [53:0] unknown = '0;       // bits found x or z at some check
+    logic [58:0] unknown = '0;       // bits found x or z at some check
     integer failures = 0;
 
     task automatic look(input string when, input logic in_reset);
-        for (int i = 0; i < 54; i++)
+        for (int i = 0; i < 59; i++)
             if (outs[i] !== 1'b0 && outs[i] !== 1'b1) begin
                 if (!unknown[i]) $display("FAIL x after reset: output bit %0d is %b %s", i, outs[i], when);
                 unknown[i] = 1'b1;
             end
-        // reset values: PD, PRESET and SETTLE on, pump off, N = 15, band 4, code 16, flags off
-        if (in_reset && {en, pd, preset, settle, band, n, qtrim, qhalf, qclk, locked, lol,
+        // reset values: PD, PRESET and SETTLE on, pump off, N = 15, band 4, both trim banks at
+        // mid code 16 (k = 0), QHALF off, flags off
+        if (in_reset && {en, pd, preset, settle, band, n, qtrim, qhalf, itrim, qclk, locked, lol,
                          band_fail, qcal_fail, ref_lost} !== {1'b0, 1'b1, 1'b1, 1'b1, 3'd4, 5'd15,
-                         5'd16, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0}) begin
+                         5'd16, 1'b0, 5'd16, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0}) begin
             failures = failures + 1;
-            $display("FAIL reset value %s: en %b pd %b preset %b settle %b band %0d n %0d code %0d",
-                     when, en, pd, preset, settle, band, n, qtrim);
+            $display("FAIL reset value %s: en %b pd %b preset %b settle %b band %0d n %0d Q %0d I %0d",
+                     when, en, pd, preset, settle, band, n, qtrim, itrim);
         end
         if (in_reset && rdata !== 8'd15) begin
             failures = failures + 1;
             $display("FAIL reset value %s: N reads %b", when, rdata);
+        end
+        // TRIM reads k = 0 and HALF off in reset (the read port is combinational)
+        if (in_reset) begin
+            addr = 4'd3;
+            #0.1;
+            if (rdata !== 8'd0) begin
+                failures = failures + 1;
+                $display("FAIL reset value %s: TRIM reads %b", when, rdata);
+            end
+            addr = 4'd1;
+            #0.1;
         end
     endtask
 
