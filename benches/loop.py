@@ -112,8 +112,10 @@ MODEL = ROOT / "model" / "alaquad_model.py"
 TWO_RUN_CORNERS = {"ss", "ff"}
 # The ring's start as the decks set it: S1P at VDD and S1N at 0 for the operating point, where each
 # CSA half inverts, so that S2 sits low, S3 high and S4 low; the tap buffers start from that
-# (alaquad/tapbuf_start.py), and the phase run checks the polarity.
+# (alaquad/tapbuf_start.py), and the phase run checks the polarity. S2's and S4's buffers are
+# tapbuf_tap (the chains alone, no sensor or corrector): start_ic sets only their chains' nodes.
 RING_START = {"xpll.xtbi": True, "xpll.xtbq": True, "xpll.xtb2": False, "xpll.xtb4": False}
+TAP_ONLY = ("xpll.xtb2", "xpll.xtb4")
 RING_NODES = {"xpll.xtbi": "s1", "xpll.xtbq": "s3", "xpll.xtb2": "s2", "xpll.xtb4": "s4"}
 # The divider's clock starts at the rail that S2's start gives it (CK low, CKB high): the divider
 # has no operating point with its clock near mid-rail, where an AC-coupled buffer rests at DC. At
@@ -141,11 +143,12 @@ def bits(value, n):
 def deck(name, body, analysis, options=TOP_OPTIONS, top=None):
     """A deck with the whole top, its loads and the bench's sources; body sets the run's own."""
     b = bits(N_DIV, 5)
-    q = bits(16, 5)   # Q trim at mid code 10000
+    q = bits(16, 5)   # both trim banks at mid code 10000 (the logic's k = 0)
     src = "\n".join(
         [f"vn{i} n{i} 0 {vdd if b[i] else 0}" for i in range(5)]
         + [f"vq{i} q{i} 0 {vdd if q[i] else 0}" for i in range(5)]
-        + ["vqh qh 0 0"])   # half-LSB load off, as before the trim's final check
+        + [f"vi{i} i{i} 0 {vdd if q[i] else 0}" for i in range(5)]
+        + ["vqh qh 0 0"])   # half-unit load off, as before the trim's final check
     text = f"""* alaquad loop bench: {name}
 .include {header}
 .include {netlist}
@@ -211,7 +214,7 @@ def loop_body(band, v0, t_ref, t_en, ring=True, v1=None):
     lines = [ref, en, band_sources(band)]
     if ring:      # a kick that starts the ring in one of its two modes, and the buffers from it
         ic += f" v(xpll.s1p)={vdd} v(xpll.s1n)=0 " + CLOCK_START.format(vdd=vdd)
-        lines.append(start_ic(RING_START, corner, vdd))
+        lines.append(start_ic(RING_START, corner, vdd, loads=TAP_ONLY))
     return "\n".join(lines + [ic])
 
 

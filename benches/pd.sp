@@ -1,7 +1,7 @@
 pd: supply current of the whole IP with PD high, and of each block in the same state
 * The top (spice/alaquad_pll.spice) with its ports as in the loop fixture: 150 fF on every clock
 * output, REF_IN held low through 50 ohm and 100 fF of pad, PD = 1, and the sequencer's reset
-* state on the rest (EN = 0, PRESET = 1, SETTLE = 1, band 0, N = 15, trim mid code, ICP code 3,
+* state on the rest (EN = 0, PRESET = 1, SETTLE = 1, band 0, N = 15, both trim banks at mid code, ICP code 3,
 * QCLK low). idd_ua is the top's supply current, the larger of the operating point and the mean
 * over the last 100 ns of a 200 ns transient (a block that still oscillates or settles shows).
 * Beside the top, a copy of its blocks wired as in the top with one supply ammeter a block gives
@@ -33,6 +33,12 @@ vq2  q2 0 0
 vq3  q3 0 0
 vq4  q4 0 {vdd}
 vqh  qh 0 0
+* the I buffer's bank, mid code 10000 (the logic's k = 0)
+vi0  i0 0 0
+vi1  i1 0 0
+vi2  i2 0 0
+vi3  i3 0 0
+vi4  i4 0 {vdd}
 vc0  icp0 0 {vdd}
 vc1  icp1 0 {vdd}
 vc2  icp2 0 0
@@ -40,8 +46,8 @@ vqck qclk 0 0
 vrs  refsrc 0 0
 rref refsrc refin 50
 cpad refin 0 100f                      $ pad and wire (estimate), as the loop fixture
-xpll refin en pd preset settle b0 b1 b2 n0 n1 n2 n3 n4 q0 q1 q2 q3 q4 qh icp0 icp1 icp2 qclk
-+ clki clkib clkq clkqb ref fb vctrl hi lo qcmp vddt 0 alaquad_pll
+xpll refin en pd preset settle b0 b1 b2 n0 n1 n2 n3 n4 q0 q1 q2 q3 q4 qh i0 i1 i2 i3 i4 icp0 icp1
++ icp2 qclk clki clkib clkq clkqb ref fb vctrl hi lo qcmp vddt 0 alaquad_pll
 cli  clki 0 150f                       $ the spine
 clib clkib 0 150f
 clq  clkq 0 150f
@@ -74,10 +80,10 @@ xcvwin   c_vctrl c_ref pd c_hi c_lo s_vwin 0 vwin
 xcvref   pd c_vbg s_vref 0 vref
 xcv2i    c_vctrl settle pd c_vbg c_vp c_vpb c_nb s_v2i 0 v2i
 xcring   c_vp c_vpb b0 b1 b2 c_s1p c_s1n c_s2p c_s2n c_s3p c_s3n c_s4p c_s4n s_ring 0 csa_ring
-xctbi    c_s1p c_s1n 0 0 0 0 s_tapbuf 0 pd settle c_clki c_clkib s_tapbuf 0 tapbuf
+xctbi    c_s1p c_s1n i0 i1 i2 i3 i4 0 pd settle c_clki c_clkib s_tapbuf 0 tapbuf
 xctbq    c_s3p c_s3n q0 q1 q2 q3 q4 qh pd settle c_clkq c_clkqb s_tapbuf 0 tapbuf
-xctb2    c_s2p c_s2n 0 0 0 0 s_tapbuf 0 pd settle c_ck c_ckb s_tapbuf 0 tapbuf
-xctb4    c_s4p c_s4n 0 0 0 0 s_tapbuf 0 pd settle c_ck4 c_ck4b s_tapbuf 0 tapbuf
+xctb2    c_s2p c_s2n 0 0 0 0 s_tapbuf 0 pd c_ck c_ckb s_tapbuf 0 tapbuf_tap
+xctb4    c_s4p c_s4n 0 0 0 0 s_tapbuf 0 pd c_ck4 c_ck4b s_tapbuf 0 tapbuf_tap
 xcdiv    c_ck pd n0 n1 n2 n3 n4 c_fb s_div 0 div
 xcdl1    c_ckb c_d1 s_dl 0 div_inv_s
 xcdl2    c_d1 c_d2 s_dl 0 div_inv_l

@@ -3,8 +3,8 @@ startup: from power-down to the first band-search count, the whole top with its 
 * output, REF_IN at 50 MHz (100 ps edges) through 50 ohm and 100 fF of pad. The sequencer's
 * start (rtl/seq.sv, bandsearch.sv) drives the rest: PD = 1 until 10 ns (the operating point is
 * the powered-down state), then BIAS: PD = 0, SETTLE = 1 for 2 us (100 REF cycles), PRESET = 1,
-* EN = 0 (pump idle), band 4 (the search's first trial, already set in reset), N = 15, trim at
-* mid code, ICP code 4 (the pump table's band 4). Then SEARCH: SETTLE = 0, the band waits
+* EN = 0 (pump idle), band 4 (the search's first trial, already set in reset), N = 15, both trim
+* banks at mid code (k = 0), ICP code 4 (the pump table's band 4). Then SEARCH: SETTLE = 0, the band waits
 * 0.3 us, and FB is counted over 128 REF cycles: the first window is 2.31..4.87 us.
 * The run goes from PD to 160 ns into that window (8 to 13 FB periods at band 4). Why that
 * suffices: from the window's start nothing that drives the clock path changes (band, SETTLE,
@@ -47,13 +47,19 @@ vn1  n1 0 {vdd}
 vn2  n2 0 {vdd}
 vn3  n3 0 {vdd}
 vn4  n4 0 0
-* trim mid code 10000, HALF off
+* Q trim mid code 10000, HALF off
 vq0  q0 0 0
 vq1  q1 0 0
 vq2  q2 0 0
 vq3  q3 0 0
 vq4  q4 0 {vdd}
 vqh  qh 0 0
+* the I buffer's bank, mid code 10000 (the logic's k = 0)
+vi0  i0 0 0
+vi1  i1 0 0
+vi2  i2 0 0
+vi3  i3 0 0
+vi4  i4 0 {vdd}
 * ICP code 4 = 100
 vc0  icp0 0 0
 vc1  icp1 0 0
@@ -63,8 +69,8 @@ vqck qclk 0 0
 vrs  refsrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 rref refsrc refin 50
 cpad refin 0 100f
-xpll refin en pd preset settle b0 b1 b2 n0 n1 n2 n3 n4 q0 q1 q2 q3 q4 qh icp0 icp1 icp2 qclk
-+ clki clkib clkq clkqb ref fb vctrl hi lo qcmp vddt 0 alaquad_pll
+xpll refin en pd preset settle b0 b1 b2 n0 n1 n2 n3 n4 q0 q1 q2 q3 q4 qh i0 i1 i2 i3 i4 icp0 icp1
++ icp2 qclk clki clkib clkq clkqb ref fb vctrl hi lo qcmp vddt 0 alaquad_pll
 cli  clki 0 150f                               $ the spine
 clib clkib 0 150f
 clq  clkq 0 150f

@@ -211,14 +211,15 @@ cwnb nb 0 10f
 cwpb pb 0 10f
 cwvp vp 0 10f
 cwvpb vpb 0 10f
-* tap buffers at mid trim code 10000 (TRIM4 = 1): I and Q outputs 150 fF (spine), S2's 10 fF
-* (the divider's input gates and wire, top: cw_ck and the divider), S4's the same (its replica)
+* tap buffers at mid trim code 10000 (TRIM4 = 1), as in the top: I and Q the full buffer,
+* outputs 150 fF (spine); S2 and S4 tapbuf_tap (the chains alone), S2's 10 fF (the divider's
+* input gates and wire, top: cw_ck and the divider), S4's the same (its replica)
 vt1 t1 0 {{vdd}}
 vt0 t0 0 0
 xti s1p s1n t0 t0 t0 t0 t1 t0 t0 settle ip in vdd 0 tapbuf
 xtq s3p s3n t0 t0 t0 t0 t1 t0 t0 settle qp qn vdd 0 tapbuf
-xt2 s2p s2n t0 t0 t0 t0 t1 t0 t0 settle ck2p ck2n vdd 0 tapbuf
-xt4 s4p s4n t0 t0 t0 t0 t1 t0 t0 settle ck4p ck4n vdd 0 tapbuf
+xt2 s2p s2n t0 t0 t0 t0 t1 t0 t0 ck2p ck2n vdd 0 tapbuf_tap
+xt4 s4p s4n t0 t0 t0 t0 t1 t0 t0 ck4p ck4n vdd 0 tapbuf_tap
 cl1 ip 0 150f
 cl2 in 0 150f
 cl3 qp 0 150f
@@ -243,12 +244,14 @@ set wr_vecnames
 
 
 # The tap buffers' start (alaquad/tapbuf_start.py) from the ring's latched start on their inputs:
-# S1P above S1N; S2, S3 and S4 each with both sides equal.
+# S1P above S1N; S2, S3 and S4 each with both sides equal. S2's and S4's are tapbuf_tap (the
+# chains alone): only their chains' nodes are set.
 LATCHED_START = {"xti": True, "xtq": None, "xt2": None, "xt4": None}
+TAP_ONLY = ("xt2", "xt4")
 
 
 def buffers_ic(vdd: float) -> str:
-    return start_ic(LATCHED_START, os.environ.get("SIGNOFF_CORNER", "tt"), vdd)
+    return start_ic(LATCHED_START, os.environ.get("SIGNOFF_CORNER", "tt"), vdd, loads=TAP_ONLY)
 
 
 def plateaus(lo: float, hi: float) -> list[tuple[float, float]]:

@@ -293,6 +293,7 @@ def v2i_line(r: Runner, settle="settle") -> str:
 # S3P 0.89 V, S3N 0.11 V).
 LATCHED_START = {"xti": True, "xtq": None, "xt2": None, "xt4": None}
 KICKED_START = {"xti": True, "xtq": True, "xt2": False, "xt4": False}
+TAP_ONLY = ("xt2", "xt4")      # tapbuf_tap: start_ic sets only their chains' nodes
 LATCHED_IC = ".ic v(s1p)={vdd} v(s1n)={vdd-0.02} v(s2p)=0 v(s2n)=0 v(s3p)={vdd} v(s3n)={vdd} v(s4p)=0 v(s4n)=0"
 KICKED_IC = ".ic v(s1p)={vdd} v(s1n)=0"
 
@@ -309,19 +310,24 @@ def ring_load(r: Runner, taps: bool = True, start: dict | None = None) -> str:
     lines.append("vt1 t1 0 {vdd}")
     taps = {"xti": ("s1p", "s1n", "ip", "in"), "xtq": ("s3p", "s3n", "qp", "qn"),
             "xt2": ("s2p", "s2n", "ck2p", "ck2n"), "xt4": ("s4p", "s4n", "ck4p", "ck4n")}
+    # S2's and S4's buffers are tapbuf_tap, as in the top (spice/alaquad_pll.spice): the chains
+    # alone, the same ring load, no sensor or corrector
+    cell_of = {"xti": "tapbuf", "xtq": "tapbuf", "xt2": "tapbuf_tap", "xt4": "tapbuf_tap"}
     for name, (inp, inn, op, on) in taps.items():
+        cell = cell_of[name]
         nets = {"INP": inp, "INN": inn, "OUTP": op, "OUTN": on,
                 "TRIM0": "0", "TRIM1": "0", "TRIM2": "0", "TRIM3": "0", "TRIM4": "t1"}
         # the low trim bits on ground itself: through a 0 V source, whose branch current carries
         # the switches' gate coupling, the start-up run stopped with "timestep too small" at tt
         # 24 ns after PD fell (differential buffer, 2026-12-21)
-        if has_ports(r.cells, "tapbuf", "HALF"):
+        if has_ports(r.cells, cell, "HALF"):
             nets["HALF"] = "0"
-        if has_ports(r.cells, "tapbuf", "PD"):
+        if has_ports(r.cells, cell, "PD"):
             nets["PD"] = "pd"
-        lines.append(instance(name, "tapbuf", r.cells, nets))
+        lines.append(instance(name, cell, r.cells, nets))
         lines += [f"cl{op} {op} 0 150f", f"cl{on} {on} 0 150f"]
-    lines.append(start_ic(LATCHED_START if start is None else start, r.corner, r.vdd))
+    lines.append(start_ic(LATCHED_START if start is None else start, r.corner, r.vdd,
+                          loads=TAP_ONLY))
     return "\n".join(lines) + "\n"
 
 
@@ -1183,6 +1189,8 @@ def bench() -> int:
     for k in ("locked_us", "phase_us"):
         if math.isfinite(lock[k]):
             print_fig(k, lock[k])
+    if "trim_k" in lock:
+        print_fig("trim_k", lock["trim_k"], "d")
     print_fig("steps_lock", r.stats["lock"][0], "d")
     print_fig("wall_lock_s", r.stats["lock"][1], ".1f")
     print_fig("cpu_lock_s", r.cpu["lock"], ".1f")

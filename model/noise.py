@@ -849,8 +849,11 @@ class Bench:
 
     # The ring's start in every transient here: S1P at VDD and S1N at 0 for the operating point,
     # where each CSA half inverts, so that S2 sits low, S3 high and S4 low; the tap buffers start
-    # from that (alaquad/tapbuf_start.py).
+    # from that (alaquad/tapbuf_start.py). S2's and S4's are tapbuf_tap, as in the top (the chains
+    # alone, no sensor or corrector): only their chains' nodes are set.
     RING_START = {"xti": True, "xtq": True, "xt2": False, "xt4": False}
+    TAP_ONLY = ("xt2", "xt4")
+    CELL = {"xti": "tapbuf", "xtq": "tapbuf", "xt2": "tapbuf_tap", "xt4": "tapbuf_tap"}
 
     # the four tap buffers: (INP, INN, OUTP, OUTN) nets
     BUFFERS = {"xti": ("s1p", "s1n", "ip", "in"), "xtq": ("s3p", "s3n", "qp", "qn"),
@@ -875,12 +878,13 @@ class Bench:
         v = self.vdd
         lines = [f"vt1 t1 0 {v}", "vt0 t0 0 0"]
         for name in self.BUFFERS:
-            lines.append(self.inst(name, "tapbuf", self.buffer_nets(name)))
+            lines.append(self.inst(name, self.CELL[name], self.buffer_nets(name)))
         loads = dict(self.BUFFER_LOADS)
         if divider:
             loads["ck"] = "cck ck 0 4f $ wire to the divider (the divider is in the deck)"
         lines += list(loads.values())
-        lines.append(start_ic(self.RING_START, os.environ.get("SIGNOFF_CORNER", "tt"), v))
+        lines.append(start_ic(self.RING_START, os.environ.get("SIGNOFF_CORNER", "tt"), v,
+                              loads=self.TAP_ONLY))
         return lines
 
     def pump(self, up, dn, band):
@@ -1468,7 +1472,7 @@ def edges_run(b, band, vctrl, f):
     div_nets = {"CK": "ck", "PD": "pd", "FB": "fb", "VDD": "vdd", "VSS": 0, **{f"N{i}": f"n{i}" for i in range(5)}}
     pfdl_nets = {"EN": "enl", "REF": "refl", "FB": "fb", "UP": "upl", "UPB": "upbl", "DN": "dnl", "DNB": "dnbl",
                  "VDD": "vdd", "VSS": 0}
-    blocks = [("xti", "tapbuf", b.buffer_nets("xti")), ("xt2", "tapbuf", b.buffer_nets("xt2")),
+    blocks = [("xti", b.CELL["xti"], b.buffer_nets("xti")), ("xt2", b.CELL["xt2"], b.buffer_nets("xt2")),
               ("xdiv", "div", div_nets), ("xpfdl", "pfd", pfdl_nets)]
     loads = [b.BUFFER_LOADS["ip"], b.BUFFER_LOADS["in"],
              "cck ck 0 4f $ wire to the divider (the divider is in the deck)",
@@ -1514,8 +1518,9 @@ def edges_run(b, band, vctrl, f):
         x = x[x < t_out]
         if x.size == 0 or t_out - x.max() > 0.5 * period:
             raise NoiseError(f"{inst}: no input crossing within half a period before its output edge")
-        pins = [b.buffer_nets(inst)[p.upper()] for p in b.ports["tapbuf"]]
-        cone = fan_in(flatten_cell(b.subckts, "tapbuf", pins, inst), out, set(static) | {"0", inp, inn})
+        cell = b.CELL[inst]
+        pins = [b.buffer_nets(inst)[p.upper()] for p in b.ports[cell]]
+        cone = fan_in(flatten_cell(b.subckts, cell, pins, inst), out, set(static) | {"0", inp, inn})
         cand = [n for n in held.held if n in cone and n not in (inp, inn)]
         return auto_chain(t, waves, cand, float(x.max()), t_out, win, SWING_MIN * v, GUARD * period)
 

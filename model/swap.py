@@ -257,10 +257,11 @@ cw_fb fbm 0 2f
 def stage_all(v_init, t_stop, t_fb=None, d_refbuf=0.0):
     """The whole transistor loop (spice/alaquad_pll.spice) with benches/loop.py's sources."""
     n = [(15 >> i) & 1 for i in range(5)]
-    q = [(16 >> i) & 1 for i in range(5)]      # Q trim at mid code 10000
+    q = [(16 >> i) & 1 for i in range(5)]      # both trim banks at mid code 10000 (k = 0)
     band = [(BAND >> i) & 1 for i in range(3)]
     srcs = "\n".join([f"vn{i} n{i} 0 {VDD if n[i] else 0}" for i in range(5)]
                      + [f"vq{i} q{i} 0 {VDD if q[i] else 0}" for i in range(5)]
+                     + [f"vi{i} i{i} 0 {VDD if q[i] else 0}" for i in range(5)]
                      + [f"vb{i} b{i} 0 {VDD if band[i] else 0}" for i in range(3)]
                      + ["vqh qh 0 0"]
                      + [f"vicp{i} icp{i} 0 {VDD if b else 0}"
@@ -271,9 +272,10 @@ def stage_all(v_init, t_stop, t_fb=None, d_refbuf=0.0):
         drive = ref_source_lines(t_fb + 2e-9, d_refbuf) + en_line(t_fb - EN_LEAD)
         drive = drive.replace("rref refsrc refin 50\ncpad refin 0 100f\n", "")
     # the tap buffers start from the ring's start (alaquad/tapbuf_start.py): S1 held high for the
-    # operating point, where each CSA half inverts, so S2 sits low, S3 high and S4 low
+    # operating point, where each CSA half inverts, so S2 sits low, S3 high and S4 low; S2's and
+    # S4's buffers are tapbuf_tap (chains alone), so only their chains' nodes are set
     buffers = start_ic({"xpll.xtbi": True, "xpll.xtbq": True, "xpll.xtb2": False, "xpll.xtb4": False},
-                       "tt", VDD)
+                       "tt", VDD, loads=("xpll.xtb2", "xpll.xtb4"))
     body = f""".include {ROOT / 'benches' / 'loop_fixture.spice'}
 * the fixture names the PFD's inputs ref and fb; these 0 V monitors give them the other stages'
 * names, refm and fbm, for the measurement

@@ -1,7 +1,8 @@
 * alaquad_pll: the top of the Alaquad quadrature clock generator (not a listed cell: decks
 * .include it after the cells). It wires the twelve leaf blocks of the architecture and adds
 * the estimated wire loads of the nets between blocks. The logic (alaquad_ctrl) is not here:
-* its outputs (EN, PD, PRESET, SETTLE, BAND, N, QTRIM) and inputs (HI, LO, QCMP) are ports.
+* its outputs (EN, PD, PRESET, SETTLE, BAND, N, QTRIM, QHALF, ITRIM, ICP, QCLK) and inputs (HI, LO,
+* QCMP) are ports.
 *
 * Ports:
 *   REF_IN         50 MHz reference from the pad
@@ -11,8 +12,10 @@
 *   SETTLE         bypass of the V-to-I bias filter during start-up (1 = bypass)
 *   BAND0..BAND2   oscillator band, binary
 *   N0..N4         feedback ratio, binary (15 = 01111)
-*   QTRIM0..QTRIM4 load trim of the Q-pair tap buffer (mid code 10000)
-*   QHALF          half-LSB load of the Q-pair tap buffer (on after the trim's final check)
+*   QTRIM0..QTRIM4 load trim of the Q-pair tap buffer, binary (mid code 10000; a higher code delays Q)
+*   QHALF          half-unit load of the Q-pair tap buffer (on after the trim's final check)
+*   ITRIM0..ITRIM4 load trim of the I-pair tap buffer, binary (mid code 10000): the other half of
+*                  the trim, the logic's signed code k sets Q at about 16 + k/2 and I at 16 - k/2
 *   ICP0..ICP2     charge-pump setting, binary, from the logic's fixed band-indexed table
 *   QCLK           quadrature comparator clock (REF-derived, from the logic)
 *   CLK_I CLK_IB CLK_Q CLK_QB  the four clock phases to the spine (150 fF each, outside)
@@ -20,7 +23,8 @@
 *   VCTRL          control voltage (analog test pin)
 *   HI LO          VCTRL window flags, QCMP quadrature comparator decision (to the logic)
 .subckt alaquad_pll REF_IN EN PD PRESET SETTLE BAND0 BAND1 BAND2 N0 N1 N2 N3 N4
-+ QTRIM0 QTRIM1 QTRIM2 QTRIM3 QTRIM4 QHALF ICP0 ICP1 ICP2 QCLK CLK_I CLK_IB CLK_Q CLK_QB REF FB VCTRL HI LO QCMP
++ QTRIM0 QTRIM1 QTRIM2 QTRIM3 QTRIM4 QHALF ITRIM0 ITRIM1 ITRIM2 ITRIM3 ITRIM4 ICP0 ICP1 ICP2 QCLK
++ CLK_I CLK_IB CLK_Q CLK_QB REF FB VCTRL HI LO QCMP
 + VDD VSS
 
 xbias   PD NB PB VDD VSS bias
@@ -33,12 +37,16 @@ xvref   PD VBG VDD VSS vref
 xv2i    VCTRL SETTLE PD VBG VP VPB NB VDD VSS v2i
 xring   VP VPB BAND0 BAND1 BAND2 S1P S1N S2P S2N S3P S3N S4P S4N VDD VSS csa_ring
 
-* Tap buffers: identical in all four places so that every ring stage sees the same load.
-* I (S1) and the dummies (S2, S4) have their trim tied at mid code 10000; Q (S3) takes QTRIM.
-xtbi  S1P S1N VSS VSS VSS VSS VDD VSS PD SETTLE CLK_I CLK_IB VDD VSS tapbuf
+* Tap buffers. I (S1) and Q (S3) are the full buffer (chains, e sensor and corrector); the trim
+* is split over their two identical banks (design review B3): Q takes QTRIM and QHALF, I takes
+* ITRIM with its HALF tied off. S2 and S4 take tapbuf_tap, the same input network, chains, trim
+* loads and cross inverters without the sensor and corrector (B2: nothing reads their e; about
+* 0.9 mW each saved), their trim tied at mid code 10000 and HALF off, so that every ring stage
+* sees the same load (the steering's ~0.5 fF on the input nodes aside).
+xtbi  S1P S1N ITRIM0 ITRIM1 ITRIM2 ITRIM3 ITRIM4 VSS PD SETTLE CLK_I CLK_IB VDD VSS tapbuf
 xtbq  S3P S3N QTRIM0 QTRIM1 QTRIM2 QTRIM3 QTRIM4 QHALF PD SETTLE CLK_Q CLK_QB VDD VSS tapbuf
-xtb2  S2P S2N VSS VSS VSS VSS VDD VSS PD SETTLE CK CKB VDD VSS tapbuf
-xtb4  S4P S4N VSS VSS VSS VSS VDD VSS PD SETTLE CK4 CK4B VDD VSS tapbuf
+xtb2  S2P S2N VSS VSS VSS VSS VDD VSS PD CK CKB VDD VSS tapbuf_tap
+xtb4  S4P S4N VSS VSS VSS VSS VDD VSS PD CK4 CK4B VDD VSS tapbuf_tap
 
 xdiv  CK PD N0 N1 N2 N3 N4 FB VDD VSS div
 xqdet CLK_I CLK_IB CLK_Q CLK_QB VX VXB VDD VSS qdet
