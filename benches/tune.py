@@ -13,11 +13,12 @@ Three ngspice runs (each loads the models once):
    VCTRL = vdd/2; the window is the widest interval around vdd/2 in which both stay
    within 10 % of nominal: window_lo_v, window_hi_v.
 2. Tuning (tune_bands.sp, written in the run folder): bias, vref, v2i, csa_ring and four tap buffers at mid
-   trim, loaded as in the top: I and Q outputs 150 fF each, S2's and S4's 10 fF (the
-   divider's input with its wire, and its replica); the ring's stage outputs carry the top's
-   estimated wire loads (3 fF each; TUNE_WIRE_FF in the environment sets another value, for
-   the doubled-load run of the design review's L6). One transient per band in a
-   .control loop. Each transient starts from a latched common mode of the ring
+   trim (tapbuf on S1 and S3, tapbuf_tap on S2 and S4, as in the top), loaded as in the top: I
+   and Q outputs 150 fF each, S2's and S4's 10 fF (the divider's input with its wire, and its
+   replica); the ring's stage outputs carry the top's estimated wire loads (3 fF each;
+   TUNE_WIRE_FF in the environment sets another value, for the doubled-load run of the design
+   review's L6). One transient per band in a .control loop. Each transient starts from a
+   latched common mode of the ring
    (S1 = S3 = vdd, S2 = S4 = 0 on both sides; design review D1) at mid window: the ring's
    nodes are held there for the operating point and released at t = 0, every other node
    starts at its DC bias (a bare `uic` would also start the bias and the V-to-I from zero,

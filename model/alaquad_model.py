@@ -15,7 +15,8 @@ Measurements (plain ngspice decks written into the run folder, each block loaded
     pump     the pump at ICP code 3 (the design point's 50 uA): DC sweep of VCTRL, its window
              (both currents within 10 % of their value at vdd/2) and the model's corners; again at
              the code of the band that the search keeps, when that differs.
-    ring     bias, vref, V-to-I, ring and four tap buffers at mid trim with 150 fF on each output
+    ring     bias, vref, V-to-I, ring and four tap buffers at mid trim (I and Q tapbuf, S2 and S4
+             tapbuf_tap, as in the top) with 150 fF on each output
              (as in the loop); one transient a band, VCTRL at the bottom, top and middle of the
              pump's window; f from the I buffer's edges over the last 6.5 ns of each level.
     timing   the PFD (inputs through refbuf, outputs into a pump) at zero phase error: REF to UP
@@ -299,8 +300,9 @@ KICKED_IC = ".ic v(s1p)={vdd} v(s1n)=0"
 
 
 def ring_load(r: Runner, taps: bool = True, start: dict | None = None) -> str:
-    """Ring, wire loads as the top's, and (taps) four tap buffers at mid trim with 150 fF an
-    output, started from `start` (LATCHED_START unless given)."""
+    """Ring, wire loads as the top's, and (taps) four tap buffers at mid trim (tapbuf on S1 and S3,
+    tapbuf_tap on S2 and S4) with 150 fF an output, started from `start` (LATCHED_START unless
+    given)."""
     lines = [instance("xr", "csa_ring", r.cells, {"VDD": "vddr"})]
     for n in ("s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "s4p", "s4n"):
         lines.append(f"cw{n} {n} 0 3f")

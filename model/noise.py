@@ -10,10 +10,11 @@ Run by the sign-off tool from the project root, once per corner, with SIGNOFF_HE
 corner's models), SIGNOFF_NETLIST (the listed cells), SIGNOFF_DIR (this run's folder) and
 SIGNOFF_VDD. Every figure comes from this run's own simulations of the schematic:
 
-1. find, curve (transients): bias, vref, v2i, csa_ring and four tap buffers loaded as in the
-   loop (150 fF on I and Q, the divider's estimated load on S2 and S4), VCTRL held. Each band
-   at VCTRL 0.3 and 1.3 V; the band whose range covers 750 MHz nearest its middle; then that
-   band at five levels, and VCTRL for 750 MHz interpolated.
+1. find, curve (transients): bias, vref, v2i, csa_ring and four tap buffers (tapbuf on S1 and S3,
+   tapbuf_tap on S2 and S4, as in the top) loaded as in the loop (150 fF on I and Q, the
+   divider's estimated load on S2 and S4), VCTRL held. Each band at VCTRL 0.3 and 1.3 V; the
+   band whose range covers 750 MHz nearest its middle; then that band at five levels, and VCTRL
+   for 750 MHz interpolated.
 2. kicks (transient): the same circuit at that VCTRL, 200 steps a cycle. K charge kicks of q
    (triangular current pulses, a bench probe) into node S1P, one every M + 1/K cycles, so their
    phases spread over the cycle. Each kick's phase step, from the rising zero crossings of
