@@ -225,17 +225,22 @@ def test_settle_time_of_a_rising_frequency():
 
 # --------------------------------------------------------------- lock time
 
-def lock_wave(t_lock_phase, t_locked, n_bits=15):
+def lock_wave(t_lock_phase, t_locked, n_bits=15, q=16, i=17, half=1, qcal_fail=0):
+    """The lock run's waves; the trim's end codes Q, I and QHALF (default: k = -1 with HALF, the
+    model part's -0.5 units against its -0.4) and qcal_fail, held over the run."""
     t = np.arange(0, lock_model.T_RST + lock_model.T_RUN + 1e-9, 2e-10)
     ref_e = np.arange(lock_model.T_REF0, t[-1], 20e-9)
     err = np.where(ref_e < t_lock_phase, 1e-9, 0.0)     # on the 0.2 ns grid
     w = {"time": t, "v(refm)": edges_wave(t, ref_e), "v(fbm)": edges_wave(t, ref_e + err),
          "v(a_locked)": (t >= t_locked).astype(float), "v(icode)": np.full_like(t, 3.0),
-         "v(a_band_fail)": np.zeros_like(t)}
-    for i in range(5):
-        w[f"v(a_n{i})"] = np.full_like(t, float((n_bits >> i) & 1))
-    for i in range(3):
-        w[f"v(a_b{i})"] = np.full_like(t, float((3 >> i) & 1))
+         "v(a_band_fail)": np.zeros_like(t), "v(a_qcal_fail)": np.full_like(t, float(qcal_fail)),
+         "v(a_qhalf)": np.full_like(t, float(half))}
+    for b in range(5):
+        w[f"v(a_n{b})"] = np.full_like(t, float((n_bits >> b) & 1))
+        w[f"v(a_q{b})"] = np.full_like(t, float((q >> b) & 1))
+        w[f"v(a_it{b})"] = np.full_like(t, float((i >> b) & 1))
+    for b in range(3):
+        w[f"v(a_b{b})"] = np.full_like(t, float((3 >> b) & 1))
     return w
 
 
@@ -247,6 +252,22 @@ def test_lock_time_is_the_later_of_phase_and_locked():
     assert a["lock_us"] == pytest.approx(20 - lock_model.T_RST * 1e6, abs=0.03)
     assert b["lock_us"] == pytest.approx(20 - lock_model.T_RST * 1e6, abs=0.03)
     assert a["band"] == 3 and a["icp_code"] == 3
+    assert a["trim_k"] == -1                            # Q 16 - I 17
+
+
+def test_lock_run_judges_the_trims_end():
+    p = {"vdd": 1.8, "fref": 50e6, "n": 15}
+    # k = +3 (Q 18, I 15), 3.4 units off the part's -0.4; k = -1 without HALF, 0.6 units off; and
+    # Q and I swapped (k = +1 with HALF, +1.5), a sign error
+    for kw in ({"q": 18, "i": 15, "half": 0}, {"q": 16, "i": 17, "half": 0}, {"q": 17, "i": 16, "half": 1}):
+        with pytest.raises(lock_model.ModelError, match="trim ended"):
+            lock_model.measure(lock_wave(15e-6, 20e-6, **kw), p)
+    with pytest.raises(lock_model.ModelError, match="qcal_fail"):
+        lock_model.measure(lock_wave(15e-6, 20e-6, qcal_fail=1), p)
+    # locked too late for the trim to have ended: its codes are not judged
+    late = lock_model.T_RST + lock_model.T_RUN - 1e-6
+    res = lock_model.measure(lock_wave(15e-6, late, q=18, i=15, half=0), p)
+    assert res["trim_k"] == 3
 
 
 def test_lock_time_when_not_locked_or_wrong_n():
