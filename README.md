@@ -20,15 +20,15 @@ listed, with its reason, in `signoff/pending`; the user guide is `docs/datasheet
  REF_IN --->| refbuf |-REF->+-----+->|  cp  |--+---->| v2i |------->|   csa_ring     |--->| tapbuf |--> spine, 150 fF each
             +--------+      | pfd |  | ICP  |  |     +-----+        | 4 diff. CSA    | S3 +--------+ CLK_Q, CLK_QB
                        FB ->+-----+->|      |  |  +-----+  +------+ | stages, cross- |--->| tapbuf |--> spine, 150 fF each
-                        ^    DN,DNB  +------+  +--| lpf |  | vwin | | coupled loads, | S2 +--------+ (QTRIM, QHALF)
-                        |                      |  +-----+  +------+ | 3 band bits    |--->| tapbuf |--CK--+
+                        ^    DN,DNB  +------+  +--| lpf |  | vwin | | coupled loads, | S2 +--------+ (QTRIM, QHALF; ITRIM on I)
+                        |                      |  +-----+  +------+ | 3 band bits    |--->| tap    |--CK--+
                         |  +-----+ N[4:0]      +----------->HI, LO   |                | S4 +--------+      |
-                        +--| div |<------------------------------------------------------| tapbuf |-> copy of div input
+                        +--| div |<------------------------------------------------------| tap    |-> copy of div input
                            +-----+ TSPC 12..16                        +----------------+    +--------+      |
                               ^                          vref --VBG--> v2i    ^ BAND[2:0]                  |
                               +---------------------------- CK ---------------|----------------------------+
    CLK_I, CLK_IB, CLK_Q, CLK_QB --> qdet (XOR, XNOR, two RC sections) --> qcmp (clocked) --> QCMP
-   bias (beta multiplier) --> NB, PB; alaquad_ctrl (RTL, REF clock) drives EN, PD, PRESET, SETTLE, BAND, N, ICP, QTRIM, QHALF, QCLK
+   bias (beta multiplier) --> NB, PB; alaquad_ctrl (RTL, REF clock) drives EN, PD, PRESET, SETTLE, BAND, N, ICP, QTRIM, QHALF, ITRIM, QCLK
 ```
 
 ## Results

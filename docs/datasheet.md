@@ -25,16 +25,19 @@ keeps the nearer of the two bands around the target. It then closes the loop (EN
 current that its fixed table gives that band (ICP), and waits for lock: four 64-cycle windows
 with the count within ±1 and VCTRL inside the window detector's limits. On a 10 µs time-out it
 steps the band the way the count shows, once each way, then raises band_fail. Once locked it
-trims the quadrature: a successive approximation over QTRIM[4:0] driven by the comparator's
-decisions, each 6 or more reference cycles after a code change, a check of the code one below and
-two above the result (they must decide opposite ways, else qcal_fail), and then the half-LSB
-load (QHALF). Loss of lock or of the reference drops `locked`, raises a sticky flag and restarts
-the search.
+trims the quadrature: a successive approximation over a signed code k (−32..31) driven by the
+comparator's decisions, each 6 or more reference cycles after a code change, a check of the code
+one below and two above the result (they must decide opposite ways, else qcal_fail), and then the
+half-unit load (QHALF). k sets both buffers' banks, Q's (QTRIM) at 16 + ⌈k/2⌉ and I's (ITRIM) at
+16 − ⌊k/2⌋, clamped to 0..31, so that the I–Q spacing moves one unit a step over about ±30
+units. Loss of lock or of the reference drops `locked`, raises a sticky flag and restarts the
+search.
 
 The ring's four differential stage outputs S1..S4 are 45° apart: I comes from S1 and Q from S3.
-All four stages carry an identical tap buffer, so every stage sees the same load: S2's clocks
-the divider and S4's drives a copy of the divider's input. The quadrature detector loads I, IB,
-Q and QB alike.
+All four stages carry the same input network, chains and trim loads, so every stage sees the
+same load: I and Q the full tap buffer (`tapbuf`, with its e sensor and corrector), S2 and S4
+its chains alone (`tapbuf_tap`): S2's clocks the divider and S4's drives a copy of the divider's
+input. The quadrature detector loads I, IB, Q and QB alike.
 
 ## Block diagram
 
@@ -43,15 +46,15 @@ Q and QB alike.
  REF_IN --->| refbuf |-REF->+-----+->|  cp  |--+---->| v2i |------->|   csa_ring     |--->| tapbuf |--> spine, 150 fF each
             +--------+      | pfd |  | ICP  |  |     +-----+        | 4 diff. CSA    | S3 +--------+ CLK_Q, CLK_QB
                        FB ->+-----+->|      |  |  +-----+  +------+ | stages, cross- |--->| tapbuf |--> spine, 150 fF each
-                        ^    DN,DNB  +------+  +--| lpf |  | vwin | | coupled loads, | S2 +--------+ (QTRIM, QHALF)
-                        |                      |  +-----+  +------+ | 3 band bits    |--->| tapbuf |--CK--+
+                        ^    DN,DNB  +------+  +--| lpf |  | vwin | | coupled loads, | S2 +--------+ (QTRIM, QHALF; ITRIM on I)
+                        |                      |  +-----+  +------+ | 3 band bits    |--->| tap    |--CK--+
                         |  +-----+ N[4:0]      +----------->HI, LO   |                | S4 +--------+      |
-                        +--| div |<------------------------------------------------------| tapbuf |-> copy of div input
+                        +--| div |<------------------------------------------------------| tap    |-> copy of div input
                            +-----+ TSPC 12..16                        +----------------+    +--------+      |
                               ^                          vref --VBG--> v2i    ^ BAND[2:0]                  |
                               +---------------------------- CK ---------------|----------------------------+
    CLK_I, CLK_IB, CLK_Q, CLK_QB --> qdet (XOR, XNOR, two RC sections) --> qcmp (clocked) --> QCMP
-   bias (beta multiplier) --> NB, PB; alaquad_ctrl (RTL, REF clock) drives EN, PD, PRESET, SETTLE, BAND, N, ICP, QTRIM, QHALF, QCLK
+   bias (beta multiplier) --> NB, PB; alaquad_ctrl (RTL, REF clock) drives EN, PD, PRESET, SETTLE, BAND, N, ICP, QTRIM, QHALF, ITRIM, QCLK
 ```
 
 ## Design
@@ -141,21 +144,44 @@ pulled low directly by NMOS stacks, gives avg(Q) − avg(QB) = 2e·VDD/T, 0.37 p
 µm, 9 µA, doubled while SETTLE is high) integrates that on 1.6 pF and steers ±0.55 µA into the
 two chains' input nodes, about ±30 ps of e, so e is nulled whatever its source (the ring's
 halves, the chains). There is no common-mode duty loop: the output stage is centred for the
-48..52 % rows. The trim unit is two minimum half units on C (16, 8, 4, 2 and 1 units), and HALF
-switches one half unit; every buffer carries them, so the ring's taps are loaded alike. PD
-parks both chains low with every node at a rail. The corrector's offset is 0.50 mV σ (0.19 ps
-of e) over 30 mismatch operating points at tt (`tapbuf_offset` in `blocks/blocks.toml`). The
-design, its runs and what would be next are in `docs/attempts/quad_after_trim_2.md` (attempt 1
-was the first-cut buffer).
+48..52 % rows. The trim unit is two half units on C (16, 8, 4, 2 and 1 units), each a minimum
+NMOS switch into a PMOS gate cap 0.68 µm wide, and HALF switches one half unit; every buffer
+carries them, so the ring's taps are loaded alike. The I and Q buffers' banks are the two halves
+of the trim (design review B3): the logic's signed code k sets Q's at 16 + ⌈k/2⌉ and I's at
+16 − ⌊k/2⌋, one unit of I–Q spacing a step; HALF is used on Q only. The unit is 1.25 times the
+first one's (B3), so that the range holds the code's spread: the cap devices grew 1.62 times
+(0.42 to 0.68 µm), since the switch itself carries about 0.7 ps of the first unit's 1.22 ps and
+1.25 times the width gave only 1.09 times the step. PD parks both chains low with every node at
+a rail. The corrector's offset is 0.50 mV σ (0.19 ps of e) over 30 mismatch operating points at
+tt (`tapbuf_offset` in `blocks/blocks.toml`). The design, its runs and what would be next are in
+`docs/attempts/quad_after_trim_2.md` (attempt 1 was the first-cut buffer).
+
+S2 and S4 take `tapbuf_tap` (design review B2, in the same file): the same input network, chains,
+trim loads (tied at mid code, HALF off) and cross inverters, without the e sensor, its averages,
+the corrector and the steering, since nothing reads S2's or S4's e; the ring sees the same load
+at every tap (the steering's ~0.5 fF aside). The bands move up 0.6 to 0.8 % with it (tune bench
+at tt, `signoff sim signoff/alaquad.toml tune --corner tt`, schematic, 2026-12-22, commit c8c660b
+against a23826f with four full buffers): band 0 from 429.1 to 432.6 MHz, band 7 to 1348.4 from
+1340.7 MHz, least overlap 43.91 against 43.85 %, band 1 at 750 MHz at VCTRL 1.108 V against
+1.135 V (Kvco 174.3 against 173.2 MHz/V), supply pushing 106.7 against 107.1 % of Kvco.
 
 Buffer bench (schematic, nominal, working tree of 2026-12-21, recorded there): duty 50.35 /
 50.8 / 50.11 % at tt / ss / ff, e 0.007 / 0.345 / −0.033 ps, delay 518 / 658 / 383 ps, trim LSB
-1.22 / 1.36 / 1.04 ps and half step 0.61 / 0.66 / 0.53 ps (each step read against the windows on
-either side of it; `signoff sim blocks/blocks.toml tapbuf` at each corner, commit fe7eee3's circuits, 2026-12-22), power 2.96 / 2.75 / 3.28 mW with 150 fF a side (against the plan's 1.5 mW:
-the sensor takes about 0.9 mW), PD current 0.0099 / 0.18 / 0.0021 µA. In the whole top the four
-buffers bring the loop's power at tt from 7.47 to 13.48 mW (loop bench, CI run of commit
-28422ee), within the 16 mW row; with the detector sized for mismatch it is 14.05 mW (CI runs of
-commits a7cc440 and 83a6442).
+1.22 / 1.36 / 1.04 ps and half step 0.61 / 0.66 / 0.53 ps with the first unit (each step read
+against the windows on either side of it; `signoff sim blocks/blocks.toml tapbuf` at each corner,
+commit fe7eee3's circuits, 2026-12-22). With the unit 1.25 times larger (commit 22d9216's
+buffer, same command, schematic, nominal, 2026-12-22): LSB 1.52 / 1.67 / 1.31 ps (1.25 / 1.23 /
+1.26 times), half step 0.76 / 0.81 / 0.67 ps, range over the 31 units 44.5 / 50.4 / 38.7 ps,
+delay 522 / 662 / 387 ps, duty and e as before (50.35 / 50.83 / 50.10 %, 0.007 / 0.339 /
+−0.034 ps), power 3.00 / 2.78 / 3.32 mW; the same bench on the first unit at tt gave LSB 1.216 ps
+and range 35.5 ps (commit 3a46895). Power with the first unit 2.96 / 2.75 / 3.28 mW with 150 fF
+a side (against the plan's 1.5 mW: the sensor takes about 0.9 mW), PD current 0.0099 / 0.18 /
+0.0021 µA. In the whole top the four buffers brought the loop's power at tt from 7.47 to
+13.48 mW (loop bench, CI run of commit 28422ee), within the 16 mW row; with the detector sized
+for mismatch it was 14.05 mW (CI runs of commits a7cc440 and 83a6442). With S2 and S4 on
+`tapbuf_tap` and the larger trim unit it is 12.06 mW, 1.99 mW less (loop bench at tt,
+`signoff sim signoff/alaquad.toml loop --corner tt`, design run of commit c8c660b, 2026-12-22,
+schematic; lock 20.54 ps, spread 1.19 ps, spur −86.2 dBc, agreement 13.3 %).
 
 In the duty and quad benches S2's and S4's buffers are load replicas, `tapbuf_load`, generated
 by `alaquad/tapbuf_load.py` from this subcircuit: the same chains, trims and cross inverters,
@@ -335,11 +361,23 @@ the slowest FB period (50 ns), so FB sees every level (a toggle on every REF edg
 at FB = REF/2); ref_lost rises after 32 FB cycles with no change (about 0.7 µs at 50 MHz) and
 clears after 4 changes, and EN and `locked` are gated by it directly, since the REF domain can't
 act while REF is stopped. On a lock-wait time-out the band steps up when the last window's count
-is low, or is on target with HI set, and down otherwise. QCMP = 1 means Q is late, so the code
-is too high; QCLK is high for 3 cycles and QCMP is read through two flops. On a failed trim the
-code goes to 16 with QHALF off. `rtl/alaquad_ctrl_cosim.sv` wraps the logic for ngspice's
-d_cosim with one input vector {qcmp, lo, hi, fb, ref, rst_n} and one output vector (27 bits,
-EN first); Icarus lists a vector's bits MSB first.
+is low, or is on target with HI set, and down otherwise. The trim (`qtrim`, design review B3)
+searches the signed code k (−32..31) by successive approximation over c = k + 32, MSB first from
+k = 0; each decision sets k (both banks: QTRIM = 16 + ⌈k/2⌉, ITRIM = 16 − ⌊k/2⌋, clamped to
+0..31, so QTRIM − ITRIM = k within the clamps), waits 8 REF cycles, holds QCLK high for 3 and
+reads QCMP through two flops. QCMP = 1 means Q is late, so k is too high and the bit on trial
+clears. A result pinned at −32 or +31 raises qcal_fail; otherwise k = r − 1 and then
+k = min(r + 2, 31) must decide 0 and 1, and QHALF is tried at r and kept if it decides 0: nine
+decisions, 99 cycles. On a failed trim k goes to 0 (mid code on both banks) with QHALF off. The
+wait stays that of the Q bank alone (QCLK rises 160 ns after a code change), although the
+search's largest step grows from 8 codes to 16 units (k = 0 to ±16: 2.9 to 7.2° at ss), and a
+retrim from an end of the range steps about 30 units to k = 0: the detector settles a 2.4° step
+to 0.1° in 104.5 ns at ss (its block bench), which leaves an estimated 0.5 % of a step, 0.04 to
+0.07°, at the decision (two equal poles assumed). A decision that residue can turn is one whose
+trial code lies within it of the null, and the result then moves by no more than the residue,
+against a half unit of 0.23° at ss. `rtl/alaquad_ctrl_cosim.sv` wraps the logic for ngspice's
+d_cosim with one input vector {qcmp, lo, hi, fb, ref, rst_n} and one output vector (32 bits, EN
+first, ITRIM at [31:27]); Icarus lists a vector's bits MSB first.
 
 ### Model (`model/`)
 
@@ -360,7 +398,11 @@ with their delays set, the pump as its fitted currents, the filter's values, and
 through d_cosim with Icarus; lock_time counts from the release of reset to the later of the
 moment from which the phase error stays within 100 ps and the moment `locked` stays 1, bias
 start-up and band search included. `phase_step_response` gives the loop bench the model's
-response to the same reference phase step (the agreement row).
+response to the same reference phase step (the agreement row). With the trim over k (model bench at tt,
+`signoff sim signoff/alaquad.toml model --corner tt`, design run of commit 87e09fd, 2026-12-22):
+ugb 1.77 MHz, margin 62.0°, lock 18.65 µs, and the trim ends at k = −1 with QHALF on (Q 16,
+I 17) for the model's part, whose quadrature is right at −0.4 units; the lock run checks that end
+(`trim_k`).
 
 
 ## Ports
@@ -376,8 +418,9 @@ response to the same reference phase step (the agreement row).
 | SETTLE | in | CMOS | bypass of the V-to-I's bias and reference filters during start-up, 1 = bypass |
 | BAND0..BAND2 | in | CMOS | oscillator band, binary (BAND2 the MSB) |
 | N0..N4 | in | CMOS | feedback ratio 12..16, binary (15 = 01111) |
-| QTRIM0..QTRIM4 | in | CMOS | load trim of the Q-pair tap buffer (mid code 10000) |
-| QHALF | in | CMOS | half-LSB load of the Q-pair tap buffer (one half unit; the logic drives it after its check) |
+| QTRIM0..QTRIM4 | in | CMOS | load trim of the Q-pair tap buffer, binary (mid code 10000; a higher code delays Q) |
+| QHALF | in | CMOS | half-unit load of the Q-pair tap buffer (the logic drives it after its check) |
+| ITRIM0..ITRIM4 | in | CMOS | load trim of the I-pair tap buffer, binary (mid code 10000; a higher code delays I): the trim's other half, from the logic's k (QTRIM = 16 + ⌈k/2⌉, ITRIM = 16 − ⌊k/2⌋); I's half unit is tied off |
 | ICP0..ICP2 | in | CMOS | pump setting, binary: Icp = 35 µA + 5 µA × ICP (code 3 = 50 µA) |
 | QCLK | in | CMOS | quadrature comparator clock |
 | CLK_I, CLK_IB, CLK_Q, CLK_QB | out | CMOS | the four phases, each for 150 fF of spine |
@@ -388,17 +431,19 @@ response to the same reference phase step (the agreement row).
 | VDD, VSS | supply | 1.8 V | |
 
 Leaf cells, one file each in `spice/`: bias, refbuf, pfd, cp, lpf, vwin, vref, v2i, csa_ring,
-tapbuf, div, qdet, qcmp. The top is not a listed cell: the decks `.include` it after the cells.
+tapbuf, div, qdet, qcmp; tapbuf_tap (S2's and S4's buffer) is listed too, from tapbuf's file.
+The top is not a listed cell: the decks `.include` it after the cells.
 
 ### The logic (`rtl/alaquad_ctrl.sv`)
 
 Clock REF (50 MHz); `rst_n` asserts asynchronously and releases synchronously. Inputs FB, HI,
 LO, QCMP and the register port (addr[3:0], wdata[7:0], we); outputs EN, PD, PRESET, SETTLE,
-BAND[2:0], N[4:0], ICP[2:0], QTRIM[4:0], QHALF, QCLK, rdata[7:0] and the status flags. FB,
-HI, LO and QCMP come from the analog top; FB is counted in its own clock domain (a Gray counter
-read through two-flop synchronisers), and a watchdog clocked by FB drops `locked` and raises
-ref_lost when REF stops. Synthesis check (Yosys with read_slang, `synth -top alaquad_ctrl`, run
-2026-12-20): 1,283 cells, 233 flip-flops, no latch. The OpenROAD flow is not built yet.
+BAND[2:0], N[4:0], ICP[2:0], QTRIM[4:0], QHALF, ITRIM[4:0], QCLK, rdata[7:0] and the status
+flags. FB, HI, LO and QCMP come from the analog top; FB is counted in its own clock domain (a
+Gray counter read through two-flop synchronisers), and a watchdog clocked by FB drops `locked`
+and raises ref_lost when REF stops. Synthesis check (Yosys with read_slang, `synth -top alaquad_ctrl`, run
+2026-12-22, with the trim over k): 1,372 cells, 246 flip-flops, no latch (1,283 and 233 with
+the Q bank alone). The OpenROAD flow is not built yet.
 
 ## Register map
 
@@ -410,7 +455,7 @@ value and sets bad_write.
 | 0 | CTRL | [0] enable (1), [1] restart (write 1), [2] retrim (write 1), [3] band_ovr, [4] trim_ovr, [5] pump_ovr (0) | [7:6] must be 0; enable = 0 means PD |
 | 1 | NDIV | [4:0] N (15) | 12..16; an accepted write restarts the band search |
 | 2 | BAND | write [2:0] override band (0); read [2:0] band in use, [6:4] override | [7:3] must be 0 |
-| 3 | TRIM | write [4:0] override code (16), [5] override half (0); read QTRIM, QHALF | [7:6] must be 0 |
+| 3 | TRIM | write [5:0] override k, signed (0), [6] override half (0); read [5:0] k in use, [6] QHALF in use | bit 7 must be 0; every k −32..31 is taken (QTRIM = 16 + ⌈k/2⌉, ITRIM = 16 − ⌊k/2⌋, clamped to 0..31) |
 | 4 | PUMP | [2:0] override ICP (3), [6:4] signed trim −4..+3 (0); read [2:0] ICP in use | bits 7 and 3 must be 0; the trim saturates at 0..7 |
 | 5 | STATUS | [0] locked, [1] loss_of_lock*, [2] band_fail, [3] qcal_fail, [4] ref_lost*, [5] bad_write* | *sticky, write 1 to clear; [7:6] must be 0 |
 | 6 | LOCKWIN | [2:0] tolerance in FB counts per 64-cycle window (1) | 1..4; lock is lost beyond the tolerance + 1 |
@@ -433,7 +478,7 @@ with at least 61° of margin.
 | SEARCH | 0 | 0 | 1 | 0 | 4 × (15 + 128) cycles = 11.44 µs | binary search MSB first, then the neighbour; the nearer band is kept |
 | LOCKWAIT | 0 | 0 | 0 | 1 | at least 4 × 64 cycles; time-out 500 cycles (10 µs) | lock on four windows within the tolerance, with HI = LO = 0 |
 | PRESTEP | 0 | 0 | 1 | 0 | 15 cycles | after a time-out: one band step, at most once each way, else FAIL |
-| TRIM | 0 | 0 | 0 | 1 | 8 decisions × 11 cycles = 1.76 µs | SAR on QTRIM, check of the codes r − 1 and r + 2, QHALF trial |
+| TRIM | 0 | 0 | 0 | 1 | 9 decisions × 11 cycles = 1.98 µs | SAR on the signed code k (both banks), check of r − 1 and min(r + 2, 31), QHALF trial |
 | RUN | 0 | 0 | 0 | 1 | — | lock watched; a loss, a restart or REF's return goes back to SEARCH |
 | FAIL | 0 | 0 | 1 | 0 | until a restart | band_fail |
 
@@ -461,7 +506,7 @@ brackets are printed, not judged.
 | lock_typ, lock | phase error, last 20 reference cycles | ≤ 100 ps | 20.52 | 12.56 | 29.36 | loop, CI; ss and ff: the settling run (behavioural oscillator and divider fitted at the corner, transistor PFD, pump and filter); schematic |
 | settle_typ, settle | its peak-to-peak | ≤ 10 ps | 2.223 | 1.097 | 0.114 | as lock |
 | spur | reference spur at the I output | ≤ −35 dBc | −81.0 | −66.7 | −82.6 | loop, CI; ss and ff: ten reference cycles on transistors started from the settling run's state; schematic |
-| power | mean supply power in lock | ≤ 16 mW (tt) | 14.05 | (13.40) | (15.61) | as spur |
+| power | mean supply power in lock | ≤ 16 mW (tt) | 12.06 | (13.40) | (15.61) | tt: loop, design run of commit c8c660b (S2 and S4 on `tapbuf_tap`; 14.05 in CI with four full buffers); ss, ff: as spur, with four full buffers |
 | agreement | model against the loop, phase step | ≤ 20 % | 13.5 | 11.7 | 13.6 | as lock |
 | pd_current (own) | supply current with PD high | ≤ 10 µA | 0.057 | 1.09 | 0.012 | pd, CI, schematic |
 | duty_low, duty_high | least and greatest duty of the four phases | 48..52 % | | | | duty, CI: **not measured**: 9 / 9 / 8 of the ten runs at tt / ss / ff not settled by T_MAX (pending); 49.86..51.26 % over all 30 runs' last windows |
@@ -589,7 +634,11 @@ periods in it), N = 15, the ring at 1024.1 / 825.9 MHz in band 4 as the search s
 and FB holds N ring cycles and N CK edges in every period from 100.0 ns on (the periods before
 are not right: the buffers' start from PD), long before the first window at 2.31 µs: 12 FB
 periods in the first window, none wrong, the ring at 1275.4 MHz in band 4, 154,546 steps
-(71 minutes wall, shared with other runs).
+(71 minutes wall, shared with other runs). With S2 and S4 on `tapbuf_tap` (commit c8c660b's
+circuits, `signoff sim blocks/blocks.toml startup --corner tt`, 2026-12-22): at tt FB right from
+its first period, 18.2 ns after PD falls, none of the 10 periods in the first window wrong,
+N = 15, the ring at 1029.8 MHz in band 4 (a first count of 175.75 against 128, so the MSB
+clears), CK's duty 50.99 % (0.29 % drift), PD current 0.060 µA; 126,310 steps, 1,870 s of CPU.
 
 ## Changes from the original CSA ring
 

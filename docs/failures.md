@@ -696,4 +696,15 @@ Pump bench (benches/cp.sp, tt) for reference: DC mismatch -1.6 % at 0.85 V (DN s
   sample, so e at VDD/2 differs from what the latch nulls (pending `pair_rise_skew`).
   Sizing tried on that bench (20 samples at tt; not kept): the sensor's stacks 30 / 40 µm wide
   instead of 20 gave 0.44 / 0.42 ps σ at VDD/2 against 0.52, the latch's PMOS at 6 µm 0.63 ps; a
-  small gain for 15 to 30 fF more on each output.
+  small gain for 15 to 30 fF more on each output.- Trim unit 1.25 times larger (design review B3; buffer bench at tt, 2026-12-22): the unit's cap
+  devices made 1.25 times wider (0.42 to 0.525 µm a half unit) gave an LSB of 1.321 ps and a
+  range of 39.2 ps against 1.216 and 35.5 ps, 1.09 times. Cause: the PMOS gate cap is under half
+  the step; the NMOS switch's own channel, overlap and junction carry about 0.7 ps of the 1.22.
+  Fix: the cap devices 1.62 times the first width (0.68 µm a half unit): LSB 1.52 / 1.67 /
+  1.31 ps at tt / ss / ff, 1.25 / 1.23 / 1.26 times, HALF still half (0.76 / 0.81 / 0.67 ps).
+- S2's and S4's buffer in the sign-off netlists (pd bench at tt, 2026-12-22): "unknown subckt
+  tapbuf_tap". Cause: the tool puts into a run's netlist only each listed cell's own subcircuit
+  and what it instantiates, so tapbuf_tap, beside tapbuf in its file, was left out. Fix:
+  tapbuf_tap is a listed cell of its own, with the tap buffer's file as its schematic (a [[cell]]
+  entry), in signoff/alaquad.toml and blocks/*.toml and the cell lists of the benches that hold
+  the top; ngspice warns once that tapbuf_half, in both cells' netlists, is defined twice.
