@@ -4,7 +4,8 @@ qcmp: comparator decisions at +/-2 mV, offset from slow ramps, power at 50 MHz
 * Steps: decisions k = 0..9 at vd = +2, -2, +1, -1, +0.5, -0.5, +0.2, -0.2, +0.1, -0.1 mV,
 * alternating, so a memory of the last decision shows; printed as dec_k (1 = INP > INN).
 * Ramps: vd from -8 to +8 mV over 200 cycles (0.08 mV a decision), then back to -8 mV: wide
-* enough for a mismatch sample's offset (about 2.2 mV sigma, so up to 3.6 sigma).
+* enough for a mismatch sample's offset (about 2.2 mV sigma, so up to 3.6 sigma); then +8 mV
+* at a falling clock edge for the next decision, which times clock to output.
 * The count of 0s on the way up and of 1s on the way down give two thresholds:
 *   offset_mv = their mean, hyst_mv = up minus down (a memory of past decisions).
 * A second comparator (xk) sees the same vd through the detector's two RC sections (10.5 k,
@@ -19,7 +20,7 @@ rclk clks clk 100                      $ QCLK from the logic: 100 ps edges throu
 vd d 0 pwl(0 2m  20n 2m  20.5n -2m  40n -2m  40.5n 1m  60n 1m  60.5n -1m
 +          80n -1m  80.5n 0.5m  100n 0.5m  100.5n -0.5m  120n -0.5m  120.5n 0.2m
 +          140n 0.2m  140.5n -0.2m  160n -0.2m  160.5n 0.1m  180n 0.1m  180.5n -0.1m
-+          200n -0.1m  200.5n -8m  220n -8m  4220n 8m  4240n 8m  8240n -8m  8400n -8m)
++          200n -0.1m  200.5n -8m  220n -8m  4220n 8m  4240n 8m  8240n -8m  8260n -8m  8260.5n 8m  8400n 8m)
 binp inp 0 v = {vdd/2} + 0.5*v(d)
 binn inn 0 v = {vdd/2} - 0.5*v(d)
 x1 inp inn clk out vd0 0 qcmp
@@ -83,12 +84,11 @@ let hyst_rc_mv = vupk - vdnk
 let kcm = (v(kp) + v(kn))/2
 meas tran kick_pp pp kcm from=3000n to=3100n
 let kick_cm_mv = kick_pp*1e3
-* clock to output: OUT's first rise on the up ramp, from the clock edge before it (edges at
-* 10 ns + k 20 ns, mid-swing 50 ps later)
+* clock to output: the decision at 8270 ns, +8 mV after -8 mV (OUT rises whatever the
+* sample's offset; on the ramps the first decision past the threshold resolves slowly)
 let hv = vsup/2
-meas tran tq when v(out)=$&hv rise=1 from=230n to=4230n
-let tedge = floor((tq - 10n)/20n)*20n + 10.05n
-let tclkq_ps = (tq - tedge)*1e12
+meas tran tq when v(out)=$&hv rise=1 from=8270n to=8290n
+let tclkq_ps = (tq - 8270.05n)*1e12
 meas tran ipw avg i(vdd0) from=10n to=210n
 let power_mw = -ipw*vsup*1e3
 echo "offset_mv = $&offset_mv"
