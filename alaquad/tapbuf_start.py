@@ -16,8 +16,8 @@ reads its log should fail on "IC on non-existent node".
                  step from its start to its mean, which shrinks the kick that the ring's first
                  cycles give the sensor's averages (a measured share, tuned at tt nominal on the
                  duty bench; it did not shrink the kick at ff: see A_SHARE).
-        loads:   the paths among buffers that are load replicas (alaquad/tapbuf_load.py), which
-                 have the chains but no sensor or corrector: only their chains' nodes are set.
+        taps:    the paths among buffers that are `tapbuf_tap` (spice/tapbuf.spice: S2's and S4's,
+                 the chains without the sensor and corrector): only their chains' nodes are set.
 
 The buffer (two cross-coupled chains, an SR-latch sensor of the pair's rising-edge error and one
 integrating corrector): its trim nodes C and the nodes D after them are latched by the cross
@@ -29,7 +29,9 @@ starts at a rail either way (the divider has no DC operating point with its cloc
 0.9 and 1.8 V). The sensor's averages MQ1, MQ (and MQB1, MQB)
 start at their settled common level (SENSE_CM, a share of VDD), so the corrector starts balanced and its mirror
 node OX takes its balanced level in the operating point; the integrator VC starts at the
-corner's settled level (CORRECTOR_START). First-cut buffers have none of these nodes.
+corner's settled level (CORRECTOR_START). A tapbuf_tap has none of these nodes.
+The quad bench starts its measured run from its first run's own state instead
+(alaquad/bench_state.py); this start serves the first run and the other benches.
 """
 
 from __future__ import annotations
@@ -58,12 +60,12 @@ FIRST_CUT_START = {"tt": (0.83, 0.83), "ss": (0.85, 0.85), "ff": (0.82, 0.82)}
 
 
 def start_ic(buffers: dict[str, bool | None], corner: str, vdd: float,
-             ring: tuple[float, float, float] | None = None, loads: tuple[str, ...] = ()) -> str:
+             ring: tuple[float, float, float] | None = None, taps: tuple[str, ...] = ()) -> str:
     """Deck lines that start each listed tap buffer at a rail-latched, balanced state."""
     if not buffers:
         raise ValueError("start_ic: no tap buffer instance given")
-    if set(loads) - set(buffers):
-        raise ValueError(f"start_ic: load replicas {sorted(set(loads) - set(buffers))} are not among the buffers")
+    if set(taps) - set(buffers):
+        raise ValueError(f"start_ic: taps {sorted(set(taps) - set(buffers))} are not among the buffers")
     if not 1.0 < vdd < 2.5:
         raise ValueError(f"start_ic: vdd {vdd} V is not a supply of this IP")
     vc = CORRECTOR_START.get(corner, CORRECTOR_START["tt"])
@@ -85,7 +87,7 @@ def start_ic(buffers: dict[str, bool | None], corner: str, vdd: float,
         # set through D, the output inverter's input: D opposite to OUT, C with OUT
         nodes += [f"v({path}.cp)={outp}", f"v({path}.cn)={outn}",
                   f"v({path}.dp)={outn}", f"v({path}.dn)={outp}"]
-        if path not in loads:
+        if path not in taps:
             nodes += [f"v({path}.mq1)={half}", f"v({path}.mqb1)={half}",
                       f"v({path}.mq)={half}", f"v({path}.mqb)={half}",
                       f"v({path}.vc)={vc:.4f}"]

@@ -57,3 +57,35 @@ def test_no_instance_or_a_wrong_supply_is_refused():
         start_ic({}, "tt", 1.8)
     with pytest.raises(ValueError):
         start_ic({"xti": True}, "tt", 18.0)       # mV taken for V
+
+
+def test_start_of_taps_and_input_nodes():
+    # Catches: sensor or corrector nodes set in a tapbuf_tap (ngspice: IC on non-existent node),
+    # the input nodes' shift on the wrong chain or with the wrong sign.
+    from alaquad.tapbuf_start import A_RUN, A_SHARE
+    hi, lo, mean = 0.88, 0.106, 0.57
+    v = ic_values(start_ic({"xti": True, "xt2": False, "xtn": None}, "tt", 1.8, ring=(hi, lo, mean),
+                           taps=("xt2",)))
+    assert "xt2.vc" not in v and "xt2.mq" not in v and "xti.vc" in v
+    a = A_RUN["tt"]
+    # xti: INP starts high, so AN (fed by INP) starts above its running level, AP below
+    assert v["xti.an"] == pytest.approx(a + A_SHARE * (hi - mean), abs=1e-4)
+    assert v["xti.ap"] == pytest.approx(a + A_SHARE * (lo - mean), abs=1e-4)
+    assert v["xt2.an"] == pytest.approx(a + A_SHARE * (lo - mean), abs=1e-4)
+    assert "xtn.an" not in v and "xtn.ap" not in v          # inputs left free: no shift
+    with pytest.raises(ValueError):
+        start_ic({"xti": True}, "tt", 1.8, taps=("xt2",))
+    with pytest.raises(ValueError):
+        start_ic({"xti": True}, "tt", 1.8, ring=(0.1, 0.88, 0.57))
+
+
+def test_every_node_named_in_a_tap_is_a_node_of_tapbuf_tap():
+    import pathlib
+    text = (pathlib.Path(__file__).resolve().parents[1] / "spice" / "tapbuf.spice").read_text()
+    body = re.search(r"^\.subckt tapbuf_tap (.*?)$(.*?)^\.ends tapbuf_tap", text, re.M | re.S)
+    ports = set(body.group(1).lower().split())
+    words = set(body.group(2).lower().split())
+    v = ic_values(start_ic({"xt": False}, "tt", 1.8, ring=(0.88, 0.106, 0.57), taps=("xt",)))
+    for k in v:
+        node = k.split(".", 1)[1]
+        assert node in words and node not in ports, node
