@@ -123,22 +123,25 @@ cwd D VSS 2f $ est. wire load
 xm4n OUT D VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ i4: 150 fF of spine and ~40 fF of sensor
 xm4p OUT D VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ p/n 2.3 centres the duty on the ring (-0.25 % a um of p)
 cwo OUT VSS 3f $ est. wire load
-* trim: the half unit is a minimum NMOS switch into a PMOS gate cap 0.525 um wide (S/D/well at
+* trim: the half unit is a minimum NMOS switch into a PMOS gate cap 0.68 um wide (S/D/well at
 * VDD, inverted over the 0..1.1 V the switch passes); the unit is two of them, bit k 2^k units.
-* The cap is 1.25 times the first unit's 0.42 um (design review B3: with the I bank as the trim's
-* other half the range must hold the code's mean and 4 sigma), so HALF is still exactly half.
+* The unit is 1.25 times the first one's (design review B3: with the I bank as the trim's other
+* half the range must hold the code's mean and 4 sigma), so HALF is still exactly half. The
+* switch itself carries about 0.7 ps of the first unit's 1.22 ps at tt, so the cap grows 1.62
+* times (0.42 to 0.68 um) for 1.25: 0.525 um gave 1.09 (buffer bench at tt: LSB 1.216 / 1.321 /
+* 1.563 / 1.628 ps and range 35.5 / 39.2 / 45.8 / 47.9 ps at 0.42 / 0.525 / 0.72 / 0.78 um).
 xts0 C TRIM0 TU0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 $ 1 unit: two half units
-xtc0 VDD TU0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 nf=2 ad=0.1523 as=0.3045 pd=1.63 ps=3.26
+xtc0 VDD TU0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.36 l=0.15 nf=2 ad=0.1972 as=0.3944 pd=1.94 ps=3.88
 xts1 C TRIM1 TU1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26 $ 2 unit(s)
-xtc1 VDD TU1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 nf=4 ad=0.3045 as=0.4568 pd=3.26 ps=4.89
+xtc1 VDD TU1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.72 l=0.15 nf=4 ad=0.3944 as=0.5916 pd=3.88 ps=5.82
 xts2 C TRIM2 TU2 VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=8 ad=0.4872 as=0.609 pd=5.68 ps=7.1 $ 4 unit(s)
-xtc2 VDD TU2 VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=8 ad=0.609 as=0.7613 pd=6.52 ps=8.15
+xtc2 VDD TU2 VDD VDD sky130_fd_pr__pfet_01v8 w=5.44 l=0.15 nf=8 ad=0.7888 as=0.986 pd=7.76 ps=9.7
 xts3 C TRIM3 TU3 VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=16 ad=0.9744 as=1.0962 pd=11.36 ps=12.78 $ 8 unit(s)
-xtc3 VDD TU3 VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 nf=16 ad=1.218 as=1.3703 pd=13.04 ps=14.67
+xtc3 VDD TU3 VDD VDD sky130_fd_pr__pfet_01v8 w=10.88 l=0.15 nf=16 ad=1.578 as=1.775 pd=15.52 ps=17.46
 xts4 C TRIM4 TU4 VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=32 ad=1.9488 as=2.0706 pd=22.72 ps=24.14 $ 16 unit(s)
-xtc4 VDD TU4 VDD VDD sky130_fd_pr__pfet_01v8 w=16.8 l=0.15 nf=32 ad=2.436 as=2.5883 pd=26.08 ps=27.71
+xtc4 VDD TU4 VDD VDD sky130_fd_pr__pfet_01v8 w=21.76 l=0.15 nf=32 ad=3.155 as=3.352 pd=31.04 ps=32.98
 xtsh C HALF TH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half unit
-xtch VDD TH VDD VDD sky130_fd_pr__pfet_01v8 w=0.525 l=0.15 nf=1 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
+xtch VDD TH VDD VDD sky130_fd_pr__pfet_01v8 w=0.68 l=0.15 nf=1 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
 .ends tapbuf_half
 
 * e sensor: an SR latch whose nodes are pulled low directly by NMOS stacks, QB at OUTP rising and Q
