@@ -129,8 +129,11 @@ E_TOL = 0.2e-12            # s: a pair's 12-cycle e moving less is flat (2.5 sig
 JUDGED = 25                # cycles of the judged windows (24 whole I cycles, at least 20)
 BANDS_TRIED = 3
 # The first run: flat by its own tolerances for FIRST_N_FLAT windows in a row; failing past T_FIRST.
-FIRST_E_TOL = 0.2e-12
-FIRST_SETTLE_TOL = 3e-4
+# Half the measured run's: at E_TOL and SETTLE_TOL themselves the first run ended while e still
+# moved 0.1 to 0.15 ps a window, and one of ten measured runs at tt then opened 0.25 ps and
+# 0.42 mV from it (tt sample 10, 2026-12-22), past the check.
+FIRST_E_TOL = 0.1e-12
+FIRST_SETTLE_TOL = 1.5e-4
 FIRST_N_FLAT = 2
 T_FIRST = {"tt": 450e-9, "ss": 550e-9, "ff": 450e-9}
 # The measured run: its first window ends at T_W1 (13 rising edges of every output from time 0),
