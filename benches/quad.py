@@ -40,8 +40,9 @@ mismatch; only the start, the saved vectors, the numerics and the .control diffe
    output's mean over its own last 12 cycles and each pair's e; from the second window on a
    frequency more than 0.1 % off 750 MHz moves VCTRL by the secant (or the table's slope; six
    moves at most; a VCTRL outside 0.2..0.8 vdd tries the next band, three at most; the window
-   after a move is not read). The run ends once FIRST_N_FLAT windows in a row were flat by the
-   first run's tolerances (FIRST_E_TOL, FIRST_SETTLE_TOL), or fails at T_FIRST. At its
+   after a move is not read). The run ends once FIRST_N_FLAT windows in a row were flat (each
+   clock's mean within FIRST_SETTLE_TOL of vdd, each corrector's VC within FIRST_VC_TOL), or
+   fails at T_FIRST. At its
    end it prints every node's value at its last time point (one instant, a window's end), its
    last window's means and e, and VCTRL.
 2. quad_run.sp, the measured run, at NUMERICS: from that state by `.ic` on every node (without
@@ -128,12 +129,15 @@ SETTLE_TOL = 3e-4          # of vdd: an output's 12-cycle mean moving less is fl
 E_TOL = 0.2e-12            # s: a pair's 12-cycle e moving less is flat (2.5 sigma of its noise)
 JUDGED = 25                # cycles of the judged windows (24 whole I cycles, at least 20)
 BANDS_TRIED = 3
-# The first run: flat by its own tolerances for FIRST_N_FLAT windows in a row; failing past T_FIRST.
-# Half the measured run's: at E_TOL and SETTLE_TOL themselves the first run ended while e still
-# moved 0.1 to 0.15 ps a window, and one of ten measured runs at tt then opened 0.25 ps and
-# 0.42 mV from it (tt sample 10, 2026-12-22), past the check.
-FIRST_E_TOL = 0.1e-12
-FIRST_SETTLE_TOL = 1.5e-4
+# The first run: flat for FIRST_N_FLAT windows in a row, failing past T_FIRST. Flat: each clock's
+# mean within SETTLE_TOL of vdd, and each corrector's integrator VC (the slow loop's state) within
+# FIRST_VC_TOL a window, 0.05 ps of e at the steering's 0.17 ps a mV. Not e itself: by e at E_TOL
+# the first run ended while e still moved 0.1 to 0.15 ps a window, and one of ten measured runs at
+# tt then opened 0.25 ps from it (tt sample 10, 2026-12-22); at half E_TOL one of ten at ff never
+# ended, its 12-cycle e moving 0.1 to 0.3 ps a window with VC still within 0.4 mV (ff sample 1).
+FIRST_SETTLE_TOL = SETTLE_TOL
+FIRST_VC_TOL = 0.3e-3
+FIRST_VC = ("xti.vc", "xtq.vc")
 FIRST_N_FLAT = 2
 T_FIRST = {"tt": 450e-9, "ss": 550e-9, "ff": 450e-9}
 # The measured run: its first window ends at T_W1 (13 rising edges of every output from time 0),
@@ -345,7 +349,8 @@ def write_deck(rundir: Path, name: str, title: str, header: str, netlist: str, b
 
 
 def control_windows(vdd: float, kv: float | None, t_limit: str, name: str, back: float,
-                    e_tol: float, settle_tol: float, n_flat: int, first_check: bool = False) -> list[str]:
+                    e_tol: float | None, settle_tol: float, n_flat: int, first_check: bool = False,
+                    vc: tuple[str, ...] = (), vc_tol: float = 0.0) -> list[str]:
     """.control lines: a loop of settling windows, entered at a window's end (h_tnow set; h_p_C
     and h_q_C, each clock's last mean and each pair's last e, set: -1 for none yet).
 
@@ -353,7 +358,8 @@ def control_windows(vdd: float, kv: float | None, t_limit: str, name: str, back:
     each clock output's mean over its own last 12 cycles (rising edge to rising edge, so no part
     cycle enters) and each pair's rising-edge error e over the same 12 cycles of its OUTP,
     looking back `back` seconds from the window's end. A window in which no output's mean moved
-    by more than settle_tol of vdd and no pair's e by more than e_tol counts as flat. With kv
+    by more than settle_tol of vdd, no pair's e by more than e_tol (unless None) and no node of
+    `vc` by more than vc_tol (V) counts as flat. With kv
     (Hz/V), from the loop's second window on, a frequency more than F_TOL off 750 MHz moves
     VCTRL by (750 MHz - f) / kv (kv: the secant of the last two clean readings, or the table's)
     and restarts the count. Ends at n_flat flat
@@ -363,7 +369,7 @@ def control_windows(vdd: float, kv: float | None, t_limit: str, name: str, back:
     window as `NAME window K: ...`."""
     half = vdd / 2
     lines = ["let h_state = 0", "let h_k = 0", "let h_flat = 0", "let h_skip = 0", "let h_vp = -1",
-             "let h_fp = 0"]
+             "let h_fp = 0"] + [f"let h_c{j} = -10" for j in range(len(vc))]
     lines += [
         "while h_state = 0",
         f"  let h_td = h_tnow - {back:.6g}",
@@ -418,6 +424,16 @@ def control_windows(vdd: float, kv: float | None, t_limit: str, name: str, back:
                 "  end",
                 f"  let h_q_{c} = h_e",
             ]
+    # each node of vc at the window's end, and its largest move from the last window's
+    lines += ["  let h_cmax = 0", "  let h_nv = length(time) - 1"]
+    for j, node in enumerate(vc):
+        lines += [
+            f"  let h_x = v({node})[h_nv]",
+            f"  if abs(h_x - h_c{j}) > h_cmax",
+            f"    let h_cmax = abs(h_x - h_c{j})",
+            "  end",
+            f"  let h_c{j} = h_x",
+        ]
     lines += [
         "  let h_k = h_k + 1",
         f"  echo \"{name} window $&h_k: to $&h_tnow, vctrl $&h_vc, f $&h_f, largest move $&h_dmax\"",
@@ -426,10 +442,20 @@ def control_windows(vdd: float, kv: float | None, t_limit: str, name: str, back:
         f"  if h_dmax >= {settle_tol * vdd:.6g}",
         "    let h_flat = 0",
         "  end",
-        f"  if h_emax >= {e_tol:.6g}",
-        "    let h_flat = 0",
-        "  end",
     ]
+    if e_tol is not None:
+        lines += [
+            f"  if h_emax >= {e_tol:.6g}",
+            "    let h_flat = 0",
+            "  end",
+        ]
+    if vc:
+        lines += [
+            f"  echo \"{name} window $&h_k: largest move of VC $&h_cmax\"",
+            f"  if h_cmax >= {vc_tol:.6g}",
+            "    let h_flat = 0",
+            "  end",
+        ]
     if first_check:
         lines += [
             "  if h_k = 1",
@@ -521,8 +547,8 @@ def first_control(corner: str, vdd: float, v0: float, nodes: list[str]) -> list[
         "let h_tv = time",
         "let h_tnow = h_tv[length(h_tv) - 1]",
     ]
-    lines += control_windows(vdd, kv, f"{t_first:.6g}", "first", BACK, FIRST_E_TOL, FIRST_SETTLE_TOL,
-                             FIRST_N_FLAT)
+    lines += control_windows(vdd, kv, f"{t_first:.6g}", "first", BACK, None, FIRST_SETTLE_TOL,
+                             FIRST_N_FLAT, vc=FIRST_VC, vc_tol=FIRST_VC_TOL)
     lines += [
         "echo \"search_iter = $&h_it\"",
         "echo \"search_vctrl = $&h_vc\"",
@@ -976,7 +1002,7 @@ def first_run(rundir: Path, header: str, netlist: str, corner: str, vdd: float, 
         raise BenchError("the first run's VCTRL search found no step to 750 MHz")
     if state != 1:
         raise BenchError(f"the first run had not settled by {T_FIRST.get(corner, 0) * 1e9:.0f} ns "
-                         f"(FIRST_E_TOL {FIRST_E_TOL * 1e12:g} ps, FIRST_SETTLE_TOL {FIRST_SETTLE_TOL:g} of vdd)")
+                         f"(VC within {FIRST_VC_TOL * 1e3:g} mV, the means within {FIRST_SETTLE_TOL:g} of vdd)")
     if steps > first_budget:
         raise BenchError(f"the first run took {steps} time steps, over its budget of {first_budget}")
     first = {f"mean_{c}": value_of(log, f"h_p_{c}") for c in CLOCKS}

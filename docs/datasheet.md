@@ -157,9 +157,9 @@ buffers bring the loop's power at tt from 7.47 to 13.48 mW (loop bench, CI run o
 28422ee), within the 16 mW row; with the detector sized for mismatch it is 14.05 mW (CI runs of
 commits a7cc440 and 83a6442).
 
-In the duty and quad benches S2's and S4's buffers are load replicas, `tapbuf_load`, generated
-by `alaquad/tapbuf_load.py` from this subcircuit: the same chains, trims and cross inverters,
-without the sensor, its averages, the corrector and the steering. No row reads their outputs.
+In the quad bench S2's and S4's buffers are `tapbuf_tap`, as in the top (design review B2): the
+same chains, trims and cross inverters, without the sensor, its averages, the corrector and the
+steering. No row reads their outputs. A/B at tt, nominal, against full buffers there (AB_NOTE).
 
 On the ring, with the correctors settled (duty and quad benches with T_MAX 450 ns and no step
 budget, ten samples at each corner, the circuits of commit 053bc83, design runs of 2026-12-22;
@@ -663,8 +663,7 @@ runs it in a clean clone after the unit tests (`make test`). The benches:
 | noise | command (`model/noise.py`) | bias, cp, lpf, pfd, vref, v2i, csa_ring, tapbuf | jitter_ps and each source's share |
 | logic | command (`benches/logic.py`), no corner | rtl/ and tb/ in Icarus | failures, cases, x_after_reset |
 | pd | deck (`benches/pd.sp`) | the whole top, PD high | idd_ua and each block's share |
-| duty | command (`benches/duty.py`), ten samples a corner | bias, vref, v2i, csa_ring, the I and Q tap buffers, S2's and S4's as load replicas, the top's wire loads | min_pct, max_pct, pair_duty_pct, rise_skew_ps, skew_ps, their drifts, steps |
-| quad | command (`benches/quad.py`), ten samples a corner | the duty bench's path with qdet, qcmp clocked by QCLK as the logic gives it, the divider's input gates | before_deg, after_deg, the trim's decisions and margins, steps |
+| quad | command (`benches/quad.py`), ten samples a corner | bias, vref, v2i, csa_ring, the I and Q tap buffers with their trim sources, S2's and S4's `tapbuf_tap`, the top's wire loads and spine, qdet, qcmp clocked by QCLK as the logic gives it, the divider's input gates | the duty figures (min_pct, max_pct, pair_duty_pct, rise_skew_ps, skew_ps, each duty, e and crossing skew) and before_deg from the settled window before the search, after_deg, k, half, qcal_fail, trim_used_pct, the decisions and margins, steps and CPU of each phase |
 
 The loop bench fits the loop's model near lock first (the pump, filter, window detector and
 timing, the band that the logic's search keeps, and that band's curve at three points near its
@@ -675,10 +674,15 @@ stops early. At ss and ff, where the whole loop would take over its time, the sp
 two runs serve in its place: the settling run with the oscillator and divider fitted at the
 corner (the PFD, pump and filter on transistors), then ten reference cycles on transistors alone
 started from the settling run's settled state, which must show 15 divider clock edges in every
-cycle and first errors within the lock row (design review C7). The duty and quad benches hold
-the ring at 750 MHz by its control voltage and settle by rule within the corner's T_MAX (the
-simulated time the step budget buys); a run that has not settled, or passes its budget, fails
-(the quad bench then runs no search, or stops it). The planted faults are patches in
+cycle and first errors within the lock row (design review C7). The quad bench holds the ring at
+750 MHz by its control voltage and starts each sample from its own running state (design review
+B1): a first run of the same deck and seed settles from the table start (VCTRL's search, the
+correctors), and the measured run starts from every node of its last time point by `.ic`, VCTRL
+fixed; its first window must match the first run's last one within the settling tolerances
+(0.2 ps of e, 0.03 % of duty), its settled window before the search gives the duty figures and
+before_deg, then the search by the trim rule and the window after it. A run that does not match,
+has not settled, or passes its step budget fails (the measured run then runs no search, or
+stops it). The planted faults are patches in
 `tests/faults/`, applied by `signoff run` to a copy. The block benches (`blocks/blocks.toml`,
 `make blocks CORNER=...`), among them the start-up bench (`benches/startup.sp`: the whole top
 from PD) and the corrector's offset (`tapbuf_offset`), are design benches, not sign-off.

@@ -697,3 +697,11 @@ Pump bench (benches/cp.sp, tt) for reference: DC mismatch -1.6 % at 0.85 V (DN s
   Sizing tried on that bench (20 samples at tt; not kept): the sensor's stacks 30 / 40 µm wide
   instead of 20 gave 0.44 / 0.42 ps σ at VDD/2 against 0.52, the latch's PMOS at 6 µm 0.63 ps; a
   small gain for 15 to 30 fF more on each output.
+## Seventh round: the quad bench from one settled start a sample (schematic, 2026-12-22)
+
+- Quad bench, tt sample 10 (`signoff sim signoff/alaquad.toml quad --corner tt --samples 10`,
+  commit 52c3a9e): the measured run's first window opened 0.25 ps of e and 0.42 mV of a clock's
+  mean from the first run's last one, past the hand-over check's 0.2 ps. Cause: the first run
+  ended by the measured run's own tolerances while e still moved 0.1 to 0.15 ps a window. Fix:
+  the first run settles to half of them (0.1 ps, 0.015 % of duty); rerun from the same sample's
+  deck it opened 0.14 ps and 0.20 mV and the run was judged (commit 48121e1).
