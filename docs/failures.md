@@ -702,6 +702,9 @@ Pump bench (benches/cp.sp, tt) for reference: DC mismatch -1.6 % at 0.85 V (DN s
 - Quad bench, tt sample 10 (`signoff sim signoff/alaquad.toml quad --corner tt --samples 10`,
   commit 52c3a9e): the measured run's first window opened 0.25 ps of e and 0.42 mV of a clock's
   mean from the first run's last one, past the hand-over check's 0.2 ps. Cause: the first run
-  ended by the measured run's own tolerances while e still moved 0.1 to 0.15 ps a window. Fix:
-  the first run settles to half of them (0.1 ps, 0.015 % of duty); rerun from the same sample's
-  deck it opened 0.14 ps and 0.20 mV and the run was judged (commit 48121e1).
+  ended by the measured run's own tolerances while e still moved 0.1 to 0.15 ps a window. First
+  fix, half those tolerances (commit 48121e1): tt sample 10 then opened 0.14 ps and was judged,
+  but ff sample 1's first run never ended (450 ns): its 12-cycle e moved 0.1 to 0.3 ps a window
+  while both correctors' VC stayed within 0.4 mV. Fix: the first run ends when each corrector's
+  integrator VC, the slow loop's state, moves less than 0.3 mV a window (0.05 ps of e) and the
+  clocks' means less than 0.03 % of duty, two windows in a row (commit 665e5f7).
