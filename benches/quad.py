@@ -41,7 +41,7 @@ mismatch; only the start, the saved vectors, the numerics and the .control diffe
    frequency more than 0.1 % off 750 MHz moves VCTRL by the secant (or the table's slope; six
    moves at most; a VCTRL outside 0.2..0.8 vdd tries the next band, three at most; the window
    after a move is not read). The run ends once FIRST_N_FLAT windows in a row were flat (each
-   clock's mean within FIRST_SETTLE_TOL of vdd, each corrector's VC within FIRST_VC_TOL), or
+   clock's mean within FIRST_SETTLE_TOL of vdd, each corrector's VC - OX within FIRST_VC_TOL), or
    fails at T_FIRST. At its
    end it prints every node's value at its last time point (one instant, a window's end), its
    last window's means and e, and VCTRL.
@@ -130,14 +130,16 @@ E_TOL = 0.2e-12            # s: a pair's 12-cycle e moving less is flat (2.5 sig
 JUDGED = 25                # cycles of the judged windows (24 whole I cycles, at least 20)
 BANDS_TRIED = 3
 # The first run: flat for FIRST_N_FLAT windows in a row, failing past T_FIRST. Flat: each clock's
-# mean within SETTLE_TOL of vdd, and each corrector's integrator VC (the slow loop's state) within
-# FIRST_VC_TOL a window, 0.05 ps of e at the steering's 0.17 ps a mV. Not e itself: by e at E_TOL
-# the first run ended while e still moved 0.1 to 0.15 ps a window, and one of ten measured runs at
-# tt then opened 0.25 ps from it (tt sample 10, 2026-12-22); at half E_TOL one of ten at ff never
-# ended, its 12-cycle e moving 0.1 to 0.3 ps a window with VC still within 0.4 mV (ff sample 1).
+# mean within SETTLE_TOL of vdd, and each corrector's steering input VC - OX (the slow loop's
+# state; its mean over the window) within FIRST_VC_TOL, 0.05 ps of e at the steering's 0.18 ps a
+# mV. Not e itself: by e at E_TOL the first run ended while e still moved 0.1 to 0.15 ps a window,
+# and one of ten measured runs at tt then opened 0.25 ps from it (tt sample 10, 2026-12-22); at
+# half E_TOL one of ten at ff never ended, its 12-cycle e moving 0.1 to 0.3 ps a window with VC
+# within 0.4 mV (ff sample 1). Nor VC alone: VC and OX settle together in common mode (4 mV a
+# window at 140 ns, tt), which e does not see.
 FIRST_SETTLE_TOL = SETTLE_TOL
 FIRST_VC_TOL = 0.3e-3
-FIRST_VC = ("xti.vc", "xtq.vc")
+FIRST_VC = (("xti.vc", "xti.ox"), ("xtq.vc", "xtq.ox"))
 FIRST_N_FLAT = 2
 T_FIRST = {"tt": 450e-9, "ss": 550e-9, "ff": 450e-9}
 # The measured run: its first window ends at T_W1 (13 rising edges of every output from time 0),
@@ -185,7 +187,7 @@ T_EDGE = 100e-12           # QCLK's edges (through 100 ohm)
 # the vectors the measured run's figures read
 SAVE = ("ip", "in", "qp", "qn", "vx", "vxb", "qclk", "qc", "s1p", "s1n")
 # the first run's vectors written for the record
-FIRST_SAVE = ("ip", "in", "qp", "qn", "s1p", "s1n", "xti.vc", "xtq.vc", "vx", "vxb")
+FIRST_SAVE = ("ip", "in", "qp", "qn", "s1p", "s1n", "xti.vc", "xti.ox", "xtq.vc", "xtq.ox", "vx", "vxb")
 
 
 class BenchError(RuntimeError):
@@ -350,7 +352,7 @@ def write_deck(rundir: Path, name: str, title: str, header: str, netlist: str, b
 
 def control_windows(vdd: float, kv: float | None, t_limit: str, name: str, back: float,
                     e_tol: float | None, settle_tol: float, n_flat: int, first_check: bool = False,
-                    vc: tuple[str, ...] = (), vc_tol: float = 0.0) -> list[str]:
+                    vc: tuple[tuple[str, str], ...] = (), vc_tol: float = 0.0) -> list[str]:
     """.control lines: a loop of settling windows, entered at a window's end (h_tnow set; h_p_C
     and h_q_C, each clock's last mean and each pair's last e, set: -1 for none yet).
 
@@ -358,8 +360,8 @@ def control_windows(vdd: float, kv: float | None, t_limit: str, name: str, back:
     each clock output's mean over its own last 12 cycles (rising edge to rising edge, so no part
     cycle enters) and each pair's rising-edge error e over the same 12 cycles of its OUTP,
     looking back `back` seconds from the window's end. A window in which no output's mean moved
-    by more than settle_tol of vdd, no pair's e by more than e_tol (unless None) and no node of
-    `vc` by more than vc_tol (V) counts as flat. With kv
+    by more than settle_tol of vdd, no pair's e by more than e_tol (unless None) and no difference
+    of two nodes in `vc` (each a window's mean) by more than vc_tol (V) counts as flat. With kv
     (Hz/V), from the loop's second window on, a frequency more than F_TOL off 750 MHz moves
     VCTRL by (750 MHz - f) / kv (kv: the secant of the last two clean readings, or the table's)
     and restarts the count. Ends at n_flat flat
@@ -424,11 +426,19 @@ def control_windows(vdd: float, kv: float | None, t_limit: str, name: str, back:
                 "  end",
                 f"  let h_q_{c} = h_e",
             ]
-    # each node of vc at the window's end, and its largest move from the last window's
-    lines += ["  let h_cmax = 0", "  let h_nv = length(time) - 1"]
-    for j, node in enumerate(vc):
+    # each difference in vc over the ring's window, and its largest move from the last window's
+    lines += ["  let h_cmax = 0",
+              "  let h_ra = -1",
+              "  let h_rb = -1",
+              "  meas tran h_ra when v(s1p)=v(s1n) rise=1 td=$&h_td",
+              f"  meas tran h_rb when v(s1p)=v(s1n) rise={WINDOW + 1} td=$&h_td"]
+    for j, (a, b) in enumerate(vc):
         lines += [
-            f"  let h_x = v({node})[h_nv]",
+            "  let h_ya = -10",
+            "  let h_yb = -10",
+            f"  meas tran h_ya avg v({a}) from=$&h_ra to=$&h_rb",
+            f"  meas tran h_yb avg v({b}) from=$&h_ra to=$&h_rb",
+            "  let h_x = h_ya - h_yb",
             f"  if abs(h_x - h_c{j}) > h_cmax",
             f"    let h_cmax = abs(h_x - h_c{j})",
             "  end",
@@ -451,7 +461,7 @@ def control_windows(vdd: float, kv: float | None, t_limit: str, name: str, back:
         ]
     if vc:
         lines += [
-            f"  echo \"{name} window $&h_k: largest move of VC $&h_cmax\"",
+            f"  echo \"{name} window $&h_k: largest move of VC - OX $&h_cmax\"",
             f"  if h_cmax >= {vc_tol:.6g}",
             "    let h_flat = 0",
             "  end",
@@ -1002,7 +1012,7 @@ def first_run(rundir: Path, header: str, netlist: str, corner: str, vdd: float, 
         raise BenchError("the first run's VCTRL search found no step to 750 MHz")
     if state != 1:
         raise BenchError(f"the first run had not settled by {T_FIRST.get(corner, 0) * 1e9:.0f} ns "
-                         f"(VC within {FIRST_VC_TOL * 1e3:g} mV, the means within {FIRST_SETTLE_TOL:g} of vdd)")
+                         f"(VC - OX within {FIRST_VC_TOL * 1e3:g} mV, the means within {FIRST_SETTLE_TOL:g} of vdd)")
     if steps > first_budget:
         raise BenchError(f"the first run took {steps} time steps, over its budget of {first_budget}")
     first = {f"mean_{c}": value_of(log, f"h_p_{c}") for c in CLOCKS}

@@ -159,7 +159,14 @@ commits a7cc440 and 83a6442).
 
 In the quad bench S2's and S4's buffers are `tapbuf_tap`, as in the top (design review B2): the
 same chains, trims and cross inverters, without the sensor, its averages, the corrector and the
-steering. No row reads their outputs. A/B at tt, nominal, against full buffers there (AB_NOTE).
+steering. No row reads their outputs. A/B at tt, nominal, against full buffers there (the quad
+bench's first run and its settled window before the search, in a scratch copy of the deck;
+design runs of commit 48121e1's circuits, 2026-12-22, schematic): e 0.044 / 0.120 ps (I / Q)
+with the taps against 0.017 / 0.120 ps, duties of I, IB, Q, QB within 0.004 % (50.163, 50.156,
+50.169, 50.151 % against 50.159, 50.159, 50.168, 50.150 %), before_deg 0.053 against 0.020°
+(0.12 ps of spacing, within the window's noise), the pairs' duty term 0.0001 % in both: within
+the 0.06 ps and 0.01 % that the load replicas gave. The ring runs 0.6 % faster with the taps at
+one VCTRL (754.8 MHz at 0.421 V; VCTRL 0.3915 against 0.4210 V for 750 MHz), as with the replicas.
 
 On the ring, with the correctors settled (duty and quad benches with T_MAX 450 ns and no step
 budget, ten samples at each corner, the circuits of commit 053bc83, design runs of 2026-12-22;
