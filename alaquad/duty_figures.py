@@ -29,6 +29,8 @@ PAIRS = {"I": ("ip", "in"), "Q": ("qp", "qn")}
 # 0.05 ps of e, so a half-to-half move of |eI| + |eQ| has about 0.09 ps rms without any
 # settling: 0.25 ps (1/5 of the 1.3 ps rows) keeps false alarms near 0.5 %; the duty figures
 # take a tenth of duty_match's 0.25 % and 0.05 % (a fortieth of the duty rows' 2 % margin).
+# With this release's buffer a 12-cycle e carries 0.07 to 0.1 ps of window noise (tt sample 2,
+# 2026-12-22), so the quad bench judges over 49 cycles, halves of 24.
 DRIFT_TOL = {"min_pct": 0.05, "max_pct": 0.05, "pair_duty_pct": 0.025, "rise_skew_ps": 0.25,
              "skew_ps": 0.25}
 ROWS = tuple(DRIFT_TOL)

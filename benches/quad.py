@@ -49,8 +49,9 @@ mismatch; only the start, the saved vectors, the numerics and the .control diffe
    uic; the operating point solves the devices' internal nodes), VCTRL fixed at the first run's.
    Its first window (ending at T_W1) must match the first run's last window within the settling
    tolerances (each clock's mean within SETTLE_TOL of vdd, each pair's e within E_TOL): else the
-   deck runs no search and the bench fails. Further windows until N_FLAT flat in a row (by 
-   T_SETTLE, else it fails); the judged window is the last JUDGED cycles there.
+   deck runs no search and the bench fails. Further windows until N_FLAT flat in a row and
+   JUDGED cycles run (by T_SETTLE, else it fails); the judged window is the last JUDGED cycles
+   there.
    a. the duty figures and before_deg over the judged window (untrimmed: k = 0, HALF off);
       each of them over the window's halves must be flat (DRIFT_TOL, DRIFT_DEG).
    b. the trim search inside the transient (stop / alter / resume), with the logic's rule
@@ -64,8 +65,8 @@ mismatch; only the start, the saved vectors, the numerics and the .control diffe
       cross zero before it settles (see TAU_DET), and at most the detector's settling from the
       code's move. The deck reads QCMP T_READ after each rising edge and changes the code there.
       The deck's codes are replayed here by the same rule and must agree.
-   c. after the last decision, settling windows again (no VCTRL move); after_deg over the last
-      JUDGED cycles once settled.
+   c. after the last decision, settling windows again (no VCTRL move) until N_FLAT flat in a row
+      and JUDGED cycles after the last read-out; after_deg over the last JUDGED cycles there.
 Figures (`name = number`): before_deg, after_deg, their drifts; the duty figures of the judged
 window before the search (alaquad/duty_figures.py): min_pct, max_pct, pair_duty_pct,
 rise_skew_ps, skew_ps and their drifts, duty_i_pct, duty_ib_pct, duty_q_pct, duty_qb_pct,
@@ -127,7 +128,13 @@ BACK = 1.25 * (WINDOW + 1.2) * T_RING   # a window's reach back from its end: 13
 N_FLAT = 2                 # flat windows in a row that end the settling
 SETTLE_TOL = 3e-4          # of vdd: an output's 12-cycle mean moving less is flat (0.03 % duty)
 E_TOL = 0.2e-12            # s: a pair's 12-cycle e moving less is flat (2.5 sigma of its noise)
-JUDGED = 25                # cycles of the judged windows (24 whole I cycles, at least 20)
+# The judged windows: JUDGED cycles (48 whole I cycles, at least 20), each figure also over its
+# halves (24 cycles each) for its drift. With 25 cycles the halves' 12-cycle e carried 0.07 to
+# 0.1 ps of window noise each (tt sample 2, 2026-12-22), so |eI| + |eQ| moved about 0.14 ps rms
+# between halves against its 0.25 ps drift tolerance, and one of five runs failed by noise
+# alone (0.2523 ps); twice the cycles take the noise down by 1.4 and read a drift over twice
+# the time.
+JUDGED = 49
 BANDS_TRIED = 3
 # The first run: flat for FIRST_N_FLAT windows in a row, failing past T_FIRST. Flat: each clock's
 # mean within SETTLE_TOL of vdd, and each corrector's steering input VC - OX (the slow loop's
@@ -145,7 +152,8 @@ T_FIRST = {"tt": 450e-9, "ss": 550e-9, "ff": 450e-9}
 # The measured run: its first window ends at T_W1 (13 rising edges of every output from time 0),
 # then windows of 12 cycles up to T_SETTLE.
 T_W1 = (WINDOW + 2) * T_RING
-T_SETTLE = T_W1 + 4 * WINDOW * T_RING
+T_SETTLE = T_W1 + 6 * WINDOW * T_RING
+T_JUDGED_MIN = JUDGED * T_RING + 1e-9   # a judged window's reach back from its end, at least
 # Budgets in time steps (see the docstring).
 FIRST_BUDGET = {"tt": 40000, "ss": 40000, "ff": 50000}
 RUN_BUDGET = {"tt": 60000, "ss": 60000, "ff": 75000}
@@ -179,7 +187,7 @@ M0 = 8e-3                  # V: 3.6 sigma of the comparator's offset (2.2 mV, sp
 T_READ = 2e-9              # QCLK edge to read-out: the comparator's latch has settled
 N_REREAD = 4               # a read-out at neither rail is read again T_READ later, this often at most
 T_MARGIN = 0.5e-9          # settled to the first QCLK edge, at least
-T_AFTER_MAX = 100e-9       # the after phase's settling, at most
+T_AFTER_MAX = 130e-9       # the after phase's settling, at most
 DRIFT_DEG = 0.05           # settled: before_deg and after_deg move less over their window's halves
 MAX_DECISIONS = 9          # 6 SAR bits, the two checks, HALF
 K_HALF_RANGE = 30          # units of I-Q spacing: trim_used_pct = 100 k / 30
@@ -352,7 +360,8 @@ def write_deck(rundir: Path, name: str, title: str, header: str, netlist: str, b
 
 def control_windows(vdd: float, kv: float | None, t_limit: str, name: str, back: float,
                     e_tol: float | None, settle_tol: float, n_flat: int, first_check: bool = False,
-                    vc: tuple[tuple[str, str], ...] = (), vc_tol: float = 0.0) -> list[str]:
+                    vc: tuple[tuple[str, str], ...] = (), vc_tol: float = 0.0,
+                    t_min: str | None = None) -> list[str]:
     """.control lines: a loop of settling windows, entered at a window's end (h_tnow set; h_p_C
     and h_q_C, each clock's last mean and each pair's last e, set: -1 for none yet).
 
@@ -365,7 +374,8 @@ def control_windows(vdd: float, kv: float | None, t_limit: str, name: str, back:
     (Hz/V), from the loop's second window on, a frequency more than F_TOL off 750 MHz moves
     VCTRL by (750 MHz - f) / kv (kv: the secant of the last two clean readings, or the table's)
     and restarts the count. Ends at n_flat flat
-    windows in a row (h_state 1), where the next window would end past t_limit (a control
+    windows in a row (h_state 1; with t_min, a control expression, not before it), where the
+    next window would end past t_limit (a control
     expression, seconds; h_state 2), at VCTRL below 0.2 vdd (3) or above 0.8 vdd (4), after
     MAX_SEARCH moves (5), or, with first_check, when the first window is not flat (6). Prints each
     window as `NAME window K: ...`."""
@@ -523,6 +533,9 @@ def control_windows(vdd: float, kv: float | None, t_limit: str, name: str, back:
         "  if h_state = 0",
         f"    if h_flat >= {n_flat}",
         "      let h_state = 1",
+    ] + ([f"      if h_tnow < {t_min}",
+          "        let h_state = 0",
+          "      end"] if t_min else []) + [
         "    end",
         "  end",
         "  if h_state = 0",
@@ -835,7 +848,7 @@ def run_control(corner: str, vdd: float, first: dict[str, float], nmax: list[int
         "let h_tnow = h_tv[length(h_tv) - 1]",
     ]
     L += control_windows(vdd, None, f"{T_SETTLE:.6g}", "start", T_W1, E_TOL, SETTLE_TOL, N_FLAT,
-                         first_check=True)
+                         first_check=True, t_min=f"{T_JUDGED_MIN:.6g}")
     L += [
         "let h_n1 = length(time) - 1",
         "echo \"steps_settle = $&h_n1\"",
@@ -859,7 +872,7 @@ def run_control(corner: str, vdd: float, first: dict[str, float], nmax: list[int
         "    let h_tnow = h_tv[length(h_tv) - 1]",
     ]
     L += ["    " + x for x in control_windows(vdd, None, f"{T_AFTER_MAX:.6g} + tnow", "after", BACK, E_TOL,
-                                              SETTLE_TOL, N_FLAT)]
+                                              SETTLE_TOL, N_FLAT, t_min=f"tnow + {T_JUDGED_MIN:.6g}")]
     L += [
         "    echo \"after_state = $&h_state\"",
         "  end",
