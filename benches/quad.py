@@ -48,10 +48,10 @@ mismatch; only the start, the saved vectors, the numerics and the .control diffe
 2. quad_run.sp, the measured run, at NUMERICS: from that state by `.ic` on every node (without
    uic; the operating point solves the devices' internal nodes), VCTRL fixed at the first run's.
    Its first window (ending at T_W1) must match the first run's last window within the settling
-   tolerances (each clock's mean within SETTLE_TOL of vdd, each pair's e within E_TOL): else the
-   deck runs no search and the bench fails. Further windows until N_FLAT flat in a row and
-   JUDGED cycles run (by T_SETTLE, else it fails); the judged window is the last JUDGED cycles
-   there.
+   tolerances (each clock's mean within SETTLE_TOL of vdd, each corrector's VC - OX within
+   FIRST_VC_TOL, 0.05 ps of e): else the deck runs no search and the bench fails. Further
+   windows until N_FLAT flat in a row by the same rule and JUDGED cycles run (by T_SETTLE, else
+   it fails); the judged window is the last JUDGED cycles there.
    a. the duty figures and before_deg over the judged window (untrimmed: k = 0, HALF off);
       each of them over the window's halves must be flat (DRIFT_TOL, DRIFT_DEG).
    b. the trim search inside the transient (stop / alter / resume), with the logic's rule
@@ -73,7 +73,7 @@ rise_skew_ps, skew_ps and their drifts, duty_i_pct, duty_ib_pct, duty_q_pct, dut
 pair_i_pct, pair_q_pct (each pair's mean duty), e_i_ps, e_q_ps, skew_rf_*_ps and skew_fr_*_ps
 (each pair's crossing skews), dq_minus_di_pct; after_dq_minus_di_pct, ripple_mv; code (k),
 q_code, i_code, half, qcal_fail, trim_used_pct (100 k / 30, signed); decision_j, margin_mv_j,
-drift_mv_j, wait_j, early_j; start_move_mv and start_move_e_ps (the measured run's first window
+drift_mv_j, wait_j, early_j; start_move_mv, start_move_vc_mv and start_move_e_ps (the measured run's first window
 against the first run's last); f_mhz, vctrl_v, band, search_iter; steps and ngspice's CPU time
 of each phase: steps_first / cpu_first_s (the first run, every band tried), steps_settle /
 cpu_settle_s, steps_search / cpu_search_s, steps_after / cpu_after_s, steps (the measured run),
@@ -136,10 +136,14 @@ E_TOL = 0.2e-12            # s: a pair's 12-cycle e moving less is flat (2.5 sig
 # the time.
 JUDGED = 49
 BANDS_TRIED = 3
-# The first run: flat for FIRST_N_FLAT windows in a row, failing past T_FIRST. Flat: each clock's
-# mean within SETTLE_TOL of vdd, and each corrector's steering input VC - OX (the slow loop's
-# state; its mean over the window) within FIRST_VC_TOL, 0.05 ps of e at the steering's 0.18 ps a
-# mV. Not e itself: by e at E_TOL the first run ended while e still moved 0.1 to 0.15 ps a window,
+# The settling rule of every run (the first, the measured run's start and its after phase): flat
+# for N_FLAT windows in a row; flat: each clock's mean within SETTLE_TOL of vdd, and each
+# corrector's steering input VC - OX (the slow loop's state; its mean over the window) within
+# FIRST_VC_TOL, 0.05 ps of e at the steering's 0.18 ps a mV. The measured run's first window is
+# held to the same against the first run's last (e's own 12-cycle reading is printed). Not e
+# itself: at ff its 12-cycle reading moved 0.1 to 0.35 ps a window in settled runs (ff samples 1
+# and 4, 2026-12-22: one failed the hand-over at 0.243 ps, one never saw two windows within
+# 0.2 ps), at tt 0.07 to 0.1 ps; by e at E_TOL the first run ended while e still moved 0.1 to 0.15 ps a window,
 # and one of ten measured runs at tt then opened 0.25 ps from it (tt sample 10, 2026-12-22); at
 # half E_TOL one of ten at ff never ended, its 12-cycle e moving 0.1 to 0.3 ps a window with VC
 # within 0.4 mV (ff sample 1). Nor VC alone: VC and OX settle together in common mode (4 mV a
@@ -361,7 +365,7 @@ def write_deck(rundir: Path, name: str, title: str, header: str, netlist: str, b
 def control_windows(vdd: float, kv: float | None, t_limit: str, name: str, back: float,
                     e_tol: float | None, settle_tol: float, n_flat: int, first_check: bool = False,
                     vc: tuple[tuple[str, str], ...] = (), vc_tol: float = 0.0,
-                    t_min: str | None = None) -> list[str]:
+                    t_min: str | None = None, vc_init: list[float] | None = None) -> list[str]:
     """.control lines: a loop of settling windows, entered at a window's end (h_tnow set; h_p_C
     and h_q_C, each clock's last mean and each pair's last e, set: -1 for none yet).
 
@@ -381,7 +385,7 @@ def control_windows(vdd: float, kv: float | None, t_limit: str, name: str, back:
     window as `NAME window K: ...`."""
     half = vdd / 2
     lines = ["let h_state = 0", "let h_k = 0", "let h_flat = 0", "let h_skip = 0", "let h_vp = -1",
-             "let h_fp = 0"] + [f"let h_c{j} = -10" for j in range(len(vc))]
+             "let h_fp = 0"] + [f"let h_c{j} = {(vc_init[j] if vc_init else -10):.9g}" for j in range(len(vc))]
     lines += [
         "while h_state = 0",
         f"  let h_td = h_tnow - {back:.6g}",
@@ -481,6 +485,7 @@ def control_windows(vdd: float, kv: float | None, t_limit: str, name: str, back:
             "  if h_k = 1",
             f"    echo \"{name}_move_mean = $&h_dmax\"",
             f"    echo \"{name}_move_e = $&h_emax\"",
+            f"    echo \"{name}_move_vc = $&h_cmax\"",
             "    if h_flat = 0",
             "      let h_state = 6",
             "    end",
@@ -581,6 +586,7 @@ def first_control(corner: str, vdd: float, v0: float, nodes: list[str]) -> list[
         "echo \"first_state = $&h_state\"",
     ]
     lines += [f"print h_p_{c}" for c in CLOCKS] + [f"print h_q_{p}" for p, _ in E_PAIRS]
+    lines += [f"print h_c{j}" for j in range(len(FIRST_VC))]
     lines += ["echo \"phase first\"", "rusage trantime"]
     lines += bench_state.control_dump(nodes)
     lines += ["wrdata first.txt " + " ".join(f"v({n})" for n in FIRST_SAVE)]
@@ -847,8 +853,9 @@ def run_control(corner: str, vdd: float, first: dict[str, float], nmax: list[int
         "let h_tv = time",
         "let h_tnow = h_tv[length(h_tv) - 1]",
     ]
-    L += control_windows(vdd, None, f"{T_SETTLE:.6g}", "start", T_W1, E_TOL, SETTLE_TOL, N_FLAT,
-                         first_check=True, t_min=f"{T_JUDGED_MIN:.6g}")
+    L += control_windows(vdd, None, f"{T_SETTLE:.6g}", "start", T_W1, None, SETTLE_TOL, N_FLAT,
+                         first_check=True, t_min=f"{T_JUDGED_MIN:.6g}", vc=FIRST_VC, vc_tol=FIRST_VC_TOL,
+                         vc_init=[first[f"vc{j}"] for j in range(len(FIRST_VC))])
     L += [
         "let h_n1 = length(time) - 1",
         "echo \"steps_settle = $&h_n1\"",
@@ -871,8 +878,9 @@ def run_control(corner: str, vdd: float, first: dict[str, float], nmax: list[int
         "    let h_tv = time",
         "    let h_tnow = h_tv[length(h_tv) - 1]",
     ]
-    L += ["    " + x for x in control_windows(vdd, None, f"{T_AFTER_MAX:.6g} + tnow", "after", BACK, E_TOL,
-                                              SETTLE_TOL, N_FLAT, t_min=f"tnow + {T_JUDGED_MIN:.6g}")]
+    L += ["    " + x for x in control_windows(vdd, None, f"{T_AFTER_MAX:.6g} + tnow", "after", BACK, None,
+                                              SETTLE_TOL, N_FLAT, t_min=f"tnow + {T_JUDGED_MIN:.6g}",
+                                              vc=FIRST_VC, vc_tol=FIRST_VC_TOL)]
     L += [
         "    echo \"after_state = $&h_state\"",
         "  end",
@@ -1030,6 +1038,7 @@ def first_run(rundir: Path, header: str, netlist: str, corner: str, vdd: float, 
         raise BenchError(f"the first run took {steps} time steps, over its budget of {first_budget}")
     first = {f"mean_{c}": value_of(log, f"h_p_{c}") for c in CLOCKS}
     first.update({f"e_{p}": value_of(log, f"h_q_{p}") for p, _ in E_PAIRS})
+    first.update({f"vc{j}": value_of(log, f"h_c{j}") for j in range(len(FIRST_VC))})
     return band, value_of(log, "search_vctrl"), first, log, steps, cpu
 
 
@@ -1074,14 +1083,17 @@ def main() -> int:
     cpu = phase_cpu(log)
     start_state = int(value_of(log, "start_state"))
     move_mean, move_e = value_of(log, "start_move_mean"), value_of(log, "start_move_e")
+    move_vc = value_of(log, "start_move_vc")
     print(f"start_move_mv = {move_mean * 1e3:.6g}")
+    print(f"start_move_vc_mv = {move_vc * 1e3:.6g}")
     print(f"start_move_e_ps = {move_e * 1e12:.6g}")
     print(f"steps_settle = {int(value_of(log, 'steps_settle'))}")
     print(f"cpu_settle_s = {cpu.get('settle', float('nan')):.6g}")
     if start_state == 6:
         raise BenchError(f"the measured run's first window differs from the first run's last: a mean by "
-                         f"{move_mean * 1e3:.3g} mV (at most {SETTLE_TOL * vdd * 1e3:.3g}), an e by "
-                         f"{move_e * 1e12:.3g} ps (at most {E_TOL * 1e12:g}); the search was not run")
+                         f"{move_mean * 1e3:.3g} mV (at most {SETTLE_TOL * vdd * 1e3:.3g}), a corrector's VC - OX "
+                         f"by {move_vc * 1e3:.3g} mV (at most {FIRST_VC_TOL * 1e3:g}; e's 12-cycle reading moved "
+                         f"{move_e * 1e12:.3g} ps); the search was not run")
     if start_state != 1:
         raise BenchError(f"the measured run had not settled by {T_SETTLE * 1e9:.0f} ns; the search was not run")
     over = re.findall(r"^over_budget = (\d+) at decision (\d+)", log, re.M)

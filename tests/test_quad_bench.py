@@ -161,6 +161,7 @@ def test_first_and_measured_decks_hold_the_same_circuit(tmp_path):
                             quad.circuit_ic("tt", 1.8), nodes, quad.first_control("tt", 1.8, 0.421, nodes))
     means = {f"mean_{c}": 0.9 for c in quad.CLOCKS}
     means.update({f"e_{p}": 1e-13 for p, _ in quad.E_PAIRS})
+    means.update({"vc0": -0.087, "vc1": 0.0005})
     run = quad.write_deck(tmp_path, "quad_run.sp", "run", "h", "n", 2, 0.391, quad.NUMERICS,
                           ".ic v(s1p)=0.5", list(quad.SAVE),
                           quad.run_control("tt", 1.8, means, quad.n_max("tt"), 1.6, 50000))
@@ -178,6 +179,6 @@ def test_first_and_measured_decks_hold_the_same_circuit(tmp_path):
     f, r = first.read_text(), run.read_text()
     assert "v(xti.vc)=0.8360" in f and "v(xt2.vc)" not in f and "state begin" in f
     assert "alter vct" in f and "alter vct" not in r
-    assert "let h_p_ip = 0.9" in r and "start_move_e" in r
+    assert "let h_p_ip = 0.9" in r and "start_move_e" in r and "let h_c1 = 0.0005" in r
     assert "alter @vi4[pwl]" in r and "alter @vq0[pwl]" in r and "alter @vqh[pwl]" in r and "vih" not in r
     assert "if h_nb > 50000" in r
