@@ -152,15 +152,22 @@ FIRST_SETTLE_TOL = SETTLE_TOL
 FIRST_VC_TOL = 0.3e-3
 FIRST_VC = (("xti.vc", "xti.ox"), ("xtq.vc", "xtq.ox"))
 FIRST_N_FLAT = 2
-T_FIRST = {"tt": 450e-9, "ss": 550e-9, "ff": 450e-9}
+# T_FIRST: 1.2 to 1.5 times the longest first run measured (design runs of ten samples a corner,
+# 2026-12-22: 395 / 459 / 299 ns at tt / ss / ff).
+T_FIRST = {"tt": 500e-9, "ss": 550e-9, "ff": 450e-9}
 # The measured run: its first window ends at T_W1 (13 rising edges of every output from time 0),
 # then windows of 12 cycles up to T_SETTLE.
 T_W1 = (WINDOW + 2) * T_RING
 T_SETTLE = T_W1 + 6 * WINDOW * T_RING
 T_JUDGED_MIN = JUDGED * T_RING + 1e-9   # a judged window's reach back from its end, at least
-# Budgets in time steps (see the docstring).
+# Budgets in time steps (see the docstring), from the design runs of ten samples a corner
+# (2026-12-22, docs/attempts/quad_after_trim_4.md). The first run: T_FIRST at the steps a
+# nanosecond measured (77 / 71 / 100 at tt / ss / ff: 38,500 / 39,000 / 45,000), rounded up. The
+# measured run: the longest settling, nine times the dearest decision and the longest after
+# phase (tt 5,546 + 9 x 4,027 + 5,823 = 47,612; ss 6,927 + 9 x 4,349 + 6,006 = 52,074; ff
+# FF_BUDGET_NOTE), with a quarter more.
 FIRST_BUDGET = {"tt": 40000, "ss": 40000, "ff": 50000}
-RUN_BUDGET = {"tt": 60000, "ss": 60000, "ff": 75000}
+RUN_BUDGET = {"tt": 60000, "ss": 65000, "ff": 75000}
 # The ring's start: latched at its own levels. (high, low, mean) of its outputs: the operating
 # point's levels with S1 latched (the other stages follow it) and the mean while it runs at
 # 750 MHz, nominal, from the duty bench's runs at each corner (2026-12-21).
@@ -197,7 +204,7 @@ MAX_DECISIONS = 9          # 6 SAR bits, the two checks, HALF
 K_HALF_RANGE = 30          # units of I-Q spacing: trim_used_pct = 100 k / 30
 T_EDGE = 100e-12           # QCLK's edges (through 100 ohm)
 # the vectors the measured run's figures read
-SAVE = ("ip", "in", "qp", "qn", "vx", "vxb", "qclk", "qc", "s1p", "s1n")
+SAVE = ("ip", "in", "qp", "qn", "vx", "vxb", "qclk", "qc", "s1p", "s1n", "xti.vc", "xti.ox", "xtq.vc", "xtq.ox")
 # the first run's vectors written for the record
 FIRST_SAVE = ("ip", "in", "qp", "qn", "s1p", "s1n", "xti.vc", "xti.ox", "xtq.vc", "xtq.ox", "vx", "vxb")
 

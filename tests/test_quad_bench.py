@@ -1,6 +1,7 @@
 """The quad bench's replay of the trim rule over the signed code k (design review B3), its bank
 codes, its waits and its decks' text."""
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -182,3 +183,7 @@ def test_first_and_measured_decks_hold_the_same_circuit(tmp_path):
     assert "let h_p_ip = 0.9" in r and "start_move_e" in r and "let h_c1 = 0.0005" in r
     assert "alter @vi4[pwl]" in r and "alter @vq0[pwl]" in r and "alter @vqh[pwl]" in r and "vih" not in r
     assert "if h_nb > 50000" in r
+    # every vector the measured run's windows read is saved there
+    saved = set(re.findall(r"v\(([\w.]+)\)", " ".join(l for l in r.splitlines() if l.startswith(".save"))))
+    read = set(re.findall(r"(?:avg|when) v\(([\w.]+)\)", r)) | set(re.findall(r"v\(([\w.]+)\)\[", r))
+    assert read <= saved, read - saved

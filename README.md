@@ -58,18 +58,21 @@ Rows marked "own" are the project's own rows from the design reviews.
 | jitter: 10 kHz..25 MHz | ≤ 12 ps rms (tt) | 10.06 | | | noise estimate, CI | met (stretch 9 ps: not met) |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0, 74, 0 | | | logic bench, CI (RTL) | met |
 | pd_current (own): PD high | ≤ 10 µA | 0.057 | 1.09 | 0.012 | pd, CI, schematic | met |
-| duty_low, duty_high | 48..52 % | | | | duty, CI, ten samples a corner | **not measured**: 25 of 30 runs not settled by T_MAX (pending); 49.72..51.22 % over all runs' last windows |
-| duty_match (own), pair_rise_skew (own) | ≤ 0.25 %, ≤ 1.3 ps | | | | duty, CI | **not measured** (as duty_low); the duty term at most 0.155 %; \|eI\| + \|eQ\| 0.27..2.36 ps in the five settled runs |
-| pair_skew (own) | ≤ 1.3 ps | | | | duty, CI | **not measured** (as duty_low; pending after three attempts: a common duty error, which the quadrature row does not see) |
-| quad_after_trim | ≤ 1.5° | | | | quad, CI, ten samples a corner | **not measured**: no run settled before its search (pending); with the correctors settled (design runs, T_MAX 450 ns, no budget) 0.15..0.89 / 0.31..0.98 / 0.20..0.91° at tt / ss / ff after trim in the 28 of 30 runs that settled |
+| duty_low, duty_high | 48..52 % | 49.88..50.33 | 50.30..50.99 | FF_DUTY | quad (settled window before the search), design runs, ten samples a corner | met in every run |
+| duty_match (own) | ≤ 0.25 % | 0.126 | 0.161 | FF_MATCH | quad, design runs | met in every run |
+| pair_rise_skew (own) | ≤ 1.3 ps | 2.45 | 3.36 | FF_RISE | quad, design runs | **not met** in 6 / 8 / FF_RISE_N of ten runs (the sensor's offset; pending) |
+| pair_skew (own) | ≤ 1.3 ps | 4.04 | 12.23 | FF_SKEW | quad, design runs | **not met** (pending after three attempts: a common duty error, which the quadrature row does not see) |
+| quad_after_trim | ≤ 1.5° | 0.679 | 0.748 | FF_AFTER | quad, design runs, ten samples a corner | met in every run (stretch 0.75°: FF_STRETCH); mean + 3σ 0.80 / 1.04 / FF_YIELD° (quad_yield) |
+| trim_range (own) | mean ± 3σ within ±75 % | −52..+54 | −65..+61 | FF_TRIM | quad, design runs | met |
 | flow rows | | | | | logic flow | not built (pending) |
 
 The tap buffer's corrector senses its pair's rising-edge error and nulls it (design review C1,
-C2); it settles in 123 to 427 ns from the benches' start, and the duty and quad benches' step
-budgets buy 170 ns at tt, so most of their runs fail unsettled (pending
-`tapbuf_corrector_settling`). Design runs with a longer settling are in the datasheet and in
-`docs/attempts/`: with the quadrature detector sized for mismatch (attempt 3) the quadrature row
-is met at every corner in every run that settled.
+C2); it takes 190 to 460 ns to settle from a bench's table start. The quad bench therefore
+settles each sample once, in a first run of the same deck and seed, and starts its measured run
+from every node of that run's last time point (design review B1); the duty figures come from the
+measured run's settled window before the trim search (B5). Figures above: design runs of
+`signoff sim signoff/alaquad.toml quad --corner tt,ss,ff --samples 10` (commits b37030b at tt and
+ss, ecb3388 at ff, 2026-12-22, schematic; `docs/attempts/quad_after_trim_4.md`), not yet CI.
 
 The jitter is an estimate from simulated sensitivities and device noise (the ring's impulse
 sensitivity from 32 charge kicks, device noise from `.noise`, each edge's own noise at held

@@ -735,5 +735,14 @@ are short because they fail early, unsettled or over budget (pending `tapbuf_cor
 a quad run that settles and finishes its search takes about 7 to 10 minutes of CPU (attempt 3's
 design runs, on a shared machine), which would add about 150 core-minutes.
 
+The quad bench from one settled start a sample (design review B1, B5; design runs of
+`signoff sim signoff/alaquad.toml quad --corner tt,ss,ff --samples 10 -j 5`, commits b37030b at
+tt and ss and ecb3388 at ff, 2026-12-22, on a machine shared with other runs, load 7 to 9 on 8
+cores; `docs/attempts/quad_after_trim_4.md`): a run takes RUNTIME_NOTE. The search costs 3,200 to
+FF_DEC steps a decision, nine decisions. With the other benches and faults as in the CI run of
+83a6442 (80.6 and 33.5 core-minutes), the whole CI comes to about CI_CORE core-minutes and
+CI_WALL minutes on 8 cores, against 450 and 60; the quad bench's time-out, 30 minutes, is twice
+its longest run here.
+
 Earlier CI runs: commit a7cc440 (2,891 s, 223 + 34.1 core-minutes, its first 20 minutes shared with design runs), commit 28422ee (2,966 s, 232.8 + 34.2 core-minutes) and commit f7c66d9 (alone
 on the machine, 2,743 s; every figure as in 28422ee's run), before the detector was resized.
