@@ -165,7 +165,7 @@ T_JUDGED_MIN = JUDGED * T_RING + 1e-9   # a judged window's reach back from its 
 # nanosecond measured (77 / 71 / 100 at tt / ss / ff: 38,500 / 39,000 / 45,000), rounded up. The
 # measured run: the longest settling, nine times the dearest decision and the longest after
 # phase (tt 5,546 + 9 x 4,027 + 5,823 = 47,612; ss 6,927 + 9 x 4,349 + 6,006 = 52,074; ff
-# FF_BUDGET_NOTE), with a quarter more.
+# 11,357 + 9 x 4,441 + 8,195 = 59,521), with a quarter more.
 FIRST_BUDGET = {"tt": 40000, "ss": 40000, "ff": 50000}
 RUN_BUDGET = {"tt": 60000, "ss": 65000, "ff": 75000}
 # The ring's start: latched at its own levels. (high, low, mean) of its outputs: the operating

@@ -58,12 +58,12 @@ Rows marked "own" are the project's own rows from the design reviews.
 | jitter: 10 kHz..25 MHz | ≤ 12 ps rms (tt) | 10.06 | | | noise estimate, CI | met (stretch 9 ps: not met) |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 5, 0 | 0, 74, 0 | | | logic bench, CI (RTL) | met |
 | pd_current (own): PD high | ≤ 10 µA | 0.057 | 1.09 | 0.012 | pd, CI, schematic | met |
-| duty_low, duty_high | 48..52 % | 49.88..50.33 | 50.30..50.99 | FF_DUTY | quad (settled window before the search), design runs, ten samples a corner | met in every run |
-| duty_match (own) | ≤ 0.25 % | 0.126 | 0.161 | FF_MATCH | quad, design runs | met in every run |
-| pair_rise_skew (own) | ≤ 1.3 ps | 2.45 | 3.36 | FF_RISE | quad, design runs | **not met** in 6 / 8 / FF_RISE_N of ten runs (the sensor's offset; pending) |
-| pair_skew (own) | ≤ 1.3 ps | 4.04 | 12.23 | FF_SKEW | quad, design runs | **not met** (pending after three attempts: a common duty error, which the quadrature row does not see) |
-| quad_after_trim | ≤ 1.5° | 0.679 | 0.748 | FF_AFTER | quad, design runs, ten samples a corner | met in every run (stretch 0.75°: FF_STRETCH); mean + 3σ 0.80 / 1.04 / FF_YIELD° (quad_yield) |
-| trim_range (own) | mean ± 3σ within ±75 % | −52..+54 | −65..+61 | FF_TRIM | quad, design runs | met |
+| duty_low, duty_high | 48..52 % | 49.88..50.33 | 50.30..50.99 | 49.67..50.00 | quad (settled window before the search), design runs, ten samples a corner | met in every judged run; **4 of 10 ff runs not judged** (pending) |
+| duty_match (own) | ≤ 0.25 % | 0.126 | 0.161 | 0.093 | quad, design runs | met in every judged run (ff: 6 of 10) |
+| pair_rise_skew (own) | ≤ 1.3 ps | 2.45 | 3.36 | 1.92 | quad, design runs | **not met** in 6 / 8 / 1 of ten runs (the sensor's offset; pending) |
+| pair_skew (own) | ≤ 1.3 ps | 4.04 | 12.23 | 3.60 | quad, design runs | **not met** (pending after three attempts: a common duty error, which the quadrature row does not see) |
+| quad_after_trim | ≤ 1.5° | 0.679 | 0.748 | 0.336 | quad, design runs, ten samples a corner | met in every judged run (30 at tt and ss, 6 of 10 at ff: pending) (stretch 0.75°: met); mean + 3σ 0.80 / 1.04 / 0.46° (quad_yield) |
+| trim_range (own) | mean ± 3σ within ±75 % | −52..+54 | −65..+61 | −44..+61 | quad, design runs | met (ff over 6 runs) |
 | flow rows | | | | | logic flow | not built (pending) |
 
 The tap buffer's corrector senses its pair's rising-edge error and nulls it (design review C1,
@@ -72,7 +72,8 @@ settles each sample once, in a first run of the same deck and seed, and starts i
 from every node of that run's last time point (design review B1); the duty figures come from the
 measured run's settled window before the trim search (B5). Figures above: design runs of
 `signoff sim signoff/alaquad.toml quad --corner tt,ss,ff --samples 10` (commits b37030b at tt and
-ss, ecb3388 at ff, 2026-12-22, schematic; `docs/attempts/quad_after_trim_4.md`), not yet CI.
+ss, 93cbac1 at ff, 2026-12-22, schematic; `docs/attempts/quad_after_trim_4.md`), not yet CI;
+at ff 4 of 10 runs were not judged (pending `quad_after_trim`).
 
 The jitter is an estimate from simulated sensitivities and device noise (the ring's impulse
 sensitivity from 32 charge kicks, device noise from `.noise`, each edge's own noise at held

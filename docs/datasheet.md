@@ -737,12 +737,15 @@ design runs, on a shared machine), which would add about 150 core-minutes.
 
 The quad bench from one settled start a sample (design review B1, B5; design runs of
 `signoff sim signoff/alaquad.toml quad --corner tt,ss,ff --samples 10 -j 5`, commits b37030b at
-tt and ss and ecb3388 at ff, 2026-12-22, on a machine shared with other runs, load 7 to 9 on 8
-cores; `docs/attempts/quad_after_trim_4.md`): a run takes RUNTIME_NOTE. The search costs 3,200 to
-FF_DEC steps a decision, nine decisions. With the other benches and faults as in the CI run of
-83a6442 (80.6 and 33.5 core-minutes), the whole CI comes to about CI_CORE core-minutes and
-CI_WALL minutes on 8 cores, against 450 and 60; the quad bench's time-out, 30 minutes, is twice
-its longest run here.
+tt and ss and 93cbac1 at ff, 2026-12-22, on a machine shared with other runs, load 7 to 9 on 8
+cores; `docs/attempts/quad_after_trim_4.md`): a judged run takes 474..607 / 492..675 / 726..1,043 s of CPU at tt / ss / ff, the first run
+150..381 s of it, the search 232..558 s, and up to 1,062 s of wall time at ff (over the 15
+minutes a run may take: the ff search's 35,000 to 40,000 steps at 10 to 14 ms a step). The search costs 3,200 to
+4,441 steps a decision, nine decisions. With the other benches and faults as in the CI run of
+83a6442 (80.6 and 33.5 core-minutes), the whole CI comes to about 450 core-minutes and
+64 minutes on 8 cores at these runs' speed (the 30 quad runs 316 core-minutes as run, about 336
+with every ff run finished), against 450 and 60: not within the budget on this loaded machine;
+the quad bench's time-out, 36 minutes, is twice its longest run here.
 
 Earlier CI runs: commit a7cc440 (2,891 s, 223 + 34.1 core-minutes, its first 20 minutes shared with design runs), commit 28422ee (2,966 s, 232.8 + 34.2 core-minutes) and commit f7c66d9 (alone
 on the machine, 2,743 s; every figure as in 28422ee's run), before the detector was resized.

@@ -708,3 +708,13 @@ Pump bench (benches/cp.sp, tt) for reference: DC mismatch -1.6 % at 0.85 V (DN s
   while both correctors' VC stayed within 0.4 mV. Fix: the first run ends when each corrector's
   integrator VC, the slow loop's state, moves less than 0.3 mV a window (0.05 ps of e) and the
   clocks' means less than 0.03 % of duty, two windows in a row (commit 665e5f7).
+- Quad bench at ff, settled runs judged unsettled by noise (`signoff sim signoff/alaquad.toml quad
+  --corner ff --samples 10`, commits ecb3388 and 93cbac1): the 12-cycle e of a settled pair moves
+  0.1 to 0.35 ps from window to window at ff (0.07 to 0.1 ps at tt) while both correctors' VC −
+  OX hold within 0.3 mV; the duty bench's tolerances assumed 0.05 ps. First mend: every settling
+  rule and the hand-over check read the correctors' VC − OX and the clocks' means instead of e
+  (commit ecb3388; the measured run's missing VC and OX vectors failed every ff run of it, fixed
+  in 93cbac1). Still open: the judged windows' drift checks (|eI| + |eQ| within 0.25 ps and
+  after_deg within 0.05° between the halves of 49 cycles) fail by that noise in some ff runs
+  (ff sample 4: 0.2614 ps; ff sample 1: 0.0516°). Not yet known whether the noise is the time
+  step's on the fast ff edges (an A/B of the step control at ff is the next run) or the circuit's.

@@ -56,7 +56,8 @@ from a table, the start kicked the tap buffers' correctors, and a run from the t
 Design runs, schematic, 2026-12-22, on a machine shared with other runs (load 7 to 9 on 8 cores),
 five at a time: `signoff sim signoff/alaquad.toml quad --corner tt,ss,ff --samples 10 -j 5` at
 commit b37030b (tt and ss: the settling and the hand-over check by e's 12-cycle reading, the first
-run by VC − OX), and `... --corner ff ...` at commit ecb3388 (every rule by the means and VC − OX).
+run by VC − OX), and `... --corner ff ...` at commit 93cbac1 (every rule by the means and VC − OX; commit ecb3388 had the
+same rules but did not save VC and OX in the measured run, so each of its ff runs failed there).
 Columns: before and after trim, the code k and HALF, the duty figures of the settled window
 before the search, the hand-over's move of e (the measured run's first window against the first
 run's last), and the time steps and ngspice CPU seconds of each phase: the first run, the
@@ -84,7 +85,16 @@ measured run's settling, the search (nine decisions), the after phase; CPU s is 
 | ss 8 | 0.804 | 0.546 | +0 | 1 | 0 | 50.61..50.78 | 0.027 | 2.01 | 9.52 | +1.15 / +0.86 | 0.08 | 19,859 / 4,669 / 33,297 / 6,006 | 168 / 39 / 282 / 53 | 542 |
 | ss 9 | 0.348 | 0.344 | +0 | 0 | 0 | 50.74..50.87 | 0.036 | 0.91 | 11.16 | +0.37 / +0.54 | 0.08 | 20,802 / 4,636 / 34,556 / 4,875 | 162 / 37 / 297 / 44 | 540 |
 | ss 10 | 4.937 | 0.478 | +10 | 1 | 0 | 50.61..50.99 | 0.062 | 2.80 | 11.52 | +1.64 / -1.16 | 0.02 | 16,412 / 4,665 / 37,987 / 4,963 | 131 / 38 / 331 / 41 | 540 |
-FF_ROWS
+| ff 1 | 1.818 | 0.224 | +5 | 0 | 0 | 49.74..49.91 | 0.047 | 0.82 | 2.79 | +0.18 / -0.65 | 0.24 | 23,257 / 11,357 / 38,481 / 6,944 | 302 / 134 / 501 / 107 | 1043 | not settled over the judged window after the search: after_deg moved +0.05161 deg (at most 0.05) |
+| ff 2 | 1.057 | 0.324 | +2 | 0 | 0 | 49.67..49.90 | 0.093 | 1.15 | 3.60 | +0.84 / +0.31 | 0.14 | 20,250 / 6,675 / 39,966 / 7,126 | 265 / 83 / 558 / 99 | 1005 |
+| ff 3 | 1.413 | 0.336 | +3 | 1 | 0 | 49.79..49.94 | 0.051 | 1.92 | 2.55 | -1.35 / -0.57 | 0.10 | 18,229 / 6,508 / 34,688 / 6,866 | 244 / 77 / 461 / 90 | 872 |
+| ff 4 | 2.219 | 0.329 | +6 | 0 | 0 | 49.83..49.98 | 0.010 | 1.07 | 2.00 | +0.30 / -0.76 | 0.12 | 19,258 / 9,342 / 36,531 / 8,195 | 261 / 102 / 474 / 95 | 932 | not settled over the judged window before the search: rise_skew_ps moved +0.2614 (at most 0.25); drift_before_deg moved +0.06353 deg (at most 0.05) |
+| ff 5 | 2.087 | 0.265 | +5 | 0 | 0 | 49.71..49.94 | 0.020 | 1.15 | 3.03 | -0.79 / +0.36 | 0.06 | 18,166 / 6,496 / 39,075 / 6,919 | 254 / 96 / 547 / 80 | 977 |
+| ff 6 | 3.408 | 0.250 | +9 | 0 | 0 | 49.91..49.94 | 0.016 | 0.12 | 1.22 | -0.00 / -0.12 | 0.05 | 20,029 / 6,602 / 39,601 / 7,040 | 292 / 75 / 415 / 69 | 850 |
+| ff 7 | - | - | - | - | - | -..- | - | - | - | - / - | 0.16 | 29,925 / 1,883 / - / - | 381 / 17 / - / - | - | the measured run's first window differs from the first run's last: a mean by 0.161 mV (at most 0.567), a corrector's VC - OX by 0.305 mV (at most 0.3; e's 12-cy |
+| ff 8 | - | - | - | - | - | -..- | - | - | - | - / - | 0.20 | 19,459 / 1,795 / - / - | 245 / 20 / - / - | - | the measured run's first window differs from the first run's last: a mean by 0.23 mV (at most 0.567), a corrector's VC - OX by 0.408 mV (at most 0.3; e's 12-cyc |
+| ff 9 | 2.272 | 0.164 | -7 | 1 | 0 | 49.87..49.92 | 0.041 | 0.49 | 1.91 | -0.06 / +0.43 | 0.05 | 18,157 / 6,489 / 38,589 / 6,852 | 255 / 75 / 395 / 74 | 800 |
+| ff 10 | 1.128 | 0.186 | +3 | 0 | 0 | 49.81..50.00 | 0.053 | 1.05 | 2.29 | +0.76 / -0.29 | 0.16 | 19,764 / 6,516 / 34,920 / 6,865 | 220 / 77 / 361 / 68 | 726 |
 
 At tt every run was judged: after trim 0.197..0.679° (mean 0.373°, s 0.144°, mean + 3s 0.80°),
 k = −9..+9 (trim_used_pct mean 1.0 %, s 17.8 %: −52..+54 %), HALF kept in 2, no qcal_fail; duty
@@ -92,12 +102,38 @@ k = −9..+9 (trim_used_pct mean 1.0 %, s 17.8 %: −52..+54 %), HALF kept in 2,
 crossing skew 1.96..4.04 ps. At ss every run was judged: after trim 0.238..0.748° (mean 0.497°,
 s 0.180°, mean + 3s 1.04°), k = −11..+10 (−65..+61 %), HALF in 7, no qcal_fail; duty
 50.30..50.99 %, duty term at most 0.161 %, |eI| + |eQ| 0.13..3.36 ps (over 1.3 ps in 8), crossing
-skew 9.52..12.23 ps. FF_TEXT
+skew 9.52..12.23 ps. At ff (commit 93cbac1) 6 of 10 runs were judged: after trim
+0.164..0.336° (mean 0.254°, s 0.070°, mean + 3s 0.46°), k = −7..+9 (−23..+30 %), HALF in 2, no
+qcal_fail; duty 49.67..50.00 %, duty term at most 0.093 %, |eI| + |eQ| 0.12..1.92 ps (over 1.3 ps
+in 1), crossing skew 1.22..3.60 ps. Four failed, each a finding (`docs/failures.md`): ff 7 and 8
+at the hand-over, a corrector's VC − OX moving 0.305 and 0.408 mV in the measured run's first
+window against 0.3 (the first run ends at that same tolerance, so its next window can pass it:
+the first run's tolerance wants half the check's, as e's did at tt); ff 1 and 4 by the judged
+windows' drift checks, after_deg moving 0.0516° (against 0.05) and |eI| + |eQ| 0.2614 ps
+(against 0.25) between halves of 49 cycles: the 12-cycle e at ff carries 0.1 to 0.35 ps of
+window noise. Their figures before the failure are in the table; ff 1's after trim was 0.224°.
 
 Cost (steps, CPU): at tt the first run 17,526..30,394 steps (150..266 s; 187..395 ns), the
 settling 5,084..5,546 (41..52 s), the search 31,875..36,242 (243..292 s; 3,542..4,027 a
 decision), the after phase 5,354..5,823 (40..47 s); a run 474..607 s of CPU, 482..615 s of wall
 time. At ss 16,412..32,662 (131..282 s; 235..459 ns), 4,624..6,927 (35..57 s), 28,952..39,139
 (232..339 s; 3,217..4,349 a decision), 4,830..6,006 (37..53 s); a run 492..675 s, 500..684 s of
-wall time. FF_COST The hand-over moved e by 0.03..0.20 ps at tt and 0.02..0.14 ps at ss, the
+wall time. At ff 18,157..29,925 (220..381 s; 187..299 ns), 1,795..11,357 (17..134 s), 34,688..39,966
+(361..558 s; 3,854..4,441 a decision), 6,852..8,195 (68..107 s); a judged run 726..1,043 s, up to
+1,062 s of wall time, with the machine at load 5 to 9. The hand-over moved e by 0.03..0.20 ps at tt and 0.02..0.14 ps at ss, the
 clocks' means by 0.07..0.28 mV.
+
+## What is open
+
+- Not every run is judged yet: 26 of 30 (tt 10, ss 10, ff 6). Next: the first run's VC − OX
+  tolerance at half the hand-over check's (0.15 mV), as e's was at tt; and an A/B of the step
+  control at ff on one settled state, to find whether the 0.1 to 0.35 ps window noise of e at ff
+  is the time step's on its fast edges or the circuit's, before the judged windows' drift
+  tolerances are read against it. tt and ss ran at commit b37030b (e's reading in the settling
+  rule), ff at 93cbac1: the final rules want one more run of all three corners.
+- Cost: a judged ff run took up to 1,043 s of CPU and 1,062 s of wall time on this loaded machine,
+  over the 15 minutes a run may take, and the estimate for the whole CI (about 450 core-minutes,
+  64 minutes on 8 cores) is at or over the budget. The search's nine decisions are most of it
+  (3,200 to 4,441 steps each, mostly at N_MIN = 2 REF cycles); the first run 16,000 to 33,000.
+- `pair_rise_skew` misses in 15 of 26 judged runs (the sensor's offset, design review B4) and
+  `pair_skew` in all (a common duty error); both stay pending.
