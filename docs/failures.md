@@ -718,3 +718,8 @@ Pump bench (benches/cp.sp, tt) for reference: DC mismatch -1.6 % at 0.85 V (DN s
   after_deg within 0.05° between the halves of 49 cycles) fail by that noise in some ff runs
   (ff sample 4: 0.2614 ps; ff sample 1: 0.0516°). Not yet known whether the noise is the time
   step's on the fast ff edges (an A/B of the step control at ff is the next run) or the circuit's.
+- Quad bench at ff, the hand-over (commit 93cbac1): ff samples 7 and 8 opened a corrector's VC − OX
+  by 0.305 and 0.408 mV in the measured run's first window, against the check's 0.3 mV. With the
+  first run settled to half that (a scratch rerun of each deck, reverted), ff 7 passed (0.062 mV)
+  and ff 8 still opened 0.408 mV while its first run moved 0.055 mV a window: at ff 8 the
+  hand-over itself disturbs the corrector. Cause not found yet (open, quad_after_trim).

@@ -125,8 +125,12 @@ clocks' means by 0.07..0.28 mV.
 
 ## What is open
 
-- Not every run is judged yet: 26 of 30 (tt 10, ss 10, ff 6). Next: the first run's VC − OX
-  tolerance at half the hand-over check's (0.15 mV), as e's was at tt; and an A/B of the step
+- Not every run is judged yet: 26 of 30 (tt 10, ss 10, ff 6). Tried for ff 7 and 8 (design runs
+  of their decks by hand with the bench changed, not kept): the first run's VC − OX tolerance at half the
+  check's (0.15 mV). ff 7 then passed the hand-over (0.062 mV) but its first run took 411 ns of
+  T_FIRST's 450; ff 8 still opened 0.408 mV with its first run moving 0.055 mV a window, so at
+  ff 8 the hand-over itself moves the corrector (which node the `.ic` and operating point
+  disturb is not found yet). Next: that node, and an A/B of the step
   control at ff on one settled state, to find whether the 0.1 to 0.35 ps window noise of e at ff
   is the time step's on its fast edges or the circuit's, before the judged windows' drift
   tolerances are read against it. tt and ss ran at commit b37030b (e's reading in the settling
