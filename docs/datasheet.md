@@ -686,7 +686,7 @@ cycle and first errors within the lock row (design review C7). The quad bench ho
 B1): a first run of the same deck and seed settles from the table start (VCTRL's search, the
 correctors), and the measured run starts from every node of its last time point by `.ic`, VCTRL
 fixed; its first window must match the first run's last one within the settling tolerances
-(0.2 ps of e, 0.03 % of duty), its settled window before the search gives the duty figures and
+(each corrector's VC − OX within 0.3 mV, 0.05 ps of e; each clock's mean within 0.03 % of duty), its settled window before the search gives the duty figures and
 before_deg, then the search by the trim rule and the window after it. A run that does not match,
 has not settled, or passes its step budget fails (the measured run then runs no search, or
 stops it). The planted faults are patches in

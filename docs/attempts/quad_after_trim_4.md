@@ -19,7 +19,8 @@ from a table, the start kicked the tap buffers' correctors, and a run from the t
   instant, a `stop` breakpoint); the bench writes them to `state.txt` and the measured run starts
   from them by `.ic` (without `uic`: the operating point solves the devices' internal body nodes),
   VCTRL fixed at the first run's. Its first window must match the first run's last one within
-  the settling tolerances (0.2 ps of e, 0.03 % of duty), else it runs no search and fails.
+  the settling tolerances (VC − OX within 0.3 mV, the means within 0.03 % of duty; at tt and ss,
+  commit b37030b, e within 0.2 ps instead of VC − OX), else it runs no search and fails.
 - **The duty figures from the same settled window** (B5): the untrimmed window before the search
   (49 cycles, the spine loads, mid code, the real detector) gives min_pct, max_pct,
   pair_duty_pct, rise_skew_ps, skew_ps, each duty, e, crossing skew and each pair's mean duty; each
