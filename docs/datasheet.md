@@ -183,9 +183,16 @@ for mismatch it was 14.05 mW (CI runs of commits a7cc440 and 83a6442). With S2 a
 `signoff sim signoff/alaquad.toml loop --corner tt`, design run of commit c8c660b, 2026-12-22,
 schematic; lock 20.54 ps, spread 1.19 ps, spur −86.2 dBc, agreement 13.3 %).
 
-In the duty and quad benches S2's and S4's buffers are load replicas, `tapbuf_load`, generated
-by `alaquad/tapbuf_load.py` from this subcircuit: the same chains, trims and cross inverters,
-without the sensor, its averages, the corrector and the steering. No row reads their outputs.
+In the quad bench S2's and S4's buffers are `tapbuf_tap`, as in the top (design review B2): the
+same chains, trims and cross inverters, without the sensor, its averages, the corrector and the
+steering. No row reads their outputs. A/B at tt, nominal, against full buffers there (the quad
+bench's first run and its settled window before the search, in a scratch copy of the deck;
+design runs of commit 48121e1's circuits, 2026-12-22, schematic): e 0.044 / 0.120 ps (I / Q)
+with the taps against 0.017 / 0.120 ps, duties of I, IB, Q, QB within 0.004 % (50.163, 50.156,
+50.169, 50.151 % against 50.159, 50.159, 50.168, 50.150 %), before_deg 0.053 against 0.020°
+(0.12 ps of spacing, within the window's noise), the pairs' duty term 0.0001 % in both: within
+the 0.06 ps and 0.01 % that the load replicas gave. The ring runs 0.6 % faster with the taps at
+one VCTRL (754.8 MHz at 0.421 V; VCTRL 0.3915 against 0.4210 V for 750 MHz), as with the replicas.
 
 On the ring, with the correctors settled (duty and quad benches with T_MAX 450 ns and no step
 budget, ten samples at each corner, the circuits of commit 053bc83, design runs of 2026-12-22;
@@ -736,8 +743,7 @@ runs it in a clean clone after the unit tests (`make test`). The benches:
 | logic | command (`benches/logic.py`), no corner | rtl/ and tb/ in Icarus | failures, cases, x_after_reset |
 | flow | command (`benches/flow.py`), no corner | rtl/ through the stock OpenROAD flow (`flow/run.tcl`), timed at the slow and fast Liberty corners | violations, setup_ss_ns, hold_ss_ns, setup_ff_ns, hold_ff_ns; cells, area and run time as notes |
 | pd | deck (`benches/pd.sp`) | the whole top, PD high | idd_ua and each block's share |
-| duty | command (`benches/duty.py`), ten samples a corner | bias, vref, v2i, csa_ring, the I and Q tap buffers, S2's and S4's as load replicas, the top's wire loads | min_pct, max_pct, pair_duty_pct, rise_skew_ps, skew_ps, their drifts, steps |
-| quad | command (`benches/quad.py`), ten samples a corner | the duty bench's path with qdet, qcmp clocked by QCLK as the logic gives it, the divider's input gates | before_deg, after_deg, the trim's decisions and margins, steps |
+| quad | command (`benches/quad.py`), ten samples a corner | bias, vref, v2i, csa_ring, the I and Q tap buffers with their trim sources, S2's and S4's `tapbuf_tap`, the top's wire loads and spine, qdet, qcmp clocked by QCLK as the logic gives it, the divider's input gates | the duty figures (min_pct, max_pct, pair_duty_pct, rise_skew_ps, skew_ps, each duty, e and crossing skew) and before_deg from the settled window before the search, after_deg, k, half, qcal_fail, trim_used_pct, the decisions and margins, steps and CPU of each phase |
 
 The loop bench fits the loop's model near lock first (the pump, filter, window detector and
 timing, the band that the logic's search keeps, and that band's curve at three points near its
@@ -748,10 +754,15 @@ stops early. At ss and ff, where the whole loop would take over its time, the sp
 two runs serve in its place: the settling run with the oscillator and divider fitted at the
 corner (the PFD, pump and filter on transistors), then ten reference cycles on transistors alone
 started from the settling run's settled state, which must show 15 divider clock edges in every
-cycle and first errors within the lock row (design review C7). The duty and quad benches hold
-the ring at 750 MHz by its control voltage and settle by rule within the corner's T_MAX (the
-simulated time the step budget buys); a run that has not settled, or passes its budget, fails
-(the quad bench then runs no search, or stops it). The planted faults are patches in
+cycle and first errors within the lock row (design review C7). The quad bench holds the ring at
+750 MHz by its control voltage and starts each sample from its own running state (design review
+B1): a first run of the same deck and seed settles from the table start (VCTRL's search, the
+correctors), and the measured run starts from every node of its last time point by `.ic`, VCTRL
+fixed; its first window must match the first run's last one within the settling tolerances
+(each corrector's VC − OX within 0.3 mV, 0.05 ps of e; each clock's mean within 0.03 % of duty), its settled window before the search gives the duty figures and
+before_deg, then the search by the trim rule and the window after it. A run that does not match,
+has not settled, or passes its step budget fails (the measured run then runs no search, or
+stops it). The planted faults are patches in
 `tests/faults/`, applied by `signoff run` to a copy. The block benches (`blocks/blocks.toml`,
 `make blocks CORNER=...`), among them the start-up bench (`benches/startup.sp`: the whole top
 from PD) and the corrector's offset (`tapbuf_offset`), are design benches, not sign-off.
@@ -796,6 +807,18 @@ model and noise 30, tune 25, duty and logic 10); the longest share of a time-out
 are short because they fail early, unsettled or over budget (pending `tapbuf_corrector_settling`);
 a quad run that settles and finishes its search takes about 7 to 10 minutes of CPU (attempt 3's
 design runs, on a shared machine), which would add about 150 core-minutes.
+
+The quad bench from one settled start a sample (design review B1, B5; design runs of
+`signoff sim signoff/alaquad.toml quad --corner tt,ss,ff --samples 10 -j 5`, commits b37030b at
+tt and ss and 93cbac1 at ff, 2026-12-22, on a machine shared with other runs, load 7 to 9 on 8
+cores; `docs/attempts/quad_after_trim_4.md`): a judged run takes 474..607 / 492..675 / 726..1,043 s of CPU at tt / ss / ff, the first run
+150..381 s of it, the search 232..558 s, and up to 1,062 s of wall time at ff (over the 15
+minutes a run may take: the ff search's 35,000 to 40,000 steps at 10 to 14 ms a step). The search costs 3,200 to
+4,441 steps a decision, nine decisions. With the other benches and faults as in the CI run of
+83a6442 (80.6 and 33.5 core-minutes), the whole CI comes to about 450 core-minutes and
+64 minutes on 8 cores at these runs' speed (the 30 quad runs 316 core-minutes as run, about 336
+with every ff run finished), against 450 and 60: not within the budget on this loaded machine;
+the quad bench's time-out, 36 minutes, is twice its longest run here.
 
 Earlier CI runs: commit a7cc440 (2,891 s, 223 + 34.1 core-minutes, its first 20 minutes shared with design runs), commit 28422ee (2,966 s, 232.8 + 34.2 core-minutes) and commit f7c66d9 (alone
 on the machine, 2,743 s; every figure as in 28422ee's run), before the detector was resized.

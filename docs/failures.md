@@ -715,3 +715,30 @@ Pump bench (benches/cp.sp, tt) for reference: DC mismatch -1.6 % at 0.85 V (DN s
   tapbuf_tap is a listed cell of its own, with the tap buffer's file as its schematic (a [[cell]]
   entry), in signoff/alaquad.toml and blocks/*.toml and the cell lists of the benches that hold
   the top; ngspice warns once that tapbuf_half, in both cells' netlists, is defined twice.
+
+## Seventh round: the quad bench from one settled start a sample (schematic, 2026-12-22)
+
+- Quad bench, tt sample 10 (`signoff sim signoff/alaquad.toml quad --corner tt --samples 10`,
+  commit 52c3a9e): the measured run's first window opened 0.25 ps of e and 0.42 mV of a clock's
+  mean from the first run's last one, past the hand-over check's 0.2 ps. Cause: the first run
+  ended by the measured run's own tolerances while e still moved 0.1 to 0.15 ps a window. First
+  fix, half those tolerances (commit 48121e1): tt sample 10 then opened 0.14 ps and was judged,
+  but ff sample 1's first run never ended (450 ns): its 12-cycle e moved 0.1 to 0.3 ps a window
+  while both correctors' VC stayed within 0.4 mV. Fix: the first run ends when each corrector's
+  integrator VC, the slow loop's state, moves less than 0.3 mV a window (0.05 ps of e) and the
+  clocks' means less than 0.03 % of duty, two windows in a row (commit 665e5f7).
+- Quad bench at ff, settled runs judged unsettled by noise (`signoff sim signoff/alaquad.toml quad
+  --corner ff --samples 10`, commits ecb3388 and 93cbac1): the 12-cycle e of a settled pair moves
+  0.1 to 0.35 ps from window to window at ff (0.07 to 0.1 ps at tt) while both correctors' VC −
+  OX hold within 0.3 mV; the duty bench's tolerances assumed 0.05 ps. First mend: every settling
+  rule and the hand-over check read the correctors' VC − OX and the clocks' means instead of e
+  (commit ecb3388; the measured run's missing VC and OX vectors failed every ff run of it, fixed
+  in 93cbac1). Still open: the judged windows' drift checks (|eI| + |eQ| within 0.25 ps and
+  after_deg within 0.05° between the halves of 49 cycles) fail by that noise in some ff runs
+  (ff sample 4: 0.2614 ps; ff sample 1: 0.0516°). Not yet known whether the noise is the time
+  step's on the fast ff edges (an A/B of the step control at ff is the next run) or the circuit's.
+- Quad bench at ff, the hand-over (commit 93cbac1): ff samples 7 and 8 opened a corrector's VC − OX
+  by 0.305 and 0.408 mV in the measured run's first window, against the check's 0.3 mV. With the
+  first run settled to half that (a scratch rerun of each deck, reverted), ff 7 passed (0.062 mV)
+  and ff 8 still opened 0.408 mV while its first run moved 0.055 mV a window: at ff 8 the
+  hand-over itself disturbs the corrector. Cause not found yet (open, quad_after_trim).
