@@ -214,7 +214,7 @@ def loop_body(band, v0, t_ref, t_en, ring=True, v1=None):
     lines = [ref, en, band_sources(band)]
     if ring:      # a kick that starts the ring in one of its two modes, and the buffers from it
         ic += f" v(xpll.s1p)={vdd} v(xpll.s1n)=0 " + CLOCK_START.format(vdd=vdd)
-        lines.append(start_ic(RING_START, corner, vdd, loads=TAP_ONLY))
+        lines.append(start_ic(RING_START, corner, vdd, taps=TAP_ONLY))
     return "\n".join(lines + [ic])
 
 

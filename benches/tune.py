@@ -252,7 +252,7 @@ TAP_ONLY = ("xt2", "xt4")
 
 
 def buffers_ic(vdd: float) -> str:
-    return start_ic(LATCHED_START, os.environ.get("SIGNOFF_CORNER", "tt"), vdd, loads=TAP_ONLY)
+    return start_ic(LATCHED_START, os.environ.get("SIGNOFF_CORNER", "tt"), vdd, taps=TAP_ONLY)
 
 
 def plateaus(lo: float, hi: float) -> list[tuple[float, float]]:

@@ -329,7 +329,7 @@ def ring_load(r: Runner, taps: bool = True, start: dict | None = None) -> str:
         lines.append(instance(name, cell, r.cells, nets))
         lines += [f"cl{op} {op} 0 150f", f"cl{on} {on} 0 150f"]
     lines.append(start_ic(LATCHED_START if start is None else start, r.corner, r.vdd,
-                          loads=TAP_ONLY))
+                          taps=TAP_ONLY))
     return "\n".join(lines) + "\n"
 
 

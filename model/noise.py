@@ -885,7 +885,7 @@ class Bench:
             loads["ck"] = "cck ck 0 4f $ wire to the divider (the divider is in the deck)"
         lines += list(loads.values())
         lines.append(start_ic(self.RING_START, os.environ.get("SIGNOFF_CORNER", "tt"), v,
-                              loads=self.TAP_ONLY))
+                              taps=self.TAP_ONLY))
         return lines
 
     def pump(self, up, dn, band):

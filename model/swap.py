@@ -275,7 +275,7 @@ def stage_all(v_init, t_stop, t_fb=None, d_refbuf=0.0):
     # operating point, where each CSA half inverts, so S2 sits low, S3 high and S4 low; S2's and
     # S4's buffers are tapbuf_tap (chains alone), so only their chains' nodes are set
     buffers = start_ic({"xpll.xtbi": True, "xpll.xtbq": True, "xpll.xtb2": False, "xpll.xtb4": False},
-                       "tt", VDD, loads=("xpll.xtb2", "xpll.xtb4"))
+                       "tt", VDD, taps=("xpll.xtb2", "xpll.xtb4"))
     body = f""".include {ROOT / 'benches' / 'loop_fixture.spice'}
 * the fixture names the PFD's inputs ref and fb; these 0 V monitors give them the other stages'
 * names, refm and fbm, for the measurement
